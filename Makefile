@@ -1,0 +1,54 @@
+# firmlock: netlists, tests and sign-off
+SHELL := /bin/bash
+.SHELLFLAGS := -e -o pipefail -c
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+export TMPDIR := /tmp
+PYTHON ?= python3
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
+NETLISTS := $(CELLS:%=build/cells/%.spice)
+RTL := $(sort $(wildcard rtl/*.sv))
+RTL_TESTS := $(basename $(notdir $(wildcard tb/test_*.sv)))
+
+.PHONY: all netlists test test-python test-rtl check loop lint clean
+all: netlists
+
+# leaf cells, netlisted from their schematics; xschem wants a writable home of its own
+netlists: $(NETLISTS)
+build/cells/%.spice: cells/%.sch
+	@mkdir -p build/cells build/home/.xschem
+	HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' \
+	  -o $(CURDIR)/build/cells -N $*.spice $< > build/cells/$*.log 2>&1
+	@test -s $@ || { cat build/cells/$*.log; echo "xschem wrote no netlist for $*"; exit 1; }
+
+# measurement code and logic
+test: test-python test-rtl
+test-python:
+	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
+test-rtl: $(RTL_TESTS:%=build/tb/%.pass)
+build/tb/%.pass: tb/%.sv $(RTL) $(wildcard tb/*.svh)
+	@mkdir -p build/tb
+	iverilog -g2012 -Wall -I rtl -I tb -o build/tb/$*.vvp -s $* $< $(RTL) 2>&1 | tee build/tb/$*.build.log
+	vvp -n build/tb/$*.vvp > build/tb/$*.log 2>&1 || { cat build/tb/$*.log; exit 1; }
+	@cat build/tb/$*.log
+	@! grep -q "FAIL" build/tb/$*.log && grep -q "^PASS" build/tb/$*.log && touch $@
+
+lint: $(RTL)
+	verilator --lint-only -Wall -Wno-DECLFILENAME -Irtl $(RTL) --top-module firmlock_logic
+
+# the whole transistor loop at the typical corner
+loop: netlists
+	signoff sim signoff/firmlock.toml loop --corner tt
+
+# one bench at one corner while designing: make sim-dco (CORNER=tt)
+CORNER ?= tt
+sim-%: netlists
+	signoff sim signoff/firmlock.toml $* --corner $(CORNER)
+
+# everything CI runs
+check: netlists test
+	signoff run signoff/firmlock.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,67 @@
+# Blocks and ports
+
+firmlock is built from eight leaf cells drawn as xschem schematics (cells/) and two hand-written
+SPICE levels above them (spice/). The logic is synthesisable SystemVerilog (rtl/). This page
+fixes the ports that join them. Sizes and the reasons for them are in the schematics.
+
+## Supplies
+
+| net | value | blocks |
+|---|---|---|
+| vdd | 1.2 V ± 5% | refrx, tdc_core, tdc, div678, bias, the CMOS side of cml2cmos, logic |
+| vcc | 1.5 V ± 5% | dco, div4, the CML side of cml2cmos, driver |
+| vss | 0 V | every block |
+
+Every sg13_lv device sees at most 1.32 V across any two of its terminals, at vcc = 1.575 V too.
+Codes from the 1.2 V logic switch only NMOS devices whose sources sit near vss, or pass a level
+shifter. Passives are cap_cmim, rsil and rppd; wire loads are the kit's cparasitic.
+
+## Bias distribution
+
+The `bias` cell sources one current into each consumer from vdd. Each consumer ends its `ibias`
+port in an sg13_lv_nmos diode to vss, so the port sits between 0.35 and 0.8 V at every corner,
+inside the compliance of the bias cell's PMOS outputs at vdd = 1.14 V. The nominal current is
+20 uA at the typical corner; consumers are designed for the cell's own spread over process and
+temperature, which the bias bench reports.
+
+## Leaf cells
+
+| cell | ports, in order | function |
+|---|---|---|
+| `bias` | vdd vss ib_dco ib_div ib_c2c ib_drv | beta multiplier with a start-up leg; four PMOS current outputs |
+| `refrx` | vdd vss ref_in ref_clk | inverter receiver of the 100 MHz CMOS reference |
+| `tdc_core` | see the tdc row | two gated six-stage rings with NAND start stages, 14 arbiters |
+| `dco` | vcc vss ibias u0 … u9 s0 … s6 outp outn | three-stage npn13G2 CML ring; u0 to u9 are the ten equal unit cells, s0 to s6 the 7-bit binary sub-DAC |
+| `div4` | vcc vss ibias inp inn qp qn | two static CML divide-by-2 stages |
+| `cml2cmos` | vcc vdd vss ibias inp inn out | CML (vcc) to rail-to-rail CMOS (vdd) |
+| `div678` | vdd vss clk m0 m1 div | TSPC divide-by-6, 7 or 8 (m1 m0 = 00, 01, 10) |
+| `driver` | vcc vss ibias inp inn outp outn | CML output driver into 100 ohm differential |
+
+## Tuning code of the DCO
+
+The DCO's current is split into ten equal unit cells (u0 to u9) and a 7-bit binary sub-DAC (s0
+to s6) whose full scale is slightly more than one unit cell, so that no frequency gap opens where
+the sub-DAC wraps. The logic drives them from its band and fine registers:
+
+| DCO input | level |
+|---|---|
+| u_i, i < band | 1 |
+| u_band | fine[7] (the handover cell) |
+| u_i, i > band | 0 |
+| s6 … s0 | fine[6:0] |
+
+Band k with fine code 128 + c and band k + 1 with fine code c set exactly the same currents, so a
+band move hands one physical cell from the fine role to the band role. The fine code's full scale
+is two unit cells, and adjacent bands overlap by one.
+
+## Loop path
+
+| from | to | signal |
+|---|---|---|
+| refrx.ref_clk | tdc start, logic clock | REF, 100 MHz |
+| dco.outp/outn | div4, driver | 2.4 to 3.2 GHz CML |
+| div4.qp/qn | cml2cmos | 600 to 800 MHz CML |
+| cml2cmos.out | div678.clk | 600 to 800 MHz CMOS |
+| div678.div | tdc stop | DIV, 100 MHz in lock |
+| logic | dco u0 … u9, s0 … s6; div678 m0, m1; tdc lap limit | 1.2 V CMOS codes |
+| tdc | logic | raw arbiter and lap bits, done, sat_hi, sat_lo |
