@@ -19,8 +19,9 @@ shifter. Passives are cap_cmim, rsil and rppd; wire loads are the kit's cparasit
 ## Bias distribution
 
 The `bias` cell sources one current into each consumer from vdd. Each consumer ends its `ibias`
-port in an sg13_lv_nmos diode to vss, so the port sits between 0.35 and 0.8 V at every corner,
-inside the compliance of the bias cell's PMOS outputs at vdd = 1.14 V. The nominal current is
+port in an sg13_lv_nmos diode to vss, so the port sits below 0.8 V at every corner (the DCO's,
+a weak-inversion DAC diode, at 0.19 to 0.34 V), inside the compliance of the bias cell's PMOS
+outputs at vdd = 1.14 V. The nominal current is
 20 uA at the typical corner; consumers are designed for the cell's own spread over process and
 temperature, which the bias bench reports.
 
