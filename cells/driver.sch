@@ -1,0 +1,102 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {cml pre-driver and output pair; the pre-driver keeps the dco's load small
+the kit's MOS models compute as, ad, ps and pd from w and ng} -200 -420 0 0 0.3 0.3 {}
+C {iopin.sym} -200 -340 0 0 {name=p1 lab=vcc}
+C {iopin.sym} -200 -320 0 0 {name=p2 lab=vss}
+C {ipin.sym} -200 -300 0 0 {name=p3 lab=ibias}
+C {ipin.sym} -200 -280 0 0 {name=p4 lab=inp}
+C {ipin.sym} -200 -260 0 0 {name=p5 lab=inn}
+C {opin.sym} -200 -240 0 0 {name=p6 lab=outp}
+C {opin.sym} -200 -220 0 0 {name=p7 lab=outn}
+C {sg13g2_pr/rppd.sym} 100 -200 0 0 {name=R3 w=2u l=0.88u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 100 -230 0 0 {name=l1 lab=vcc}
+C {lab_pin.sym} 100 -170 0 0 {name=l2 lab=shift}
+T {150 ohm: drops the pre-driver's levels 0.13 V so the output pair's base-collector stays under 0.35 V forward} 120 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 -60 0 0 {name=R1 w=2u l=1.44u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 -90 0 0 {name=l3 lab=shift}
+C {lab_pin.sym} 0 -30 0 0 {name=l4 lab=pren}
+C {sg13g2_pr/rppd.sym} 200 -60 0 0 {name=R2 w=2u l=1.44u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 200 -90 0 0 {name=l5 lab=shift}
+C {lab_pin.sym} 200 -30 0 0 {name=l6 lab=prep}
+T {222 ohm: 200 mV at 0.9 mA switches the output pair fully at 125 C} 220 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 0 60 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 20 30 0 0 {name=l7 lab=pren}
+C {lab_pin.sym} -20 60 0 0 {name=l8 lab=inp}
+C {lab_pin.sym} 20 90 0 0 {name=l9 lab=ptail}
+C {lab_pin.sym} 20 60 0 0 {name=l10 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 200 60 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 220 30 0 0 {name=l11 lab=prep}
+C {lab_pin.sym} 180 60 0 0 {name=l12 lab=inn}
+C {lab_pin.sym} 220 90 0 0 {name=l13 lab=ptail}
+C {lab_pin.sym} 220 60 0 0 {name=l14 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 0 160 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 20 130 0 0 {name=l61 lab=pren}
+C {lab_pin.sym} -20 160 0 0 {name=l62 lab=inp}
+C {lab_pin.sym} 20 190 0 0 {name=l63 lab=ptail}
+C {lab_pin.sym} 20 160 0 0 {name=l64 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 200 160 0 0 {name=Q6 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 220 130 0 0 {name=l65 lab=prep}
+C {lab_pin.sym} 180 160 0 0 {name=l66 lab=inn}
+C {lab_pin.sym} 220 190 0 0 {name=l67 lab=ptail}
+C {lab_pin.sym} 220 160 0 0 {name=l68 lab=vss}
+T {two single-emitter devices a side: the kit's 10% area mismatch averages, so their offset skews the duty less} 240 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 300 0 0 {name=M1 l=1u w=90u ng=45 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 270 0 0 {name=l15 lab=ptail}
+C {lab_pin.sym} 80 300 0 0 {name=l16 lab=ibias}
+C {lab_pin.sym} 120 330 0 0 {name=l17 lab=vss}
+C {lab_pin.sym} 120 300 0 0 {name=l18 lab=vss}
+T {45 x M0, 2 um fingers like M0 so the ratio holds} 140 280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 200 0 0 {name=M0 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -180 170 0 0 {name=l19 lab=ibias}
+C {lab_pin.sym} -220 200 0 0 {name=l20 lab=ibias}
+C {lab_pin.sym} -180 230 0 0 {name=l21 lab=vss}
+C {lab_pin.sym} -180 200 0 0 {name=l22 lab=vss}
+T {input diode: 0.5 V at 20 uA} -160 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 500 -60 0 0 {name=R4 w=20u l=7.2u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 500 -90 0 0 {name=l23 lab=vcc}
+C {lab_pin.sym} 500 -30 0 0 {name=l24 lab=outn}
+C {sg13g2_pr/rppd.sym} 700 -60 0 0 {name=R5 w=20u l=7.2u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 700 -90 0 0 {name=l25 lab=vcc}
+C {lab_pin.sym} 700 -30 0 0 {name=l26 lab=outp}
+T {100 ohm back termination: 67 ohm x 5.3 mA = 350 mVppd into 100 ohm; 20 um wide for 5 mA} 720 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 500 60 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=4}
+C {lab_pin.sym} 520 30 0 0 {name=l27 lab=outn}
+C {lab_pin.sym} 480 60 0 0 {name=l28 lab=prep}
+C {lab_pin.sym} 520 90 0 0 {name=l29 lab=otail}
+C {lab_pin.sym} 520 60 0 0 {name=l30 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 700 60 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=4}
+C {lab_pin.sym} 720 30 0 0 {name=l31 lab=outp}
+C {lab_pin.sym} 680 60 0 0 {name=l32 lab=pren}
+C {lab_pin.sym} 720 90 0 0 {name=l33 lab=otail}
+C {lab_pin.sym} 720 60 0 0 {name=l34 lab=vss}
+T {four emitters: at this low current density the kit's area mismatch skews the duty 30% less than with two} 740 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=M2 l=1u w=516u ng=258 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 170 0 0 {name=l35 lab=otail}
+C {lab_pin.sym} 580 200 0 0 {name=l36 lab=ibias}
+C {lab_pin.sym} 620 230 0 0 {name=l37 lab=vss}
+C {lab_pin.sym} 620 200 0 0 {name=l38 lab=vss}
+T {258 x M0: 5.3 mA; vds stays above 0.3 V at the slow corner} 640 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 900 -200 0 0 {name=C1 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 900 -230 0 0 {name=l39 lab=inp}
+C {lab_pin.sym} 900 -170 0 0 {name=l40 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1000 -200 0 0 {name=C2 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1000 -230 0 0 {name=l41 lab=inn}
+C {lab_pin.sym} 1000 -170 0 0 {name=l42 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1100 -200 0 0 {name=C3 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1100 -230 0 0 {name=l43 lab=prep}
+C {lab_pin.sym} 1100 -170 0 0 {name=l44 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1200 -200 0 0 {name=C4 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1200 -230 0 0 {name=l45 lab=pren}
+C {lab_pin.sym} 1200 -170 0 0 {name=l46 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1300 -200 0 0 {name=C5 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1300 -230 0 0 {name=l47 lab=outp}
+C {lab_pin.sym} 1300 -170 0 0 {name=l48 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1400 -200 0 0 {name=C6 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1400 -230 0 0 {name=l49 lab=outn}
+C {lab_pin.sym} 1400 -170 0 0 {name=l50 lab=vss}
+T {wire loads at 0.2 fF/um: inputs 50 um from the dco, pre-driver 25 um, outputs 50 um to the pad cell} 900 -280 0 0 0.2 0.2 {}

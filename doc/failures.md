@@ -34,3 +34,22 @@ lost its results. The bench creates every result vector before the first run.
 ## dco bench window too short at the slow corner
 A fixed transient window was too short to measure the lowest band at the slow corner. Each run's
 stop time and step now follow the last frequency found.
+
+## Driver tail mirror 25 to 30% high
+The driver's tails used 10 um fingers copied from a 2 um wide diode, and the narrow-width effect
+skewed the ratio. Every device of the mirror now has 2 um fingers.
+
+## Driver duty under mismatch
+One mismatch sample gave 46.94% duty. The kit's emitter-area mismatch in the pre-driver and the
+output pair was the cause. Two input transistors in parallel on each side and four-emitter output
+devices bring the worst sample at the typical corner to 51.8%.
+
+## Driver bench aimed at fixed codes
+Fixed DCO codes gave frequencies 20 to 24% off target at the slow and fast corners, because the
+DCO's code map moves with process. The bench fits frequency against the total code in two short
+runs and aims each of its three runs at 2.4, 2.8 and 3.2 GHz.
+
+## Bias bench reported a false slow start
+At slow and -40 C the bias bench reported a 100 us start. Two copies in one run let the slow
+ramp's end disturb the fast copy, and trapezoidal integration rang by about 10% in the current of
+the DCO's large input diode. The bench now runs each ramp on its own, with Gear integration.
