@@ -109,11 +109,30 @@
     check(!error, $sformatf("read of %02h accepted", address));
   endtask
 
-  // raw tdc bits for a code, in the convention of tdc_decode
+  // raw tdc bits for a code, in the convention of tdc_decode: a run of three arbiter hits from
+  // the first hit, and the slow lap count (gray in half laps, two wrap bits) that the
+  // transistor TDC holds at done for that hit
   function automatic logic [18:0] tdc_raw(input int code);
     logic [13:0] bits;
-    bits = 14'((1 << (code % 7)) - 1);
-    return {bits, 5'(code / 7)};
+    logic [2:0]  gray;
+    logic [1:0]  wraps;
+    int first, laps, count;
+    first = (code + 3) % 14;
+    laps  = (code + 3) / 14;
+    count = 2 * laps + 1 + (first >= 3) + (first >= 11);
+    bits  = 14'(((7 << first) | (7 >> (14 - first))) & 14'h3FFF);
+    case (count % 8)
+      0: gray = 3'b000;
+      1: gray = 3'b001;
+      2: gray = 3'b011;
+      3: gray = 3'b010;
+      4: gray = 3'b110;
+      5: gray = 3'b111;
+      6: gray = 3'b101;
+      default: gray = 3'b100;
+    endcase
+    wraps = (count / 8 == 2) ? 2'b10 : (count / 8 == 1) ? 2'b01 : 2'b00;
+    return {bits, wraps, gray};
   endfunction
 
   logic [13:0] check_arb;
@@ -124,7 +143,7 @@
                            .code(check_code));
 
   initial begin
-    for (int code = 0; code < 7 * 32; code++) begin
+    for (int code = 0; code < 150; code++) begin
       {check_arb, check_lap} = tdc_raw(code);
       #1;
       if (check_code !== 8'(code)) begin

@@ -1,4 +1,3 @@
-`include "bench_modules.svh"
 
 module test_latency;
   `include "harness.svh"
@@ -53,14 +52,14 @@ module test_latency;
     // a code beyond 127 acts as 127
     edges(8);
     fine_trace[0] = dco_total() - 4 * 128;
-    set_tdc(200);
+    set_tdc(140);
     edges(1);
     set_tdc(42);
     edges(1);
     fine_trace[1] = dco_total() - 4 * 128;
     check(fine_trace[1] - fine_trace[0] >= ((127 - 42) * int'(dut.gains.proportional_tracking)) / 65536 - 1
           && fine_trace[1] - fine_trace[0] <= ((127 - 42) * int'(dut.gains.proportional_tracking)) / 65536 + 1,
-          $sformatf("code 200 kicks the fine code by %0d, as code 127 does", fine_trace[1] - fine_trace[0]));
+          $sformatf("code 140 kicks the fine code by %0d, as code 127 does", fine_trace[1] - fine_trace[0]));
     finish_test("test_latency");
   end
 endmodule

@@ -1,4 +1,3 @@
-`include "bench_modules.svh"
 
 module test_lockdet;
   `include "harness.svh"

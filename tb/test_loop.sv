@@ -1,4 +1,3 @@
-`include "bench_modules.svh"
 
 module test_loop;
   `include "harness.svh"

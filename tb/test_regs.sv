@@ -1,4 +1,3 @@
-`include "bench_modules.svh"
 
 module test_regs;
   `include "harness.svh"
@@ -47,7 +46,7 @@ module test_regs;
     describe(10, 8'h28, 32'h0000_1333, 32'h0000_0000, "gain");
     describe(11, 8'h2C, 32'h0000_0000, 32'h0000_0000, "step");
     describe(12, 8'h30, 32'h0000_0000, 32'h0000_0000, "kdco");
-    describe(13, 8'h34, 32'h0000_0E2A, 32'h0000_0000, "tdc");
+    describe(13, 8'h34, 32'h00FF_0E2A, 32'h0000_0000, "tdc");
 
     reset_dut();
 
@@ -92,9 +91,9 @@ module test_regs;
     expect_read(STATUS, 32'h0, "gains current again after a gain write");
     apb_write(TARGET_OVERRIDE, ENABLE | 32'd50);
     apb_write(LAP_OVERRIDE, ENABLE | 32'd20);
-    expect_read(TDC, 32'h0000_142A, "target in use waits for the gains, lap limit at once");
+    expect_read(TDC, 32'h00FF_142A, "target in use waits for the gains, lap limit at once");
     edges(GAIN_PERIODS + 2);
-    expect_read(TDC, 32'h0000_1432, "target and lap limit in use with their overrides");
+    expect_read(TDC, 32'h00FF_1432, "target and lap limit in use with their overrides");
     check(tdc_lim === 5'd20, "lap limit override on tdc_lim");
     apb_write(FINE_OVERRIDE, ENABLE | 32'h00C8_4000);
     apb_read(FINE, previous);

@@ -1,4 +1,3 @@
-`include "bench_modules.svh"
 
 module test_reset;
   `include "harness.svh"

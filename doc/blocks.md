@@ -31,12 +31,19 @@ temperature, which the bias bench reports.
 |---|---|---|
 | `bias` | vdd vss ib_dco ib_div ib_c2c ib_drv | beta multiplier with a start-up leg; four PMOS current outputs |
 | `refrx` | vdd vss ref_in ref_clk | inverter receiver of the 100 MHz CMOS reference |
-| `tdc_core` | see the tdc row | two gated six-stage rings with NAND start stages, 14 arbiters |
+| `tdc_core` | vdd vss sst fst g gb frz frzb r rb a0 … a13 sc5 sc6 fc1 fc2 fc6 | slow and fast rings (NAND start stage and six inverters each), 14 three-stage TSPC arbiters, ring taps for the lap counters |
 | `dco` | vcc vss ibias u0 … u9 s0 … s6 outp outn | three-stage npn13G2 CML ring; u0 to u9 are the ten equal unit cells, s0 to s6 the 7-bit binary sub-DAC |
 | `div4` | vcc vss ibias inp inn qp qn | two static CML divide-by-2 stages |
 | `cml2cmos` | vcc vdd vss ibias inp inn out | CML (vcc) to rail-to-rail CMOS (vdd) |
 | `div678` | vdd vss clk m0 m1 div | TSPC divide-by-6, 7 or 8 (m1 m0 = 00, 01, 10) |
 | `driver` | vcc vss ibias inp inn outp outn | CML output driver into 100 ohm differential |
+
+## SPICE levels
+
+| level | ports, in order | function |
+|---|---|---|
+| `tdc` (spice/tdc.sp) | vdd vss start stop lim0 lim1 lim2 cal arb0 … arb13 lap0 … lap4 done sat_hi sat_lo | tdc_core, START and STOP edge captures, Gray lap counters on both rings, lap window, cutoff after lim half laps (Gray), sat_hi, sat_lo, done and self-reset; cal makes both rings free-run |
+| `pll` (spice/pll.sp) | vdd vcc vss ref_in ref_clk div u0 … u9 s0 … s6 m0 m1 lim0 lim1 lim2 cal arb0 … arb13 lap0 … lap4 done sat_hi sat_lo dco_p dco_n clk_outp clk_outn | every analog block, joined by estimated wires; the logic drives the codes |
 
 ## Tuning code of the DCO
 

@@ -53,3 +53,43 @@ runs and aims each of its three runs at 2.4, 2.8 and 3.2 GHz.
 At slow and -40 C the bias bench reported a 100 us start. Two copies in one run let the slow
 ramp's end disturb the fast copy, and trapezoidal integration rang by about 10% in the current of
 the DCO's large input diode. The bench now runs each ramp on its own, with Gear integration.
+
+## Logic outputs one nanosecond late in the co-simulation
+In the first settling run the divider model's edges reached the TDC 1 ns after their time. The
+d_cosim code model delays its outputs by 1 ns unless its delay parameter is set; the loop benches
+set it to 1 ps.
+
+## TDC reported false hits past half a lap
+A ring node's level repeats every lap, so the level-sampling arbiters reported hits once the slow
+edge led by more than about seven events (an interval over about 420 ps). Gray lap counters on
+both rings now enable the arbiters only while the two counts agree.
+
+## TDC lap bit left at mid level
+The kill that ends a conversion could cut a counter clock short and leave a lap bit at mid level.
+Weak keepers hold the lap bits, and the decoder tolerates one extra lap boundary.
+
+## TDC arbiter read a stale first stage
+Arbiters whose clock rested in the evaluate phase read an old first stage when the enable rose.
+The first stage is reset, and the enable is buffered for a fast edge.
+
+## TDC lost results before the freeze
+Two-stage dynamic arbiters precharged after half a lap, so first hits were lost and odd codes
+went missing. A third, holding stage keeps the result.
+
+## TDC DNL from unequal loads
+Counter clocks on five taps and the NAND stage skewed some positions, and tap rise and fall
+mismatch gave a 12 ps even and odd offset. The counters have taps of their own, each ring node has
+a trim capacitor, and the taps' P/N ratio gives equal edges.
+
+## TDC self-reset too slow at the slow corner
+At the slow corner the next START was lost. The hit node's pull-down is now off during reset and
+the reset delays are shorter.
+
+## TDC wrap ripple unfinished at done
+The lap counter's wrap bit could still be rippling at done. The decoder reads lap3 high with lap4
+low, or a zero count, as the first wrap.
+
+## TDC longer done delay broke re-arming
+A longer done delay also held done high on its way down, so the TDC re-armed late at the slow
+corner (range 1.008 ns, one conversion lost). The shorter delay was kept; a done that rises late
+and falls at once would allow more hold time.

@@ -186,7 +186,7 @@ return PSLVERR and change nothing.
 | 0x28 | GAIN | RO | 0x0000_1333 | [15:0] G in use (Q2.14) |
 | 0x2C | STEP | RO | 0x0000_0000 | [15:0] TDC step in ps (Q8.8), from the calibration |
 | 0x30 | KDCO | RO | 0x0000_0000 | [15:0] K_DCO in kHz per fine LSB, from the calibration |
-| 0x34 | TDC | RO | 0x0000_0E2A | [7:0] target in use, [12:8] lap limit in use, [23:16] last decoded code |
+| 0x34 | TDC | RO | 0x0000_0E2A | [7:0] target in use, [12:8] lap limit in use, [23:16] last decoded code (255, no hit, from the first REF edge until a conversion ends) |
 
 The reset values above are those of the default start codes.
 
