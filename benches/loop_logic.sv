@@ -1,0 +1,122 @@
+`timescale 1ns/1fs
+// The logic of the transistor loop run, for ngspice's d_cosim. It writes the preset codes
+// through APB, clocks the logic from REF, and logs one line a REF period for loop_measure.py.
+// preset.svh is written by loop.py into the run folder.
+module loop_logic (
+  input  logic        ref_clk,
+  input  logic        done,
+  input  logic [13:0] arb,
+  input  logic [4:0]  lap,
+  input  logic        sat_hi,
+  input  logic        sat_lo,
+  input  logic        div,
+  input  logic        dco,
+  output logic [9:0]  dco_u,
+  output logic [6:0]  dco_s,
+  output logic [1:0]  div_m,
+  output logic [4:0]  tdc_lim,
+  output logic        tdc_cal,
+  output logic        lock,
+  output logic        lol,
+  output logic        div_model
+);
+  `include "preset.svh"
+
+  logic        rst_n = 1'b0;
+  logic        program_clk = 1'b0;
+  logic        programming = 1'b1;
+  logic        psel = 1'b0, penable = 1'b0, pwrite = 1'b0;
+  logic [7:0]  paddr = '0;
+  logic [31:0] pwdata = '0;
+  logic [31:0] prdata;
+  logic        pready, pslverr, cal_fail;
+  logic        clk;
+
+  // the registers are written on a bench clock before REF starts, which stands for programming
+  // long before the run: the gains are then current when the loop closes
+  assign clk = programming ? program_clk : ref_clk;
+
+  firmlock_logic dut (
+    .clk, .rst_n, .arb, .lap, .sat_hi, .sat_lo, .done, .tdc_lim, .tdc_cal, .div,
+    .dco_u, .dco_s, .div_m, .lock, .lol, .cal_fail,
+    .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready, .pslverr);
+
+  task automatic apb_write(input logic [7:0] address, input logic [31:0] data);
+    @(negedge clk);
+    psel = 1'b1; pwrite = 1'b1; paddr = address; pwdata = data; penable = 1'b0;
+    @(negedge clk);
+    penable = 1'b1;
+    @(negedge clk);
+    if (pslverr) $display("LOOP_LOGIC_ERROR pslverr at address %h", address);
+    psel = 1'b0; penable = 1'b0; pwrite = 1'b0;
+  endtask
+
+  task automatic apb_read(input logic [7:0] address, output logic [31:0] data);
+    @(negedge clk);
+    psel = 1'b1; pwrite = 1'b0; paddr = address; penable = 1'b0;
+    @(negedge clk);
+    penable = 1'b1;
+    #0.01 data = prdata;
+    @(negedge clk);
+    psel = 1'b0; penable = 1'b0;
+  endtask
+
+  // bench clock, 40 ps, until programming ends
+  initial while (programming) begin
+    #0.02;
+    if (programming) program_clk = ~program_clk;
+  end
+
+  logic [31:0] status;
+  initial begin
+    #0.35 rst_n = 1'b1;
+    repeat (4) @(posedge clk);
+    apb_write(8'h08, 32'h8000_0000 | PRESET_BAND);
+    apb_write(8'h0C, 32'h8000_0000 | PRESET_FINE);
+    apb_write(8'h10, 32'h8000_0000 | PRESET_GAIN);
+    apb_write(8'h14, 32'h8000_0000 | PRESET_TARGET);
+    apb_write(8'h18, 32'h8000_0000 | PRESET_LAP);
+    // PRESET_GEAR 1 closes the loop in tracking; 0 closes it in acquisition, which moves on by itself
+    if (PRESET_GEAR != 0) apb_write(8'h1C, 32'h8000_0001);
+    apb_write(8'h00, 32'h0000_0003 | (PRESET_RATE << 4) | (PRESET_BANDWIDTH << 8));
+    status = 32'h20;
+    while (status[5]) apb_read(8'h04, status);
+    @(negedge program_clk);
+    programming = 1'b0;
+    program_clk = 1'b0;
+    if ($realtime > REF_START_NS) $display("LOOP_LOGIC_ERROR programming ran past the first REF edge");
+    // the close, once REF results are real: after CLOSE_EDGE REF edges the override ends and
+    // the integrator starts from the preset fine code
+    repeat (CLOSE_EDGE) @(posedge ref_clk);
+    if (PRESET_CLOSE != 0) apb_write(8'h0C, PRESET_FINE);
+  end
+
+`ifdef DCO_MODEL
+  // the settling run's DCO and divider chain
+  loop_dco_model #(
+    .F_PRESET(MODEL_F_PRESET), .UNITS_PRESET(MODEL_UNITS_PRESET), .HZ_PER_UNIT(MODEL_HZ_PER_UNIT),
+    .MODULUS(MODEL_MODULUS), .DELAY_NS(MODEL_DELAY_NS), .FIRST_NS(MODEL_FIRST_NS)
+  ) model (.dco_u, .dco_s, .div(div_model));
+`else
+  assign div_model = 1'b0;
+`endif
+
+  // dco periods in each DIV period
+  int counting = 0, count = 0;
+  always @(posedge dco) counting = counting + 1;
+  always @(posedge div) begin
+    count = counting;
+    counting = 0;
+  end
+
+  // one line a REF period
+  int period = 0, log;
+  initial log = $fopen(LOG_FILE, "w");
+  always @(posedge ref_clk) if (!programming) begin
+    period = period + 1;
+    #0.01 $fdisplay(log, "P %0d %.4f %0d %0d %0d %.6f %0d %0d %0d %0d %0d %0d", period, $realtime,
+      dut.code, dut.saturated, dut.fine, dut.fine_average / 65536.0, dut.band,
+      lock, lol, dut.gear, dut.closed, count);
+    $fflush(log);
+  end
+endmodule

@@ -93,3 +93,17 @@ low, or a zero count, as the first wrap.
 A longer done delay also held done high on its way down, so the TDC re-armed late at the slow
 corner (range 1.008 ns, one conversion lost). The shorter delay was kept; a done that rises late
 and falls at once would allow more hold time.
+
+## Loop runs stepped two and a half times finer than the block benches
+ngspice lowers trtol from 7 to 1 in any circuit that holds an XSPICE device (the bridges and
+d_cosim of the loop runs) and says so in its log. The open-loop check probe at the typical corner,
+48 ns of the whole transistor deck, took 7643 time points and 316 s; with `set xtrtol=7` it takes
+3063 points and 139 s, as many points a nanosecond as the same deck without the logic. The loop
+decks set xtrtol=7.
+
+## Check run started off lock by the time step's frequency error
+At a 16 ps largest step the DCO runs 0.07% slow against a 2 ps step (3.1993 against 3.2017 GHz
+at band 5, fine 194, typical), and the loop deck with its logic stepped differently again, so the
+settled code of the behavioural run sat up to 3.6 LSB off on transistors. The check run now
+starts at the settled code less the offset that its own open-loop probe measures, and places
+the first REF edge from the probe's last DIV edge at the reference period.
