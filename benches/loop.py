@@ -87,6 +87,9 @@ def includes(context, cells=True):
 def dco_deck(context, codes):
     """The DCO loaded as in the loop (divider chain at /32, driver into 100 ohm), once a code."""
     lines = ["* loop preset: dco frequency at a list of codes", includes(context),
+             # the loop decks hold XSPICE devices, with which ngspice runs at trtol 1; at the same
+             # step and trtol 7 the DCO reads up to 1.2% fast (fast corner)
+             ".option trtol=1",
              ".param band=0 fine=0", "vdd vdd 0 {vdd}", "vcc vcc 0 {vcc}",
              "xbias vdd 0 ibdco ibdiv ibc2c ibdrv bias"]
     for index in range(10):
@@ -249,9 +252,11 @@ def cosim_lines(vvp):
     return [
         f"abridge [{' '.join(cmos)}] [{' '.join(f'd_{name}' for name in cmos)}] to_logic",
         ".model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p",
-        # the DCO's count: its positive output against a level inside its CML swing at every corner
-        "abridge_dco [dco_p] [d_dco_edge] to_logic_cml",
-        ".model to_logic_cml adc_bridge in_low={vcc-0.1} in_high={vcc-0.1} rise_delay=1p fall_delay=1p",
+        # the DCO's count: a probe of its differential output, which loads nothing, against zero;
+        # a level on one output missed the small swing of the slow corner
+        "edco_sense dco_sense 0 dco_p dco_n 1",
+        "abridge_dco [dco_sense] [d_dco_edge] to_logic_cml",
+        ".model to_logic_cml adc_bridge in_low=0 in_high=0 rise_delay=1p fall_delay=1p",
         f"alogic [{digital_in}] [{digital_out}] logic",
         # d_cosim delays every output by this; the settling run's divider model allows for it
         f".model logic d_cosim simulation=\"ivlng\" sim_args=[\"{vvp}\"] delay={COSIM_DELAY_NS}n",
@@ -287,7 +292,7 @@ def analog_lines(reference, behavioural):
                   "rdiv div_model div 500", "xwdiv div 0 cparasitic C=12f",
                   "xtdc vdd 0 ref_clk div lim0 lim1 lim2 cal arb0 arb1 arb2 arb3 arb4 arb5 arb6 arb7 arb8 arb9"
                   " arb10 arb11 arb12 arb13 lap0 lap1 lap2 lap3 lap4 done sat_hi sat_lo tdc",
-                  "vdcop dco_p 0 0",
+                  "vdcop dco_p 0 0", "vdcon dco_n 0 0",
                   ".ic v(xtdc.r)=0 v(xtdc.rb)={vdd} v(xtdc.kill)=0 v(xtdc.killb)={vdd} v(xtdc.h1)={vdd}"]
         for name in ("u0 u1 u2 u3 u4 u5 u6 u7 u8 u9 s0 s1 s2 s3 s4 s5 s6 m0 m1 lim3 lim4 lock lol").split():
             lines.append(f"x_load_{name} {name} 0 cparasitic C=2f")
@@ -395,11 +400,15 @@ def two_run_form(context, preset):
     period_ns = (div[-1] - div[-2]) * 1e9
     offset_lsb = (MODULUS / (period_ns * 1e-9) - preset["f_target"]) / preset["gain_hz"]
     locked = dict(preset, fine=settled_fine - offset_lsb)
+    # at the corrected code the DIV edges come earlier or later in proportion to their time
+    div = [edge * PERIOD_NS / period_ns for edge in div]
     first = align(div, locked, PERIOD_NS) + PHASE_START_PS / 1000.0
     edges = settling_edges(first, CLOSING_EDGE + CHECK_PERIODS, CLOSING_EDGE + CHECK_STEP_PERIOD, CHECK_STEP_PS)
     periods, ref, div, found = run_loop(context, locked, "check", edges, edges[-1] + PERIOD_NS, False, 1)
-    check = loop_measure.check_figures(periods, MODULUS, edges[CLOSING_EDGE + CHECK_STEP_PERIOD])
-    result = {"locked": int(settling["locked"] == 1 and check["counts_right"] == 1 and check["sign_right"] == 1),
+    check = loop_measure.check_figures(periods, MODULUS, edges[CLOSING_EDGE + CHECK_STEP_PERIOD],
+                                       preset["target"], preset["step_ps"])
+    result = {"locked": int(settling["locked"] == 1 and check["counts_right"] == 1 and check["in_lock"] == 1
+                            and check["sign_right"] == 1),
               "power_mw": found["run_power_mw"], "preset_offset_lsb": offset_lsb,
               "settle_seconds_10_periods": settle_found["seconds_10_periods"],
               "check_seconds_10_periods": found["seconds_10_periods"],

@@ -109,11 +109,13 @@ def figures(periods, step_ps, target, modulus, step_time_ns, preset_fine, tail=1
     return result
 
 
-def check_figures(periods, modulus, step_time_ns):
+def check_figures(periods, modulus, step_time_ns, target, step_ps, window_ps=50.0):
     """The ten transistor periods started in lock, with REF delayed at step_time_ns.
 
-    A later REF edge shortens the interval, so the code falls on the next line and the fine
-    code, registered two REF edges after the conversion, falls too: the correction's sign."""
+    In lock, every closed period before the step holds an unsaturated code within window_ps of
+    the target. A later REF edge shortens the interval, so the code falls on the next line and
+    the fine code, registered two REF edges after the conversion, falls too: the correction's
+    sign."""
     counted = periods[2:]
     if len(counted) < 6:
         raise Garbled(f"only {len(periods)} periods")
@@ -125,7 +127,10 @@ def check_figures(periods, modulus, step_time_ns):
     code_before = sum(p["code"] for p in periods[at - 2:at + 1]) / 3
     correction = sum(after) / len(after) - sum(before) / len(before)
     code_step = periods[at + 1]["code"] - code_before
-    return {"counts_right": int(all(p["count"] == modulus for p in counted)),
+    closed = [p for p in periods[:at + 1] if p["closed"] >= 1]
+    in_lock = len(closed) >= 2 and all(not p["saturated"] and abs(p["code"] - target) * step_ps <= window_ps
+                                       for p in closed)
+    return {"counts_right": int(all(p["count"] == modulus for p in counted)), "in_lock": int(in_lock),
             "code_step": code_step, "correction_lsb": correction,
             "sign_right": int(code_step < 0 and correction < 0)}
 

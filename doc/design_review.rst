@@ -104,7 +104,10 @@ Second review
    * - S2
      - Holding the TDC step constant over the temperature ramp hides a shift: calibrated at
        -40 C with a 12 ps step, a 14 ps step at 125 C moves the locked interval from 504 to
-       588 ps, and G falls by 14%.
+       588 ps, and G falls by 14%. Measured on this TDC (ring periods, typical corner,
+       schematic): 12.96 ps at -40 C, 13.10 ps at 27 C, 13.37 ps at 125 C, a 3.1% rise that
+       moves the interval at a cold-calibrated target of 39 codes by 16 ps; the case holds in
+       kind, at a third of the size worked through.
      - high
      - The step is measured at both temperature ends and ramped in the model, which reports
        phase error in ps from the locked interval; in lock the logic re-measures the step in short,

@@ -94,9 +94,6 @@ class Edges(unittest.TestCase):
         self.assertAlmostEqual(pairs[1][1], -200.0, places=6)
 
 
-if __name__ == "__main__":
-    unittest.main()
-
 
 class Check(unittest.TestCase):
     def lines(self, codes, fines, counts=None):
@@ -108,9 +105,10 @@ class Check(unittest.TestCase):
         codes = [38, 38, 38, 38, 38, 30, 31, 32, 33, 34, 35]
         fines = [194, 195, 194, 195, 194, 195, 192, 193, 192, 193, 193]
         periods = loop_measure.read_periods(self.lines(codes, fines))
-        result = loop_measure.check_figures(periods, 32, 25 + 10 * 4)
+        result = loop_measure.check_figures(periods, 32, 25 + 10 * 4, 38, 13.0)
         self.assertEqual(result["sign_right"], 1)
         self.assertEqual(result["counts_right"], 1)
+        self.assertEqual(result["in_lock"], 1)
         self.assertAlmostEqual(result["code_step"], -8)
         self.assertLess(result["correction_lsb"], -1.5)
 
@@ -118,15 +116,32 @@ class Check(unittest.TestCase):
         codes = [38, 38, 38, 38, 38, 30, 31, 32, 33, 34, 35]
         fines = [194, 195, 194, 195, 194, 195, 197, 196, 197, 196, 196]
         periods = loop_measure.read_periods(self.lines(codes, fines))
-        self.assertEqual(loop_measure.check_figures(periods, 32, 65)["sign_right"], 0)
+        self.assertEqual(loop_measure.check_figures(periods, 32, 65, 38, 13.0)["sign_right"], 0)
 
     def test_a_miscount_is_caught(self):
         codes = [38] * 11
         counts = [0, 0, 32, 32, 32, 33, 32, 32, 32, 32, 32]
         periods = loop_measure.read_periods(self.lines(codes, [194] * 11, counts))
-        self.assertEqual(loop_measure.check_figures(periods, 32, 65)["counts_right"], 0)
+        self.assertEqual(loop_measure.check_figures(periods, 32, 65, 38, 13.0)["counts_right"], 0)
 
     def test_step_outside_the_run_fails(self):
         periods = loop_measure.read_periods(self.lines([38] * 11, [194] * 11))
         with self.assertRaises(loop_measure.Garbled):
-            loop_measure.check_figures(periods, 32, 500)
+            loop_measure.check_figures(periods, 32, 500, 38, 13.0)
+
+    def test_start_off_lock_is_caught(self):
+        # 5 codes from the target is 65 ps at 13 ps a code: off lock; 3 codes, 39 ps, is in lock
+        fines = [194] * 11
+        for offset, in_lock in ((5, 0), (-5, 0), (3, 1), (-3, 1)):
+            codes = [38 + offset] * 5 + [30, 31, 32, 33, 34, 35]
+            periods = loop_measure.read_periods(self.lines(codes, fines))
+            self.assertEqual(loop_measure.check_figures(periods, 32, 65, 38, 13.0)["in_lock"], in_lock)
+
+    def test_saturated_start_is_off_lock(self):
+        text = self.lines([38] * 11, [194] * 11).replace("P 2 45.0000 38 0", "P 2 45.0000 38 1")
+        periods = loop_measure.read_periods(text)
+        self.assertEqual(loop_measure.check_figures(periods, 32, 65, 38, 13.0)["in_lock"], 0)
+
+
+if __name__ == "__main__":
+    unittest.main()

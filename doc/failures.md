@@ -102,8 +102,36 @@ d_cosim of the loop runs) and says so in its log. The open-loop check probe at t
 decks set xtrtol=7.
 
 ## Check run started off lock by the time step's frequency error
-At a 16 ps largest step the DCO runs 0.07% slow against a 2 ps step (3.1993 against 3.2017 GHz
-at band 5, fine 194, typical), and the loop deck with its logic stepped differently again, so the
-settled code of the behavioural run sat up to 3.6 LSB off on transistors. The check run now
-starts at the settled code less the offset that its own open-loop probe measures, and places
-the first REF edge from the probe's last DIV edge at the reference period.
+The DCO's frequency depends on the simulator's step. At band 3, fine 72, fast corner: 3.196 GHz
+at a 16 ps step and trtol 7, 3.170 GHz at 16 ps and trtol 1, 3.158 GHz at 4 ps (typical, band 5,
+fine 194: 3.1993, 3.1976 and 3.2017 GHz). The presets were measured at trtol 7, but a deck with
+XSPICE devices runs at trtol 1, so on transistors the settled code sat 15 LSB off at the fast
+corner, the check run's REF edges were placed 440 ps wrong, and its codes saturated; the check
+still read a falling code and fine code and passed. Now the presets run at trtol 1 as the loop
+does; the check starts at the settled code less the offset its own open-loop probe measures,
+with the probe's DIV edges scaled to the reference period; and the check requires every closed
+period before the step to hold an unsaturated code within 50 ps of the target.
+
+## Loop check run counted no DCO periods at the slow corner
+The logic counted DCO periods from the DCO's positive output against a level 0.1 V under vcc.
+At the slow corner the CML swing is small and that level was never crossed, so every DIV period
+read zero DCO periods. The count now takes a probe of the differential output (an ideal
+voltage-controlled source that loads nothing) against zero.
+
+## Divider counter passes the 1.32 V limit at the fast corner
+At vdd = 1.26 V, clock edges push the div678 latches' weakly kept nodes about 0.1 V past vdd;
+the divide-by-4 gate kicks by6 to -0.1 V and floating stack joints fall to -0.2 V, so about 50
+devices see 1.33 to 1.37 V for tens of picoseconds. Minimum-length keepers, a stronger by6 gate
+and joint bleeders removed every excursion, but then the gates could no longer write the
+latches, and the cell was restored. Open: flops with a clock-switched keeper loop (a TSPC
+counter, as the architecture plans).
+
+## KLU lost the divider bench's operating point
+With `.option klu` the high-code operating point failed at the slow corner and -40 C (singular
+matrix, every stepping method failed); the default solver converges there. The divider bench
+uses the default solver, at about 15% more run time.
+
+## Divider bench window too short for the counter's start-up
+With one judged period a modulus, the divide-by-24 window missed its period at the slow corner
+and 27 C, where the counter's second rise came at 30 ns. The first window now covers the
+counter's five-clock entry plus two periods of six clocks, with a margin.
