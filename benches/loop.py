@@ -360,18 +360,38 @@ def whole_form(context, preset):
     return result
 
 
-def align(div_edges, preset, period_ns=None):
-    """First REF edge so that, at the close, DIV follows REF by the target interval plus the start
-    phase error; from the DIV edges of an open-loop run of the same deck, carried on at their own
-    period or at period_ns."""
+def locked_interval(ref_edges, div_edges):
+    """Mean DIV less REF (ps) over the given REF edges (s), each paired with its nearest DIV edge."""
+    pairs = loop_measure.intervals_ps(ref_edges, div_edges)
+    if len(pairs) < 10 or len(pairs) != len(ref_edges):
+        raise Failed(f"the settling run gave {len(pairs)} REF and DIV pairs before the step, not 10")
+    return sum(interval for _, interval in pairs) / len(pairs)
+
+
+def receiver_delay(source_ns, received):
+    """Mean delay (ps) from the REF source's edges (ns) to the received REF edges (s)."""
+    if len(received) != len(source_ns):
+        raise Failed(f"{len(received)} received REF edges for {len(source_ns)} source edges")
+    delays = [(edge * 1e9 - source) * 1000.0 for source, edge in zip(source_ns, received)]
+    if not all(0 < delay < 1000 for delay in delays):
+        raise Failed(f"received REF edges {delays} ps after the source's")
+    return sum(delays) / len(delays)
+
+
+def align(div_edges, preset, period_ns=None, interval_ps=None):
+    """First REF edge so that, at the close, DIV follows REF by the interval (by default the target
+    code's) plus the start phase error; from the DIV edges of an open-loop run of the same deck,
+    carried on at their own period or at period_ns."""
     if len(div_edges) < 3:
         raise Failed("the open-loop run gave fewer than three DIV edges")
+    if interval_ps is None:
+        interval_ps = preset["target"] * preset["step_ps"]
     period = period_ns or (div_edges[-1] - div_edges[-2]) * 1e9
     close = REF_START_NS + CLOSING_EDGE * PERIOD_NS
     # the DIV edge at the close, from the last one seen, at the open-loop period
     last = div_edges[-1] * 1e9
     later = last + period * max(0, math.ceil((close - last) / period))
-    wanted = later - (preset["target"] * preset["step_ps"] + PHASE_START_PS) / 1000.0
+    wanted = later - (interval_ps + PHASE_START_PS) / 1000.0
     return wanted - CLOSING_EDGE * PERIOD_NS
 
 
@@ -386,23 +406,29 @@ def two_run_form(context, preset):
     total = CLOSING_EDGE + SETTLE_PERIODS + AFTER_PERIODS
     step_period = CLOSING_EDGE + SETTLE_PERIODS
     edges = settling_edges(REF_START_NS, total, step_period, STEP_PS)
-    periods, _, _, settle_found = run_loop(context, preset, "settle", edges, edges[-1] + PERIOD_NS, True, 0, model)
+    periods, settle_ref, settle_div, settle_found = run_loop(context, preset, "settle", edges, edges[-1] + PERIOD_NS,
+                                                             True, 0, model)
     settling = loop_measure.figures(periods, preset["step_ps"], preset["target"], MODULUS,
                                     edges[step_period] - 1.0, preset["fine"], count=False)
     before = [p for p in periods if p["closed"] >= 1 and p["t_ns"] < edges[step_period] - 1.0][-10:]
     settled_fine = sum(p["integrator"] for p in before) / len(before)
+    # the locked interval, DIV less the received REF, over the same ten periods
+    locked_interval_ps = locked_interval(settle_ref[step_period - 10:step_period], settle_div)
 
     # ten transistor periods started in lock, with a reference step of 100 ps: an open-loop probe
     # at the settled code gives the transistors' own offset from it and the DIV phase
     probe_stop = REF_START_NS + 4 * PERIOD_NS
-    _, _, div, _ = run_loop(context, dict(preset, fine=settled_fine, close=False), "check_probe",
-                            settling_edges(REF_START_NS, 4, 99, 0.0), probe_stop, False, 1)
+    probe_edges = settling_edges(REF_START_NS, 4, 99, 0.0)
+    _, probe_ref, div, _ = run_loop(context, dict(preset, fine=settled_fine, close=False), "check_probe",
+                                    probe_edges, probe_stop, False, 1)
+    receiver_ps = receiver_delay(probe_edges, probe_ref)
     period_ns = (div[-1] - div[-2]) * 1e9
     offset_lsb = (MODULUS / (period_ns * 1e-9) - preset["f_target"]) / preset["gain_hz"]
     locked = dict(preset, fine=settled_fine - offset_lsb)
     # at the corrected code the DIV edges come earlier or later in proportion to their time
     div = [edge * PERIOD_NS / period_ns for edge in div]
-    first = align(div, locked, PERIOD_NS) + PHASE_START_PS / 1000.0
+    # the check starts in lock: DIV follows the REF source by the locked interval and the receiver
+    first = align(div, locked, PERIOD_NS, locked_interval_ps + receiver_ps) + PHASE_START_PS / 1000.0
     edges = settling_edges(first, CLOSING_EDGE + CHECK_PERIODS, CLOSING_EDGE + CHECK_STEP_PERIOD, CHECK_STEP_PS)
     periods, ref, div, found = run_loop(context, locked, "check", edges, edges[-1] + PERIOD_NS, False, 1)
     check = loop_measure.check_figures(periods, MODULUS, edges[CLOSING_EDGE + CHECK_STEP_PERIOD],
@@ -410,6 +436,7 @@ def two_run_form(context, preset):
     result = {"locked": int(settling["locked"] == 1 and check["counts_right"] == 1 and check["in_lock"] == 1
                             and check["sign_right"] == 1),
               "power_mw": found["run_power_mw"], "preset_offset_lsb": offset_lsb,
+              "settle_locked_interval_ps": locked_interval_ps, "check_receiver_delay_ps": receiver_ps,
               "settle_seconds_10_periods": settle_found["seconds_10_periods"],
               "check_seconds_10_periods": found["seconds_10_periods"],
               # the whole form on transistors: its open-loop probe and its run

@@ -45,6 +45,12 @@ class Align(unittest.TestCase):
         close_div = next(d for d in (33.6 + 10.0 * k for k in range(20)) if d >= close_ref)
         self.assertAlmostEqual(close_div - close_ref, (40 * 12.5 + loop.PHASE_START_PS) / 1000, places=6)
 
+    def test_given_interval_replaces_the_target(self):
+        preset = {"target": 40, "step_ps": 12.5}
+        div = [(3.0 + 10.0 * k) * 1e-9 for k in range(4)]
+        # 75 ps more interval puts the REF edges 75 ps earlier
+        self.assertAlmostEqual(loop.align(div, preset, 10.0, 575.0), loop.align(div, preset, 10.0) - 0.075, places=9)
+
     def test_too_few_edges_fail(self):
         with self.assertRaises(loop.Failed):
             loop.align([1e-9, 11e-9], {"target": 40, "step_ps": 12.5})
@@ -84,6 +90,35 @@ class Values(unittest.TestCase):
     def test_reads_named_numbers_only(self):
         found = loop.values("t_slow = 8.4e-10\nnoise = none\n x = 3\n")
         self.assertEqual(found, {"t_slow": 8.4e-10, "x": 3.0})
+
+
+class Intervals(unittest.TestCase):
+    def test_locked_interval_is_div_less_ref(self):
+        ref = [(10.0 * k + 0.1) * 1e-9 for k in range(10)]
+        div = [(10.0 * k + 0.57) * 1e-9 for k in range(12)]
+        self.assertAlmostEqual(loop.locked_interval(ref, div), 470.0, places=6)
+        # DIV ahead of REF reads negative
+        early = [(10.0 * k - 0.2) * 1e-9 for k in range(12)]
+        self.assertAlmostEqual(loop.locked_interval(ref, early), -300.0, places=6)
+
+    def test_locked_interval_needs_ten_pairs(self):
+        ref = [(10.0 * k + 0.1) * 1e-9 for k in range(10)]
+        with self.assertRaises(loop.Failed):
+            loop.locked_interval(ref[:9], [(10.0 * k + 0.5) * 1e-9 for k in range(12)])
+        with self.assertRaises(loop.Failed):
+            loop.locked_interval(ref, [])
+
+    def test_receiver_delay(self):
+        source = [8.0, 18.0, 28.0, 38.0]
+        received = [(t + 0.103) * 1e-9 for t in source]
+        self.assertAlmostEqual(loop.receiver_delay(source, received), 103.0, places=6)
+
+    def test_receiver_delay_fails_on_missing_or_early_edges(self):
+        source = [8.0, 18.0, 28.0, 38.0]
+        with self.assertRaises(loop.Failed):
+            loop.receiver_delay(source, [(t + 0.1) * 1e-9 for t in source[:3]])
+        with self.assertRaises(loop.Failed):
+            loop.receiver_delay(source, [(t - 0.1) * 1e-9 for t in source])
 
 
 if __name__ == "__main__":

@@ -135,3 +135,23 @@ uses the default solver, at about 15% more run time.
 With one judged period a modulus, the divide-by-24 window missed its period at the slow corner
 and 27 C, where the counter's second rise came at 30 ns. The first window now covers the
 counter's five-clock entry plus two periods of six clocks, with a margin.
+
+## TDC nodes pushed past the rails
+A transient check at the fast corner (vdd 1.26 V, -40 and 125 C, the tdc bench's drive), taking
+for every sg13_lv device the largest voltage across any two terminals, found the arbiters'
+stack and dynamic nodes, the lap counters' flop nodes and the lap-window stack coupled past the
+rails by ring and clock edges, from -0.49 to 1.72 V: up to 181 of the core's 256 devices exceed
+1.32 V, worst 1.693 V. It holds with the analysis started at 20 ns and with gear integration.
+Open: static keepers or restructured stacks in the arbiters and flops.
+
+## DCO above 1.32 V when vcc comes up before vdd
+With vcc at 1.575 V and vdd at 0 there is no bias and every code is low; the DAC node na then
+sits at 1.43 V and 40 of the DCO's 68 devices exceed 1.32 V. Open: a sequencing rule or a clamp.
+
+## Check run started a receiver delay off lock
+The check run placed the REF source's edges by the target code times the step, as if the TDC
+saw the source. It sees the received REF, 103 ps later at the typical corner and 141 ps at the
+slow corner, and its codes sit a little off the ideal interval, so the check started 6 codes
+under the target (78 and 93 ps) and failed its own in-lock test. The REF source is now placed
+from the settling run's locked interval, measured between DIV and the received REF, plus the
+receiver delay that the probe measures.
