@@ -360,6 +360,14 @@ def whole_form(context, preset):
     return result
 
 
+def probe_period(div_edges):
+    """Mean DIV period (ns) of an open-loop probe, over every period after the first two edges,
+    which the counter's start leaves short; one period alone moves by the delta-sigma's dither."""
+    if len(div_edges) < 5:
+        raise Failed(f"the open-loop probe gave {len(div_edges)} DIV edges, fewer than five")
+    return (div_edges[-1] - div_edges[2]) / (len(div_edges) - 3) * 1e9
+
+
 def locked_interval(ref_edges, div_edges):
     """Mean DIV less REF (ps) over the given REF edges (s), each paired with its nearest DIV edge."""
     pairs = loop_measure.intervals_ps(ref_edges, div_edges)
@@ -422,7 +430,7 @@ def two_run_form(context, preset):
     _, probe_ref, div, _ = run_loop(context, dict(preset, fine=settled_fine, close=False), "check_probe",
                                     probe_edges, probe_stop, False, 1)
     receiver_ps = receiver_delay(probe_edges, probe_ref)
-    period_ns = (div[-1] - div[-2]) * 1e9
+    period_ns = probe_period(div)
     offset_lsb = (MODULUS / (period_ns * 1e-9) - preset["f_target"]) / preset["gain_hz"]
     locked = dict(preset, fine=settled_fine - offset_lsb)
     # at the corrected code the DIV edges come earlier or later in proportion to their time

@@ -37,10 +37,10 @@ module tdc_capture (
     .sat_hi(held_sat_hi), .sat_lo(held_sat_lo),
     .code_effective(held_code_effective), .saturated(held_saturated));
 
-  // timing exception: done rises at least 4 ns before the next REF edge (a conversion ends
-  // within 6 ns of its START), so the held result crosses into clk at a fixed phase, through
-  // the decoder, and one register stage samples it. Time the paths from done to clk as 4 ns
-  // paths with no synchroniser; the decoder then spends that window, not the filter's period.
+  // timing exception: done rises at least 2 ns before the next REF edge (a conversion ends
+  // within 8 ns of its START, the tdc_conversion limit), so the held result crosses into clk at
+  // a fixed phase, through the decoder, and one register stage samples it. Time the paths from
+  // done to clk as 2 ns paths with no synchroniser; the decoder then spends that window.
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       sample_code           <= '0;

@@ -121,5 +121,18 @@ class Intervals(unittest.TestCase):
             loop.receiver_delay(source, [(t - 0.1) * 1e-9 for t in source])
 
 
+class ProbePeriod(unittest.TestCase):
+    def test_mean_after_the_start(self):
+        # the fast corner's probe: a short start, then 9.9974, 9.9959 and 10.0092 ns
+        div = [2.701121e-09, 5.202246e-09, 1.519590e-08, 2.519330e-08, 3.518920e-08, 4.519836e-08]
+        self.assertAlmostEqual(loop.probe_period(div), (45.19836 - 15.19590) / 3, places=6)
+        # the last period alone would read 1.3 LSB off; the mean is within 0.1 ns of 10 ns
+        self.assertLess(abs(loop.probe_period(div) - 10.0), 0.001)
+
+    def test_too_few_edges_fail(self):
+        with self.assertRaises(loop.Failed):
+            loop.probe_period([2e-9, 5e-9, 15e-9, 25e-9])
+
+
 if __name__ == "__main__":
     unittest.main()

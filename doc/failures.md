@@ -155,3 +155,10 @@ slow corner, and its codes sit a little off the ideal interval, so the check sta
 under the target (78 and 93 ps) and failed its own in-lock test. The REF source is now placed
 from the settling run's locked interval, measured between DIV and the received REF, plus the
 receiver delay that the probe measures.
+
+## Check run drifted off lock at the fast corner
+The probe's offset came from its last DIV period alone, which the delta-sigma's dither and the
+step move by several ps (9.9974, 9.9959 and 10.0092 ns at the fast corner). The last one read
+1.3 LSB off, so the check started 1.3 LSB fast and its code fell by about one a period out of
+the 50 ps window. The offset now comes from the mean of every probe period after the counter's
+start.

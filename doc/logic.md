@@ -54,9 +54,10 @@ The raw TDC bits are captured with a toggle bit in a register clocked by the ris
 `done`. The TDC holds its bits for 300 ps after `done`, which covers the hold time of this
 register. The decoder (`tdc_decode`) and the saturation substitution act on this register, and one
 REF register stage samples their result on the REF edge that follows the conversion. Because every
-conversion ends within 6 ns of its START, `done` rises at least 4 ns before that edge. The crossing
+conversion ends within 8 ns of its START (the tdc_conversion limit; the tdc bench's worst is
+7.13 ns, slow corner, schematic), `done` rises at least 2 ns before that edge. The crossing
 therefore has a fixed phase and is timed, not synchronised: every path from `done` to `clk` must
-meet 4 ns, decoder included. The decoder has about 2.5 ns of that window at the slow corner.
+meet 2 ns, decoder included. The flow that times it is not built yet (signoff/pending).
 
 A REF period without a new toggle (no `done`) counts as saturated high.
 
