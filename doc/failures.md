@@ -94,12 +94,13 @@ A longer done delay also held done high on its way down, so the TDC re-armed lat
 corner (range 1.008 ns, one conversion lost). The shorter delay was kept; a done that rises late
 and falls at once would allow more hold time.
 
-## Loop runs stepped two and a half times finer than the block benches
+## Loop runs step two and a half times finer than the block benches
 ngspice lowers trtol from 7 to 1 in any circuit that holds an XSPICE device (the bridges and
 d_cosim of the loop runs) and says so in its log. The open-loop check probe at the typical corner,
-48 ns of the whole transistor deck, took 7643 time points and 316 s; with `set xtrtol=7` it takes
-3063 points and 139 s, as many points a nanosecond as the same deck without the logic. The loop
-decks set xtrtol=7.
+48 ns of the whole transistor deck, took 7643 time points and 316 s; with `set xtrtol=7` it took
+3063 points and 139 s. At trtol 7, though, the settling run's TDC (100 ps largest step) returned
+codes 12 below the others every few periods, so the loop decks stay at trtol 1, and the presets
+are measured at trtol 1 too.
 
 ## Check run started off lock by the time step's frequency error
 The DCO's frequency depends on the simulator's step. At band 3, fine 72, fast corner: 3.196 GHz
