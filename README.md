@@ -52,8 +52,8 @@ built, are listed in signoff/pending, which CI prints.
 | swing | ≥ 300 mVppd | 367.4 / 409.3 / 347.1 mVppd; 343.7 the least of 8 samples | tt / slow / fast | schematic; driver bench |
 | bias_start | ≤ 2 us | 0.059 / 0.367 / 0.034 us | tt / slow / fast | schematic; bias bench |
 | lock_tt | locked | 1: settling run locked 640 ns after the close, settled from a 250 ps REF step in 161 ns; ten transistor periods started in lock, 32 DCO periods each, a 100 ps step corrected with the right sign | tt | two-run form (doc/loop.md): settling run with behavioural DCO and dividers, check run with every block as transistors; loop bench |
-| lock_corners | locked | slow 1; fast FAST_LOCKED | slow, fast | two-run form, as above |
-| power | ≤ 40 mW | 17.52 mW | tt | schematic; the loop bench's check run, all supplies, from its third REF edge to its end |
+| lock_corners | locked | 1 at slow and at fast (a 100 ps step gives codes -6 and -11, fine -2.17 and -1.33 LSB) | slow, fast | two-run form, as above |
+| power | ≤ 40 mW | 17.52 mW (18.14 slow, 17.87 fast) | tt | schematic; the loop bench's check run, all supplies, from its third REF edge to its end |
 | model rows, model_agreement | | not built yet | | signoff/pending |
 | logic_bench, logic_cases, logic_reset, flow rows | | not built yet | | signoff/pending |
 

@@ -49,24 +49,24 @@ corrects with the right sign. power_mw is the check run's, all supplies (vdd and
 included), from its third REF edge to its end. Each figure's name says its run.
 
 ## Results
-From the CI run of 2026-12-20 (`signoff run`, whole, on a clean clone), loop bench, schematics.
+From the CI run of 2026-12-20 started at 23:41 (`signoff run`, whole, on a clean clone), loop bench, schematics.
 Settling-run figures come from behavioural DCO and dividers with refrx and TDC on transistors;
 check-run figures and power from every block on transistors.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| locked | 1 | 1 | FAST_LOCKED |
-| preset band, fine | 5, 195.81 | 9, 166.53 | FAST_PRESET |
-| preset K_DCO, MHz/LSB | 1.827 | 1.472 | FAST_K |
-| preset step, ps; target code; G | 13.10; 38; 0.436 | 18.68; 27; 0.246 | FAST_STEP |
-| settle_lock_ns (close to lock flag) | 640 | 640 | FAST_LOCKNS |
-| settle_step_peak_ps (250 ps step) | 248.9 | 242.8 | FAST_PEAK |
-| settle_settle_ns | 161.1 | 131.2 | FAST_SETTLE |
-| settle_error_tail_ps | 26.2 | 18.7 | FAST_TAIL |
-| settle_preset_offset_lsb | 0.06 | 0.02 | FAST_SOFF |
-| preset_offset_lsb (transistors at the settled code) | 1.98 | 2.19 | FAST_OFF |
-| settle_locked_interval_ps; check_receiver_delay_ps | 470.0; 103.1 | 474.6; 140.5 | FAST_LI |
-| check_counts_right; check_in_lock | 1; 1 | 1; 1 | FAST_CIN |
-| check_code_step (100 ps step); check_correction_lsb | -6.67; -1.33 | -6.33; -2.17 | FAST_CSTEP |
-| power_mw | 17.52 | 18.14 | FAST_POWER |
-| seconds for ten periods: settling run; check run | 90; 509 | 76; 434 | FAST_SECONDS |
+| locked | 1 | 1 | 1 |
+| preset band, fine | 5, 195.81 | 9, 166.53 | 3, 86.99 |
+| preset K_DCO, MHz/LSB | 1.827 | 1.472 | 2.268 |
+| preset step, ps; target code; G | 13.10; 38; 0.436 | 18.68; 27; 0.246 | 9.25; 54; 0.766 |
+| settle_lock_ns (close to lock flag) | 640 | 640 | 670 |
+| settle_step_peak_ps (250 ps step) | 248.9 | 242.8 | 249.8 |
+| settle_settle_ns | 161.1 | 131.2 | 181.1 |
+| settle_error_tail_ps | 26.2 | 18.7 | 9.3 |
+| settle_preset_offset_lsb | 0.06 | 0.02 | 0.05 |
+| preset_offset_lsb (transistors at the settled code) | 2.08 | 2.37 | -0.12 |
+| settle_locked_interval_ps; check_receiver_delay_ps | 470.0; 103.1 | 474.6; 140.5 | 486.1; 79.2 |
+| check_counts_right; check_in_lock | 1; 1 | 1; 1 | 1; 1 |
+| check_code_step (100 ps step); check_correction_lsb | -6.00; -1.00 | -6.00; -2.17 | -11.00; -1.33 |
+| power_mw | 17.52 | 18.14 | 17.87 |
+| seconds for ten periods: settling run; check run | 70; 469 | 60; 401 | 85; 606 |

@@ -15,5 +15,5 @@ from the schematics unless the line says otherwise.
 | R7 frozen code biases open-loop slopes | logic bench, G measured at whole and half codes | comes with the gain calibration and the logic bench (signoff/pending) |
 | R8 band overlap at the top band | row dco_overlap: ten unit cells and a fine full scale of two cells | met: least overlap 6.00% (slow, -40 C) over the three corners at -40, 27 and 125 C |
 | R9 DCO following the absolute bias | rows dco_bottom, dco_top, dco_overlap at -40, 27 and 125 C at every corner | met: highest f_bottom 2.224 GHz (fast, -40 C), lowest f_top 3.423 GHz (slow, 125 C) |
-| R10 transistor loop off its preset | loop bench: settles from its own preset, then the reference steps by 250 ps | met at tt and slow in the CI run of 2026-12-20 (two-run form: the settling run settles from its preset, locks 640 ns after the close, and settles from the 250 ps step in 161 and 131 ns; the check run starts in lock on transistors at the settled code less the offset it measures, 1.98 and 2.19 LSB); fast: FAST_R10; the model's part (model_agreement) comes with the model |
-| R11 CI time | doc/ci_time.md: core-minutes of each bench against the budget of the architecture | over the aim: the block benches take about 18 minutes of wall time and the loop's three runs up to 50 more, 71 minutes in all (the check run costs 434 to 509 s for ten transistor periods at trtol 1); details in doc/ci_time.md |
+| R10 transistor loop off its preset | loop bench: settles from its own preset, then the reference steps by 250 ps | met at tt, slow and fast in the CI run of 2026-12-20 started at 23:41 (two-run form: the settling run settles from its preset, locks 640 to 670 ns after the close, and settles from the 250 ps step in 161, 131 and 181 ns; the check run starts in lock on transistors at the settled code less the offset it measures, 2.08, 2.37 and -0.12 LSB); the model's part (model_agreement) comes with the model |
+| R11 CI time | doc/ci_time.md: core-minutes of each bench against the budget of the architecture | over the aim: the block benches take about 18 minutes of wall time and the loop's three runs up to 39 more, 60 minutes in all (the check run costs 434 to 509 s for ten transistor periods at trtol 1); details in doc/ci_time.md |
