@@ -32,7 +32,7 @@ CHECK_STEP_PS = 100.0         # the reference step of the ten transistor periods
 STEP = "16p"                  # the largest time step of every deck with the DCO on transistors
 SETTLE_STEP = "100p"          # the same, for the settling run, whose fastest nets are the TDC's
 REF_START_NS = 8.0            # first REF edge; the registers are written before it
-CLOSE_EDGE = 1                # REF edges before the fine code's fraction is written
+CLOSE_EDGE = 1                # REF edges before the write that closes the loop
 CLOSING_EDGE = 4              # REF edge at which the loop has closed (the write takes 3)
 PHASE_START_PS = 60.0         # phase error at the close, ahead of the target
 SETTLE_PERIODS = 72           # REF periods from the close to the reference step
@@ -348,8 +348,9 @@ def whole_form(context, preset):
     folder = context["folder"]
     probe_stop = REF_START_NS + 4 * PERIOD_NS
     edges = settling_edges(REF_START_NS, 4, 99, 0.0)
-    _, _, div, _ = run_loop(context, dict(preset, close=False), "whole_probe", edges, probe_stop, False, 0)
-    first = align(div, preset)
+    _, probe_ref, div, _ = run_loop(context, dict(preset, close=False), "whole_probe", edges, probe_stop, False, 0)
+    # the TDC sees the received REF: the source leads it by the receiver's delay
+    first = align(div, preset, None, preset["target"] * preset["step_ps"] + receiver_delay(edges, probe_ref))
     total = CLOSING_EDGE + SETTLE_PERIODS + AFTER_PERIODS
     step_period = CLOSING_EDGE + SETTLE_PERIODS
     edges = settling_edges(first, total, step_period, STEP_PS)
