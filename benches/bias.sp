@@ -19,6 +19,9 @@ xd3 d3 d3 0 0 sg13_lv_nmos w=2u l=1u ng=1
 xd4 d4 d4 0 0 sg13_lv_nmos w=2u l=1u ng=1
 
 .control
+* voltage stress of every sg13_lv device over both runs (doc/stress.md)
+listing e > stress.lst
+
 * one run for each ramp, so that neither sees the other's breakpoints. the start time is the
 * last rise through 90% of the settled current, counted from the end of the ramp; results
 * pass between runs as variables, since each tran starts a new plot
@@ -31,6 +34,8 @@ foreach ramp 10n 100u
   set tstop = "$&tstop"
   set settle = "$&settle"
   tran 2n {$tstop} 0 50n
+  write stress.raw
+  shell python3 $ROOT/benches/stress.py add
   foreach output 1 2 3 4
     meas tran settled find i(vsense{$output}) at={$settle}
     let threshold = 0.9*settled
@@ -63,5 +68,6 @@ echo "i_ua = $&i_ua"
 echo "i_drv_ua = $&i_drv_ua"
 echo "ir_mv = $&ir_mv"
 echo "power_mw = $&power_mw"
+shell python3 $ROOT/benches/stress.py report
 .endc
 .end
