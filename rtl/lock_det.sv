@@ -1,32 +1,34 @@
 module lock_det (
-  input  logic              clk,
-  input  logic              rst_n,
-  input  logic              closed,
-  input  logic signed [8:0] error,
-  input  logic              saturated,
-  input  logic              lol_clear,
-  output logic              lock,
-  output logic              lol
+  input  logic               clk,
+  input  logic               rst_n,
+  input  logic               enable,
+  input  logic               hold,
+  input  logic signed [12:0] error,
+  input  logic               saturated,
+  input  logic [12:0]        lock_window,
+  input  logic [12:0]        loss_window,
+  input  logic               lol_clear,
+  output logic               lock,
+  output logic               lol
 );
-  localparam logic [7:0] LOCK_WINDOW       = 8'd4;
-  localparam logic [7:0] LOSS_WINDOW       = 8'd24;
   localparam logic [5:0] LOCK_PERIODS      = 6'd63;
   localparam logic [3:0] LOSS_PERIODS      = 4'd15;
   localparam logic [1:0] SATURATED_PERIODS = 2'd3;
 
-  logic [7:0] magnitude;
-  logic       near, far, loss;
-  logic [5:0] near_count;
-  logic [3:0] far_count;
-  logic [1:0] saturated_count;
+  logic [12:0] magnitude;
+  logic        near, far, loss;
+  logic [5:0]  near_count;
+  logic [3:0]  far_count;
+  logic [1:0]  saturated_count;
 
-  assign magnitude = error < 0 ? 8'(-error) : 8'(error);
-  assign near      = !saturated && magnitude <= LOCK_WINDOW;
-  assign far       = saturated || magnitude > LOSS_WINDOW;
+  // windows in sixteenths of a code, set from 40 ps and 250 ps by the step as the target is
+  assign magnitude = error < 0 ? 13'(-error) : 13'(error);
+  assign near      = !saturated && magnitude <= lock_window;
+  assign far       = saturated || magnitude > loss_window;
 
   // counts hold the periods before this one, so the last period of a run completes it
-  assign loss = lock && ((saturated && saturated_count == SATURATED_PERIODS)
-                      || (far && far_count == LOSS_PERIODS));
+  assign loss = lock && !hold && ((saturated && saturated_count == SATURATED_PERIODS)
+                               || (far && far_count == LOSS_PERIODS));
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -39,12 +41,12 @@ module lock_det (
       if (loss)           lol <= 1'b1;
       else if (lol_clear) lol <= 1'b0;
 
-      if (!closed) begin
+      if (!enable) begin
         lock            <= 1'b0;
         near_count      <= '0;
         far_count       <= '0;
         saturated_count <= '0;
-      end else begin
+      end else if (!hold) begin
         if (!near)                           near_count <= '0;
         else if (near_count != LOCK_PERIODS) near_count <= near_count + 1'b1;
 

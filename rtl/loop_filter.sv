@@ -2,56 +2,85 @@ module loop_filter #(
   parameter logic [3:0]  RESET_BAND = 4'd4,
   parameter logic [23:0] RESET_FINE = 24'h80_0000
 ) (
-  input  logic              clk,
-  input  logic              rst_n,
-  input  logic              loop_enable,
-  input  logic              gains_current,
-  input  logic              gear_auto,
-  input  logic              gear_override_enable,
-  input  logic              gear_override,
-  input  logic              fine_override_enable,
-  input  logic [23:0]       fine_override,
-  input  logic [19:0]       proportional_acquisition,
-  input  logic [23:0]       integral_acquisition,
-  input  logic [19:0]       proportional_tracking,
-  input  logic [23:0]       integral_tracking,
-  input  logic [27:0]       proportional_acquisition_offset,
-  input  logic [31:0]       integral_acquisition_offset,
-  input  logic [27:0]       proportional_tracking_offset,
-  input  logic [31:0]       integral_tracking_offset,
-  input  logic [6:0]        code_effective,
-  input  logic signed [8:0] error,
-  input  logic              saturated,
-  input  logic [3:0]        band,
-  output logic              closed,
-  output logic              gear,
-  output logic [23:0]       fine_average,
-  output logic [7:0]        fine,
-  output logic [9:0]        dco_u,
-  output logic [6:0]        dco_s
+  input  logic               clk,
+  input  logic               rst_n,
+
+  // loop state and gear
+  input  logic               close_request,
+  input  logic               gains_current,
+  input  logic               gear_auto,
+  input  logic               gear_sequenced,
+  input  logic               gear_request,
+  input  logic               gear_override_enable,
+  input  logic               gear_override,
+
+  // open-loop codes: the fine override, a step about the held value, a direct code, a load
+  input  logic               fine_override_enable,
+  input  logic [23:0]        fine_override,
+  input  logic signed [7:0]  offset,
+  input  logic               direct,
+  input  logic [3:0]         direct_band,
+  input  logic [7:0]         direct_code,
+  input  logic               load,
+  input  logic [3:0]         load_band,
+  input  logic [23:0]        load_fine,
+
+  // residual at the fine code's MSB switch, Q5.8 LSB, and band moves
+  input  logic signed [13:0] residual,
+  input  logic               residual_apply,
+  input  logic               drift_enable,
+  input  logic               band_override_enable,
+  input  logic [3:0]         band_override,
+
+  // gains
+  input  logic [19:0]        proportional_acquisition,
+  input  logic [23:0]        integral_acquisition,
+  input  logic [19:0]        proportional_tracking,
+  input  logic [23:0]        integral_tracking,
+  input  logic [27:0]        proportional_acquisition_offset,
+  input  logic [31:0]        integral_acquisition_offset,
+  input  logic [27:0]        proportional_tracking_offset,
+  input  logic [31:0]        integral_tracking_offset,
+
+  // phase error: the code, and the error in sixteenths of a code
+  input  logic [6:0]         code_effective,
+  input  logic signed [12:0] error,
+  input  logic               saturated,
+
+  output logic               closed,
+  output logic               gear,
+  output logic [3:0]         band,
+  output logic signed [13:0] residual_used,
+  output logic               high_side,
+  output logic [23:0]        fine_average,
+  output logic [7:0]         fine,
+  output logic [9:0]         dco_u,
+  output logic [6:0]         dco_s
 );
-  localparam logic       ACQUISITION   = 1'b0;
-  localparam logic       TRACKING      = 1'b1;
-  localparam int         SETTLED       = 32;
-  localparam logic [7:0] GEAR_WINDOW   = 8'd2;
-  localparam logic [7:0] SETTLE_WINDOW = 8'd4;
+  localparam logic        ACQUISITION   = 1'b0;
+  localparam logic        TRACKING      = 1'b1;
+  localparam int          SETTLED       = 32;
+  localparam logic [12:0] GEAR_WINDOW   = 13'd32;
+  localparam logic [12:0] SETTLE_WINDOW = 13'd64;
 
   // gear and loop state
-  logic       closed_next;
-  logic       gear_wanted, gear_next;
-  logic [5:0] settle_count;
-  logic [7:0] magnitude;
+  logic        closed_next;
+  logic        gear_wanted, gear_next;
+  logic [5:0]  settle_count;
+  logic [12:0] magnitude;
 
-  assign magnitude   = error < 0 ? 8'(-error) : 8'(error);
-  assign closed_next = loop_enable && !fine_override_enable && (closed || gains_current);
+  assign magnitude   = error < 0 ? 13'(-error) : 13'(error);
+  assign closed_next = close_request && !fine_override_enable && !direct && (closed || gains_current);
 
   // bumpless: the integrator is left alone and the gear moves only at small error
   always_comb
     if (gear_override_enable)                           gear_wanted = gear_override;
+    else if (gear_sequenced)                            gear_wanted = gear_request;
     else if (gear_auto && settle_count == SETTLED[5:0]) gear_wanted = TRACKING;
     else                                                gear_wanted = gear;
 
-  assign gear_next = !closed ? (gear_override_enable ? gear_override : ACQUISITION)
+  assign gear_next = !closed ? (gear_override_enable ? gear_override
+                                : gear_sequenced ? gear_request : ACQUISITION)
                    : (!saturated && magnitude <= GEAR_WINDOW) ? gear_wanted : gear;
 
   always_ff @(posedge clk or negedge rst_n)
@@ -97,19 +126,16 @@ module loop_filter #(
       integral_offset     <= integral_acquisition_offset;
     end
 
-  // integrator in Q8.24; the fine code in Q8.16 takes the proportional term and the
-  // delta-sigma accumulator in one sum, so the error passes a single adder tree
-  logic signed [34:0] integrator_sum;
+  // integrator in Q8.24 of the linear fine value (sub-DAC LSBs above the band's cells, the MSB
+  // cell counted at its measured size); the register keeps the sum unclamped, and the clamp
+  // acts as it is read, away from the error path
+  logic signed [34:0] integrator_sum, integrator_next;
   logic        [31:0] integrator, base;
   logic        [26:0] proportional_product;
   logic        [30:0] integral_product;
-  logic        [7:0]  accumulator;
   logic signed [30:0] fine_sum;
-  logic        [7:0]  code;
-  logic        [9:0]  units;
+  logic        [3:0]  band_register;
 
-  // the integrator register keeps the sum unclamped; the clamp acts as it is read, away
-  // from the error path
   assign integrator = integrator_sum < 0 ? '0
                     : integrator_sum > 35'sh0_FFFF_FFFF ? '1 : integrator_sum[31:0];
   assign base       = !closed && fine_override_enable ? {fine_override, 8'b0} : integrator;
@@ -117,28 +143,98 @@ module loop_filter #(
   assign proportional_product = code_effective * proportional;
   assign integral_product     = code_effective * integral;
   assign fine_sum = $signed({7'b0, base[31:8]}) + $signed({4'b0, proportional_product})
-                  - $signed({3'b0, proportional_offset}) + $signed({15'b0, accumulator, 8'b0});
+                  - $signed({3'b0, proportional_offset})
+                  + (closed ? 31'sd0 : 31'(offset) <<< 16);
 
-  // clamp at the rails until drift tracking moves the band
-  assign code         = fine_sum < 0 ? '0 : fine_sum > 31'sh0FF_FFFF ? '1 : fine_sum[23:16];
-  assign units        = ((10'b1 << band) - 10'b1) | (code[7] ? 10'b1 << band : 10'b0);
+  // first-order delta-sigma on the DAC's own levels: code c gives c below the MSB switch and
+  // c + residual above it, and the error of each level is carried to the next period. Where both
+  // sides can serve the value (a negative residual) the side in use is kept, so dither about the
+  // switch does not toggle the MSB handover; a rail clears the carried error.
+  logic        [12:0] carry;
+  logic signed [23:0] wanted, above;
+  logic               low_fits, high_fits, high_next, rail;
+  logic        [7:0]  code;
+  logic signed [23:0] level;
+
+  assign wanted    = 24'(fine_sum >>> 8) + $signed({11'b0, carry});
+  assign above     = wanted - 24'(residual_used);
+  assign low_fits  = wanted < 24'sd32768;
+  assign high_fits = above >= 24'sd32768;
+  assign high_next = low_fits && high_fits ? high_side : high_fits;
+
+  logic [7:0] code_above, code_below;
+
+  assign code_above = above >= 24'sd65536 ? 8'd255 : above[15:8];
+  assign code_below = wanted < 0 ? 8'd0 : !low_fits ? 8'd127 : {1'b0, wanted[14:8]};
+  assign code       = high_next ? code_above : code_below;
+  assign rail       = high_next ? above >= 24'sd65536 : wanted < 0;
+
+  assign level = high_next ? $signed({8'b0, code, 8'b0}) + 24'(residual_used)
+                           : $signed({8'b0, code, 8'b0});
+
+  // band moves: past 223 the band goes up and the fine value down by a cell, under 32 the
+  // reverse; the DAC code moves by exactly 128, since the cell changes role and not current
+  localparam logic [31:0] MOVE_UP   = 32'hDF00_0000;
+  localparam logic [31:0] MOVE_DOWN = 32'h2000_0000;
+
+  logic               move_up, move_down;
+  logic signed [34:0] handover;
+
+  assign move_up   = drift_enable && closed && gear == TRACKING && !band_override_enable
+                  && band_register < 4'd9 && integrator > MOVE_UP;
+  assign move_down = drift_enable && closed && gear == TRACKING && !band_override_enable
+                  && band_register > 4'd0 && integrator < MOVE_DOWN;
+  assign handover  = 35'sd2147483648 + (35'(residual_used) <<< 16);
+
+  always_comb begin
+    integrator_next = $signed({3'b0, base}) + $signed({4'b0, integral_product})
+                    - $signed({3'b0, integral_offset});
+    if (move_up)        integrator_next = integrator_next - handover;
+    else if (move_down) integrator_next = integrator_next + handover;
+  end
+
+  assign band         = band_override_enable ? (band_override > 4'd9 ? 4'd9 : band_override) : band_register;
   assign fine_average = integrator[31:8];
 
   localparam logic [9:0] RESET_UNITS = 10'((11'b1 << (RESET_BAND + RESET_FINE[23])) - 1'b1);
 
+  logic [3:0] band_out;
+  logic [7:0] code_out;
+
+  assign band_out = direct ? direct_band : band;
+  assign code_out = direct ? direct_code : code;
+
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       integrator_sum <= $signed({3'b0, RESET_FINE, 8'b0});
-      accumulator    <= '0;
+      band_register  <= RESET_BAND;
+      residual_used  <= '0;
+      high_side      <= RESET_FINE[23];
+      carry          <= '0;
       fine           <= RESET_FINE[23:16];
       dco_u          <= RESET_UNITS;
       dco_s          <= RESET_FINE[22:16];
     end else begin
-      integrator_sum <= $signed({3'b0, base}) + $signed({4'b0, integral_product})
-                      - $signed({3'b0, integral_offset});
-      accumulator    <= fine_sum[15:8];
-      fine           <= code;
-      dco_u          <= units;
-      dco_s          <= code[6:0];
+      if (load) begin
+        integrator_sum <= $signed({3'b0, load_fine, 8'b0});
+        band_register  <= load_band;
+        high_side      <= load_fine[23];
+        carry          <= '0;
+      end else if (residual_apply) begin
+        // a new residual moves the levels above the switch, so the value held there moves
+        // with it and the current stays
+        residual_used <= residual;
+        if (high_side)
+          integrator_sum <= $signed({3'b0, integrator}) + ((35'(residual) - 35'(residual_used)) <<< 16);
+      end else if (!direct) begin
+        integrator_sum <= integrator_next;
+        if (move_up)   band_register <= band_register + 1'b1;
+        if (move_down) band_register <= band_register - 1'b1;
+        high_side <= high_next;
+        carry     <= rail ? '0 : 13'(wanted - level);
+      end
+      fine  <= code_out;
+      dco_u <= ((10'b1 << band_out) - 10'b1) | (code_out[7] ? 10'b1 << band_out : 10'b0);
+      dco_s <= code_out[6:0];
     end
 endmodule

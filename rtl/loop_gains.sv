@@ -7,7 +7,7 @@ module loop_gains #(
   input  logic        rst_n,
   input  logic [15:0] gain,
   input  logic [1:0]  bandwidth,
-  input  logic [7:0]  target,
+  input  logic [11:0] target,
   output logic [19:0] proportional_acquisition,
   output logic [23:0] integral_acquisition,
   output logic [19:0] proportional_tracking,
@@ -16,7 +16,7 @@ module loop_gains #(
   output logic [31:0] integral_acquisition_offset,
   output logic [27:0] proportional_tracking_offset,
   output logic [31:0] integral_tracking_offset,
-  output logic [7:0]  target_used,
+  output logic [11:0] target_used,
   output logic        current
 );
   // alpha + rho and rho in Q0.24 (z-domain design with two periods of latency, zeta 1.5)
@@ -63,14 +63,14 @@ module loop_gains #(
   logic        mismatch, start, launch, last;
   logic [15:0] gain_done;
   logic [1:0]  bandwidth_done;
-  logic [7:0]  target_done;
+  logic [11:0] target_done;
   logic [1:0]  term, dividing;
-  logic [1:0]  pair;
+  logic [2:0]  pair;
   logic        busy;
   logic [23:0] numerator;
   logic [27:0] quotient;
   logic [23:0] field, field_held;
-  logic [31:0] product, product_next;
+  logic [35:0] product, product_next;
 
   assign mismatch = gain != gain_done || bandwidth != bandwidth_done || target != target_done;
   assign current  = state == IDLE && !mismatch;
@@ -88,9 +88,10 @@ module loop_gains #(
 
   assign field = term[0] ? integral_field(quotient) : {4'b0, quotient[27:8]};
 
-  // the product with the target, two bits a clock
-  assign product_next = (product << 2) + field_held * 32'(target_done[2 * pair +: 2]);
-  assign last         = state == MULTIPLY && pair == 2'd0;
+  // the product with the target (Q8.4), two bits a clock; the target's fraction bits leave
+  // the product four bits to the right
+  assign product_next = (product << 2) + 36'(field_held) * 36'(target_done[2 * pair +: 2]);
+  assign last         = state == MULTIPLY && pair == 3'd0;
   assign start        = launch || (last && term != 2'd3 && !mismatch);
 
   always_ff @(posedge clk or negedge rst_n)
@@ -99,7 +100,7 @@ module loop_gains #(
       launch         <= 1'b0;
       gain_done      <= GAIN_START;
       bandwidth_done <= BANDWIDTH_START;
-      target_done    <= TARGET_START;
+      target_done    <= {TARGET_START, 4'b0};
       term           <= '0;
       pair           <= '0;
       product        <= '0;
@@ -120,7 +121,7 @@ module loop_gains #(
           if (mismatch)                state <= IDLE;
           else if (!launch && !busy) begin
             state      <= MULTIPLY;
-            pair       <= 2'd3;
+            pair       <= 3'd5;
             product    <= '0;
             field_held <= field;
           end
@@ -139,7 +140,7 @@ module loop_gains #(
   // each gain changes on the same edge as its product with the target
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      target_used                     <= TARGET_START;
+      target_used                     <= {TARGET_START, 4'b0};
       proportional_acquisition        <= START_PROPORTIONAL_ACQUISITION;
       integral_acquisition            <= START_INTEGRAL_ACQUISITION;
       proportional_tracking           <= START_PROPORTIONAL_TRACKING;
@@ -150,11 +151,11 @@ module loop_gains #(
       integral_tracking_offset        <= 32'(START_INTEGRAL_TRACKING * TARGET_START);
     end else if (last)
       case (term)
-        2'd0: {proportional_acquisition, proportional_acquisition_offset} <= {field_held[19:0], product_next[27:0]};
-        2'd1: {integral_acquisition, integral_acquisition_offset}         <= {field_held, product_next};
-        2'd2: {proportional_tracking, proportional_tracking_offset}       <= {field_held[19:0], product_next[27:0]};
+        2'd0: {proportional_acquisition, proportional_acquisition_offset} <= {field_held[19:0], product_next[31:4]};
+        2'd1: {integral_acquisition, integral_acquisition_offset}         <= {field_held, product_next[35:4]};
+        2'd2: {proportional_tracking, proportional_tracking_offset}       <= {field_held[19:0], product_next[31:4]};
         default: begin
-          {integral_tracking, integral_tracking_offset} <= {field_held, product_next};
+          {integral_tracking, integral_tracking_offset} <= {field_held, product_next[35:4]};
           target_used <= target_done;
         end
       endcase

@@ -23,6 +23,9 @@ module regs #(
   // control
   output logic        loop_enable,
   output logic        gear_auto,
+  output logic        sequence_enable,
+  output logic        step_track,
+  output logic        restart,
   output logic [1:0]  rate,
   output logic [1:0]  bandwidth,
   output logic        lol_clear,
@@ -48,15 +51,23 @@ module regs #(
   input  logic        closed,
   input  logic        gear,
   input  logic        gains_current,
+  input  logic [3:0]  state,
+  input  logic [3:0]  fail_cause,
   input  logic [3:0]  band,
   input  logic [23:0] integrator,
   input  logic [7:0]  fine,
   input  logic [15:0] gain,
   input  logic [15:0] step,
   input  logic [15:0] kdco,
-  input  logic [7:0]  target,
+  input  logic [11:0] target,
   input  logic [4:0]  lap_limit,
-  input  logic [7:0]  code
+  input  logic [7:0]  code,
+  input  logic [12:0] lock_window,
+  input  logic [12:0] loss_window,
+  input  logic signed [13:0] residual,
+  input  logic signed [15:0] frozen_offset,
+  input  logic [12:0] count_slow,
+  input  logic [12:0] count_fast
 );
   localparam logic [7:0] CONTROL         = 8'h00;
   localparam logic [7:0] STATUS          = 8'h04;
@@ -72,10 +83,16 @@ module regs #(
   localparam logic [7:0] STEP            = 8'h2C;
   localparam logic [7:0] KDCO            = 8'h30;
   localparam logic [7:0] TDC             = 8'h34;
+  localparam logic [7:0] WINDOWS         = 8'h38;
+  localparam logic [7:0] RESIDUAL        = 8'h3C;
+  localparam logic [7:0] COUNTS          = 8'h40;
 
   logic        write;
   logic        writable, readable;
   logic [31:0] read_data;
+  logic [31:0] tdc_word;
+
+  assign tdc_word = {4'b0, target[3:0], code, 3'b0, lap_limit, target[11:4]};
 
   assign write  = psel && penable && pwrite && writable;
   assign pready = 1'b1;
@@ -85,8 +102,10 @@ module regs #(
     readable  = 1'b1;
     read_data = '0;
     case (paddr)
-      CONTROL:         read_data = {22'b0, bandwidth, 2'b0, rate, 2'b0, gear_auto, loop_enable};
-      STATUS:          read_data = {26'b0, !gains_current, gear, closed, cal_fail, lol, lock};
+      CONTROL:         read_data = {22'b0, bandwidth, 2'b0, rate, step_track, sequence_enable,
+                                    gear_auto, loop_enable};
+      STATUS:          read_data = {16'b0, fail_cause, state, 2'b0, !gains_current, gear, closed,
+                                    cal_fail, lol, lock};
       BAND_OVERRIDE:   read_data = {band_override_enable, 27'b0, band_override};
       FINE_OVERRIDE:   read_data = {fine_override_enable, 7'b0, fine_override};
       GAIN_OVERRIDE:   read_data = {gain_override_enable, 15'b0, gain_override};
@@ -98,7 +117,10 @@ module regs #(
       GAIN:            begin read_data = {16'b0, gain};                        writable = 1'b0; end
       STEP:            begin read_data = {16'b0, step};                        writable = 1'b0; end
       KDCO:            begin read_data = {16'b0, kdco};                        writable = 1'b0; end
-      TDC:             begin read_data = {8'b0, code, 3'b0, lap_limit, target}; writable = 1'b0; end
+      TDC:             begin read_data = tdc_word;                               writable = 1'b0; end
+      WINDOWS:         begin read_data = {3'b0, loss_window, 3'b0, lock_window};   writable = 1'b0; end
+      RESIDUAL:        begin read_data = {frozen_offset, 16'(residual)};          writable = 1'b0; end
+      COUNTS:          begin read_data = {3'b0, count_fast, 3'b0, count_slow};     writable = 1'b0; end
       default:         begin writable = 1'b0; readable = 1'b0; end
     endcase
   end
@@ -107,10 +129,16 @@ module regs #(
   assign pslverr   = psel && penable && (pwrite ? !writable : !readable);
   assign lol_clear = write && paddr == STATUS && pwdata[1];
 
+  // a new rate reruns the sequence; setting SEQUENCE starts it from the sequencer's idle state
+  assign restart   = write && paddr == CONTROL && pwdata[2] && sequence_enable
+                  && pwdata[5:4] != 2'd3 && pwdata[5:4] != rate;
+
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       loop_enable            <= 1'b0;
       gear_auto              <= 1'b1;
+      sequence_enable        <= 1'b1;
+      step_track             <= 1'b1;
       rate                   <= 2'd2;
       bandwidth              <= 2'd1;
       band_override_enable   <= 1'b0;
@@ -128,8 +156,10 @@ module regs #(
     end else if (write) begin
       case (paddr)
         CONTROL: begin
-          loop_enable <= pwdata[0];
-          gear_auto   <= pwdata[1];
+          loop_enable     <= pwdata[0];
+          gear_auto       <= pwdata[1];
+          sequence_enable <= pwdata[2];
+          step_track      <= pwdata[3];
           if (pwdata[5:4] != 2'd3) rate <= pwdata[5:4];
           bandwidth   <= pwdata[9:8];
         end

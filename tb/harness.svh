@@ -15,7 +15,9 @@
   wire  [31:0] prdata;
   wire         pready, pslverr;
   wire  [4:0]  tdc_lim;
-  wire         tdc_cal;
+  wire         tdc_cal, tdc_win;
+  logic [12:0] cnt_s = '0;
+  logic [12:0] cnt_f = '0;
   wire  [9:0]  dco_u;
   wire  [6:0]  dco_s;
   wire  [1:0]  div_m;
@@ -43,7 +45,13 @@
   localparam logic [7:0] STEP            = 8'h2C;
   localparam logic [7:0] KDCO            = 8'h30;
   localparam logic [7:0] TDC             = 8'h34;
+  localparam logic [7:0] WINDOWS         = 8'h38;
+  localparam logic [7:0] RESIDUAL        = 8'h3C;
+  localparam logic [7:0] COUNTS          = 8'h40;
   localparam logic [31:0] ENABLE         = 32'h8000_0000;
+
+  // CONTROL with the sequencer off: the loop follows LOOP_ENABLE and the overrides
+  localparam logic [31:0] MANUAL         = 32'h0000_0122;
 
   // checks
   int failures = 0;
@@ -73,12 +81,15 @@
     #1;
   endtask
 
-  task automatic reset_dut();
+  // the sequencer starts from reset; tests of the loop alone turn it off first, long before it
+  // leaves its bias wait of 200 periods
+  task automatic reset_dut(input bit sequenced = 1'b0);
     rst_n = 1'b0;
     edges(3);
     rst_n = 1'b1;
-    edges(50);
-    check(dut.gains_current === 1'b1, "gains current 50 periods after reset");
+    edges(20);
+    check(dut.gains_current === 1'b1, "gains current 20 periods after reset");
+    if (!sequenced) apb_write(CONTROL, MANUAL);
   endtask
 
   // apb3 master, two periods a transfer

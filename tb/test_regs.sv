@@ -2,14 +2,16 @@
 module test_regs;
   `include "harness.svh"
 
-  logic [7:0]  addresses[14];
-  logic [31:0] resets[14];
-  logic [31:0] writable[14];
-  string       names[14];
+  localparam int REGISTERS = 17;
+
+  logic [7:0]  addresses[REGISTERS];
+  logic [31:0] resets[REGISTERS];
+  logic [31:0] writable[REGISTERS];
+  string       names[REGISTERS];
   logic [31:0] previous;
   int          waited;
 
-  localparam int GAIN_PERIODS = 78;
+  localparam int GAIN_PERIODS = 86;
 
   task automatic describe(input int index, input logic [7:0] address, input logic [31:0] reset,
                           input logic [31:0] fields, input string name);
@@ -33,8 +35,9 @@ module test_regs;
   endtask
 
   initial begin
-    describe(0,  8'h00, 32'h0000_0122, 32'h0000_0333, "control");
-    describe(1,  8'h04, 32'h0000_0000, 32'h0000_0000, "status");
+    // status reads the sequencer in its bias wait (state 1) until it is turned off
+    describe(0,  8'h00, 32'h0000_012E, 32'h0000_033F, "control");
+    describe(1,  8'h04, 32'h0000_0100, 32'h0000_0000, "status");
     describe(2,  8'h08, 32'h0000_0004, 32'h8000_000F, "band override");
     describe(3,  8'h0C, 32'h0080_0000, 32'h80FF_FFFF, "fine override");
     describe(4,  8'h10, 32'h0000_1333, 32'h8000_FFFF, "gain override");
@@ -47,12 +50,17 @@ module test_regs;
     describe(11, 8'h2C, 32'h0000_0000, 32'h0000_0000, "step");
     describe(12, 8'h30, 32'h0000_0000, 32'h0000_0000, "kdco");
     describe(13, 8'h34, 32'h00FF_0E2A, 32'h0000_0000, "tdc");
+    describe(14, 8'h38, 32'h0150_0035, 32'h0000_0000, "windows");
+    describe(15, 8'h3C, 32'h0000_0000, 32'h0000_0000, "residual");
+    describe(16, 8'h40, 32'h0000_0000, 32'h0000_0000, "counts");
 
-    reset_dut();
+    reset_dut(1'b1);
 
-    // reset values
-    for (int index = 0; index < 14; index++)
+    // reset values, read within the sequencer's bias wait
+    for (int index = 0; index < REGISTERS; index++)
       expect_read(addresses[index], resets[index], {names[index], " at reset"});
+    apb_write(CONTROL, MANUAL);
+    expect_read(STATUS, 32'h0, "status with the sequencer off");
 
     // every writable field takes ones and zeros, reserved bits read zero
     for (int index = 2; index < 8; index++) begin
@@ -68,7 +76,7 @@ module test_regs;
 
     // control: rate 3 is refused, the rest takes ones and zeros
     apb_write(CONTROL, 32'hFFFF_FFFF);
-    expect_read(CONTROL, 32'h0000_0323, "control all ones, rate 3 refused");
+    expect_read(CONTROL, 32'h0000_032F, "control all ones, rate 3 refused");
     apb_write(CONTROL, 32'h0000_0000);
     expect_read(CONTROL, 32'h0000_0000, "control all zeros");
     check(div_m === 2'b00, "rate 0 divides by 6");
@@ -159,13 +167,13 @@ module test_regs;
     expect_read(STATUS, 32'h0, "status ignores writes to its read-only bits");
 
     // read-only and unmapped addresses
-    for (int index = 8; index < 14; index++) begin
+    for (int index = 8; index < REGISTERS; index++) begin
       apb_read(addresses[index], previous);
       expect_error(1'b1, addresses[index], {"write to ", names[index]});
       expect_read(addresses[index], previous, {names[index], " unchanged by a write"});
     end
-    expect_error(1'b0, 8'h38, "read of 38");
-    expect_error(1'b1, 8'h38, "write of 38");
+    expect_error(1'b0, 8'h44, "read of 44");
+    expect_error(1'b1, 8'h44, "write of 44");
     expect_error(1'b0, 8'hFC, "read of FC");
     expect_error(1'b0, 8'h02, "read of an unaligned address");
     expect_read(CONTROL, 32'h0000_0122, "control unchanged by refused writes");

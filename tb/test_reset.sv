@@ -1,29 +1,57 @@
-
+`timescale 1ns/1ps
 module test_reset;
   `include "harness.svh"
+  `include "plant.svh"
 
-  logic [59:0] outputs;
+  logic [61:0] outputs;
   int          unknown;
+  logic        watching = 1'b0;
+  int          watched = 0;
 
-  assign outputs = {tdc_lim, tdc_cal, dco_u, dco_s, div_m, lock, lol, cal_fail,
+  assign outputs = {tdc_lim, tdc_cal, tdc_win, dco_u, dco_s, div_m, lock, lol, cal_fail,
                     prdata, pready, pslverr};
 
-  task automatic check_known(input string when);
+  function automatic int count_unknown();
     int count;
     count = 0;
     for (int bit_index = 0; bit_index < $bits(outputs); bit_index++)
       if (outputs[bit_index] !== 1'b0 && outputs[bit_index] !== 1'b1) count++;
+    return count;
+  endfunction
+
+  task automatic check_known(input string when);
+    int count;
+    count = count_unknown();
     unknown += count;
     check(count == 0, $sformatf("%0d output bits unknown %s", count, when));
   endtask
+
+  // every output on both clock phases while the sequence runs
+  always @(clk)
+    if (watching) begin
+      #0.5;
+      watched++;
+      if (count_unknown() != 0) begin
+        unknown += count_unknown();
+        check(1'b0, $sformatf("output bits unknown, state %0d", dut.control.state));
+      end
+    end
 
   task automatic check_reset_codes(input string when);
     check(dco_u === 10'b00000_11111, {"dco_u at band 4, fine 128 ", when});
     check(dco_s === 7'd0, {"dco_s at fine 128 ", when});
     check(div_m === 2'b10, {"div_m at 3.2 GHz ", when});
     check(tdc_lim === 5'd14, {"tdc_lim ", when});
-    check({tdc_cal, lock, lol, cal_fail} === 4'b0, {"tdc_cal, lock, lol, cal_fail low ", when});
+    check({tdc_cal, tdc_win, lock, lol, cal_fail} === 5'b0, {"tdc_cal, tdc_win, lock, lol, cal_fail low ", when});
     check(prdata === 32'd0 && pready === 1'b1 && pslverr === 1'b0, {"apb idle ", when});
+  endtask
+
+  task automatic read_everything();
+    logic [31:0] word;
+    for (int address = 0; address <= 8'h40; address += 4) begin
+      apb_read(8'(address), word);
+      check(!$isunknown(word), $sformatf("register %02h reads known bits", address));
+    end
   endtask
 
   initial begin
@@ -39,33 +67,42 @@ module test_reset;
     rst_n = 1'b1;
     edges(1);
     check_known("one edge after release");
-    edges(40);
-    check_known("after release");
-    check_reset_codes("after release");
+    check_reset_codes("one edge after release");
 
-    // the loop stays open at reset codes with no override set, the tdc running
-    tdc_running = 1'b1;
-    set_tdc(60);
-    edges(200);
-    check_known("with the tdc running");
-    check_reset_codes("with the tdc running");
+    // the whole start-up sequence with the loop running, to lock
+    plant_start();
+    watching = 1'b1;
+    edges(1000);
+    read_everything();
+    edges(3000);
+    read_everything();
+    check(lock === 1'b1, "locked after 4000 periods");
 
-    // asynchronous assertion mid-period
-    apb_write(CONTROL, 32'h0000_0001);
-    apb_write(FINE_OVERRIDE, 32'h0064_0000);
-    apb_write(FINE_OVERRIDE, 32'h8064_0000);
-    edges(3);
-    check(dco_s === 7'd100, "fine override reaches the dco");
-    #2 rst_n = 1'b0;
-    #1;
-    check_known("just after an asynchronous reset");
-    check_reset_codes("just after an asynchronous reset");
+    // asynchronous assertion mid-period while the band search counts a running divider
+    rst_n = 1'b0;
+    edges(2);
+    rst_n = 1'b1;
+    edges(700);
+    check(dut.control.state == 4'd2 && dut.search.busy, "band search running");
+    #3.3 rst_n = 1'b0;
+    #0.2;
+    check_known("just after an asynchronous reset during the band search");
+    check_reset_codes("just after an asynchronous reset during the band search");
     @(posedge clk); #1;
     rst_n = 1'b1;
     edges(2);
     check_known("after the second release");
     check_reset_codes("after the second release");
 
+    // a divider that never runs: the div domain stays in reset, the sequence fails
+    plant_div_stuck = 1'b1;
+    div = 1'b0;
+    edges(1600);
+    read_everything();
+    check(cal_fail === 1'b1 && lock === 1'b0, "cal_fail with no divided clock");
+    watching = 1'b0;
+
+    $display("watched %0d half periods", watched);
     $display("reset_unknown = %0d", unknown);
     finish_test("test_reset");
   end

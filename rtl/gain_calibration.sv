@@ -1,0 +1,381 @@
+module gain_calibration (
+  input  logic               clk,
+  input  logic               rst_n,
+  input  logic               cancel,
+  input  logic               start_estimate,
+  input  logic               start_gain,
+  input  logic               start_residual,
+  input  logic               start_rescale,
+  input  logic [7:0]         kdco_count,
+  input  logic [15:0]        step,
+  input  logic [15:0]        step_new,
+  input  logic [15:0]        gain_estimate,
+  input  logic [11:0]        target,
+  input  logic [4:0]         lap,
+  input  logic [3:0]         band,
+  input  logic [23:0]        fine_average,
+  input  logic [6:0]         code,
+  input  logic               saturated,
+  output logic               busy,
+  output logic               done,
+  output logic               fail,
+  output logic               hold,
+  output logic signed [7:0]  offset,
+  output logic               direct,
+  output logic [3:0]         direct_band,
+  output logic [7:0]         direct_code,
+  output logic               recentre,
+  output logic [15:0]        gain,
+  output logic signed [15:0] frozen_offset,
+  output logic signed [13:0] residual,
+  output logic               residual_valid
+);
+  localparam logic [6:0]  GAIN_PAIRS       = 7'd64;
+  localparam logic [2:0]  RESIDUAL_GROUPS  = 3'd2;
+  localparam int          RECENTRE_PERIODS = 32;
+  localparam logic [15:0] GAIN_MIN         = 16'd819;
+  localparam logic [15:0] GAIN_MAX         = 16'd32767;
+
+  typedef enum logic [3:0] {
+    IDLE, ESTIMATE, RESCALE, STEP_SIZE, GAIN_RUN, GAIN_DIVIDE, OFFSET_DIVIDE, PLAN, GROUP,
+    RESIDUAL_DIVIDE, FINISH
+  } state_t;
+
+  state_t state;
+  logic [8:0] timer;
+
+  // one divider for the step size, G, the frozen offset and the residual
+  logic        divide_start, divider_done, divider_exact, divider_zero, divider_busy;
+  logic [43:0] dividend, quotient;
+  logic [30:0] divisor;
+
+  serial_divider #(.DIVIDEND_BITS(44), .DIVISOR_BITS(31)) divider (
+    .clk, .rst_n, .start(divide_start), .dividend, .divisor,
+    .busy(divider_busy), .done(divider_done), .quotient, .exact(divider_exact),
+    .by_zero(divider_zero));
+
+  // G, differentially [R7]: with the loop open and the code held, -s for 8 periods then +s
+  // for 8, four times; each segment's slope is a least-squares fit over the 8 conversions that
+  // it alone drives (weights 2k - 7), so per pair S1 - S2 = 168 G s and S1 + S2 = -168 G d, d
+  // being the held code's offset from the one the DCO needs. The conversion after a segment's
+  // last period is left out: the divider edge it times comes after REF, under the next code.
+  // -s comes first because the code has more room above the target than below it.
+  logic [5:0]         step_size;
+  logic [7:0]         room, limit;
+  logic [6:0]         index;
+  logic [3:0]         place;
+  logic signed [4:0]  weight;
+  logic signed [15:0] first, second;
+  logic               pair_valid;
+  logic signed [19:0] slope_difference, slope_sum;
+  logic [2:0]         pairs_valid;
+  logic signed [11:0] term;
+
+  assign limit  = 8'(lap) * 8'd7 - 8'd1 > 8'd127 ? 8'd127 : 8'(lap) * 8'd7 - 8'd1;
+  assign room   = limit > 8'(target[11:4]) + 8'd4 ? limit - 8'(target[11:4]) : 8'd4;
+  assign index  = 7'(timer - 9'd2);
+  assign place = index[3:0];
+
+  logic second_segment;
+
+  assign second_segment = timer[3];
+  assign weight = signed'({1'b0, place[2:0], 1'b0}) - 5'sd7;
+  assign term   = 12'(weight) * signed'({5'b0, code});
+
+  // the residual at the MSB switch: blocks of n pairs of periods, each pair a test code beside
+  // the switch (128 in A blocks, 127 in B) and a code y that brings the phase back, y placed so
+  // that the pair's mean lies at the needed code. Each block's slope is a least-squares fit
+  // over the conversions at its n + 1 pair ends (weights k - n/2), and the loop closes between
+  // blocks to bring the phase back, so a residual that y does not foresee cannot walk it out of
+  // range. A B B A blocks cancel a linear drift, and the sum over a group is
+  // n (n + 1) (n + 2) / 6 times -G (1 + r).
+  logic signed [16:0] needed, needed_held, doubled;
+  logic signed [15:0] offset_value;
+  logic signed [9:0]  compensation;
+  logic [3:0]         compensation_band;
+  logic [7:0]         compensation_code;
+  logic               representable;
+  logic [2:0]         pairs_log;
+  logic [8:0]         block_periods;
+  logic [2:0]         groups, groups_valid;
+  logic [1:0]         block;
+  logic               pair_end, group_valid;
+  logic [5:0]         pair_place, half_block;
+  logic signed [6:0]  weight_pair;
+  logic signed [21:0] group_sum, residual_sum;
+  logic signed [13:0] term_pair;
+
+  // the code the dco needs, from the held integrator less the offset that G found; the loop
+  // moves about it after it closes again, so the value at the end of G is the one kept
+  assign needed       = signed'({1'b0, fine_average[23:8]}) - 17'(offset_value);
+  assign doubled      = (needed_held <<< 1) - 17'sd32512;
+  assign compensation = 10'(doubled >>> 8);
+
+  // y below the band's codes is taken from the band under it, above them from the one over it
+  logic               below, over;
+  logic [7:0]         shifted;
+
+  assign below             = compensation < 0;
+  assign over              = compensation > 10'sd255;
+  assign shifted           = below ? 8'(compensation + 10'sd128)
+                           : over ? 8'(compensation - 10'sd128) : 8'(compensation);
+  assign compensation_code = shifted;
+  assign compensation_band = below ? band - 1'b1 : over ? band + 1'b1 : band;
+  assign representable     = below ? band != 4'd0 : over ? band < 4'd9 : 1'b1;
+
+  assign block_periods = 9'd2 << pairs_log;
+  assign half_block    = 6'd1 << (pairs_log - 3'd1);
+  assign pair_end      = timer >= 9'd2 && !timer[0] && timer <= block_periods + 9'd2;
+  assign pair_place    = 6'((timer - 9'd2) >> 1);
+  assign weight_pair   = block == 2'd0 || block == 2'd3
+                       ? signed'({1'b0, pair_place}) - signed'({1'b0, half_block})
+                       : signed'({1'b0, half_block}) - signed'({1'b0, pair_place});
+  assign term_pair = 14'(weight_pair) * signed'({7'b0, code});
+
+  // divisions
+  logic [9:0]  sum_magnitude;
+  logic [21:0] residual_magnitude;
+  logic [12:0] block_weight;
+
+  assign sum_magnitude      = 10'(slope_sum < 0 ? -slope_sum : slope_sum);
+  assign residual_magnitude = 22'(residual_sum < 0 ? -residual_sum : residual_sum);
+  assign block_weight       = pairs_log == 3'd5 ? 13'd5984 : pairs_log == 3'd4 ? 13'd816
+                            : pairs_log == 3'd3 ? 13'd120 : 13'd20;
+
+  // G from the calibration: G = T_ref K_DCO / (f_out step) = (n192 - n64) 10 ns / (32768 step),
+  // in Q2.14 (n192 - n64) 1280000 / step(Q8.8); and G rescaled as the step moves, G step / step_new
+  always_comb
+    case (state)
+      ESTIMATE: begin
+        dividend = 44'(kdco_count) * 44'd1280000;
+        divisor  = 31'(step);
+      end
+      RESCALE: begin
+        dividend = 44'(gain_estimate) * 44'(step);
+        divisor  = 31'(step_new);
+      end
+      STEP_SIZE: begin
+        dividend = 44'(room) << 14;
+        divisor  = 31'(gain_estimate) * 31'd10;
+      end
+      GAIN_DIVIDE: begin
+        dividend = 44'(slope_difference) << 14;
+        divisor  = 31'(step_size) * 31'(pairs_valid) * 31'd168;
+      end
+      OFFSET_DIVIDE: begin
+        dividend = 44'({sum_magnitude, 22'b0});
+        divisor  = 31'(gain) * 31'(pairs_valid) * 31'd168;
+      end
+      default: begin
+        dividend = 44'(residual_magnitude) << 22;
+        divisor  = 31'(gain) * 31'(groups_valid) * 31'(block_weight);
+      end
+    endcase
+
+  logic signed [16:0] one_plus_residual;
+  logic signed [16:0] residual_value;
+  logic [15:0]        offset_magnitude;
+
+  assign one_plus_residual = quotient > 44'hFFFF ? 17'sh0FFFF : signed'({1'b0, quotient[15:0]});
+  assign residual_value    = (residual_sum < 0 ? one_plus_residual : -one_plus_residual) - 17'sd256;
+  assign offset_magnitude  = quotient > 44'h7FFF ? 16'h7FFF : quotient[15:0];
+  assign offset_value      = slope_sum < 0 ? signed'(offset_magnitude) : -signed'(offset_magnitude);
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      state            <= IDLE;
+      timer            <= '0;
+      busy             <= 1'b0;
+      done             <= 1'b0;
+      fail             <= 1'b0;
+      divide_start     <= 1'b0;
+      step_size        <= 6'd1;
+      first            <= '0;
+      second           <= '0;
+      pair_valid       <= 1'b0;
+      slope_difference <= '0;
+      slope_sum        <= '0;
+      pairs_valid      <= '0;
+      pairs_log        <= 3'd4;
+      groups           <= '0;
+      block            <= '0;
+      groups_valid     <= '0;
+      group_sum        <= '0;
+      group_valid      <= 1'b0;
+      residual_sum     <= '0;
+      gain             <= '0;
+      frozen_offset    <= '0;
+      needed_held      <= '0;
+      residual         <= '0;
+      residual_valid   <= 1'b0;
+    end else begin
+      done         <= 1'b0;
+      divide_start <= 1'b0;
+      timer        <= timer + 1'b1;
+      if (cancel) begin
+        state <= IDLE;
+        busy  <= 1'b0;
+      end else case (state)
+        IDLE:
+          if (start_estimate || start_rescale) begin
+            if (start_estimate) state <= ESTIMATE;
+            else                state <= RESCALE;
+            busy         <= 1'b1;
+            fail         <= 1'b0;
+            divide_start <= 1'b1;
+          end else if (start_gain) begin
+            state        <= STEP_SIZE;
+            busy         <= 1'b1;
+            fail         <= 1'b0;
+            divide_start <= 1'b1;
+          end else if (start_residual) begin
+            state          <= PLAN;
+            busy           <= 1'b1;
+            residual_valid <= 1'b0;
+          end
+        ESTIMATE, RESCALE:
+          if (divider_done) begin
+            state <= FINISH;
+            gain  <= quotient > 44'hFFFF ? 16'hFFFF : quotient[15:0];
+            fail  <= divider_zero || quotient < 44'(GAIN_MIN) || quotient > 44'(GAIN_MAX);
+          end
+        STEP_SIZE:
+          if (divider_done) begin
+            state            <= GAIN_RUN;
+            timer            <= '0;
+            step_size        <= quotient == 0 ? 6'd1 : quotient > 44'd63 ? 6'd63 : quotient[5:0];
+            slope_difference <= '0;
+            slope_sum        <= '0;
+            pairs_valid      <= '0;
+          end
+        GAIN_RUN: begin
+          if (timer >= 9'd2 && index < GAIN_PAIRS) begin
+            if (place == 4'd0) begin
+              first      <= 16'(term);
+              second     <= '0;
+              pair_valid <= !saturated;
+            end else if (place < 4'd8) begin
+              first      <= first + 16'(term);
+              pair_valid <= pair_valid && !saturated;
+            end else if (place < 4'd15) begin
+              second     <= second + 16'(term);
+              pair_valid <= pair_valid && !saturated;
+            end else if (pair_valid && !saturated) begin
+              slope_difference <= slope_difference + 20'(first) - 20'(second) - 20'(term);
+              slope_sum        <= slope_sum + 20'(first) + 20'(second) + 20'(term);
+              pairs_valid      <= pairs_valid + 1'b1;
+            end
+          end
+          if (index == GAIN_PAIRS) begin
+            if (pairs_valid == 0) begin
+              state <= FINISH;
+              fail  <= 1'b1;
+            end else begin
+              state        <= GAIN_DIVIDE;
+              divide_start <= 1'b1;
+            end
+          end
+        end
+        GAIN_DIVIDE:
+          if (divider_done) begin
+            if (slope_difference <= 0 || divider_zero || quotient < 44'(GAIN_MIN)
+                || quotient > 44'(GAIN_MAX) || quotient > 44'(gain_estimate) << 1
+                || quotient < 44'(gain_estimate >> 1)) begin
+              state <= FINISH;
+              fail  <= 1'b1;
+            end else begin
+              state        <= OFFSET_DIVIDE;
+              gain         <= quotient[15:0];
+              divide_start <= 1'b1;
+            end
+          end
+        OFFSET_DIVIDE:
+          if (divider_done) begin
+            state         <= FINISH;
+            frozen_offset <= offset_value;
+            needed_held   <= needed;
+          end
+        PLAN: begin
+          timer        <= '0;
+          block        <= '0;
+          groups       <= '0;
+          groups_valid <= '0;
+          residual_sum <= '0;
+          group_sum    <= '0;
+          group_valid  <= 1'b1;
+          pairs_log    <= gain < 16'd3441 ? 3'd5 : gain < 16'd6881 ? 3'd4 : gain < 16'd13763 ? 3'd3 : 3'd2;
+          if (representable) state <= GROUP;
+          else               state <= FINISH;
+        end
+        GROUP: begin
+          if (pair_end) begin
+            group_sum   <= group_sum + 22'(term_pair);
+            group_valid <= group_valid && !saturated;
+          end
+          if (timer == block_periods + 9'(RECENTRE_PERIODS) - 9'd1) begin
+            timer <= '0;
+            block <= block + 1'b1;
+            if (block == 2'd3) begin
+              groups      <= groups + 1'b1;
+              group_sum   <= '0;
+              group_valid <= 1'b1;
+              if (group_valid) begin
+                residual_sum <= residual_sum + group_sum;
+                groups_valid <= groups_valid + 1'b1;
+              end
+              if (groups == RESIDUAL_GROUPS - 1'b1) begin
+                state        <= RESIDUAL_DIVIDE;
+                divide_start <= 1'b1;
+              end
+            end
+          end
+        end
+        RESIDUAL_DIVIDE:
+          if (groups_valid == 0) state <= FINISH;
+          else if (divider_done) begin
+            state <= FINISH;
+            if (residual_value > -17'sd4096 && residual_value < 17'sd4096) begin
+              residual       <= 14'(residual_value);
+              residual_valid <= 1'b1;
+            end
+          end
+        default: begin
+          state <= IDLE;
+          busy  <= 1'b0;
+          done  <= 1'b1;
+        end
+      endcase
+    end
+
+  // codes to the loop: offsets while G is measured, direct codes in the residual's blocks, the
+  // loop closed between groups
+  logic test_period;
+
+  assign test_period = !timer[0];
+
+  always_comb begin
+    hold     = state == STEP_SIZE || state == GAIN_RUN || state == GAIN_DIVIDE
+            || state == OFFSET_DIVIDE;
+    offset   = 8'sd0;
+    direct   = 1'b0;
+    recentre = 1'b0;
+    direct_band = band;
+    direct_code = 8'd128;
+    if (state == GAIN_RUN && timer < 9'(GAIN_PAIRS))
+      offset = second_segment ? 8'(step_size) : -8'(step_size);
+    if (state == GROUP) begin
+      if (timer < block_periods) begin
+        direct = 1'b1;
+        if (!test_period) begin
+          direct_band = compensation_band;
+          direct_code = compensation_code;
+        end else
+          direct_code = block == 2'd0 || block == 2'd3 ? 8'd128 : 8'd127;
+      end else
+        recentre = 1'b1;
+    end
+  end
+
+  logic unused;
+  assign unused = divider_busy | divider_exact | (|doubled[7:0]) | (|target[3:0]) | (|fine_average[7:0]);
+endmodule
