@@ -63,6 +63,9 @@ xpadn outn 0 cparasitic C=150f
 rload outp outn 100
 
 .control
+* voltage stress of every sg13_lv device over every run (doc/stress.md)
+listing e > stress.lst
+
 * the dco's code map moves by up to a quarter over the corners, so each run is aimed: two probes
 * give the frequency's slope in the total code 128*band+fine, in which the dco is nearly linear.
 * results pass between runs as variables, since each tran starts a new plot
@@ -73,13 +76,16 @@ foreach probe 256 1024
   alterparam fine = $&code_fine
   reset
   tran 4p 4.5n 0 4p
+  write stress.raw
+  shell python3 $ROOT/benches/stress.py add
   meas tran t1 when v(dp)=v(dn) rise=1 td=1.5n
   meas tran t2 when v(dp)=v(dn) rise=4 td=1.5n
   let frequency = 3/(t2-t1)
   set frequency_{$probe} = "$&frequency"
 end
 
-* the ring leaves its operating point within 1 ns and its duty settles within 2 ns
+* the ring leaves its operating point within 1 ns and its duty settles within 2 ns; the run is
+* saved from 0 for the stress measurement, and the post script judges it from 2 ns
 foreach target 2.4 2.8 3.2
   let code = floor(256+768*({$target}*1e9-{$frequency_256})/({$frequency_1024}-{$frequency_256})+0.5)
   let code = code*(code gt 0)
@@ -91,11 +97,14 @@ foreach target 2.4 2.8 3.2
   alterparam band = $&code_band
   alterparam fine = $&code_fine
   reset
-  tran 2p 8n 2n
+  tran 2p 8n
+  write stress.raw
+  shell python3 $ROOT/benches/stress.py add
   wrdata wave_{$target}.txt v(outp)-v(outn)
 end
 meas tran idrv avg i(vccdrv)
 let power_mw = -idrv*v(vccdrv)[0]/1m
 echo "power_mw = $&power_mw"
+shell python3 $ROOT/benches/stress.py report
 .endc
 .end

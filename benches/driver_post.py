@@ -6,6 +6,8 @@ import numpy as np
 # wave files written by benches/driver.sp, with the frequency each run aims at
 RUNS = (("wave_2.4.txt", 2.4e9), ("wave_2.8.txt", 2.8e9), ("wave_3.2.txt", 3.2e9))
 SWING_RUN = "wave_3.2.txt"
+# the ring leaves its operating point within 1 ns and its duty settles within 2 ns
+SETTLE_S = 2e-9
 FREQUENCY_TOLERANCE = 0.1
 MIN_CYCLES = 8
 MIN_AMPLITUDE = 0.01
@@ -28,6 +30,13 @@ def read_wave(path):
     if np.any(np.diff(time) <= 0):
         raise MeasurementError(f"{path}: time does not increase")
     return time, value
+
+
+def settled(time, value):
+    keep = time >= SETTLE_S
+    if not keep.any():
+        raise MeasurementError(f"the run ends at {time[-1] * 1e9:.3f} ns, before it settles")
+    return time[keep], value[keep]
 
 
 def zero_crossings(time, value):
@@ -84,7 +93,7 @@ def measure(time, value):
 def main(directory):
     lines = []
     for name, target in RUNS:
-        result = measure(*read_wave(os.path.join(directory, name)))
+        result = measure(*settled(*read_wave(os.path.join(directory, name))))
         error = result["frequency_hz"] / target - 1
         if abs(error) > FREQUENCY_TOLERANCE:
             raise MeasurementError(

@@ -108,6 +108,28 @@ class Script(unittest.TestCase):
         self.assertGreater(swings[0], 250)
         self.assertLess(swings[0], 450)
 
+    def test_start_before_settling_ignored(self):
+        # the first 2 ns at 35% duty would pull a whole-run figure under 48%
+        for name, frequency in driver_post.RUNS:
+            time, value = wave(frequency, 0.5, cycles=30)
+            start = wave(frequency, 0.35, cycles=30)[1]
+            early = time < driver_post.SETTLE_S
+            value[early] = start[early]
+            write(self.folder.name, name, time, value)
+        result = run(self.folder.name)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        for name, value in figures(result.stdout):
+            if name == "duty_pct":
+                self.assertAlmostEqual(value, 50, delta=0.05)
+
+    def test_run_ending_before_settling_fails(self):
+        self.fill()
+        time, value = wave(3.2e9, cycles=6)
+        write(self.folder.name, driver_post.RUNS[1][0], time, value)
+        result = run(self.folder.name)
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("before it settles", result.stderr)
+
     def test_swing_from_the_fastest_run(self):
         self.fill()
         write(self.folder.name, driver_post.SWING_RUN, *wave(3.2e9, amplitude=0.1))

@@ -57,5 +57,21 @@ earlier run of the deck and is started afresh.
 `listing e` prints the warning "output of command 'listing' will be truncated" once for each model
 card. The cards are cut, the device lines are whole, and only the device lines are read.
 
+## Cost
+
+The raw file holds every node voltage and three internal nodes of each PSP device. The largest
+so far is the tdc bench's sweep at the typical corner (521 ns, 1890 vectors, 13442 points): 203 MB,
+written in 5 s and reduced in 1.7 s, against about 9 minutes of simulation. The file lives only
+until `add` deletes it, so a run folder keeps the record and the listing (13 MB for the tdc bench).
+
+## Results
+
+Schematic figures from `signoff sim` on 2026-12-21, at the corners of signoff/firmlock.limits.toml.
+
+| bench | tt | slow | fast | worst device |
+|---|---|---|---|---|
+| bias | 1.2566 V | 1.1919 V | 1.3099 V | start-up PMOS xm9, d-s, as the 10 ns supply ramp ends |
+| driver | 1.2000 V | 1.1400 V | 1.2600 V | DCO DAC switches, g-b, a code at vdd |
+
 For a hand run, copy the kit's .spiceinit beside the deck and write the project's path in place
 of `$ROOT`, which signoff substitutes.
