@@ -51,7 +51,10 @@ def device_label(name):
 
 
 def read_raw(path):
-    """Every plot of an ngspice binary raw file, as (vector names, points by vectors)."""
+    """Every plot of an ngspice binary raw file, as (vector names, points by vectors, scale).
+
+    The scale is the first vector (time, or a dc sweep's source), or None for an operating point.
+    """
     try:
         size = os.path.getsize(path)
         with open(path, "rb") as handle:
@@ -89,8 +92,8 @@ def read_raw(path):
             raise StressError(f"raw {path}: no variable or point count")
         if "real" not in fields.get("Flags", "").split():
             raise StressError(f"raw {path}: flags '{fields.get('Flags', '')}', real data expected")
-        if count != len(names) or count < 2 or names[0] != "time":
-            raise StressError(f"raw {path}: {len(names)} variables listed for {count}, time first expected")
+        if count != len(names) or count < 2:
+            raise StressError(f"raw {path}: {len(names)} variables listed for {count}")
         if points < 1:
             raise StressError(f"raw {path}: no points")
         start = offset + marker + len(b"Binary:\n")
@@ -98,7 +101,8 @@ def read_raw(path):
         if end > size:
             raise StressError(f"raw {path}: truncated, {size - start} bytes of data for {8 * count * points}")
         data = np.memmap(path, dtype="<f8", mode="r", offset=start, shape=(points, count))
-        plots.append((names, data))
+        scale = None if fields.get("Plotname", "").startswith("Operating Point") else names[0]
+        plots.append((names, data, scale))
         offset = end
     return plots
 
@@ -112,8 +116,11 @@ def column_index(names):
     return index
 
 
-def measure(devices, names, data):
-    """Largest |v(a) - v(b)| over every terminal pair of every device, with its sign and time."""
+def measure(devices, names, data, scale="time"):
+    """Largest |v(a) - v(b)| over every terminal pair of every device, with its sign and where.
+
+    Where is the value of the scale (the first vector) at the peak, or 0 with no scale.
+    """
     index = column_index(names)
     columns = []
     where = {}
@@ -136,9 +143,9 @@ def measure(devices, names, data):
     peak = np.full(pairs, -1.0)
     signed = np.zeros(pairs)
     at = np.zeros(pairs)
-    time = np.asarray(data[:, 0])
-    if not np.all(np.isfinite(time)) or np.any(np.diff(time) < 0):
-        raise StressError("time is not finite and increasing")
+    time = np.asarray(data[:, 0]) if scale else np.zeros(data.shape[0])
+    if not np.all(np.isfinite(time)) or (scale == "time" and np.any(np.diff(time) < 0)):
+        raise StressError(f"{scale} is not finite and increasing")
     for row in range(0, data.shape[0], ROWS_A_CHUNK):
         block = np.asarray(data[row:row + ROWS_A_CHUNK][:, columns])
         block = np.concatenate([block, np.zeros((block.shape[0], 1))], axis=1)
@@ -177,7 +184,7 @@ def read_record(path):
 
 
 def add(raw, listing, record, keep=False):
-    """Reduce one transient's raw file and append its worst devices to the record."""
+    """Reduce one analysis's raw file and append its worst devices to the record."""
     # a record made against an older listing belongs to an earlier run of the deck
     try:
         identity = listing_identity(listing)
@@ -198,14 +205,15 @@ def add(raw, listing, record, keep=False):
         devices = read_listing(listing)
         plots = read_raw(raw)
         results = []
-        for names, data in plots:
-            results.extend(measure(devices, names, data))
+        for names, data, scale in plots:
+            results.extend(result + (scale or "op",) for result in measure(devices, names, data, scale))
         results.sort(key=lambda result: -result[0])
         over = len({result[2] for result in results if result[0] > RULE_V})
-        points = sum(data.shape[0] for _, data in plots)
+        points = sum(data.shape[0] for _, data, _ in plots)
         lines.append(["run", str(number), str(points), str(len(devices)), str(over)])
-        for peak, signed, name, pair, time in results[:LISTED_DEVICES]:
-            lines.append(["device", str(number), f"{peak:.6f}", f"{signed:.6f}", name, pair, f"{time:.6e}"])
+        for peak, signed, name, pair, time, scale in results[:LISTED_DEVICES]:
+            lines.append(["device", str(number), f"{peak:.6f}", f"{signed:.6f}", name, pair, scale,
+                          f"{time:.6e}"])
         status = None
     except StressError as error:
         lines.append(["error", str(number)] + str(error).split())
@@ -217,34 +225,42 @@ def add(raw, listing, record, keep=False):
     if status:
         raise status
     worst = results[0]
-    print(f"stress: transient {number}, {worst[0]:.4f} V on {worst[2]} {worst[4] * 1e9:.3f} ns "
-          f"({worst[3]}), {over} of {len(devices)} lv devices over {RULE_V} V")
+    print(f"stress: analysis {number}, {worst[0]:.4f} V on {worst[2]} {worst[3]} at "
+          f"{place(worst[5], worst[4])}, {over} of {len(devices)} lv devices over {RULE_V} V")
+
+
+def place(scale, value):
+    if scale == "time":
+        return f"{value * 1e9:.3f} ns"
+    if scale == "op":
+        return "the operating point"
+    return f"{scale} {value:.4g}"
 
 
 def report(record):
-    """Print lv_peak_v, the worst over every transient in the record."""
+    """Print lv_peak_v, the worst over every analysis in the record."""
     lines = read_record(record)
     errors = [line for line in lines if line[0] == "error"]
     if errors:
-        raise StressError("; ".join(f"transient {line[1]}: " + " ".join(line[2:]) for line in errors))
+        raise StressError("; ".join(f"analysis {line[1]}: " + " ".join(line[2:]) for line in errors))
     runs = [line for line in lines if line[0] == "run"]
     devices = [line for line in lines if line[0] == "device"]
     if not runs or not devices:
-        raise StressError(f"record {record}: no transient measured")
+        raise StressError(f"record {record}: no analysis measured")
     for line in lines:
-        if line[0] not in ("listing", "run", "device") or (line[0] == "device" and len(line) != 7):
+        if line[0] not in ("listing", "run", "device") or (line[0] == "device" and len(line) != 8):
             raise StressError(f"record {record}: unreadable line '{' '.join(line)}'")
     worst = {}
-    for _, number, peak, signed, name, pair, time in devices:
-        entry = (float(peak), float(signed), name, pair, float(time), int(number))
+    for _, number, peak, signed, name, pair, scale, time in devices:
+        entry = (float(peak), float(signed), name, pair, place(scale, float(time)), int(number))
         if name not in worst or entry[0] > worst[name][0]:
             worst[name] = entry
     ranked = sorted(worst.values(), key=lambda entry: -entry[0])
     print(f"lv_peak_v = {ranked[0][0]:.4f}")
-    for peak, signed, name, pair, time, number in ranked[:LISTED_DEVICES]:
-        print(f"lv peak {peak:.4f} V: {name} {pair} {signed:+.4f} V at {time * 1e9:.3f} ns, transient {number}")
+    for peak, signed, name, pair, where, number in ranked[:LISTED_DEVICES]:
+        print(f"lv peak {peak:.4f} V: {name} {pair} {signed:+.4f} V at {where}, analysis {number}")
     for _, number, points, count, over in runs:
-        print(f"lv transient {number}: {points} points, {over} of {count} devices over {RULE_V} V")
+        print(f"lv analysis {number}: {points} points, {over} of {count} devices over {RULE_V} V")
 
 
 def main(arguments):

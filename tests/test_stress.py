@@ -20,12 +20,12 @@ PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 NAMES = ("time", "v(a)", "v(b)", "v(c)", "v(e)", "v(vdd)", "v(n.xa.xm1.nsg13_lv_nmos#gp)", "i(vsupply)")
 
 
-def write_raw(path, columns, names=NAMES, plots=1):
+def write_raw(path, columns, names=NAMES, plots=1, plotname="Transient Analysis"):
     """An ngspice binary raw file of real vectors, one column a vector."""
     data = np.column_stack(columns).astype("<f8")
     with open(path, "wb") as handle:
         for _ in range(plots):
-            header = ["Title: stress case", "Date: none", "Plotname: Transient Analysis",
+            header = ["Title: stress case", "Date: none", f"Plotname: {plotname}",
                       "Flags: real", f"No. Variables: {len(names)}", f"No. Points: {data.shape[0]}",
                       "Variables:"]
             header += [f"\t{number}\t{name}\tvoltage" for number, name in enumerate(names)]
@@ -74,8 +74,9 @@ class Measure(Folder):
     def results(self, columns):
         write_raw(self.path("case.raw"), columns)
         devices = stress.read_listing(self.path("stress.lst"))
-        (names, data), = stress.read_raw(self.path("case.raw"))
-        return {result[2]: result for result in stress.measure(devices, names, data)}
+        (names, data, scale), = stress.read_raw(self.path("case.raw"))
+        self.assertEqual(scale, "time")
+        return {result[2]: result for result in stress.measure(devices, names, data, scale)}
 
     def test_listing_keeps_lv_devices_only(self):
         devices = stress.read_listing(DEVICES)
@@ -127,7 +128,7 @@ class Measure(Folder):
         names = tuple(name for name in NAMES if name != "v(e)")
         columns = [column for name, column in zip(NAMES, waves()) if name != "v(e)"]
         write_raw(self.path("case.raw"), columns, names)
-        (found, data), = stress.read_raw(self.path("case.raw"))
+        (found, data, _), = stress.read_raw(self.path("case.raw"))
         with self.assertRaises(stress.StressError):
             stress.measure(stress.read_listing(DEVICES), found, data)
 
@@ -144,7 +145,7 @@ class Command(Folder):
         result = run(self.folder, "report")
         self.assertEqual(result.returncode, 0, result.stderr)
         self.assertAlmostEqual(figure(result.stdout), 1.25, places=4)
-        self.assertIn("xa.xm1 d-s +1.2500 V at 3.000 ns, transient 1", result.stdout)
+        self.assertIn("xa.xm1 d-s +1.2500 V at 3.000 ns, analysis 1", result.stdout)
 
     def test_worst_transient_either_order(self):
         for first, second in ((1.3, 0.8), (0.8, 1.3)):
@@ -155,7 +156,7 @@ class Command(Folder):
             self.assertEqual(result.returncode, 0, result.stderr)
             self.assertAlmostEqual(figure(result.stdout), 1.3, places=4)
             number = 1 if first > second else 2
-            self.assertIn(f"transient {number}\n", result.stdout)
+            self.assertIn(f"analysis {number}\n", result.stdout)
 
     def test_two_plots_in_one_file(self):
         columns = waves(a_peak=0.9)
@@ -169,6 +170,31 @@ class Command(Folder):
         os.utime(self.path("stress.lst"), ns=(1, 1))
         self.assertEqual(self.add(a_peak=0.8).returncode, 0)
         self.assertAlmostEqual(figure(run(self.folder, "report").stdout), 0.8, places=4)
+
+    def test_dc_sweep(self):
+        # a supply sweep: the scale is the swept source, the peak where v(a) is largest
+        columns = waves(a_peak=1.1)
+        columns[0] = np.linspace(0, 1.2, len(columns[0]))
+        names = ("v(v-sweep)",) + NAMES[1:]
+        write_raw(self.path("stress.raw"), columns, names, plotname="DC transfer characteristic")
+        self.assertEqual(run(self.folder, "add").returncode, 0)
+        result = run(self.folder, "report")
+        self.assertAlmostEqual(figure(result.stdout), 1.1, places=4)
+        self.assertIn("xa.xm1 d-s +1.1000 V at v(v-sweep) 0.36, analysis 1", result.stdout)
+
+    def test_operating_point(self):
+        columns = [column[30:31] for column in waves(a_peak=1.1)]
+        write_raw(self.path("stress.raw"), columns[1:], NAMES[1:], plotname="Operating Point")
+        self.assertEqual(run(self.folder, "add").returncode, 0)
+        result = run(self.folder, "report")
+        self.assertAlmostEqual(figure(result.stdout), 1.1, places=4)
+        self.assertIn("at the operating point", result.stdout)
+
+    def test_time_going_back_fails(self):
+        columns = waves()
+        columns[0] = columns[0][::-1].copy()
+        write_raw(self.path("stress.raw"), columns)
+        self.assertNotEqual(run(self.folder, "add").returncode, 0)
 
     def test_missing_raw_fails(self):
         result = run(self.folder, "add")
@@ -227,7 +253,7 @@ class Command(Folder):
 
     def test_garbled_record_fails(self):
         with open(self.path("stress.txt"), "w") as handle:
-            handle.write("listing 1 1\nrun 1 101 2 0\ndevice 1 1.0\n")
+            handle.write("listing 1 1\nrun 1 101 2 0\ndevice 1 1.0 1.0 xa.xm1 d-s time\n")
         self.assertNotEqual(run(self.folder, "report").returncode, 0)
 
 
@@ -250,7 +276,7 @@ class Ngspice(unittest.TestCase):
                                 text=True, timeout=120)
         self.assertEqual(result.returncode, 0, result.stdout + result.stderr)
         self.assertAlmostEqual(figure(result.stdout), 1.35, places=3)
-        self.assertIn("lv peak 1.3500 V: xm d-g +1.3500 V at 2.500 ns, transient 1", result.stdout)
+        self.assertIn("lv peak 1.3500 V: xm d-g +1.3500 V at 2.500 ns, analysis 1", result.stdout)
         self.assertFalse(os.path.exists(os.path.join(folder, "stress.raw")))
 
 

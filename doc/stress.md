@@ -2,10 +2,10 @@
 
 No sg13_lv device may see more than 1.32 V across any two of its terminals, in transient, at any
 corner and in either supply order. Every transistor bench measures this over its own runs. After
-each transient the deck writes its node voltages to a raw file, and benches/stress.py reduces that
+each analysis the deck writes its node voltages to a raw file, and benches/stress.py reduces that
 file against the deck's expanded listing to the largest |v(a) − v(b)| over the six terminal pairs
 (d-g, d-s, d-b, g-s, g-b, s-b) of every sg13_lv device. At the end the deck prints `lv_peak_v`, the
-worst over all its transients, and a row `stress_BENCH` of signoff/firmlock.toml holds it at
+worst over all its analyses, and a row `stress_BENCH` of signoff/firmlock.toml holds it at
 1.32 V at every corner.
 
 ## Usage in a bench
@@ -14,12 +14,12 @@ Once, in the `.control` block before the first `tran`:
 
     listing e > stress.lst
 
-After every `tran`, inside loops too:
+After every `tran`, inside loops too (and after a `dc` or `op` that a bench judges the same way):
 
     write stress.raw
     shell python3 $ROOT/benches/stress.py add
 
-Once, after the last transient:
+Once, after the last analysis:
 
     shell python3 $ROOT/benches/stress.py report
 
@@ -40,16 +40,16 @@ listing is written once, since `alterparam` and `reset` change no node name.
 
 ## What it prints and records
 
-`add` appends the transient's five worst devices, and its count of devices over 1.32 V, to
+`add` appends the analysis's five worst devices, and its count of devices over 1.32 V, to
 stress.txt in the run folder, prints one line with the worst device, and deletes the raw file.
-`report` prints the figure, then the five worst devices over every transient with the terminal
-pair, the sign of v(a) − v(b), the time and the transient:
+`report` prints the figure, then the five worst devices over every analysis with the terminal
+pair, the sign of v(a) − v(b), the time (or the swept source's value) and the analysis:
 
     lv_peak_v = 1.3099
-    lv peak 1.3099 V: xbias.xm9 d-s -1.3099 V at 10.000 ns, transient 1
-    lv transient 1: 139 points, 0 of 15 devices over 1.32 V
+    lv peak 1.3099 V: xbias.xm9 d-s -1.3099 V at 10.000 ns, analysis 1
+    lv analysis 1: 139 points, 0 of 15 devices over 1.32 V
 
-A transient whose raw file or listing is missing or unreadable, whose listing holds no sg13_lv
+An analysis whose raw file or listing is missing or unreadable, whose listing holds no sg13_lv
 device, or whose raw file lacks a terminal node is recorded as an error. `report` then prints no
 figure and exits non-zero, so the row fails. A record made against an older listing belongs to an
 earlier run of the deck and is started afresh.
