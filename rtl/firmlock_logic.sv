@@ -165,7 +165,7 @@ module firmlock_logic #(
 
   // sequencer
   logic               sequence_active, sequence_close, gear_request, load, residual_apply;
-  logic               drift_enable, lock_enable, lock_hold;
+  logic               drift_enable, lock_enable, lock_hold, coast;
   logic [3:0]         load_band;
   logic [23:0]        load_fine;
   logic signed [13:0] residual;
@@ -181,7 +181,7 @@ module firmlock_logic #(
     .gain_cancel, .gain_done, .gain_fail, .gain_hold, .gain_recentre, .gain_value, .gain_residual,
     .gain_residual_valid,
     .active(sequence_active), .close_request(sequence_close), .gear_request, .load, .load_band,
-    .load_fine, .residual_apply, .residual, .drift_enable, .lock_enable, .lock_hold,
+    .load_fine, .residual_apply, .residual, .drift_enable, .lock_enable, .lock_hold, .coast,
     .gain(gain_calibrated), .target(target_calibrated), .lap(lap_calibrated),
     .step(step_calibrated), .step_next, .cal_fail, .state_code, .fail_cause);
 
@@ -212,7 +212,8 @@ module firmlock_logic #(
   assign direct_code   = search_busy ? search_direct_code : gain_direct_code;
 
   loop_filter #(.RESET_BAND(BAND_START), .RESET_FINE(FINE_START)) filter (
-    .clk, .rst_n(rst_sync_n), .close_request, .gains_current, .gear_auto,
+    .clk, .rst_n(rst_sync_n), .close_request, .coast(sequence_active && coast), .gains_current,
+    .gear_auto,
     .gear_sequenced(sequence_active), .gear_request, .gear_override_enable, .gear_override,
     .fine_override_enable, .fine_override, .offset(sequence_active ? gain_offset : 8'sd0),
     .direct, .direct_band, .direct_code, .load(sequence_active && load), .load_band, .load_fine,

@@ -7,6 +7,7 @@ module loop_filter #(
 
   // loop state and gear
   input  logic               close_request,
+  input  logic               coast,
   input  logic               gains_current,
   input  logic               gear_auto,
   input  logic               gear_sequenced,
@@ -92,8 +93,26 @@ module loop_filter #(
       closed <= closed_next;
       gear   <= gear_next;
       if (!closed || saturated || magnitude > SETTLE_WINDOW) settle_count <= '0;
+      else if (coast)                                         settle_count <= settle_count;
       else if (settle_count != SETTLED[5:0])                  settle_count <= settle_count + 1'b1;
     end
+
+  // the code averaged over about sixteen periods, kept in 1/4096 of a code so the shift does
+  // not bias it, and used in sixteenths; while the TDC is away the loop coasts on it, so a ramp
+  // that the loop tracks with a standing error keeps its proportional share and the integrator
+  // keeps its slope
+  logic [18:0]        code_average;
+  logic [10:0]        code_used, average_rounded;
+  logic signed [19:0] average_step;
+
+  assign average_step    = (signed'({1'b0, code_effective, 12'b0}) - signed'({1'b0, code_average})) >>> 4;
+  assign average_rounded = 11'((20'(code_average) + 20'd128) >> 8);
+  assign code_used       = coast ? average_rounded : {code_effective, 4'b0};
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)                    code_average <= '0;
+    else if (!closed)              code_average <= {code_effective, 12'b0};
+    else if (!coast && !saturated) code_average <= 19'(signed'({1'b0, code_average}) + average_step);
 
   // gains in use and their products with the target, zero while the loop is open; they are
   // registered so that no gear select lies on the error path, and the products leave only
@@ -131,8 +150,8 @@ module loop_filter #(
   // acts as it is read, away from the error path
   logic signed [34:0] integrator_sum, integrator_next;
   logic        [31:0] integrator, base;
-  logic        [26:0] proportional_product;
-  logic        [30:0] integral_product;
+  logic        [30:0] proportional_product;
+  logic        [34:0] integral_product;
   logic signed [30:0] fine_sum;
   logic        [3:0]  band_register;
 
@@ -140,9 +159,9 @@ module loop_filter #(
                     : integrator_sum > 35'sh0_FFFF_FFFF ? '1 : integrator_sum[31:0];
   assign base       = !closed && fine_override_enable ? {fine_override, 8'b0} : integrator;
 
-  assign proportional_product = code_effective * proportional;
-  assign integral_product     = code_effective * integral;
-  assign fine_sum = $signed({7'b0, base[31:8]}) + $signed({4'b0, proportional_product})
+  assign proportional_product = code_used * proportional;
+  assign integral_product     = code_used * integral;
+  assign fine_sum = $signed({7'b0, base[31:8]}) + $signed({4'b0, proportional_product[30:4]})
                   - $signed({3'b0, proportional_offset})
                   + (closed ? 31'sd0 : 31'(offset) <<< 16);
 
@@ -186,13 +205,21 @@ module loop_filter #(
                   && band_register > 4'd0 && integrator < MOVE_DOWN;
   assign handover  = 35'sd2147483648 + (35'(residual_used) <<< 16);
 
+  logic [30:0] integral_term;
+
+  assign integral_term = integral_product[34:4];
+
   always_comb begin
-    integrator_next = $signed({3'b0, base}) + $signed({4'b0, integral_product})
+    integrator_next = $signed({3'b0, base}) + $signed({4'b0, integral_term})
                     - $signed({3'b0, integral_offset});
     if (move_up)        integrator_next = integrator_next - handover;
     else if (move_down) integrator_next = integrator_next + handover;
   end
 
+  // products in sixteenths of a code, cut back to the gains' own scale
+  logic unused;
+
+  assign unused = |{proportional_product[3:0], integral_product[3:0]};
   assign band         = band_override_enable ? (band_override > 4'd9 ? 4'd9 : band_override) : band_register;
   assign fine_average = integrator[31:8];
 

@@ -65,6 +65,7 @@ module sequencer #(
   output logic               drift_enable,
   output logic               lock_enable,
   output logic               lock_hold,
+  output logic               coast,
 
   // values in use and status
   output logic [15:0]        gain,
@@ -334,7 +335,7 @@ module sequencer #(
       ACQUIRE, SETTLE, RECOVER: close_request = 1'b1;
       RESIDUAL:                 close_request = gain_recentre;
       TRACK:                    begin close_request = 1'b1; gear_request = 1'b1; end
-      LOCKED, RESCALE:          begin close_request = !step_holding; gear_request = 1'b1; end
+      LOCKED, RESCALE:          begin close_request = 1'b1; gear_request = 1'b1; end
       default: ;
     endcase
   end
@@ -342,6 +343,7 @@ module sequencer #(
   assign drift_enable = state == LOCKED || state == RESCALE || state == TRACK;
   assign lock_enable  = (state == TRACK && gear) || state == LOCKED || state == RESCALE;
   assign lock_hold    = step_holding || hold_tail != 0;
+  assign coast        = (state == LOCKED || state == RESCALE) && lock_hold;
 
   logic unused;
   assign unused = gain_hold;

@@ -1,0 +1,77 @@
+`timescale 1ns/1ps
+module test_drift;
+  `include "harness.svh"
+  `include "plant.svh"
+
+  // the dco drifts so that the code it needs climbs from 100 through the MSB switch at 128 and
+  // past 223, where the band moves up; the phase error is watched in ps against its locked value
+  real  locked_interval, deviation, largest, mean_sum;
+  int   mean_count, moves, switch_crossings, loss_count;
+  logic watching = 1'b0;
+  logic [3:0] band_before;
+  logic       msb_before;
+
+  always @(posedge clk)
+    if (watching) begin
+      #0.6;
+      if (plant_converted && !dut.lock_hold) begin
+        deviation = plant_interval - locked_interval;
+        if (deviation > largest || -deviation > largest) largest = deviation > 0.0 ? deviation : -deviation;
+      end
+      if (dut.band != band_before) moves++;
+      if (dut.high_side != msb_before) switch_crossings++;
+      if (lol) loss_count++;
+      band_before = dut.band;
+      msb_before = dut.high_side;
+    end
+
+  task automatic ramp(input real residual, input real lsb_per_period, input int periods, input string name);
+    logic [31:0] word;
+    for (int index = 0; index < 10; index++) plant_cell[index] = 128.0 + residual;
+    plant_f_base = 3.2e9 - plant_k_lsb * (6.0 * (128.0 + residual) + 100.3);
+    plant_drift = 0.0;
+    reset_dut(1'b1);
+    for (int index = 0; index < 5000 && lock !== 1'b1; index++) edges(1);
+    check(lock === 1'b1, {name, ": locks"});
+    apb_read(RESIDUAL, word);
+    $display("%s: residual measured %.3f LSB (cells %.2f LSB off)", name, real'(signed'(word[15:0])) / 256.0, residual);
+
+    // the locked interval, then the ramp
+    mean_sum = 0.0;
+    mean_count = 0;
+    for (int index = 0; index < 512; index++) begin
+      edges(1);
+      if (plant_converted && !dut.lock_hold) begin
+        mean_sum += plant_interval;
+        mean_count++;
+      end
+    end
+    locked_interval = mean_sum / mean_count;
+    largest = 0.0;
+    moves = 0;
+    switch_crossings = 0;
+    loss_count = 0;
+    band_before = dut.band;
+    msb_before = dut.high_side;
+    watching = 1'b1;
+    plant_drift = -lsb_per_period * plant_k_lsb;
+    edges(periods);
+    watching = 1'b0;
+    plant_drift = 0.0;
+    $display("%s: %0d band moves, MSB switched %0d times, fine %.2f in band %0d, largest error %.1f ps",
+             name, moves, switch_crossings, real'(dut.fine_average) / 65536.0, dut.band, largest);
+    check(moves == 1 && dut.band == 4'd7, {name, ": one band move, up"});
+    check(switch_crossings >= 1, {name, ": the MSB cell switched on"});
+    check(largest < 50.0, $sformatf("%s: phase error %.1f ps, under 50 ps", name, largest));
+    check(loss_count == 0 && lock === 1'b1, {name, ": no loss of lock"});
+  endtask
+
+  initial begin
+    plant_start();
+    ramp(0.0, 0.004, 36000, "matched cells");
+    ramp(-1.0, 0.004, 36000, "cells 1 LSB small");
+    ramp(1.0, 0.004, 36000, "cells 1 LSB large");
+    ramp(-3.0, 0.004, 36000, "cells 3 LSB small, a fold");
+    finish_test("test_drift");
+  end
+endmodule
