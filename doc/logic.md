@@ -1,15 +1,18 @@
 # Logic
 
-The logic closes the loop between the Vernier ring TDC and the DCO. It runs on one clock, REF at
-100 MHz, and consists of the TDC capture, a proportional-integral filter with two gears and a
-first-order delta-sigma modulator on the fine code, the computation of the filter gains from the
-loop gain G, lock and loss-of-lock detection, and an APB3 register block. The top module is
+The logic closes the loop between the Vernier ring TDC and the DCO and calibrates it against the
+reference. It runs on one clock, REF at 100 MHz; only the band search's counter of divided-clock
+edges runs on DIV. It consists of the TDC capture, a proportional-integral filter with two gears
+and a first-order delta-sigma modulator on the fine code, a start-up sequencer with the band
+search, the TDC step calibration and the differential gain calibration, drift tracking across
+bands, lock and loss-of-lock detection, and an APB3 register block. The top module is
 `firmlock_logic` (rtl/). Reset is asserted asynchronously by `rst_n` and released on a REF edge
-through a two-stage synchroniser.
+through a two-stage synchroniser; the DIV domain releases its own copy on DIV edges, so a divider
+that never runs keeps it in reset.
 
-The start-up sequencer, the band search, the gain calibration (TDC step, K_DCO and G) and drift
-tracking are not part of this release. Their ports and register fields exist and read zero. With
-no override set, the loop stays open at the start codes and `lock` stays low.
+From reset the sequencer calibrates the loop and locks it with no register access. Clearing
+CONTROL.SEQUENCE hands the loop to LOOP_ENABLE and the register overrides, as the transistor loop
+bench does when it starts from preset codes.
 
 ## Ports
 
@@ -19,17 +22,19 @@ no override set, the loop stays open at the start codes and `lock` stays low.
 | rst_n | in | 1 | reset, low active, asynchronous assertion |
 | arb | in | 14 | TDC arbiter outputs |
 | lap | in | 5 | TDC lap count |
-| sat_hi, sat_lo | in | 1 each | TDC saturated high (no catch-up within the lap limit) or low (STOP before START) |
+| sat_hi, sat_lo | in | 1 each | TDC saturated high (no hit within the lap limit) or low (STOP before START) |
 | done | in | 1 | TDC conversion done; clocks the capture register |
-| tdc_lim | out | 5 | lap limit |
-| tdc_cal | out | 1 | TDC ring calibration mode, 0 in this release |
-| div | in | 1 | divided clock for the band search, not used in this release |
+| tdc_lim | out | 5 | lap limit, whole laps of the slow ring, binary |
+| tdc_cal | out | 1 | TDC rings free-running for calibration |
+| tdc_win | out | 1 | count window of the ring counters, a REF-domain register |
+| cnt_s, cnt_f | in | 13 each | slow-ring and fast-ring period counts of the last window |
+| div | in | 1 | divided clock, counted by the band search |
 | dco_u | out | 10 | DCO unit cells u0 to u9 |
 | dco_s | out | 7 | DCO binary sub-DAC s0 to s6 |
 | div_m | out | 2 | divider modulus: 00 for 6, 01 for 7, 10 for 8 (2.4, 2.8 and 3.2 GHz) |
 | lock | out | 1 | lock |
 | lol | out | 1 | sticky loss-of-lock flag |
-| cal_fail | out | 1 | calibration failure, 0 in this release |
+| cal_fail | out | 1 | a calibration step could not succeed; the loop stays open |
 | psel, penable, pwrite | in | 1 each | APB3 |
 | paddr | in | 8 | APB3 byte address |
 | pwdata | in | 32 | APB3 write data |
@@ -37,8 +42,8 @@ no override set, the loop stays open at the start codes and `lock` stays low.
 | pready | out | 1 | always 1 (no wait states) |
 | pslverr | out | 1 | error on an unmapped address or a write to a read-only register |
 
-The start codes are parameters of `firmlock_logic`. They are the codes in use from reset until the
-sequencer and the calibration measure them, and the reset values of the override fields.
+The start codes are parameters of `firmlock_logic`. They are in use from reset until the
+sequencer measures their values, and they are the reset values of the override fields.
 
 | parameter | default | meaning |
 |---|---|---|
@@ -48,28 +53,131 @@ sequencer and the calibration measure them, and the reset values of the override
 | TARGET_START | 42 | target code, round(500 ps / 12 ps) |
 | LAP_START | 14 | lap limit, ceil(1.1 ns / (7 × 12 ps)) |
 
-## TDC capture
+## Start-up sequence
 
-The raw TDC bits are captured with a toggle bit in a register clocked by the rising edge of
-`done`. The TDC holds its bits for 300 ps after `done`, which covers the hold time of this
-register. The decoder (`tdc_decode`) and the saturation substitution act on this register, and one
-REF register stage samples their result on the REF edge that follows the conversion. Because every
-conversion ends within 8 ns of its START (the tdc_conversion limit; the tdc bench's worst is
-7.13 ns, slow corner, schematic), `done` rises at least 2 ns before that edge. The crossing
-therefore has a fixed phase and is timed, not synchronised: every path from `done` to `clk` must
-meet 2 ns, decoder included. The flow that times it is not built yet (signoff/pending).
+| state | code | action | leaves when |
+|---|---|---|---|
+| MANUAL | 0 | sequencer off; the loop follows LOOP_ENABLE | SEQUENCE is set |
+| BIAS | 1 | waits for the bias to settle | 200 periods (2 µs) have passed |
+| SEARCH | 2 | band search and TDC step measurement, side by side | both are done |
+| ESTIMATE | 3 | loads the start band and code; G from K_DCO and the step | G is computed |
+| ACQUIRE | 4 | loop closed in acquisition | 32 results in a row within the lock window |
+| GAIN | 5 | G measured with the loop open | G is computed |
+| SETTLE | 6 | loop closed in acquisition with the measured G | gains current and 32 results within the window |
+| RESIDUAL | 7 | residual at the fine code's MSB switch measured | the measurement ends |
+| TRACK | 8 | tracking gear, lock detection | lock |
+| LOCKED | 9 | band moves and step re-measurement | loss of lock |
+| RECOVER | 10 | after a loss of lock: acquisition gear | 32 results within the window, then TRACK |
+| RESCALE | 11 | in lock, G rescaled to a new step | G is computed, then LOCKED |
+| FAILED | 15 | cal_fail; the loop is open and the TDC out of calibration | a new RATE or reset |
 
-A REF period without a new toggle (no `done`) counts as saturated high.
+A write of a new RATE reruns the sequence from SEARCH; a write during BIAS keeps the bias wait.
+The lock detector is enabled in TRACK, LOCKED and RESCALE only, so `lock` never rises before the
+loop is calibrated, and a rerun drops `lock` without setting `lol`. RECOVER that does not settle
+within 2000 periods reruns the sequence.
 
-## Phase error
+| cause (STATUS.FAIL_CAUSE) | condition |
+|---|---|
+| 1 | TDC step outside 7.94 to 25 ps, a ring count under 256, or the slow ring not slower |
+| 2 | the divided clock missing: the counts at fine 64 and 192 differ by fewer than 4 |
+| 3 | the rate outside every band: the start code falls outside 0 to 255 in band 0 or 9 |
+| 4 | G outside 0.05 to 2.0 or outside half to twice its estimate, or no valid G measurement |
+| 5 | the loop does not settle in acquisition within 1000 periods |
+| 6 | no lock within 2000 periods of TRACK |
 
-The phase error is e = code − target in TDC codes. A saturated-high or missing result reads as
-e = +target, a saturated-low result as e = −target, so saturation sends the error to the ends of the
-±500 ps range. In lock the code sits at the target, with the divider edge at mid-range.
+The lower step limit keeps the target within 63 codes, where the filter's seven-bit code
+covers the ±500 ps range.
 
-The filter multiplies a 7-bit code. Codes above 127 read as 127, and a saturated-high result reads
-as the code 2 × target, limited to 127. Both limits lie beyond the ±500 ps range for every target up
-to 63 (a TDC step of 8 ps or more), so they change nothing within the range.
+In the behavioural loop of tb/test_sequencer (Icarus, 2026-12-21; a DCO of ten 128-LSB cells at
+1.4 MHz an LSB, a 12 ps TDC), lock comes 24.4 µs after reset release at 3.2 GHz, and 22.1 µs and
+23.1 µs after a rate written in the bias wait at 2.4 and 2.8 GHz; a rate change from 3.2 to
+2.4 GHz in lock re-locks in 19.7 µs. The search takes 10.7 µs of it, the residual 5.1 µs.
+
+## Band search
+
+A ten-bit counter in the DIV domain counts DIV edges in Gray code; each edge changes one bit,
+so the two-flop synchroniser into REF reads an old or a new count and never a mixture. The
+search runs with the DCO driven directly (no delta-sigma). It counts DIV edges over 128 REF
+periods at fine 128 and finds, by a binary search, the highest band whose count is within the
+target of 128 edges; of that band and the next it takes the one whose count lies nearer the
+target, so the target sits within about half a band of mid-code. Each setting is held for 8
+periods before its window. In that band it then counts 256 periods at fine 64 and at fine 192:
+
+start code = 64 + 128 (256 − n64) / (n192 − n64),
+
+K_DCO = (n192 − n64) N f_ref / 32768 (reported in kHz per LSB),
+
+and the start code leaves the DCO within 0.5% of the rate (within 0.36% in tb/test_band_search,
+behavioural, on straight and bent tuning curves). Four binary steps and the two fine counts take
+1072 periods.
+
+## TDC step, target and lap limit
+
+The logic raises `tdc_cal`, waits 6 periods, holds `tdc_win` high for W periods, lowers it,
+reads `cnt_s` and `cnt_f` 2 periods later and lowers `tdc_cal`; the TDC re-arms in the 4
+periods that follow, and no result of those periods is used. At start-up W is 256; in lock (see
+Step re-measurement) eight windows of 32 periods add up to the same 256. With the counts summed
+over 256 periods:
+
+| quantity | value | format |
+|---|---|---|
+| T_slow, T_fast | 256 × 10 ns / count | ps, Q.8 |
+| step Δ | (T_slow − T_fast) / 14 | ps, Q8.8 (STEP) |
+| target | 500 ps / Δ, rounded | codes, Q8.4 |
+| lap limit L | ceil(1.1 ns / (7 Δ)), 5 to 31 | laps |
+| lock window | 0.08 × target (40 ps) | codes, Q.4 |
+| loss window | 0.5 × target (250 ps) | codes, Q.4 |
+
+The windows follow the target in use, so a target override sets them too. The target keeps four
+fraction bits so that it can follow the step in small steps; the loop then holds the mean code at
+the fractional target.
+
+## Gain
+
+The start G comes from the band search and the step:
+
+G = T_ref K_DCO / (f_out Δ) = (n192 − n64) × 10 ns / (32768 Δ),
+
+which sets the acquisition gear. Before the tracking gear G is measured [R7]. With the loop open
+and the code held at the integrator (its fraction dithered by the delta-sigma), the code is
+stepped by −s for 8 periods and by +s for 8, four times over. Each segment's slope is a
+least-squares fit over the 8 conversions that it drives alone (weights 2k − 7); the conversion
+that follows a segment's last period is left out, because the DIV edge that it times comes after
+REF, under the next code. With S1 and S2 the weighted sums of a pair,
+
+S1 − S2 = 168 G s,  S1 + S2 = −168 G d,
+
+where d is the held code's offset from the code that the DCO needs; the offset cancels from G,
+and the integrator less d gives the needed code. The step s is the largest that keeps the phase
+inside the TDC range, s = (min(7L − 1, 127) − target) / (10 G) from the start G, 1 to 63 LSB;
+the code rises first because the range has more room above the target than below it. A pair with
+a saturated conversion is dropped. The measured G replaces the start G and the gains are
+recomputed from it.
+
+In tb/test_gain_calibration (behavioural, Icarus, 2026-12-21) G comes within 1.2% of the loop's
+own at needed codes of 160.0, 160.25, 160.5 and 160.75, and at steps of 9.5, 12 and 19 ps; the
+held code less d comes within 0.19 LSB of the needed code.
+
+## Residual at the MSB switch
+
+A band's handover cell is nominally one LSB above the sub-DAC's full scale, but under mismatch
+code 128 gives I(127) + 1 + r; r is the residual. It is measured after G, around the switch,
+differentially [S1]. Blocks of n pairs of periods drive the DAC directly: a test code beside the
+switch (128 in A blocks, 127 in B) and a code y placed so that the pair's mean current is the one
+the DCO needs, y = 2 × needed − 127.5, taken from the band below or above when it falls outside
+0 to 255. Each block's slope is fitted over the conversions at its n + 1 pair ends; the loop
+closes for 32 periods between blocks to bring the phase back, so a residual that y does not
+foresee cannot walk the phase out of range. A B B A blocks cancel a linear drift. Over a group,
+
+Σ = −n (n + 1) (n + 2) / 6 × G (1 + r),
+
+two groups are taken, n is 32, 16, 8 or 4 for G under 0.21, 0.42, 0.84 and above, and r is kept
+with 8 fraction bits when it lies within ±16 LSB. The measurement is skipped (r stays 0) when y
+cannot be placed, at band 0 or 9. tb/test_gain_calibration finds planted residuals of −3, −1,
+0, +1 and +2.5 LSB within 0.07 LSB.
+
+The residual applies to every band's handover cell; cells that differ from the measured one by
+mismatch are not measured.
 
 ## Loop filter
 
@@ -80,8 +188,8 @@ u(k) = (α·e(k) + ρ·Σ e(j), j ≤ k) / G,
 
 where u is in fine LSB. The filter keeps an integrator I(k) = I(k−1) + (ρ/G)·e(k) and drives the
 fine code I(k−1) + ((α + ρ)/G)·e(k), which equals u(k) up to the constant code that the DCO needs.
-The products with the target, (α + ρ)·target/G and ρ·target/G, are computed with the gains, so the
-error path multiplies the code alone.
+The products with the target, (α + ρ)·target/G and ρ·target/G, are computed with the gains, so
+the error path multiplies the code alone.
 
 | setting | α | ρ | use |
 |---|---|---|---|
@@ -94,16 +202,19 @@ error path multiplies the code alone.
 The coefficients come from the z-domain loop with two periods of latency at a damping of about 1.5
 (−3 dB within 2% of each setting, peaking 0.7 to 1.0 dB).
 
-The fine code carries 16 fraction bits at the output of the filter. A first-order delta-sigma
-modulator at the REF rate takes the upper 8 of them and dithers the DAC's LSB. Its accumulator is
-added in the same sum as the proportional term, and the integer part of that sum is the fine code.
-The mean of the fine code equals the filter's value to 1/256 LSB. For a fraction p/256 neither of
-the two codes repeats for more than ceil(256/p) or ceil(256/(256 − p)) periods, so an integer code
-cannot limit-cycle.
+The integrator holds the linear fine value: sub-DAC LSBs above the band's cells, with the MSB cell
+counted at its measured size 128 + r. The filter's output carries 16 fraction bits, and a
+first-order delta-sigma modulator at the REF rate on the upper 8 of them drives the DAC. Its
+quantiser knows the DAC's levels: code c gives c below the MSB switch and c + r above it, and the
+error of each level is carried to the next period, so the mean current equals the filter's value
+to 1/256 LSB whatever r is. Where both sides of the switch can give the value (a negative r) the
+quantiser keeps the side in use, so the dither about the switch does not toggle the MSB cell; a
+positive r leaves a gap between the levels 127 and 128 + r, which the dither spans. At a rail
+(code 0 below the range, 255 above it) the carried error is cleared, not loaded from the
+unclamped sum. For a fraction p/256 with r = 0 neither of the two codes repeats for more than
+ceil(256/p) or ceil(256/(256 − p)) periods, so an integer code cannot limit-cycle.
 
-Both the integrator and the fine code are clamped to 0 to 255 (with fraction) until drift tracking
-moves the band. The integrator register holds its unclamped sum and is clamped where it is read.
-
+The integrator register holds its unclamped sum and is clamped to 0 to 255.99 where it is read.
 The fine code maps onto the DCO as follows, with the band clamped to 9.
 
 | DCO input | level |
@@ -115,56 +226,101 @@ The fine code maps onto the DCO as follows, with the band clamped to 9.
 
 ### Loop state and gears
 
-The loop closes on the first REF edge where LOOP_ENABLE is set, the fine override is off and the
-gains are current. It opens at once when LOOP_ENABLE is cleared or the fine override is enabled.
-While it is open the integrator holds, or follows the fine override, and the delta-sigma keeps
-running on it. The proportional and integral terms are zero while the loop is open.
+With the sequencer off, the loop closes on the first REF edge where LOOP_ENABLE is set, the fine
+override is off and the gains are current, and opens at once when LOOP_ENABLE is cleared or the
+fine override is enabled. With the sequencer on, the sequencer asks for the loop and its gear in
+the same way. While the loop is open the integrator holds, or follows the fine override, and the
+delta-sigma keeps running on it; the proportional and integral terms are zero.
 
-The loop closes in acquisition unless the gear override selects tracking. A gear change is
-bumpless: the integrator is left untouched, and the gear changes only on a period whose result lies
-within ±2 codes and is not saturated, so the proportional term steps by at most 2 × |Δ(α + ρ)/G|.
-The gear moves to the one that the gear override names, once the override is enabled. Without the
-override, and with GEAR_AUTO set, the loop moves from acquisition to tracking after 32 consecutive
+A gear change is bumpless: the integrator is left untouched, and the gear changes only on a
+period whose result lies within ±2 codes and is not saturated. The gear override, once enabled,
+names the gear in which the loop closes and to which it moves. With the sequencer off, no
+override and GEAR_AUTO set, the loop moves from acquisition to tracking after 32 consecutive
 periods within ±4 codes.
+
+### Band moves
+
+In the tracking gear, with the band override off, a fine value past 223 moves the band up by one
+and the integrator down by 128 + r, and a value under 32 the reverse. The DAC code moves by
+exactly 128: the MSB cell of the old band becomes a band cell of the new one, so the current does
+not change [R6]. In tb/test_drift (behavioural, Icarus, 2026-12-21) a frequency ramp of 0.004 LSB
+a period, about 2.5 times the specification's 2 ms ramp across one band, carries the needed code
+from 100 through the MSB switch and past 223 with cells of −3, −1, 0 and +1 LSB residual; the
+TDC phase error stays within 37.2 ps of its locked value, 22 ps of it the loop's standing error on
+that ramp. With the remap forced off the cells of −1 and −3 LSB give 64 and 158 ps.
+
+### Step re-measurement in lock
+
+The TDC step drifts with temperature (+3.1% from −40 to 125 C at tt) [S2]. In lock, every 1024
+periods, the TDC leaves the loop for one short window (about 48 periods from cal to the first
+result used again); after eight windows the step, target, lap limit and windows are recomputed,
+and G is rescaled to G × Δ_old / Δ_new. While the TDC is away the loop coasts: the filter uses
+the code averaged over about 16 periods in place of the missing results, so a ramp that the loop
+tracks with a standing error keeps its proportional share and the integrator its slope, and the
+lock detector holds its counts. CONTROL.STEP_TRACK turns this off. In tb/test_step_track
+(behavioural, Icarus, 2026-12-21) a 3.1% step rise over 48000 periods, four times as fast as the
+specification's ramp, moves the target from 41.625 to 40.375 and G by −3.05%, the locked interval
+ends within 1.4 ps of where it started, and the largest change of its 1000-period mean is 6.1 ps.
 
 ## Gains
 
 The four gains, (α + ρ)/G and ρ/G for each gear, are quotients of exact integer division. A
 restoring divider takes two quotient bits a clock and computes each quotient in Q4.24; a shift-add
-step then multiplies it by the target, two bits a clock. The terms are replaced one after another,
-each gain on the same edge as its product with the target. After a write of G, BANDWIDTH or the
-target, all four are current 78 periods later and STATUS.GAINS_BUSY reads 1 meanwhile. A write
-during the sequence restarts it. The target in use changes with the last term. The gains of the
-start codes are constants, so the gains are current from reset. A gain too large for its format
-saturates, a G of zero among them.
+step then multiplies it by the target (Q8.4), two bits a clock. The terms are replaced one after
+another, each gain on the same edge as its product with the target. After a change of G,
+BANDWIDTH or the target, all four are current 86 periods later and STATUS.GAINS_BUSY reads 1
+meanwhile. A change during the sequence restarts it. The target in use changes with the last
+term. The gains of the start codes are constants, so the gains are current from reset. A gain
+too large for its format saturates, a G of zero among them.
+
+## Phase error and TDC capture
+
+The raw TDC bits are captured with a toggle bit in a register clocked by the rising edge of
+`done`. The TDC holds its bits for 300 ps after `done`, which covers the hold time of this
+register. The decoder (`tdc_decode`) and the saturation substitution act on this register, and one
+REF register stage samples their result on the REF edge that follows the conversion. Because every
+conversion ends within 8 ns of its START (the tdc_conversion limit), `done` rises at least 2 ns
+before that edge. The crossing therefore has a fixed phase and is timed, not synchronised: every
+path from `done` to `clk` must meet 2 ns, decoder included. A REF period without a new toggle (no
+`done`) counts as saturated high.
+
+The phase error is e = code − target, in sixteenths of a code. A saturated-high or missing result
+reads as twice the target (rounded to a whole code), a saturated-low result as 0, so saturation
+sends the error to the ends of the ±500 ps range. The filter multiplies a 7-bit code; codes above
+127 read as 127, which lies beyond the range for every target up to 63.
 
 ## Fixed-point formats
 
 | quantity | format |
 |---|---|
-| TDC code, target | unsigned 8 bits, TDC codes |
-| code into the filter | unsigned 7 bits, TDC codes |
-| phase error e | signed 9 bits, TDC codes |
+| TDC code | unsigned 8 bits, TDC codes |
+| target | unsigned Q8.4, TDC codes |
+| code into the filter | unsigned 7 bits, or Q7.4 while coasting |
+| phase error e, windows | signed Q9.4, TDC codes |
 | G | unsigned Q2.14 (0 to 3.99994) |
+| step | unsigned Q8.8, ps |
 | α + ρ and ρ constants | unsigned Q0.24 |
 | (α + ρ)/G | unsigned Q4.16, fine LSB per code |
 | ρ/G | unsigned Q0.24, fine LSB per code and period |
 | products with the target | Q12.16 (28 bits) and Q8.24 (32 bits) |
 | integrator | Q8.24, held as a 35-bit signed sum |
-| fine code before the modulator | signed Q15.16 (31 bits) |
-| delta-sigma accumulator | 8 bits, 1/256 LSB |
+| fine value before the modulator | signed Q15.16 (31 bits) |
+| residual r | signed Q5.8, fine LSB |
+| delta-sigma carry | unsigned Q5.8, fine LSB |
 | fine code at the DCO | unsigned 8 bits |
 
 ## Lock detection
 
 | event | condition |
 |---|---|
-| lock | 64 consecutive results within ±4 codes, none saturated or missing |
-| loss of lock | in lock, 4 consecutive saturated or missing results, or 16 consecutive results beyond ±24 codes (saturated ones included) |
+| lock | 64 consecutive results within the lock window (40 ps), none saturated or missing |
+| loss of lock | in lock, 4 consecutive saturated or missing results, or 16 consecutive results beyond the loss window (250 ps), saturated ones included |
 
 Loss of lock clears `lock`, restarts the count toward lock and sets the sticky flag `lol`, which a
-write of 1 to STATUS bit 1 clears. With the loop open, `lock` is low and loss of lock is not
-detected. Lock and loss of lock follow a result with the same two-edge latency as the fine code.
+write of 1 to STATUS bit 1 clears. With the detector disabled (the loop open with the sequencer
+off; any state before TRACK with it on) `lock` is low and loss of lock is not detected. While the
+TDC is away for the step re-measurement the detector holds. Lock and loss of lock follow a result
+with the same two-edge latency as the fine code.
 
 ## Registers
 
@@ -174,54 +330,77 @@ return PSLVERR and change nothing.
 
 | address | name | access | reset | fields |
 |---|---|---|---|---|
-| 0x00 | CONTROL | RW | 0x0000_0122 | [0] LOOP_ENABLE, [1] GEAR_AUTO, [5:4] RATE, [9:8] BANDWIDTH |
-| 0x04 | STATUS | RO, bit 1 W1C | 0x0000_0000 | [0] LOCK, [1] LOL, [2] CAL_FAIL, [3] CLOSED, [4] GEAR, [5] GAINS_BUSY |
+| 0x00 | CONTROL | RW | 0x0000_012E | [0] LOOP_ENABLE, [1] GEAR_AUTO, [2] SEQUENCE, [3] STEP_TRACK, [5:4] RATE, [9:8] BANDWIDTH |
+| 0x04 | STATUS | RO, bit 1 W1C | 0x0000_0100 | [0] LOCK, [1] LOL, [2] CAL_FAIL, [3] CLOSED, [4] GEAR, [5] GAINS_BUSY, [11:8] STATE, [15:12] FAIL_CAUSE |
 | 0x08 | BAND_OVERRIDE | RW | 0x0000_0004 | [3:0] BAND, [31] ENABLE |
 | 0x0C | FINE_OVERRIDE | RW | 0x0080_0000 | [23:0] FINE (Q8.16), [31] ENABLE |
 | 0x10 | GAIN_OVERRIDE | RW | 0x0000_1333 | [15:0] G (Q2.14), [31] ENABLE |
-| 0x14 | TARGET_OVERRIDE | RW | 0x0000_002A | [7:0] TARGET, [31] ENABLE |
+| 0x14 | TARGET_OVERRIDE | RW | 0x0000_002A | [7:0] TARGET, whole codes, [31] ENABLE |
 | 0x18 | LAP_OVERRIDE | RW | 0x0000_000E | [4:0] LAP_LIMIT, [31] ENABLE |
 | 0x1C | GEAR_OVERRIDE | RW | 0x0000_0000 | [0] GEAR, [31] ENABLE |
 | 0x20 | BAND | RO | 0x0000_0004 | [3:0] band in use |
 | 0x24 | FINE | RO | 0x8080_0000 | [23:0] integrator (Q8.16), [31:24] fine code at the DCO |
 | 0x28 | GAIN | RO | 0x0000_1333 | [15:0] G in use (Q2.14) |
-| 0x2C | STEP | RO | 0x0000_0000 | [15:0] TDC step in ps (Q8.8), from the calibration |
-| 0x30 | KDCO | RO | 0x0000_0000 | [15:0] K_DCO in kHz per fine LSB, from the calibration |
-| 0x34 | TDC | RO | 0x0000_0E2A | [7:0] target in use, [12:8] lap limit in use, [23:16] last decoded code (255, no hit, from the first REF edge until a conversion ends) |
+| 0x2C | STEP | RO | 0x0000_0000 | [15:0] TDC step in ps (Q8.8) |
+| 0x30 | KDCO | RO | 0x0000_0000 | [15:0] K_DCO in kHz per fine LSB |
+| 0x34 | TDC | RO | 0x00FF_0E2A | [7:0] target in use, whole codes, [12:8] lap limit in use, [23:16] last decoded code (255, no hit, until a conversion ends), [27:24] target fraction in sixteenths |
+| 0x38 | WINDOWS | RO | 0x0150_0035 | [12:0] lock window, [28:16] loss window, sixteenths of a code |
+| 0x3C | RESIDUAL | RO | 0x0000_0000 | [15:0] residual r at the MSB switch, [31:16] held code's offset d of the last G measurement, signed, 1/256 LSB |
+| 0x40 | COUNTS | RO | 0x0000_0000 | [12:0] slow-ring count, [28:16] fast-ring count of the last window |
 
-The reset values above are those of the default start codes.
+The reset values above are those of the default start codes; STATUS reads the sequencer in its
+bias wait.
 
 | field | values |
 |---|---|
-| LOOP_ENABLE | 1 closes the loop (see Loop state and gears) |
-| GEAR_AUTO | 1 moves the loop from acquisition to tracking on its own |
-| RATE | 0: 2.4 GHz (divide by 24), 1: 2.8 GHz (28), 2: 3.2 GHz (32); a write of 3 leaves the field unchanged |
+| LOOP_ENABLE | with SEQUENCE clear, 1 closes the loop |
+| GEAR_AUTO | with SEQUENCE clear, 1 moves the loop from acquisition to tracking on its own |
+| SEQUENCE | 1 (reset): the sequencer calibrates and locks the loop; 0 hands it to LOOP_ENABLE and the overrides |
+| STEP_TRACK | 1 (reset): the step is re-measured in lock and the target and G follow it |
+| RATE | 0: 2.4 GHz (divide by 24), 1: 2.8 GHz (28), 2: 3.2 GHz (32); a write of 3 leaves the field unchanged; a new rate reruns the sequence |
 | BANDWIDTH | tracking bandwidth: 0: 1 MHz, 1: 2 MHz, 2: 3 MHz, 3: 4 MHz |
 | CLOSED | the loop is closed |
 | GEAR | gear in use: 0 acquisition, 1 tracking |
 | GAINS_BUSY | the gains are being recomputed after a change of G, BANDWIDTH or target |
-| BAND_OVERRIDE | band in use when enabled, clamped to 9; otherwise BAND_START |
+| STATE, FAIL_CAUSE | see Start-up sequence |
+| BAND_OVERRIDE | band in use when enabled, clamped to 9; otherwise the band that the sequencer and drift tracking set |
 | FINE_OVERRIDE | when enabled, holds the loop open with the integrator at this value |
-| GAIN_OVERRIDE | G in use when enabled; otherwise GAIN_START |
-| TARGET_OVERRIDE | target in use when enabled; otherwise TARGET_START |
-| LAP_OVERRIDE | lap limit on `tdc_lim` when enabled; otherwise LAP_START |
+| GAIN_OVERRIDE | G in use when enabled; otherwise the calibrated G (GAIN_START until measured) |
+| TARGET_OVERRIDE | target in use when enabled, whole codes; otherwise the calibrated one |
+| LAP_OVERRIDE | lap limit on `tdc_lim` when enabled; otherwise the calibrated one |
 | GEAR_OVERRIDE | when enabled, the gear in which the loop closes and to which it moves |
 
-To start the loop from preset codes, write BAND_OVERRIDE, GAIN_OVERRIDE, TARGET_OVERRIDE and
-LAP_OVERRIDE with their enable bits, GEAR_OVERRIDE, FINE_OVERRIDE with its enable bit, and
-CONTROL with LOOP_ENABLE, then clear the enable bit of FINE_OVERRIDE. The loop closes on the next
-edge if the gains are current, or when they become current.
+To start the loop from preset codes, write CONTROL with SEQUENCE clear first (the sequencer
+leaves its bias wait 200 periods after reset), then BAND_OVERRIDE, GAIN_OVERRIDE,
+TARGET_OVERRIDE and LAP_OVERRIDE with their enable bits, GEAR_OVERRIDE, FINE_OVERRIDE with its
+enable bit, and CONTROL with LOOP_ENABLE; then clear the enable bit of FINE_OVERRIDE. The loop
+closes on the next edge if the gains are current, or when they become current. The overrides
+take precedence in either mode, so with SEQUENCE set they should be off.
 
 ## Verification
 
-Each testbench in tb/ is self-checking and prints PASS or FAIL lines (`make test-rtl`).
+Each testbench in tb/ is self-checking and prints PASS or FAIL lines (`make test-rtl`, Icarus).
+The sequence-level tests close the loop around tb/plant.svh, a behavioural DCO (cells and sub-DAC
+bits summed, a planted residual per cell, a frequency drift), divider chain, TDC (step, offset,
+lap limit, an INL table) and ring counters; it is a stand-in for the unit tests, not the loop
+model.
 
 | testbench | checks |
 |---|---|
 | test_latency | a one-period step of the TDC code moves the fine code exactly two REF edges later, by (α + ρ)/G times the step |
-| test_reset | every output bit is 0 or 1 after reset, with the TDC idle and running, and after an asynchronous reset mid-period |
+| test_reset | every output bit is 0 or 1 on both clock phases from time zero through a whole start-up to lock, after an asynchronous reset during the band search, and with a divider that never runs; every register reads known bits |
 | test_deltasigma | mean and longest run of the fine code for fractions from 1/256 to 255/256, and the band and fine code map |
-| test_lockdet | lock after exactly 64 results, loss of lock after 4 saturated, saturated-low or missing results and after 16 results beyond 24 codes, the sticky flag |
+| test_lockdet | lock after exactly 64 results within 40 ps, loss of lock after 4 saturated, saturated-low or missing results and after 16 results beyond 250 ps, the sticky flag, windows that follow the target |
 | test_regs | reset value and access of every register, PSLVERR, the gains for each bandwidth and at G = 0.08 and 0 |
 | test_gear | the integrator moves by exactly (ρ/G)·e on every period across gear changes, which wait for a small error |
-| test_loop | a behavioural DCO, divider and TDC closed around the logic: settling from preset codes, lock, a 250 ps reference step with no loss of lock, and a cold start in acquisition |
+| test_loop | a behavioural DCO, divider and TDC closed around the logic from preset codes with the sequencer off: settling, lock, a 250 ps reference step with no loss of lock, a cold start in acquisition |
+| test_divider | the serial divider at three widths against exact division, division by zero |
+| test_band_search | the DIV count follows the divider's edges to 227 MHz, band and start code within 0.5% at each rate on straight and bent curves, K_DCO, a rate outside the bands, no divided clock, cancel |
+| test_tdc_calibration | cal and win timing, step within 1%, target and lap limit, at steps of 9.5 to 24.5 ps and rings at 2.5 GHz, long and short windows, steps out of range refused |
+| test_sequencer | lock within 50 µs at each rate, re-lock after a rate change, rings at 2.5 GHz, each calibration that cannot succeed (no divided clock, a rate below and above every band, a step under 8 and over 25 ps) raising cal_fail with its cause and never lock |
+| test_gain_calibration | G within 3% and the needed code within 0.3 LSB at whole, half and quarter codes and at three steps; planted MSB residuals of −3 to +2.5 LSB within 0.3 LSB |
+| test_drift | a ramp through the MSB switch and a band move with residuals of −3 to +1 LSB: one band move, no loss of lock, phase error under 50 ps |
+| test_step_track | a 3.1% step rise in lock: step, target and G follow, the locked interval holds, no loss of lock; nothing moves with STEP_TRACK clear |
+
+`make lint` runs Verilator's lint (-Wall) on the top, and Yosys synthesises it
+(`yosys -p "read_slang rtl/*.sv --top firmlock_logic; synth -top firmlock_logic"`).
