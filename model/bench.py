@@ -1,0 +1,723 @@
+#!/usr/bin/env python3
+"""The firmlock loop model at one corner.
+
+As the command bench `model` it measures the DCO, the TDC and the divider at the corner through
+$SIGNOFF_HEADER and $SIGNOFF_NETLIST, writes the real-number models' parameters into
+$SIGNOFF_DIR, runs the logic RTL with the models in Verilator and prints the model rows. As the
+command bench `loop` it goes on to the transistor runs of benches/loop.py and prints how far the
+model's phase-step response lies from theirs. doc/model.md describes the models and each figure.
+"""
+import argparse
+import json
+import math
+import os
+import pathlib
+import re
+import shutil
+import subprocess
+import sys
+import time
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+import measure  # noqa: E402
+import stimulus  # noqa: E402
+
+F_REF = 100e6
+COLD_C, HOT_C = -40.0, 125.0          # the specification's temperature range
+RATES = {24: 0, 28: 1, 32: 2}          # divide ratio: RATE field
+BANDWIDTHS = {1: 0, 2: 1, 4: 3}        # tracking bandwidth, MHz: BANDWIDTH field
+TARGET_INTERVAL_PS = 500.0
+CELL_SIGMA_LSB = 1.6                   # unit-cell mismatch against the sub-DAC (design review of the plan, finding 6)
+SEED = 1
+DCO_STEP = "6p"                        # largest step of the DCO decks: 50 points a cycle at 3.2 GHz
+TDC_STEP = "20p"
+
+
+class Failed(Exception):
+    pass
+
+
+# ngspice
+
+def ngspice(deck, folder, name, minutes=20):
+    """Run a deck in the folder and return its log; a run that fails or times out raises."""
+    (folder / f"{name}.sp").write_text(deck)
+    try:
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
+                              timeout=minutes * 60)
+    except subprocess.TimeoutExpired:
+        raise Failed(f"ngspice {name} ran past {minutes} minutes") from None
+    text = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(text)
+    bad = [line for line in text.splitlines()
+           if re.search(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|failed!", line)]
+    if done.returncode != 0 or bad:
+        raise Failed(f"ngspice {name} failed: {(bad or ['exit code %d' % done.returncode])[0]}; see {folder / name}.log")
+    return text
+
+
+def header_at(context, celsius):
+    """The corner's model header with its temperature set to celsius."""
+    text = pathlib.Path(context["header"]).read_text()
+    if len(re.findall(r"(?mi)^\.temp\s", text)) != 1:
+        raise Failed("the corner's header has no single .temp line")
+    path = context["folder"] / f"header_{celsius:+.0f}.spice"
+    path.write_text(re.sub(r"(?mi)^\.temp\s.*$", f".temp {celsius:g}", text))
+    return path
+
+
+def code_sources(prefix=""):
+    """The DCO's codes from the 1.2 V logic through 2 kohm, set by the parameters band and fine."""
+    lines = []
+    for index in range(10):
+        lines += [f"vu{index} lu{index} 0 {{vdd*((band>{index})+(band=={index})*floor(fine/128))}}",
+                  f"ru{index} lu{index} u{index} 2k"]
+    for index in range(7):
+        lines += [f"vs{index} ls{index} 0 {{vdd*(floor(fine/{2 ** index})-2*floor(fine/{2 ** (index + 1)}))}}",
+                  f"rs{index} ls{index} s{index} 2k"]
+    return lines
+
+
+def dco_circuit(header, context, modulus_ones):
+    """The DCO loaded as in the loop: div4, cml2cmos and div678, the driver into 100 ohm."""
+    m1, m0 = modulus_ones
+    return [f".include {header}", f".include {context['netlist']}",
+            ".param band=0 fine=0", "vdd vdd 0 {vdd}", "vcc vcc 0 {vcc}",
+            "xbias vdd 0 ibdco ibdiv ibc2c ibdrv bias", *code_sources(),
+            "xdco vcc 0 ibdco u0 u1 u2 u3 u4 u5 u6 u7 u8 u9 s0 s1 s2 s3 s4 s5 s6 outp outn dco",
+            "xwdp outp 0 cparasitic C=12f", "xwdn outn 0 cparasitic C=12f",
+            "xdiv vcc 0 ibdiv outp outn qp qn div4",
+            "xwqp qp 0 cparasitic C=10f", "xwqn qn 0 cparasitic C=10f",
+            "xc2c vcc vdd 0 ibc2c qp qn clk cml2cmos",
+            f"vm0 lm0 0 {{vdd*{m0}}}", "rm0 lm0 m0 2k", f"vm1 lm1 0 {{vdd*{m1}}}", "rm1 lm1 m1 2k",
+            "xd678 vdd 0 clk m0 m1 div div678",
+            # div drives the tdc's stop capture and its route
+            "xwdiv div 0 cparasitic C=40f",
+            "xdrv vcc 0 ibdrv outp outn dop don driver",
+            "xpadp dop 0 cparasitic C=180f", "xpadn don 0 cparasitic C=180f", "rterm dop don 100"]
+
+
+# DCO
+
+def dco_codes():
+    """(band, fine) of the measured points, in rising frequency: every band's bottom, the top of
+    the fine range, and band 5's sub-DAC full scale for the ratio of a cell to the sub-DAC."""
+    codes = []
+    for band in range(10):
+        codes.append((band, 0))
+        if band == 5:
+            codes.append((5, 127))
+    return codes + [(9, 128), (9, 255)]
+
+
+DELAY_CODE = (5, 127)                  # the divider's delay is timed on this code's run
+
+
+def dco_deck(context, header, codes, name):
+    lines = ["* model: dco frequency at a list of codes, divider delay at one", *dco_circuit(header, context, (1, 0)),
+             ".control", "let tmax = 8p", "let tstop = 8n"]
+    for index, (band, fine) in enumerate(codes):
+        # each code from its operating point; six cycles after the ring has started. The delay
+        # code runs to the divider's first edge after its start-up, near 12 ns.
+        stop = "14n" if (band, fine) == DELAY_CODE else "$&tstop"
+        lines += [f"alterparam band = {band}", f"alterparam fine = {fine}", "reset",
+                  f"tran $&tmax {stop} 0 $&tmax",
+                  f"meas tran dco_a_{index} when v(outp)=v(outn) rise=1 td=1.5n",
+                  f"meas tran dco_b_{index} when v(outp)=v(outn) rise=7 td=1.5n",
+                  f"let freq = 6/(dco_b_{index}-dco_a_{index})"]
+        if (band, fine) == DELAY_CODE:
+            lines.append(f"wrdata {name}_delay.txt v(outp)-v(outn) v(qp)-v(qn) v(clk) v(div)")
+        lines += ["let tmax = 1/freq/50", "let tstop = 1.5n+7.5/freq"]
+    return "\n".join(lines + [".endc", ".end", ""])
+
+
+def measure_dco(context):
+    """Frequencies of the measured codes and the divider's delay, at both ends."""
+    codes = dco_codes()
+    result = {"codes": codes}
+    for label, celsius in (("cold", COLD_C), ("hot", HOT_C)):
+        header = header_at(context, celsius)
+        name = f"dco_{label}"
+        found = measure.values(ngspice(dco_deck(context, header, codes, name), context["folder"], name))
+        frequencies = []
+        for index, code in enumerate(codes):
+            first, last = found.get(f"dco_a_{index}"), found.get(f"dco_b_{index}")
+            value = 6 / (last - first) if first is not None and last is not None and last > first else 0.0
+            if not 0.5e9 < value < 10e9:
+                raise Failed(f"{name}: no frequency at band {code[0]} fine {code[1]}")
+            frequencies.append(value)
+        time_s, (dco, divided, clock, div) = measure.read_table((context["folder"] / f"{name}_delay.txt").read_text(), 4)
+        div_edges = measure.crossings(time_s, div, context["vdd"] / 2, 1)
+        # the counter's first edge comes from its start-up
+        div_edges = div_edges[div_edges > 5e-9]
+        delay = measure.chain_delay(measure.crossings(time_s, dco, 0.0, 0), measure.crossings(time_s, divided, 0.0, 0),
+                                    measure.crossings(time_s, clock, context["vdd"] / 2, 1), div_edges)
+        result[label] = {"celsius": celsius, "f_hz": frequencies, "divider_delay_ns": delay * 1e9}
+    return result
+
+
+def dco_parameters(dco, seed=SEED, sigma=CELL_SIGMA_LSB):
+    """Cell weights (with seeded mismatch) and F(n) at both ends, tabled every 2 LSB."""
+    codes = dco["codes"]
+    place = {code: index for index, code in enumerate(codes)}
+    weights = []
+    for label in ("cold", "hot"):
+        f = dco[label]["f_hz"]
+        weights.append(measure.cell_weight(f[place[(5, 0)]], f[place[(5, 127)]], f[place[(6, 0)]]))
+    weight = float(np.mean(weights))
+    nodes = [band * weight + fine if fine < 128 else (band + 1) * weight + fine - 128 for band, fine in codes]
+    order = np.argsort(nodes)
+    nodes = [nodes[index] for index in order]
+    for label in ("cold", "hot"):
+        if np.any(np.diff(np.array(dco[label]["f_hz"])[order]) <= 0):
+            raise Failed(f"the DCO's frequency does not rise with its current ({label} end)")
+    mismatch = np.random.default_rng(seed).normal(0.0, sigma, 10)
+    top = nodes[-1]
+    grid = np.arange(0.0, math.floor(top / 2) * 2 + 0.5, 2.0)
+    table = {label: measure.pchip(nodes, np.array(dco[label]["f_hz"])[order], grid) for label in ("cold", "hot")}
+    return {"weight": weight, "weights_cold_hot": weights, "cell_weights": [weight + m for m in mismatch],
+            "nodes": nodes, "grid": grid, "table": table}
+
+
+def write_dco(folder, parameters):
+    lines = [f"temperatures {COLD_C:g} {HOT_C:g}",
+             "weights " + " ".join(f"{w:.6f}" for w in parameters["cell_weights"]),
+             f"points {len(parameters['grid'])} {parameters['grid'][0]:.6f} {parameters['grid'][1] - parameters['grid'][0]:.6f}"]
+    lines += [f"{cold:.3f} {hot:.3f}" for cold, hot in zip(parameters["table"]["cold"], parameters["table"]["hot"])]
+    (folder / "dco.txt").write_text("\n".join(lines) + "\n")
+
+
+def dco_frequency(parameters, n, celsius):
+    grid = parameters["grid"]
+    cold = np.interp(n, grid, parameters["table"]["cold"])
+    hot = np.interp(n, grid, parameters["table"]["hot"])
+    return cold + (celsius - COLD_C) / (HOT_C - COLD_C) * (hot - cold)
+
+
+def write_divider(folder, dco):
+    (folder / "divider.txt").write_text(
+        f"delay {COLD_C:g} {HOT_C:g} {dco['cold']['divider_delay_ns']:.6f} {dco['hot']['divider_delay_ns']:.6f}\n")
+
+
+# TDC
+
+TDC_PORTS = ("vdd vss start stop lim0 lim1 lim2 lim3 lim4 cal win "
+             + " ".join(f"arb{i}" for i in range(14)) + " " + " ".join(f"lap{i}" for i in range(5))
+             + " done sat_hi sat_lo " + " ".join(f"cs{i}" for i in range(13)) + " "
+             + " ".join(f"cf{i}" for i in range(13)))
+# the raw bits at done as one number: arb0..13, lap0..4, sat_hi, sat_lo
+RAW_BITS = [f"arb{i}" for i in range(14)] + [f"lap{i}" for i in range(5)] + ["sat_hi", "sat_lo"]
+
+
+def tdc_instance():
+    nets = TDC_PORTS.replace("vss", "0", 1)
+    return [f"xtdc {nets} tdc"]
+
+
+def logic_source(name, level):
+    """A 1.2 V logic level through the logic's 2 kohm output."""
+    return [f"v{name} l{name} 0 {{vdd*{int(level)}}}", f"r{name} l{name} {name} 2k"]
+
+
+def limit_sources(laps):
+    lines = []
+    for bit in range(5):
+        lines += logic_source(f"lim{bit}", (laps >> bit) & 1)
+    return lines
+
+
+def tdc_ring_deck(context, header):
+    """Both rings free-running with the window open: the counters' first bits toggle once a ring
+    period."""
+    lines = ["* model: tdc ring periods", f".include {header}", f".include {context['netlist']}",
+             f".include {ROOT / 'spice' / 'tdc.sp'}", "vdd vdd 0 {vdd}", "vstart start 0 0", "vstop stop 0 0",
+             *limit_sources(14), *logic_source("cal", 1), *logic_source("win", 1), *tdc_instance(),
+             ".control", f"tran {TDC_STEP} 20n 0 {TDC_STEP}"]
+    half = context["vdd"] / 2
+    for ring, bit in (("slow", "cs0"), ("fast", "cf0")):
+        lines += [f"meas tran {ring}_a when v({bit})={half:.4f} rise=3",
+                  f"meas tran {ring}_b when v({bit})={half:.4f} rise=9",
+                  f"let t_{ring} = ({ring}_b-{ring}_a)/12", f"echo \"t_{ring} = $&t_{ring}\""]
+    return "\n".join(lines + [".endc", ".end", ""])
+
+
+def pulse_train(edges_ns, high_ns, edge_ps):
+    """A 1.2 V clock with rising edges at the given times (None: no edge that period)."""
+    half = edge_ps / 2000.0
+    points = ["0 0"]
+    for time in edges_ns:
+        if time is None:
+            continue
+        points += [f"{time - half:.6f}n 0", f"{time + half:.6f}n {{vdd}}",
+                   f"{time + high_ns - half:.6f}n {{vdd}}", f"{time + high_ns + half:.6f}n 0"]
+    return "pwl(" + " ".join(points) + ")"
+
+
+def tdc_sweep_deck(context, header, stops_ps, laps, first_ns=12.0):
+    """One conversion a 10 ns period: START through refrx from 50 ohm with 100 ps edges, STOP a
+    divider-like edge from 500 ohm at the given delay after the reference source's edge (None:
+    no STOP). The first period arms the TDC."""
+    starts = [first_ns + 10.0 * k for k in range(len(stops_ps) + 1)]
+    stops = [None] + [None if delay is None else start + delay / 1000.0 for start, delay in zip(starts[1:], stops_ps)]
+    half = context["vdd"] / 2
+    word = " + ".join(f"{2 ** index}*u(v({bit})-{half:.4f})" for index, bit in enumerate(RAW_BITS))
+    lines = ["* model: tdc conversions, one a period", f".include {header}", f".include {context['netlist']}",
+             f".include {ROOT / 'spice' / 'tdc.sp'}", "vdd vdd 0 {vdd}",
+             f"vref refsrc 0 {pulse_train(starts, 5.0, 100.0)}", "rref refsrc ref_in 50",
+             "xref vdd 0 ref_in start refrx",
+             # the logic's clock tree on the received reference
+             "xrefload start 0 cparasitic C=20f",
+             f"vdiv divsrc 0 {pulse_train(stops, 4.0, 60.0)}", "rdiv divsrc stop 500",
+             *limit_sources(laps), *logic_source("cal", 0), *logic_source("win", 0), *tdc_instance(),
+             # a probe of the raw bits, which loads nothing
+             f"bword word 0 v = {word}",
+             ".control", f"tran {TDC_STEP} {starts[-1] + 10.0:.3f}n 0 {TDC_STEP}"]
+    for k in range(1, len(starts)):
+        after = f"td={starts[k] - 1.0:.3f}n"
+        lines += [f"meas tran donemax_{k} max v(done) from={starts[k] - 1.0:.3f}n to={starts[k] + 9.0:.3f}n",
+                  f"meas tran conv_{k} trig v(start) val={half:.4f} rise=1 {after} targ v(done) val={half:.4f} rise=1 {after}",
+                  f"meas tran word_{k} find v(word) when v(done)={half:.4f} rise=1 {after}"]
+        if stops[k] is not None:
+            lines.append(f"meas tran tau_{k} trig v(start) val={half:.4f} rise=1 {after} "
+                         f"targ v(stop) val={half:.4f} rise=1 {after}")
+    return "\n".join(lines + [".endc", ".end", ""])
+
+
+def decode(folder, words):
+    """The codes that rtl/tdc_decode.sv reads from raw words."""
+    (folder / "tdc_words.txt").write_text("".join(f"{word}\n" for word in words))
+    program = folder / "decode_codes.vvp"
+    built = subprocess.run(["iverilog", "-g2012", "-o", str(program), str(ROOT / "model" / "decode_codes.sv"),
+                            str(ROOT / "rtl" / "tdc_decode.sv")], capture_output=True, text=True)
+    if built.returncode != 0:
+        raise Failed(f"iverilog decode_codes: {built.stdout + built.stderr}")
+    ran = subprocess.run(["vvp", "-n", str(program), f"+words={folder / 'tdc_words.txt'}",
+                          f"+codes={folder / 'tdc_codes.txt'}"], capture_output=True, text=True)
+    codes = (folder / "tdc_codes.txt").read_text().split() if ran.returncode == 0 else []
+    if ran.returncode != 0 or len(codes) != len(words):
+        raise Failed(f"decode_codes: {ran.stdout + ran.stderr}")
+    return [int(code) for code in codes]
+
+
+def ring_periods(context, label, celsius):
+    found = measure.values(ngspice(tdc_ring_deck(context, header_at(context, celsius)), context["folder"],
+                                   f"tdc_rings_{label}"))
+    if "t_slow" not in found or "t_fast" not in found:
+        raise Failed(f"tdc_rings_{label}: no ring periods")
+    slow, fast = found["t_slow"] * 1e9, found["t_fast"] * 1e9
+    if not 0 < fast < slow < 5:
+        raise Failed(f"tdc_rings_{label}: ring periods {slow:.4f} and {fast:.4f} ns")
+    return slow, fast
+
+
+RECEIVER_GUESS_PS = 100.0              # refrx delay, only to place the sweep's points
+
+
+def sweep_points(step_ps, laps, around=5):
+    """STOP delays after the reference source's edge, ps, with what each checks: one point a code
+    over the target's neighbourhood, one near each end of the range, STOP before START, within
+    and beyond the lap limit, and a missing STOP, each check followed by an ordinary point."""
+    base = RECEIVER_GUESS_PS
+    codes = [(base + TARGET_INTERVAL_PS + (j + 0.5) * step_ps, "code") for j in range(-around, around + 1)]
+    checks = [(base + 60.0, "code"), (base + 950.0, "code"), (-300.0, "sat_lo"),
+              (base + (7 * laps - 3) * step_ps, "inside"), (base + (7 * laps + 4) * step_ps, "beyond"),
+              (None, "missing")]
+    points = []
+    for index, check in enumerate(checks):
+        points += [check, codes[index]]
+    return points + codes[len(checks):]
+
+
+def measure_tdc(context):
+    folder = context["folder"]
+    rings = {label: ring_periods(context, label, celsius) for label, celsius in (("cold", COLD_C), ("hot", HOT_C))}
+    corner_c = context["temp"]
+    share = (corner_c - COLD_C) / (HOT_C - COLD_C)
+    slow = rings["cold"][0] + share * (rings["hot"][0] - rings["cold"][0])
+    fast = rings["cold"][1] + share * (rings["hot"][1] - rings["cold"][1])
+    ring_step_ps = (slow - fast) / 14 * 1000.0
+    laps = min(31, max(5, math.ceil(1100.0 / (7 * ring_step_ps))))
+    points = sweep_points(ring_step_ps, laps)
+    text = ngspice(tdc_sweep_deck(context, header_at(context, corner_c), [p for p, _ in points], laps), folder,
+                   "tdc_sweep")
+    found = measure.values(text)
+    rows = []
+    for k, (delay, kind) in enumerate(points, 1):
+        fired = found.get(f"donemax_{k}", 0.0) > context["vdd"] / 2
+        if fired and (f"conv_{k}" not in found or f"word_{k}" not in found):
+            raise Failed(f"tdc_sweep: period {k} has done but no time or bits")
+        if delay is not None and f"tau_{k}" not in found:
+            raise Failed(f"tdc_sweep: period {k} has no STOP edge")
+        rows.append({"kind": kind, "fired": fired,
+                     "tau_ps": found[f"tau_{k}"] * 1e12 if delay is not None else None,
+                     "done_ns": found[f"conv_{k}"] * 1e9 if fired else None,
+                     "word": int(round(found[f"word_{k}"])) if fired else None})
+    fired = [row for row in rows if row["fired"]]
+    for row, code in zip(fired, decode(folder, [row["word"] for row in fired])):
+        row["code"] = code
+    return tdc_parameters(rows, rings, corner_c, laps, ring_step_ps)
+
+
+def tdc_parameters(rows, rings, corner_c, laps, ring_step_ps):
+    """Step, offset and INL from the conversions; done's timing; the saturation checks."""
+    codes = [row for row in rows if row["kind"] == "code"]
+    if not all(row["fired"] and 0 <= row["code"] < 255 for row in codes):
+        raise Failed("tdc_sweep: an interval within the range gave no code")
+    step, offset, inl = measure.fit_tdc([row["tau_ps"] for row in codes], [row["code"] for row in codes])
+    linear = [math.floor((row["tau_ps"] - offset) / step) for row in codes]
+    done_b, done_a = np.polyfit(linear, [row["done_ns"] for row in codes], 1)
+    kinds = {row["kind"]: row for row in rows}
+    low, inside, beyond, missing = kinds["sat_lo"], kinds["inside"], kinds["beyond"], kinds["missing"]
+    if not (low["fired"] and low["code"] == 0 and low["word"] >> 20 & 1):
+        raise Failed("tdc_sweep: a STOP before START did not end as sat_lo")
+    if not (inside["fired"] and inside["code"] < 255):
+        raise Failed(f"tdc_sweep: an interval within {laps} laps saturated")
+    if not (beyond["fired"] and beyond["code"] == 255):
+        raise Failed(f"tdc_sweep: an interval beyond {laps} laps did not saturate")
+    if missing["fired"] and missing["code"] != 255:
+        raise Failed("tdc_sweep: a missing STOP gave a code")
+    return {"rings_ns": rings, "corner_c": corner_c, "step_ps": step, "offset_ps": offset, "inl": inl,
+            "ring_step_ps": ring_step_ps, "laps": laps, "done_a_ns": float(done_a), "done_b_ns": float(done_b),
+            "sat_lo_done_ns": low["done_ns"], "missing_done": int(missing["fired"]),
+            "sweep": rows}
+
+
+def write_tdc(folder, tdc):
+    rings = tdc["rings_ns"]
+    inl = tdc["inl"]
+    count = max(inl) + 1 if inl else 1
+    lines = [f"temperatures {COLD_C:g} {HOT_C:g}",
+             f"rings {rings['cold'][0]:.6f} {rings['cold'][1]:.6f} {rings['hot'][0]:.6f} {rings['hot'][1]:.6f}",
+             f"sweep {tdc['corner_c']:g} {tdc['step_ps']:.6f} {tdc['offset_ps']:.6f}",
+             f"done {tdc['done_a_ns']:.6f} {tdc['done_b_ns']:.6f} {tdc['sat_lo_done_ns']:.6f} {tdc['missing_done']}",
+             f"inl {count}", " ".join(str(inl.get(code, 0)) for code in range(count))]
+    (folder / "tdc.txt").write_text("\n".join(lines) + "\n")
+
+
+# the model in Verilator
+
+MODEL_SOURCES = ["dco_model.sv", "divider_model.sv", "tdc_model.sv", "harness.sv"]
+
+
+def build(folder):
+    """The logic RTL and the models, built once a run."""
+    sources = [str(path) for path in sorted((ROOT / "rtl").glob("*.sv"))]
+    sources += [str(ROOT / "model" / name) for name in MODEL_SOURCES]
+    objects = folder / "verilated"
+    arguments = ["verilator", "--binary", "--timing", "--timescale", "1ns/1fs", "--top-module", "model_harness",
+                 "-Wno-ZERODLY", "-Wno-DECLFILENAME", "-Wno-UNUSEDSIGNAL", "-Wno-MULTIDRIVEN",
+                 "-Mdir", str(objects), "-o", "model", *sources]
+    done = subprocess.run(arguments, capture_output=True, text=True, env=dict(os.environ, TMPDIR="/tmp"))
+    (folder / "verilator.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or not (objects / "model").exists():
+        raise Failed(f"verilator failed; see {folder / 'verilator.log'}")
+    return objects / "model"
+
+
+def run(context, name, environment, release=2, writes=(), poll=None, grid=False):
+    """One model run; returns its log as arrays (measure.read_log)."""
+    folder = context["folder"]
+    stimulus.write_schedule(folder / f"{name}.schedule", environment, release, writes, poll, grid)
+    arguments = [str(context["model"]), f"+schedule={folder / name}.schedule", f"+log={folder / name}.log",
+                 f"+dco={folder / 'dco.txt'}", f"+tdc={folder / 'tdc.txt'}", f"+divider={folder / 'divider.txt'}"]
+    done = subprocess.run(arguments, capture_output=True, text=True)
+    (folder / f"{name}.out").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or re.search(r"%(Error|Fatal)", done.stdout + done.stderr):
+        lines = [line for line in (done.stdout + done.stderr).splitlines() if "%" in line]
+        raise Failed(f"model run {name} failed: {(lines or ['exit code %d' % done.returncode])[0]}")
+    return measure.read_log((folder / f"{name}.log").read_text())
+
+
+# presets from the model's own parameters
+
+def tdc_step_ps(tdc, celsius):
+    rings = tdc["rings_ns"]
+
+    def ring_step(at):
+        share = (at - COLD_C) / (HOT_C - COLD_C)
+        slow = rings["cold"][0] + share * (rings["hot"][0] - rings["cold"][0])
+        fast = rings["cold"][1] + share * (rings["hot"][1] - rings["cold"][1])
+        return (slow - fast) / 14
+
+    return tdc["step_ps"] * ring_step(celsius) / ring_step(tdc["corner_c"])
+
+
+def preset(parameters, modulus, celsius):
+    """Band, fine code, G, target and lap limit that put the loop at modulus x 100 MHz, the fine
+    code nearest mid-range."""
+    dco, tdc = parameters["dco"], parameters["tdc"]
+    target_hz = modulus * F_REF
+    curve = dco_frequency(dco, dco["grid"], celsius)
+    if not curve[0] <= target_hz <= curve[-1]:
+        raise Failed(f"{target_hz / 1e9:.2f} GHz lies outside the DCO's range at {celsius:g} C")
+    n = float(np.interp(target_hz, curve, dco["grid"]))
+    weights = dco["cell_weights"]
+    choices = []
+    for band in range(10):
+        base = sum(weights[:band])
+        rest = n - base
+        fine = rest if rest < 128 else 128 + rest - weights[band]
+        if 0 <= fine < 256:
+            choices.append((abs(fine - 128), band, fine))
+    if not choices:
+        raise Failed(f"no band holds {target_hz / 1e9:.2f} GHz")
+    _, band, fine = min(choices)
+    k_dco = (dco_frequency(dco, n + 4, celsius) - dco_frequency(dco, n - 4, celsius)) / 8
+    step = tdc_step_ps(tdc, celsius)
+    gain = (1 / F_REF) * k_dco / (target_hz * step * 1e-12)
+    return {"band": band, "fine": fine, "gain": gain, "target": round(TARGET_INTERVAL_PS / step),
+            "lap": min(31, max(5, math.ceil(1100.0 / (7 * step)))), "k_dco_hz": k_dco, "step_ps": step,
+            "modulus": modulus}
+
+
+def preset_writes(code, bandwidth, period=0):
+    return stimulus.preset_writes(period, code["band"], code["fine"], code["gain"], code["target"], code["lap"],
+                                  None, RATES[code["modulus"]], BANDWIDTHS[bandwidth])
+
+
+# bandwidth and peaking
+
+TONE_PERIODS = 2000                    # a tone's window: whole cycles, 2000 periods or more
+TONE_SETTLE = 1000
+TONE_PS = 100.0
+TONES = (0.01, 0.02, 0.035, 0.05, 0.08, 0.12, 0.18, 0.25, 0.35, 0.5, 0.7, 0.85, 1.0, 1.15, 1.35, 1.6, 2.0, 2.6,
+         3.5, 5.0)
+LOCK_PERIODS = 4000
+
+
+def tones(bandwidth_mhz):
+    """(cycles, window) of each tone, at about the given shares of the setting: two cycles in a
+    longer window below 100 kHz."""
+    found = set()
+    for share in TONES:
+        frequency = share * bandwidth_mhz * 1e6
+        if frequency >= 2 * F_REF / TONE_PERIODS:
+            found.add((max(2, round(frequency * TONE_PERIODS / F_REF)), TONE_PERIODS))
+        else:
+            found.add((2, int(math.ceil(2 * F_REF / frequency / 1000.0) * 1000)))
+    return sorted(found, key=lambda tone: tone[0] / tone[1])
+
+
+def transfer_rows(context, parameters, bandwidth_mhz):
+    code = preset(parameters, 32, context["temp"])
+    sweep = tones(bandwidth_mhz)
+    starts, start = [], LOCK_PERIODS
+    for _, window in sweep:
+        starts.append(start)
+        start += TONE_SETTLE + window
+    environment = stimulus.Environment(start, context["temp"])
+    for (cycles, window), first in zip(sweep, starts):
+        n = np.arange(TONE_SETTLE + window)
+        environment.offset_ps[first:first + len(n)] = TONE_PS * np.sin(2 * math.pi * cycles / window * n)
+    name = f"transfer_{bandwidth_mhz}mhz"
+    log = run(context, name, environment, writes=preset_writes(code, bandwidth_mhz), grid=True)
+    rows = measure.periods(log)
+    grid = log["grid"]
+    delay = measure.output_delay_ps(grid[grid[:, 0] >= LOCK_PERIODS])
+    if len(delay) != start - LOCK_PERIODS or not np.all(rows["lock"][rows["k"] >= LOCK_PERIODS] == 1):
+        raise Failed(f"{name}: the loop was not locked through the tones")
+    frequencies, gains = [], []
+    for (cycles, window), first in zip(sweep, starts):
+        place = first - LOCK_PERIODS + TONE_SETTLE
+        stimulus_ps = environment.offset_ps[first + TONE_SETTLE:first + TONE_SETTLE + window]
+        gain = measure.tone_gain(delay[place:place + window], stimulus_ps, cycles / window)
+        frequencies.append(cycles * F_REF / window)
+        gains.append(20 * math.log10(abs(gain)))
+    corner, peak = measure.bandwidth(frequencies, gains)
+    return corner / 1e6, peak, list(zip(frequencies, gains))
+
+
+# jitter
+
+JITTER_PERIODS = 65536
+JITTER_SEGMENT = 16384
+NOISE_KEYS = ("dco_white_dbc", "dco_flicker_corner_hz", "tdc_jitter_ps", "receiver_jitter_ps",
+              "divider_jitter_ps", "reference_jitter_ps")
+
+
+def noise_estimate(context):
+    """The device-noise estimates of model/noise_budget.py at this corner."""
+    if not (ROOT / "model" / "noise_budget.py").exists():
+        raise Failed("model/noise_budget.py is not there: no device-noise estimate, so no jitter")
+    import noise_budget  # noqa: E402
+    folder = context["folder"] / "noise"
+    folder.mkdir(exist_ok=True)
+    estimate = noise_budget.estimate(dict(context, folder=folder))
+    missing = [key for key in NOISE_KEYS if key not in estimate or not math.isfinite(float(estimate[key]))]
+    if missing:
+        raise Failed(f"the noise budget gave no finite {missing[0]}")
+    return {key: float(estimate[key]) for key in NOISE_KEYS}
+
+
+def jitter_run(context, parameters, noise, name):
+    code = preset(parameters, 32, context["temp"])
+    periods = LOCK_PERIODS + JITTER_PERIODS
+    environment = stimulus.Environment(periods, context["temp"])
+    if noise:
+        environment.noise_hz = stimulus.dco_frequency_noise(SEED, periods, noise["dco_white_dbc"],
+                                                            noise["dco_flicker_corner_hz"])
+        edge = math.hypot(noise["reference_jitter_ps"], noise["receiver_jitter_ps"])
+        environment.offset_ps = stimulus.white_jitter(SEED + 1, periods, edge)
+        environment.tdc_ps = stimulus.white_jitter(SEED + 2, periods, noise["tdc_jitter_ps"])
+        environment.div_ps = stimulus.white_jitter(SEED + 3, periods, noise["divider_jitter_ps"])
+    log = run(context, name, environment, writes=preset_writes(code, 2), grid=True)
+    rows = measure.periods(log)
+    if not np.all(rows["lock"][rows["k"] >= LOCK_PERIODS] == 1):
+        raise Failed(f"{name}: the loop was not locked through the jitter run")
+    grid = log["grid"]
+    delay = measure.output_delay_ps(grid[grid[:, 0] >= LOCK_PERIODS])
+    return measure.integrated_jitter_ps(delay, F_REF, 10e3, 50e6, JITTER_SEGMENT)
+
+
+# the loop comparison: the model from the transistor run's state, the same reference step
+
+def step_response(context, parameters, state, name="step"):
+    """e = code - target of the model's closed periods before the step and of each period after
+    it, started from the state of the transistor run (doc/model.md): its band, integrator, gain,
+    target, gear and bandwidth, with DIV at its interval after REF on the edge where the loop
+    closes."""
+    before, after = len(state["before"]), len(state["after"])
+    writes = stimulus.preset_writes(0, int(state["band"]), float(state["fine"]), float(state["gain"]),
+                                    int(round(state["target"])), int(state["lap"]), int(state["gear"]),
+                                    RATES[int(state["modulus"])], int(state["bandwidth"]))
+    # a probe with the same writes finds the closing edge and DIV's phase, which the REF edges
+    # do not move while the loop is open
+    log = run(context, f"{name}_probe", stimulus.Environment(200, context["temp"]), writes=writes)
+    probe = measure.periods(log)
+    closed = np.nonzero(probe["closed"] == 1)[0]
+    if len(closed) == 0:
+        raise Failed(f"{name}_probe: the loop did not close")
+    closing = int(probe["k"][closed[0]])
+    div = log["div"][log["div"] < 10.0 + 10.0 * closing]
+    if len(div) < 10:
+        raise Failed(f"{name}_probe: {len(div)} DIV edges before the close")
+    period_ns = (div[-1] - div[-9]) / 8
+    ref_ns = 10.0 + 10.0 * closing
+    next_div = div[-1] + period_ns * math.ceil((ref_ns - div[-1]) / period_ns)
+    offset_ps = (next_div - ref_ns) * 1000.0 - float(state["interval_ps"])
+    offset_ps -= 10000.0 * round(offset_ps / 10000.0)
+    step_edge = closing + before
+    environment = stimulus.Environment(step_edge + after + 2, context["temp"])
+    environment.offset_ps[:] = offset_ps
+    environment.offset_ps[step_edge:] += float(state["ref_step_ps"])
+    rows = measure.periods(run(context, name, environment, writes=writes))
+    if int(rows["closed"][closing]) != 1 or int(rows["closed"][closing - 1]) != 0:
+        raise Failed(f"{name}: the loop closed on another edge than the probe's")
+    errors = rows["code"] - float(state["target"])
+    return list(errors[closing:step_edge]), list(errors[step_edge:step_edge + after])
+
+
+def loop_rows(context, parameters):
+    """The loop bench's transistor runs (benches/loop.py) and the model's step from their state."""
+    sys.path.insert(0, str(ROOT / "benches"))
+    import loop  # noqa: E402
+    figures, state = loop.measure(dict(context, minutes=55.0))
+    before, after = step_response(context, parameters, state)
+    step_codes = float(state["ref_step_ps"]) / float(state["tdc_step_ps"])
+    figures["model_err_pct"] = measure.step_error_pct(list(state["before"]), list(state["after"]), before, after,
+                                                      step_codes)
+    for index, (transistor, model) in enumerate(zip(state["after"], after)):
+        print(f"step period {index}: e transistor {transistor:+.2f}, model {model:+.2f}", file=sys.stderr)
+    return figures
+
+
+# the bench
+
+def context_from_environment():
+    names = ("header", "netlist", "dir", "corner", "vdd", "vcc", "temp")
+    context = {name: os.environ.get(f"SIGNOFF_{name.upper()}") for name in names}
+    missing = [name for name, value in context.items() if not value]
+    if missing:
+        raise Failed(f"run by signoff: SIGNOFF_{missing[0].upper()} is not set")
+    for name in ("vdd", "vcc", "temp"):
+        context[name] = float(context[name])
+    context["folder"] = pathlib.Path(context["dir"])
+    return context
+
+
+def parameters_at_corner(context):
+    """Every block measurement, the models' files and the parameters as JSON in the run folder."""
+    dco = measure_dco(context)
+    tdc = measure_tdc(context)
+    parameters = {"dco": dco_parameters(dco), "tdc": tdc, "divider": dco}
+    write_dco(context["folder"], parameters["dco"])
+    write_tdc(context["folder"], tdc)
+    write_divider(context["folder"], dco)
+
+    def plain(value):
+        if isinstance(value, dict):
+            return {str(key): plain(item) for key, item in value.items()}
+        if isinstance(value, (list, tuple)):
+            return [plain(item) for item in value]
+        if isinstance(value, np.ndarray):
+            return value.tolist()
+        if isinstance(value, np.generic):
+            return value.item()
+        return value
+
+    (context["folder"] / "parameters.json").write_text(json.dumps(plain(parameters), indent=1))
+    return parameters
+
+
+def model_rows(context, parameters):
+    """The model rows that can be made, and the reasons for those that can't."""
+    figures, missing = {}, {}
+    for bandwidth_mhz in (1, 2, 4):
+        corner, peak, _ = transfer_rows(context, parameters, bandwidth_mhz)
+        figures[f"bw_{bandwidth_mhz}mhz"] = corner
+        figures[f"peaking_{bandwidth_mhz}mhz_db"] = peak
+    figures["jitter_det_ps"] = jitter_run(context, parameters, None, "jitter_noiseless")
+    try:
+        noise = noise_estimate(context)
+    except Failed as error:
+        missing["jitter_ps"] = str(error)
+    else:
+        figures["jitter_ps"] = jitter_run(context, parameters, noise, "jitter")
+    return figures, missing
+
+
+def print_block_figures(parameters):
+    dco, tdc = parameters["dco"], parameters["tdc"]
+    print(f"dco_cell_weight_lsb = {dco['weight']:.4f}")
+    for label in ("cold", "hot"):
+        divider = parameters["divider"][label]
+        print(f"dco_f_bottom_{label}_ghz = {divider['f_hz'][0] / 1e9:.4f}")
+        print(f"dco_f_top_{label}_ghz = {divider['f_hz'][-1] / 1e9:.4f}")
+        print(f"divider_delay_{label}_ns = {divider['divider_delay_ns']:.4f}")
+    print(f"tdc_step_ps = {tdc['step_ps']:.4f}")
+    print(f"tdc_offset_ps = {tdc['offset_ps']:.3f}")
+    print(f"tdc_inl_lsb = {max(abs(value) for value in tdc['inl'].values())}")
+    for label in ("cold", "hot"):
+        slow, fast = tdc["rings_ns"][label]
+        print(f"tdc_ring_step_{label}_ps = {(slow - fast) / 14 * 1000:.4f}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=("model", "loop"))
+    args = parser.parse_args(argv)
+    start = time.monotonic()
+    try:
+        context = context_from_environment()
+        parameters = parameters_at_corner(context)
+        print_block_figures(parameters)
+        context["model"] = build(context["folder"])
+        figures, missing = model_rows(context, parameters)
+        for name, value in figures.items():
+            print(f"{name} = {value:.6g}")
+        for name, reason in missing.items():
+            print(f"model: {name} not made: {reason}", file=sys.stderr)
+        print("model: jitter_ps is an estimate from the device-noise estimates of model/noise_budget.py, "
+              "injected as seeded sequences; jitter_det_ps is the noiseless run's", file=sys.stderr)
+    except (Failed, measure.Garbled, OSError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    print(f"model_minutes = {(time.monotonic() - start) / 60:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

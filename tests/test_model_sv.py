@@ -1,0 +1,60 @@
+import pathlib
+import subprocess
+import tempfile
+import unittest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+SOURCES = [ROOT / "model" / name for name in ("check_models.sv", "dco_model.sv", "divider_model.sv", "tdc_model.sv")]
+
+
+def parameter_files(folder):
+    weights = ["128"] * 10
+    weights[5] = "122"
+    rows = [f"{2.0e9 + 1e6 * n:.1f} {2.2e9 + 1e6 * n:.1f}" for n in range(0, 1410, 10)]
+    (folder / "dco.txt").write_text("temperatures -40 125\nweights " + " ".join(weights)
+                                    + f"\npoints {len(rows)} 0 10\n" + "\n".join(rows) + "\n")
+    (folder / "divider.txt").write_text("delay -40 125 0.9 1.2\n")
+    inl = ["0"] * 40
+    inl[30] = "1"
+    (folder / "tdc.txt").write_text("temperatures -40 125\nrings 0.84 0.672 0.91 0.714\nsweep 27 12.5 20\n"
+                                    "done 1.0 0.06 0.8 1\ninl 40\n" + " ".join(inl) + "\n")
+
+
+class Models(unittest.TestCase):
+    def run_checks(self, change=None):
+        with tempfile.TemporaryDirectory() as name:
+            folder = pathlib.Path(name)
+            parameter_files(folder)
+            if change:
+                change(folder)
+            program = folder / "check.vvp"
+            built = subprocess.run(["iverilog", "-g2012", "-o", str(program), *map(str, SOURCES),
+                                    str(ROOT / "rtl" / "tdc_decode.sv")], capture_output=True, text=True)
+            self.assertEqual(built.returncode, 0, built.stdout + built.stderr)
+            ran = subprocess.run(["vvp", "-n", str(program), f"+dco={folder / 'dco.txt'}",
+                                  f"+tdc={folder / 'tdc.txt'}", f"+divider={folder / 'divider.txt'}"],
+                                 capture_output=True, text=True, timeout=120)
+            return ran.returncode, ran.stdout + ran.stderr
+
+    def test_known_answers(self):
+        code, text = self.run_checks()
+        self.assertNotIn("FAIL", text)
+        self.assertIn("PASS check_models", text)
+
+    def test_swapped_temperature_ends_are_caught(self):
+        def swap(folder):
+            path = folder / "tdc.txt"
+            path.write_text(path.read_text().replace("rings 0.84 0.672 0.91 0.714", "rings 0.91 0.714 0.84 0.672"))
+        code, text = self.run_checks(swap)
+        self.assertIn("FAIL", text)
+
+    def test_garbled_parameters_fail(self):
+        def garble(folder):
+            (folder / "dco.txt").write_text("temperatures -40 125\nweights 128 128\n")
+        code, text = self.run_checks(garble)
+        self.assertNotIn("PASS", text)
+        self.assertTrue(code != 0 or "FATAL" in text.upper())
+
+
+if __name__ == "__main__":
+    unittest.main()
