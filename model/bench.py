@@ -417,12 +417,14 @@ def build(folder):
     return objects / "model"
 
 
-def run(context, name, environment, release=2, writes=(), poll=None, grid=False):
-    """One model run; returns its log as arrays (measure.read_log)."""
+def run(context, name, environment, release=2, writes=(), polls=(), grid=False, div_phase=0.0):
+    """One model run; returns its log as arrays (measure.read_log). div_phase (DCO cycles) brings
+    the divider's count forward."""
     folder = context["folder"]
-    stimulus.write_schedule(folder / f"{name}.schedule", environment, release, writes, poll, grid)
+    stimulus.write_schedule(folder / f"{name}.schedule", environment, release, writes, polls, grid)
     arguments = [str(context["model"]), f"+schedule={folder / name}.schedule", f"+log={folder / name}.log",
-                 f"+dco={folder / 'dco.txt'}", f"+tdc={folder / 'tdc.txt'}", f"+divider={folder / 'divider.txt'}"]
+                 f"+dco={folder / 'dco.txt'}", f"+tdc={folder / 'tdc.txt'}", f"+divider={folder / 'divider.txt'}",
+                 f"+div_phase={div_phase:.9f}"]
     done = subprocess.run(arguments, capture_output=True, text=True)
     (folder / f"{name}.out").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or re.search(r"%(Error|Fatal)", done.stdout + done.stderr):
@@ -431,61 +433,76 @@ def run(context, name, environment, release=2, writes=(), poll=None, grid=False)
     return measure.read_log((folder / f"{name}.log").read_text())
 
 
-# presets from the model's own parameters
+# runs from a cold start: the sequencer calibrates and locks the loop with no register access
 
-def tdc_step_ps(tdc, celsius):
-    rings = tdc["rings_ns"]
-
-    def ring_step(at):
-        share = (at - COLD_C) / (HOT_C - COLD_C)
-        slow = rings["cold"][0] + share * (rings["hot"][0] - rings["cold"][0])
-        fast = rings["cold"][1] + share * (rings["hot"][1] - rings["cold"][1])
-        return (slow - fast) / 14
-
-    return tdc["step_ps"] * ring_step(celsius) / ring_step(tdc["corner_c"])
+RELEASE = 2
+LOCK_WAIT = 6000                       # 60 us: lock comes within it or the run fails
+SETTLE = 1000
 
 
-def preset(parameters, modulus, celsius):
-    """Band, fine code, G, target and lap limit that put the loop at modulus x 100 MHz, the fine
-    code nearest mid-range."""
-    dco, tdc = parameters["dco"], parameters["tdc"]
-    target_hz = modulus * F_REF
-    curve = dco_frequency(dco, dco["grid"], celsius)
-    if not curve[0] <= target_hz <= curve[-1]:
-        raise Failed(f"{target_hz / 1e9:.2f} GHz lies outside the DCO's range at {celsius:g} C")
-    n = float(np.interp(target_hz, curve, dco["grid"]))
-    weights = dco["cell_weights"]
-    choices = []
-    for band in range(10):
-        base = sum(weights[:band])
-        rest = n - base
-        fine = rest if rest < 128 else 128 + rest - weights[band]
-        if 0 <= fine < 256:
-            choices.append((abs(fine - 128), band, fine))
-    if not choices:
-        raise Failed(f"no band holds {target_hz / 1e9:.2f} GHz")
-    _, band, fine = min(choices)
-    k_dco = (dco_frequency(dco, n + 4, celsius) - dco_frequency(dco, n - 4, celsius)) / 8
-    step = tdc_step_ps(tdc, celsius)
-    gain = (1 / F_REF) * k_dco / (target_hz * step * 1e-12)
-    return {"band": band, "fine": fine, "gain": gain, "target": round(TARGET_INTERVAL_PS / step),
-            "lap": min(31, max(5, math.ceil(1100.0 / (7 * step)))), "k_dco_hz": k_dco, "step_ps": step,
-            "modulus": modulus}
+def rate_writes(modulus, period=RELEASE + 3):
+    """The rate written in the sequencer's bias wait (the reset rate is 3.2 GHz)."""
+    return [] if modulus == 32 else [(period, stimulus.CONTROL, stimulus.control(RATES[modulus], 1))]
 
 
-def preset_writes(code, bandwidth, period=0):
-    return stimulus.preset_writes(period, code["band"], code["fine"], code["gain"], code["target"], code["lap"],
-                                  None, RATES[code["modulus"]], BANDWIDTHS[bandwidth])
+def require_lock(rows, name, start_k=RELEASE, by_k=RELEASE + LOCK_WAIT):
+    """The period of lock within the wait, which must hold from there to by_k."""
+    window = (rows["k"] >= start_k) & (rows["k"] < by_k)
+    lock = rows["lock"][window]
+    if len(lock) == 0 or lock[-1] != 1:
+        raise Failed(f"{name}: no lock within {(by_k - start_k) / 100:.0f} us")
+    low = np.nonzero(lock == 0)[0]
+    return int(rows["k"][window][low[-1] + 1 if len(low) else 0])
 
 
-# bandwidth and peaking
+def lock_rows(context):
+    """Lock time from reset release at each rate, at the corner's temperature."""
+    figures = {}
+    for modulus in RATES:
+        name = f"lock_n{modulus}"
+        rows = measure.periods(run(context, name, stimulus.Environment(RELEASE + LOCK_WAIT + 500, context["temp"]),
+                                   RELEASE, rate_writes(modulus)))
+        lock_us = measure.lock_time_us(rows, RELEASE)
+        if lock_us is None:
+            raise Failed(f"{name}: no lock at the end of the run")
+        figures[f"lock_us_n{modulus}"] = lock_us
+    return figures
+
+
+RELOCK_SLOT = 7000                     # 70 us a rate change
+RELOCK_CYCLE = (24, 28, 32, 28, 24, 32)  # from 32: every ordered pair of rates once
+
+
+def relock_row(context):
+    """Worst re-lock time over rate changes: each from its write to the lock that holds to the
+    next change."""
+    first = RELEASE + LOCK_WAIT
+    writes = [(first + index * RELOCK_SLOT, stimulus.CONTROL, stimulus.control(RATES[modulus], 1))
+              for index, modulus in enumerate(RELOCK_CYCLE)]
+    periods = first + len(RELOCK_CYCLE) * RELOCK_SLOT
+    log = run(context, "relock", stimulus.Environment(periods, context["temp"]), RELEASE, writes)
+    rows = measure.periods(log)
+    written = [k for k, address, _ in log["writes"] if address == stimulus.CONTROL]
+    if len(written) != len(RELOCK_CYCLE):
+        raise Failed(f"relock: {len(written)} rate writes made, not {len(RELOCK_CYCLE)}")
+    times = []
+    for index, k in enumerate(written):
+        end = written[index + 1] if index + 1 < len(written) else periods
+        window = {key: value[(rows["k"] >= k) & (rows["k"] < end)] for key, value in rows.items()}
+        relock_us = measure.lock_time_us(window, k)
+        if relock_us is None:
+            raise Failed(f"relock: no lock after the change to {RELOCK_CYCLE[index] * 100} MHz")
+        times.append(relock_us)
+    return max(times), times
+
+
+# bandwidth and peaking: reference phase modulation swept, after a cold start at 3.2 GHz
 
 TONE_PERIODS = 2000                    # a tone's window: whole cycles, 2000 periods or more
 TONE_SETTLE = 1000
 TONE_PS = 100.0
 TONES = (0.01, 0.02, 0.035, 0.05, 0.08, 0.12, 0.18, 0.25, 0.35, 0.5, 0.7, 0.85, 1.0, 1.15, 1.35, 1.6, 2.0, 2.6,
          3.5, 5.0)
-LOCK_PERIODS = 4000
 
 
 def tones(bandwidth_mhz):
@@ -501,28 +518,33 @@ def tones(bandwidth_mhz):
     return sorted(found, key=lambda tone: tone[0] / tone[1])
 
 
-def transfer_rows(context, parameters, bandwidth_mhz):
-    code = preset(parameters, 32, context["temp"])
+def transfer_rows(context, bandwidth_mhz):
+    """-3 dB frequency and peak of the jitter transfer at a bandwidth setting. The step
+    re-measurement is off for the sweep, so that the loop stays linear through it."""
     sweep = tones(bandwidth_mhz)
-    starts, start = [], LOCK_PERIODS
+    first = RELEASE + LOCK_WAIT + 2 * SETTLE
+    starts, start = [], first
     for _, window in sweep:
         starts.append(start)
         start += TONE_SETTLE + window
     environment = stimulus.Environment(start, context["temp"])
-    for (cycles, window), first in zip(sweep, starts):
+    for (cycles, window), begin in zip(sweep, starts):
         n = np.arange(TONE_SETTLE + window)
-        environment.offset_ps[first:first + len(n)] = TONE_PS * np.sin(2 * math.pi * cycles / window * n)
+        environment.offset_ps[begin:begin + len(n)] = TONE_PS * np.sin(2 * math.pi * cycles / window * n)
+    writes = [(RELEASE + LOCK_WAIT, stimulus.CONTROL,
+               stimulus.control(RATES[32], BANDWIDTHS[bandwidth_mhz], step_track=False))]
     name = f"transfer_{bandwidth_mhz}mhz"
-    log = run(context, name, environment, writes=preset_writes(code, bandwidth_mhz), grid=True)
+    log = run(context, name, environment, RELEASE, writes, grid=True)
     rows = measure.periods(log)
+    require_lock(rows, name)
     grid = log["grid"]
-    delay = measure.output_delay_ps(grid[grid[:, 0] >= LOCK_PERIODS])
-    if len(delay) != start - LOCK_PERIODS or not np.all(rows["lock"][rows["k"] >= LOCK_PERIODS] == 1):
+    delay = measure.output_delay_ps(grid[grid[:, 0] >= first])
+    if len(delay) != start - first or not np.all(rows["lock"][rows["k"] >= first] == 1):
         raise Failed(f"{name}: the loop was not locked through the tones")
     frequencies, gains = [], []
-    for (cycles, window), first in zip(sweep, starts):
-        place = first - LOCK_PERIODS + TONE_SETTLE
-        stimulus_ps = environment.offset_ps[first + TONE_SETTLE:first + TONE_SETTLE + window]
+    for (cycles, window), begin in zip(sweep, starts):
+        place = begin - first + TONE_SETTLE
+        stimulus_ps = environment.offset_ps[begin + TONE_SETTLE:begin + TONE_SETTLE + window]
         gain = measure.tone_gain(delay[place:place + window], stimulus_ps, cycles / window)
         frequencies.append(cycles * F_REF / window)
         gains.append(20 * math.log10(abs(gain)))
@@ -552,9 +574,11 @@ def noise_estimate(context):
     return {key: float(estimate[key]) for key in NOISE_KEYS}
 
 
-def jitter_run(context, parameters, noise, name):
-    code = preset(parameters, 32, context["temp"])
-    periods = LOCK_PERIODS + JITTER_PERIODS
+def jitter_run(context, noise, name):
+    """Integrated jitter of the DCO's output at 3.2 GHz, 10 kHz to 50 MHz, after a cold start,
+    with the noise sequences (or none) from the start."""
+    first = RELEASE + LOCK_WAIT + SETTLE
+    periods = first + JITTER_PERIODS
     environment = stimulus.Environment(periods, context["temp"])
     if noise:
         environment.noise_hz = stimulus.dco_frequency_noise(SEED, periods, noise["dco_white_dbc"],
@@ -563,13 +587,73 @@ def jitter_run(context, parameters, noise, name):
         environment.offset_ps = stimulus.white_jitter(SEED + 1, periods, edge)
         environment.tdc_ps = stimulus.white_jitter(SEED + 2, periods, noise["tdc_jitter_ps"])
         environment.div_ps = stimulus.white_jitter(SEED + 3, periods, noise["divider_jitter_ps"])
-    log = run(context, name, environment, writes=preset_writes(code, 2), grid=True)
+    log = run(context, name, environment, RELEASE, grid=True)
     rows = measure.periods(log)
-    if not np.all(rows["lock"][rows["k"] >= LOCK_PERIODS] == 1):
+    require_lock(rows, name)
+    if not np.all(rows["lock"][rows["k"] >= first] == 1):
         raise Failed(f"{name}: the loop was not locked through the jitter run")
     grid = log["grid"]
-    delay = measure.output_delay_ps(grid[grid[:, 0] >= LOCK_PERIODS])
+    delay = measure.output_delay_ps(grid[grid[:, 0] >= first])
     return measure.integrated_jitter_ps(delay, F_REF, 10e3, 50e6, JITTER_SEGMENT)
+
+
+# the temperature ramp
+
+RAMP_PERIODS = 200000                  # 2 ms
+RAMP_STEP = 10                         # periods a temperature step (8 mC)
+BAND_POLL = 64
+
+
+def ramp_drift_lsb(parameters, modulus):
+    """Fine LSBs that the needed code moves from -40 to 125 C at a rate, from the model's curve."""
+    dco = parameters["dco"]
+    target = modulus * F_REF
+    needed = [float(np.interp(target, dco_frequency(dco, dco["grid"], celsius), dco["grid"]))
+              for celsius in (COLD_C, HOT_C)]
+    return needed[1] - needed[0]
+
+
+def ramp_rate(context, parameters):
+    """The rate whose locked fine code at -40 C lies nearest the rail that the ramp drives it to:
+    the ramp crosses a band where the code passes 223 (rising) or 32 (falling)."""
+    choices = []
+    for modulus in RATES:
+        name = f"ramp_start_n{modulus}"
+        environment = stimulus.Environment(RELEASE + LOCK_WAIT + SETTLE, COLD_C)
+        log = run(context, name, environment, RELEASE, rate_writes(modulus), polls=[(stimulus.FINE, 500)])
+        require_lock(measure.periods(log), name)
+        fine = [data & 0xFFFFFF for _, address, data in log["reads"] if address == stimulus.FINE][-1] / 65536
+        drift = ramp_drift_lsb(parameters, modulus)
+        margin = fine + drift - 223 if drift > 0 else 32 - (fine + drift)
+        choices.append((margin, modulus, fine, drift))
+    return max(choices)
+
+
+def ramp_rows(context, parameters):
+    """LOL flags, band moves and the peak phase error from the locked interval over a 2 ms ramp
+    from -40 to 125 C, at the rate that starts nearest a fine rail."""
+    margin, modulus, fine, drift = ramp_rate(context, parameters)
+    start = RELEASE + LOCK_WAIT + 2 * SETTLE
+    periods = start + RAMP_PERIODS + SETTLE
+    environment = stimulus.Environment(periods, COLD_C)
+    steps = np.arange(start, start + RAMP_PERIODS)
+    environment.temperature[start:start + RAMP_PERIODS] = COLD_C + (HOT_C - COLD_C) * (
+        (steps - start) // RAMP_STEP * RAMP_STEP) / RAMP_PERIODS
+    environment.temperature[start + RAMP_PERIODS:] = HOT_C
+    log = run(context, "ramp", environment, RELEASE, rate_writes(modulus),
+              polls=[(stimulus.BAND, BAND_POLL)])
+    rows = measure.periods(log)
+    require_lock(rows, "ramp")
+    before = (rows["k"] >= start - SETTLE) & (rows["k"] < start)
+    during = (rows["k"] >= start) & (rows["k"] < start + RAMP_PERIODS)
+    if np.any(np.isnan(rows["interval_ps"][before | during])):
+        raise Failed("ramp: a period without a DIV edge near REF")
+    locked = float(np.mean(rows["interval_ps"][before]))
+    reads = [read for read in log["reads"] if start <= read[0] < start + RAMP_PERIODS]
+    return {"ramp_lol": measure.lock_losses(rows, start, start + RAMP_PERIODS),
+            "ramp_phase_ps": float(np.max(np.abs(rows["interval_ps"][during] - locked))),
+            "ramp_band_moves": measure.band_moves(reads),
+            "ramp_rate_ghz": modulus / 10, "ramp_start_fine": fine, "ramp_drift_lsb": drift}
 
 
 # the loop comparison: the model from the transistor run's state, the same reference step
@@ -583,29 +667,30 @@ def step_response(context, parameters, state, name="step"):
     writes = stimulus.preset_writes(0, int(state["band"]), float(state["fine"]), float(state["gain"]),
                                     int(round(state["target"])), int(state["lap"]), int(state["gear"]),
                                     RATES[int(state["modulus"])], int(state["bandwidth"]))
-    # a probe with the same writes finds the closing edge and DIV's phase, which the REF edges
-    # do not move while the loop is open
-    log = run(context, f"{name}_probe", stimulus.Environment(200, context["temp"]), writes=writes)
+    # a probe with the same writes finds the closing edge and DIV's phase there; DIV is then
+    # brought forward by the DCO cycles that put it at the interval
+    periods = 200
+    log = run(context, f"{name}_probe", stimulus.Environment(periods, context["temp"]), writes=writes)
     probe = measure.periods(log)
     closed = np.nonzero(probe["closed"] == 1)[0]
-    if len(closed) == 0:
-        raise Failed(f"{name}_probe: the loop did not close")
+    if len(closed) == 0 or closed[0] + before + after + 2 > periods:
+        raise Failed(f"{name}_probe: the loop did not close in time")
     closing = int(probe["k"][closed[0]])
-    div = log["div"][log["div"] < 10.0 + 10.0 * closing]
+    ref_ns = float(probe["t_ns"][closed[0]])
+    div = log["div"][log["div"] < ref_ns - 1.0]
     if len(div) < 10:
         raise Failed(f"{name}_probe: {len(div)} DIV edges before the close")
     period_ns = (div[-1] - div[-9]) / 8
-    ref_ns = 10.0 + 10.0 * closing
-    next_div = div[-1] + period_ns * math.ceil((ref_ns - div[-1]) / period_ns)
-    offset_ps = (next_div - ref_ns) * 1000.0 - float(state["interval_ps"])
-    offset_ps -= 10000.0 * round(offset_ps / 10000.0)
+    late_ns = (div[-1] - ref_ns - float(state["interval_ps"]) / 1000.0) % period_ns
+    cycles = late_ns / period_ns * int(state["modulus"])
+    environment = stimulus.Environment(periods, context["temp"])
     step_edge = closing + before
-    environment = stimulus.Environment(step_edge + after + 2, context["temp"])
-    environment.offset_ps[:] = offset_ps
-    environment.offset_ps[step_edge:] += float(state["ref_step_ps"])
-    rows = measure.periods(run(context, name, environment, writes=writes))
-    if int(rows["closed"][closing]) != 1 or int(rows["closed"][closing - 1]) != 0:
+    environment.offset_ps[step_edge:] = float(state["ref_step_ps"])
+    rows = measure.periods(run(context, name, environment, writes=writes, div_phase=cycles))
+    if not (rows["closed"][closing] == 1 and rows["closed"][closing - 1] == 0):
         raise Failed(f"{name}: the loop closed on another edge than the probe's")
+    if abs(rows["interval_ps"][closing] - float(state["interval_ps"])) > 0.1 * float(state["tdc_step_ps"]):
+        raise Failed(f"{name}: DIV at {rows['interval_ps'][closing]:.1f} ps at the close, not {state['interval_ps']:.1f}")
     errors = rows["code"] - float(state["target"])
     return list(errors[closing:step_edge]), list(errors[step_edge:step_edge + after])
 
@@ -614,7 +699,10 @@ def loop_rows(context, parameters):
     """The loop bench's transistor runs (benches/loop.py) and the model's step from their state."""
     sys.path.insert(0, str(ROOT / "benches"))
     import loop  # noqa: E402
-    figures, state = loop.measure(dict(context, minutes=55.0))
+    try:
+        figures, state = loop.measure(dict(context, minutes=55.0))
+    except (loop.Failed, loop.loop_measure.Garbled) as error:
+        raise Failed(f"loop: {error}") from None
     before, after = step_response(context, parameters, state)
     step_codes = float(state["ref_step_ps"]) / float(state["tdc_step_ps"])
     figures["model_err_pct"] = measure.step_error_pct(list(state["before"]), list(state["after"]), before, after,
@@ -663,19 +751,22 @@ def parameters_at_corner(context):
 
 
 def model_rows(context, parameters):
-    """The model rows that can be made, and the reasons for those that can't."""
+    """Every model row, and the reasons for any that can't be made."""
     figures, missing = {}, {}
+    figures.update(lock_rows(context))
+    figures["relock_us"], _ = relock_row(context)
     for bandwidth_mhz in (1, 2, 4):
-        corner, peak, _ = transfer_rows(context, parameters, bandwidth_mhz)
+        corner, peak, _ = transfer_rows(context, bandwidth_mhz)
         figures[f"bw_{bandwidth_mhz}mhz"] = corner
         figures[f"peaking_{bandwidth_mhz}mhz_db"] = peak
-    figures["jitter_det_ps"] = jitter_run(context, parameters, None, "jitter_noiseless")
+    figures.update(ramp_rows(context, parameters))
+    figures["jitter_det_ps"] = jitter_run(context, None, "jitter_noiseless")
     try:
         noise = noise_estimate(context)
     except Failed as error:
         missing["jitter_ps"] = str(error)
     else:
-        figures["jitter_ps"] = jitter_run(context, parameters, noise, "jitter")
+        figures["jitter_ps"] = jitter_run(context, noise, "jitter")
     return figures, missing
 
 
@@ -705,13 +796,17 @@ def main(argv=None):
         parameters = parameters_at_corner(context)
         print_block_figures(parameters)
         context["model"] = build(context["folder"])
-        figures, missing = model_rows(context, parameters)
+        if args.bench == "model":
+            figures, missing = model_rows(context, parameters)
+        else:
+            figures, missing = loop_rows(context, parameters), {}
         for name, value in figures.items():
             print(f"{name} = {value:.6g}")
         for name, reason in missing.items():
             print(f"model: {name} not made: {reason}", file=sys.stderr)
-        print("model: jitter_ps is an estimate from the device-noise estimates of model/noise_budget.py, "
-              "injected as seeded sequences; jitter_det_ps is the noiseless run's", file=sys.stderr)
+        if args.bench == "model":
+            print("model: jitter_ps is an estimate from the device-noise estimates of model/noise_budget.py, "
+                  "injected as seeded sequences; jitter_det_ps is the noiseless run's", file=sys.stderr)
     except (Failed, measure.Garbled, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

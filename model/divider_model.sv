@@ -12,6 +12,7 @@ module divider_model (
 );
   real cold_c, hot_c, delay_cold_ns, delay_hot_ns;
   real terminal;                   // dco phase of the next terminal count
+  real start_cycles;
   int  modulus;
   logic loaded = 1'b0;
 
@@ -24,8 +25,11 @@ module divider_model (
     if ($fscanf(file, "%s %f %f %f %f", key, cold_c, hot_c, delay_cold_ns, delay_hot_ns) != 5 || key != "delay")
       $fatal(1, "divider_model: %s: no delay line", path);
     $fclose(file);
+    // +div_phase= starts the count that many dco cycles in, so DIV comes that much earlier
+    if (!$value$plusargs("div_phase=%f", start_cycles)) start_cycles = 0.0;
     modulus  = ratio(div_m);
-    terminal = real'(modulus);
+    assert (start_cycles >= 0.0 && start_cycles < real'(modulus)) else $fatal(1, "divider_model: div_phase %f", start_cycles);
+    terminal = real'(modulus) - start_cycles;
     loaded   = 1'b1;
   end
 

@@ -1,20 +1,21 @@
 // The logic RTL closed around the DCO, TDC and divider models. A schedule file gives the run:
 //   periods N                      REF periods to run
-//   release K                      reset released after REF ref_edge K
-//   write K ADDR DATA              APB write (hex) at REF ref_edge K or the first free one after it
-//   poll ADDR EVERY                APB read of ADDR every EVERY periods
+//   release K                      reset released after REF edge K
+//   write K ADDR DATA              APB write (hex) at REF edge K or the first free one after it
+//   poll ADDR EVERY                APB read of ADDR every EVERY periods (several lines: in turn)
 //   grid 0|1                       log the DCO phase mid-period
 //   env K OFFSET_PS TEMP_C NOISE_HZ TDC_PS DIV_PS
-//                                  from REF ref_edge K on: REF ref_edge shift, temperature, DCO frequency
+//                                  from REF edge K on: REF edge shift, temperature, DCO frequency
 //                                  noise, TDC and divider jitter (held until the next env line)
-// The log has a line for each event: R (REF ref_edge, lock, lol), D (DIV ref_edge), C (conversion code,
-// 255 sat_hi, -1 sat_lo), G (DCO phase mid-period), A (APB read), W (APB write).
+// The log has a line for each event: R (REF edge: lock, lol, loop closed), D (DIV edge), C (code
+// of a conversion, 255 sat_hi, -1 sat_lo), G (DCO phase mid-period), A (APB read), W (APB write).
 module model_harness;
   localparam real PERIOD_NS = 10.0;
-  localparam real FIRST_NS  = 10.0;    // first REF ref_edge, after the TDC model's table is built
+  localparam real FIRST_NS  = 10.0;    // first REF edge, after the TDC model's table is built
 
   // schedule
-  int  periods = 0, release_edge = 0, poll_address = -1, poll_every = 0, grid = 0;
+  int  periods = 0, release_edge = 0, grid = 0;
+  int  poll_address[$], poll_every[$], poll_next[$];
   int  write_edge[$], write_address[$];
   logic [31:0] write_data[$];
   int  env_edge[$];
@@ -35,7 +36,12 @@ module model_harness;
         "periods": if ($sscanf(line, "%s %d", key, periods) != 2) $fatal(1, "harness: %s", line);
         "release": if ($sscanf(line, "%s %d", key, release_edge) != 2) $fatal(1, "harness: %s", line);
         "grid":    if ($sscanf(line, "%s %d", key, grid) != 2) $fatal(1, "harness: %s", line);
-        "poll":    if ($sscanf(line, "%s %h %d", key, poll_address, poll_every) != 3) $fatal(1, "harness: %s", line);
+        "poll": begin
+          if ($sscanf(line, "%s %h %d", key, a, b) != 3 || b < 4) $fatal(1, "harness: %s", line);
+          poll_address.push_back(a);
+          poll_every.push_back(b);
+          poll_next.push_back(0);
+        end
         "write": begin
           if ($sscanf(line, "%s %d %h %h", key, a, b, data) != 4) $fatal(1, "harness: %s", line);
           write_edge.push_back(a);
@@ -97,7 +103,7 @@ module model_harness;
                  .jitter_ps(tdc_jitter_ps), .arb, .lap, .done, .sat_hi, .sat_lo, .cs(cnt_s), .cf(cnt_f),
                  .code(tdc_code));
 
-  // REF: ref_edge k at FIRST_NS + k PERIOD_NS, shifted by the environment of period k
+  // REF: edge k at FIRST_NS + k PERIOD_NS, shifted by the environment of period k
   int next_env = 0;
 
   initial begin
@@ -132,11 +138,12 @@ module model_harness;
   end
 
   // log
-  int saturated_in_lock = 0;
+  int saturated_in_lock = 0, since_cal = 1000;
 
   always @(posedge ref_clk) begin
     $fdisplay(log_file, "R %0d %.6f %0d %0d %0d", ref_edge, $realtime, lock, lol, dut.closed);
-    // lock must not stay high through a run of saturated or missing conversions
+    // lock must not stay high through a run of saturated or missing conversions, apart from the
+    // TDC's calibration windows, during which the lock detector holds
     assert (saturated_in_lock < 8) else $fatal(1, "harness: lock high through 8 saturated periods at %0.3f ns", $realtime);
   end
 
@@ -150,7 +157,8 @@ module model_harness;
 
   always @(posedge ref_clk) begin
     #(PERIOD_NS * 0.9);
-    saturated_in_lock = (lock && (!fresh || sat_hi || sat_lo)) ? saturated_in_lock + 1 : 0;
+    since_cal = tdc_cal ? 0 : since_cal + 1;
+    saturated_in_lock = (lock && since_cal > 8 && (!fresh || sat_hi || sat_lo)) ? saturated_in_lock + 1 : 0;
     fresh = 1'b0;
   end
 
@@ -177,17 +185,20 @@ module model_harness;
     psel = 1'b0; penable = 1'b0; pwrite = 1'b0;
   endtask
 
-  int next_write = 0, next_poll = 0;
+  int next_write = 0, due = -1;
 
   initial begin
     wait (ref_edge == release_edge + 3);
     forever begin
+      due = -1;
+      foreach (poll_next[i])
+        if (due < 0 && ref_edge >= poll_next[i]) due = i;
       if (next_write < write_edge.size() && ref_edge >= write_edge[next_write]) begin
         transfer(1'b1, 8'(write_address[next_write]), write_data[next_write]);
         next_write++;
-      end else if (poll_every > 0 && ref_edge >= next_poll) begin
-        transfer(1'b0, 8'(poll_address), '0);
-        next_poll = ref_edge + poll_every;
+      end else if (due >= 0) begin
+        transfer(1'b0, 8'(poll_address[due]), '0);
+        poll_next[due] = ref_edge + poll_every[due];
       end else
         @(posedge ref_clk);
     end

@@ -15,27 +15,32 @@ TARGET_OVERRIDE = 0x14
 LAP_OVERRIDE = 0x18
 GEAR_OVERRIDE = 0x1C
 BAND = 0x20
+FINE = 0x24
 ENABLE = 1 << 31
 
 
-def control(rate, bandwidth, loop_enable=True, gear_auto=True):
-    return int(loop_enable) | int(gear_auto) << 1 | rate << 4 | bandwidth << 8
+def control(rate, bandwidth, loop_enable=False, gear_auto=True, sequence=True, step_track=True):
+    return int(loop_enable) | int(gear_auto) << 1 | int(sequence) << 2 | int(step_track) << 3 | rate << 4 \
+        | bandwidth << 8
 
 
 def preset_writes(period, band, fine, gain, target, lap, gear, rate, bandwidth):
-    """The register writes that close the loop from preset codes: overrides with their enables,
-    the fine code held, the loop enabled, then the fine code let go. With gear None the loop
-    closes in acquisition and moves to tracking on its own; otherwise it holds that gear."""
+    """The register writes that close the loop from preset codes: the sequencer off, overrides
+    with their enables, the fine code held, the loop enabled, then the fine code let go. With gear
+    None the loop closes in acquisition and moves to tracking on its own; otherwise it holds that
+    gear."""
     fine_q = round(fine * 65536)
     if not 0 <= fine_q < 1 << 24:
         raise ValueError(f"fine code {fine} outside the register")
     gain_q = round(gain * 16384)
     if not 0 < gain_q < 1 << 16:
         raise ValueError(f"G = {gain} outside the register")
-    return [(period, BAND_OVERRIDE, ENABLE | band), (period, GAIN_OVERRIDE, ENABLE | gain_q),
+    manual = dict(sequence=False, step_track=False, gear_auto=gear is None)
+    return [(period, CONTROL, control(rate, bandwidth, **manual)),
+            (period, BAND_OVERRIDE, ENABLE | band), (period, GAIN_OVERRIDE, ENABLE | gain_q),
             (period, TARGET_OVERRIDE, ENABLE | target), (period, LAP_OVERRIDE, ENABLE | lap),
             (period, GEAR_OVERRIDE, 0 if gear is None else ENABLE | gear), (period, FINE_OVERRIDE, ENABLE | fine_q),
-            (period, CONTROL, control(rate, bandwidth, gear_auto=gear is None)), (period, FINE_OVERRIDE, fine_q)]
+            (period, CONTROL, control(rate, bandwidth, loop_enable=True, **manual)), (period, FINE_OVERRIDE, fine_q)]
 
 
 class Environment:
@@ -57,10 +62,10 @@ class Environment:
         return [(k, *columns[k]) for k in np.nonzero(changed)[0]]
 
 
-def write_schedule(path, environment, release, writes=(), poll=None, grid=False):
+def write_schedule(path, environment, release, writes=(), polls=(), grid=False):
     lines = [f"periods {environment.periods}", f"release {release}", f"grid {int(grid)}"]
-    if poll:
-        lines.append(f"poll {poll[0]:x} {poll[1]}")
+    for address, every in polls:
+        lines.append(f"poll {address:x} {every}")
     for period, address, data in sorted(writes, key=lambda write: write[0]):
         lines.append(f"write {period} {address:x} {data:x}")
     for k, offset, temperature, noise, tdc, div in environment.rows():

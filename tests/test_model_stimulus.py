@@ -49,7 +49,9 @@ class Schedule(unittest.TestCase):
         self.assertEqual(by_address[stimulus.BAND_OVERRIDE], [stimulus.ENABLE | 5])
         self.assertEqual(by_address[stimulus.GAIN_OVERRIDE], [stimulus.ENABLE | round(0.436 * 16384)])
         self.assertEqual(by_address[stimulus.FINE_OVERRIDE], [stimulus.ENABLE | 130 * 65536 + 32768, 130 * 65536 + 32768])
-        self.assertEqual(by_address[stimulus.CONTROL], [1 | 2 << 4 | 1 << 8])
+        # the sequencer off first, then the loop enabled with it still off
+        self.assertEqual(by_address[stimulus.CONTROL], [2 << 4 | 1 << 8, 1 | 2 << 4 | 1 << 8])
+        self.assertEqual(writes[0][1], stimulus.CONTROL)
         self.assertEqual(by_address[stimulus.GEAR_OVERRIDE], [stimulus.ENABLE])
         auto = stimulus.preset_writes(0, 5, 130.5, 0.436, 38, 8, None, 2, 1)
         self.assertIn((0, stimulus.GEAR_OVERRIDE, 0), auto)
@@ -58,6 +60,11 @@ class Schedule(unittest.TestCase):
         self.assertEqual(writes[-1][1], stimulus.FINE_OVERRIDE)
         with self.assertRaises(ValueError):
             stimulus.preset_writes(0, 5, 300.0, 0.4, 38, 8, 0, 2, 1)
+
+    def test_control(self):
+        # the reset value of CONTROL: gear auto, sequence, step tracking, 3.2 GHz, 2 MHz
+        self.assertEqual(stimulus.control(2, 1), 0x12E)
+        self.assertEqual(stimulus.control(0, 3, step_track=False), 0x306)
 
     def test_environment_rows_only_where_changed(self):
         environment = stimulus.Environment(10, 27.0)
@@ -70,7 +77,7 @@ class Schedule(unittest.TestCase):
         environment = stimulus.Environment(5, -40.0)
         with tempfile.TemporaryDirectory() as folder:
             path = pathlib.Path(folder) / "run.schedule"
-            stimulus.write_schedule(path, environment, 2, [(3, 0x08, 0x80000005)], (0x20, 16), True)
+            stimulus.write_schedule(path, environment, 2, [(3, 0x08, 0x80000005)], [(0x20, 16)], True)
             lines = path.read_text().splitlines()
         self.assertEqual(lines[:6], ["periods 5", "release 2", "grid 1", "poll 20 16", "write 3 8 80000005",
                                      "env 0 0.000000 -40.000000 0.000 0.000000 0.000000"])
