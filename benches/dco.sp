@@ -1,33 +1,34 @@
-dco tuning range, band overlap, fine gain and sub-dac wrap, loaded by div4 and driver
+dco tuning range, band overlap, fine gain, the msb switch and both supply orders, loaded by div4 and driver
 
-.param band=0 fine=0
+.param band=0 fine=0 vddon=1 vccon=1
 
-vdd vdd 0 {vdd}
-vcc vcc 0 {vcc}
-vccdco vccdco 0 {vcc}
+* vddon or vccon at 0 holds that supply down, for the supply-order runs
+vdd vdd 0 {vdd*vddon}
+vcc vcc 0 {vcc*vccon}
+vccdco vccdco 0 {vcc*vccon}
 
 * bias, with the converter's input diode in place of its block
 xbias vdd 0 ibdco ibdiv ibc2c ibdrv bias
 xdc2c ibc2c ibc2c 0 0 sg13_lv_nmos w=2u l=1u ng=1
 
 * codes from the 1.2 V logic, 2 kohm output resistance
-vu0 lu0 0 {vdd*((band>0)+(band==0)*floor(fine/128))}
-vu1 lu1 0 {vdd*((band>1)+(band==1)*floor(fine/128))}
-vu2 lu2 0 {vdd*((band>2)+(band==2)*floor(fine/128))}
-vu3 lu3 0 {vdd*((band>3)+(band==3)*floor(fine/128))}
-vu4 lu4 0 {vdd*((band>4)+(band==4)*floor(fine/128))}
-vu5 lu5 0 {vdd*((band>5)+(band==5)*floor(fine/128))}
-vu6 lu6 0 {vdd*((band>6)+(band==6)*floor(fine/128))}
-vu7 lu7 0 {vdd*((band>7)+(band==7)*floor(fine/128))}
-vu8 lu8 0 {vdd*((band>8)+(band==8)*floor(fine/128))}
-vu9 lu9 0 {vdd*((band>9)+(band==9)*floor(fine/128))}
-vs0 ls0 0 {vdd*(floor(fine/1)-2*floor(fine/2))}
-vs1 ls1 0 {vdd*(floor(fine/2)-2*floor(fine/4))}
-vs2 ls2 0 {vdd*(floor(fine/4)-2*floor(fine/8))}
-vs3 ls3 0 {vdd*(floor(fine/8)-2*floor(fine/16))}
-vs4 ls4 0 {vdd*(floor(fine/16)-2*floor(fine/32))}
-vs5 ls5 0 {vdd*(floor(fine/32)-2*floor(fine/64))}
-vs6 ls6 0 {vdd*(floor(fine/64)-2*floor(fine/128))}
+vu0 lu0 0 {vdd*vddon*((band>0)+(band==0)*floor(fine/128))}
+vu1 lu1 0 {vdd*vddon*((band>1)+(band==1)*floor(fine/128))}
+vu2 lu2 0 {vdd*vddon*((band>2)+(band==2)*floor(fine/128))}
+vu3 lu3 0 {vdd*vddon*((band>3)+(band==3)*floor(fine/128))}
+vu4 lu4 0 {vdd*vddon*((band>4)+(band==4)*floor(fine/128))}
+vu5 lu5 0 {vdd*vddon*((band>5)+(band==5)*floor(fine/128))}
+vu6 lu6 0 {vdd*vddon*((band>6)+(band==6)*floor(fine/128))}
+vu7 lu7 0 {vdd*vddon*((band>7)+(band==7)*floor(fine/128))}
+vu8 lu8 0 {vdd*vddon*((band>8)+(band==8)*floor(fine/128))}
+vu9 lu9 0 {vdd*vddon*((band>9)+(band==9)*floor(fine/128))}
+vs0 ls0 0 {vdd*vddon*(floor(fine/1)-2*floor(fine/2))}
+vs1 ls1 0 {vdd*vddon*(floor(fine/2)-2*floor(fine/4))}
+vs2 ls2 0 {vdd*vddon*(floor(fine/4)-2*floor(fine/8))}
+vs3 ls3 0 {vdd*vddon*(floor(fine/8)-2*floor(fine/16))}
+vs4 ls4 0 {vdd*vddon*(floor(fine/16)-2*floor(fine/32))}
+vs5 ls5 0 {vdd*vddon*(floor(fine/32)-2*floor(fine/64))}
+vs6 ls6 0 {vdd*vddon*(floor(fine/64)-2*floor(fine/128))}
 ru0 lu0 u0 2k
 ru1 lu1 u1 2k
 ru2 lu2 u2 2k
@@ -58,6 +59,9 @@ xpadn don 0 cparasitic C=180f
 rterm dop don 100
 
 .control
+* voltage stress of every sg13_lv device over every run (doc/stress.md)
+listing e > stress.lst
+
 * results go in vectors made before the first tran: a vector made later belongs to that run's
 * plot and is out of reach after the next run
 let fb = vector(10)
@@ -77,6 +81,8 @@ while band_index < 10
     alterparam fine = $&code_fine
     reset
     tran $&tmax $&tstop 0 $&tmax
+    write stress.raw
+    shell python3 $ROOT/benches/stress.py add
     meas tran t1 when v(outp)=v(outn) rise=1 td=1.5n
     meas tran t2 when v(outp)=v(outn) rise=6 td=1.5n
     let freq = 5/(t2-t1)
@@ -92,7 +98,7 @@ while band_index < 10
   let band_index = band_index+1
 end
 
-* the sub-dac wrap in band 5, fine 127 to 128, over twelve cycles; swing and power at fine 128
+* the msb switch in band 5, fine 127 to 128, over twelve cycles; swing and power at fine 128
 let fine_index = 0
 while fine_index < 2
   let code_fine = 127+fine_index
@@ -101,6 +107,8 @@ while fine_index < 2
   reset
   let tstop = 1.5n+14/ft[4]
   tran $&tmax $&tstop 0 $&tmax
+  write stress.raw
+  shell python3 $ROOT/benches/stress.py add
   meas tran t1 when v(outp)=v(outn) rise=1 td=1.5n
   meas tran t2 when v(outp)=v(outn) rise=13 td=1.5n
   let fw[fine_index] = 12/(t2-t1)
@@ -117,9 +125,10 @@ let f_top_ghz = ft[9]/1e9
 let overlap_min_pct = vecmin(overlap)
 let lsb = (ft[5]-fb[5])/255
 let kdco_mhz = lsb/1e6
-let fold_lsb = (fw[1]-fw[0])/lsb
+let msb_freq_lsb = (fw[1]-fw[0])/lsb
 let swing_mv = (vhigh-vlow)*1000
 let power_mw = -idco*v(vccdco)[0]*1000
+
 let index = 0
 while index < 10
   let low = fb[index]/1e9
@@ -131,8 +140,29 @@ echo "f_bottom_ghz = $&f_bottom_ghz"
 echo "f_top_ghz = $&f_top_ghz"
 echo "overlap_min_pct = $&overlap_min_pct"
 echo "kdco_mhz = $&kdco_mhz"
-echo "fold_lsb = $&fold_lsb"
+echo "msb_freq_lsb = $&msb_freq_lsb"
 echo "swing_mv = $&swing_mv"
 echo "power_mw = $&power_mw"
+
+* supply order, after the figures since each analysis starts a new plot: vcc up with vdd and
+* the codes down (no bias, so the clamp holds the dac, and the ring runs), then vdd up with the
+* codes at the top and vcc down, a static state
+alterparam vddon = 0
+alterparam band = 0
+alterparam fine = 0
+reset
+tran 4p 4n 0 4p
+write stress.raw
+shell python3 $ROOT/benches/stress.py add
+alterparam vddon = 1
+alterparam vccon = 0
+alterparam band = 9
+alterparam fine = 255
+reset
+op
+write stress.raw
+shell python3 $ROOT/benches/stress.py add
+
+shell python3 $ROOT/benches/stress.py report
 .endc
 .end

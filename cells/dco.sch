@@ -28,12 +28,12 @@ C {opin.sym} -1400 -800 0 0 {name=p21 lab=outp}
 C {opin.sym} -1400 -780 0 0 {name=p22 lab=outn}
 T {three-stage npn13G2 cml ring; each stage steers a fixed current between its input pair and its latch pair} -1400 -1300 0 0 0.3 0.3 {}
 T {mos junction areas: the kit's models compute as, ad, ps and pd from w and ng} -1400 -1270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -1000 -600 0 0 {name=M1 l=2u w=1u ng=1 m=58 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1000 -600 0 0 {name=M1 l=2u w=1u ng=1 m=61 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -980 -630 0 0 {name=l1 lab=ibias}
 C {lab_pin.sym} -1020 -600 0 0 {name=l2 lab=ibias}
 C {lab_pin.sym} -980 -570 0 0 {name=l3 lab=vss}
 C {lab_pin.sym} -980 -600 0 0 {name=l4 lab=vss}
-T {ibias diode, 58 dac units: 20 uA sets 0.34 uA a unit, weak inversion} -960 -660 0 0 0.2 0.2 {}
+T {ibias diode, 61 dac units: 20 uA sets 0.33 uA a unit, weak inversion} -960 -660 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -600 -600 0 0 {name=R1 w=0.5u l=86.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -600 -630 0 0 {name=l5 lab=vcc}
 C {lab_pin.sym} -600 -570 0 0 {name=l6 lab=vref}
@@ -42,181 +42,181 @@ C {sg13g2_pr/rppd.sym} -600 -400 0 0 {name=R2 w=0.5u l=105.8u model=rppd body=vs
 C {lab_pin.sym} -600 -430 0 0 {name=l7 lab=vref}
 C {lab_pin.sym} -600 -370 0 0 {name=l8 lab=vss}
 T {lower leg of the divider} -560 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -1000 100 0 0 {name=M2 l=2u w=1u ng=1 m=122 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1000 100 0 0 {name=M2 l=2u w=1u ng=1 m=128 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -980 70 0 0 {name=l9 lab=du0}
 C {lab_pin.sym} -1020 100 0 0 {name=l10 lab=ibias}
 C {lab_pin.sym} -980 130 0 0 {name=l11 lab=vss}
 C {lab_pin.sym} -980 100 0 0 {name=l12 lab=vss}
-T {unit cell: 122 units of 1u x 2u} -960 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -1000 -100 0 0 {name=M3 l=0.13u w=0.15u ng=1 m=122 model=sg13_lv_nmos spiceprefix=X}
+T {unit cell: 128 units of 1u x 2u, the sub-dac's full scale plus one lsb} -960 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1000 -100 0 0 {name=M3 l=0.13u w=0.15u ng=1 m=128 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -980 -130 0 0 {name=l13 lab=na}
 C {lab_pin.sym} -1020 -100 0 0 {name=l14 lab=u0}
 C {lab_pin.sym} -980 -70 0 0 {name=l15 lab=du0}
 C {lab_pin.sym} -980 -100 0 0 {name=l16 lab=vss}
 T {to a when the code is high; one switch a unit, so every cell sees the same drain voltage} -960 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -900 -240 0 0 {name=M4 l=0.13u w=0.15u ng=1 m=122 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -900 -240 0 0 {name=M4 l=0.13u w=0.15u ng=1 m=128 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -880 -270 0 0 {name=l17 lab=nb}
 C {lab_pin.sym} -920 -240 0 0 {name=l18 lab=vref}
 C {lab_pin.sym} -880 -210 0 0 {name=l19 lab=du0}
 C {lab_pin.sym} -880 -240 0 0 {name=l20 lab=vss}
 T {to b otherwise} -860 -300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -740 100 0 0 {name=M5 l=2u w=1u ng=1 m=122 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -740 100 0 0 {name=M5 l=2u w=1u ng=1 m=128 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -720 70 0 0 {name=l21 lab=du1}
 C {lab_pin.sym} -760 100 0 0 {name=l22 lab=ibias}
 C {lab_pin.sym} -720 130 0 0 {name=l23 lab=vss}
 C {lab_pin.sym} -720 100 0 0 {name=l24 lab=vss}
-T {122 units} -700 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -740 -100 0 0 {name=M6 l=0.13u w=0.15u ng=1 m=122 model=sg13_lv_nmos spiceprefix=X}
+T {128 units} -700 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -740 -100 0 0 {name=M6 l=0.13u w=0.15u ng=1 m=128 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -720 -130 0 0 {name=l25 lab=na}
 C {lab_pin.sym} -760 -100 0 0 {name=l26 lab=u1}
 C {lab_pin.sym} -720 -70 0 0 {name=l27 lab=du1}
 C {lab_pin.sym} -720 -100 0 0 {name=l28 lab=vss}
-T {122 switches} -700 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -640 -240 0 0 {name=M7 l=0.13u w=0.15u ng=1 m=122 model=sg13_lv_nmos spiceprefix=X}
+T {128 switches} -700 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -640 -240 0 0 {name=M7 l=0.13u w=0.15u ng=1 m=128 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -620 -270 0 0 {name=l29 lab=nb}
 C {lab_pin.sym} -660 -240 0 0 {name=l30 lab=vref}
 C {lab_pin.sym} -620 -210 0 0 {name=l31 lab=du1}
 C {lab_pin.sym} -620 -240 0 0 {name=l32 lab=vss}
 T {to b} -600 -300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -480 100 0 0 {name=M8 l=2u w=1u ng=1 m=122 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -480 100 0 0 {name=M8 l=2u w=1u ng=1 m=128 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -460 70 0 0 {name=l33 lab=du2}
 C {lab_pin.sym} -500 100 0 0 {name=l34 lab=ibias}
 C {lab_pin.sym} -460 130 0 0 {name=l35 lab=vss}
 C {lab_pin.sym} -460 100 0 0 {name=l36 lab=vss}
-T {122 units} -440 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -480 -100 0 0 {name=M9 l=0.13u w=0.15u ng=1 m=122 model=sg13_lv_nmos spiceprefix=X}
+T {128 units} -440 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -480 -100 0 0 {name=M9 l=0.13u w=0.15u ng=1 m=128 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -460 -130 0 0 {name=l37 lab=na}
 C {lab_pin.sym} -500 -100 0 0 {name=l38 lab=u2}
 C {lab_pin.sym} -460 -70 0 0 {name=l39 lab=du2}
 C {lab_pin.sym} -460 -100 0 0 {name=l40 lab=vss}
-T {122 switches} -440 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -380 -240 0 0 {name=M10 l=0.13u w=0.15u ng=1 m=122 model=sg13_lv_nmos spiceprefix=X}
+T {128 switches} -440 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -380 -240 0 0 {name=M10 l=0.13u w=0.15u ng=1 m=128 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -360 -270 0 0 {name=l41 lab=nb}
 C {lab_pin.sym} -400 -240 0 0 {name=l42 lab=vref}
 C {lab_pin.sym} -360 -210 0 0 {name=l43 lab=du2}
 C {lab_pin.sym} -360 -240 0 0 {name=l44 lab=vss}
 T {to b} -340 -300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -220 100 0 0 {name=M11 l=2u w=1u ng=1 m=122 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -220 100 0 0 {name=M11 l=2u w=1u ng=1 m=128 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -200 70 0 0 {name=l45 lab=du3}
 C {lab_pin.sym} -240 100 0 0 {name=l46 lab=ibias}
 C {lab_pin.sym} -200 130 0 0 {name=l47 lab=vss}
 C {lab_pin.sym} -200 100 0 0 {name=l48 lab=vss}
-T {122 units} -180 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -220 -100 0 0 {name=M12 l=0.13u w=0.15u ng=1 m=122 model=sg13_lv_nmos spiceprefix=X}
+T {128 units} -180 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -220 -100 0 0 {name=M12 l=0.13u w=0.15u ng=1 m=128 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -200 -130 0 0 {name=l49 lab=na}
 C {lab_pin.sym} -240 -100 0 0 {name=l50 lab=u3}
 C {lab_pin.sym} -200 -70 0 0 {name=l51 lab=du3}
 C {lab_pin.sym} -200 -100 0 0 {name=l52 lab=vss}
-T {122 switches} -180 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -120 -240 0 0 {name=M13 l=0.13u w=0.15u ng=1 m=122 model=sg13_lv_nmos spiceprefix=X}
+T {128 switches} -180 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -120 -240 0 0 {name=M13 l=0.13u w=0.15u ng=1 m=128 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -100 -270 0 0 {name=l53 lab=nb}
 C {lab_pin.sym} -140 -240 0 0 {name=l54 lab=vref}
 C {lab_pin.sym} -100 -210 0 0 {name=l55 lab=du3}
 C {lab_pin.sym} -100 -240 0 0 {name=l56 lab=vss}
 T {to b} -80 -300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 40 100 0 0 {name=M14 l=2u w=1u ng=1 m=122 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 40 100 0 0 {name=M14 l=2u w=1u ng=1 m=128 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 60 70 0 0 {name=l57 lab=du4}
 C {lab_pin.sym} 20 100 0 0 {name=l58 lab=ibias}
 C {lab_pin.sym} 60 130 0 0 {name=l59 lab=vss}
 C {lab_pin.sym} 60 100 0 0 {name=l60 lab=vss}
-T {122 units} 80 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 40 -100 0 0 {name=M15 l=0.13u w=0.15u ng=1 m=122 model=sg13_lv_nmos spiceprefix=X}
+T {128 units} 80 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 40 -100 0 0 {name=M15 l=0.13u w=0.15u ng=1 m=128 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 60 -130 0 0 {name=l61 lab=na}
 C {lab_pin.sym} 20 -100 0 0 {name=l62 lab=u4}
 C {lab_pin.sym} 60 -70 0 0 {name=l63 lab=du4}
 C {lab_pin.sym} 60 -100 0 0 {name=l64 lab=vss}
-T {122 switches} 80 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 140 -240 0 0 {name=M16 l=0.13u w=0.15u ng=1 m=122 model=sg13_lv_nmos spiceprefix=X}
+T {128 switches} 80 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 140 -240 0 0 {name=M16 l=0.13u w=0.15u ng=1 m=128 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 160 -270 0 0 {name=l65 lab=nb}
 C {lab_pin.sym} 120 -240 0 0 {name=l66 lab=vref}
 C {lab_pin.sym} 160 -210 0 0 {name=l67 lab=du4}
 C {lab_pin.sym} 160 -240 0 0 {name=l68 lab=vss}
 T {to b} 180 -300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 100 0 0 {name=M17 l=2u w=1u ng=1 m=122 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 100 0 0 {name=M17 l=2u w=1u ng=1 m=128 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 70 0 0 {name=l69 lab=du5}
 C {lab_pin.sym} 280 100 0 0 {name=l70 lab=ibias}
 C {lab_pin.sym} 320 130 0 0 {name=l71 lab=vss}
 C {lab_pin.sym} 320 100 0 0 {name=l72 lab=vss}
-T {122 units} 340 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -100 0 0 {name=M18 l=0.13u w=0.15u ng=1 m=122 model=sg13_lv_nmos spiceprefix=X}
+T {128 units} 340 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -100 0 0 {name=M18 l=0.13u w=0.15u ng=1 m=128 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -130 0 0 {name=l73 lab=na}
 C {lab_pin.sym} 280 -100 0 0 {name=l74 lab=u5}
 C {lab_pin.sym} 320 -70 0 0 {name=l75 lab=du5}
 C {lab_pin.sym} 320 -100 0 0 {name=l76 lab=vss}
-T {122 switches} 340 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -240 0 0 {name=M19 l=0.13u w=0.15u ng=1 m=122 model=sg13_lv_nmos spiceprefix=X}
+T {128 switches} 340 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -240 0 0 {name=M19 l=0.13u w=0.15u ng=1 m=128 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -270 0 0 {name=l77 lab=nb}
 C {lab_pin.sym} 380 -240 0 0 {name=l78 lab=vref}
 C {lab_pin.sym} 420 -210 0 0 {name=l79 lab=du5}
 C {lab_pin.sym} 420 -240 0 0 {name=l80 lab=vss}
 T {to b} 440 -300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 100 0 0 {name=M20 l=2u w=1u ng=1 m=122 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 100 0 0 {name=M20 l=2u w=1u ng=1 m=128 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 70 0 0 {name=l81 lab=du6}
 C {lab_pin.sym} 540 100 0 0 {name=l82 lab=ibias}
 C {lab_pin.sym} 580 130 0 0 {name=l83 lab=vss}
 C {lab_pin.sym} 580 100 0 0 {name=l84 lab=vss}
-T {122 units} 600 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 -100 0 0 {name=M21 l=0.13u w=0.15u ng=1 m=122 model=sg13_lv_nmos spiceprefix=X}
+T {128 units} 600 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 -100 0 0 {name=M21 l=0.13u w=0.15u ng=1 m=128 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 -130 0 0 {name=l85 lab=na}
 C {lab_pin.sym} 540 -100 0 0 {name=l86 lab=u6}
 C {lab_pin.sym} 580 -70 0 0 {name=l87 lab=du6}
 C {lab_pin.sym} 580 -100 0 0 {name=l88 lab=vss}
-T {122 switches} 600 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 660 -240 0 0 {name=M22 l=0.13u w=0.15u ng=1 m=122 model=sg13_lv_nmos spiceprefix=X}
+T {128 switches} 600 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 660 -240 0 0 {name=M22 l=0.13u w=0.15u ng=1 m=128 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 680 -270 0 0 {name=l89 lab=nb}
 C {lab_pin.sym} 640 -240 0 0 {name=l90 lab=vref}
 C {lab_pin.sym} 680 -210 0 0 {name=l91 lab=du6}
 C {lab_pin.sym} 680 -240 0 0 {name=l92 lab=vss}
 T {to b} 700 -300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 820 100 0 0 {name=M23 l=2u w=1u ng=1 m=122 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 820 100 0 0 {name=M23 l=2u w=1u ng=1 m=128 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 840 70 0 0 {name=l93 lab=du7}
 C {lab_pin.sym} 800 100 0 0 {name=l94 lab=ibias}
 C {lab_pin.sym} 840 130 0 0 {name=l95 lab=vss}
 C {lab_pin.sym} 840 100 0 0 {name=l96 lab=vss}
-T {122 units} 860 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 820 -100 0 0 {name=M24 l=0.13u w=0.15u ng=1 m=122 model=sg13_lv_nmos spiceprefix=X}
+T {128 units} 860 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 820 -100 0 0 {name=M24 l=0.13u w=0.15u ng=1 m=128 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 840 -130 0 0 {name=l97 lab=na}
 C {lab_pin.sym} 800 -100 0 0 {name=l98 lab=u7}
 C {lab_pin.sym} 840 -70 0 0 {name=l99 lab=du7}
 C {lab_pin.sym} 840 -100 0 0 {name=l100 lab=vss}
-T {122 switches} 860 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 920 -240 0 0 {name=M25 l=0.13u w=0.15u ng=1 m=122 model=sg13_lv_nmos spiceprefix=X}
+T {128 switches} 860 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 920 -240 0 0 {name=M25 l=0.13u w=0.15u ng=1 m=128 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 940 -270 0 0 {name=l101 lab=nb}
 C {lab_pin.sym} 900 -240 0 0 {name=l102 lab=vref}
 C {lab_pin.sym} 940 -210 0 0 {name=l103 lab=du7}
 C {lab_pin.sym} 940 -240 0 0 {name=l104 lab=vss}
 T {to b} 960 -300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1080 100 0 0 {name=M26 l=2u w=1u ng=1 m=122 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 100 0 0 {name=M26 l=2u w=1u ng=1 m=128 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1100 70 0 0 {name=l105 lab=du8}
 C {lab_pin.sym} 1060 100 0 0 {name=l106 lab=ibias}
 C {lab_pin.sym} 1100 130 0 0 {name=l107 lab=vss}
 C {lab_pin.sym} 1100 100 0 0 {name=l108 lab=vss}
-T {122 units} 1120 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1080 -100 0 0 {name=M27 l=0.13u w=0.15u ng=1 m=122 model=sg13_lv_nmos spiceprefix=X}
+T {128 units} 1120 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 -100 0 0 {name=M27 l=0.13u w=0.15u ng=1 m=128 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1100 -130 0 0 {name=l109 lab=na}
 C {lab_pin.sym} 1060 -100 0 0 {name=l110 lab=u8}
 C {lab_pin.sym} 1100 -70 0 0 {name=l111 lab=du8}
 C {lab_pin.sym} 1100 -100 0 0 {name=l112 lab=vss}
-T {122 switches} 1120 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1180 -240 0 0 {name=M28 l=0.13u w=0.15u ng=1 m=122 model=sg13_lv_nmos spiceprefix=X}
+T {128 switches} 1120 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1180 -240 0 0 {name=M28 l=0.13u w=0.15u ng=1 m=128 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1200 -270 0 0 {name=l113 lab=nb}
 C {lab_pin.sym} 1160 -240 0 0 {name=l114 lab=vref}
 C {lab_pin.sym} 1200 -210 0 0 {name=l115 lab=du8}
 C {lab_pin.sym} 1200 -240 0 0 {name=l116 lab=vss}
 T {to b} 1220 -300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1340 100 0 0 {name=M29 l=2u w=1u ng=1 m=122 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1340 100 0 0 {name=M29 l=2u w=1u ng=1 m=128 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1360 70 0 0 {name=l117 lab=du9}
 C {lab_pin.sym} 1320 100 0 0 {name=l118 lab=ibias}
 C {lab_pin.sym} 1360 130 0 0 {name=l119 lab=vss}
 C {lab_pin.sym} 1360 100 0 0 {name=l120 lab=vss}
-T {122 units} 1380 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1340 -100 0 0 {name=M30 l=0.13u w=0.15u ng=1 m=122 model=sg13_lv_nmos spiceprefix=X}
+T {128 units} 1380 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1340 -100 0 0 {name=M30 l=0.13u w=0.15u ng=1 m=128 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1360 -130 0 0 {name=l121 lab=na}
 C {lab_pin.sym} 1320 -100 0 0 {name=l122 lab=u9}
 C {lab_pin.sym} 1360 -70 0 0 {name=l123 lab=du9}
 C {lab_pin.sym} 1360 -100 0 0 {name=l124 lab=vss}
-T {122 switches} 1380 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1440 -240 0 0 {name=M31 l=0.13u w=0.15u ng=1 m=122 model=sg13_lv_nmos spiceprefix=X}
+T {128 switches} 1380 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 -240 0 0 {name=M31 l=0.13u w=0.15u ng=1 m=128 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1460 -270 0 0 {name=l125 lab=nb}
 C {lab_pin.sym} 1420 -240 0 0 {name=l126 lab=vref}
 C {lab_pin.sym} 1460 -210 0 0 {name=l127 lab=du9}
@@ -348,7 +348,7 @@ C {lab_pin.sym} 3240 -240 0 0 {name=l210 lab=vref}
 C {lab_pin.sym} 3280 -210 0 0 {name=l211 lab=ds6}
 C {lab_pin.sym} 3280 -240 0 0 {name=l212 lab=vss}
 T {to b} 3300 -300 0 0 0.2 0.2 {}
-T {full scale of the sub-dac 127 units against 122 for a unit cell (104.1%), so fine 127 to 128 folds back 5 lsb} -1000 -380 0 0 0.25 0.25 {}
+T {a unit cell is 128 units and the sub-dac 127, so fine 127 to 128 steps one lsb and the current rises with every code} -1000 -380 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -1000 700 0 0 {name=M60 l=1u w=200u ng=200 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -980 670 0 0 {name=l213 lab=vcc}
 C {lab_pin.sym} -1020 700 0 0 {name=l214 lab=na}
@@ -589,3 +589,32 @@ C {sg13g2_pr/cap_cpara.sym} 1700 1600 0 0 {name=C11 model=cparasitic C=5f spicep
 C {lab_pin.sym} 1700 1570 0 0 {name=l357 lab=outn}
 C {lab_pin.sym} 1700 1630 0 0 {name=l358 lab=vss}
 T {wire} 1740 1540 0 0 0.2 0.2 {}
+T {no-bias clamp: with vcc up and no bias current (vdd down or the bias not started) nothing pulls a and b down, and they rise past 1.32 V from the low codes} 1400 830 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 950 0 0 {name=M99 l=5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 920 0 0 {name=l400 lab=vref}
+C {lab_pin.sym} 1380 950 0 0 {name=l401 lab=vss}
+C {lab_pin.sym} 1420 980 0 0 {name=l402 lab=nob}
+C {lab_pin.sym} 1420 950 0 0 {name=l403 lab=vref}
+T {pull-up to vref, 0.2 to 0.7 uA; body at vref keeps every pair under 0.9 V} 1440 890 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 950 0 0 {name=M100 l=2u w=1u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1720 920 0 0 {name=l404 lab=nob}
+C {lab_pin.sym} 1680 950 0 0 {name=l405 lab=ibias}
+C {lab_pin.sym} 1720 980 0 0 {name=l406 lab=vss}
+C {lab_pin.sym} 1720 950 0 0 {name=l407 lab=vss}
+T {8 dac units: with bias, 2 uA or more holds nob within 15 mV of vss} 1740 890 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 950 0 0 {name=M101 l=1u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 920 0 0 {name=l408 lab=na}
+C {lab_pin.sym} 1980 950 0 0 {name=l409 lab=nob}
+C {lab_pin.sym} 2020 980 0 0 {name=l410 lab=vss}
+C {lab_pin.sym} 2020 950 0 0 {name=l411 lab=vss}
+T {clamp of a: with nob at vref, 0.2 to 0.6 mA holds a near 1 V} 2040 890 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 950 0 0 {name=M102 l=1u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2320 920 0 0 {name=l412 lab=nb}
+C {lab_pin.sym} 2280 950 0 0 {name=l413 lab=nob}
+C {lab_pin.sym} 2320 980 0 0 {name=l414 lab=vss}
+C {lab_pin.sym} 2320 950 0 0 {name=l415 lab=vss}
+T {the same for b} 2340 890 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2600 950 0 0 {name=C12 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 2600 920 0 0 {name=l416 lab=nob}
+C {lab_pin.sym} 2600 980 0 0 {name=l417 lab=vss}
+T {wire: 10 um at 0.2 fF/um} 2640 890 0 0 0.2 0.2 {}
