@@ -63,7 +63,10 @@ xstopw div 0 cparasitic C=20f
 xstopl stopb 0 cparasitic C=5f
 
 .control
-save v(dp) v(dn) v(div) v(clk) v(m0) v(m1) v(vccdiv) v(vccc2c) v(vddc2c) v(vddcnt) i(vccdiv) i(vccc2c) i(vddc2c) i(vddcnt)
+save all i(vccdiv) i(vccc2c) i(vddc2c) i(vddcnt)
+
+* voltage stress of every sg13_lv device over both runs (doc/stress.md)
+listing e > stress.lst
 
 * lowest code, 1.5 to 2.3 GHz. the counter finds its cycle within 5 clocks, so its first judged period
 * of 6 clocks ends within 17: divide by 24 lasts that and a margin. each later modulus lasts one period
@@ -74,7 +77,9 @@ alterparam tstep1=52n
 alterparam tstep2=92n
 reset
 tran 12p 136n 0 12p
-wrdata divider_low.txt v(dp)-v(dn) v(div) v(clk) v(m1) v(m0)
+write stress.raw
+shell python3 $ROOT/benches/stress.py add
+wrdata divider_low.txt v(dp)-v(dn) v(div) v(clk) v(m1) v(m0) v(qp)-v(qn)
 meas tran p_div4_low avg i(vccdiv) from=10n to=136n
 meas tran p_c2c_low_vcc avg i(vccc2c) from=10n to=136n
 meas tran p_c2c_low_vdd avg i(vddc2c) from=10n to=136n
@@ -92,7 +97,9 @@ alterparam tstep1=24n
 alterparam tstep2=42n
 reset
 tran 12p 62n 0 12p
-wrdata divider_high.txt v(dp)-v(dn) v(div) v(clk) v(m1) v(m0)
+write stress.raw
+shell python3 $ROOT/benches/stress.py add
+wrdata divider_high.txt v(dp)-v(dn) v(div) v(clk) v(m1) v(m0) v(qp)-v(qn)
 meas tran p_div4_high avg i(vccdiv) from=5n to=62n
 meas tran p_c2c_high_vcc avg i(vccc2c) from=5n to=62n
 meas tran p_c2c_high_vdd avg i(vddc2c) from=5n to=62n
@@ -103,5 +110,6 @@ let div678_power_high_mw = -p_cnt_high*v(vddcnt)[0]*1000
 echo "div4_power_high_mw = $&div4_power_high_mw"
 echo "c2c_power_high_mw = $&c2c_power_high_mw"
 echo "div678_power_high_mw = $&div678_power_high_mw"
+shell python3 $ROOT/benches/stress.py report
 .endc
 .end

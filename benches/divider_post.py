@@ -24,14 +24,14 @@ def read(path):
         data = np.loadtxt(path, ndmin=2)
     except ValueError as error:
         raise Unreadable(f"{path}: not a table of numbers ({error})") from None
-    if data.shape[1] != 10 or data.shape[0] < 100:
-        raise Unreadable(f"{path}: expected 10 columns and at least 100 rows, found {data.shape}")
+    if data.shape[1] != 12 or data.shape[0] < 100:
+        raise Unreadable(f"{path}: expected 12 columns and at least 100 rows, found {data.shape}")
     t = data[:, 0]
     if not np.all(np.isfinite(data)):
         raise Unreadable(f"{path}: holds values that are not finite")
     if np.any(np.diff(t) <= 0):
         raise Unreadable(f"{path}: time does not increase")
-    return t, data[:, 1], data[:, 3], data[:, 5], data[:, 7], data[:, 9]
+    return t, data[:, 1], data[:, 3], data[:, 5], data[:, 7], data[:, 9], data[:, 11]
 
 
 # (start, end, N) of each modulus held for over 1 ns; m edges pass through the other codes briefly
@@ -51,9 +51,26 @@ def segments(t, m1, m0, level):
     return found
 
 
-def measure(t, dco, div, clk, m1, m0, vdd, skip):
+# dco edge to div edge: each stage's output edge is traced back to the latest edge of its input,
+# which holds while every stage is faster than half its input period
+def latest(before, times):
+    k = np.searchsorted(times, before) - 1
+    if np.any(k < 0):
+        raise Unreadable("a div edge has no dco, div4 or clk edge before it")
+    return times[k]
+
+
+def delay(div_rise, clk_fall, div4_edges, dco_both):
+    fall = latest(div_rise, clk_fall)
+    toggle = latest(fall, div4_edges)
+    return div_rise - latest(toggle, dco_both)
+
+
+def measure(t, dco, div, clk, m1, m0, q, vdd, skip):
     level = vdd / 2
     dco_edges = crossings(t, dco, 0.0)
+    dco_both = np.sort(np.concatenate([dco_edges, crossings(t, dco, 0.0, rising=False)]))
+    div4_edges = np.sort(np.concatenate([crossings(t, q, 0.0), crossings(t, q, 0.0, rising=False)]))
     div_rise = crossings(t, div, level)
     div_fall = crossings(t, div, level, rising=False)
     clk_rise = crossings(t, clk, level)
@@ -94,7 +111,9 @@ def measure(t, dco, div, clk, m1, m0, vdd, skip):
     if not duties:
         raise Unreadable("no whole period of clk after the start")
     late = dco_edges[dco_edges > edges[0]]
+    lags = delay(edges, clk_fall, div4_edges, dco_both)
     return {
+        "delay_ns": 1e9 * float(np.mean(lags)),
         "miscounts": miscounts,
         "ratios": {n: float(np.mean(c)) for n, c in inside.items()},
         "high_ns": 1e9 * min(highs),
@@ -114,6 +133,7 @@ def main(argv):
     for run, r in results.items():
         lines += [f"ratio_{run}_n{n} = {value:.4f}" for n, value in sorted(r["ratios"].items())]
         lines += [f"dco_{run}_ghz = {r['dco_ghz']:.4f}", f"c2c_duty_{run}_pct = {r['duty'][0]:.2f}"]
+        lines.append(f"delay_{run}_ns = {r['delay_ns']:.4f}")
     lines.append(f"c2c_duty_min_pct = {min(r['duty'][1] for r in results.values()):.2f}")
     lines.append(f"c2c_duty_max_pct = {max(r['duty'][2] for r in results.values()):.2f}")
     lines.append(f"div_high_min_ns = {min(r['high_ns'] for r in results.values()):.3f}")

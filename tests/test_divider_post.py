@@ -21,22 +21,24 @@ def pulses(t, rises, width, edge):
     return np.interp(t, corners, levels, left=0.0, right=0.0)
 
 
-def waveforms(path, f, counts, changes, duty, high_clocks=4, tail=3):
+def waveforms(path, f, counts, changes, duty, high_clocks=4, tail=3, lag=0.3):
     # counts: dco periods of each div period in turn; changes: (time, m1, m0) from t = 0
+    # div4 toggles 0.1 dco period before each clk edge, so a div rise follows its dco edge by lag
     period = 1 / f
-    lag = 0.3 * period
+    lag = lag * period
     edges = lag + period * np.concatenate([[2], 2 + np.cumsum(counts)])
     t = np.arange(0, edges[-1] + tail * period, period / 20)
     dco = np.sin(2 * np.pi * f * t)
     highs = 4 * np.broadcast_to(high_clocks, len(edges)) * period
     div = pulses(t, edges, highs, period / 10)
     clk = pulses(t, np.arange(lag, t[-1], 4 * period), 4 * period * duty / 100, period / 10)
+    quarter = 2 * pulses(t + 0.1 * period, np.arange(lag, t[-1], 4 * period), 4 * period * duty / 100, period / 10) / VDD - 1
     m1 = np.zeros_like(t)
     m0 = np.zeros_like(t)
     for when, bit1, bit0 in changes:
         m1[t >= when] = VDD * bit1
         m0[t >= when] = VDD * bit0
-    np.savetxt(path, np.column_stack([t, dco, t, div, t, clk, t, m1, t, m0]))
+    np.savetxt(path, np.column_stack([t, dco, t, div, t, clk, t, m1, t, m0, t, quarter]))
     return edges
 
 
@@ -63,12 +65,13 @@ class DividerPost(unittest.TestCase):
         self.folder = tempfile.mkdtemp()
 
     def case(self, low_counts=None, high_counts=None, low_duty=47.0, high_duty=52.0, low_high=4, high_high=4, first=4,
-             high_tail=3):
+             high_tail=3, low_lag=0.3, high_lag=0.3):
         counts, changes = schedule(1.8e9, first)
-        waveforms(os.path.join(self.folder, "divider_low.txt"), 1.8e9, low_counts or counts, changes, low_duty, low_high)
+        waveforms(os.path.join(self.folder, "divider_low.txt"), 1.8e9, low_counts or counts, changes, low_duty, low_high,
+                  lag=low_lag)
         counts, changes = schedule(4.4e9)
         waveforms(os.path.join(self.folder, "divider_high.txt"), 4.4e9, high_counts or counts, changes, high_duty, high_high,
-                  high_tail)
+                  high_tail, lag=high_lag)
         return run(self.folder)
 
     def test_clean_counts(self):
@@ -109,6 +112,16 @@ class DividerPost(unittest.TestCase):
         code, values = self.case(low_high=highs)
         self.assertEqual(code, 0)
         self.assertAlmostEqual(values["div_high_min_ns"], 4 / 1.8, delta=0.01)
+
+    def test_delay_from_dco_edge_to_div_edge(self):
+        code, values = self.case(low_duty=47.0, high_duty=47.0, low_lag=0.3, high_lag=0.45)
+        self.assertEqual(code, 0)
+        self.assertAlmostEqual(values["delay_low_ns"], 0.3 / 1.8, delta=0.002)
+        self.assertAlmostEqual(values["delay_high_ns"], 0.45 / 4.4, delta=0.002)
+        code, values = self.case(low_duty=47.0, high_duty=47.0, low_lag=0.45, high_lag=0.3)
+        self.assertEqual(code, 0)
+        self.assertAlmostEqual(values["delay_low_ns"], 0.45 / 1.8, delta=0.002)
+        self.assertAlmostEqual(values["delay_high_ns"], 0.3 / 4.4, delta=0.002)
 
     def test_one_period_off_by_one(self):
         counts, _ = schedule(4.4e9)

@@ -35,7 +35,7 @@ temperature, which the bias bench reports.
 | `dco` | vcc vss ibias u0 … u9 s0 … s6 outp outn | three-stage npn13G2 CML ring; u0 to u9 are the ten equal unit cells, s0 to s6 the 7-bit binary sub-DAC |
 | `div4` | vcc vss ibias inp inn qp qn | two static CML divide-by-2 stages |
 | `cml2cmos` | vcc vdd vss ibias inp inn out | CML (vcc) to rail-to-rail CMOS (vdd) |
-| `div678` | vdd vss clk m0 m1 div | CMOS divide-by-6, 7 or 8 (m1 m0 = 00, 01, 10); static master-slave flops in this first cut, a TSPC counter to come |
+| `div678` | vdd vss clk m0 m1 div | TSPC counter dividing by 6, 7 or 8 (m1 m0 = 00, 01, 10) on the falling edges of clk; m is read in its terminal state alone; div high for four clocks |
 | `driver` | vcc vss ibias inp inn outp outn | CML output driver into 100 ohm differential |
 
 ## SPICE levels

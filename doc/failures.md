@@ -163,3 +163,19 @@ step move by several ps (9.9974, 9.9959 and 10.0092 ns at the fast corner). The 
 1.3 LSB off, so the check started 1.3 LSB fast and its code fell by about one a period out of
 the 50 ps window. The offset now comes from the mean of every probe period after the counter's
 start.
+
+## TSPC counter nodes kicked past the rails
+The first TSPC counter (nine-device flops with the logic in stage 1) put 51 of its 80 devices
+over 1.32 V at the fast corner and -40 C (own transient check, 1.36 GHz clock, schematic): stack
+joints left floating at a rail were kicked by the gate that cut them off, by 0.1 to 0.4 V
+(the stage-1 pull-up joints to 1.66 V, the stage-2 foot to -0.14 V), x and y floated low and
+were kicked to -0.26 and -0.18 V when x or d fell with the clock high, and light static nodes
+rose 60 to 90 mV above vdd on fast input edges. A static NAND2 joint alone, cut off from vss
+with the upper device already off, sits at -0.16 to -0.23 V for any input edge from 20 to 100 ps.
+The counter now has no floating joint: the logic is pass-transistor NAND and NOR whose pull-down
+or pull-up runs into the complement of the other input, and the stage-2 foot is an inverter of
+the clock. A keeper from y holds a high x (so y never floats low), dummies on x and y take back
+the charge of the device that cuts them off, the device that evaluates into the foot is minimum
+so it lifts x little when y and the foot rise, and the logic is minimum with its edges loaded.
+A keeper from y to the foot in place of the x pull-down lost counts (five clocks for six), and
+one to vss left x at 0.85 V and stopped the counter; both were dropped.
