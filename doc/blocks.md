@@ -73,3 +73,21 @@ is two unit cells, and adjacent bands overlap by one.
 | div678.div | tdc stop | DIV, 100 MHz in lock |
 | logic | dco u0 … u9, s0 … s6; div678 m0, m1; tdc lap limit | 1.2 V CMOS codes |
 | tdc | logic | raw arbiter and lap bits, done, sat_hi, sat_lo |
+
+## Divider delay
+
+The loop model takes the divider's delay from the DCO edge to the DIV edge. The divider bench
+(benches/divider.sp) traces each rising edge of div back through the falling edge of clk that
+made it and the div4 output edge (v(qp) - v(qn) crossing zero) before that, to the DCO edge
+(v(dp) - v(dn) crossing zero) before that, and prints the mean as delay_low_ns and delay_high_ns
+for the lowest and highest DCO codes. A deck of its own can do the same on the nodes dp, dn, qp,
+qn, clk and div of a divider chain driven by the DCO.
+
+| corner | temperature | lowest code | highest code |
+|---|---|---|---|
+| fast | -40 C | 0.547 ns (2.23 GHz) | 0.578 ns (5.46 GHz) |
+| fast | 27 C | 0.535 ns (2.20 GHz) | 0.565 ns (5.36 GHz) |
+
+These are schematic figures from `signoff sim` of the divider bench on 2026-12-21, on the
+counter before its s1 node was given a 0.6 um pull-up and 15 um of wire; the figures at 125 C and
+at the typical and slow corners are not measured yet.
