@@ -32,7 +32,7 @@ temperature, which the bias bench reports.
 | `bias` | vdd vss ib_dco ib_div ib_c2c ib_drv | beta multiplier with a start-up leg; four PMOS current outputs |
 | `refrx` | vdd vss ref_in ref_clk | inverter receiver of the 100 MHz CMOS reference |
 | `tdc_core` | vdd vss sst fst g gb frz frzb r rb a0 … a13 sc5 sc6 fc1 fc2 fc6 | slow and fast rings (NAND start stage and six inverters each), 14 three-stage TSPC arbiters, ring taps for the lap counters |
-| `dco` | vcc vss ibias u0 … u9 s0 … s6 outp outn | three-stage npn13G2 CML ring; u0 to u9 are the ten equal unit cells, s0 to s6 the 7-bit binary sub-DAC |
+| `dco` | vcc vss ibias u0 … u9 s0 … s6 outp outn | three-stage npn13G2 CML ring; u0 to u9 are ten unit cells of 128 DAC units, s0 to s6 the 7-bit binary sub-DAC of 127; a clamp holds the DAC when vcc is up without bias |
 | `div4` | vcc vss ibias inp inn qp qn | two static CML divide-by-2 stages |
 | `cml2cmos` | vcc vdd vss ibias inp inn out | CML (vcc) to rail-to-rail CMOS (vdd) |
 | `div678` | vdd vss clk m0 m1 div | TSPC counter dividing by 6, 7 or 8 (m1 m0 = 00, 01, 10) on the falling edges of clk; m is read in its terminal state alone; div high for four clocks |
@@ -47,9 +47,10 @@ temperature, which the bias bench reports.
 
 ## Tuning code of the DCO
 
-The DCO's current is split into ten equal unit cells (u0 to u9) and a 7-bit binary sub-DAC (s0
-to s6) whose full scale is slightly more than one unit cell, so that no frequency gap opens where
-the sub-DAC wraps. The logic drives them from its band and fine registers:
+The DCO's current is split into ten unit cells (u0 to u9) of 128 units and a 7-bit binary
+sub-DAC (s0 to s6) of 127 units, every cell and bit built of one unit device repeated, so a unit
+cell is the sub-DAC's full scale plus one LSB. The logic drives them from its band and fine
+registers:
 
 | DCO input | level |
 |---|---|
@@ -61,6 +62,50 @@ the sub-DAC wraps. The logic drives them from its band and fine registers:
 Band k with fine code 128 + c and band k + 1 with fine code c set exactly the same currents, so a
 band move hands one physical cell from the fine role to the band role. The fine code's full scale
 is two unit cells, and adjacent bands overlap by one.
+From fine 127 to 128 the handover cell takes over from the whole sub-DAC and the current rises by
+one LSB, so it rises with every code. Unit mismatch moves that step, by a different amount for
+each band's handover cell, so the logic still measures the residual at the MSB switch and applies
+it there.
+
+The dco_dac bench (benches/dco_dac.sp, benches/dco_dac_post.py) measures the DAC. With the DCO
+loaded by div4 and the driver as in the loop, a DC sweep over the 256 fine codes of the lowest
+band (0) and of the highest (9) takes the current into node a as the sum of the drain currents
+of the switches that steer there. Each step is divided by the LSB of the line through codes 0 and
+255: dnl_max_lsb is the largest |DNL| of both bands, dnl_sub_lsb the same without the MSB switch,
+and msb_step_lsb the step from 127 to 128 in each band. The dco bench checks the same switch in
+frequency: band 5 at fine 127 and at 128, each over twelve cycles, gives msb_freq_lsb in LSBs of
+band 5's mean gain, so the local curvature of f(I) enters it. The figures below are from the
+schematic, `signoff sim` on 2026-12-21, each corner at -40, 27 and 125 C and the mismatch samples
+at 27 C.
+
+| figure | tt | slow | fast | tt, 8 mismatch samples |
+|---|---|---|---|---|
+| dnl_max_lsb | 0.0009 to 0.0015 | 0.0008 to 0.0015 | 0.0010 to 0.0014 | 0.45 to 1.34 |
+| dnl_sub_lsb | 0.0009 to 0.0015 | 0.0008 to 0.0015 | 0.0010 to 0.0014 | 0.34 to 0.62 |
+| msb_step_lsb | 0.9997 to 1.0000 | 0.9999 to 1.0000 | 0.9998 to 1.0000 | -0.28 to 2.34 |
+| msb_freq_lsb | 0.97 to 1.19 | 0.89 to 1.07 | 0.94 to 1.00 | not run |
+
+Under mismatch the sub-DAC stays monotonic (its steps 0.34 to 0.62 LSB from one), and the residual
+that the logic applies at the MSB switch is -1.28 to +1.34 LSB.
+
+## Supply order of the DCO
+
+The DAC nodes a and b are PMOS diodes fed by mirrors of ibias, which the bias cell sources from
+vdd. With vcc up and no bias current (vdd down, or the bias not yet started) nothing pulls them
+down, and they would rise to 1.43 V, past the 1.32 V rule for the DAC switches, the keep-alive
+sinks and the PMOS mirrors. A clamp in the cell holds them. Node nob is pulled up to vref by a
+weak PMOS and held within 15 mV of vss by an eight-unit mirror of ibias whenever bias current
+flows. With no bias it rises to vref (0.77 to 0.87 V), and two NMOS clamps sink 0.2 to 0.6 mA from
+a and from b, which then sit at 0.84 to 1.17 V while the ring runs on that current, drawing 2.4 to
+7.5 mA from vcc. With bias the clamps leak at most 0.5 uA (fast, 125 C), a code-independent
+offset.
+
+Either supply may come first. The dco bench runs both orders at every corner and temperature:
+vcc up with vdd and the codes at 0 for 4 ns, and vdd up with the codes at the top and vcc at 0
+(an operating point). No DCO device exceeds 1.17 V in either. A power-up bench needs nothing of
+the DCO but its ports (codes at any level, ibias present or not). Note that with vcc alone the
+DCO oscillates, and div4, whose clock bias also comes from ibias, sees its clock inputs swing
+about 0 V (signoff/pending, stress_dco).
 
 ## Loop path
 

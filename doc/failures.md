@@ -147,7 +147,8 @@ Open: static keepers or restructured stacks in the arbiters and flops.
 
 ## DCO above 1.32 V when vcc comes up before vdd
 With vcc at 1.575 V and vdd at 0 there is no bias and every code is low; the DAC node na then
-sits at 1.43 V and 40 of the DCO's 68 devices exceed 1.32 V. Open: a sequencing rule or a clamp.
+sits at 1.43 V and 40 of the DCO's 68 devices exceed 1.32 V. Fixed by a clamp in the cell (DCO
+no-bias clamp, below).
 
 ## Check run started a receiver delay off lock
 The check run placed the REF source's edges by the target code times the step, as if the TDC
@@ -179,3 +180,30 @@ the charge of the device that cuts them off, the device that evaluates into the 
 so it lifts x little when y and the foot rise, and the logic is minimum with its edges loaded.
 A keeper from y to the foot in place of the x pull-down lost counts (five clocks for six), and
 one to vss left x at 0.85 V and stopped the counter; both were dropped.
+
+## DCO fine DAC folded back at the MSB switch
+Unit cells of 122 units against a sub-DAC of 127 made fine 128 give 5 units less than fine 127,
+a step of -5 LSB where +1 is due (the dco bench read -5.0 to -5.4 LSB at every corner). The unit
+cells are now 128 units, the sub-DAC's full scale plus one LSB: the step is 0.9997 to 1.0000 LSB
+in current and 0.89 to 1.19 LSB in frequency at tt, slow and fast.
+
+## DCO no-bias clamp
+A node pulled up to vref by a weak PMOS and held at vss by a mirror of ibias turns on two NMOS
+clamps on the DAC nodes a and b when no bias flows, so with vcc alone every DCO device stays at or
+under 1.17 V. The clamped ring runs, though, and its swing reaches div4's clock tails, whose bias
+also comes from ibias: at vcc alone they see 1.34 to 1.36 V (slow -40 C, fast 125 C). A clamp
+that also held the ring still was not found. For a and b to stay under 1.32 V the PMOS diodes
+must conduct, so their mirrors feed the ring's bias lines, and the input tails always receive at
+least as much as the latch tails (46 and 25 two-hundredths against 4 and 25). Open in div4: a
+clock bias of its own when ibias is absent.
+
+## DCO DAC sweep stopped short at the MSB switch
+The dco_dac bench's DC sweep at ngspice's default reltol landed on fine 128 with the switched
+cell's current 0.8% high at 125 C, so the MSB step read 1.97 LSB and the next one 0.03 LSB; an
+operating point started at 128 gave the right current. The deck sets reltol to 1e-5, and every
+step now reads within 0.002 LSB of one.
+
+## DCO supply-order run stopped on its time step
+The dco bench's run with vcc up and vdd down starts the clamped ring from its operating point. At
+a 20 ps largest step it stopped at 0.71 ns (timestep too small in the first stage's npn13G2) at
+the fast corner, -40 and 27 C. A 4 ps step, near the 5 ps of the ring's other runs, completes.
