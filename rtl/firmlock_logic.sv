@@ -164,7 +164,8 @@ module firmlock_logic #(
     .residual(gain_residual), .residual_valid(gain_residual_valid));
 
   // sequencer
-  logic               sequence_active, sequence_close, gear_request, load, residual_apply;
+  logic               sequence_active, sequence_close, sequence_integrate, gear_request, load;
+  logic               residual_apply;
   logic               drift_enable, lock_enable, lock_hold, coast;
   logic [3:0]         load_band;
   logic [23:0]        load_fine;
@@ -178,9 +179,11 @@ module firmlock_logic #(
     .step_start_long, .step_start_short, .step_cancel, .step_busy, .step_holding, .step_done,
     .step_valid, .step_value, .step_target, .step_lap,
     .gain_start_estimate, .gain_start_measure, .gain_start_residual, .gain_start_rescale,
-    .gain_cancel, .gain_done, .gain_fail, .gain_hold, .gain_recentre, .gain_value, .gain_residual,
+    .gain_cancel, .gain_done, .gain_fail, .gain_hold, .gain_recentre, .gain_direct, .gain_value,
+    .gain_residual,
     .gain_residual_valid,
-    .active(sequence_active), .close_request(sequence_close), .gear_request, .load, .load_band,
+    .active(sequence_active), .close_request(sequence_close), .integrate(sequence_integrate),
+    .gear_request, .load, .load_band,
     .load_fine, .residual_apply, .residual, .drift_enable, .lock_enable, .lock_hold, .coast,
     .gain(gain_calibrated), .target(target_calibrated), .lap(lap_calibrated),
     .step(step_calibrated), .step_next, .cal_fail, .state_code, .fail_cause);
@@ -212,7 +215,8 @@ module firmlock_logic #(
   assign direct_code   = search_busy ? search_direct_code : gain_direct_code;
 
   loop_filter #(.RESET_BAND(BAND_START), .RESET_FINE(FINE_START)) filter (
-    .clk, .rst_n(rst_sync_n), .close_request, .coast(sequence_active && coast), .gains_current,
+    .clk, .rst_n(rst_sync_n), .close_request, .coast(sequence_active && coast),
+    .integrate(!sequence_active || sequence_integrate), .gains_current,
     .gear_auto,
     .gear_sequenced(sequence_active), .gear_request, .gear_override_enable, .gear_override,
     .fine_override_enable, .fine_override, .offset(sequence_active ? gain_offset : 8'sd0),

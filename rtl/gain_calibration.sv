@@ -30,8 +30,9 @@ module gain_calibration (
   output logic signed [13:0] residual,
   output logic               residual_valid
 );
-  localparam logic [6:0]  GAIN_PAIRS       = 7'd64;
-  localparam logic [2:0]  RESIDUAL_GROUPS  = 3'd2;
+  localparam logic [2:0]  GAIN_PAIRS       = 3'd4;
+  localparam int          PAIR_SLOT        = 44;
+  localparam logic signed [16:0] RESIDUAL_SPAN = 17'sd8191;
   localparam int          RECENTRE_PERIODS = 32;
   localparam logic [15:0] GAIN_MIN         = 16'd819;
   localparam logic [15:0] GAIN_MAX         = 16'd32767;
@@ -54,16 +55,18 @@ module gain_calibration (
     .busy(divider_busy), .done(divider_done), .quotient, .exact(divider_exact),
     .by_zero(divider_zero));
 
-  // G, differentially [R7]: with the loop open and the code held, -s for 8 periods then +s
-  // for 8, four times; each segment's slope is a least-squares fit over the 8 conversions that
-  // it alone drives (weights 2k - 7), so per pair S1 - S2 = 168 G s and S1 + S2 = -168 G d, d
-  // being the held code's offset from the one the DCO needs. The conversion after a segment's
-  // last period is left out: the divider edge it times comes after REF, under the next code.
-  // -s comes first because the code has more room above the target than below it.
+  // G, differentially [R7]: with the loop open and the code held, -s for 9 periods then +s
+  // for 9, four times; each segment's slope is a least-squares fit over 8 of its conversions
+  // (weights 2k - 7), so per pair S1 - S2 = 168 G s and S1 + S2 = -168 G d, d being the held
+  // code's offset from the one the DCO needs. The divider edge that a conversion times comes
+  // up to a period before or after REF, so a conversion is used only with its segment's code
+  // on both sides of its edge. -s comes first because the code has more room above the target
+  // than below it. Between pairs the loop closes on its proportional term alone for 25
+  // periods: the phase comes back, and the held code, with its offset, stays for the next pair.
   logic [5:0]         step_size;
   logic [7:0]         room, limit;
-  logic [6:0]         index;
-  logic [3:0]         place;
+  logic [4:0]         place;
+  logic [2:0]         pair;
   logic signed [4:0]  weight;
   logic signed [15:0] first, second;
   logic               pair_valid;
@@ -73,13 +76,16 @@ module gain_calibration (
 
   assign limit  = 8'(lap) * 8'd7 - 8'd1 > 8'd127 ? 8'd127 : 8'(lap) * 8'd7 - 8'd1;
   assign room   = limit > 8'(target[11:4]) + 8'd4 ? limit - 8'(target[11:4]) : 8'd4;
-  assign index  = 7'(timer - 9'd2);
-  assign place = index[3:0];
+  // the loop opens on the first period of a slot, so the pattern's periods are the slot's 1 to
+  // 18, and the conversions of the first segment are read 4 to 11 periods into it, those of
+  // the second 13 to 20
+  logic second_segment, first_read, second_read;
 
-  logic second_segment;
-
-  assign second_segment = timer[3];
-  assign weight = signed'({1'b0, place[2:0], 1'b0}) - 5'sd7;
+  assign place          = 5'(timer - 9'd4);
+  assign second_segment = timer > 9'd9;
+  assign first_read     = timer >= 9'd4 && timer <= 9'd11;
+  assign second_read    = timer >= 9'd13 && timer <= 9'd20;
+  assign weight         = signed'({1'b0, first_read ? place[2:0] : 3'(place - 5'd9), 1'b0}) - 5'sd7;
   assign term   = 12'(weight) * signed'({5'b0, code});
 
   // the residual at the MSB switch: blocks of n pairs of periods, each pair a test code beside
@@ -88,8 +94,12 @@ module gain_calibration (
   // over the conversions at its n + 1 pair ends (weights k - n/2), and the loop closes between
   // blocks to bring the phase back, so a residual that y does not foresee cannot walk it out of
   // range. A B B A blocks cancel a linear drift, and the sum over a group is
-  // n (n + 1) (n + 2) / 6 times -G (1 + r).
+  // n (n + 1) (n + 2) / 6 times -G (1 + r). A first group of two pairs a block finds r roughly,
+  // so that y allows for it in the two groups that measure it: a residual of tens of LSB would
+  // otherwise walk a long block's phase out of range.
   logic signed [16:0] needed, needed_held, doubled;
+  logic               coarse;
+  logic signed [13:0] coarse_residual;
   logic signed [15:0] offset_value;
   logic signed [9:0]  compensation;
   logic [3:0]         compensation_band;
@@ -97,7 +107,10 @@ module gain_calibration (
   logic               representable;
   logic [2:0]         pairs_log;
   logic [8:0]         block_periods;
-  logic [2:0]         groups, groups_valid;
+  logic [4:0]         groups, groups_valid, groups_wanted;
+  logic [2:0]         pairs_by_gain, pairs_by_residual;
+  logic [13:0]        residual_size;
+  logic [29:0]        drift_size;
   logic [1:0]         block;
   logic               pair_end, group_valid;
   logic [5:0]         pair_place, half_block;
@@ -108,8 +121,21 @@ module gain_calibration (
   // the code the dco needs, from the held integrator less the offset that G found; the loop
   // moves about it after it closes again, so the value at the end of G is the one kept
   assign needed       = signed'({1'b0, fine_average[23:8]}) - 17'(offset_value);
-  assign doubled      = (needed_held <<< 1) - 17'sd32512;
-  assign compensation = 10'(doubled >>> 8);
+  // y is placed by current: the needed code's current counts the residual above the switch, y's
+  // current is twice that less the test codes' mean, 127.5 + r / 2, and y's code takes the
+  // residual off again above the switch; a current that falls in the gap of a positive
+  // residual takes the nearer of 127 and 128
+  logic signed [16:0] needed_current;
+  logic signed [9:0]  y_current, y_above, residual_whole;
+
+  assign needed_current = needed_held + (needed_held >= 17'sd32768 ? 17'(coarse_residual) : 17'sd0);
+  assign doubled        = (needed_current <<< 1) - 17'sd32512 - 17'(coarse_residual >>> 1);
+  assign y_current      = 10'(doubled >>> 8);
+  assign residual_whole = 10'((coarse_residual + 14'sd128) >>> 8);
+  assign y_above        = y_current - residual_whole;
+  assign compensation   = y_current < 10'sd128 ? y_current
+                        : y_above >= 10'sd128 ? y_above
+                        : (y_current - 10'sd128) * 2 < residual_whole ? 10'sd127 : 10'sd128;
 
   // y below the band's codes is taken from the band under it, above them from the one over it
   logic               below, over;
@@ -123,10 +149,20 @@ module gain_calibration (
   assign compensation_band = below ? band - 1'b1 : over ? band + 1'b1 : band;
   assign representable     = below ? band != 4'd0 : over ? band < 4'd9 : 1'b1;
 
+  // pairs a block: a block's phase moves by about n G (1 + r) / 2 codes, kept within 20 codes
+  // of the target, and with y whole, by up to n G / 2 more; shorter blocks take more groups, so
+  // the residual keeps its precision
+  assign residual_size     = 14'(coarse_residual < 0 ? -coarse_residual : coarse_residual);
+  assign drift_size        = 30'(gain) * (30'd256 + 30'(residual_size));
+  assign pairs_by_gain     = gain < 16'd3441 ? 3'd5 : gain < 16'd6881 ? 3'd4 : gain < 16'd13763 ? 3'd3 : 3'd2;
+  assign pairs_by_residual = drift_size <= 30'd5242880 ? 3'd5 : drift_size <= 30'd10485760 ? 3'd4
+                           : drift_size <= 30'd20971520 ? 3'd3 : drift_size <= 30'd41943040 ? 3'd2 : 3'd1;
+  assign groups_wanted     = pairs_log >= 3'd4 ? 5'd2 : pairs_log == 3'd3 ? 5'd4 : pairs_log == 3'd2 ? 5'd8 : 5'd16;
+
   assign block_periods = 9'd2 << pairs_log;
   assign half_block    = 6'd1 << (pairs_log - 3'd1);
-  assign pair_end      = timer >= 9'd2 && !timer[0] && timer <= block_periods + 9'd2;
-  assign pair_place    = 6'((timer - 9'd2) >> 1);
+  assign pair_end      = timer >= 9'd3 && timer[0] && timer <= block_periods + 9'd3;
+  assign pair_place    = 6'((timer - 9'd3) >> 1);
   assign weight_pair   = block == 2'd0 || block == 2'd3
                        ? signed'({1'b0, pair_place}) - signed'({1'b0, half_block})
                        : signed'({1'b0, half_block}) - signed'({1'b0, pair_place});
@@ -140,7 +176,7 @@ module gain_calibration (
   assign sum_magnitude      = 10'(slope_sum < 0 ? -slope_sum : slope_sum);
   assign residual_magnitude = 22'(residual_sum < 0 ? -residual_sum : residual_sum);
   assign block_weight       = pairs_log == 3'd5 ? 13'd5984 : pairs_log == 3'd4 ? 13'd816
-                            : pairs_log == 3'd3 ? 13'd120 : 13'd20;
+                            : pairs_log == 3'd3 ? 13'd120 : pairs_log == 3'd2 ? 13'd20 : 13'd4;
 
   // G from the calibration: G = T_ref K_DCO / (f_out step) = (n192 - n64) 10 ns / (32768 step),
   // in Q2.14 (n192 - n64) 1280000 / step(Q8.8); and G rescaled as the step moves, G step / step_new
@@ -190,6 +226,7 @@ module gain_calibration (
       fail             <= 1'b0;
       divide_start     <= 1'b0;
       step_size        <= 6'd1;
+      pair             <= '0;
       first            <= '0;
       second           <= '0;
       pair_valid       <= 1'b0;
@@ -206,6 +243,8 @@ module gain_calibration (
       gain             <= '0;
       frozen_offset    <= '0;
       needed_held      <= '0;
+      coarse           <= 1'b0;
+      coarse_residual  <= '0;
       residual         <= '0;
       residual_valid   <= 1'b0;
     end else begin
@@ -229,9 +268,11 @@ module gain_calibration (
             fail         <= 1'b0;
             divide_start <= 1'b1;
           end else if (start_residual) begin
-            state          <= PLAN;
-            busy           <= 1'b1;
-            residual_valid <= 1'b0;
+            state           <= PLAN;
+            busy            <= 1'b1;
+            residual_valid  <= 1'b0;
+            coarse          <= 1'b1;
+            coarse_residual <= '0;
           end
         ESTIMATE, RESCALE:
           if (divider_done) begin
@@ -244,35 +285,38 @@ module gain_calibration (
             state            <= GAIN_RUN;
             timer            <= '0;
             step_size        <= quotient == 0 ? 6'd1 : quotient > 44'd63 ? 6'd63 : quotient[5:0];
+            pair             <= '0;
             slope_difference <= '0;
             slope_sum        <= '0;
             pairs_valid      <= '0;
           end
         GAIN_RUN: begin
-          if (timer >= 9'd2 && index < GAIN_PAIRS) begin
-            if (place == 4'd0) begin
-              first      <= 16'(term);
-              second     <= '0;
-              pair_valid <= !saturated;
-            end else if (place < 4'd8) begin
-              first      <= first + 16'(term);
-              pair_valid <= pair_valid && !saturated;
-            end else if (place < 4'd15) begin
-              second     <= second + 16'(term);
-              pair_valid <= pair_valid && !saturated;
-            end else if (pair_valid && !saturated) begin
-              slope_difference <= slope_difference + 20'(first) - 20'(second) - 20'(term);
-              slope_sum        <= slope_sum + 20'(first) + 20'(second) + 20'(term);
-              pairs_valid      <= pairs_valid + 1'b1;
-            end
+          if (timer == 9'd4) begin
+            first      <= 16'(term);
+            second     <= '0;
+            pair_valid <= !saturated;
+          end else if (first_read) begin
+            first      <= first + 16'(term);
+            pair_valid <= pair_valid && !saturated;
+          end else if (second_read && timer != 9'd20) begin
+            second     <= second + 16'(term);
+            pair_valid <= pair_valid && !saturated;
+          end else if (timer == 9'd20 && pair_valid && !saturated) begin
+            slope_difference <= slope_difference + 20'(first) - 20'(second) - 20'(term);
+            slope_sum        <= slope_sum + 20'(first) + 20'(second) + 20'(term);
+            pairs_valid      <= pairs_valid + 1'b1;
           end
-          if (index == GAIN_PAIRS) begin
-            if (pairs_valid == 0) begin
-              state <= FINISH;
-              fail  <= 1'b1;
-            end else begin
-              state        <= GAIN_DIVIDE;
-              divide_start <= 1'b1;
+          if (timer == 9'(PAIR_SLOT - 1)) begin
+            timer <= '0;
+            pair  <= pair + 1'b1;
+            if (pair == GAIN_PAIRS - 1'b1) begin
+              if (pairs_valid == 0) begin
+                state <= FINISH;
+                fail  <= 1'b1;
+              end else begin
+                state        <= GAIN_DIVIDE;
+                divide_start <= 1'b1;
+              end
             end
           end
         end
@@ -303,7 +347,7 @@ module gain_calibration (
           residual_sum <= '0;
           group_sum    <= '0;
           group_valid  <= 1'b1;
-          pairs_log    <= gain < 16'd3441 ? 3'd5 : gain < 16'd6881 ? 3'd4 : gain < 16'd13763 ? 3'd3 : 3'd2;
+          pairs_log    <= coarse ? 3'd1 : pairs_by_gain < pairs_by_residual ? pairs_by_gain : pairs_by_residual;
           if (representable) state <= GROUP;
           else               state <= FINISH;
         end
@@ -323,7 +367,7 @@ module gain_calibration (
                 residual_sum <= residual_sum + group_sum;
                 groups_valid <= groups_valid + 1'b1;
               end
-              if (groups == RESIDUAL_GROUPS - 1'b1) begin
+              if (coarse || groups == groups_wanted - 1'b1) begin
                 state        <= RESIDUAL_DIVIDE;
                 divide_start <= 1'b1;
               end
@@ -331,12 +375,19 @@ module gain_calibration (
           end
         end
         RESIDUAL_DIVIDE:
-          if (groups_valid == 0) state <= FINISH;
-          else if (divider_done) begin
-            state <= FINISH;
-            if (residual_value > -17'sd4096 && residual_value < 17'sd4096) begin
-              residual       <= 14'(residual_value);
-              residual_valid <= 1'b1;
+          if (divider_done || groups_valid == 0) begin
+            coarse <= 1'b0;
+            if (coarse) begin
+              state <= PLAN;
+              if (groups_valid != 0)
+                coarse_residual <= 14'(residual_value > RESIDUAL_SPAN ? RESIDUAL_SPAN
+                                     : residual_value < -RESIDUAL_SPAN ? -RESIDUAL_SPAN : residual_value);
+            end else begin
+              state <= FINISH;
+              if (groups_valid != 0 && residual_value <= RESIDUAL_SPAN && residual_value >= -RESIDUAL_SPAN) begin
+                residual       <= 14'(residual_value);
+                residual_valid <= 1'b1;
+              end
             end
           end
         default: begin
@@ -348,31 +399,36 @@ module gain_calibration (
     end
 
   // codes to the loop: offsets while G is measured, direct codes in the residual's blocks, the
-  // loop closed between groups
+  // loop closed on its proportional term between them
   logic test_period;
 
-  assign test_period = !timer[0];
+  assign test_period = timer[0];
 
   always_comb begin
-    hold     = state == STEP_SIZE || state == GAIN_RUN || state == GAIN_DIVIDE
-            || state == OFFSET_DIVIDE;
+    hold     = state == GAIN_RUN && timer < 9'd19;
     offset   = 8'sd0;
     direct   = 1'b0;
-    recentre = 1'b0;
+    recentre = (state == GAIN_RUN && timer >= 9'd19) || state == GAIN_DIVIDE || state == OFFSET_DIVIDE;
     direct_band = band;
     direct_code = 8'd128;
-    if (state == GAIN_RUN && timer < 9'(GAIN_PAIRS))
-      offset = second_segment ? 8'(step_size) : -8'(step_size);
+    if (hold && timer != 9'd0) offset = second_segment ? 8'(step_size) : -8'(step_size);
+    // a block is y, then n pairs of a test code and y, then a test code again: every pair end's
+    // conversion has y before its REF edge and a test code after it, wherever its divider edge
+    // falls
     if (state == GROUP) begin
-      if (timer < block_periods) begin
+      if (timer <= block_periods + 9'd1) begin
         direct = 1'b1;
         if (!test_period) begin
           direct_band = compensation_band;
           direct_code = compensation_code;
         end else
           direct_code = block == 2'd0 || block == 2'd3 ? 8'd128 : 8'd127;
-      end else
+      end else begin
+        // the loop comes back with a step of 0 to 3 LSB held in, so each group starts its blocks
+        // at another fraction of a code and the codes' rounding does not repeat
         recentre = 1'b1;
+        offset   = 8'(block == 2'd3 ? 2'(groups + 1'b1) : groups[1:0]);
+      end
     end
   end
 

@@ -8,6 +8,7 @@ module loop_filter #(
   // loop state and gear
   input  logic               close_request,
   input  logic               coast,
+  input  logic               integrate,
   input  logic               gains_current,
   input  logic               gear_auto,
   input  logic               gear_sequenced,
@@ -26,7 +27,7 @@ module loop_filter #(
   input  logic [3:0]         load_band,
   input  logic [23:0]        load_fine,
 
-  // residual at the fine code's MSB switch, Q5.8 LSB, and band moves
+  // residual at the fine code's MSB switch, Q5.8 LSB (up to 32 either way), and band moves
   input  logic signed [13:0] residual,
   input  logic               residual_apply,
   input  logic               drift_enable,
@@ -136,13 +137,13 @@ module loop_filter #(
     end else if (gear_next == TRACKING) begin
       proportional        <= proportional_tracking;
       proportional_offset <= proportional_tracking_offset;
-      integral            <= integral_tracking;
-      integral_offset     <= integral_tracking_offset;
+      integral            <= integrate ? integral_tracking : '0;
+      integral_offset     <= integrate ? integral_tracking_offset : '0;
     end else begin
       proportional        <= proportional_acquisition;
       proportional_offset <= proportional_acquisition_offset;
-      integral            <= integral_acquisition;
-      integral_offset     <= integral_acquisition_offset;
+      integral            <= integrate ? integral_acquisition : '0;
+      integral_offset     <= integrate ? integral_acquisition_offset : '0;
     end
 
   // integrator in Q8.24 of the linear fine value (sub-DAC LSBs above the band's cells, the MSB
@@ -163,19 +164,19 @@ module loop_filter #(
   assign integral_product     = code_used * integral;
   assign fine_sum = $signed({7'b0, base[31:8]}) + $signed({4'b0, proportional_product[30:4]})
                   - $signed({3'b0, proportional_offset})
-                  + (closed ? 31'sd0 : 31'(offset) <<< 16);
+                  + (31'(offset) <<< 16);
 
   // first-order delta-sigma on the DAC's own levels: code c gives c below the MSB switch and
   // c + residual above it, and the error of each level is carried to the next period. Where both
   // sides can serve the value (a negative residual) the side in use is kept, so dither about the
-  // switch does not toggle the MSB handover; a rail clears the carried error.
-  logic        [12:0] carry;
+  // switch does not toggle the MSB cell; a rail clears the carried error.
+  logic        [13:0] carry;
   logic signed [23:0] wanted, above;
   logic               low_fits, high_fits, high_next, rail;
   logic        [7:0]  code;
   logic signed [23:0] level;
 
-  assign wanted    = 24'(fine_sum >>> 8) + $signed({11'b0, carry});
+  assign wanted    = 24'(fine_sum >>> 8) + $signed({10'b0, carry});
   assign above     = wanted - 24'(residual_used);
   assign low_fits  = wanted < 24'sd32768;
   assign high_fits = above >= 24'sd32768;
@@ -258,7 +259,7 @@ module loop_filter #(
         if (move_up)   band_register <= band_register + 1'b1;
         if (move_down) band_register <= band_register - 1'b1;
         high_side <= high_next;
-        carry     <= rail ? '0 : 13'(wanted - level);
+        carry     <= rail ? '0 : 14'(wanted - level);
       end
       fine  <= code_out;
       dco_u <= ((10'b1 << band_out) - 10'b1) | (code_out[7] ? 10'b1 << band_out : 10'b0);

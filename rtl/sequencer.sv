@@ -49,6 +49,7 @@ module sequencer #(
   input  logic               gain_fail,
   input  logic               gain_hold,
   input  logic               gain_recentre,
+  input  logic               gain_direct,
   input  logic [15:0]        gain_value,
   input  logic signed [13:0] gain_residual,
   input  logic               gain_residual_valid,
@@ -56,6 +57,7 @@ module sequencer #(
   // to the loop
   output logic               active,
   output logic               close_request,
+  output logic               integrate,
   output logic               gear_request,
   output logic               load,
   output logic [3:0]         load_band,
@@ -328,12 +330,16 @@ module sequencer #(
   assign active        = state != MANUAL;
   assign state_code    = state;
 
+  // while G and the residual are measured the loop opens for their patterns, and between them
+  // closes on its proportional term alone
   always_comb begin
     close_request = 1'b0;
     gear_request  = 1'b0;
+    integrate     = !((state == GAIN || state == RESIDUAL) && gain_recentre);
     case (state)
       ACQUIRE, SETTLE, RECOVER: close_request = 1'b1;
-      RESIDUAL:                 close_request = gain_recentre;
+      GAIN:                     close_request = !gain_hold;
+      RESIDUAL:                 close_request = !gain_direct;
       TRACK:                    begin close_request = 1'b1; gear_request = 1'b1; end
       LOCKED, RESCALE:          begin close_request = 1'b1; gear_request = 1'b1; end
       default: ;
@@ -345,6 +351,4 @@ module sequencer #(
   assign lock_hold    = step_holding || hold_tail != 0;
   assign coast        = (state == LOCKED || state == RESCALE) && lock_hold;
 
-  logic unused;
-  assign unused = gain_hold;
 endmodule

@@ -5,15 +5,15 @@ module test_gain_calibration;
 
   logic [31:0] word;
   real         held, held_needed;
-  logic [3:0]  last_state = '0;
+  logic        last_hold = 1'b0;
 
-  // the integrator and the code the dco needs when the loop opens for G
+  // the integrator and the code the dco needs when the loop first opens for G
   always @(posedge clk) begin
-    if (dut.control.state == 4'd5 && last_state == 4'd4) begin
+    if (dut.gain_measure.hold && !last_hold && dut.gain_measure.pair == 3'd0) begin
       held = real'(dut.fine_average) / 65536.0;
       held_needed = plant_needed_code(3.2e9, int'(dut.band));
     end
-    last_state = dut.control.state;
+    last_hold = dut.gain_measure.hold;
   end
 
   function automatic real true_gain();
@@ -22,7 +22,7 @@ module test_gain_calibration;
 
   // a dco that needs fine 160 plus the given fraction in band 6, whose cell 6 is off by residual
   task automatic calibrate(input real fraction, input real residual, input string name);
-    real gain, offset, measured_residual;
+    real gain, offset, measured_residual, bound;
     plant_cell[6] = 128.0 + residual;
     plant_f_base = 3.2e9 - plant_k_lsb * (6.0 * 128.0 + 160.0 + fraction + (fraction >= 0.0 ? residual : 0.0));
     reset_dut(1'b1);
@@ -39,8 +39,11 @@ module test_gain_calibration;
     check(gain > 0.97 * true_gain() && gain < 1.03 * true_gain(), {name, ": G within 3%"});
     check(held - offset - held_needed < 0.3 && held - offset - held_needed > -0.3,
           {name, ": held code less its offset within 0.3 LSB of the needed code"});
-    check(measured_residual - residual < 0.3 && measured_residual - residual > -0.3,
-          {name, ": residual at the MSB switch within 0.3 LSB"});
+    // within 0.3 LSB; a large residual is timed at the test code's own frequency, which is up
+    // to 3% off the rate, so (1 + r) carries that error too
+    bound = 0.3 + (residual > 4.0 || residual < -4.0 ? 0.03 * (residual > 0.0 ? 1.0 + residual : -1.0 - residual) : 0.0);
+    check(measured_residual - residual < bound && measured_residual - residual > -bound,
+          $sformatf("%s: residual at the MSB switch within %.2f LSB", name, bound));
   endtask
 
   initial begin
@@ -51,6 +54,8 @@ module test_gain_calibration;
     calibrate(0.75, -1.0, "three quarters, cell 1 LSB small");
     calibrate(0.5, -3.0, "half code, cell 3 LSB small (a fold)");
     calibrate(0.0, 2.5, "whole code, cell 2.5 LSB large");
+    calibrate(0.5, 20.0, "half code, cell 20 LSB large");
+    calibrate(0.25, -24.0, "quarter code, cell 24 LSB small");
 
     // slow and fast corners of the tdc: steps of 19 and 9.5 ps
     plant_step_ps = 19.0;
