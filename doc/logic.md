@@ -62,7 +62,7 @@ sequencer measures their values, and they are the reset values of the override f
 | SEARCH | 2 | band search and TDC step measurement, side by side | both are done |
 | ESTIMATE | 3 | loads the start band and code; G from K_DCO and the step | G is computed |
 | ACQUIRE | 4 | loop closed in acquisition | 32 results in a row within the lock window |
-| GAIN | 5 | G measured with the loop open | G is computed |
+| GAIN | 5 | G measured, the loop open for each pattern | G is computed |
 | SETTLE | 6 | loop closed in acquisition with the measured G | gains current and 32 results within the window |
 | RESIDUAL | 7 | residual at the fine code's MSB switch measured | the measurement ends |
 | TRACK | 8 | tracking gear, lock detection | lock |
@@ -89,9 +89,10 @@ The lower step limit keeps the target within 63 codes, where the filter's seven-
 covers the ±500 ps range.
 
 In the behavioural loop of tb/test_sequencer (Icarus, 2026-12-21; a DCO of ten 128-LSB cells at
-1.4 MHz an LSB, a 12 ps TDC), lock comes 24.4 µs after reset release at 3.2 GHz, and 22.1 µs and
-23.1 µs after a rate written in the bias wait at 2.4 and 2.8 GHz; a rate change from 3.2 to
-2.4 GHz in lock re-locks in 19.7 µs. The search takes 10.7 µs of it, the residual 5.1 µs.
+1.4 MHz an LSB, a 12 ps TDC), lock comes 26.5 µs after reset release at 3.2 GHz, and 28.1 µs and
+25.2 µs after a rate written in the bias wait at 2.4 and 2.8 GHz; a rate change from 3.2 to
+2.4 GHz in lock re-locks in 25.7 µs. The search takes 10.7 µs of it. Around the loop model the
+logic bench finds 27.6 to 29.4 µs (Logic bench).
 
 ## Band search
 
@@ -140,41 +141,52 @@ G = T_ref K_DCO / (f_out Δ) = (n192 − n64) × 10 ns / (32768 Δ),
 
 which sets the acquisition gear. Before the tracking gear G is measured [R7]. With the loop open
 and the code held at the integrator (its fraction dithered by the delta-sigma), the code is
-stepped by −s for 8 periods and by +s for 8, four times over. Each segment's slope is a
-least-squares fit over the 8 conversions that it drives alone (weights 2k − 7); the conversion
-that follows a segment's last period is left out, because the DIV edge that it times comes after
-REF, under the next code. With S1 and S2 the weighted sums of a pair,
+stepped by −s for 9 periods and by +s for 9, four times over. The divider edge that a conversion
+times comes up to a period before or after its REF edge (the divider's own delay against the
+interval), so each segment's slope is a least-squares fit over the 8 conversions that have the
+segment's code on both sides of their edge (weights 2k − 7). Between pairs the loop closes on its
+proportional term alone for 25 periods: the phase comes back, while the integrator, and with it
+the held code and its offset, stays. With S1 and S2 the weighted sums of a pair,
 
 S1 − S2 = 168 G s,  S1 + S2 = −168 G d,
 
 where d is the held code's offset from the code that the DCO needs; the offset cancels from G,
 and the integrator less d gives the needed code. The step s is the largest that keeps the phase
 inside the TDC range, s = (min(7L − 1, 127) − target) / (10 G) from the start G, 1 to 63 LSB;
-the code rises first because the range has more room above the target than below it. A pair with
-a saturated conversion is dropped. The measured G replaces the start G and the gains are
-recomputed from it.
+the code rises first because the range has more room above the target than below it. The step
+is computed while the loop is still closed. A pair with a saturated conversion is dropped. The
+measured G replaces the start G and the gains are recomputed from it.
 
-In tb/test_gain_calibration (behavioural, Icarus, 2026-12-21) G comes within 1.2% of the loop's
+In tb/test_gain_calibration (behavioural, Icarus, 2026-12-21) G comes within 1.0% of the loop's
 own at needed codes of 160.0, 160.25, 160.5 and 160.75, and at steps of 9.5, 12 and 19 ps; the
-held code less d comes within 0.19 LSB of the needed code.
+held code less d comes within 0.19 LSB of the needed code. Around the loop model, with the TDC's
+INL, the logic bench finds G within 1.6% and the needed code within 0.25 LSB.
 
 ## Residual at the MSB switch
 
 A band's handover cell is nominally one LSB above the sub-DAC's full scale, but under mismatch
 code 128 gives I(127) + 1 + r; r is the residual. It is measured after G, around the switch,
-differentially [S1]. Blocks of n pairs of periods drive the DAC directly: a test code beside the
-switch (128 in A blocks, 127 in B) and a code y placed so that the pair's mean current is the one
-the DCO needs, y = 2 × needed − 127.5, taken from the band below or above when it falls outside
-0 to 255. Each block's slope is fitted over the conversions at its n + 1 pair ends; the loop
-closes for 32 periods between blocks to bring the phase back, so a residual that y does not
-foresee cannot walk the phase out of range. A B B A blocks cancel a linear drift. Over a group,
+differentially [S1]. Blocks drive the DAC directly: a code y, then n pairs of a test code beside
+the switch (128 in A blocks, 127 in B) and y, then the test code once more, so that every pair
+end's conversion has y before its edge and the test code after it. y is placed by current: its
+current is twice the needed code's current less the test codes' mean, 127.5 + r/2, and its code
+takes r back off above the switch; y comes from the band below or above when it falls outside 0
+to 255, and a current in the gap of a positive residual takes the nearer of 127 and 128. Each
+block's slope is fitted over its n + 1 pair ends; between blocks the loop closes on its
+proportional term for 30 periods, with a step of 0 to 3 LSB held in that changes from group to
+group, so each group starts at another fraction of a code and the codes' rounding does not
+repeat. A B B A blocks cancel a linear drift. Over a group,
 
-Σ = −n (n + 1) (n + 2) / 6 × G (1 + r),
+Σ = −n (n + 1) (n + 2) / 6 × G (1 + r).
 
-two groups are taken, n is 32, 16, 8 or 4 for G under 0.21, 0.42, 0.84 and above, and r is kept
-with 8 fraction bits when it lies within ±16 LSB. The measurement is skipped (r stays 0) when y
-cannot be placed, at band 0 or 9. tb/test_gain_calibration finds planted residuals of −3, −1,
-0, +1 and +2.5 LSB within 0.07 LSB.
+A first group of two pairs a block finds r roughly, and y allows for it in the groups that follow.
+Their n is the largest power of two, up to 32, for which a block's phase moves less than 20 codes
+(n G (1 + |r|) / 2), and y's rounding to a whole code moves it less than about 7 more; 2, 4, 8
+or 16 groups are taken as n falls from 16 to 2, so the residual keeps its precision. r is kept with 8 fraction bits within ±32 LSB.
+The measurement is skipped (r stays 0) when y cannot be placed, at band 0 or 9.
+tb/test_gain_calibration finds planted residuals of −3 to +2.5 LSB within 0.06 LSB, and of −24
+and +20 LSB within 0.42 LSB: a residual of that size is timed at the test code's own frequency,
+up to 3% off the rate, and (1 + r) carries that error.
 
 The residual applies to every band's handover cell; cells that differ from the measured one by
 mismatch are not measured.
@@ -209,7 +221,8 @@ quantiser knows the DAC's levels: code c gives c below the MSB switch and c + r 
 error of each level is carried to the next period, so the mean current equals the filter's value
 to 1/256 LSB whatever r is. Where both sides of the switch can give the value (a negative r) the
 quantiser keeps the side in use, so the dither about the switch does not toggle the MSB cell; a
-positive r leaves a gap between the levels 127 and 128 + r, which the dither spans. At a rail
+positive r leaves a gap between the levels 127 and 128 + r, which the dither spans. The carry holds
+up to 64 LSB, enough for a residual of 32. At a rail
 (code 0 below the range, 255 above it) the carried error is cleared, not loaded from the
 unclamped sum. For a fraction p/256 with r = 0 neither of the two codes repeats for more than
 ceil(256/p) or ceil(256/(256 − p)) periods, so an integer code cannot limit-cycle.
@@ -229,8 +242,10 @@ The fine code maps onto the DCO as follows, with the band clamped to 9.
 With the sequencer off, the loop closes on the first REF edge where LOOP_ENABLE is set, the fine
 override is off and the gains are current, and opens at once when LOOP_ENABLE is cleared or the
 fine override is enabled. With the sequencer on, the sequencer asks for the loop and its gear in
-the same way. While the loop is open the integrator holds, or follows the fine override, and the
-delta-sigma keeps running on it; the proportional and integral terms are zero.
+the same way, and for the integral term to stop while G and the residual are measured (the loop
+then closes on its proportional term alone). While the loop is open the integrator holds, or
+follows the fine override, and the delta-sigma keeps running on it; the proportional and integral
+terms are zero.
 
 A gear change is bumpless: the integrator is left untouched, and the gear changes only on a
 period whose result lies within ±2 codes and is not saturated. The gear override, once enabled,
@@ -305,8 +320,8 @@ sends the error to the ends of the ±500 ps range. The filter multiplies a 7-bit
 | products with the target | Q12.16 (28 bits) and Q8.24 (32 bits) |
 | integrator | Q8.24, held as a 35-bit signed sum |
 | fine value before the modulator | signed Q15.16 (31 bits) |
-| residual r | signed Q5.8, fine LSB |
-| delta-sigma carry | unsigned Q5.8, fine LSB |
+| residual r | signed Q5.8, fine LSB (±32) |
+| delta-sigma carry | unsigned Q6.8, fine LSB |
 | fine code at the DCO | unsigned 8 bits |
 
 ## Lock detection
@@ -398,9 +413,51 @@ model.
 | test_band_search | the DIV count follows the divider's edges to 227 MHz, band and start code within 0.5% at each rate on straight and bent curves, K_DCO, a rate outside the bands, no divided clock, cancel |
 | test_tdc_calibration | cal and win timing, step within 1%, target and lap limit, at steps of 9.5 to 24.5 ps and rings at 2.5 GHz, long and short windows, steps out of range refused |
 | test_sequencer | lock within 50 µs at each rate, re-lock after a rate change, rings at 2.5 GHz, each calibration that cannot succeed (no divided clock, a rate below and above every band, a step under 8 and over 25 ps) raising cal_fail with its cause and never lock |
-| test_gain_calibration | G within 3% and the needed code within 0.3 LSB at whole, half and quarter codes and at three steps; planted MSB residuals of −3 to +2.5 LSB within 0.3 LSB |
+| test_gain_calibration | G within 3% and the needed code within 0.3 LSB at whole, half and quarter codes and at three steps; planted MSB residuals of −3 to +2.5 LSB within 0.3 LSB, of −24 and +20 LSB within 0.3 LSB and 3% of 1 + r |
 | test_drift | a ramp through the MSB switch and a band move with residuals of −3 to +1 LSB: one band move, no loss of lock, phase error under 50 ps |
 | test_step_track | a 3.1% step rise in lock: step, target and G follow, the locked interval holds, no loss of lock; nothing moves with STEP_TRACK clear |
 
 `make lint` runs Verilator's lint (-Wall) on the top, and Yosys synthesises it
 (`yosys -p "read_slang rtl/*.sv --top firmlock_logic; synth -top firmlock_logic"`).
+
+## Logic bench
+
+`tb/logic_bench.py` is the command bench `logic` (no corners; rows logic_bench, logic_cases and
+logic_reset). It runs `firmlock_logic` in Icarus, closed by tb/logic_bench.sv around the loop
+model's DCO, divider and TDC (model/), case by case from a schedule of register accesses,
+reference shifts, temperatures and divider gating, and judges each case from the run's log. The
+models take the bench's own representative typical parameters, not the model bench's
+measurements: the DCO from 1.823 to 4.352 GHz over its current at 27 C (the dco bench's tt span)
+on a bent curve moving −460 ppm/C, so a 165 C ramp crosses about one band; the TDC step 12.96 ps
+at −40 C, 13.10 ps at 27 C and 13.37 ps at 125 C, with a code up or down at two places of each
+lap as INL; the divider's delay 0.9 to 1.1 ns. It prints a line for each case and the figures
+failures (failed cases that signoff/pending does not list as `logic_case_NAME`), cases_passed and
+reset_unknown (output bits neither 0 nor 1 in any half period of any run).
+
+| case | run | holds |
+|---|---|---|
+| lock_24, lock_28, lock_32 | from reset, the rate written in the bias wait | lock within 50 µs, no lol, G within 3% of the model's, the step within 1%, the held code less its offset within 0.3 LSB of the needed code |
+| gear | the lock_32 run | one change, to tracking, at a result within 2 codes of the target, the interval within 52 ps for 16 periods after it |
+| relock | 2.4 GHz written in lock at 3.2 GHz | lock drops at once without lol and returns within 50 µs |
+| cal_fail_range, cal_fail_div | 2.4 GHz under band 0; no divided clock | cal_fail with cause 3 and 2, never lock, the loop open |
+| latency | the same run with and without a 100 ps REF step in lock | the result moves on the next edge and the DCO code on the one after |
+| gain_whole, gain_half | the DCO needing fine 150.0 and 150.5 | as the lock cases |
+| band_move | cells 1 LSB short (a residual of −1 LSB at the MSB switch), −40 to 125 C in 500 µs | a band move and the MSB switch crossed, DIV within 50 ps of its locked interval, no lol, the residual within 0.3 LSB |
+| div_lost | the divided clock gone for 60 periods in lock | lol within 20 periods, lock again within 80 µs |
+| rings_2g5 | the fast ring at 2.5 GHz, a 9.5 ps step | 6400 ± 1 counts in the 256-period window, the step within 1%, lock within 50 µs |
+| phase_jump | the reference 3 ns late in lock | lol within 20 periods, lock again within 30 µs |
+| registers | reads and writes with the sequencer off | every reset value, ones, zeros and a pattern in each writable register, PSLVERR |
+| overrides | presets written as the transistor loop bench writes them | lock within 20 µs of the close, the sequencer idle, the overrides in use |
+| reset | an asynchronous reset in lock, mid-period | no unknown output bit, the reset codes, lock again |
+
+The band move's ramp is four times as fast as the specification's 2 ms ramp, so the loop's
+standing error on it is four times as large. In the run of 2026-12-21 (`signoff sim
+signoff/firmlock.toml logic`, Icarus, the loop model with the parameters above) all 17 cases
+pass: lock in 27.6, 29.4 and 28.0 µs at 2.4, 2.8 and 3.2 GHz and re-lock in 26.3 µs, G within
+1.6% of the model's, the band move's largest phase error 40.7 ps with the residual measured at
+−1.07 LSB, recovery 2.0 µs after the phase jump and 2.7 µs after the lost divided clock, and no
+unknown output bit. The bench's measurement code has its tests in tests/test_logic_bench.py.
+
+The fault `logic_band_move` (tests/faults/logic_band_move.patch) plants a band move that takes
+exactly 128 LSB off the integrator and forgets the residual: the band move case then sees 82 ps
+(the bench's band move alone on a patched copy, 2026-12-21).
