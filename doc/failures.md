@@ -207,3 +207,29 @@ step now reads within 0.002 LSB of one.
 The dco bench's run with vcc up and vdd down starts the clamped ring from its operating point. At
 a 20 ps largest step it stopped at 0.71 ns (timestep too small in the first stage's npn13G2) at
 the fast corner, -40 and 27 C. A 4 ps step, near the 5 ps of the ring's other runs, completes.
+
+## Band search window one period long
+The band search read the DIV count at the start of its window one edge before the window began,
+so every count spanned 129 or 257 REF periods and the start code came out 0.5 to 1% high. The
+window now closes one edge early and spans exactly its periods (tb/test_band_search).
+
+## G measurement walked out of the TDC's range
+With the loop held for the whole measurement, the held code's offset from the needed one moved
+the phase by 16 G d a pair, and over four pairs and the step-size division that ran with the loop
+already open the codes reached the lap limit and every pair was dropped (cal_fail with cause 4 in
+the logic bench). The step size is now computed with the loop closed, and between pairs the loop
+closes on its proportional term alone, which brings the phase back and leaves the held code.
+
+## Step re-measurement in lock broke a ramp
+Holding the code at the integrator while the TDC counted its rings dropped the proportional share
+that a tracked frequency ramp needs, and the phase moved 80 to 115 ps in each 48-period window.
+The loop now coasts through the window on its code averaged over 16 periods, kept in 1/4096 of a
+code so that the shift of the average does not bias it.
+
+## Conversions at a pattern's ends timed under the next code
+The divider edge that a conversion times lies up to a period before or after its REF edge, under
+the code of the period before or after. Conversions at the ends of the G segments and of the
+residual's blocks therefore mixed in a neighbouring code, which biased G by 1 to 4% and a residual
+of 20 LSB by 4%. Every segment and block is now padded so each conversion used has its own code on
+both sides of its edge. A residual of tens of LSB still comes out within 3% of 1 + r, because it
+is timed at the test code's own frequency.
