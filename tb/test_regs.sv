@@ -111,7 +111,7 @@ module test_regs;
     apb_write(FINE_OVERRIDE, ENABLE | 32'h00C8_0000);
     expect_read(FINE, 32'hC8C8_0000, "fine read-back with a whole override");
 
-    // gains and their products with the target follow a gain write within 45 periods
+    // gains and their products with the target follow a gain write within 86 periods
     @(posedge clk); #1;
     psel = 1'b1; pwrite = 1'b1; paddr = GAIN_OVERRIDE; pwdata = ENABLE | 32'd1311;
     @(posedge clk); #1;
