@@ -76,6 +76,7 @@ module gain_calibration (
 
   assign limit  = 8'(lap) * 8'd7 - 8'd1 > 8'd127 ? 8'd127 : 8'(lap) * 8'd7 - 8'd1;
   assign room   = limit > 8'(target[11:4]) + 8'd4 ? limit - 8'(target[11:4]) : 8'd4;
+
   // the loop opens on the first period of a slot, so the pattern's periods are the slot's 1 to
   // 18, and the conversions of the first segment are read 4 to 11 periods into it, those of
   // the second 13 to 20
@@ -86,17 +87,16 @@ module gain_calibration (
   assign first_read     = timer >= 9'd4 && timer <= 9'd11;
   assign second_read    = timer >= 9'd13 && timer <= 9'd20;
   assign weight         = signed'({1'b0, first_read ? place[2:0] : 3'(place - 5'd9), 1'b0}) - 5'sd7;
-  assign term   = 12'(weight) * signed'({5'b0, code});
+  assign term           = 12'(weight) * signed'({5'b0, code});
 
-  // the residual at the MSB switch: blocks of n pairs of periods, each pair a test code beside
-  // the switch (128 in A blocks, 127 in B) and a code y that brings the phase back, y placed so
-  // that the pair's mean lies at the needed code. Each block's slope is a least-squares fit
-  // over the conversions at its n + 1 pair ends (weights k - n/2), and the loop closes between
-  // blocks to bring the phase back, so a residual that y does not foresee cannot walk it out of
-  // range. A B B A blocks cancel a linear drift, and the sum over a group is
-  // n (n + 1) (n + 2) / 6 times -G (1 + r). A first group of two pairs a block finds r roughly,
-  // so that y allows for it in the two groups that measure it: a residual of tens of LSB would
-  // otherwise walk a long block's phase out of range.
+  // the residual at the MSB switch: a block is a code y, n pairs of a test code beside the
+  // switch (128 in A blocks, 127 in B) and y, and the test code again, y placed so that a pair's
+  // mean current is the needed one; each pair end's conversion has y before its edge and a test
+  // code after it. A block's slope is a least-squares fit over its n + 1 pair ends (weights
+  // k - n/2), and the loop closes on its proportional term between blocks. A B B A blocks cancel
+  // a linear drift, and the sum over a group is n (n + 1) (n + 2) / 6 times -G (1 + r). A first
+  // group of two pairs a block finds r roughly, so that y allows for it in the groups that
+  // measure it: a residual of tens of LSB would otherwise walk a long block's phase out of range.
   logic signed [16:0] needed, needed_held, doubled;
   logic               coarse;
   logic signed [13:0] coarse_residual;
