@@ -400,9 +400,11 @@ module gain_calibration (
 
   // codes to the loop: offsets while G is measured, direct codes in the residual's blocks, the
   // loop closed on its proportional term between them
-  logic test_period;
+  logic       test_period;
+  logic [1:0] dither;
 
   assign test_period = timer[0];
+  assign dither      = 2'(block == 2'd3 ? groups + 1'b1 : groups);
 
   always_comb begin
     hold     = state == GAIN_RUN && timer < 9'd19;
@@ -427,7 +429,7 @@ module gain_calibration (
         // the loop comes back with a step of 0 to 3 LSB held in, so each group starts its blocks
         // at another fraction of a code and the codes' rounding does not repeat
         recentre = 1'b1;
-        offset   = 8'(block == 2'd3 ? 2'(groups + 1'b1) : groups[1:0]);
+        offset   = 8'(dither);
       end
     end
   end
