@@ -257,3 +257,52 @@ C {sg13g2_pr/cap_cpara.sym} 1400 1900 0 0 {name=C12 model=cparasitic C=4f spicep
 T {as C5} 1440 1850 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1400 1870 0 0 {name=l143 lab=qn}
 C {lab_pin.sym} 1400 1930 0 0 {name=l144 lab=vss}
+T {emitter bleeds: with vdd down there is no bias, the clock devices are off and their drains would rise to vcc less a leakage vbe, 1.36 V above a gate the clock swings below vss} -150 2220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2300 0 0 {name=M10 l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2270 0 0 {name=l145 lab=et_a1}
+C {lab_pin.sym} -20 2300 0 0 {name=l146 lab=et_a1}
+C {lab_pin.sym} 20 2330 0 0 {name=l147 lab=vss}
+C {lab_pin.sym} 20 2300 0 0 {name=l148 lab=vss}
+T {diode bleed, long and narrow: a few uA at the emitter's 0.6 V, against 40 uA or more of clock current; holds the drains at 0.7 to 1.0 V with no bias} 40 2250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 2300 0 0 {name=M11 l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 2270 0 0 {name=l149 lab=eh_a1}
+C {lab_pin.sym} 180 2300 0 0 {name=l150 lab=eh_a1}
+C {lab_pin.sym} 220 2330 0 0 {name=l151 lab=vss}
+C {lab_pin.sym} 220 2300 0 0 {name=l152 lab=vss}
+T {as M10} 240 2250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 2300 0 0 {name=M12 l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 2270 0 0 {name=l153 lab=et_a2}
+C {lab_pin.sym} 380 2300 0 0 {name=l154 lab=et_a2}
+C {lab_pin.sym} 420 2330 0 0 {name=l155 lab=vss}
+C {lab_pin.sym} 420 2300 0 0 {name=l156 lab=vss}
+T {as M10} 440 2250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 2300 0 0 {name=M13 l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 2270 0 0 {name=l157 lab=eh_a2}
+C {lab_pin.sym} 580 2300 0 0 {name=l158 lab=eh_a2}
+C {lab_pin.sym} 620 2330 0 0 {name=l159 lab=vss}
+C {lab_pin.sym} 620 2300 0 0 {name=l160 lab=vss}
+T {as M10} 640 2250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 2300 0 0 {name=M14 l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 2270 0 0 {name=l161 lab=et_b1}
+C {lab_pin.sym} 780 2300 0 0 {name=l162 lab=et_b1}
+C {lab_pin.sym} 820 2330 0 0 {name=l163 lab=vss}
+C {lab_pin.sym} 820 2300 0 0 {name=l164 lab=vss}
+T {as M10} 840 2250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 2300 0 0 {name=M15 l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 2270 0 0 {name=l165 lab=eh_b1}
+C {lab_pin.sym} 980 2300 0 0 {name=l166 lab=eh_b1}
+C {lab_pin.sym} 1020 2330 0 0 {name=l167 lab=vss}
+C {lab_pin.sym} 1020 2300 0 0 {name=l168 lab=vss}
+T {as M10} 1040 2250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2300 0 0 {name=M16 l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 2270 0 0 {name=l169 lab=et_b2}
+C {lab_pin.sym} 1180 2300 0 0 {name=l170 lab=et_b2}
+C {lab_pin.sym} 1220 2330 0 0 {name=l171 lab=vss}
+C {lab_pin.sym} 1220 2300 0 0 {name=l172 lab=vss}
+T {as M10} 1240 2250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 2300 0 0 {name=M17 l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 2270 0 0 {name=l173 lab=eh_b2}
+C {lab_pin.sym} 1380 2300 0 0 {name=l174 lab=eh_b2}
+C {lab_pin.sym} 1420 2330 0 0 {name=l175 lab=vss}
+C {lab_pin.sym} 1420 2300 0 0 {name=l176 lab=vss}
+T {as M10} 1440 2250 0 0 0.2 0.2 {}
