@@ -233,3 +233,15 @@ residual's blocks therefore mixed in a neighbouring code, which biased G by 1 to
 of 20 LSB by 4%. Every segment and block is now padded so each conversion used has its own code on
 both sides of its edge. A residual of tens of LSB still comes out within 3% of 1 + r, because it
 is timed at the test code's own frequency.
+
+## Divide-by-4 clock devices over 1.32 V with vdd down
+With vcc up and vdd down there is no bias, so the div4 clock devices' gates sit at 0 V and the
+ac-coupled DCO swing takes them to -0.07 to -0.12 V, while their drains float up to vcc less a
+leakage vbe: four track devices saw 1.35 to 1.36 V drain to gate (dco bench, supply-order run,
+slow -40 C and fast 125 C, schematic). A diode-connected 0.15/2 um nmos on each of the eight
+emitter nodes now bleeds 1 to 2.3 uA, which holds the drains at 0.7 to 1.0 V with no bias and is
+under 6% of the 40 uA track current in operation. In a copy of that run (4 ns, vdd down, codes
+at 0, own deck, 2026-12-21) the worst device over div4 and the DCO is 0.84 to 1.17 V at tt 27 C,
+slow -40 and 125 C and fast -40 and 125 C, and the worst div4 device 0.96 to 1.03 V where it is
+among the five worst. The divider bench still counts without a miss with it (fast corner, -40
+and 125 C).
