@@ -175,16 +175,19 @@ def dco_parameters(dco, seed=SEED, sigma=CELL_SIGMA_LSB):
         if np.any(np.diff(np.array(dco[label]["f_hz"])[order]) <= 0):
             raise Failed(f"the DCO's frequency does not rise with its current ({label} end)")
     mismatch = np.random.default_rng(seed).normal(0.0, sigma, 10)
+    ends = dict(zip(("cold", "hot"), weights))
     top = nodes[-1]
     grid = np.arange(0.0, math.floor(top / 2) * 2 + 0.5, 2.0)
     table = {label: measure.pchip(nodes, np.array(dco[label]["f_hz"])[order], grid) for label in ("cold", "hot")}
-    return {"weight": weight, "weights_cold_hot": weights, "cell_weights": [weight + m for m in mismatch],
+    return {"weight": weight, "weights_cold_hot": weights,
+            "cell_weights": {label: [ends[label] + m for m in mismatch] for label in ends},
             "nodes": nodes, "grid": grid, "table": table}
 
 
 def write_dco(folder, parameters):
     lines = [f"temperatures {COLD_C:g} {HOT_C:g}",
-             "weights " + " ".join(f"{w:.6f}" for w in parameters["cell_weights"]),
+             "weights_cold " + " ".join(f"{w:.6f}" for w in parameters["cell_weights"]["cold"]),
+             "weights_hot " + " ".join(f"{w:.6f}" for w in parameters["cell_weights"]["hot"]),
              f"points {len(parameters['grid'])} {parameters['grid'][0]:.6f} {parameters['grid'][1] - parameters['grid'][0]:.6f}"]
     lines += [f"{cold:.3f} {hot:.3f}" for cold, hot in zip(parameters["table"]["cold"], parameters["table"]["hot"])]
     (folder / "dco.txt").write_text("\n".join(lines) + "\n")

@@ -1,6 +1,6 @@
 // Known answers of the DCO, divider and TDC models for the parameter files that
 // tests/test_model_sv.py writes: F(n) = 2.0 GHz + 1 MHz n cold and 2.2 GHz + 1 MHz n hot, cell 5
-// drawn as 122 LSB, the others 128; divider delay 0.9 ns cold and 1.2 ns hot; TDC rings giving a
+// 122 LSB cold and 124 hot, the others 128; divider delay 0.9 ns cold and 1.2 ns hot; TDC rings giving a
 // 12 ps step cold and 14 ps hot, swept step 12.5 ps at 27 C, offset 20 ps, INL +1 at code 30,
 // done after 1 ns + 60 ps a code.
 `timescale 1ns/1fs
@@ -85,14 +85,17 @@ module check_models;
     dco_u = 10'b00_0011_1111;
     dco_s = 7'd0;
     #1 check(near(frequency, 2.762e9, 1.0), $sformatf("dco at band 5 fine 128: %f Hz", frequency));
+    temperature = 125.0;
+    #1 check(near(frequency, 2.964e9, 1.0), $sformatf("dco at band 5 fine 128, 125 C: %f Hz", frequency));
+    temperature = -40.0;
 
-    // divider delay at 125 C
+    // divider delay at 125 C: n = 8 x 128 + 124 + 52 = 1200 gives 3.4 GHz
     dco_u = 10'b01_1111_1111;
-    dco_s = 7'd54;
+    dco_s = 7'd52;
     div_edges.delete();
     temperature = 125.0;
     #30;
-    check(div_edges.size() == 3 && near(div_edges[2] - div_edges[1], 32.0 / 3.4, 1e-5),
+    check(div_edges.size() >= 3 && near(div_edges[div_edges.size() - 1] - div_edges[div_edges.size() - 2], 32.0 / 3.4, 1e-5),
           $sformatf("DIV period at 3.4 GHz (125 C): %0d edges", div_edges.size()));
 
     // tdc at 27 C: step 12.5 ps, offset 20 ps

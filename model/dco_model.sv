@@ -1,7 +1,8 @@
-// DCO: f = F(n, T), n = sum of u_i W_i + s, with W_i the weight of unit cell i in sub-DAC LSBs
+// DCO: f = F(n, T), n = sum of u_i W_i(T) + s, with W_i the weight of unit cell i in sub-DAC LSBs
 // (the measured cell-to-sub-DAC ratio and a seeded mismatch). F(n) is the measured curve at each
-// temperature end, tabled at equal steps of n and read linearly between them; T moves it linearly
-// from one end to the other. The output is the phase in cycles, integrated at every change of f.
+// temperature end, tabled at equal steps of n and read linearly between them; T moves F and W_i
+// linearly from one end to the other. The output is the phase in cycles, integrated at every
+// change of f.
 module dco_model #(
   parameter int POINTS = 1024
 ) (
@@ -14,7 +15,7 @@ module dco_model #(
   output real        marked         // ns
 );
   real cold_c, hot_c;
-  real weight[10];
+  real weight_cold[10], weight_hot[10];
   real first_n, spacing;
   real table_cold[POINTS], table_hot[POINTS];
   int  points = 0;
@@ -29,9 +30,13 @@ module dco_model #(
     count = $fscanf(file, "%s %f %f", key, cold_c, hot_c);
     if (count != 3 || key != "temperatures") $fatal(1, "dco_model: %s: no temperatures line", path);
     count = $fscanf(file, "%s", key);
-    if (count != 1 || key != "weights") $fatal(1, "dco_model: %s: no weights line", path);
+    if (count != 1 || key != "weights_cold") $fatal(1, "dco_model: %s: no weights_cold line", path);
     for (int i = 0; i < 10; i++)
-      if ($fscanf(file, "%f", weight[i]) != 1) $fatal(1, "dco_model: %s: short weights line", path);
+      if ($fscanf(file, "%f", weight_cold[i]) != 1) $fatal(1, "dco_model: %s: short weights line", path);
+    count = $fscanf(file, "%s", key);
+    if (count != 1 || key != "weights_hot") $fatal(1, "dco_model: %s: no weights_hot line", path);
+    for (int i = 0; i < 10; i++)
+      if ($fscanf(file, "%f", weight_hot[i]) != 1) $fatal(1, "dco_model: %s: short weights line", path);
     count = $fscanf(file, "%s %d %f %f", key, rows, first_n, spacing);
     if (count != 4 || key != "points" || rows < 2 || rows > POINTS || spacing <= 0.0)
       $fatal(1, "dco_model: %s: bad points line", path);
@@ -49,10 +54,10 @@ module dco_model #(
     return (cells & (cells + 10'd1)) == 10'd0;
   endfunction
 
-  function automatic real current_lsb(input logic [9:0] cells, input logic [6:0] sub);
+  function automatic real current_lsb(input logic [9:0] cells, input logic [6:0] sub, input real celsius);
     real total = real'(sub);
     for (int i = 0; i < 10; i++)
-      if (cells[i]) total += weight[i];
+      if (cells[i]) total += weight_cold[i] + (celsius - cold_c) / (hot_c - cold_c) * (weight_hot[i] - weight_cold[i]);
     return total;
   endfunction
 
@@ -76,7 +81,7 @@ module dco_model #(
     assert (thermometer(dco_u)) else $fatal(1, "dco_model: cells %b are not a thermometer code", dco_u);
     phase     = phase + frequency * (now - marked) * 1e-9;
     marked    = now;
-    n         = current_lsb(dco_u, dco_s);
+    n         = current_lsb(dco_u, dco_s, temperature);
     frequency = curve(n, temperature) + noise_hz;
   endtask
 

@@ -8,11 +8,11 @@ SOURCES = [ROOT / "model" / name for name in ("check_models.sv", "dco_model.sv",
 
 
 def parameter_files(folder):
-    weights = ["128"] * 10
-    weights[5] = "122"
+    cold, hot = ["128"] * 10, ["128"] * 10
+    cold[5], hot[5] = "122", "124"
     rows = [f"{2.0e9 + 1e6 * n:.1f} {2.2e9 + 1e6 * n:.1f}" for n in range(0, 1410, 10)]
-    (folder / "dco.txt").write_text("temperatures -40 125\nweights " + " ".join(weights)
-                                    + f"\npoints {len(rows)} 0 10\n" + "\n".join(rows) + "\n")
+    (folder / "dco.txt").write_text("temperatures -40 125\nweights_cold " + " ".join(cold) + "\nweights_hot "
+                                    + " ".join(hot) + f"\npoints {len(rows)} 0 10\n" + "\n".join(rows) + "\n")
     (folder / "divider.txt").write_text("delay -40 125 0.9 1.2\n")
     inl = ["0"] * 40
     inl[30] = "1"
@@ -41,6 +41,22 @@ class Models(unittest.TestCase):
         self.assertNotIn("FAIL", text)
         self.assertIn("PASS check_models", text)
 
+    def test_known_answers_in_verilator(self):
+        # the bench runs the models in Verilator, whose scheduling differs from Icarus's
+        with tempfile.TemporaryDirectory() as name:
+            folder = pathlib.Path(name)
+            parameter_files(folder)
+            built = subprocess.run(["verilator", "--binary", "--timing", "--timescale", "1ns/1fs", "--top-module",
+                                    "check_models", "-Wno-fatal", "-Wno-lint", "-Wno-style", "-Mdir", str(folder / "obj"),
+                                    "-o", "check", *map(str, SOURCES), str(ROOT / "rtl" / "tdc_decode.sv")],
+                                   capture_output=True, text=True)
+            self.assertEqual(built.returncode, 0, built.stdout[-2000:] + built.stderr[-2000:])
+            ran = subprocess.run([str(folder / "obj" / "check"), f"+dco={folder / 'dco.txt'}",
+                                  f"+tdc={folder / 'tdc.txt'}", f"+divider={folder / 'divider.txt'}"],
+                                 capture_output=True, text=True, timeout=120)
+        self.assertNotIn("FAIL", ran.stdout + ran.stderr)
+        self.assertIn("PASS check_models", ran.stdout)
+
     def test_swapped_temperature_ends_are_caught(self):
         def swap(folder):
             path = folder / "tdc.txt"
@@ -50,7 +66,7 @@ class Models(unittest.TestCase):
 
     def test_garbled_parameters_fail(self):
         def garble(folder):
-            (folder / "dco.txt").write_text("temperatures -40 125\nweights 128 128\n")
+            (folder / "dco.txt").write_text("temperatures -40 125\nweights_cold 128 128\n")
         code, text = self.run_checks(garble)
         self.assertNotIn("PASS", text)
         self.assertTrue(code != 0 or "FATAL" in text.upper())
