@@ -47,6 +47,10 @@ rs4 ls4 s4 2k
 rs5 ls5 s5 2k
 rs6 ls6 s6 2k
 
+* band 6 at fine 0 (and band 5 at 128, the same currents) found no operating point in 100
+* iterations at the fast transistors, 125 C and both supplies 5% low
+.option itl1=1000
+
 xdco vccdco 0 ibdco u0 u1 u2 u3 u4 u5 u6 u7 u8 u9 s0 s1 s2 s3 s4 s5 s6 outp outn dco
 
 * loads: the divider with the converter's input wire on its outputs, the driver into its pads
