@@ -11,7 +11,7 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 RTL := $(sort $(wildcard rtl/*.sv))
 RTL_TESTS := $(basename $(notdir $(wildcard tb/test_*.sv)))
 
-.PHONY: all netlists test test-python test-rtl check loop lint clean
+.PHONY: all netlists test test-python test-rtl check loop lint clean crossings
 all: netlists
 
 # leaf cells, netlisted from their schematics; xschem wants a writable home of its own
@@ -45,6 +45,17 @@ loop: netlists
 CORNER ?= tt
 sim-%: netlists
 	signoff sim signoff/firmlock.toml $* --corner $(CORNER)
+
+# the specification's crossing corners, outside CI: each block's shortest bench at each corner of
+# benches/crossings.toml, every run to the end; logs in build/crossings (doc/corners.md)
+CROSSING_BENCHES := bias driver divider dco tdc
+CROSSING_CORNERS := slow_cold fast_hot_low slow_rc_fast fast_rc_slow
+crossings: netlists
+	@mkdir -p build/crossings
+	status=0; for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do \
+	  signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 2>&1 \
+	    | tee build/crossings/$$bench.$$corner.log || status=1; \
+	done; done; exit $$status
 
 # everything CI runs
 check: netlists test

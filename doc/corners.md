@@ -1,0 +1,45 @@
+# Corners
+
+Every row of the specification is judged at three corners, which move process, supplies and
+temperature together (signoff/firmlock.limits.toml):
+
+| corner | MOS | vdd | vcc | temperature | res, cap, hbt |
+|---|---|---|---|---|---|
+| tt | tt | 1.20 V | 1.500 V | 27 C | typical |
+| slow | ss | 1.14 V | 1.425 V | 125 C | wcs |
+| fast | ff | 1.26 V | 1.575 V | -40 C | bcs |
+
+The specification's ranges also allow corners where these cross. benches/crossings.toml includes
+the project's configuration, with every bench, cell and row, and adds four corners:
+
+| corner | MOS | vdd | vcc | temperature | res, cap | hbt |
+|---|---|---|---|---|---|---|
+| slow_cold | ss | 1.14 V | 1.425 V | -40 C | wcs | wcs |
+| fast_hot_low | ff | 1.14 V | 1.425 V | 125 C | bcs | bcs |
+| slow_rc_fast | ss | 1.14 V | 1.425 V | 125 C | bcs | wcs |
+| fast_rc_slow | ff | 1.26 V | 1.575 V | -40 C | wcs | bcs |
+
+The bipolars stay on the side of the MOS devices, as both follow the same front-end. The
+configuration sits outside signoff/, so CI does not run it. `make crossings` runs each block's
+shortest bench at the four corners, one run at a time and every run to its end, and keeps each
+log in build/crossings/BENCH.CORNER.log. One bench at one corner runs with
+`signoff sim benches/crossings.toml BENCH --corner slow_cold --samples 0`. A block that stops
+working or misses a row at a crossing is mended, and the case is kept as a row, or it is listed in
+signoff/pending.
+
+Each section below names the run that gave its figures. All are from the schematics.
+
+## Bias
+
+bias bench, `signoff sim`, 2026-12-21.
+
+| corner | start | voltage stress | worst device |
+|---|---|---|---|
+| slow_cold | 0.048 us | 1.279 V | start-up PMOS xm9, d-s, at the end of the 10 ns ramp |
+| fast_hot_low | 0.329 us | 1.168 V | the same |
+| slow_rc_fast | 0.384 us | 1.192 V | the same |
+| fast_rc_slow | 0.034 us | 1.310 V | the same |
+
+Every row holds. The start-up PMOS (0.3 um by 30 um, gate at vss) draws its channel charge from
+the start node while vdd rises, so that node falls to about -0.2 V during a 10 ns ramp and the
+device sees vdd plus that dip. It stays 10 mV under 1.32 V with fast devices at -40 C.
