@@ -5,6 +5,10 @@ divider chain counts, driven by the dco at its lowest and highest codes, divide 
 * modulus steps: m1 m0 = 00, 01, 10 from tstep1 and tstep2; the control block sets both for each code
 .param tstep1=52n tstep2=92n
 
+* the high-code operating point fails at the slow corner and 27 C without it (every stepping method,
+* at an npn of the dco); 1 tohm to vss on each node draws at most 1.3 pa
+.option rshunt=1e12
+
 vdd vdd 0 {vdd}
 vcc vcc 0 {vcc}
 vccdco vccdco 0 {vcc}

@@ -33,7 +33,7 @@ temperature, which the bias bench reports.
 | `refrx` | vdd vss ref_in ref_clk | inverter receiver of the 100 MHz CMOS reference |
 | `tdc_core` | vdd vss sst fst g gb frz frzb r rb a0 … a13 sc5 sc6 fc1 fc2 fc6 | slow and fast rings (NAND start stage and six inverters each), 14 three-stage TSPC arbiters, ring taps for the lap counters |
 | `dco` | vcc vss ibias u0 … u9 s0 … s6 outp outn | three-stage npn13G2 CML ring; u0 to u9 are ten unit cells of 128 DAC units, s0 to s6 the 7-bit binary sub-DAC of 127; a clamp holds the DAC when vcc is up without bias |
-| `div4` | vcc vss ibias inp inn qp qn | two static CML divide-by-2 stages |
+| `div4` | vcc vss ibias inp inn qp qn | two static CML divide-by-2 stages; diode bleeds hold the clock devices' drains when there is no bias |
 | `cml2cmos` | vcc vdd vss ibias inp inn out | CML (vcc) to rail-to-rail CMOS (vdd) |
 | `div678` | vdd vss clk m0 m1 div | TSPC counter dividing by 6, 7 or 8 (m1 m0 = 00, 01, 10) on the falling edges of clk; m is read in its terminal state alone; div high for four clocks |
 | `driver` | vcc vss ibias inp inn outp outn | CML output driver into 100 ohm differential |
@@ -128,11 +128,25 @@ made it and the div4 output edge (v(qp) - v(qn) crossing zero) before that, to t
 for the lowest and highest DCO codes. A deck of its own can do the same on the nodes dp, dn, qp,
 qn, clk and div of a divider chain driven by the DCO.
 
-| corner | temperature | lowest code | highest code |
-|---|---|---|---|
-| fast | -40 C | 0.547 ns (2.23 GHz) | 0.578 ns (5.46 GHz) |
-| fast | 27 C | 0.535 ns (2.20 GHz) | 0.565 ns (5.36 GHz) |
+| corner | temperature | lowest code | highest code | largest lv voltage |
+|---|---|---|---|---|
+| tt | -40 C | 0.826 ns (1.85 GHz) | 0.860 ns (4.42 GHz) | 1.2539 V |
+| tt | 27 C | 0.810 ns (1.82 GHz) | 0.843 ns (4.34 GHz) | 1.2505 V |
+| tt | 125 C | 0.800 ns (1.75 GHz) | 0.829 ns (4.16 GHz) | 1.2472 V |
+| slow | -40 C | 1.205 ns (1.58 GHz) | 1.241 ns (3.62 GHz) | 1.2006 V |
+| slow | 27 C | 1.179 ns (1.55 GHz) | 1.216 ns (3.57 GHz) | 1.1962 V |
+| slow | 125 C | 1.147 ns (1.49 GHz) | 1.181 ns (3.43 GHz) | 1.1899 V |
+| fast | -40 C | 0.583 ns (2.23 GHz) | 0.613 ns (5.47 GHz) | 1.3143 V |
+| fast | 27 C | 0.575 ns (2.20 GHz) | 0.604 ns (5.36 GHz) | 1.3128 V |
+| fast | 125 C | 0.574 ns (2.11 GHz) | 0.600 ns (5.12 GHz) | 1.3091 V |
 
-These are schematic figures from `signoff sim` of the divider bench on 2026-12-21, on the
-counter before its s1 node was given a 0.6 um pull-up and 15 um of wire; the figures at 125 C and
-at the typical and slow corners are not measured yet.
+These are schematic figures from `signoff sim` of the divider bench on 2026-12-21, with the
+committed counter and div4 with its emitter bleeds (the slow 27 C run with the bench's rshunt
+option, added for that corner's operating point, the others just before it); every run counted 24,
+28 and 32 without a miss and kept div high for at least 3.0 ns (fast, highest code). From -40 to 125
+C the delay falls by 0.05 to 0.08 ps/K at the fast corner, 0.16 to 0.18 at the typical and 0.36 at
+the slow corner; its spread over the corners, 0.57 to 1.24 ns, is far larger. The largest voltage is
+lv_peak_v over both runs of the bench (the DCO, driver and bias in it too). Its worst, 1.3143 V at
+the fast corner and -40 C, is the stage-1 node x4 of the counter, lifted 54 mV above vdd as y4
+precharges and the evaluating device's channel rises under its gate; the margin to 1.32 V is 6 mV.
+The counter draws 0.03 to 0.12 mW.
