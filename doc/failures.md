@@ -243,5 +243,12 @@ emitter nodes now bleeds 1 to 2.3 uA, which holds the drains at 0.7 to 1.0 V wit
 under 6% of the 40 uA track current in operation. In a copy of that run (4 ns, vdd down, codes
 at 0, own deck, 2026-12-21) the worst device over div4 and the DCO is 0.84 to 1.17 V at tt 27 C,
 slow -40 and 125 C and fast -40 and 125 C, and the worst div4 device 0.96 to 1.03 V where it is
-among the five worst. The divider bench still counts without a miss with it (fast corner, -40
-and 125 C).
+among the five worst. The divider bench still counts without a miss with it, at every corner
+and temperature.
+
+## Divider bench operating point lost at the slow corner and 27 C
+The highest-code operating point failed at the slow corner and 27 C (dynamic and true gmin
+stepping and source stepping all failed, at an npn of the DCO), with div4's bleeds and without
+them, while -40 and 125 C converged. `.option rshunt=1e12`, 1 tohm from every node to vss
+(at most 1.3 pA), lets it converge; `.option klu` did too, but it lost the slow -40 C point
+before. The bench carries the rshunt option.
