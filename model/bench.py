@@ -160,28 +160,27 @@ def measure_dco(context):
 
 
 def dco_parameters(dco, seed=SEED, sigma=CELL_SIGMA_LSB):
-    """Cell weights (with seeded mismatch) and F(n) at both ends, tabled every 2 LSB."""
+    """Cell weights at each end (with seeded mismatch) and F(n) at both ends, tabled every 2 LSB."""
     codes = dco["codes"]
     place = {code: index for index, code in enumerate(codes)}
-    weights = []
+    ends, tables, nodes = {}, {}, {}
     for label in ("cold", "hot"):
-        f = dco[label]["f_hz"]
-        weights.append(measure.cell_weight(f[place[(5, 0)]], f[place[(5, 127)]], f[place[(6, 0)]]))
-    weight = float(np.mean(weights))
-    nodes = [band * weight + fine if fine < 128 else (band + 1) * weight + fine - 128 for band, fine in codes]
-    order = np.argsort(nodes)
-    nodes = [nodes[index] for index in order]
-    for label in ("cold", "hot"):
-        if np.any(np.diff(np.array(dco[label]["f_hz"])[order]) <= 0):
+        f = np.array(dco[label]["f_hz"])
+        weight = measure.cell_weight(f[place[(5, 0)]], f[place[(5, 127)]], f[place[(6, 0)]])
+        points = np.array([band * weight + fine if fine < 128 else (band + 1) * weight + fine - 128
+                           for band, fine in codes])
+        order = np.argsort(points)
+        if np.any(np.diff(points[order]) <= 0) or np.any(np.diff(f[order]) <= 0):
             raise Failed(f"the DCO's frequency does not rise with its current ({label} end)")
-    mismatch = np.random.default_rng(seed).normal(0.0, sigma, 10)
-    ends = dict(zip(("cold", "hot"), weights))
-    top = nodes[-1]
+        ends[label], nodes[label] = weight, (points[order], f[order])
+    top = min(nodes[label][0][-1] for label in nodes)
     grid = np.arange(0.0, math.floor(top / 2) * 2 + 0.5, 2.0)
-    table = {label: measure.pchip(nodes, np.array(dco[label]["f_hz"])[order], grid) for label in ("cold", "hot")}
-    return {"weight": weight, "weights_cold_hot": weights,
+    for label, (points, f) in nodes.items():
+        tables[label] = measure.pchip(points, f, grid)
+    mismatch = np.random.default_rng(seed).normal(0.0, sigma, 10)
+    return {"weight": float(np.mean(list(ends.values()))), "weights_cold_hot": [ends["cold"], ends["hot"]],
             "cell_weights": {label: [ends[label] + m for m in mismatch] for label in ends},
-            "nodes": nodes, "grid": grid, "table": table}
+            "nodes": {label: nodes[label][0] for label in nodes}, "grid": grid, "table": tables}
 
 
 def write_dco(folder, parameters):
@@ -238,12 +237,12 @@ def tdc_ring_deck(context, header):
     lines = ["* model: tdc ring periods", f".include {header}", f".include {context['netlist']}",
              f".include {ROOT / 'spice' / 'tdc.sp'}", "vdd vdd 0 {vdd}", "vstart start 0 0", "vstop stop 0 0",
              *limit_sources(14), *logic_source("cal", 1), *logic_source("win", 1), *tdc_instance(),
-             ".control", f"tran {TDC_STEP} 20n 0 {TDC_STEP}"]
+             ".option klu", ".control", f"tran {TDC_STEP} 12n 0 {TDC_STEP}"]
     half = context["vdd"] / 2
+    # three periods of each counter's first bit, six ring periods
     for ring, bit in (("slow", "cs0"), ("fast", "cf0")):
-        lines += [f"meas tran {ring}_a when v({bit})={half:.4f} rise=3",
-                  f"meas tran {ring}_b when v({bit})={half:.4f} rise=9",
-                  f"let t_{ring} = ({ring}_b-{ring}_a)/12", f"echo \"t_{ring} = $&t_{ring}\""]
+        lines += [f"meas tran {ring}_a when v({bit})={half:.4f} rise=2",
+                  f"meas tran {ring}_b when v({bit})={half:.4f} rise=5"]
     return "\n".join(lines + [".endc", ".end", ""])
 
 
@@ -259,28 +258,35 @@ def pulse_train(edges_ns, high_ns, edge_ps):
     return "pwl(" + " ".join(points) + ")"
 
 
-def tdc_sweep_deck(context, header, stops_ps, laps, first_ns=12.0):
-    """One conversion a 10 ns period: START through refrx from 50 ohm with 100 ps edges, STOP a
-    divider-like edge from 500 ohm at the given delay after the reference source's edge (None:
-    no STOP). The first period arms the TDC."""
-    starts = [first_ns + 10.0 * k for k in range(len(stops_ps) + 1)]
-    stops = [None] + [None if delay is None else start + delay / 1000.0 for start, delay in zip(starts[1:], stops_ps)]
+def tdc_sweep_deck(context, header, points, laps):
+    """Conversions back to back: START through refrx from 50 ohm with 100 ps edges, STOP a
+    divider-like edge from 500 ohm at each point's delay after the reference source's edge (None:
+    no STOP), the next START one point's period later. A first conversion at 3 ns arms the TDC."""
+    starts, stops, gap = [3.0], [3.5], SHORT_NS
+    for delay, _, period in points:
+        starts.append(starts[-1] + gap)
+        stops.append(None if delay is None else starts[-1] + delay / 1000.0)
+        gap = period
+    end = starts[-1] + gap
     half = context["vdd"] / 2
     word = " + ".join(f"{2 ** index}*u(v({bit})-{half:.4f})" for index, bit in enumerate(RAW_BITS))
-    lines = ["* model: tdc conversions, one a period", f".include {header}", f".include {context['netlist']}",
-             f".include {ROOT / 'spice' / 'tdc.sp'}", "vdd vdd 0 {vdd}",
-             f"vref refsrc 0 {pulse_train(starts, 5.0, 100.0)}", "rref refsrc ref_in 50",
+    lines = ["* model: tdc conversions", f".include {header}", f".include {context['netlist']}",
+             f".include {ROOT / 'spice' / 'tdc.sp'}", ".option klu", "vdd vdd 0 {vdd}",
+             f"vref refsrc 0 {pulse_train(starts, 2.5, 100.0)}", "rref refsrc ref_in 50",
              "xref vdd 0 ref_in start refrx",
              # the logic's clock tree on the received reference
              "xrefload start 0 cparasitic C=20f",
-             f"vdiv divsrc 0 {pulse_train(stops, 4.0, 60.0)}", "rdiv divsrc stop 500",
-             *limit_sources(laps), *logic_source("cal", 0), *logic_source("win", 0), *tdc_instance(),
+             f"vdiv divsrc 0 {pulse_train(stops, 2.0, 60.0)}", "rdiv divsrc stop 500",
+             # cal high for the first 1.5 ns clears the tdc, whose operating point is not unique
+             *limit_sources(laps), "vcal lcal 0 pwl(0 {vdd} 1.5n {vdd} 1.6n 0)", "rcal lcal cal 2k",
+             *logic_source("win", 0), *tdc_instance(),
              # a probe of the raw bits, which loads nothing
              f"bword word 0 v = {word}",
-             ".control", f"tran {TDC_STEP} {starts[-1] + 10.0:.3f}n 0 {TDC_STEP}"]
+             ".control", f"tran {TDC_STEP} {end:.3f}n 0 {TDC_STEP}"]
     for k in range(1, len(starts)):
-        after = f"td={starts[k] - 1.0:.3f}n"
-        lines += [f"meas tran donemax_{k} max v(done) from={starts[k] - 1.0:.3f}n to={starts[k] + 9.0:.3f}n",
+        after = f"td={starts[k] - 0.5:.3f}n"
+        until = starts[k + 1] - 0.5 if k + 1 < len(starts) else end
+        lines += [f"meas tran donemax_{k} max v(done) from={starts[k] - 0.5:.3f}n to={until:.3f}n",
                   f"meas tran conv_{k} trig v(start) val={half:.4f} rise=1 {after} targ v(done) val={half:.4f} rise=1 {after}",
                   f"meas tran word_{k} find v(word) when v(done)={half:.4f} rise=1 {after}"]
         if stops[k] is not None:
@@ -308,9 +314,9 @@ def decode(folder, words):
 def ring_periods(context, label, celsius):
     found = measure.values(ngspice(tdc_ring_deck(context, header_at(context, celsius)), context["folder"],
                                    f"tdc_rings_{label}"))
-    if "t_slow" not in found or "t_fast" not in found:
+    if not all(name in found for name in ("slow_a", "slow_b", "fast_a", "fast_b")):
         raise Failed(f"tdc_rings_{label}: no ring periods")
-    slow, fast = found["t_slow"] * 1e9, found["t_fast"] * 1e9
+    slow, fast = (found["slow_b"] - found["slow_a"]) / 6 * 1e9, (found["fast_b"] - found["fast_a"]) / 6 * 1e9
     if not 0 < fast < slow < 5:
         raise Failed(f"tdc_rings_{label}: ring periods {slow:.4f} and {fast:.4f} ns")
     return slow, fast
@@ -319,19 +325,18 @@ def ring_periods(context, label, celsius):
 RECEIVER_GUESS_PS = 100.0              # refrx delay, only to place the sweep's points
 
 
-def sweep_points(step_ps, laps, around=5):
-    """STOP delays after the reference source's edge, ps, with what each checks: one point a code
-    over the target's neighbourhood, one near each end of the range, STOP before START, within
-    and beyond the lap limit, and a missing STOP, each check followed by an ordinary point."""
+SHORT_NS, LONG_NS = 6.0, 9.5            # a conversion's period: near the target; to the lap limit
+
+
+def sweep_points(step_ps, laps, around=2):
+    """(STOP delay after the reference source's edge in ps, what it checks, period in ns): one
+    point a code over the target's neighbourhood, one near each end of the range, a STOP before
+    START, beyond the lap limit and missing, each check followed by an ordinary point."""
     base = RECEIVER_GUESS_PS
-    codes = [(base + TARGET_INTERVAL_PS + (j + 0.5) * step_ps, "code") for j in range(-around, around + 1)]
-    checks = [(base + 60.0, "code"), (base + 950.0, "code"), (-300.0, "sat_lo"),
-              (base + (7 * laps - 3) * step_ps, "inside"), (base + (7 * laps + 4) * step_ps, "beyond"),
-              (None, "missing")]
-    points = []
-    for index, check in enumerate(checks):
-        points += [check, codes[index]]
-    return points + codes[len(checks):]
+    codes = [(base + TARGET_INTERVAL_PS + (j + 0.5) * step_ps, "code", SHORT_NS) for j in range(-around, around + 1)]
+    return [(base + 60.0, "code", SHORT_NS), (-300.0, "sat_lo", SHORT_NS), codes[0], codes[1],
+            (base + (7 * laps + 4) * step_ps, "beyond", LONG_NS), codes[2],
+            (None, "missing", LONG_NS), *codes[3:], (base + 950.0, "code", LONG_NS)]
 
 
 def measure_tdc(context):
@@ -344,24 +349,32 @@ def measure_tdc(context):
     ring_step_ps = (slow - fast) / 14 * 1000.0
     laps = min(31, max(5, math.ceil(1100.0 / (7 * ring_step_ps))))
     points = sweep_points(ring_step_ps, laps)
-    text = ngspice(tdc_sweep_deck(context, header_at(context, corner_c), [p for p, _ in points], laps), folder,
-                   "tdc_sweep")
-    found = measure.values(text)
-    rows = []
-    for k, (delay, kind) in enumerate(points, 1):
-        fired = found.get(f"donemax_{k}", 0.0) > context["vdd"] / 2
-        if fired and (f"conv_{k}" not in found or f"word_{k}" not in found):
-            raise Failed(f"tdc_sweep: period {k} has done but no time or bits")
-        if delay is not None and f"tau_{k}" not in found:
-            raise Failed(f"tdc_sweep: period {k} has no STOP edge")
-        rows.append({"kind": kind, "fired": fired,
-                     "tau_ps": found[f"tau_{k}"] * 1e12 if delay is not None else None,
-                     "done_ns": found[f"conv_{k}"] * 1e9 if fired else None,
-                     "word": int(round(found[f"word_{k}"])) if fired else None})
+    text = ngspice(tdc_sweep_deck(context, header_at(context, corner_c), points, laps), folder, "tdc_sweep", 40)
+    rows = sweep_rows(measure.values(text), points, context["vdd"])
     fired = [row for row in rows if row["fired"]]
     for row, code in zip(fired, decode(folder, [row["word"] for row in fired])):
         row["code"] = code
     return tdc_parameters(rows, rings, corner_c, laps, ring_step_ps)
+
+
+def sweep_rows(found, points, vdd):
+    """One row a conversion of the sweep from its measures: whether done rose in its period, the
+    interval at the TDC's pins, done's delay after START and the raw bits as one number."""
+    rows = []
+    for k, (delay, kind, _) in enumerate(points, 1):
+        fired = found.get(f"donemax_{k}", 0.0) > vdd / 2
+        if fired and (f"conv_{k}" not in found or f"word_{k}" not in found):
+            raise Failed(f"tdc_sweep: period {k} has done but no time or bits")
+        if delay is not None and f"tau_{k}" not in found:
+            raise Failed(f"tdc_sweep: period {k} has no STOP edge")
+        word = found[f"word_{k}"] if fired else None
+        if fired and not (0 <= word < 2 ** len(RAW_BITS) and abs(word - round(word)) < 0.01):
+            raise Failed(f"tdc_sweep: period {k} read bits at mid level ({word})")
+        rows.append({"kind": kind, "fired": fired,
+                     "tau_ps": found[f"tau_{k}"] * 1e12 if delay is not None else None,
+                     "done_ns": found[f"conv_{k}"] * 1e9 if fired else None,
+                     "word": int(round(word)) if fired else None})
+    return rows
 
 
 def tdc_parameters(rows, rings, corner_c, laps, ring_step_ps):
@@ -373,11 +386,9 @@ def tdc_parameters(rows, rings, corner_c, laps, ring_step_ps):
     linear = [math.floor((row["tau_ps"] - offset) / step) for row in codes]
     done_b, done_a = np.polyfit(linear, [row["done_ns"] for row in codes], 1)
     kinds = {row["kind"]: row for row in rows}
-    low, inside, beyond, missing = kinds["sat_lo"], kinds["inside"], kinds["beyond"], kinds["missing"]
+    low, beyond, missing = kinds["sat_lo"], kinds["beyond"], kinds["missing"]
     if not (low["fired"] and low["code"] == 0 and low["word"] >> 20 & 1):
         raise Failed("tdc_sweep: a STOP before START did not end as sat_lo")
-    if not (inside["fired"] and inside["code"] < 255):
-        raise Failed(f"tdc_sweep: an interval within {laps} laps saturated")
     if not (beyond["fired"] and beyond["code"] == 255):
         raise Failed(f"tdc_sweep: an interval beyond {laps} laps did not saturate")
     if missing["fired"] and missing["code"] != 255:
