@@ -197,12 +197,15 @@ def code_lines(band, fine):
     return lines
 
 
-def dco_lines(suffix=""):
+def dco_lines(suffix="", loads=True):
     """The DCO loaded as in the loop: div4 (into cml2cmos) and the driver into 100 ohm, with the
     loop's wire estimates. div678 is left out: it sits two stages past the DCO."""
     x = suffix
-    return [f"xbias{x} vdd 0 ibdco{x} ibdiv{x} ibc2c{x} ibdrv{x} bias",
-            f"xdco{x} vcc 0 ibdco{x} u0 u1 u2 u3 u4 u5 u6 u7 u8 u9 s0 s1 s2 s3 s4 s5 s6 outp{x} outn{x} dco",
+    lines = [f"xbias{x} vdd 0 ibdco{x} ibdiv{x} ibc2c{x} ibdrv{x} bias",
+             f"xdco{x} vcc 0 ibdco{x} u0 u1 u2 u3 u4 u5 u6 u7 u8 u9 s0 s1 s2 s3 s4 s5 s6 outp{x} outn{x} dco"]
+    if not loads:
+        return lines
+    return lines + [
             f"xwdp{x} outp{x} 0 cparasitic C=12f", f"xwdn{x} outn{x} 0 cparasitic C=12f",
             f"xdiv{x} vcc 0 ibdiv{x} outp{x} outn{x} qp{x} qn{x} div4",
             f"xw4p{x} qp{x} 0 cparasitic C=8f", f"xw4n{x} qn{x} 0 cparasitic C=8f",
@@ -218,10 +221,10 @@ def frequency_deck(context, band, fine):
         f"* noise budget: dco frequency at band {band} fine {fine}", includes(context),
         "vdd vdd 0 {vdd}", "vcc vcc 0 {vcc}", *code_lines(band, fine), *dco_lines(),
         # within 0.1% of the settled frequency after 1.5 ns, enough to choose a code
-        ".control", f"tran {STEP:.3g} 3.5n 0 {STEP:.3g}",
+        ".control", f"tran {STEP:.3g} 4.5n 0 {STEP:.3g}",
         "meas tran t1 when v(outp)=v(outn) rise=1 td=1.5n",
-        "meas tran t2 when v(outp)=v(outn) rise=4 td=1.5n",
-        "let f = 3/(t2-t1)", "echo \"dco_f = $&f\"", ".endc", ".end", ""])
+        "meas tran t2 when v(outp)=v(outn) rise=3 td=1.5n",
+        "let f = 2/(t2-t1)", "echo \"dco_f = $&f\"", ".endc", ".end", ""])
 
 
 def dco_frequency(context, band, fine, name):
@@ -435,13 +438,16 @@ def isf_by_node(stages, plan, shifts, phases, at):
 # dco: device noise at the cycle's bias points
 
 def noise_deck(context, band, fine, k, bias, weights, mean_weights):
-    """The loaded DCO with its ring nodes held at bias point k. The hold sources' currents are
-    what the devices push into the nodes; y sums them weighted by the ISF at that point, z by the
-    ISF's means over the cycle (for flicker, which changes slowly against a cycle)."""
+    """The DCO with its ring nodes held at bias point k. The hold sources' currents are what its
+    devices push into the nodes; y sums them weighted by the ISF at that point, z by the ISF's
+    means over the cycle (for flicker, which changes slowly against a cycle). The loads are left
+    out: the holds cut them off from the ring, and with div4, cml2cmos and the driver all on
+    held inputs the operating point was not found at every bias point (doc/failures.md); the
+    driver's base current noise into outp and outn is the part this leaves out."""
     lines = [f"* noise budget: dco device noise at bias point {k}, band {band} fine {fine}",
              includes(context), "vdd vdd 0 {vdd}", "vcc vcc 0 {vcc}", *code_lines(band, fine),
              # .noise wants an input source; this one drives nothing
-             "vnoise_in noise_in 0 dc 0 ac 1", "rnoise_in noise_in 0 1k", *dco_lines()]
+             "vnoise_in noise_in 0 dc 0 ac 1", "rnoise_in noise_in 0 1k", *dco_lines(loads=False)]
     previous_y = previous_z = "0"
     for index, node in enumerate(sorted(bias)):
         lines.append(f"vh_{node} {node_path(node)} 0 dc {bias[node]:.6f}")
@@ -637,17 +643,18 @@ def ring_deck(context, ports, slow, fast):
                   f"noise v({path(chain[3])}) vhold_{ring} dec 4 {BAND_LOW:g} 1t",
                   f"wrdata ring_noise_{ring}.txt noise1.inoise_spectrum", "destroy all"]
     lines += ["alter rhold_slow = 1e12", "alter rhold_fast = 1e12", f"alter vrun dc = {vdd:.4f}",
-              "tran 4p 5n 0 4p uic"]
+              "tran 4p 6.5n 0 4p uic"]
     low, high = 0.2 * vdd, 0.8 * vdd
     for ring, chain in (("slow", slow), ("fast", fast)):
         tap = path(chain[2])
-        # each 80% point is taken after its own 20% point, so both belong to one edge
-        lines += [f"meas tran {ring}_r20 when v({tap})={low:.4f} rise=2",
+        # the start from zero leaves short first periods: everything is read after 1.5 ns, and
+        # each 80% point after its own 20% point, so both belong to one edge
+        lines += [f"meas tran {ring}_r20 when v({tap})={low:.4f} rise=1 td=1.5n",
                   f"meas tran {ring}_r80 when v({tap})={high:.4f} rise=1 td=$&{ring}_r20",
-                  f"meas tran {ring}_f80 when v({tap})={high:.4f} fall=2",
+                  f"meas tran {ring}_f80 when v({tap})={high:.4f} fall=1 td=1.5n",
                   f"meas tran {ring}_f20 when v({tap})={low:.4f} fall=1 td=$&{ring}_f80",
-                  f"meas tran {ring}_a when v({tap})={vdd / 2:.4f} rise=2",
-                  f"meas tran {ring}_b when v({tap})={vdd / 2:.4f} rise=4"]
+                  f"meas tran {ring}_a when v({tap})={vdd / 2:.4f} rise=1 td=1.5n",
+                  f"meas tran {ring}_b when v({tap})={vdd / 2:.4f} rise=3 td=1.5n"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -789,7 +796,8 @@ def cml2cmos_deck(context, nodes, slope, swing):
                   f"wrdata c2c_noise_{node}.txt noise1.onoise_spectrum", "destroy all"]
     lines += [f"tran 2p {0.3e-9 + 4 * period:.4e} 0 2p"]
     for node in nodes:
-        lines += [f"meas tran cross_{node} when v({path[node]})=$level_{node} cross=3",
+        # the first crossing after the first input edges, so it is an edge and not the start
+        lines += [f"meas tran cross_{node} when v({path[node]})=$level_{node} cross=1 td=1n",
                   f"let before_{node} = cross_{node} - 2p", f"let after_{node} = cross_{node} + 2p",
                   f"meas tran va_{node} find v({path[node]}) at=$&before_{node}",
                   f"meas tran vb_{node} find v({path[node]}) at=$&after_{node}",
@@ -799,22 +807,22 @@ def cml2cmos_deck(context, nodes, slope, swing):
     return "\n".join(lines)
 
 
-def most_gain(gains, levels, vdd):
-    """Of the nodes whose balanced level lies in the middle third of vdd (still linear there), the
-    one of most gain, which must have some (2 or more)."""
-    linear = {node: gain for node, gain in gains.items() if vdd / 3 <= levels.get(node, -1.0) <= 2 * vdd / 3}
+def first_gain(gains, levels, vdd):
+    """The first node that amplifies: of the nodes whose balanced level lies in the middle third of
+    vdd (still linear there) and whose gain is 2 or more, the one of least gain. A later node's
+    noise is amplified by its small-signal gain while its edge is limited by slewing, which
+    would overstate the jitter (a factor of 5 at the fast corner)."""
+    linear = {node: gain for node, gain in gains.items()
+              if vdd / 3 <= levels.get(node, -1.0) <= 2 * vdd / 3 and gain >= 2}
     if not linear:
-        raise Failed(f"c2c_noise: no node of cml2cmos sits in its linear range ({levels})")
-    node = max(sorted(linear), key=lambda name: linear[name])
-    if linear[node] < 2:
-        raise Failed(f"c2c_noise: no node of cml2cmos has gain at its balanced point ({gains})")
-    return node
+        raise Failed(f"c2c_noise: no node of cml2cmos amplifies in its linear range ({gains}, {levels})")
+    return min(sorted(linear), key=lambda name: linear[name])
 
 
 def cml2cmos_jitter(context, slope, swing):
-    """Edge jitter of cml2cmos: the voltage noise of its node of most gain (the first one past its
-    input pair that is still linear at the balanced point), over the edge's own bandwidth, divided
-    by that node's slope where it crosses its balanced level."""
+    """Edge jitter of cml2cmos: the voltage noise of its first amplifying node that is still linear
+    at the balanced point, over the edge's own bandwidth, divided by that node's slope where it
+    crosses its balanced level."""
     if not slope or not swing or slope <= 0 or swing <= 0:
         raise Failed("the divider's input edge (div4's differential output) was not measured")
     ports, body = subcircuit(pathlib.Path(context["netlist"]).read_text(), "cml2cmos")
@@ -829,7 +837,7 @@ def cml2cmos_jitter(context, slope, swing):
             gains[node] = float(match.group(1))
         if f"level_{node}" in found:
             levels[node] = found[f"level_{node}"]
-    node = most_gain(gains, levels, context["vdd"])
+    node = first_gain(gains, levels, context["vdd"])
     before, after, top, bottom = need(found, [f"va_{node}", f"vb_{node}", f"top_{node}", f"bottom_{node}"], "c2c_noise")
     node_slope = abs(after - before) / 4e-12
     if not node_slope > 0 or not top > bottom:

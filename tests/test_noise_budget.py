@@ -167,14 +167,15 @@ class Edges(unittest.TestCase):
         self.assertEqual(nb.worst(2e-15, 3e-15), 3e-15)
         self.assertEqual(nb.worst(3e-15, 2e-15), 3e-15)
 
-    def test_the_linear_node_of_most_gain_in_either_order(self):
-        levels = {"slew": 0.55, "mirror": 0.54, "square": 1.12}
-        self.assertEqual(nb.most_gain({"slew": 4.0, "mirror": 2.5, "square": 7.0}, levels, 1.2), "slew")
-        self.assertEqual(nb.most_gain({"square": 7.0, "mirror": 4.5, "slew": 2.5}, levels, 1.2), "mirror")
+    def test_the_first_amplifying_node_in_either_order(self):
+        levels = {"slew": 0.55, "mirror": 0.54, "square": 0.45, "out": 1.2}
+        gains = {"mirror": 1.0, "slew": 4.3, "square": 30.0, "out": 50.0}
+        self.assertEqual(nb.first_gain(gains, levels, 1.2), "slew")
+        self.assertEqual(nb.first_gain(dict(reversed(list(gains.items()))), levels, 1.2), "slew")
+        # a node out of the middle third is not linear, whatever its gain
+        self.assertEqual(nb.first_gain({"slew": 4.3, "square": 3.0}, dict(levels, square=1.1), 1.2), "slew")
         with self.assertRaises(nb.Failed):
-            nb.most_gain({"slew": 1.5, "square": 7.0}, levels, 1.2)
-        with self.assertRaises(nb.Failed):
-            nb.most_gain({"square": 7.0}, levels, 1.2)
+            nb.first_gain({"mirror": 1.0, "out": 50.0}, levels, 1.2)
 
 
 class Loop(unittest.TestCase):

@@ -246,9 +246,49 @@ slow -40 and 125 C and fast -40 and 125 C, and the worst div4 device 0.96 to 1.0
 among the five worst. The divider bench still counts without a miss with it, at every corner
 and temperature.
 
+## Noise budget: kick shifts lost in the measures' rounding
+The first kick run read every output crossing from its own measure. ngspice keeps a measure's
+result to seven digits, 10 fs of an absolute time near 40 ns, as large as the smaller kick
+shifts, and the quiet periods scattered by ±15 fs. The crossings are now read as the first one
+and then period by period, each to 0.1 fs.
+
+## Noise budget: kick shifts biased by the settling bias network
+The DCO's period fell by 40 fs over the first 75 ns of the kick run while its bias network
+settled, and a fit with one constant period moved the early kicks' shifts by up to 200 fs. The
+fit now carries a cubic drift in the crossing's index, and the first kick comes 3 ns in.
+
+## Noise budget: a free-running TDC ring held through 1 ohm
+Holding one node of a free-running TDC ring through 1 ohm left the ring at its metastable
+point: the loop gain around the ring made the node's own drive far stiffer than the hold, and
+stage 3's gain from the hold came out 0.005. The rings are now stopped (start stages off) while
+a node is held and swept, and started again for the transient.
+
+## Noise budget: ring-node noise read far above the pole
+Reading a ring node's noise as S_v (2 pi f)^2 at 1 THz assumed a node driven by a noise current
+into its capacitance alone. tdc_core's stages drive their node through a resistor, whose thermal
+noise sits on the node at every frequency, so the density stopped falling (it only halved from
+100 GHz to 1 THz) and no asymptote could be read. Each stage is now referred to its input and
+divided by its input's slope over the edge's bandwidth.
+
+## Noise budget: cml2cmos gain read below its coupling corner, then at the wrong node
+cml2cmos's inputs are AC coupled with a corner near 100 MHz, so its gains read at 1 MHz were all
+under 0.2 and no node qualified. The gains are now read at 1 GHz. Taking then the node of most
+gain among those still linear picked square at the fast corner (gain 30), whose small-signal
+noise is amplified thirty times while its edge is limited by slewing, and its crossing was read
+at the start of the run: 111 ps. The first amplifying node (slew, gain 2.6 there) is now taken,
+and its crossing read on an edge after 1 ns: 0.22 ps with the typical corner's input edge.
+
 ## Divider bench operating point lost at the slow corner and 27 C
 The highest-code operating point failed at the slow corner and 27 C (dynamic and true gmin
 stepping and source stepping all failed, at an npn of the DCO), with div4's bleeds and without
 them, while -40 and 125 C converged. `.option rshunt=1e12`, 1 tohm from every node to vss
 (at most 1.3 pA), lets it converge; `.option klu` did too, but it lost the slow -40 C point
 before. The bench carries the rshunt option.
+
+## Noise budget: no operating point with every load on held inputs
+With the DCO's ring nodes held at one bias point of the cycle and div4, cml2cmos and the driver
+all hanging on the held outputs, ngspice found no operating point (gmin and source stepping and
+the transient start all failed; typical corner, bias point 5, after the DCO's clamp and div4's
+bleeds came in), though any two of the three loads converged. The noise decks now hold the DCO
+alone: the holds cut the loads off from the ring, and the driver's base current noise is the
+part left out. The kick run keeps every load.
