@@ -12,9 +12,10 @@ class Garbled(Exception):
 # block simulations
 
 def values(text):
-    """Every `name = number` line of an ngspice log, by lower-case name."""
+    """Every `name = number` line of an ngspice log, by lower-case name; words after the number
+    (a measure's trig, targ or at) are left."""
     found = {}
-    for name, value in re.findall(r"(?m)^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$", text):
+    for name, value in re.findall(r"(?m)^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)(?=\s|$)", text):
         try:
             found[name.lower()] = float(value)
         except ValueError:
@@ -131,19 +132,23 @@ def cell_weight(f_band, f_sub_full, f_next_band, sub_full=127):
 
 def fit_tdc(intervals_ps, codes):
     """Step, offset and the integer INL per code from conversions at known intervals: the
-    least-squares line code = (interval - offset) / step - 1/2, and each code's difference from
-    the code of that line (floor)."""
+    least-squares line code = (interval - offset) / step - 1/2, fitted again without the codes more
+    than two off it (a lap miscounted), and each code's difference from the code of that line
+    (floor), for the codes from 0 up."""
     tau = np.asarray(intervals_ps, float)
     code = np.asarray(codes, float)
     if len(tau) < 3 or len(set(code)) < 2:
         raise Garbled("the TDC sweep has fewer than three conversions or a single code")
     slope, intercept = np.polyfit(tau, code, 1)
+    kept = np.abs(code - (slope * tau + intercept)) <= 2.0
+    if np.sum(kept) >= 3 and len(set(code[kept])) >= 2:
+        slope, intercept = np.polyfit(tau[kept], code[kept], 1)
     if slope <= 0:
         raise Garbled("the TDC code does not rise with the interval")
     step = 1.0 / slope
     offset = -(intercept + 0.5) * step
     linear = np.floor((tau - offset) / step).astype(int)
-    inl = {int(k): int(c) - int(k) for k, c in zip(linear, code)}
+    inl = {int(k): int(c) - int(k) for k, c in zip(linear, code) if k >= 0}
     return step, offset, inl
 
 

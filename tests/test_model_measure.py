@@ -34,8 +34,9 @@ class Crossings(unittest.TestCase):
 
 class Tables(unittest.TestCase):
     def test_values(self):
-        found = measure.values("dco_f_0 = 2.5e9\nnoise\n  t_slow = 8.4e-10\n")
-        self.assertEqual(found, {"dco_f_0": 2.5e9, "t_slow": 8.4e-10})
+        found = measure.values("dco_f_0 = 2.5e9\nnoise\n  t_slow = 8.4e-10\n"
+                               "tau_1               =  3.741982e-11 targ=  9.16e-09 trig=  9.12e-09\n")
+        self.assertEqual(found, {"dco_f_0": 2.5e9, "t_slow": 8.4e-10, "tau_1": 3.741982e-11})
 
     def test_table(self):
         text = "0 1 0 5\n1e-12 2 1e-12 6\n2e-12 3 2e-12 7\n"
@@ -115,6 +116,16 @@ class TdcFit(unittest.TestCase):
         self.assertAlmostEqual(found_offset, offset, delta=1.0)
         self.assertEqual(inl[40], 1)
         self.assertEqual(sum(abs(value) for key, value in inl.items() if key != 40), 0)
+
+    def test_a_miscounted_lap_leaves_the_line(self):
+        step, offset = 14.0, 40.0
+        tau = offset + (np.array([1, 26, 27, 28, 29, 30, 61]) + 0.5) * step
+        codes = np.floor((tau - offset) / step).astype(int)
+        codes[2] += 13
+        found_step, found_offset, inl = measure.fit_tdc(tau, codes)
+        self.assertAlmostEqual(found_step, step, delta=0.05)
+        self.assertEqual(inl[27], 13)
+        self.assertEqual(inl[28], 0)
 
     def test_falling_codes_fail(self):
         with self.assertRaises(measure.Garbled):
