@@ -43,3 +43,17 @@ bias bench, `signoff sim`, 2026-12-21.
 Every row holds. The start-up PMOS (0.3 um by 30 um, gate at vss) draws its channel charge from
 the start node while vdd rises, so that node falls to about -0.2 V during a 10 ns ramp and the
 device sees vdd plus that dip. It stays 10 mV under 1.32 V with fast devices at -40 C.
+
+## divider
+
+divider bench (DCO, div4, cml2cmos and div678 together), `signoff sim benches/crossings.toml`,
+2026-12-21, one temperature a corner.
+
+| corner | miscounts | delay, lowest / highest code | DCO | voltage stress | div678 power |
+|---|---|---|---|---|---|
+| slow_cold, -40 C | 0 | 1.205 / 1.241 ns | 1.58 / 3.62 GHz | 1.2006 V (counter, stage 1 of flop 2) | 0.036 / 0.063 mW |
+| fast_hot_low, 125 C | 0 | 0.657 / 0.682 ns | 2.15 / 5.01 GHz | 1.1848 V (counter, flop 1 dummy) | 0.052 / 0.093 mW |
+
+Both rows hold, div stays high for at least 3.3 ns and the converter's duty is 46.9 to 49.6%.
+slow_rc_fast and fast_rc_slow are not run yet; fast_rc_slow, with the fast corner's supplies at
+-40 C, is the one nearest the counter's 1.3143 V at the fast corner.
