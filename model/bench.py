@@ -422,7 +422,8 @@ def build(folder):
     sources += [str(ROOT / "model" / name) for name in MODEL_SOURCES]
     objects = folder / "verilated"
     arguments = ["verilator", "--binary", "--timing", "--timescale", "1ns/1fs", "--top-module", "model_harness",
-                 "-Wno-ZERODLY", "-Wno-DECLFILENAME", "-Wno-UNUSEDSIGNAL", "-Wno-MULTIDRIVEN",
+                 # lint is the logic's own check (make lint); its warnings stay in the log here
+                 "-Wno-fatal", "-Wno-ZERODLY",
                  "-Mdir", str(objects), "-o", "model", *sources]
     done = subprocess.run(arguments, capture_output=True, text=True, env=dict(os.environ, TMPDIR="/tmp"))
     (folder / "verilator.log").write_text(done.stdout + done.stderr)
@@ -581,7 +582,10 @@ def noise_estimate(context):
     import noise_budget  # noqa: E402
     folder = context["folder"] / "noise"
     folder.mkdir(exist_ok=True)
-    estimate = noise_budget.estimate(dict(context, folder=folder))
+    try:
+        estimate = noise_budget.estimate(dict(context, folder=folder))
+    except (noise_budget.Failed, OSError) as error:
+        raise Failed(f"the noise budget failed: {error}") from None
     missing = [key for key in NOISE_KEYS if key not in estimate or not math.isfinite(float(estimate[key]))]
     if missing:
         raise Failed(f"the noise budget gave no finite {missing[0]}")
@@ -816,8 +820,6 @@ def main(argv=None):
             figures, missing = loop_rows(context, parameters), {}
         for name, value in figures.items():
             print(f"{name} = {value:.6g}")
-        for name, reason in missing.items():
-            print(f"model: {name} not made: {reason}", file=sys.stderr)
         if args.bench == "model":
             print("model: jitter_ps is an estimate from the device-noise estimates of model/noise_budget.py, "
                   "injected as seeded sequences; jitter_det_ps is the noiseless run's", file=sys.stderr)
@@ -825,7 +827,10 @@ def main(argv=None):
         print(f"model: {error}", file=sys.stderr)
         return 1
     print(f"model_minutes = {(time.monotonic() - start) / 60:.2f}")
-    return 0
+    # a simulation that failed fails the bench, after the figures that were made
+    for name, reason in missing.items():
+        print(f"model: {name} not made: {reason}", file=sys.stderr)
+    return 1 if missing else 0
 
 
 if __name__ == "__main__":
