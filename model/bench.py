@@ -40,6 +40,10 @@ class Failed(Exception):
     pass
 
 
+class NoLock(Exception):
+    """The model did not lock, or lost lock, where a figure needs it: a result, not a failed run."""
+
+
 # ngspice
 
 def ngspice(deck, folder, name, minutes=20):
@@ -451,7 +455,8 @@ def run(context, name, environment, release=2, writes=(), polls=(), grid=False, 
 # runs from a cold start: the sequencer calibrates and locks the loop with no register access
 
 RELEASE = 2
-LOCK_WAIT = 6000                       # 60 us: lock comes within it or the run fails
+LOCK_WAIT = 6000                       # 60 us: lock comes within it or the figures that need it are not made
+LOCK_RUN = 8000                        # a lock row's run, 80 us
 SETTLE = 1000
 
 
@@ -465,23 +470,26 @@ def require_lock(rows, name, start_k=RELEASE, by_k=RELEASE + LOCK_WAIT):
     window = (rows["k"] >= start_k) & (rows["k"] < by_k)
     lock = rows["lock"][window]
     if len(lock) == 0 or lock[-1] != 1:
-        raise Failed(f"{name}: no lock within {(by_k - start_k) / 100:.0f} us")
+        raise NoLock(f"{name}: no lock within {(by_k - start_k) / 100:.0f} us")
     low = np.nonzero(lock == 0)[0]
     return int(rows["k"][window][low[-1] + 1 if len(low) else 0])
 
 
 def lock_rows(context):
-    """Lock time from reset release at each rate, at the corner's temperature."""
-    figures = {}
+    """Lock time from reset release at each rate, at the corner's temperature; where the model
+    does not lock, the run's length, a bound that the row fails."""
+    figures, notes = {}, []
     for modulus in RATES:
         name = f"lock_n{modulus}"
-        rows = measure.periods(run(context, name, stimulus.Environment(RELEASE + LOCK_WAIT + 500, context["temp"]),
-                                   RELEASE, rate_writes(modulus)))
+        periods = RELEASE + LOCK_RUN
+        rows = measure.periods(run(context, name, stimulus.Environment(periods, context["temp"]), RELEASE,
+                                   rate_writes(modulus)))
         lock_us = measure.lock_time_us(rows, RELEASE)
         if lock_us is None:
-            raise Failed(f"{name}: no lock at the end of the run")
+            lock_us = LOCK_RUN / 100.0
+            notes.append(f"{name}: no lock within the run's {lock_us:.0f} us, printed as {lock_us:.0f}")
         figures[f"lock_us_n{modulus}"] = lock_us
-    return figures
+    return figures, notes
 
 
 RELOCK_SLOT = 7000                     # 70 us a rate change
@@ -490,7 +498,7 @@ RELOCK_CYCLE = (24, 28, 32, 28, 24, 32)  # from 32: every ordered pair of rates 
 
 def relock_row(context):
     """Worst re-lock time over rate changes: each from its write to the lock that holds to the
-    next change."""
+    next change; where the model does not lock, the slot's length, a bound that the row fails."""
     first = RELEASE + LOCK_WAIT
     writes = [(first + index * RELOCK_SLOT, stimulus.CONTROL, stimulus.control(RATES[modulus], 1))
               for index, modulus in enumerate(RELOCK_CYCLE)]
@@ -500,15 +508,17 @@ def relock_row(context):
     written = [k for k, address, _ in log["writes"] if address == stimulus.CONTROL]
     if len(written) != len(RELOCK_CYCLE):
         raise Failed(f"relock: {len(written)} rate writes made, not {len(RELOCK_CYCLE)}")
-    times = []
+    times, notes = [], []
     for index, k in enumerate(written):
         end = written[index + 1] if index + 1 < len(written) else periods
         window = {key: value[(rows["k"] >= k) & (rows["k"] < end)] for key, value in rows.items()}
         relock_us = measure.lock_time_us(window, k)
         if relock_us is None:
-            raise Failed(f"relock: no lock after the change to {RELOCK_CYCLE[index] * 100} MHz")
+            relock_us = (end - k) / 100.0
+            notes.append(f"relock: no lock within {relock_us:.0f} us of the change to "
+                         f"{RELOCK_CYCLE[index] * 100} MHz, printed as {relock_us:.0f}")
         times.append(relock_us)
-    return max(times), times
+    return max(times), times, notes
 
 
 # bandwidth and peaking: reference phase modulation swept, after a cold start at 3.2 GHz
@@ -555,7 +565,7 @@ def transfer_rows(context, bandwidth_mhz):
     grid = log["grid"]
     delay = measure.output_delay_ps(grid[grid[:, 0] >= first])
     if len(delay) != start - first or not np.all(rows["lock"][rows["k"] >= first] == 1):
-        raise Failed(f"{name}: the loop was not locked through the tones")
+        raise NoLock(f"{name}: the loop was not locked through the tones")
     frequencies, gains = [], []
     for (cycles, window), begin in zip(sweep, starts):
         place = begin - first + TONE_SETTLE
@@ -609,7 +619,7 @@ def jitter_run(context, noise, name):
     rows = measure.periods(log)
     require_lock(rows, name)
     if not np.all(rows["lock"][rows["k"] >= first] == 1):
-        raise Failed(f"{name}: the loop was not locked through the jitter run")
+        raise NoLock(f"{name}: the loop was not locked through the jitter run")
     grid = log["grid"]
     delay = measure.output_delay_ps(grid[grid[:, 0] >= first])
     return measure.integrated_jitter_ps(delay, F_REF, 10e3, 50e6, JITTER_SEGMENT)
@@ -639,11 +649,16 @@ def ramp_rate(context, parameters):
         name = f"ramp_start_n{modulus}"
         environment = stimulus.Environment(RELEASE + LOCK_WAIT + SETTLE, COLD_C)
         log = run(context, name, environment, RELEASE, rate_writes(modulus), polls=[(stimulus.FINE, 500)])
-        require_lock(measure.periods(log), name)
+        try:
+            require_lock(measure.periods(log), name)
+        except NoLock:
+            continue
         fine = [data & 0xFFFFFF for _, address, data in log["reads"] if address == stimulus.FINE][-1] / 65536
         drift = ramp_drift_lsb(parameters, modulus)
         margin = fine + drift - 223 if drift > 0 else 32 - (fine + drift)
         choices.append((margin, modulus, fine, drift))
+    if not choices:
+        raise NoLock("ramp: no rate locks at -40 C")
     return max(choices)
 
 
@@ -769,23 +784,35 @@ def parameters_at_corner(context):
 
 
 def model_rows(context, parameters):
-    """Every model row, and the reasons for any that can't be made."""
-    figures, missing = {}, {}
-    figures.update(lock_rows(context))
-    figures["relock_us"], _ = relock_row(context)
+    """Every model row that can be made; notes on figures that are bounds; the reasons for the
+    figures that can't be made (no lock), and for those whose simulation failed."""
+    figures, notes, unmade, failed = {}, [], {}, {}
+    lock, lock_notes = lock_rows(context)
+    figures.update(lock)
+    figures["relock_us"], _, relock_notes = relock_row(context)
+    notes += lock_notes + relock_notes
     for bandwidth_mhz in (1, 2, 4):
-        corner, peak, _ = transfer_rows(context, bandwidth_mhz)
-        figures[f"bw_{bandwidth_mhz}mhz"] = corner
-        figures[f"peaking_{bandwidth_mhz}mhz_db"] = peak
-    figures.update(ramp_rows(context, parameters))
-    figures["jitter_det_ps"] = jitter_run(context, None, "jitter_noiseless")
+        try:
+            corner, peak, _ = transfer_rows(context, bandwidth_mhz)
+        except NoLock as error:
+            unmade[f"bw_{bandwidth_mhz}mhz"] = unmade[f"peaking_{bandwidth_mhz}mhz_db"] = str(error)
+        else:
+            figures[f"bw_{bandwidth_mhz}mhz"] = corner
+            figures[f"peaking_{bandwidth_mhz}mhz_db"] = peak
     try:
+        figures.update(ramp_rows(context, parameters))
+    except NoLock as error:
+        for name in ("ramp_lol", "ramp_phase_ps", "ramp_band_moves"):
+            unmade[name] = str(error)
+    try:
+        figures["jitter_det_ps"] = jitter_run(context, None, "jitter_noiseless")
         noise = noise_estimate(context)
-    except Failed as error:
-        missing["jitter_ps"] = str(error)
-    else:
         figures["jitter_ps"] = jitter_run(context, noise, "jitter")
-    return figures, missing
+    except NoLock as error:
+        unmade["jitter_ps"] = str(error)
+    except Failed as error:
+        failed["jitter_ps"] = str(error)
+    return figures, notes, unmade, failed
 
 
 def print_block_figures(parameters):
@@ -809,28 +836,33 @@ def main(argv=None):
     parser.add_argument("bench", choices=("model", "loop"))
     args = parser.parse_args(argv)
     start = time.monotonic()
+    notes, unmade, failed = [], {}, {}
     try:
         context = context_from_environment()
         parameters = parameters_at_corner(context)
         print_block_figures(parameters)
         context["model"] = build(context["folder"])
         if args.bench == "model":
-            figures, missing = model_rows(context, parameters)
+            figures, notes, unmade, failed = model_rows(context, parameters)
         else:
-            figures, missing = loop_rows(context, parameters), {}
+            figures = loop_rows(context, parameters)
         for name, value in figures.items():
             print(f"{name} = {value:.6g}")
         if args.bench == "model":
             print("model: jitter_ps is an estimate from the device-noise estimates of model/noise_budget.py, "
                   "injected as seeded sequences; jitter_det_ps is the noiseless run's", file=sys.stderr)
-    except (Failed, measure.Garbled, OSError) as error:
+    except (Failed, NoLock, measure.Garbled, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
     print(f"model_minutes = {(time.monotonic() - start) / 60:.2f}")
-    # a simulation that failed fails the bench, after the figures that were made
-    for name, reason in missing.items():
+    for note in notes:
+        print(f"model: {note}", file=sys.stderr)
+    for name, reason in unmade.items():
         print(f"model: {name} not made: {reason}", file=sys.stderr)
-    return 1 if missing else 0
+    # a simulation that failed fails the bench, after the figures that were made
+    for name, reason in failed.items():
+        print(f"model: {name} not made, its simulation failed: {reason}", file=sys.stderr)
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":

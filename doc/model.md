@@ -91,12 +91,16 @@ the loop comparison, which starts from the transistor run's preset codes with th
 
 | row | run |
 |---|---|
-| lock_us_n24, n28, n32 | cold start at each rate (the rate written in the bias wait); time from reset release to the lock that holds to the end |
-| relock_us | cold start at 3.2 GHz, then 24, 28, 32, 28, 24 and 32 written every 70 µs: each ordered pair of rates once; the worst time from a write to the lock that holds until the next |
+| lock_us_n24, n28, n32 | cold start at each rate (the rate written in the bias wait), 80 µs; time from reset release to the lock that holds to the end, or 80 where it does not lock |
+| relock_us | cold start at 3.2 GHz, then 24, 28, 32, 28, 24 and 32 written every 70 µs: each ordered pair of rates once; the worst time from a write to the lock that holds until the next, or 70 where it does not lock |
 | bw_1mhz, 2mhz, 4mhz; peaking_* | cold start at 3.2 GHz, the setting written with STEP_TRACK off, then the reference edges modulated by 100 ps sine tones from 1% to 5 times the setting (whole cycles, 2000 periods or more each, 1000 periods to settle); the DCO's phase against the tone gives the jitter transfer; −3 dB by log-linear interpolation, peak the largest gain |
 | ramp_lol, ramp_phase_ps, ramp_band_moves | cold start at −40 C, then 2 ms to 125 C in steps of 8 mC, at the rate whose locked fine code lies nearest the rail that the ramp drives it to; loss-of-lock events, the largest DIV less REF from its mean over the 1000 periods before the ramp, changes of the BAND register read every 64 periods |
 | jitter_ps | cold start at 3.2 GHz with every noise sequence from reset; 65536 periods in lock; the DCO's time error at each mid-period, Welch's average of 16384-point segments, integrated from 10 kHz to 50 MHz |
 | jitter_det_ps | the same run with no noise |
+
+A run that needs lock (bandwidth, ramp, jitter) and does not lock within 60 µs makes no figure,
+and the bench says so; its rows fail as not measured. A simulation that fails (ngspice, the noise
+budget, a model's assertion) fails the bench after the figures that were made.
 
 The time error of the DCO is (N f_ref t − φ(t)) / (N f_ref), sampled at the REF rate, so noise
 above 50 MHz folds into the band, which makes the figure an upper estimate.
