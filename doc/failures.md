@@ -292,3 +292,27 @@ the transient start all failed; typical corner, bias point 5, after the DCO's cl
 bleeds came in), though any two of the three loads converged. The noise decks now hold the DCO
 alone: the holds cut the loads off from the ring, and the driver's base current noise is the
 part left out. The kick run keeps every load.
+
+## Model divider dropped its edges in Verilator
+The divider model scheduled DIV with intra-assignment delays inside a fork that a change of the
+DCO's frequency disabled. Verilator runs such a delayed assignment as a child process, and
+`disable fork` killed it, so no DIV edge ever came out (Icarus kept them). The wait is now
+restarted by a change of the DCO and only counts; the edges go through a queue that a process of
+their own drives.
+
+## Model TDC lost its STOP edges to a race
+The TDC model's conversion waited on STOP's edge and then read its time from another always
+block, which Verilator ran after it, so every conversion read an old STOP and ended saturated.
+The time is now taken where the edge is awaited.
+
+## Model TDC decks never finished a conversion
+The TDC's operating point is not unique: from it the self-reset stayed latched, done never rose
+and the rings ran for the whole deck, 80 s a conversion. The decks now hold cal high for the
+first 1.5 ns, which clears the TDC, as the tdc bench does.
+
+## Jitter transfer above 0 dB at low frequency
+With 40 ps reference tones the model's transfer read 0.7 dB at 20 kHz and fell from there, where
+the z-domain loop gives 0.02 dB rising to 0.6 dB near 0.3 MHz. The loop's error at low
+frequencies is under one TDC step, and the quantised loop then follows the reference in steps.
+The tones are now 100 ps, which brings the mid-band within 0.1 dB of the linear loop; below
+about 0.1 MHz the transfer still reads 0.3 to 0.4 dB, the quantiser's own gain.
