@@ -102,19 +102,21 @@ while band_index < 10
   let band_index = band_index+1
 end
 
-* the msb switch in band 5, fine 127 to 128, over twelve cycles; swing and power at fine 128
+* the msb switch in band 5, fine 127 to 128, over twelve cycles; swing and power at fine 128.
+* the frequency still drifts by about one lsb for a few ns after the ring's start, so these
+* cycles begin at 4.5 ns; from 1.5 ns the step read 0.6 to 1.5 lsb where the current gives one
 let fine_index = 0
 while fine_index < 2
   let code_fine = 127+fine_index
   alterparam band = 5
   alterparam fine = $&code_fine
   reset
-  let tstop = 1.5n+14/ft[4]
+  let tstop = 4.5n+14/ft[4]
   tran $&tmax $&tstop 0 $&tmax
   write stress.raw
   shell python3 $ROOT/benches/stress.py add
-  meas tran t1 when v(outp)=v(outn) rise=1 td=1.5n
-  meas tran t2 when v(outp)=v(outn) rise=13 td=1.5n
+  meas tran t1 when v(outp)=v(outn) rise=1 td=4.5n
+  meas tran t2 when v(outp)=v(outn) rise=13 td=4.5n
   let fw[fine_index] = 12/(t2-t1)
   let fine_index = fine_index+1
 end

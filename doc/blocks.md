@@ -73,17 +73,17 @@ band (0) and of the highest (9) takes the current into node a as the sum of the 
 of the switches that steer there. Each step is divided by the LSB of the line through codes 0 and
 255: dnl_max_lsb is the largest |DNL| of both bands, dnl_sub_lsb the same without the MSB switch,
 and msb_step_lsb the step from 127 to 128 in each band. The dco bench checks the same switch in
-frequency: band 5 at fine 127 and at 128, each over twelve cycles, gives msb_freq_lsb in LSBs of
-band 5's mean gain, so the local curvature of f(I) enters it. The figures below are from the
-schematic, `signoff sim` on 2026-12-21, each corner at -40, 27 and 125 C and the mismatch samples
-at 27 C.
+frequency: band 5 at fine 127 and at 128, each over twelve cycles from 4.5 ns after the ring
+starts, gives msb_freq_lsb in LSBs of band 5's mean gain, so the local curvature of f(I) enters
+it. The figures below are from the schematic, `signoff sim` on 2026-12-21, each corner at -40, 27
+and 125 C and the mismatch samples at 27 C.
 
 | figure | tt | slow | fast | tt, 8 mismatch samples |
 |---|---|---|---|---|
 | dnl_max_lsb | 0.0009 to 0.0015 | 0.0008 to 0.0015 | 0.0010 to 0.0014 | 0.45 to 1.34 |
 | dnl_sub_lsb | 0.0009 to 0.0015 | 0.0008 to 0.0015 | 0.0010 to 0.0014 | 0.34 to 0.62 |
-| msb_step_lsb | 0.9997 to 1.0000 | 0.9999 to 1.0000 | 0.9998 to 1.0000 | -0.28 to 2.34 |
-| msb_freq_lsb | 0.97 to 1.19 | 0.89 to 1.07 | 0.94 to 1.00 | not run |
+| msb_step_lsb | 0.9997 to 1.0000 | 0.9999 to 1.0000 | 0.9998 to 1.0001 | -0.28 to 2.34 |
+| msb_freq_lsb | 0.998 to 1.012 | 1.005 to 1.018 | 0.995 to 1.007 | not run |
 
 Under mismatch the sub-DAC stays monotonic (its steps 0.34 to 0.62 LSB from one), and the residual
 that the logic applies at the MSB switch is -1.28 to +1.34 LSB.
@@ -102,10 +102,11 @@ offset.
 
 Either supply may come first. The dco bench runs both orders at every corner and temperature:
 vcc up with vdd and the codes at 0 for 4 ns, and vdd up with the codes at the top and vcc at 0
-(an operating point). No DCO device exceeds 1.17 V in either. A power-up bench needs nothing of
-the DCO but its ports (codes at any level, ibias present or not). Note that with vcc alone the
-DCO oscillates, and div4, whose clock bias also comes from ibias, sees its clock inputs swing
-about 0 V (signoff/pending, stress_dco).
+(an operating point). No DCO device exceeds 1.17 V in either, and the bench's worst over all its
+runs is the code gates' vdd (1.14 to 1.26 V). A power-up bench needs nothing of the DCO but its
+ports (codes at any level, ibias present or not). Note that with vcc alone the DCO oscillates, so
+div4 and the driver see a clock before vdd is up; div4, whose clock bias also comes from ibias,
+holds its clock devices with bleeds in that state.
 
 ## Loop path
 

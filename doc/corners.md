@@ -57,3 +57,22 @@ divider bench (DCO, div4, cml2cmos and div678 together), `signoff sim benches/cr
 Both rows hold, div stays high for at least 3.3 ns and the converter's duty is 46.9 to 49.6%.
 slow_rc_fast and fast_rc_slow are not run yet; fast_rc_slow, with the fast corner's supplies at
 -40 C, is the one nearest the counter's 1.3143 V at the fast corner.
+
+## dco
+
+dco bench and dco_dac bench, `signoff sim benches/crossings.toml`, 2026-12-21, each corner at its
+own temperature.
+
+| corner | f_bottom / f_top | least overlap | msb_freq_lsb | dnl_max_lsb | msb_step_lsb | voltage stress | power |
+|---|---|---|---|---|---|---|---|
+| slow_cold, -40 C | 1.578 / 3.618 GHz | 5.48% | 1.005 | 0.0008 | 1.0000 | 1.14 V | 3.53 mW |
+| fast_hot_low, 125 C | 2.137 / 5.041 GHz | 6.13% | 1.006 | 0.0027 | 0.9999 to 1.0001 | 1.14 V | 9.16 mW |
+| slow_rc_fast, 125 C | 2.102 / 4.703 GHz | 5.70% | 1.009 | 0.0016 | 0.9999 to 1.0000 | 1.14 V | 7.52 mW |
+| fast_rc_slow, -40 C | 1.543 / 3.918 GHz | 6.67% | 0.990 | 0.0008 | 1.0000 | 1.26 V | 5.67 mW |
+
+Every row holds, inside the range the three corners span (highest f_bottom 2.217 GHz at fast and
+-40 C, lowest f_top 3.433 GHz at slow and 125 C). The voltage stress is the bench's worst over all
+its runs, both supply orders among them, and at each corner it is the DAC switches' gate-to-body
+voltage with the code at vdd. fast_hot_low at first found no operating point at band 6, fine 0,
+and the deck now allows 1000 iterations (doc/failures.md). Power is the DCO's alone, at band 5,
+fine 128.

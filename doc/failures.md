@@ -190,12 +190,13 @@ in current and 0.89 to 1.19 LSB in frequency at tt, slow and fast.
 ## DCO no-bias clamp
 A node pulled up to vref by a weak PMOS and held at vss by a mirror of ibias turns on two NMOS
 clamps on the DAC nodes a and b when no bias flows, so with vcc alone every DCO device stays at or
-under 1.17 V. The clamped ring runs, though, and its swing reaches div4's clock tails, whose bias
-also comes from ibias: at vcc alone they see 1.34 to 1.36 V (slow -40 C, fast 125 C). A clamp
+under 1.17 V. The clamped ring runs, though, and its swing reached div4's clock tails, whose bias
+also comes from ibias: at vcc alone they saw 1.34 to 1.36 V (slow -40 C, fast 125 C). A clamp
 that also held the ring still was not found. For a and b to stay under 1.32 V the PMOS diodes
 must conduct, so their mirrors feed the ring's bias lines, and the input tails always receive at
-least as much as the latch tails (46 and 25 two-hundredths against 4 and 25). Open in div4: a
-clock bias of its own when ibias is absent.
+least as much as the latch tails (46 and 25 two-hundredths against 4 and 25). div4 now holds its
+clock devices' drains with diode bleeds in that state, and the dco bench's worst device over
+both supply orders is 1.14 to 1.26 V at every corner and crossing.
 
 ## DCO DAC sweep stopped short at the MSB switch
 The dco_dac bench's DC sweep at ngspice's default reltol landed on fine 128 with the switched
@@ -316,3 +317,16 @@ the z-domain loop gives 0.02 dB rising to 0.6 dB near 0.3 MHz. The loop's error 
 frequencies is under one TDC step, and the quantised loop then follows the reference in steps.
 The tones are now 100 ps, which brings the mid-band within 0.1 dB of the linear loop; below
 about 0.1 MHz the transfer still reads 0.3 to 0.4 dB, the quantiser's own gain.
+
+## DCO MSB frequency check read during the ring's start
+At the fast_rc_slow crossing the dco bench read the frequency step at the MSB switch as 0.63 LSB
+where the current steps one. Each code's run starts from the operating point, and the frequency
+drifts by about 1.4 MHz (near one LSB) over the first few nanoseconds while the bias lines and the
+swing settle; twelve cycles from 1.5 ns read steps of 0.6 to 1.5 LSB around fine 128, even at a
+1.8 ps step. The twelve cycles now start at 4.5 ns, where neighbouring steps read 0.98 to 1.02 LSB,
+and msb_freq_lsb is 0.995 to 1.018 at tt, slow and fast.
+
+## dco bench found no operating point at a crossing
+At fast transistors, 125 C and both supplies 5% low, band 6 at fine 0 (and band 5 at 128, the same
+currents) found no operating point within ngspice's 100 iterations, through gmin and source
+stepping; codes one LSB away converged. The deck allows 1000 iterations.
