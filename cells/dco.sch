@@ -601,7 +601,7 @@ C {lab_pin.sym} 1720 920 0 0 {name=l404 lab=nob}
 C {lab_pin.sym} 1680 950 0 0 {name=l405 lab=ibias}
 C {lab_pin.sym} 1720 980 0 0 {name=l406 lab=vss}
 C {lab_pin.sym} 1720 950 0 0 {name=l407 lab=vss}
-T {8 dac units: with bias, 2 uA or more holds nob within 15 mV of vss} 1740 890 0 0 0.2 0.2 {}
+T {8 dac units, 1.6 uA or more with bias: holds nob within 15 mV of vss} 1740 890 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 950 0 0 {name=M101 l=1u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 920 0 0 {name=l408 lab=na}
 C {lab_pin.sym} 1980 950 0 0 {name=l409 lab=nob}
