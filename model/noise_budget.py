@@ -2,16 +2,7 @@
 """Device-noise estimates of the firmlock loop at one corner, from transistor simulations.
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so every figure
-here is an estimate built from simulated sensitivities and device noise:
-- DCO: its impulse sensitivity (ISF) from small charge kicks in one transient, and its devices'
-  noise from .noise with the ring held at bias points taken over one cycle; from both its
-  white-FM phase noise, its flicker corner and its period jitter.
-- TDC rings, receiver and divider: the noise of their switching nodes at their switching
-  points, turned into edge jitter by the edge's slope.
-- Reference: a crystal-grade figure, typed in (REFERENCE_*).
-
-As a command it runs at the corner that signoff's SIGNOFF_* variables give and prints a table
-by source; estimate(context) is what the loop model calls.
+is an estimate from simulated sensitivities and device noise (doc/model.md, Noise budget).
 """
 import argparse
 import math
@@ -24,7 +15,6 @@ import sys
 import numpy
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-BOLTZMANN = 1.380649e-23
 
 F_REF = 100e6
 F_OUT = 3.2e9                 # the jitter row's rate
@@ -45,7 +35,7 @@ REFERENCE_BAND = (12e3, 20e6)
 # dco kicks
 STEP = 2e-12                  # largest time step of the kick run
 START_NS = 3.0                # start-up before the clean cycle: the bias network settles
-KICK_Q = 1e-15                # charge of a kick, about 6% of a ring node's swing charge
+KICK_Q = 1e-15                # charge of a kick, about 3% of a ring node's swing charge
 KICK_WIDTH = 4e-12            # base of the triangular kick current
 SETTLE_CYCLES = 1             # cycles left out after a kick: the period is back after one
 KICK_SPACING = 3              # cycles from one kick to the next
@@ -178,7 +168,7 @@ def ring_nodes(netlist_text):
     result = []
     for key in order:
         stage = stages[key]
-        # p is the collector that follows outp's sense: the one whose input base is the previous p
+        # either collector can be p: the other is its complement, half a cycle on
         p, n = key if "outp" not in key else ("outp", "outn")
         result.append({"p": p, "n": n, "input": stage["emitters"]["input"][0],
                        "latch": stage["emitters"]["latch"][0]})
@@ -572,9 +562,8 @@ def dco_noise(context, log=print):
     for k in range(BIAS_POINTS):
         bias.append(dict(zip(nodes, need(found, [f"bias_{k}_{node}".lower() for node in nodes], "dco_kicks"))))
     weights = [{node: float(isf[node][k]) for node in nodes} for k in range(BIAS_POINTS)]
-    fine_at = numpy.arange(256) / 256
-    mean_weights = {node: float(numpy.mean(isf_by_node(stages, plan, shifts, phases, fine_at)[node]))
-                    for node in nodes}
+    cycle = isf_by_node(stages, plan, shifts, phases, numpy.arange(256) / 256)
+    mean_weights = {node: float(numpy.mean(cycle[node])) for node in nodes}
     folder = pathlib.Path(context["folder"])
     for old in folder.glob("dco_noise_*.txt"):
         old.unlink()
@@ -585,27 +574,19 @@ def dco_noise(context, log=print):
         flicker.append(fit_flicker(NOISE_FREQUENCIES, noise_points(folder / f"dco_noise_z{k}.txt"))[1])
     diffusion = white_diffusion(white)
     corner = flicker_corner(diffusion, float(numpy.mean(flicker)))
-    rms_isf = math.sqrt(sum(float(numpy.mean(isf_by_node(stages, plan, shifts, phases, fine_at)[node] ** 2))
-                            for node in nodes))
-    log(f"dco isf: rms over nodes {rms_isf:.4g} s/C; kicks {len(plan)}; period {period * 1e12:.3f} ps")
+    for node in nodes:
+        log(f"dco isf at {node}: rms {math.sqrt(float(numpy.mean(cycle[node] ** 2))):.0f} s/C, "
+            f"mean {mean_weights[node]:.0f} s/C")
+    log(f"dco: {len(plan)} kicks, period {period * 1e12:.3f} ps")
     return {"band": band, "fine": fine, "frequency": 1 / period, "diffusion": diffusion,
             "flicker_corner_hz": corner, "period_jitter_s": period_jitter(diffusion, 1 / period),
             "white_dbc_1mhz": phase_noise_dbc(diffusion, F_OUT, 1e6),
-            "div4_slope": found.get("div4_slope"), "div4_swing": found.get("div4_swing"), "shifts": shifts, "phases": phases, "plan": plan,
-            "isf": isf, "bias": bias}
+            "div4_slope": found.get("div4_slope"), "div4_swing": found.get("div4_swing")}
 
 
 # tdc rings and receiver: input-referred noise at the switching point, over the input's slope
 
 CORE_INPUTS = {"vdd": "vdd", "vss": "0", "sst": "run", "fst": "run", "g": "0", "rb": "vdd"}
-
-
-def tdc_ports(tdc_text):
-    ports, body = subcircuit(tdc_text, "tdc")
-    core = [line.split()[0] for line in body if line.split()[-1] == "tdc_core"]
-    if len(core) != 1:
-        raise Failed("spice/tdc.sp: no single tdc_core instance in the tdc level")
-    return ports, core[0].lower()
 
 
 def core_ports(netlist_text):
@@ -669,15 +650,16 @@ def switch_deck(context):
         f"meas dc ref_switch when v(sweep_out)={vdd / 2:.4f}", "print ref_switch", ".endc", ".end", ""])
 
 
-def receiver_deck(context, ports, switch):
-    """refrx driven through 50 ohm at its switching point and loaded by the TDC's START, with the
-    TDC idle (cal low); .noise gives its input-referred noise at the source."""
-    connect = {"vdd": "vdd", "vss": "0", "start": "ref_clk"}
-    nodes = [connect.get(port, "0" if re.fullmatch(r"stop|win|cal|lim\d+", port) else f"o_{port}") for port in ports]
+def receiver_deck(context, switch):
+    """refrx driven through 50 ohm at its switching point; .noise gives its input-referred noise
+    at the source. The TDC's START capture is left off its output: at the receiver's switching
+    point that latch's clock sits at mid-supply, and ngspice found no operating point for it at
+    the fast corner in 10 minutes (doc/failures.md). The noise is referred to the input, where
+    the first stage sets it; the load only narrows the second stage's bandwidth."""
     return "\n".join([
-        "* noise budget: receiver at its switching point", includes(context, [ROOT / "spice" / "tdc.sp"]),
+        "* noise budget: receiver at its switching point", includes(context),
         "vdd vdd 0 {vdd}", f"vref refsrc 0 dc {switch:.6f} ac 1", f"rref refsrc ref_in {REF_SOURCE_OHM}",
-        "xrefrx vdd 0 ref_in ref_clk refrx", "xwref ref_clk 0 cparasitic C=8f", f"xtdc {' '.join(nodes)} tdc",
+        "xrefrx vdd 0 ref_in ref_clk refrx", "xwref ref_clk 0 cparasitic C=8f",
         ".control", f"noise v(ref_clk) vref dec 4 {BAND_LOW:g} 100g",
         "wrdata receiver_noise.txt noise1.inoise_spectrum", ".endc", ".end", ""])
 
@@ -755,9 +737,8 @@ def tdc_and_receiver(context, log=print):
     # a conversion at the target runs both edges through this many stages, the start stage too
     count = round(TARGET_INTERVAL_S / step) + 1
     tdc = math.sqrt(count * (sigmas["slow"] ** 2 + sigmas["fast"] ** 2))
-    tdc_ports_, _ = tdc_ports((ROOT / "spice" / "tdc.sp").read_text())
     (switch,) = need(values(ngspice(switch_deck(context), folder, "receiver_switch")), ["ref_switch"], "receiver_switch")
-    ngspice(receiver_deck(context, tdc_ports_, switch), folder, "receiver_noise", 10)
+    ngspice(receiver_deck(context, switch), folder, "receiver_noise")
     noise = read_columns(folder / "receiver_noise.txt")
     receiver = input_jitter(noise[:, 0], noise[:, 1], vdd / REF_EDGE_S, 0.8 * REF_EDGE_S)
     log(f"tdc: step {step * 1e12:.2f} ps, stage jitter {sigmas['slow'] * 1e15:.1f} fs (slow), "

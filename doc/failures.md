@@ -294,6 +294,13 @@ bleeds came in), though any two of the three loads converged. The noise decks no
 alone: the holds cut the loads off from the ring, and the driver's base current noise is the
 part left out. The kick run keeps every load.
 
+## Noise budget: the receiver's load found no operating point
+The receiver's noise deck first loaded refrx with the whole TDC, idle, as in the loop. At the
+receiver's switching point the TDC's START capture has its clock at mid-supply, and at the fast
+corner ngspice spent over 10 minutes on that operating point without finding it (at the typical
+corner it took 14 s of gmin stepping). The deck now drives refrx with its wire estimate alone; its
+noise is referred to its input, which its first stage sets.
+
 ## Model divider dropped its edges in Verilator
 The divider model scheduled DIV with intra-assignment delays inside a fork that a change of the
 DCO's frequency disabled. Verilator runs such a delayed assignment as a child process, and

@@ -156,3 +156,121 @@ brought forward by the DCO cycles that a probe with the same writes shows are ne
 the same step. With e_settled the mean of `before` in each run, model_err_pct is the largest
 |(e − e_settled)_transistor − (e − e_settled)_model| over the periods of `after`, as a share of
 the step in codes (`ref_step_ps` over `tdc_step_ps`).
+
+## Noise budget
+
+`model/noise_budget.py` estimates, at the corner, the device noise that the jitter run injects,
+from transistor simulations of the schematics through the corner's model header and the cells'
+netlist. ngspice has no periodic noise analysis and its devices are silent in transient, so every
+figure of this section is an estimate built from simulated sensitivities and device noise.
+
+### DCO
+
+The DCO runs at the band and fine code nearest 3.2 GHz at the corner, found by a secant on
+128 band + fine (the current is monotonic in it), loaded as in the loop: div4 into cml2cmos, the
+driver into 100 Ω and the loop's wire estimates. div678, two stages past the DCO, is left out.
+
+Its impulse sensitivity comes from 48 charge kicks of 1 fC (a 4 ps triangle, about 3% of a ring
+node's swing charge) in one transient, one every three cycles. Each stage takes four kicks on
+each collector, at alternate eighths of a cycle; the ring's differential symmetry makes one
+collector's sensitivity the other's half a cycle on, so each collector is known at eight phases.
+Each emitter (tail) node takes four kicks over the half cycle in which its waveform repeats. The
+edge shift of each kick comes from one least-squares fit of every rising output crossing: an
+intercept between each pair of kicks, and a cubic in the crossing's index for the period and its
+slow drift as the bias network settles. The period is back within one cycle after a kick. The
+crossings are read as periods, because a measure keeps seven digits (doc/failures.md). The
+sensitivity h_n(φ) of node n is the shift per unit charge, in s/C.
+
+Its device noise comes from eight bias points over one clean cycle before the first kick. At
+each, the DCO has its twelve ring nodes (six collectors, six tails) held by DC sources at that
+point's voltages. The currents in the hold sources are what every device (ring, tails, DAC,
+mirrors, bias cell) pushes into the ring nodes; current-controlled sources in series sum them as
+y_k = Σ h_n(φ_k) i_n, correlations included, and .noise gives the single-sided PSD S_y,k(f).
+The loads are left out of these decks, since the holds cut them off from the ring and ngspice
+found no operating point with all of them on held inputs; the driver's base current noise into
+the outputs is the part this leaves out. Then
+
+| quantity | equation |
+|---|---|
+| white FM diffusion D | D = mean_k S_y,k(white) / 2, in s²/s; S_y,k = W + K/f fitted at 1 kHz and 10 MHz |
+| phase noise, white FM | L(f) = (2π f_0)² D / (2π f)² |
+| period jitter | σ_T = sqrt(D / f_0) |
+| 1/f³ corner | f_c = mean_k K_z,k / (2D), with z_k = Σ h̄_n i_n weighted by the sensitivity's mean over the cycle, since flicker is slow against a cycle |
+
+The method was checked once at the typical corner (2026-12-21, outside the flow, with the
+unseeded trnoise, on an earlier DCO netlist with the same ring at band 6, fine 67): white current
+noise of a known PSD injected at the six tail nodes of the kick run's deck gave a period jitter of
+2.18 ps over 141 periods, where the kicks' sensitivities predicted 1.99 ps.
+
+### TDC, receiver and divider
+
+A TDC ring stage is taken at its switching point in tdc_core alone: with both rings stopped,
+ring node 2 is held through 1 Ω and swept until node 3 equals it, and .noise at node 3 referred
+to the hold gives the stage's input-referred noise S_in. A transient with both rings
+free-running gives the step Δ from the two ring periods and node 2's edges. For each edge
+σ² = ∫ S_in df / s², from 10 kHz to the edge's own noise bandwidth 0.55/t_r (t_r its 10-90%
+time, s its slope), averaged over the rising and the falling edge. A conversion at the target
+code runs each ring's edge through N = round(500 ps / Δ) + 1 stages, so the TDC's jitter is
+sqrt(N (σ_slow² + σ_fast²)).
+
+The receiver is refrx driven through 50 Ω at the switching point that a bare copy's sweep finds;
+its input-referred noise at the source, over the reference edge's bandwidth (0.55/80 ps) and
+slope (vdd/100 ps), gives its jitter. Its output carries the wire estimate alone: the TDC's START
+capture, a latch with its clock at mid-supply there, found no operating point at the fast corner.
+With the idle TDC as its load the typical corner gave 75.6 fs, against 75.3 fs without.
+
+The divider's jitter is cml2cmos's, between sources that repeat div4's differential swing and
+slope as the kick run measures them: the voltage noise of its first amplifying node that is still
+linear at the balanced point (its inputs are AC coupled; slew at every corner), over that node's
+slope and edge bandwidth. div4's two latches and div678's retiming flop are not simulated for
+noise; four stages at the TDC ring's stage jitter stand in for them, an assumption.
+
+The reference is a crystal-grade 100 MHz oscillator of 0.3 ps rms from 12 kHz to 20 MHz, taken
+as white: 0.47 ps an edge. The figure is typed in; Microchip's note "How Low is Low Jitter?"
+puts low-jitter clock oscillators between 23 fs and 1 ps in that band.
+
+### Command and cross-check
+
+Run as a command under signoff's SIGNOFF_* variables (a command bench with every cell, as the
+model bench is), `python3 model/noise_budget.py [--deterministic-ps X]` prints the figures by
+source, each marked as an estimate, with each one's share of the integrated jitter at 3.2 GHz
+from 10 kHz to 50 MHz through the loop taken linear at its 2 MHz setting (α 0.085, ρ 8.0e-4,
+latency two periods; the DCO's noise high-passed, every edge source low-passed). The loop
+model's noiseless jitter, where given, is printed apart; it is never added to the estimate.
+
+### Figures
+
+Every figure here is an estimate on the schematics (no extracted layout), from
+`python3 model/noise_budget.py` run as a command bench with every cell by `signoff sim`, at each
+corner of the locked limits, on 2026-12-21 (a configuration outside the project that holds only
+that bench; inside the project the model bench calls `estimate`). The in-band shares are the
+linear loop's cross-check, not the jitter row, which the loop model's run makes.
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| DCO code (band, fine); frequency in the kick run | 5, 175; 3.174 GHz | 9, 147; 3.212 GHz | 3, 92; 3.202 GHz |
+| DCO white FM, L(1 MHz) (dco_white_dbc) | −78.7 dBc/Hz | −80.2 dBc/Hz | −78.1 dBc/Hz |
+| DCO 1/f³ corner (dco_flicker_corner_hz) | 1.96 MHz | 1.36 MHz | 2.26 MHz |
+| DCO period jitter | 643 fs | 542 fs | 685 fs |
+| TDC step from the free-running rings | 14.64 ps | 15.67 ps | 13.53 ps |
+| TDC ring stage, slow and fast ring | 31.8, 24.3 fs | 51.8, 42.2 fs | 20.1, 14.4 fs |
+| TDC a conversion (tdc_jitter_ps) | 0.237 ps | 0.384 ps | 0.152 ps |
+| receiver a REF edge (receiver_jitter_ps) | 75.3 fs | 125.1 fs | 47.5 fs |
+| cml2cmos; divider a DIV edge (divider_jitter_ps) | 272; 279 fs | 313; 330 fs | 224; 228 fs |
+| reference an edge, stated (reference_jitter_ps) | 474 fs | 474 fs | 474 fs |
+| in band through the linear loop: DCO white FM | 9.89 ps | 8.38 ps | 10.57 ps |
+| DCO flicker FM | 14.29 ps | 10.09 ps | 16.43 ps |
+| TDC, receiver, divider, reference | 0.06, 0.02, 0.07, 0.12 ps | 0.09, 0.03, 0.08, 0.12 ps | 0.04, 0.01, 0.06, 0.12 ps |
+| random total (rss) | 17.4 ps | 13.1 ps | 19.5 ps |
+
+At every corner the estimate is over the specification's 10 ps, and the DCO's own noise is all of
+it: a period jitter of 540 to 690 fs accumulates over the loop's 80 ns time constant, and the
+1/f³ corner lies near the loop's bandwidth. The tail nodes carry most of it. At the typical
+corner their sensitivity averages −380 to −510 s/C over a cycle on the latch tails (the
+collectors' ±160 to 310 s/C), so a slow change of a tail current moves the frequency as the
+tuning does, and the tails' flicker and the DAC's noise become frequency noise directly; a split
+of the white noise at one bias point (typical corner, an earlier DCO netlist with the same ring)
+put 2.6 of its 2.8 × 10⁻¹⁵ s on the tail nodes. The TDC, receiver, divider and reference together
+stay under 0.2 ps in band.
+
+A run takes four to six minutes of one core a corner on this machine, the kick run about half.
