@@ -249,6 +249,13 @@ class Parsing(unittest.TestCase):
         with self.assertRaises(nb.Failed):
             nb.read_columns(CASES / "noise_absent.txt")
 
+    def test_noise_points_are_squared_densities(self):
+        points = nb.noise_points(CASES / "noise_points.txt")
+        self.assertAlmostEqual(points[0], 4e-16, delta=1e-25)
+        self.assertAlmostEqual(points[-1], 9e-18, delta=1e-27)
+        with self.assertRaises(nb.Failed):
+            nb.noise_points(CASES / "noise_points_wrong.txt")
+
     def test_missing_values_fail(self):
         found = nb.values("a = 1.0\nb = nan\n")
         with self.assertRaises(nb.Failed):
