@@ -268,9 +268,18 @@ it: a period jitter of 540 to 690 fs accumulates over the loop's 80 ns time cons
 1/f³ corner lies near the loop's bandwidth. The tail nodes carry most of it. At the typical
 corner their sensitivity averages −380 to −510 s/C over a cycle on the latch tails (the
 collectors' ±160 to 310 s/C), so a slow change of a tail current moves the frequency as the
-tuning does, and the tails' flicker and the DAC's noise become frequency noise directly; a split
-of the white noise at one bias point (typical corner, an earlier DCO netlist with the same ring)
-put 2.6 of its 2.8 × 10⁻¹⁵ s on the tail nodes. The TDC, receiver, divider and reference together
-stay under 0.2 ps in band.
+tuning does. ngspice's per-device shares of y and z at one bias point (typical corner, bias point
+2, the same decks run by hand with a noise summary) name the devices:
+
+| share of | xm67 (nl diode) | xm66 (nin diode) | xm65, xm61, xm62 (PMOS mirrors) | xq6 (ring pair) | all others |
+|---|---|---|---|---|---|
+| y at 10 MHz (white) | 18% | 6% | 25% | 16% | 35% |
+| z at 1 kHz (flicker) | 54% | 31% | 9% | under 1% | 7% |
+
+The tail mirrors' 3 µm by 0.3 µm diodes, copied 6.7 times into the tails, set the flicker corner.
+The mirror gate nodes' noise has a bandwidth of a few GHz, yet y weights it as if white to every
+harmonic of the DCO; were all of it slow against a cycle, D would be about a quarter (1.2 dB)
+lower.
+The TDC, receiver, divider and reference together stay under 0.2 ps in band.
 
 A run takes four to six minutes of one core a corner on this machine, the kick run about half.
