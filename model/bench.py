@@ -46,8 +46,9 @@ class NoLock(Exception):
 
 # ngspice
 
-def ngspice(deck, folder, name, minutes=20):
-    """Run a deck in the folder and return its log; a run that fails or times out raises."""
+def ngspice(deck, folder, name, minutes=20, may_fail=None):
+    """Run a deck in the folder and return its log; a run that fails or times out raises, and so
+    does a failed measure unless its name matches may_fail."""
     (folder / f"{name}.sp").write_text(deck)
     try:
         done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
@@ -57,7 +58,8 @@ def ngspice(deck, folder, name, minutes=20):
     text = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(text)
     bad = [line for line in text.splitlines()
-           if re.search(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|failed!", line)]
+           if re.search(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|failed!", line)
+           and not (may_fail and re.search(rf"measure\s+({may_fail})\s|meas\s+tran\s+({may_fail})\s.*failed!", line))]
     if done.returncode != 0 or bad:
         raise Failed(f"ngspice {name} failed: {(bad or ['exit code %d' % done.returncode])[0]}; see {folder / name}.log")
     return text
@@ -353,7 +355,9 @@ def measure_tdc(context):
     ring_step_ps = (slow - fast) / 14 * 1000.0
     laps = min(31, max(5, math.ceil(1100.0 / (7 * ring_step_ps))))
     points = sweep_points(ring_step_ps, laps)
-    text = ngspice(tdc_sweep_deck(context, header_at(context, corner_c), points, laps), folder, "tdc_sweep", 40)
+    # a conversion without done leaves its time and bits unmeasured; donemax tells which
+    text = ngspice(tdc_sweep_deck(context, header_at(context, corner_c), points, laps), folder, "tdc_sweep", 40,
+                   may_fail=r"conv_\d+|word_\d+")
     rows = sweep_rows(measure.values(text), points, context["vdd"])
     fired = [row for row in rows if row["fired"]]
     for row, code in zip(fired, decode(folder, [row["word"] for row in fired])):
@@ -383,9 +387,12 @@ def sweep_rows(found, points, vdd):
 
 def tdc_parameters(rows, rings, corner_c, laps, ring_step_ps):
     """Step, offset and INL from the conversions; done's timing; the saturation checks."""
+    for index, row in enumerate(rows):
+        if row["kind"] == "code" and not (row["fired"] and 0 <= row["code"] < 255):
+            after = f", after a conversion with {rows[index - 1]['kind'].replace('_', ' ')}" if index else ""
+            raise Failed(f"tdc_sweep: conversion {index + 1} ({row['tau_ps']:.0f} ps) gave "
+                         f"{'no done' if not row['fired'] else 'no code'}{after}")
     codes = [row for row in rows if row["kind"] == "code"]
-    if not all(row["fired"] and 0 <= row["code"] < 255 for row in codes):
-        raise Failed("tdc_sweep: an interval within the range gave no code")
     step, offset, inl = measure.fit_tdc([row["tau_ps"] for row in codes], [row["code"] for row in codes])
     linear = [math.floor((row["tau_ps"] - offset) / step) for row in codes]
     done_b, done_a = np.polyfit(linear, [row["done_ns"] for row in codes], 1)
