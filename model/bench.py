@@ -32,7 +32,7 @@ BANDWIDTHS = {1: 0, 2: 1, 4: 3}        # tracking bandwidth, MHz: BANDWIDTH fiel
 TARGET_INTERVAL_PS = 500.0
 CELL_SIGMA_LSB = 1.6                   # unit-cell mismatch against the sub-DAC (design review of the plan, finding 6)
 SEED = 1
-DCO_STEP = "6p"                        # largest step of the DCO decks: 50 points a cycle at 3.2 GHz
+DCO_POINTS = 30                        # largest step of a DCO run: a cycle of the last code over this
 TDC_STEP = "20p"
 
 
@@ -124,7 +124,7 @@ DELAY_CODE = (5, 127)                  # the divider's delay is timed on this co
 
 def dco_deck(context, header, codes, name):
     lines = ["* model: dco frequency at a list of codes, divider delay at one", *dco_circuit(header, context, (1, 0)),
-             ".control", "let tmax = 8p", "let tstop = 8n"]
+             ".control", "let tmax = 12p", "let tstop = 8n"]
     for index, (band, fine) in enumerate(codes):
         # each code from its operating point; six cycles after the ring has started. The delay
         # code runs to the divider's first edge after its start-up, near 12 ns.
@@ -136,7 +136,7 @@ def dco_deck(context, header, codes, name):
                   f"let freq = 6/(dco_b_{index}-dco_a_{index})"]
         if (band, fine) == DELAY_CODE:
             lines.append(f"wrdata {name}_delay.txt v(outp)-v(outn) v(qp)-v(qn) v(clk) v(div)")
-        lines += ["let tmax = 1/freq/50", "let tstop = 1.5n+7.5/freq"]
+        lines += [f"let tmax = 1/freq/{DCO_POINTS}", "let tstop = 1.5n+7.5/freq"]
     return "\n".join(lines + [".endc", ".end", ""])
 
 
