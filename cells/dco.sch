@@ -349,55 +349,55 @@ C {lab_pin.sym} 3280 -210 0 0 {name=l211 lab=ds6}
 C {lab_pin.sym} 3280 -240 0 0 {name=l212 lab=vss}
 T {to b} 3300 -300 0 0 0.2 0.2 {}
 T {a unit cell is 128 units and the sub-dac 127, so fine 127 to 128 steps one lsb and the current rises with every code} -1000 -380 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -1000 700 0 0 {name=M60 l=1u w=200u ng=200 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1000 700 0 0 {name=M60 l=2u w=200u ng=200 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -980 670 0 0 {name=l213 lab=vcc}
 C {lab_pin.sym} -1020 700 0 0 {name=l214 lab=na}
 C {lab_pin.sym} -980 730 0 0 {name=l215 lab=na}
 C {lab_pin.sym} -980 700 0 0 {name=l216 lab=vcc}
-T {dac output a, 200 fingers of 1u x 1u} -960 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -700 700 0 0 {name=M61 l=1u w=46u ng=46 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {dac output a, 200 fingers of 1u x 2u: twice the length for a quarter of the flicker and more overdrive} -960 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -700 700 0 0 {name=M61 l=2u w=138u ng=138 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -680 670 0 0 {name=l217 lab=vcc}
 C {lab_pin.sym} -720 700 0 0 {name=l218 lab=na}
 C {lab_pin.sym} -680 730 0 0 {name=l219 lab=nin}
 C {lab_pin.sym} -680 700 0 0 {name=l220 lab=vcc}
-T {a x 46/200 to the input pairs} -660 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -400 700 0 0 {name=M62 l=1u w=4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {a x 138/200 to the input line} -660 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -400 700 0 0 {name=M62 l=2u w=12u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -380 670 0 0 {name=l221 lab=vcc}
 C {lab_pin.sym} -420 700 0 0 {name=l222 lab=na}
 C {lab_pin.sym} -380 730 0 0 {name=l223 lab=nl}
 C {lab_pin.sym} -380 700 0 0 {name=l224 lab=vcc}
-T {a x 4/200 to the latch pairs} -360 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -100 700 0 0 {name=M63 l=1u w=200u ng=200 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {a x 12/200 to the latch line} -360 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -100 700 0 0 {name=M63 l=2u w=200u ng=200 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -80 670 0 0 {name=l225 lab=vcc}
 C {lab_pin.sym} -120 700 0 0 {name=l226 lab=nb}
 C {lab_pin.sym} -80 730 0 0 {name=l227 lab=nb}
 C {lab_pin.sym} -80 700 0 0 {name=l228 lab=vcc}
-T {dac output b, 200 fingers} -60 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 700 0 0 {name=M64 l=1u w=25u ng=25 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {dac output b, 200 fingers of 1u x 2u} -60 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 700 0 0 {name=M64 l=2u w=75u ng=75 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 670 0 0 {name=l229 lab=vcc}
 C {lab_pin.sym} 180 700 0 0 {name=l230 lab=nb}
 C {lab_pin.sym} 220 730 0 0 {name=l231 lab=nin}
 C {lab_pin.sym} 220 700 0 0 {name=l232 lab=vcc}
-T {b x 25/200 to the input pairs} 240 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 700 0 0 {name=M65 l=1u w=25u ng=25 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {b x 75/200 to the input line} 240 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 700 0 0 {name=M65 l=2u w=75u ng=75 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 670 0 0 {name=l233 lab=vcc}
 C {lab_pin.sym} 480 700 0 0 {name=l234 lab=nb}
 C {lab_pin.sym} 520 730 0 0 {name=l235 lab=nl}
 C {lab_pin.sym} 520 700 0 0 {name=l236 lab=vcc}
-T {b x 25/200 to the latch pairs} 540 640 0 0 0.2 0.2 {}
+T {b x 75/200 to the latch line} 540 640 0 0 0.2 0.2 {}
 T {latch share of each stage current: 0.115 at the top code, 0.465 at code 0; the sum of both lines is fixed} -1000 580 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -700 950 0 0 {name=M66 l=0.3u w=3u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -700 950 0 0 {name=M66 l=0.6u w=18u ng=18 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -680 920 0 0 {name=l237 lab=nin}
 C {lab_pin.sym} -720 950 0 0 {name=l238 lab=nin}
 C {lab_pin.sym} -680 980 0 0 {name=l239 lab=vss}
 C {lab_pin.sym} -680 950 0 0 {name=l240 lab=vss}
-T {input bias line, 3 fingers} -660 890 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -400 950 0 0 {name=M67 l=0.3u w=3u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {input bias line, 18 fingers of 1u x 0.6u: its noise is common to the three tails, so it is large (10.8 um2) and carries 0.45 of a tail} -660 890 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 950 0 0 {name=M67 l=0.6u w=18u ng=18 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -380 920 0 0 {name=l241 lab=nl}
 C {lab_pin.sym} -420 950 0 0 {name=l242 lab=nl}
 C {lab_pin.sym} -380 980 0 0 {name=l243 lab=vss}
 C {lab_pin.sym} -380 950 0 0 {name=l244 lab=vss}
-T {latch bias line, 3 fingers} -360 890 0 0 0.2 0.2 {}
+T {latch bias line, the same} -360 890 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 950 0 0 {name=M97 l=2u w=1u ng=1 m=135 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 920 0 0 {name=l245 lab=na}
 C {lab_pin.sym} 780 950 0 0 {name=l246 lab=ibias}
@@ -455,18 +455,18 @@ C {sg13g2_pr/cap_cmim.sym} -300 1350 0 0 {name=C3 model=cap_cmim w=5.4u l=5.4u m
 C {lab_pin.sym} -300 1320 0 0 {name=l277 lab=p1}
 C {lab_pin.sym} -300 1380 0 0 {name=l278 lab=n1}
 T {45 fF across the outputs: sets R*C, the frequency scale} -260 1290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -900 1700 0 0 {name=M68 l=0.3u w=20u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -900 1700 0 0 {name=M68 l=0.6u w=40u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -880 1670 0 0 {name=l279 lab=ei1}
 C {lab_pin.sym} -920 1700 0 0 {name=l280 lab=nin}
 C {lab_pin.sym} -880 1730 0 0 {name=l281 lab=vss}
 C {lab_pin.sym} -880 1700 0 0 {name=l282 lab=vss}
-T {input tail, 20/3 of the line; l=0.3u keeps the emitter capacitance low} -860 1640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -500 1700 0 0 {name=M69 l=0.3u w=20u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {input tail, 40/18 of the line; l=0.6u for a quarter of the flicker at the cost of 2x the drain capacitance} -860 1640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -500 1700 0 0 {name=M69 l=0.6u w=40u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -480 1670 0 0 {name=l283 lab=el1}
 C {lab_pin.sym} -520 1700 0 0 {name=l284 lab=nl}
 C {lab_pin.sym} -480 1730 0 0 {name=l285 lab=vss}
 C {lab_pin.sym} -480 1700 0 0 {name=l286 lab=vss}
-T {latch tail, 20/3 of the line} -460 1640 0 0 0.2 0.2 {}
+T {latch tail, 40/18 of the line} -460 1640 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} -200 1600 0 0 {name=C4 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} -200 1570 0 0 {name=l287 lab=p1}
 C {lab_pin.sym} -200 1630 0 0 {name=l288 lab=vss}
@@ -512,13 +512,13 @@ C {sg13g2_pr/cap_cmim.sym} 600 1350 0 0 {name=C6 model=cap_cmim w=5.4u l=5.4u m=
 C {lab_pin.sym} 600 1320 0 0 {name=l311 lab=p2}
 C {lab_pin.sym} 600 1380 0 0 {name=l312 lab=n2}
 T {same as C3} 640 1290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1700 0 0 {name=M70 l=0.3u w=20u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1700 0 0 {name=M70 l=0.6u w=40u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1670 0 0 {name=l313 lab=ei2}
 C {lab_pin.sym} -20 1700 0 0 {name=l314 lab=nin}
 C {lab_pin.sym} 20 1730 0 0 {name=l315 lab=vss}
 C {lab_pin.sym} 20 1700 0 0 {name=l316 lab=vss}
 T {input tail} 40 1640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1700 0 0 {name=M71 l=0.3u w=20u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1700 0 0 {name=M71 l=0.6u w=40u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 1670 0 0 {name=l317 lab=el2}
 C {lab_pin.sym} 380 1700 0 0 {name=l318 lab=nl}
 C {lab_pin.sym} 420 1730 0 0 {name=l319 lab=vss}
@@ -569,13 +569,13 @@ C {sg13g2_pr/cap_cmim.sym} 1500 1350 0 0 {name=C9 model=cap_cmim w=5.4u l=5.4u m
 C {lab_pin.sym} 1500 1320 0 0 {name=l345 lab=outp}
 C {lab_pin.sym} 1500 1380 0 0 {name=l346 lab=outn}
 T {same as C3} 1540 1290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 1700 0 0 {name=M72 l=0.3u w=20u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1700 0 0 {name=M72 l=0.6u w=40u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 1670 0 0 {name=l347 lab=ei3}
 C {lab_pin.sym} 880 1700 0 0 {name=l348 lab=nin}
 C {lab_pin.sym} 920 1730 0 0 {name=l349 lab=vss}
 C {lab_pin.sym} 920 1700 0 0 {name=l350 lab=vss}
 T {input tail} 940 1640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1700 0 0 {name=M73 l=0.3u w=20u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1700 0 0 {name=M73 l=0.6u w=40u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 1670 0 0 {name=l351 lab=el3}
 C {lab_pin.sym} 1280 1700 0 0 {name=l352 lab=nl}
 C {lab_pin.sym} 1320 1730 0 0 {name=l353 lab=vss}
