@@ -9,17 +9,14 @@ CAL = "tdc_cal.txt"
 THRESHOLD = 0.6
 SETTLE = 20e-12          # the capture register samples just after done rises
 SWEEP_MAX = 1.0e-9       # step and inl over 0 to 1 ns
-MAIN_MAX = 1.2e-9        # the fine sweep ends near 1.13 ns
+MAIN_MAX = 1.2e-9        # the fine sweep ends near 1.1 ns
 LATE_MIN = 2.5e-9        # a stop this late is past the range at every corner
 STOP_BEFORE = 2e-9       # a stop up to this long before the start belongs to it
-MIN_POINTS = 20
+MIN_POINTS = 12
 
-# decoder, as in rtl/tdc_decode.sv
-K_OFF = 3
-GRAY = [(0, 0, 0), (1, 0, 0), (1, 1, 0), (0, 1, 0), (0, 1, 1), (1, 1, 1), (1, 0, 1), (0, 0, 1)]
-# (lap3, lap4): lap3 toggles at each wrap of the gray count and lap4 follows its rise;
-# lap3 up with lap4 still down is the first wrap, its ripple unfinished
-WRAP = {(0, 0): 0, (1, 0): 1, (1, 1): 1, (0, 1): 2}
+# decoder, as in rtl/tdc_decode.sv: event of the first hit at zero interval, lap tick position
+OFFSET = 3
+TICK = 5
 
 
 class MeasurementError(Exception):
@@ -34,25 +31,22 @@ def decode(arb, lap, sat_hi, sat_lo):
         return 255, "sat_hi"
     hit = [int(b) for b in arb]
     if sum(hit) in (0, 14):
-        return 0, "invalid"
-    # the first hit is where the longest run of hits starts (the rings run on a few
-    # events after the first hit, and every later arbiter sees the fast edge ahead)
-    best, best_length = 0, -1
+        return 255, "invalid"
+    # the first hit is where the longest circular run of hits starts; the run ends where the
+    # window closed
+    first, longest = 0, -1
     for i in range(14):
         if hit[i] and not hit[i - 1]:
             length = 0
             while length < 14 and hit[(i + length) % 14]:
                 length += 1
-            if length > best_length:
-                best, best_length = i, length
-    half_laps = 8 * WRAP[(lap[3], lap[4])] + GRAY.index((lap[0], lap[1], lap[2]))
-    if half_laps == 0:
-        # the start is always counted: a zero count is the first wrap before lap3 follows
-        half_laps = 8
-    # the lap counts stop a few events after the first hit: a boundary up to two events
-    # past it is expected in the count, and one more may have got in
-    laps = (half_laps - 1 - (best >= 3) - (best >= 11)) // 2
-    code = 14 * laps + best - K_OFF
+            if length > longest:
+                first, longest = i, length
+    # the count holds every tick up to the last hit, first + longest - 1, and at most one more;
+    # the first hit's event is first + 14 q
+    count = sum(bit << i for i, bit in enumerate(lap))
+    laps14 = (7 * count - longest + TICK - first + 28) // 14 - 2
+    code = 14 * laps14 + first - OFFSET
     return min(max(code, 0), 254), "ok"
 
 
@@ -66,6 +60,20 @@ def read_table(path, columns):
     if not np.all(np.isfinite(data)):
         raise MeasurementError(f"{path}: values that are not numbers")
     return data
+
+
+def read_cal(path):
+    try:
+        values = [float(x) for x in open(path).read().split()]
+    except (OSError, ValueError) as error:
+        raise MeasurementError(f"{path}: {error}")
+    return read_cal_values(values)
+
+
+def read_cal_values(values):
+    if len(values) != 7 or not values[0] > values[1] > 0 or values[5] <= 0:
+        raise MeasurementError(f"{CAL}: expected the ring periods, lap limit, counts, window and done")
+    return dict(zip(("t_slow", "t_fast", "lap_limit", "count_s", "count_f", "window", "cal_done"), values))
 
 
 def rising(time, value):
@@ -107,6 +115,13 @@ def conversions(data):
     return result
 
 
+def count_error(cal):
+    """largest difference, in counts, between a ring counter and the window over the period"""
+    expected_s = cal["window"] / cal["t_slow"]
+    expected_f = cal["window"] / cal["t_fast"]
+    return max(abs(cal["count_s"] - expected_s), abs(cal["count_f"] - expected_f))
+
+
 def figures(result, cal):
     sweep = [e for e in result if e["interval"] is not None and 0 <= e["interval"] <= SWEEP_MAX]
     good = [e for e in sweep if e["flag"] == "ok"]
@@ -140,8 +155,7 @@ def figures(result, cal):
         conv = float("inf")
     else:
         conv = max(e["conv"] for e in worst)
-    t_slow, t_fast = cal[0], cal[1]
-    cal_step = (t_slow - t_fast) / 14
+    cal_step = (cal["t_slow"] - cal["t_fast"]) / 14
     # one done in every period of the fine sweep; both reference duties on one line
     extra = sum(1 for e in main if e["dones"] != 1)
     shift = {}
@@ -157,9 +171,11 @@ def figures(result, cal):
         "inl_lsb": inl,
         "conv_ns": conv * 1e9,
         "cal_err_pct": abs(cal_step - step) / step * 100,
-        "tau_slow_ps": t_slow / 14 * 1e12,
-        "tau_fast_ps": t_fast / 14 * 1e12,
-        "lap_limit": cal[2],
+        "count_err": count_error(cal),
+        "cal_done": float(cal["cal_done"] > THRESHOLD),
+        "tau_slow_ps": cal["t_slow"] / 14 * 1e12,
+        "tau_fast_ps": cal["t_fast"] / 14 * 1e12,
+        "lap_limit": cal["lap_limit"],
         "code_at_zero": offset,
         "duty_shift_lsb": duty_shift,
         "periods_without_one_done": extra,
@@ -171,12 +187,7 @@ def figures(result, cal):
 
 def main(folder):
     data = read_table(os.path.join(folder, WAVE), 10)
-    try:
-        cal = [float(x) for x in open(os.path.join(folder, CAL)).read().split()]
-    except (OSError, ValueError) as error:
-        raise MeasurementError(f"{CAL}: {error}")
-    if len(cal) != 3 or not cal[0] > cal[1] > 0:
-        raise MeasurementError(f"{CAL}: expected the slow and fast periods and the lap limit")
+    cal = read_cal(os.path.join(folder, CAL))
     for name, value in figures(conversions(data), cal).items():
         print(f"{name} = {value:.4g}")
 

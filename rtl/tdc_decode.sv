@@ -1,7 +1,9 @@
-// raw tdc bits to the interval in steps. The first hit is where the longest circular run
-// of arbiter hits starts; the lap count (gray in half laps, two wrap bits) gives the laps
-// before it. code 0 is a stop at the start; sat_lo gives 0, sat_hi or a pattern without a
-// first hit gives 255.
+// raw tdc bits to the interval in steps. Arbiter e compares event e (mod 14) of both rings, at
+// ring position e mod 7. The first hit is where the longest circular run of hits starts, and the
+// run ends where the window closed. lap is the binary count of slow-ring ticks at position 5
+// up to the last hit and at most one more, so the first hit's event, first + 14 q, is the one
+// whose run puts the count in that pair, whatever the latency of the freeze.
+// code 0 is a stop at the start; sat_lo gives 0, sat_hi or a pattern without a first hit 255.
 module tdc_decode (
   input  logic [13:0] arb,
   input  logic [4:0]  lap,
@@ -9,22 +11,15 @@ module tdc_decode (
   input  logic        sat_lo,
   output logic [7:0]  code
 );
-  // first hit at zero interval, in events
+  // event of the first hit at zero interval, and the ring position of the lap tick
   localparam int OFFSET = 3;
+  localparam int TICK = 5;
 
   logic [3:0] first;
   logic [4:0] longest, run;
   logic       found;
-  logic [2:0] half;
-  logic [1:0] wrap;
-  logic [4:0] count;
-  logic [2:0] gray;
-  logic [1:0] wraps;
-
-  logic signed [9:0] laps, events;
-
-  assign gray  = lap[2:0];
-  assign wraps = lap[4:3];
+  logic signed [9:0] periods;
+  logic signed [9:0] events;
 
   always_comb begin
     first   = '0;
@@ -43,37 +38,13 @@ module tdc_decode (
       end
     end
 
-    // slow lap count in half laps: lap2..lap0 gray, lap4 lap3 the wraps of eight
-    case (gray)
-      3'b000: half = 3'd0;
-      3'b001: half = 3'd1;
-      3'b011: half = 3'd2;
-      3'b010: half = 3'd3;
-      3'b110: half = 3'd4;
-      3'b111: half = 3'd5;
-      3'b101: half = 3'd6;
-      default: half = 3'd7;
-    endcase
-    // lap3 toggles at each wrap and lap4 follows its rise; lap3 up with lap4 still down is
-    // the first wrap with its ripple unfinished (a third wrap is past any conversion)
-    case (wraps)
-      2'b00: wrap = 2'd0;
-      2'b10: wrap = 2'd2;
-      default: wrap = 2'd1;
-    endcase
-    // the start is always counted: a zero count is the first wrap before lap3 follows
-    count = {wrap, half};
-    if (count == 5'd0) count = 5'd8;
-
-    // the lap counts stop a few events after the first hit: a boundary (events 5 and 13 of
-    // each lap) up to two events past it is expected in the count, and one more may have got in
-    laps   = (signed'(10'(count)) - 10'sd1 - ((first >= 4'd3) ? 10'sd1 : 10'sd0)
-              - ((first >= 4'd11) ? 10'sd1 : 10'sd0)) >>> 1;
-    events = 10'sd14 * laps + signed'(10'(first)) - 10'(OFFSET);
+    periods = (10'sd7 * signed'(10'(lap)) - signed'(10'(longest)) + 10'(TICK) - signed'(10'(first))
+               + 10'sd28) / 10'sd14 - 10'sd2;
+    events = 10'sd14 * periods + signed'(10'(first)) - 10'(OFFSET);
 
     if (sat_lo)
       code = 8'd0;
-    else if (sat_hi || !found)
+    else if (sat_hi || !found || longest == 5'd14)
       code = 8'd255;
     else if (events < 0)
       code = 8'd0;

@@ -1,222 +1,334 @@
-* vernier ring tdc: edge captures, lap counters, lap window, cutoff, stop logic and self-reset
-* around the tdc_core cell. all at vdd; every input and output is 1.2 V logic.
+* vernier ring tdc: edge captures, window and lap counters, cutoff, flags, done and self-reset,
+* calibration counters, around the tdc_core cell. all at vdd; every node is driven at all times.
 
-.subckt tdc_inv a y vdd vss wn=0.3u wp=0.6u nl=0.13u pl=0.13u
-xmp y a vdd vdd sg13_lv_pmos w={wp} l={pl}
-xmn y a vss vss sg13_lv_nmos w={wn} l={nl}
+.subckt tdc_inv a y vdd vss wn=0.3u wp=0.6u l=0.13u
+xmp y a vdd vdd sg13_lv_pmos w={wp} l={l}
+xmn y a vss vss sg13_lv_nmos w={wn} l={l}
 .ends tdc_inv
 
-.subckt tdc_nand a b y vdd vss wn=0.4u wp=0.4u
+.subckt tdc_nand2 a b y vdd vss wn=0.4u wp=0.4u
 xmpa y a vdd vdd sg13_lv_pmos w={wp} l=0.13u
 xmpb y b vdd vdd sg13_lv_pmos w={wp} l=0.13u
 xmna y a m vss sg13_lv_nmos w={wn} l=0.13u
 xmnb m b vss vss sg13_lv_nmos w={wn} l=0.13u
-.ends tdc_nand
+.ends tdc_nand2
 
-.subckt tdc_nor a b y vdd vss
-xmpa m a vdd vdd sg13_lv_pmos w=0.8u l=0.13u
-xmpb y b m vdd sg13_lv_pmos w=0.8u l=0.13u
+.subckt tdc_nand3 a b c y vdd vss wn=0.5u wp=0.4u
+xmpa y a vdd vdd sg13_lv_pmos w={wp} l=0.13u
+xmpb y b vdd vdd sg13_lv_pmos w={wp} l=0.13u
+xmpc y c vdd vdd sg13_lv_pmos w={wp} l=0.13u
+xmna y a m1 vss sg13_lv_nmos w={wn} l=0.13u
+xmnb m1 b m2 vss sg13_lv_nmos w={wn} l=0.13u
+xmnc m2 c vss vss sg13_lv_nmos w={wn} l=0.13u
+.ends tdc_nand3
+
+.subckt tdc_nor2 a b y vdd vss wn=0.3u wp=0.8u
+xmpa m a vdd vdd sg13_lv_pmos w={wp} l=0.13u
+xmpb y b m vdd sg13_lv_pmos w={wp} l=0.13u
+xmna y a vss vss sg13_lv_nmos w={wn} l=0.13u
+xmnb y b vss vss sg13_lv_nmos w={wn} l=0.13u
+.ends tdc_nor2
+
+.subckt tdc_nor3 a b c y vdd vss
+xmpa m1 a vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+xmpb m2 b m1 vdd sg13_lv_pmos w=1.2u l=0.13u
+xmpc y c m2 vdd sg13_lv_pmos w=1.2u l=0.13u
 xmna y a vss vss sg13_lv_nmos w=0.3u l=0.13u
 xmnb y b vss vss sg13_lv_nmos w=0.3u l=0.13u
-.ends tdc_nor
+xmnc y c vss vss sg13_lv_nmos w=0.3u l=0.13u
+.ends tdc_nor3
 
-* tspc flip-flop: q = not d after the rising edge of c; r clears q while c is low
-.subckt tdc_tff q d c r vdd vss wo=0.3u
-xm1 a d vdd vdd sg13_lv_pmos w=0.4u l=0.13u
-xm2 x c a vdd sg13_lv_pmos w=0.4u l=0.13u
-xm3 x d vss vss sg13_lv_nmos w=0.2u l=0.13u
-xm4 y c vdd vdd sg13_lv_pmos w=0.2u l=0.13u
-xm5 y x b vss sg13_lv_nmos w=0.3u l=0.13u
-xm6 b c vss vss sg13_lv_nmos w=0.3u l=0.13u
-xm7 q y vdd vdd sg13_lv_pmos w={wo} l=0.13u
-xm8 q c h vss sg13_lv_nmos w={wo} l=0.13u
-xm9 h y vss vss sg13_lv_nmos w={wo} l=0.13u
-xm10 q r vss vss sg13_lv_nmos w=0.2u l=0.13u
+* y = not (a b + c d)
+.subckt tdc_aoi22 a b c d y vdd vss
+xmpa m a vdd vdd sg13_lv_pmos w=0.8u l=0.13u
+xmpb m b vdd vdd sg13_lv_pmos w=0.8u l=0.13u
+xmpc y c m vdd sg13_lv_pmos w=0.8u l=0.13u
+xmpd y d m vdd sg13_lv_pmos w=0.8u l=0.13u
+xmna y a n1 vss sg13_lv_nmos w=0.4u l=0.13u
+xmnb n1 b vss vss sg13_lv_nmos w=0.4u l=0.13u
+xmnc y c n2 vss sg13_lv_nmos w=0.4u l=0.13u
+xmnd n2 d vss vss sg13_lv_nmos w=0.4u l=0.13u
+.ends tdc_aoi22
+
+* clocked inverter: y = not a while en is high (enb low)
+.subckt tdc_cinv a en enb y vdd vss wn=0.3u wp=0.4u
+xmp1 m1 a vdd vdd sg13_lv_pmos w={wp} l=0.13u
+xmp2 y enb m1 vdd sg13_lv_pmos w={wp} l=0.13u
+xmn2 y en m2 vss sg13_lv_nmos w={wn} l=0.13u
+xmn1 m2 a vss vss sg13_lv_nmos w={wn} l=0.13u
+.ends tdc_cinv
+
+* static latch: q follows d while c is high and holds while c is low; r clears q; qb is a
+* buffered not q. sized for a counter bit that must settle within three ring events
+.subckt tdc_latch d c r q qb vdd vss
+xcb c cb vdd vss tdc_inv wn=0.6u wp=1.2u
+xin d c cb n vdd vss tdc_cinv wn=1.0u wp=1.6u
+xq n r q vdd vss tdc_nor2 wn=0.6u wp=2.0u
+xhold q cb c n vdd vss tdc_cinv
+xqb q qb vdd vss tdc_inv wn=0.4u wp=0.8u
+.ends tdc_latch
+
+* the same, rb sets q
+.subckt tdc_latchs d c rb q qb vdd vss
+xcb c cb vdd vss tdc_inv wn=0.6u wp=1.2u
+xin d c cb n vdd vss tdc_cinv wn=1.0u wp=1.6u
+xq n rb q vdd vss tdc_nand2 wn=1.0u wp=1.0u
+xhold q cb c n vdd vss tdc_cinv
+xqb q qb vdd vss tdc_inv wn=0.4u wp=0.8u
+.ends tdc_latchs
+
+* static flip-flop on the rising edge of c: s = not d and sb = d after the edge; rb low
+* clears s in either clock phase. its set-up time is about two gates, for the window samplers
+.subckt tdc_dff d c rb s sb vdd vss
+xcb c cb vdd vss tdc_inv wn=0.5u wp=1.0u
+xin d cb c m vdd vss tdc_cinv wn=0.8u wp=1.2u
+xmb m rb mb vdd vss tdc_nand2 wn=0.8u wp=0.8u
+xmhold mb c cb m vdd vss tdc_cinv
+xout mb c cb s vdd vss tdc_cinv wn=0.8u wp=1.2u
+xsb s rb sb vdd vss tdc_nand2 wn=0.6u wp=0.6u
+xshold sb cb c s vdd vss tdc_cinv
+.ends tdc_dff
+
+* toggle stage of a ripple counter: q toggles on each rising edge of c; qb clocks the next
+.subckt tdc_tff c rb q qb vdd vss
+xff q c rb q qb vdd vss tdc_dff
 .ends tdc_tff
 
-* the same for a clock that rests high: r empties the first stage and fills the second
-.subckt tdc_tffh q d c r rb vdd vss
-xm1 a d vdd vdd sg13_lv_pmos w=0.4u l=0.13u
-xm2 x c a vdd sg13_lv_pmos w=0.4u l=0.13u
-xm3 x d vss vss sg13_lv_nmos w=0.2u l=0.13u
-xm4 y c vdd vdd sg13_lv_pmos w=0.2u l=0.13u
-xm5 y x b vss sg13_lv_nmos w=0.3u l=0.13u
-xm6 b c vss vss sg13_lv_nmos w=0.3u l=0.13u
-xm7 q y vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xm8 q c h vss sg13_lv_nmos w=0.3u l=0.13u
-xm9 h y vss vss sg13_lv_nmos w=0.3u l=0.13u
-xm10 x r vss vss sg13_lv_nmos w=0.2u l=0.13u
-xm11 y rb vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-.ends tdc_tffh
+* clock gate: en is taken while c is low, so y = c and en has no runt pulse
+.subckt tdc_gate c en r y vdd vss
+xcb c cb vdd vss tdc_inv
+xl en cb r el elb vdd vss tdc_latch
+xy cb elb y vdd vss tdc_nor2
+.ends tdc_gate
 
-* edge capture: q rises on the rising edge of c while en is high and holds, whatever the
-* duty of c, until r; r clears it at any time
-.subckt tdc_capture q qb c r rb en vdd vss
-xm1 x c vdd vdd sg13_lv_pmos w=0.4u l=0.13u
-xm2 x r vss vss sg13_lv_nmos w=0.3u l=0.13u
-xm3 y c vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xm4 y x b vss sg13_lv_nmos w=0.5u l=0.13u
-xm5 b c e vss sg13_lv_nmos w=0.5u l=0.13u
-xm6 e en vss vss sg13_lv_nmos w=0.5u l=0.13u
-xm7 y rb vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xm8 q y vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xm9 q c h vss sg13_lv_nmos w=0.3u l=0.13u
-xm10 h y vss vss sg13_lv_nmos w=0.3u l=0.13u
-xm11 q r vss vss sg13_lv_nmos w=0.5u l=0.13u
-xm12 qb q vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xm13 qb q vss vss sg13_lv_nmos w=0.3u l=0.13u
-* weak keeper: q holds while c is low
-xm14 q qb vdd vdd sg13_lv_pmos w=0.15u l=0.5u
-xm15 q qb vss vss sg13_lv_nmos w=0.15u l=0.5u
-.ends tdc_capture
-
-* sticky flag: n filled while rb is low, emptied by the set stack outside; f = not n
-.subckt tdc_flag f n rb vdd vss
-xm1 n rb vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xm2 f n vdd vdd sg13_lv_pmos w=0.4u l=0.13u
-xm3 f n vss vss sg13_lv_nmos w=0.2u l=0.13u
-xm4 n f vdd vdd sg13_lv_pmos w=0.15u l=0.5u
-xm5 n f vss vss sg13_lv_nmos w=0.15u l=0.5u
+* sticky flag: set while sn is low, cleared while rb is low; f and its complement fb
+.subckt tdc_flag sn rb f fb vdd vss wn=0.4u wp=0.4u
+xf sn fb f vdd vss tdc_nand2 wn={wn} wp={wp}
+xfb f rb fb vdd vss tdc_nand2 wn={wn} wp={wp}
 .ends tdc_flag
 
-.subckt tdc vdd vss start stop lim0 lim1 lim2 cal arb0 arb1 arb2 arb3 arb4 arb5 arb6 arb7
-+ arb8 arb9 arb10 arb11 arb12 arb13 lap0 lap1 lap2 lap3 lap4 done sat_hi sat_lo
+* 13-bit ripple counter of ring periods, counting while en is high, cleared while rb is low
+.subckt tdc_count13 c en rb q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 vdd vss
+xr rb r vdd vss tdc_inv
+xg c en r k vdd vss tdc_gate
+xt0 k rb q0 b0 vdd vss tdc_tff
+xt1 b0 rb q1 b1 vdd vss tdc_tff
+xt2 b1 rb q2 b2 vdd vss tdc_tff
+xt3 b2 rb q3 b3 vdd vss tdc_tff
+xt4 b3 rb q4 b4 vdd vss tdc_tff
+xt5 b4 rb q5 b5 vdd vss tdc_tff
+xt6 b5 rb q6 b6 vdd vss tdc_tff
+xt7 b6 rb q7 b7 vdd vss tdc_tff
+xt8 b7 rb q8 b8 vdd vss tdc_tff
+xt9 b8 rb q9 b9 vdd vss tdc_tff
+xt10 b9 rb q10 b10 vdd vss tdc_tff
+xt11 b10 rb q11 b11 vdd vss tdc_tff
+xt12 b11 rb q12 b12 vdd vss tdc_tff
+.ends tdc_count13
 
-* matched captures of start and stop; a stop is taken only while lateb is high
-xcs s sb start r rb vdd vdd vss tdc_capture
-xcp p pb stop r rb lateb vdd vss tdc_capture
+* six-bit johnson counter of latches, each clocked at its own ring event (three a period), so
+* one bit changes at each tick and an equality with the other ring's counter has no glitch;
+* bits 0 and 3 open on k0, 1 and 4 on k1, 2 and 5 on k2; rb clears, or in the fast ring's
+* counter sets bit 0
+.subckt tdc_johnson k0 k1 k2 r rb j0 j1 j2 j3 j4 j5 n0 n1 n2 n3 n4 n5 vdd vss
+xb0 n5 k0 r j0 n0 vdd vss tdc_latch
+xb1 j0 k1 r j1 n1 vdd vss tdc_latch
+xb2 j1 k2 r j2 n2 vdd vss tdc_latch
+xb3 j2 k0 r j3 n3 vdd vss tdc_latch
+xb4 j3 k1 r j4 n4 vdd vss tdc_latch
+xb5 j4 k2 r j5 n5 vdd vss tdc_latch
+.ends tdc_johnson
+
+.subckt tdc_johnson1 k0 k1 k2 r rb j0 j1 j2 j3 j4 j5 n0 n1 n2 n3 n4 n5 vdd vss
+xb0 n5 k0 rb j0 n0 vdd vss tdc_latchs
+xb1 j0 k1 r j1 n1 vdd vss tdc_latch
+xb2 j1 k2 r j2 n2 vdd vss tdc_latch
+xb3 j2 k0 r j3 n3 vdd vss tdc_latch
+xb4 j3 k1 r j4 n4 vdd vss tdc_latch
+xb5 j4 k2 r j5 n5 vdd vss tdc_latch
+.ends tdc_johnson1
+
+.subckt tdc vdd vss start stop lim0 lim1 lim2 lim3 lim4 cal win
++ arb0 arb1 arb2 arb3 arb4 arb5 arb6 arb7 arb8 arb9 arb10 arb11 arb12 arb13
++ lap0 lap1 lap2 lap3 lap4 done sat_hi sat_lo
++ cs0 cs1 cs2 cs3 cs4 cs5 cs6 cs7 cs8 cs9 cs10 cs11 cs12
++ cf0 cf1 cf2 cf3 cf4 cf5 cf6 cf7 cf8 cf9 cf10 cf11 cf12
+
+* inputs from the logic
 xical cal calb vdd vss tdc_inv
-* two inverters of slow start delay: the first hit comes near code 4, not 9
-xsd1 sb sd1 vdd vss tdc_inv
-xsd2 sd1 sd2 vdd vss tdc_inv
-xsst sd2 calb sst vdd vss tdc_nand wn=0.6u wp=0.6u
-xsfst pb calb fst vdd vss tdc_nand wn=0.6u wp=0.6u
+xical2 calb calp vdd vss tdc_inv
+xil0 lim0 lb0 vdd vss tdc_inv
+xil1 lim1 lb1 vdd vss tdc_inv
+xil2 lim2 lb2 vdd vss tdc_inv
+xil3 lim3 lb3 vdd vss tdc_inv
+xil4 lim4 lb4 vdd vss tdc_inv
+xil0p lb0 lp0 vdd vss tdc_inv
+xil1p lb1 lp1 vdd vss tdc_inv
+xil2p lb2 lp2 vdd vss tdc_inv
+xil3p lb3 lp3 vdd vss tdc_inv
+xil4p lb4 lp4 vdd vss tdc_inv
 
-xcore vdd vss sst fst g gb frz frzb r rb arb0 arb1 arb2 arb3 arb4 arb5 arb6 arb7 arb8 arb9
-+ arb10 arb11 arb12 arb13 sc5 sc6 fc1 fc2 fc6 tdc_core
+* matched edge captures, set by the first edge and held until the reset whatever the duty of
+* start and stop; a stop is refused once the slow johnson count reaches 11 (late)
+xcsd s vdd sdin vdd vss tdc_nor2
+xcs sdin start rb sq sqb vdd vss tdc_dff
+xcpd p lateb pd0 vdd vss tdc_nor2
+xcp pd0 stop rb pq pqb vdd vss tdc_dff
+* each capture drives about ten gates
+xcsb1 sq sn vdd vss tdc_inv wn=0.6u wp=1.2u
+xcsb2 sn s vdd vss tdc_inv wn=1.2u wp=2.4u
+xcpb1 pq pn vdd vss tdc_inv wn=0.6u wp=1.2u
+xcpb2 pn p vdd vss tdc_inv wn=1.2u wp=2.4u
+* the stop path's two extra inverters put the first hit near event 4 at zero interval, so the
+* window is open before the rings first meet
+xpd1 p pd1 vdd vss tdc_inv wn=0.6u wp=1.2u
+xpd2 pd1 pd vdd vss tdc_inv wn=0.6u wp=1.2u
+* start stages: the captures run the rings until the kill, or cal runs them; the kill
+* reaches them after d1, once g has closed, so their last edges meet no open arbiter
+xsrn s d1 srn vdd vss tdc_nand2 wn=0.8u wp=0.8u
+xsst srn calb sst vdd vss tdc_nand2 wn=1.6u wp=1.6u
+xfrn pd d1 frn vdd vss tdc_nand2 wn=0.8u wp=0.8u
+xfst frn calb fst vdd vss tdc_nand2 wn=1.6u wp=1.6u
 
-* slow lap count, gray coded in half laps: lap0 toggles at start and at slow event 13 mod 14,
-* the johnson pair lap1 lap2 at event 5 mod 14; counting stops at the kill
-xks s killb ks vdd vss tdc_nand
-xcks0 sc6 ks ck0 vdd vss tdc_nor
-xcks1 sc5 ks ck1 vdd vss tdc_nor
-xb0s lap0 lap0 ck0 r vdd vss tdc_tff wo=0.6u
-xjas lap1 lap2 ck1 r vdd vss tdc_tff wo=0.6u
-xjbs lap2 jasb ck1 r vdd vss tdc_tff wo=0.6u
-xib0s lap0 b0sb vdd vss tdc_inv
-xijas lap1 jasb vdd vss tdc_inv
-xijbs lap2 jbsb vdd vss tdc_inv
-* weak keepers: a lap clock cut short by the kill leaves no bit at mid level
-xk0 b0sb lap0 vdd vss tdc_inv wn=0.15u wp=0.15u nl=0.5u pl=0.5u
-xk1 jasb lap1 vdd vss tdc_inv wn=0.15u wp=0.15u nl=0.5u pl=0.5u
-xk2 jbsb lap2 vdd vss tdc_inv wn=0.15u wp=0.15u nl=0.5u pl=0.5u
-* wrap count: lap3 toggles when lap2 falls (every 8 half laps), lap4 when lap3 rises
-xw0 lap3 lap3 jbsb r rb vdd vss tdc_tffh
-xw1 lap4 lap4 lap3 r vdd vss tdc_tff
+xcore vdd vss sst fst g rb arb0 arb1 arb2 arb3 arb4 arb5 arb6 arb7 arb8 arb9 arb10 arb11 arb12 arb13
++ sc0 sc1 sc2 sc3 sc4 sc5 sc6 fc0 fc1 fc2 fc3 fc4 fc5 fc6 tdc_core
 
-* fast lap count in the same code, three fast events late: events 2 and 8 mod 14
-xb0f b0f b0f fc2 r vdd vss tdc_tff wo=0.6u
-xckf1 fc1 fc6 ckfb vdd vss tdc_nand
-xckf2 ckfb ckf vdd vss tdc_inv
-xjaf jaf jbf ckf r vdd vss tdc_tff wo=0.6u
-xjbf jbf jafb ckf r vdd vss tdc_tff wo=0.6u
-xib0f b0f b0fb vdd vss tdc_inv
-xijaf jaf jafb vdd vss tdc_inv
-xijbf jbf jbfb vdd vss tdc_inv
+* window: johnson counters tick at slow events 0, 5, 9 and fast events 10, 1, 5 (mod 14), the
+* fast one from one (its tick at -4 is before the stop). the window opens when a fast tick makes
+* the counts equal, with the fast ring then 4 to 9 events behind (4 to 7 once the equality is
+* long enough to be seen); g is up about eight events later, 2 to 5 behind, where every arbiter
+* compares the right pair of edges
+xks0n sc0 s ks0n vdd vss tdc_nand2 wn=0.6u wp=0.6u
+xks0 ks0n ks0 vdd vss tdc_inv wn=0.6u wp=1.2u
+xks1 sc5 sn ks1 vdd vss tdc_nor2 wn=0.4u wp=1.6u
+xks2 sc2 sn ks2 vdd vss tdc_nor2 wn=0.4u wp=1.6u
+xjs ks0 ks1 ks2 r rb js0 js1 js2 js3 js4 js5 ns0 ns1 ns2 ns3 ns4 ns5 vdd vss tdc_johnson
+xkf0n fc3 p kf0n vdd vss tdc_nand2 wn=0.6u wp=0.6u
+xkf0 kf0n kf0 vdd vss tdc_inv wn=0.6u wp=1.2u
+xkf1 fc1 pn kf1 vdd vss tdc_nor2 wn=0.4u wp=1.6u
+xkf2 fc5 pn kf2 vdd vss tdc_nor2 wn=0.4u wp=1.6u
+xjf kf0 kf1 kf2 r rb jf0 jf1 jf2 jf3 jf4 jf5 nf0 nf1 nf2 nf3 nf4 nf5 vdd vss tdc_johnson1
+xe0 js0 nf0 ns0 jf0 e0 vdd vss tdc_aoi22
+xe1 js1 nf1 ns1 jf1 e1 vdd vss tdc_aoi22
+xe2 js2 nf2 ns2 jf2 e2 vdd vss tdc_aoi22
+xe3 js3 nf3 ns3 jf3 e3 vdd vss tdc_aoi22
+xe4 js4 nf4 ns4 jf4 e4 vdd vss tdc_aoi22
+xe5 js5 nf5 ns5 jf5 e5 vdd vss tdc_aoi22
+xea e0 e1 e2 eqa vdd vss tdc_nand3 wn=1.0u wp=0.8u
+xeb e3 e4 e5 eqb vdd vss tdc_nand3 wn=1.0u wp=0.8u
+xeq eqa eqb eq vdd vss tdc_nor2 wn=0.6u wp=2.4u
+* equal counts last from a fast tick to the next slow tick, a pulse that starts near zero width
+* as the fast ring closes in; a pulse that outlasts eqd (about two ring events) opens the window
+* at its rise, and a rise before the stop is not taken
+xeqn eq eqn vdd vss tdc_inv
+xeqd1 eqn eqd1 vdd vss tdc_inv wn=0.15u wp=0.3u l=0.25u
+xeqd2 eqd1 eqdn vdd vss tdc_inv wn=0.3u wp=0.6u
+xeqf eqn eqdn eqf vdd vss tdc_nor2 wn=0.4u wp=1.6u
+xgs1 pn eqf rb gs1 gs1b vdd vss tdc_dff
+* a stop that comes before sd (the fast ring then under six events behind) opens the window at
+* once; the stop capture samples sd
+xsd1 s sd1 vdd vss tdc_inv wn=0.15u wp=0.15u l=0.35u
+xsd2 sd1 sd vdd vss tdc_inv
+xgs0 sd p rb gs0 gs0b vdd vss tdc_dff
+xgo gs1b gs0b gsi vdd vss tdc_nand2 wn=0.8u wp=0.8u
+xgi gsi gsn vdd vss tdc_inv wn=0.6u wp=1.2u
+* sticky window flag
+xgf gsn rb gq gqb vdd vss tdc_flag wn=0.8u wp=0.8u
+* the window closes at the first hit or a flag; g drives fourteen mutex inputs
+xgk gq blockb satb gxn vdd vss tdc_nand3 wn=1.2u wp=0.8u
+xgb gxn g vdd vss tdc_inv wn=1.5u wp=3.0u
+* late: slow johnson state 000001, eleven ticks
+xlt js5 ns4 ltsn vdd vss tdc_nand2
+xlf ltsn rb late lateb vdd vss tdc_flag
 
-* lap window: g is set once the stop is in and both counts agree, so an arbiter only
-* compares edges less than half a lap apart; a ring node's level alone repeats every lap
-xmg1 gn p g1 vss sg13_lv_nmos w=0.5u l=0.13u
-xmg2 g1 lap0 g2a vss sg13_lv_nmos w=0.5u l=0.13u
-xmg3 g2a b0f g2 vss sg13_lv_nmos w=0.5u l=0.13u
-xmg4 g1 b0sb g2b vss sg13_lv_nmos w=0.5u l=0.13u
-xmg5 g2b b0fb g2 vss sg13_lv_nmos w=0.5u l=0.13u
-xmg6 g2 lap1 g3a vss sg13_lv_nmos w=0.5u l=0.13u
-xmg7 g3a jaf g3 vss sg13_lv_nmos w=0.5u l=0.13u
-xmg8 g2 jasb g3b vss sg13_lv_nmos w=0.5u l=0.13u
-xmg9 g3b jafb g3 vss sg13_lv_nmos w=0.5u l=0.13u
-xmg10 g3 lap2 g4a vss sg13_lv_nmos w=0.5u l=0.13u
-xmg11 g4a jbf vss vss sg13_lv_nmos w=0.5u l=0.13u
-xmg12 g3 jbsb g4b vss sg13_lv_nmos w=0.5u l=0.13u
-xmg13 g4b jbfb vss vss sg13_lv_nmos w=0.5u l=0.13u
-xfg g0 gn rb vdd vss tdc_flag
-* g drives seven arbiter stacks, gb seven: 20 fF each, a 50 ps edge
-xgb g0 gb vdd vss tdc_inv wn=0.6u wp=1.2u
-xgg gb g vdd vss tdc_inv wn=0.6u wp=1.2u
+* lap count in whole slow laps, ticked at position 5 (sc5 falls at events 5, 19, ... and rises
+* at 12, 26, ...) and frozen after the first hit: ug holds sc5 from then on, so lap0 = not ug
+* and the count of its rising edges (lap4..lap1, synchronous) always move together
+xh1 arb0 arb1 arb2 hb1 vdd vss tdc_nor3
+xh2 arb3 arb4 arb5 hb2 vdd vss tdc_nor3
+xh3 arb6 arb7 arb8 hb3 vdd vss tdc_nor3
+xh4 arb9 arb10 arb11 hb4 vdd vss tdc_nor3
+xh5 arb12 arb13 hb5 vdd vss tdc_nor2
+xh6 hb1 hb2 hb3 hx1 vdd vss tdc_nand3 wn=0.8u wp=0.8u
+xh7 hb4 hb5 hx2 vdd vss tdc_nand2 wn=0.8u wp=0.8u
+xbk hx1 hx2 blockb vdd vss tdc_nor2 wn=0.6u wp=1.6u
+xbi blockb block vdd vss tdc_inv
+* the count freezes about six events after g has closed: a slow edge whose fast edge came before
+* g closed still hits, up to four events later, so every tick up to the last hit is in the count
+* and at most one more
+xbd1 blockb bd1 vdd vss tdc_inv wn=0.15u wp=0.3u l=0.35u
+xbd2 bd1 bd2a vdd vss tdc_inv wn=0.15u wp=0.3u l=0.35u
+xbd3 bd2a bd3 vdd vss tdc_inv wn=0.15u wp=0.3u l=0.35u
+xbd4 bd3 bd2 vdd vss tdc_inv
+xenn s bd2 lenn vdd vss tdc_nand2
+xen lenn len vdd vss tdc_inv wn=0.6u wp=1.2u
+xug sc5 len rb ug lap0 vdd vss tdc_latchs
+xlkb ug lkb vdd vss tdc_inv wn=0.6u wp=1.2u
+xlk lkb lk vdd vss tdc_inv wn=1.2u wp=2.4u
+xl1 lap1 lk rb lap1 lb1q vdd vss tdc_dff
+xt2 lap2 lb1q lb2q lap1 t2 vdd vss tdc_aoi22
+xl2 t2 lk rb lap2 lb2q vdd vss tdc_dff
+xu3n lap1 lap2 u3n vdd vss tdc_nand2
+xu3 u3n u3 vdd vss tdc_inv
+xt3 lap3 u3n lb3q u3 t3 vdd vss tdc_aoi22
+xl3 t3 lk rb lap3 lb3q vdd vss tdc_dff
+xu4n lap1 lap2 lap3 u4n vdd vss tdc_nand3
+xu4 u4n u4 vdd vss tdc_inv
+xt4 lap4 u4n lb4q u4 t4 vdd vss tdc_aoi22
+xl4 t4 lk rb lap4 lb4q vdd vss tdc_dff
+xlapn0 lap0 lapn0 vdd vss tdc_inv
 
-* cutoff: once the slow count equals lim (gray), a stop is refused and the conversion ends
-* as sat_hi; lim sets the range and bounds the conversion time
-xil0 lim0 limb0 vdd vss tdc_inv wn=0.15u wp=0.15u
-xil1 lim1 limb1 vdd vss tdc_inv wn=0.15u wp=0.15u
-xil2 lim2 limb2 vdd vss tdc_inv wn=0.15u wp=0.15u
-xml1 ln pb l1 vss sg13_lv_nmos w=0.3u l=0.13u
-xml2 l1 lap0 l2a vss sg13_lv_nmos w=0.3u l=0.13u
-xml3 l2a lim0 l2 vss sg13_lv_nmos w=0.3u l=0.13u
-xml4 l1 b0sb l2b vss sg13_lv_nmos w=0.3u l=0.13u
-xml5 l2b limb0 l2 vss sg13_lv_nmos w=0.3u l=0.13u
-xml6 l2 lap1 l3a vss sg13_lv_nmos w=0.3u l=0.13u
-xml7 l3a lim1 l3 vss sg13_lv_nmos w=0.3u l=0.13u
-xml8 l2 jasb l3b vss sg13_lv_nmos w=0.3u l=0.13u
-xml9 l3b limb1 l3 vss sg13_lv_nmos w=0.3u l=0.13u
-xml10 l3 lap2 l4a vss sg13_lv_nmos w=0.3u l=0.13u
-xml11 l4a lim2 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xml12 l3 jbsb l4b vss sg13_lv_nmos w=0.3u l=0.13u
-xml13 l4b limb2 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xfl sat_hi ln rb vdd vss tdc_flag
-xil sat_hi lateb vdd vss tdc_inv
+* cutoff: the lap count equal to lim sets sat_hi. the count moves at each sc5 edge and settles
+* within about four events, so it is compared five events after each edge (both edges of sc3)
+xc0 lap0 lb0 lapn0 lp0 c0 vdd vss tdc_aoi22
+xc1 lap1 lb1 lb1q lp1 c1 vdd vss tdc_aoi22
+xc2 lap2 lb2 lb2q lp2 c2 vdd vss tdc_aoi22
+xc3 lap3 lb3 lb3q lp3 c3 vdd vss tdc_aoi22
+xc4 lap4 lb4 lb4q lp4 c4 vdd vss tdc_aoi22
+xca c0 c1 c2 cla vdd vss tdc_nand3
+xcb c3 c4 clb vdd vss tdc_nand2
+xcl cla clb cl vdd vss tdc_nor2
+xcln cl cln vdd vss tdc_inv
+xcs3 sc3 sc3b vdd vss tdc_inv
+xch1 cln sc3 rb ch1 ch1b vdd vss tdc_dff
+xch2 cln sc3b rb ch2 ch2b vdd vss tdc_dff
+xchs ch1b ch2b hisn vdd vss tdc_nand2
+xhin hisn hisi vdd vss tdc_inv
+xhi hisi rb sat_hi hib vdd vss tdc_flag
 
 * stop before start
-xmo1 on p o1 vss sg13_lv_nmos w=0.3u l=0.13u
-xmo2 o1 sb vss vss sg13_lv_nmos w=0.3u l=0.13u
-xfo sat_lo on rb vdd vss tdc_flag
+xlo pd sn losn vdd vss tdc_nand2
+xlof losn rb sat_lo lob vdd vss tdc_flag
+xlos lob sn los vdd vss tdc_nor2
 
-* hit: any arbiter, sat_hi, or sat_lo once start is in; h1 is sticky so that a slow first
-* hit still completes the kill; the foot opens during reset so h1 refills at once
-xmh1p h1 rb vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xmhs hs rb vss vss sg13_lv_nmos w=1.5u l=0.13u
-xmh0 h1 arb0 hs vss sg13_lv_nmos w=0.4u l=0.13u
-xmh1 h1 arb1 hs vss sg13_lv_nmos w=0.4u l=0.13u
-xmh2 h1 arb2 hs vss sg13_lv_nmos w=0.4u l=0.13u
-xmh3 h1 arb3 hs vss sg13_lv_nmos w=0.4u l=0.13u
-xmh4 h1 arb4 hs vss sg13_lv_nmos w=0.4u l=0.13u
-xmh5 h1 arb5 hs vss sg13_lv_nmos w=0.4u l=0.13u
-xmh6 h1 arb6 hs vss sg13_lv_nmos w=0.4u l=0.13u
-xmh7 h1 arb7 hs vss sg13_lv_nmos w=0.4u l=0.13u
-xmh8 h1 arb8 hs vss sg13_lv_nmos w=0.4u l=0.13u
-xmh9 h1 arb9 hs vss sg13_lv_nmos w=0.4u l=0.13u
-xmh10 h1 arb10 hs vss sg13_lv_nmos w=0.4u l=0.13u
-xmh11 h1 arb11 hs vss sg13_lv_nmos w=0.4u l=0.13u
-xmh12 h1 arb12 hs vss sg13_lv_nmos w=0.4u l=0.13u
-xmh13 h1 arb13 hs vss sg13_lv_nmos w=0.4u l=0.13u
-xmh1b h1 sat_hi vss vss sg13_lv_nmos w=0.3u l=0.13u
-xmh1c h1 sat_lo h1c vss sg13_lv_nmos w=0.3u l=0.13u
-xmh1d h1c s vss vss sg13_lv_nmos w=0.3u l=0.13u
-xmh1k h1 kill vss vss sg13_lv_nmos w=0.15u l=0.5u
-xmh1q h1 kill vdd vdd sg13_lv_pmos w=0.2u l=0.3u
-xkill h1 kill vdd vss tdc_inv wn=0.6u wp=1.2u
-xkillb kill killb vdd vss tdc_inv
+* kill: a hit at position 0 (the lap count is frozen), the cutoff, or a stop before start
+xsat sat_hi los satb vdd vss tdc_nor2
+xkn block sat_hi los killb vdd vss tdc_nor3
+xk killb kill vdd vss tdc_inv wn=0.6u wp=1.2u
+* done about 300 ps after the kill, when the hit latches and the lap count have settled; low
+* in calibration
+xd1 kill d1 vdd vss tdc_inv wn=0.15u wp=0.15u l=0.35u
+xd2 d1 d2 vdd vss tdc_inv wn=0.15u wp=0.15u l=0.35u
+xd3 d2 d3 vdd vss tdc_inv wn=0.15u wp=0.15u l=0.35u
+xdone d3 calp done vdd vss tdc_nor2 wn=0.6u wp=1.6u
+* self-reset about 400 ps after done (the bits hold at least 300 ps for the capture register),
+* released when done falls; cal holds the reset
+xr1 done r1 vdd vss tdc_inv wn=0.15u wp=0.15u l=0.5u
+xr2 r1 r2 vdd vss tdc_inv wn=0.15u wp=0.15u l=0.5u
+xr3 r2 r3 vdd vss tdc_inv wn=0.15u wp=0.15u l=0.5u
+xr4 r3 r4 vdd vss tdc_inv
+xrs done r4 rsn vdd vss tdc_nand2
+xrbn rsn calb rbn vdd vss tdc_nand2
+* rb and r reach about 60 gates
+xrb rbn rb vdd vss tdc_inv wn=1.0u wp=2.0u
+xr rb r vdd vss tdc_inv wn=1.0u wp=2.0u
 
-* freeze: the rings stop from the kill until the reset, so the arbiters keep their results;
-* released during reset (else the rings could not return to rest) and in calibration
-xmf1 frzb kill vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xmf2 frzb rb vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xmf3 frzb calb vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xmf4 frzb kill fz1 vss sg13_lv_nmos w=1.2u l=0.13u
-xmf5 fz1 rb fz2 vss sg13_lv_nmos w=1.2u l=0.13u
-xmf6 fz2 calb vss vss sg13_lv_nmos w=1.2u l=0.13u
-* frz drives both 6 um headers
-xfrz frzb frz vdd vss tdc_inv wn=1.0u wp=2.0u
-
-* done about 300 ps after the kill, when the arbiters and the lap ripple have settled;
-* held low in calibration
-xd1 kill d1 vdd vss tdc_inv wn=0.15u wp=0.15u nl=0.35u pl=0.35u
-xd2 d1 d2 vdd vss tdc_inv wn=0.15u wp=0.15u nl=0.35u pl=0.35u
-xd3 d2 d3 vdd vss tdc_inv wn=0.3u wp=0.3u
-xdone d3 cal done vdd vss tdc_nor
-* self-reset about 450 ps after done (the bits hold at least 300 ps for the capture
-* register), released when done falls
-xr1 done r1 vdd vss tdc_inv wn=0.15u wp=0.15u nl=0.5u pl=0.5u
-xr2 r1 r2 vdd vss tdc_inv wn=0.15u wp=0.15u nl=0.5u pl=0.5u
-xrn done r2 rb vdd vss tdc_nand
-xri rb r vdd vss tdc_inv wn=0.6u wp=0.8u
+* calibration: both rings' periods counted while cal and win are high, win taken into each
+* ring's own clock by the counter's gate; cleared while cal is low
+xwn calp win wenn vdd vss tdc_nand2
+xwe wenn wen vdd vss tdc_inv
+xcntsb sc3 cts vdd vss tdc_inv
+xcntfb fc3 ctf vdd vss tdc_inv
+xcnts cts wen calp cs0 cs1 cs2 cs3 cs4 cs5 cs6 cs7 cs8 cs9 cs10 cs11 cs12 vdd vss tdc_count13
+xcntf ctf wen calp cf0 cf1 cf2 cf3 cf4 cf5 cf6 cf7 cf8 cf9 cf10 cf11 cf12 vdd vss tdc_count13
 .ends tdc

@@ -13,17 +13,17 @@ import tdc_post  # noqa: E402
 
 VECTORS = ROOT / "tests" / "cases" / "tdc_vectors.txt"
 SCRIPT = ROOT / "benches" / "tdc_post.py"
-GRAY = tdc_post.GRAY
-WRAP_BITS = {0: (0, 0), 1: (1, 1), 2: (0, 1)}
 
 
-def encode(code, run=6):
-    """raw bits an ideal tdc gives for a code"""
-    events = code + tdc_post.K_OFF
-    laps, first = divmod(events, 14)
-    half = 2 * laps + 1 + (first >= 3) + (first >= 11)
+def encode(code, run=5, extra_tick=False):
+    """raw bits an ideal tdc gives for a code: a run of hits from the first hit's event, and
+    the slow laps ticked at position TICK up to the last hit (and one more if extra_tick)"""
+    event = code + tdc_post.OFFSET
+    first = event % 14
     arb = [1 if (i - first) % 14 < run else 0 for i in range(14)]
-    lap = list(GRAY[half % 8]) + list(WRAP_BITS[half // 8])
+    last = event + run - 1
+    count = (last - tdc_post.TICK + 7) // 7 + (1 if extra_tick else 0)
+    lap = [(count >> i) & 1 for i in range(5)]
     return arb, lap
 
 
@@ -72,8 +72,11 @@ def sweep(step=12e-12, late_conv=2.5e-9, missing_conv=2.0e-9, one_ns_conv=6.5e-9
     return table(periods, step)
 
 
+CAL = (0.95e-9, 0.95e-9 - 14 * 12.6e-12, 13, 21, 23, 20e-9, 0.0)
+
+
 class Run:
-    def __init__(self, data, cal=(0.95e-9, 0.95e-9 - 14 * 12.6e-12, 2)):
+    def __init__(self, data, cal=CAL):
         self.folder = tempfile.TemporaryDirectory()
         if data is not None:
             np.savetxt(os.path.join(self.folder.name, tdc_post.WAVE), data)
@@ -103,15 +106,50 @@ class Decoder(unittest.TestCase):
 
     def test_encode_round_trip(self):
         for code in range(0, 150):
-            arb, lap = encode(code)
-            self.assertEqual(tdc_post.decode(arb, lap, 0, 0), (code, "ok"))
+            for extra in (False, True):
+                arb, lap = encode(code, extra_tick=extra)
+                self.assertEqual(tdc_post.decode(arb, lap, 0, 0), (code, "ok"), f"{code} {extra}")
+
+    def test_lap_boundaries_and_run_lengths(self):
+        # codes whose first hit is on either side of the tick, with short and long runs
+        for code in range(0, 60):
+            for run in (2, 6, 11, 13):
+                arb, lap = encode(code, run=run)
+                self.assertEqual(tdc_post.decode(arb, lap, 0, 0)[0], code)
+
+    def test_two_laps_are_fourteen_codes(self):
+        arb, lap = encode(40)
+        count = sum(b << i for i, b in enumerate(lap))
+        fewer = [((count - 2) >> i) & 1 for i in range(5)]
+        self.assertEqual(tdc_post.decode(arb, fewer, 0, 0)[0], 40 - 14)
+
+    def test_longer_run_reads_the_same_code(self):
+        # a window that closed later holds more hits and more ticks, the same first hit
+        self.assertEqual(tdc_post.decode(*encode(33, run=3), 0, 0)[0], 33)
+        self.assertEqual(tdc_post.decode(*encode(33, run=12), 0, 0)[0], 33)
 
     def test_flags(self):
         arb, lap = encode(40)
         self.assertEqual(tdc_post.decode(arb, lap, 1, 0), (255, "sat_hi"))
         self.assertEqual(tdc_post.decode(arb, lap, 0, 1), (0, "sat_lo"))
-        self.assertEqual(tdc_post.decode([0] * 14, lap, 0, 0)[1], "invalid")
-        self.assertEqual(tdc_post.decode([1] * 14, lap, 0, 0)[1], "invalid")
+        self.assertEqual(tdc_post.decode([0] * 14, lap, 0, 0), (255, "invalid"))
+        self.assertEqual(tdc_post.decode([1] * 14, lap, 0, 0), (255, "invalid"))
+
+
+class Counts(unittest.TestCase):
+    def test_exact_counts(self):
+        cal = tdc_post.read_cal_values((1e-9, 0.8e-9, 13, 20, 25, 20e-9, 0.0))
+        self.assertAlmostEqual(tdc_post.count_error(cal), 0.0)
+
+    def test_worst_ring_either_order(self):
+        cal = tdc_post.read_cal_values((1e-9, 0.8e-9, 13, 22, 25, 20e-9, 0.0))
+        self.assertAlmostEqual(tdc_post.count_error(cal), 2.0)
+        cal = tdc_post.read_cal_values((1e-9, 0.8e-9, 13, 20, 22, 20e-9, 0.0))
+        self.assertAlmostEqual(tdc_post.count_error(cal), 3.0)
+
+    def test_half_count_is_a_factor_of_two(self):
+        cal = tdc_post.read_cal_values((1e-9, 0.8e-9, 13, 10, 25, 20e-9, 0.0))
+        self.assertAlmostEqual(tdc_post.count_error(cal), 10.0)
 
 
 class Figures(unittest.TestCase):
@@ -123,6 +161,8 @@ class Figures(unittest.TestCase):
         self.assertAlmostEqual(f["range_ns"], 1.25, delta=0.01)
         self.assertAlmostEqual(f["conv_ns"], 6.5, delta=0.05)
         self.assertAlmostEqual(f["cal_err_pct"], 5.0, delta=0.5)
+        self.assertAlmostEqual(f["count_err"], abs(23 - 20e-9 / (0.95e-9 - 14 * 12.6e-12)), delta=1e-3)
+        self.assertEqual(f["cal_done"], 0)
         self.assertEqual(f["early_sat_lo"], 1)
         self.assertEqual(f["periods_without_one_done"], 0)
 
@@ -148,6 +188,8 @@ class Figures(unittest.TestCase):
         self.assertNotEqual(Run(None).figures()[0], 0)
         self.assertNotEqual(Run(sweep(), cal=None).figures()[0], 0)
         self.assertNotEqual(Run(sweep(), cal=(1e-9,)).figures()[0], 0)
+        self.assertNotEqual(Run(sweep(), cal=CAL[:6]).figures()[0], 0)
+        self.assertNotEqual(Run(sweep(), cal=(0.8e-9, 0.95e-9) + CAL[2:]).figures()[0], 0)
 
     def test_garbled_input_fails(self):
         run = Run(None)
