@@ -215,9 +215,10 @@ def add(raw, listing, record, keep=False):
             lines.append(["device", str(number), f"{peak:.6f}", f"{signed:.6f}", name, pair, scale,
                           f"{time:.6e}"])
         status = None
-    except StressError as error:
-        lines.append(["error", str(number)] + str(error).split())
-        status = error
+    except Exception as error:
+        # whatever stops the reduction is recorded, so the report fails rather than skips it
+        lines.append(["error", str(number)] + (str(error) or type(error).__name__).split())
+        status = error if isinstance(error, StressError) else StressError(f"{type(error).__name__}: {error}")
     with open(record, "w") as handle:
         handle.write("".join(" ".join(line) + "\n" for line in lines))
     if not keep and os.path.exists(raw):

@@ -236,6 +236,23 @@ class Command(Folder):
         write_raw(self.path("stress.raw"), columns)
         self.assertNotEqual(run(self.folder, "add").returncode, 0)
 
+    def test_unexpected_error_recorded(self):
+        write_raw(self.path("stress.raw"), waves())
+        original = stress.measure
+
+        def broken(*arguments):
+            raise ValueError("broken reduction")
+
+        stress.measure = broken
+        try:
+            with self.assertRaises(stress.StressError):
+                stress.add(self.path("stress.raw"), self.path("stress.lst"), self.path("stress.txt"))
+        finally:
+            stress.measure = original
+        report = run(self.folder, "report")
+        self.assertNotEqual(report.returncode, 0)
+        self.assertIn("broken reduction", report.stderr)
+
     def test_missing_listing_fails(self):
         os.remove(self.path("stress.lst"))
         self.assertNotEqual(self.add().returncode, 0)
