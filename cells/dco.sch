@@ -451,10 +451,10 @@ C {sg13g2_pr/rppd.sym} -500 1350 0 0 {name=R4 w=2u l=3.2u model=rppd body=vss sp
 C {lab_pin.sym} -500 1320 0 0 {name=l275 lab=vcc}
 C {lab_pin.sym} -500 1380 0 0 {name=l276 lab=n1}
 T {load} -460 1290 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} -300 1350 0 0 {name=C3 model=cap_cmim w=5.4u l=5.4u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -300 1350 0 0 {name=C3 model=cap_cmim w=5.7u l=5.7u m=1 spiceprefix=X}
 C {lab_pin.sym} -300 1320 0 0 {name=l277 lab=p1}
 C {lab_pin.sym} -300 1380 0 0 {name=l278 lab=n1}
-T {45 fF across the outputs: sets R*C, the frequency scale} -260 1290 0 0 0.2 0.2 {}
+T {50 fF across the outputs: sets R*C, the frequency scale, centred in the range with the 0.6 um tails} -260 1290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -900 1700 0 0 {name=M68 l=0.6u w=40u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -880 1670 0 0 {name=l279 lab=ei1}
 C {lab_pin.sym} -920 1700 0 0 {name=l280 lab=nin}
@@ -508,7 +508,7 @@ C {sg13g2_pr/rppd.sym} 400 1350 0 0 {name=R6 w=2u l=3.2u model=rppd body=vss spi
 C {lab_pin.sym} 400 1320 0 0 {name=l309 lab=vcc}
 C {lab_pin.sym} 400 1380 0 0 {name=l310 lab=n2}
 T {load} 440 1290 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 600 1350 0 0 {name=C6 model=cap_cmim w=5.4u l=5.4u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 1350 0 0 {name=C6 model=cap_cmim w=5.7u l=5.7u m=1 spiceprefix=X}
 C {lab_pin.sym} 600 1320 0 0 {name=l311 lab=p2}
 C {lab_pin.sym} 600 1380 0 0 {name=l312 lab=n2}
 T {same as C3} 640 1290 0 0 0.2 0.2 {}
@@ -565,7 +565,7 @@ C {sg13g2_pr/rppd.sym} 1300 1350 0 0 {name=R8 w=2u l=3.2u model=rppd body=vss sp
 C {lab_pin.sym} 1300 1320 0 0 {name=l343 lab=vcc}
 C {lab_pin.sym} 1300 1380 0 0 {name=l344 lab=outn}
 T {load} 1340 1290 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1500 1350 0 0 {name=C9 model=cap_cmim w=5.4u l=5.4u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1500 1350 0 0 {name=C9 model=cap_cmim w=5.7u l=5.7u m=1 spiceprefix=X}
 C {lab_pin.sym} 1500 1320 0 0 {name=l345 lab=outp}
 C {lab_pin.sym} 1500 1380 0 0 {name=l346 lab=outn}
 T {same as C3} 1540 1290 0 0 0.2 0.2 {}
