@@ -108,6 +108,53 @@ ports (codes at any level, ibias present or not). Note that with vcc alone the D
 div4 and the driver see a clock before vdd is up; div4, whose clock bias also comes from ibias,
 holds its clock devices with bleeds in that state.
 
+## Noise of the DCO
+
+The ring's frequency follows the split of each stage's current between its input and latch
+pairs, so noise in a tail current moves the frequency as the tuning does, and the tail nodes
+carry most of the ring's sensitivity (doc/model.md, Noise budget). The tails' bias chain is sized
+for it:
+
+| devices | size | reason |
+|---|---|---|
+| PMOS diodes of a and b, their mirrors into the two lines | L = 2 um | against 1 um, a quarter of the flicker at the same current and 1.4 times the overdrive |
+| line diodes (nin, nl) | 18 fingers of 1 by 0.6 um, 0.45 of a tail | their noise reaches the three tails of a line at once |
+| tails | 40 fingers of 1 by 0.6 um | twice the minimum length; the drain capacitance this adds costs no range |
+| ring capacitors | 50 fF | the longer tails raise the tuning curve, so R C is larger to keep it centred in 2.4 to 3.2 GHz |
+
+The ratios keep the latch share of each stage as it was: a feeds the input line with 138 and the
+latch line with 12 two-hundredths of its current, b both with 75, and each tail carries 40/18 of
+its line's diode current.
+
+The figures are estimates on the schematic from model/noise_budget.py, run by `signoff sim` as a
+command bench with every cell (a configuration outside the project that holds only that bench),
+on 2026-12-21, with the DCO at the code nearest 3.2 GHz; the in-band figures are the linear
+loop's at its 2 MHz setting, from 10 kHz to 50 MHz. The last row is the same run on the DCO before
+this change (3 by 0.3 um line diodes at 0.15 of a tail, 1 um PMOS mirrors, 45 fF).
+
+| figure | tt | fast |
+|---|---|---|
+| DCO code (band, fine); frequency in the kick run | 6, 80; 3.220 GHz | 3, 83; 3.223 GHz |
+| white FM, L(1 MHz) | -79.5 dBc/Hz | -79.2 dBc/Hz |
+| 1/f³ corner | 298 kHz | 852 kHz |
+| period jitter | 585 fs | 606 fs |
+| in band: DCO white FM, DCO flicker FM | 9.06, 5.12 ps | 9.39, 8.96 ps |
+| random total (rss), every source | 10.41 ps | 12.98 ps |
+| random total before this change | 17.4 ps | 19.5 ps |
+
+The slow corner was not run on this DCO (13.1 ps before the change).
+
+The estimate stays over the specification's 10 ps. White FM now sets most of it, and at the
+typical corner, at one bias point of the same bias chain with 45 fF rings, its sources are the ring pairs (29%), the PMOS mirrors (24%),
+the DAC units and keep-alives (15%), the tails (14%) and the line diodes (12%), so no one device
+leads any more. signoff/pending lists the row.
+
+On the dco bench (schematic, `signoff sim`, 2026-12-21) this DCO reads 2.255 to 5.355 GHz with
+5.43% least overlap, 0.991 LSB at the MSB switch, 7.27 mW and 1.26 V of stress at fast and -40 C,
+and 1.480 to 3.373 GHz with 5.36% overlap, 1.011 LSB, 6.93 mW and 1.14 V at slow and 125 C, the two
+ends of the range. The other corners and temperatures, and the dco_dac bench, were not yet run on
+it; the figures of the sections above are from the DCO before this change.
+
 ## Loop path
 
 | from | to | signal |
