@@ -348,7 +348,8 @@ tails 40 by 0.6 um and the PMOS mirrors 2 um long (ratios unchanged). The noise 
 1/f³ corner of 326 kHz and 10.4 ps at tt, 800 kHz and 12.1 ps at fast (schematic, 2026-12-21),
 still over 10 ps: white FM at about -79.6 dBc/Hz at 1 MHz gives 8.9 ps of it. The longer tails
 raised the whole tuning curve (2.486 GHz at band 0, fine 0, fast, -40 C, over the 2.4 GHz row), so
-the ring capacitors went from 45 to 50 fF, which brought it to 2.255 GHz.
+the ring capacitors went from 45 to 50 fF, which brought it to 2.255 GHz; with them the estimate is
+10.41 ps at tt and 12.98 ps at fast.
 
 A second attempt, diodes at 0.9 of a tail and every tail device 0.9 um long, cut the flicker part
 at fast from 8.2 to 6.7 ps but raised the white part from 8.9 to 9.6 ps, because the curve rose
