@@ -151,9 +151,12 @@ leads any more. signoff/pending lists the row.
 
 On the dco bench (schematic, `signoff sim`, 2026-12-21) this DCO reads 2.255 to 5.355 GHz with
 5.43% least overlap, 0.991 LSB at the MSB switch, 7.27 mW and 1.26 V of stress at fast and -40 C,
-and 1.480 to 3.373 GHz with 5.36% overlap, 1.011 LSB, 6.93 mW and 1.14 V at slow and 125 C, the two
-ends of the range. The other corners and temperatures, and the dco_dac bench, were not yet run on
-it; the figures of the sections above are from the DCO before this change.
+1.480 to 3.373 GHz with 5.36% overlap, 1.011 LSB, 6.93 mW and 1.14 V at slow and 125 C, the two
+ends of the range, and 1.822 to 4.232 GHz, 5.46%, 1.005 LSB, 6.85 mW and 1.20 V at tt and 27 C. The
+dco_dac bench at slow and -40 C, where a and b sit lowest, reads a DNL of 0.0011 LSB and an MSB
+step of 0.9999 to 1 LSB (0.40 to 0.85 LSB and -0.75 to 2.66 LSB over 8 mismatch samples). The
+other corners and temperatures were not yet run on it; the figures of the sections above are from
+the DCO before this change.
 
 ## Loop path
 
