@@ -424,3 +424,77 @@ iterations a point at trtol 1). The bench was cut to 16 sweep points, a 1 ns sto
 the start, two stops past the range, a late and a missing stop, and a 10 ns count window; its
 run time is in doc/blocks.md and over the 8 core-minutes of the architecture. Open: fewer devices
 in the counters (the two 13-bit calibration counters are a third of them).
+
+## TDC window counters slower than the ring ticks
+The first static window counters were Johnson counters of small latches, each bit opened by a
+ring tap. A latch took 135 to 210 ps from its tap to its output, more than the 4 to 5 ring events
+(170 to 200 ps at the typical corner) between ticks, so each bit saw its input change late, the
+delay grew from tick to tick and a tick was lost. The latches were sized up (input stage 1.0/0.6
+um, output NOR 1.6/0.5 um) until each settles within about three ring events.
+
+## TDC window opened at the wrong lag
+The window g may open only while the fast ring is 0 to 7 events behind: later than that the
+first hit is lost, earlier an arbiter can take the fast ring's edge of two laps before. The
+window is the equality of two Johnson counters (three ticks a ring period), and that equality
+lasts from a fast tick to the next slow tick, a pulse that starts near zero width as the fast
+ring closes in. A sticky flag set by the level missed the first pulses and opened after the
+rings had met at 0.8 and 1.0 ns; samplers clocked by the fast counter's bit changes read the
+slow count about two events old; a flip-flop clocked by the rise of the equality, and then by a
+rise that lasts two ring events, opens the window between about -0.5 and 6.5 events behind
+over the sweep at the typical corner (tdc bench and runs of five conversions, schematic), a
+spread wider than the 7 events that are allowed, so two conversions near 0.6 ns read 30 codes
+low. Open: four ticks a period (a narrower pulse range) with latches that settle within three
+ring events, or a window that each arbiter qualifies itself.
+
+## TDC stop capture taken again by a later stop
+The stop capture sampled the late flag at every rising edge of STOP, so a second STOP edge in a
+long conversion cleared the capture and the fast ring stopped without a result. Each capture now
+holds itself once set (its input is the OR of its output and the new edge's condition).
+
+## TDC nets named twice in the hand netlist
+Two nets of spice/tdc.sp had the same name in two places (the window comparator's e3 and e4 and
+the lap counter's enables, later the start delay sd and the start capture's input), which tied
+gate outputs together: the window comparator read 0.3 V and never matched. A check that every
+net of the level has exactly one driver found both; it is run after each edit of the level.
+
+## TDC cutoff missed by a delay filter
+The cutoff compared the lap count with lim and passed the match through a delay filter against
+ripple glitches. A ripple counter settles in about 300 ps, longer than a ring lap at the fast
+corner, so the true match was as short as the glitches and the filter dropped it (sat_hi came two
+laps late). The lap count is now synchronous (it settles in one flip-flop delay) and the match is
+sampled five ring events after each tick.
+
+## TDC lap count frozen at the wrong tick
+The lap count was first frozen by the hit of a fixed arbiter a few events before the counter's
+tick. When that arbiter held the first hit its decision was marginal and slow enough to let one
+more tick in. Freezing by the first hit of any arbiter, a gate or two after the window closed,
+still missed a tick: a slow edge whose fast edge came before the window closed still hits, up to
+four events later, so the last hit could come after the freeze (codes 14 low at 0.41 ns,
+typical, and 0.77 ns, fast). The count now freezes about six events after the window closes, so
+it holds every tick up to the last hit and at most one more, and the decoder finds the first
+hit's lap from the run's length, whatever the latency.
+
+## TDC static gates pushed past the rails by ring clocks
+The static periphery still breaks the 1.32 V rule (tdc bench, typical corner, calibration run:
+1.449 V, 98 of 2088 devices). The nodes inside series stacks float when the outer device is off
+and the inner one turns off: the clock gates of the window counters (a NOR or NAND of a ring tap
+and an enable) and the clocked inverters of the counters' latches and flip-flops, whose clock is
+a ring tap that keeps toggling while the other input holds the stack off. Each clock edge then
+couples the floating node 0.2 to 0.25 V past a rail, most of all in calibration, where the rings
+run and the conversion logic is held. Open: transmission-gate clock gates with a clamp, latches
+whose internal nodes are always driven by one of two complementary transmission gates, and
+resets that do not put a stack in the clock path.
+
+## TDC bench over its time budget
+The static TDC has about 2090 sg13_lv devices against 525 of the dynamic one, and each time
+point costs about four times as much (about 10 us a device and Newton iteration, 4 to 6
+iterations a point at trtol 1). The bench was cut to 16 sweep points, a 1 ns stop, a stop before
+the start, two stops past the range, a late and a missing stop, and a 10 ns count window; its
+run time is in doc/blocks.md and over the 8 core-minutes of the architecture. Open: fewer devices
+in the counters (the two 13-bit calibration counters are a third of them).
+
+## TDC calibration run too short at the slow corner
+The calibration run measured the ring periods between the 4th and 16th rising edges of the ring
+nodes, and at the slow corner the 16th edge of the slow ring came after the run's 14.5 ns, so the
+measure failed and the lap limit was computed from nothing: every conversion ended as sat_hi
+after three laps. The periods are now measured between the 3rd and 13th edges.
