@@ -128,12 +128,12 @@ listing e > stress.lst
 tran 100p 14.5n 0 100p uic
 write stress.raw
 shell python3 $ROOT/benches/stress.py add
-meas tran ts_a when v(xtdc.xcore.s3)=0.6 rise=4
-meas tran ts_b when v(xtdc.xcore.s3)=0.6 rise=16
-meas tran tf_a when v(xtdc.xcore.f3)=0.6 rise=4
-meas tran tf_b when v(xtdc.xcore.f3)=0.6 rise=16
-let t_slow = (ts_b-ts_a)/12
-let t_fast = (tf_b-tf_a)/12
+meas tran ts_a when v(xtdc.xcore.s3)=0.6 rise=3
+meas tran ts_b when v(xtdc.xcore.s3)=0.6 rise=13
+meas tran tf_a when v(xtdc.xcore.f3)=0.6 rise=3
+meas tran tf_b when v(xtdc.xcore.f3)=0.6 rise=13
+let t_slow = (ts_b-ts_a)/10
+let t_fast = (tf_b-tf_a)/10
 let cs = 1*(v(cs0) gt 0.6) + 2*(v(cs1) gt 0.6) + 4*(v(cs2) gt 0.6) + 8*(v(cs3) gt 0.6) + 16*(v(cs4) gt 0.6) + 32*(v(cs5) gt 0.6) + 64*(v(cs6) gt 0.6) + 128*(v(cs7) gt 0.6) + 256*(v(cs8) gt 0.6) + 512*(v(cs9) gt 0.6) + 1024*(v(cs10) gt 0.6) + 2048*(v(cs11) gt 0.6) + 4096*(v(cs12) gt 0.6)
 let cf = 1*(v(cf0) gt 0.6) + 2*(v(cf1) gt 0.6) + 4*(v(cf2) gt 0.6) + 8*(v(cf3) gt 0.6) + 16*(v(cf4) gt 0.6) + 32*(v(cf5) gt 0.6) + 64*(v(cf6) gt 0.6) + 128*(v(cf7) gt 0.6) + 256*(v(cf8) gt 0.6) + 512*(v(cf9) gt 0.6) + 1024*(v(cf10) gt 0.6) + 2048*(v(cf11) gt 0.6) + 4096*(v(cf12) gt 0.6)
 let count_s = cs[length(cs)-1]

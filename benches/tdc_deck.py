@@ -121,12 +121,12 @@ listing e > stress.lst
 tran 100p {cal_end:.1f}n 0 100p uic
 write stress.raw
 shell python3 $ROOT/benches/stress.py add
-meas tran ts_a when v(xtdc.xcore.s3)=0.6 rise=4
-meas tran ts_b when v(xtdc.xcore.s3)=0.6 rise=16
-meas tran tf_a when v(xtdc.xcore.f3)=0.6 rise=4
-meas tran tf_b when v(xtdc.xcore.f3)=0.6 rise=16
-let t_slow = (ts_b-ts_a)/12
-let t_fast = (tf_b-tf_a)/12
+meas tran ts_a when v(xtdc.xcore.s3)=0.6 rise=3
+meas tran ts_b when v(xtdc.xcore.s3)=0.6 rise=13
+meas tran tf_a when v(xtdc.xcore.f3)=0.6 rise=3
+meas tran tf_b when v(xtdc.xcore.f3)=0.6 rise=13
+let t_slow = (ts_b-ts_a)/10
+let t_fast = (tf_b-tf_a)/10
 let cs = {cs}
 let cf = {cf}
 let count_s = cs[length(cs)-1]

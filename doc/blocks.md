@@ -31,7 +31,7 @@ temperature, which the bias bench reports.
 |---|---|---|
 | `bias` | vdd vss ib_dco ib_div ib_c2c ib_drv | beta multiplier with a start-up leg; four PMOS current outputs |
 | `refrx` | vdd vss ref_in ref_clk | inverter receiver of the 100 MHz CMOS reference |
-| `tdc_core` | vdd vss sst fst g gb frz frzb r rb a0 … a13 sc5 sc6 fc1 fc2 fc6 | slow and fast rings (NAND start stage and six inverters each), 14 three-stage TSPC arbiters, ring taps for the lap counters |
+| `tdc_core` | vdd vss sst fst g rb a0 … a13 sc0 … sc6 fc0 … fc6 | slow and fast rings (NAND start stage and six inverters each, the slow ring's stages each with a series rppd), 14 static arbiters (mutex and hit latch) gated by g and cleared by rb, a counter tap on every ring node |
 | `dco` | vcc vss ibias u0 … u9 s0 … s6 outp outn | three-stage npn13G2 CML ring; u0 to u9 are ten unit cells of 128 DAC units, s0 to s6 the 7-bit binary sub-DAC of 127; a clamp holds the DAC when vcc is up without bias |
 | `div4` | vcc vss ibias inp inn qp qn | two static CML divide-by-2 stages; diode bleeds hold the clock devices' drains when there is no bias |
 | `cml2cmos` | vcc vdd vss ibias inp inn out | CML (vcc) to rail-to-rail CMOS (vdd) |
@@ -42,7 +42,7 @@ temperature, which the bias bench reports.
 
 | level | ports, in order | function |
 |---|---|---|
-| `tdc` (spice/tdc.sp) | vdd vss start stop lim0 lim1 lim2 cal arb0 … arb13 lap0 … lap4 done sat_hi sat_lo | tdc_core, START and STOP edge captures, Gray lap counters on both rings, lap window, cutoff after lim half laps (Gray), sat_hi, sat_lo, done and self-reset; cal makes both rings free-run |
+| `tdc` (spice/tdc.sp) | vdd vss start stop lim0 … lim4 cal win arb0 … arb13 lap0 … lap4 done sat_hi sat_lo cs0 … cs12 cf0 … cf12 | tdc_core, START and STOP edge captures, Johnson window counters on both rings, slow lap count, cutoff at lim laps (binary), sat_hi, sat_lo, done and self-reset; cal makes both rings free-run and win gates their 13-bit period counters cs and cf |
 | `pll` (spice/pll.sp) | vdd vcc vss ref_in ref_clk div u0 … u9 s0 … s6 m0 m1 lim0 lim1 lim2 cal arb0 … arb13 lap0 … lap4 done sat_hi sat_lo dco_p dco_n clk_outp clk_outn | every analog block, joined by estimated wires; the logic drives the codes |
 
 ## Tuning code of the DCO
@@ -158,6 +158,77 @@ step of 0.9999 to 1 LSB (0.40 to 0.85 LSB and -0.75 to 2.66 LSB over 8 mismatch 
 other corners and temperatures were not yet run on it; the figures of the sections above are from
 the DCO before this change.
 
+## Vernier ring TDC
+
+The core (cells/tdc_core.sch, written by cells/tdc_core.py) is two rows of seven identical stage
+cells. Each row is a ring: a NAND start stage and six inverters, 7 inversions, so each lap flips
+the polarity of the edge at every node. The two rings are the same devices (2/4 um at the
+minimum length, the NAND's stacked NMOS at 4 um); the slow ring adds a 0.5 x 1.0 um rppd in
+series after each stage, and its step is about 0.7 R C of the node that the resistor drives.
+Every ring node drives the next stage, two tap inverters (t1 for the arbiters, t3 for a counter
+or as its dummy), a dummy gate equal to the start NAND's wider NMOS input (every node but the
+one into the NAND) and 2 fF of estimated wire, so the loads are equal by construction; no node
+has a capacitor of its own.
+
+Arbiter e (0 to 13) compares event e of both rings, modulo 14: the ring position is e mod 7,
+even events are falling edges (taken from t1) and odd events rising edges (taken through a second
+tap, t2). Every arbiter is the same static cell: a mutex of two NAND gates decides which edge
+rose first, its fast side granted only while the window g is high; a fast grant that the slow
+edge then meets sets a NAND latch that holds until rb. No node of the arbiter floats.
+
+The level around the core (spice/tdc.sp) is static CMOS throughout:
+
+| function | how |
+|---|---|
+| start and stop | matched edge captures, set by the first rising edge and held until the self-reset, whatever the duty; a stop is refused once the slow ring has made 11 Johnson ticks (about 7 laps) |
+| rings | run from their capture until 2 gates after the kill, or while cal is high; a stop's path has two more inverters than the start's, which puts the first hit near event 3 at zero interval |
+| window g | 6-bit Johnson counters of latches on both rings, ticked at slow events 0, 5, 9 and fast events 10, 1, 5 (mod 14); g opens at the rise of an equality of the counts that lasts about two ring events (the fast ring then 4 to 9 events behind), or at once when the stop came within about five events of the start; g closes at the first hit. The arbiters compare the right edges only while the fast ring is 0 to 7 events behind when g opens, and this window does not yet hold that at every interval (doc/failures.md) |
+| lap count | slow-ring ticks at position 5, held by a latch from about six events after the window closes: lap0 the tick parity, lap4..lap1 a synchronous count of every second tick, so lap[4:0] is the binary count of ticks up to the last hit and at most one more |
+| cutoff | the lap count equal to lim, sampled five events after each tick, sets sat_hi |
+| sat_lo | a stop captured before the start |
+| done, reset | done about 300 ps after the kill (a hit, sat_hi, or sat_lo once the start is in), low in calibration; the self-reset about 400 ps after done clears everything until done falls |
+| calibration | cal runs both rings and holds the reset; while win is high, two 13-bit ripple counters count ring periods (cs on the slow ring's position 3, cf on the fast ring's), win taken into each ring by a clock gate that opens only while the ring's clock is low; cleared while cal is low |
+
+rtl/tdc_decode.sv turns the bits into the code: the first hit e is where the longest circular
+run of hits starts and the run has length R; the count C holds the ticks (events 5 mod 7) up to
+the last hit, e + 14 q + R - 1, and at most one more, which fixes q = floor((7 C + 5 - e - R) /
+14), whatever the latency of the freeze. The code is 14 q + e - 3.
+
+Benches and the loop probe the ring nodes xcore.s0 to xcore.s6 and xcore.f0 to xcore.f6 (the
+periods of s3 and f3 give T_slow and T_fast); the slow ring's stage outputs before the resistors
+are xcore.s0d to xcore.s6d. A deck that does not start in calibration clears the TDC by holding
+cal high for a nanosecond; the reset nodes are r and rb, the kill kill, the captures s and p.
+
+### The step over corners and after layout
+
+The step of the slow ring's resistors tracks the stage delay less than a step made of loads or
+drive ratios. From the free-running rings (tdc bench, calibration run, schematic, 2026-12-21):
+
+| corner | τ_slow, ps | τ_fast, ps | step (T_slow − T_fast)/14, ps |
+|---|---|---|---|
+| fast | 46.8 | 33.3 | 13.55 |
+| typical | 56.0 | 41.8 | 14.25 |
+| slow | not measured yet | | |
+
+From fast to typical the stage delay moves 1.20:1 and the step 1.05:1; the previous core's
+step, a difference of loads, moved 1.40:1 there (9.48 to 13.31 ps) and 2.0:1 to slow. The slow
+corner's run did not finish in time for this note (doc/failures.md). The rppd's sheet resistance moves
+±10% with process and its temperature coefficient is 170 ppm/K, so most of what remains comes
+from the node capacitance and the edge rate that the resistor slows.
+
+A drawn core adds wire capacitance to every ring node, and the stage delay and the step both
+scale with the node's capacitance. Each ring node carries about 14 fF of devices (the next
+stage's 6 um of gate, two 1.5 um taps, the 2 um dummy gate, the driving drains) and 2 fF of
+estimated wire. The 0.45 to 0.8 of schematic speed that extracted rings have run at elsewhere
+comes from small stages, where the wire is most of the node; here an extracted wire of three
+times the estimate (6 fF) raises the node by about 30%, a factor of 1.0 to 1.3 on the step,
+which keeps a schematic step of 13.5 to 15.4 ps inside 8 to 20 ps after layout.
+Should the extraction come out heavier, the resistor is one drawn device a stage, equal in all
+seven, and its length sets the step.
+
+The tdc bench takes about 27 minutes of one core a run (typical corner, 2026-12-21, with the
+machine shared), over the 8 core-minutes of the architecture (doc/failures.md).
+
 ## Loop path
 
 | from | to | signal |
@@ -167,8 +238,8 @@ the DCO before this change.
 | div4.qp/qn | cml2cmos | 600 to 800 MHz CML |
 | cml2cmos.out | div678.clk | 600 to 800 MHz CMOS |
 | div678.div | tdc stop | DIV, 100 MHz in lock |
-| logic | dco u0 … u9, s0 … s6; div678 m0, m1; tdc lap limit | 1.2 V CMOS codes |
-| tdc | logic | raw arbiter and lap bits, done, sat_hi, sat_lo |
+| logic | dco u0 … u9, s0 … s6; div678 m0, m1; tdc lim0 … lim4, cal, win | 1.2 V CMOS codes |
+| tdc | logic | raw arbiter and lap bits, done, sat_hi, sat_lo; ring period counts cs, cf |
 
 ## Divider delay
 
