@@ -208,21 +208,20 @@ drive ratios. From the free-running rings (tdc bench, calibration run, schematic
 |---|---|---|---|
 | fast | 46.8 | 33.3 | 13.55 |
 | typical | 56.0 | 41.8 | 14.25 |
-| slow | not measured yet | | |
+| slow | 68.1 | 53.4 | 14.69 |
 
-From fast to typical the stage delay moves 1.20:1 and the step 1.05:1; the previous core's
-step, a difference of loads, moved 1.40:1 there (9.48 to 13.31 ps) and 2.0:1 to slow. The slow
-corner's run did not finish in time for this note (doc/failures.md). The rppd's sheet resistance moves
+From fast to slow the stage delay moves 1.46:1 and the step 1.08:1; the previous core's step, a
+difference of loads, moved 2.0:1 (9.48 to 18.97 ps). The rppd's sheet resistance moves
 ±10% with process and its temperature coefficient is 170 ppm/K, so most of what remains comes
 from the node capacitance and the edge rate that the resistor slows.
 
 A drawn core adds wire capacitance to every ring node, and the stage delay and the step both
 scale with the node's capacitance. Each ring node carries about 14 fF of devices (the next
 stage's 6 um of gate, two 1.5 um taps, the 2 um dummy gate, the driving drains) and 2 fF of
-estimated wire. The 0.45 to 0.8 of schematic speed that extracted rings have run at elsewhere
-comes from small stages, where the wire is most of the node; here an extracted wire of three
+estimated wire. An extracted ring runs at 0.45 to 0.8 of its bare schematic's speed when its stages
+are small and the wire is most of the node; here an extracted wire of three
 times the estimate (6 fF) raises the node by about 30%, a factor of 1.0 to 1.3 on the step,
-which keeps a schematic step of 13.5 to 15.4 ps inside 8 to 20 ps after layout.
+which takes the schematic's 13.55 to 14.69 ps to at most 19.1 ps, inside 8 to 20 ps after layout.
 Should the extraction come out heavier, the resistor is one drawn device a stage, equal in all
 seven, and its length sets the step.
 
