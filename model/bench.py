@@ -814,6 +814,7 @@ def model_rows(context, parameters):
     try:
         figures["jitter_det_ps"] = jitter_run(context, None, "jitter_noiseless")
         noise = noise_estimate(context)
+        figures.update({f"noise_{key}": value for key, value in noise.items()})
         figures["jitter_ps"] = jitter_run(context, noise, "jitter")
     except NoLock as error:
         unmade["jitter_ps"] = str(error)
