@@ -80,12 +80,12 @@ and 125 C and the mismatch samples at 27 C.
 
 | figure | tt | slow | fast | tt, 8 mismatch samples |
 |---|---|---|---|---|
-| dnl_max_lsb | 0.0009 to 0.0015 | 0.0008 to 0.0015 | 0.0010 to 0.0014 | 0.45 to 1.34 |
-| dnl_sub_lsb | 0.0009 to 0.0015 | 0.0008 to 0.0015 | 0.0010 to 0.0014 | 0.34 to 0.62 |
-| msb_step_lsb | 0.9997 to 1.0000 | 0.9999 to 1.0000 | 0.9998 to 1.0001 | -0.28 to 2.34 |
-| msb_freq_lsb | 0.998 to 1.012 | 1.005 to 1.018 | 0.995 to 1.007 | not run |
+| dnl_max_lsb | 0.0012 to 0.0143 | 0.0011 to 0.0089 | 0.0013 to 0.0167 | 0.46 to 1.34 |
+| dnl_sub_lsb | 0.0012 to 0.0143 | 0.0011 to 0.0089 | 0.0013 to 0.0167 | 0.34 to 0.63 |
+| msb_step_lsb | 0.9997 to 1.0004 | 0.9999 to 1.0005 | 0.9998 to 1.0002 | -0.28 to 2.34 |
+| msb_freq_lsb | 0.996 to 1.005 | 1.004 to 1.011 | 0.991 to 1.004 | not run |
 
-Under mismatch the sub-DAC stays monotonic (its steps 0.34 to 0.62 LSB from one), and the residual
+Under mismatch the sub-DAC stays monotonic (its steps 0.34 to 0.63 LSB from one), and the residual
 that the logic applies at the MSB switch is -1.28 to +1.34 LSB.
 
 ## Supply order of the DCO
@@ -149,14 +149,26 @@ typical corner, at one bias point of the same bias chain with 45 fF rings, its s
 the DAC units and keep-alives (15%), the tails (14%) and the line diodes (12%), so no one device
 leads any more. signoff/pending lists the row.
 
-On the dco bench (schematic, `signoff sim`, 2026-12-21) this DCO reads 2.255 to 5.355 GHz with
-5.43% least overlap, 0.991 LSB at the MSB switch, 7.27 mW and 1.26 V of stress at fast and -40 C,
-1.480 to 3.373 GHz with 5.36% overlap, 1.011 LSB, 6.93 mW and 1.14 V at slow and 125 C, the two
-ends of the range, and 1.822 to 4.232 GHz, 5.46%, 1.005 LSB, 6.85 mW and 1.20 V at tt and 27 C. The
-dco_dac bench at slow and -40 C, where a and b sit lowest, reads a DNL of 0.0011 LSB and an MSB
-step of 0.9999 to 1 LSB (0.40 to 0.85 LSB and -0.75 to 2.66 LSB over 8 mismatch samples). The
-other corners and temperatures were not yet run on it; the figures of the sections above are from
-the DCO before this change.
+The dco bench reads this DCO as below (schematic, `signoff sim` of each corner at each
+temperature, 2026-12-21). Every dco row is met at every corner and temperature, and so is every
+dco_dac row: the DNL and MSB step of the table above are from the same runs, on this DCO.
+
+| corner | temperature | f_bottom | f_top | overlap_min | msb_freq_lsb | power | swing | lv_peak |
+|---|---|---|---|---|---|---|---|---|
+| tt | -40 C | 1.853 GHz | 4.281 GHz | 5.30% | 1.004 | 5.38 mW | 260 mV | 1.20 V |
+| tt | 27 C | 1.822 GHz | 4.232 GHz | 5.46% | 1.005 | 6.85 mW | 333 mV | 1.20 V |
+| tt | 125 C | 1.761 GHz | 4.131 GHz | 5.58% | 0.996 | 9.13 mW | 450 mV | 1.20 V |
+| slow | -40 C | 1.560 GHz | 3.470 GHz | 5.01% | 1.004 | 3.87 mW | 212 mV | 1.14 V |
+| slow | 27 C | 1.531 GHz | 3.443 GHz | 5.18% | 1.005 | 5.06 mW | 280 mV | 1.14 V |
+| slow | 125 C | 1.480 GHz | 3.373 GHz | 5.36% | 1.011 | 6.93 mW | 388 mV | 1.14 V |
+| fast | -40 C | 2.255 GHz | 5.355 GHz | 5.43% | 0.991 | 7.27 mW | 306 mV | 1.26 V |
+| fast | 27 C | 2.224 GHz | 5.281 GHz | 5.56% | 1.004 | 9.04 mW | 382 mV | 1.26 V |
+| fast | 125 C | 2.141 GHz | 5.156 GHz | 5.64% | 1.000 | 12.0 mW | 515 mV | 1.26 V |
+
+The range is tightest at fast and -40 C (2.255 GHz against 2.4 GHz at the bottom) and at slow and
+125 C (3.373 GHz against 3.2 GHz at the top). The power and the single-ended swing follow the bias
+cell's current, which rises with temperature: 3.9 mW and 212 mV at slow and -40 C, 12.0 mW and 515 mV at
+fast and 125 C, over the architecture's budget of 10 mW for this block.
 
 ## Vernier ring TDC
 
