@@ -124,11 +124,12 @@ DELAY_CODE = (5, 127)                  # the divider's delay is timed on this co
 
 def dco_deck(context, header, codes, name):
     lines = ["* model: dco frequency at a list of codes, divider delay at one", *dco_circuit(header, context, (1, 0)),
-             ".control", "let tmax = 12p", "let tstop = 8n"]
+             ".control", "let tmax = 12p", "let tstop = 8n", "let tdelay = 20n"]
     for index, (band, fine) in enumerate(codes):
         # each code from its operating point; six cycles after the ring has started. The delay
-        # code runs to the divider's first edge after its start-up, near 12 ns.
-        stop = "14n" if (band, fine) == DELAY_CODE else "$&tstop"
+        # code runs past the divider's first edge after its start-up (before 4.5 ns), 36 cycles
+        # of the code before it later.
+        stop = "$&tdelay" if (band, fine) == DELAY_CODE else "$&tstop"
         lines += [f"alterparam band = {band}", f"alterparam fine = {fine}", "reset",
                   f"tran $&tmax {stop} 0 $&tmax",
                   f"meas tran dco_a_{index} when v(outp)=v(outn) rise=1 td=1.5n",
@@ -136,7 +137,7 @@ def dco_deck(context, header, codes, name):
                   f"let freq = 6/(dco_b_{index}-dco_a_{index})"]
         if (band, fine) == DELAY_CODE:
             lines.append(f"wrdata {name}_delay.txt v(outp)-v(outn) v(qp)-v(qn) v(clk) v(div)")
-        lines += [f"let tmax = 1/freq/{DCO_POINTS}", "let tstop = 1.5n+7.5/freq"]
+        lines += [f"let tmax = 1/freq/{DCO_POINTS}", "let tstop = 1.5n+7.5/freq", "let tdelay = 4.5n+36/freq"]
     return "\n".join(lines + [".endc", ".end", ""])
 
 

@@ -76,7 +76,7 @@ netlist:
 | block | deck | what |
 |---|---|---|
 | DCO | `dco_cold`, `dco_hot` | frequency at band 0 to 9 fine 0, band 9 fine 128 and 255, band 5 fine 127, at −40 and 125 C, each code from its operating point, six cycles after 1.5 ns at 30 points a cycle; loaded by div4, cml2cmos, div678 and the driver into 100 ohm as in the loop |
-| divider | the same decks, band 5 fine 127, 14 ns | delay from the DCO's edge to DIV's, the sum of each stage's delay from the latest edge of its input, at −40 and 125 C |
+| divider | the same decks, band 5 fine 127, to 36 cycles past 4.5 ns | delay from the DCO's edge to DIV's, the sum of each stage's delay from the latest edge of its input, at −40 and 125 C |
 | TDC rings | `tdc_rings_cold`, `tdc_rings_hot` | ring periods from the counters' first bits with cal and win high |
 | TDC sweep | `tdc_sweep` | one conversion a period through refrx: one point a code over the target's neighbourhood, one near each end of the range, a STOP before START, within and beyond the lap limit, a missing STOP |
 
