@@ -102,8 +102,9 @@ offset.
 
 Either supply may come first. The dco bench runs both orders at every corner and temperature:
 vcc up with vdd and the codes at 0 for 4 ns, and vdd up with the codes at the top and vcc at 0
-(an operating point). No DCO device exceeds 1.17 V in either, and the bench's worst over all its
-runs is the code gates' vdd (1.14 to 1.26 V). A power-up bench needs nothing of the DCO but its
+(an operating point). The bench's worst over all its runs is the code gates' vdd (1.14 to
+1.26 V); apart from the code gates, no DCO device exceeds 1.23 V in either order (the latch
+line's PMOS mirrors with vcc alone at fast and 125 C, 0.91 V at slow and -40 C). A power-up bench needs nothing of the DCO but its
 ports (codes at any level, ibias present or not). Note that with vcc alone the DCO oscillates, so
 div4 and the driver see a clock before vdd is up; div4, whose clock bias also comes from ibias,
 holds its clock devices with bleeds in that state.
@@ -148,6 +149,13 @@ The estimate stays over the specification's 10 ps. White FM now sets most of it,
 typical corner, at one bias point of the same bias chain with 45 fF rings, its sources are the ring pairs (29%), the PMOS mirrors (24%),
 the DAC units and keep-alives (15%), the tails (14%) and the line diodes (12%), so no one device
 leads any more. signoff/pending lists the row.
+
+A third attempt degenerated the chain with rppd in the sources of the PMOS mirrors (0.16 V at the
+top current), the line diodes and the tails (0.1 V at the largest tail current) and doubled the
+DAC current. The same runs read 9.51 ps at tt, 6.65 ps at slow and 10.35 ps at fast (white FM
+L(1 MHz) -79.7, -82.8 and -80.4 dBc/Hz; 1/f³ corner 158, 146 and 573 kHz), still over 10 ps at
+fast, and it was not kept, since at fast and 125 C it left 3.05% of band overlap, 0.05 points
+over the specification's 3% (doc/failures.md).
 
 The dco bench reads this DCO as below (schematic, `signoff sim` of each corner at each
 temperature, 2026-12-21). Every dco row is met at every corner and temperature, and so is every

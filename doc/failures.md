@@ -430,3 +430,28 @@ The calibration run measured the ring periods between the 4th and 16th rising ed
 nodes, and at the slow corner the 16th edge of the slow ring came after the run's 14.5 ns, so the
 measure failed and the lap limit was computed from nothing: every conversion ended as sat_hi
 after three laps. The periods are now measured between the 3rd and 13th edges.
+
+## DCO noise over the jitter row after degenerating its bias chain
+The third attempt on the DCO's noise degenerated the tails' bias chain and doubled the DAC
+current. Every PMOS mirror of a and b got an rppd in its source (153 ohm under diodes of 400
+fingers, 0.16 V at the top current, the mirrors' in inverse proportion to their fingers), the line
+diodes and tails one each for 0.1 V at the largest tail current (247 and 111 ohm, all that the
+tails' drains keep at slow and -40 C), and the ibias diode went from 61 to 30 units, so a DAC unit
+carries 0.67 uA. The noise budget (schematic, `signoff sim`, 2026-12-21) then read 9.51 ps at tt,
+6.65 ps at slow and 10.35 ps at fast, against 10.41 and 12.98 ps before at tt and fast: white FM
+8.79, 6.18 and 8.15 ps, flicker FM 3.61, 2.44 and 6.37 ps in band. The fast corner stays over the
+specification's 10 ps. There, at one bias point, the white noise came from the ring pairs and
+their loads (39%), the PMOS mirrors and their resistors (18%), the line diodes (15%), the tails
+(15%) and the DAC (10%), and the flicker at 1 kHz from the line diodes (29%), the bias cell (21%,
+half of it its PMOS diode xm4), the tails (20%), the PMOS mirrors (14%) and the DAC (11%). The DCO
+drew 0.47 to 0.57 mW more (7.73 mW at fast and -40 C).
+
+It was not kept. On the dco bench at fast and 125 C (schematic, 2026-12-21), where the bias
+current is largest, the tuning curve flattened at the high codes: band 9 spanned only 4.65 to 4.89 GHz and the
+least band overlap fell to 3.05% against the specification's 3% (5.64% on the committed DCO), the
+latch line's PMOS mirrors reached 1.28 V with vcc alone (1.23 V), and the DCO drew 12.6 mW (12.0
+mW). The least overlap at slow and 125 C fell from 5.36 to 4.37% as well. The committed DCO already
+draws more than its 10 mW budget at fast and 125 C because the bias current rises with
+temperature, so neither more degeneration nor more current in the lines or the ring is the way on
+without a bias current flatter over temperature; that, and the bias cell's own flicker, are the
+next attempt.
