@@ -76,3 +76,18 @@ its runs, both supply orders among them, and at each corner it is the DAC switch
 voltage with the code at vdd. fast_hot_low at first found no operating point at band 6, fine 0,
 and the deck now allows 1000 iterations (doc/failures.md). Power is the DCO's alone, at band 5,
 fine 128.
+
+Those rows are from the DCO before its tails went to 0.6 um and its ring capacitors to 50 fF
+(doc/blocks.md, Noise of the DCO). On the committed DCO the dco bench at the two passive
+crossings reads as below (`signoff sim benches/crossings.toml`, schematic, 2026-12-21, each at
+-40, 27 and 125 C); every dco row holds. The slow_cold and fast_hot_low crossings and the dco_dac
+bench were not run again on it.
+
+| corner | temperature | f_bottom / f_top | least overlap | msb_freq_lsb | voltage stress | power |
+|---|---|---|---|---|---|---|
+| slow_rc_fast | -40 C | 2.241 / 4.793 GHz | 4.65% | 1.005 | 1.14 V | 4.64 mW |
+| slow_rc_fast | 27 C | 2.202 / 4.753 GHz | 4.79% | 1.007 | 1.14 V | 6.05 mW |
+| slow_rc_fast | 125 C | 2.131 / 4.631 GHz | 4.82% | 1.004 | 1.14 V | 8.23 mW |
+| fast_rc_slow | -40 C | 1.536 / 3.801 GHz | 6.00% | 1.007 | 1.26 V | 6.10 mW |
+| fast_rc_slow | 27 C | 1.515 / 3.750 GHz | 6.11% | 1.031 | 1.26 V | 7.61 mW |
+| fast_rc_slow | 125 C | 1.460 / 3.670 GHz | 6.28% | 1.010 | 1.264 V | 10.22 mW |
