@@ -245,6 +245,30 @@ which takes the schematic's 13.55 to 14.69 ps to at most 19.1 ps, inside 8 to 20
 Should the extraction come out heavier, the resistor is one drawn device a stage, equal in all
 seven, and its length sets the step.
 
+### Bench figures
+
+The tdc bench on the schematic (2026-12-21; typical through `signoff sim`, slow and fast as hand
+runs of the same deck with the corner's models). The window's misread conversions (doc/failures.md)
+pull the fitted step, the INL and the calibration error; the codes of the other conversions lie
+within about 1 LSB of a line of the calibration step.
+
+| figure | typical | slow | fast | limit |
+|---|---|---|---|---|
+| step, swept, ps | 21.88 | 53.69 | 15.14 | 8 to 20 |
+| step from the ring periods, ps | 14.25 | 14.69 | 13.55 | |
+| range, ns | 1.226 | 0.171 | 1.036 | ≥ 1.0 |
+| INL, LSB | 23.76 | 19.31 | 22.45 | ≤ 1.5 |
+| conversion, ns | 7.495 | 7.957 | 6.199 | ≤ 8 |
+| calibration error, % | 34.91 | 72.65 | 10.49 | ≤ 3 |
+| count error, counts | 0.24 | 0.63 | 0.54 | ≤ 1 |
+| lv_peak_v, V | 1.611 | 1.591 | 1.645 | ≤ 1.32 |
+| power, mW | 0.97 | 0.82 | 1.02 | |
+
+Misread at the typical corner: the stops at 0.61 to 0.81 ns; at the slow corner 0.78 to 0.97 ns
+and a conversion that ran into the next period after a 1.19 ns stop; at the fast corner 0.17,
+0.37 and 0.50 to 0.63 ns. A run of the fast corner before the window's equality filter (and
+with the shorter lap freeze) read every stop right but one.
+
 The tdc bench takes about 27 minutes of one core a run (typical corner, 2026-12-21, with the
 machine shared), over the 8 core-minutes of the architecture (doc/failures.md).
 
