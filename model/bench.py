@@ -292,9 +292,7 @@ def tdc_sweep_deck(context, header, points, laps):
              ".control", f"tran {TDC_STEP} {end:.3f}n 0 {TDC_STEP}"]
     for k in range(1, len(starts)):
         after = f"td={starts[k] - 0.5:.3f}n"
-        until = starts[k + 1] - 0.5 if k + 1 < len(starts) else end
-        lines += [f"meas tran donemax_{k} max v(done) from={starts[k] - 0.5:.3f}n to={until:.3f}n",
-                  f"meas tran conv_{k} trig v(start) val={half:.4f} rise=1 {after} targ v(done) val={half:.4f} rise=1 {after}",
+        lines += [f"meas tran conv_{k} trig v(start) val={half:.4f} rise=1 {after} targ v(done) val={half:.4f} rise=1 {after}",
                   f"meas tran word_{k} find v(word) when v(done)={half:.4f} rise=1 {after}"]
         if stops[k] is not None:
             lines.append(f"meas tran tau_{k} trig v(start) val={half:.4f} rise=1 {after} "
@@ -332,18 +330,23 @@ def ring_periods(context, label, celsius):
 RECEIVER_GUESS_PS = 100.0              # refrx delay, only to place the sweep's points
 
 
-SHORT_NS, LONG_NS = 6.0, 9.5            # a conversion's period: near the target; to the lap limit
-
-
-def sweep_points(step_ps, laps, around=2):
+def sweep_points(step_ps, laps, slow_ns, around=2):
     """(STOP delay after the reference source's edge in ps, what it checks, period in ns): one
     point a code over the target's neighbourhood, one near each end of the range, a STOP before
-    START, beyond the lap limit and missing, each check followed by an ordinary point."""
+    START, beyond the lap limit and missing, each check followed by an ordinary point. A period
+    holds the conversion (1.5 ns and a slow-ring stage a step of the interval, or the lap limit's
+    7 L stages) and 3 ns for done and the self-reset."""
+    stage_ns = slow_ns / 14
+
+    def point(delay, kind):
+        steps = 7 * laps if delay is None or kind == "beyond" else max(0.0, delay - RECEIVER_GUESS_PS) / step_ps
+        return delay, kind, max(6.0, round(1.5 + steps * stage_ns + 3.0, 1))
+
     base = RECEIVER_GUESS_PS
-    codes = [(base + TARGET_INTERVAL_PS + (j + 0.5) * step_ps, "code", SHORT_NS) for j in range(-around, around + 1)]
-    return [(base + 60.0, "code", SHORT_NS), (-300.0, "sat_lo", SHORT_NS), codes[0], codes[1],
-            (base + (7 * laps + 4) * step_ps, "beyond", LONG_NS), codes[2],
-            (None, "missing", LONG_NS), *codes[3:], (base + 950.0, "code", LONG_NS)]
+    codes = [point(base + TARGET_INTERVAL_PS + (j + 0.5) * step_ps, "code") for j in range(-around, around + 1)]
+    return [point(base + 60.0, "code"), point(-300.0, "sat_lo"), codes[0], codes[1],
+            point(base + (7 * laps + 4) * step_ps, "beyond"), codes[2], point(None, "missing"), *codes[3:],
+            point(base + 950.0, "code")]
 
 
 def measure_tdc(context):
@@ -355,8 +358,8 @@ def measure_tdc(context):
     fast = rings["cold"][1] + share * (rings["hot"][1] - rings["cold"][1])
     ring_step_ps = (slow - fast) / 14 * 1000.0
     laps = min(31, max(5, math.ceil(1100.0 / (7 * ring_step_ps))))
-    points = sweep_points(ring_step_ps, laps)
-    # a conversion without done leaves its time and bits unmeasured; donemax tells which
+    points = sweep_points(ring_step_ps, laps, slow)
+    # a conversion without done leaves its time and bits unmeasured, or measures the next one's
     text = ngspice(tdc_sweep_deck(context, header_at(context, corner_c), points, laps), folder, "tdc_sweep", 40,
                    may_fail=r"conv_\d+|word_\d+")
     rows = sweep_rows(measure.values(text), points, context["vdd"])
@@ -367,13 +370,14 @@ def measure_tdc(context):
 
 
 def sweep_rows(found, points, vdd):
-    """One row a conversion of the sweep from its measures: whether done rose in its period, the
-    interval at the TDC's pins, done's delay after START and the raw bits as one number."""
+    """One row a conversion of the sweep from its measures: whether done rose within its period,
+    the interval at the TDC's pins, done's delay after START and the raw bits as one number."""
     rows = []
-    for k, (delay, kind, _) in enumerate(points, 1):
-        fired = found.get(f"donemax_{k}", 0.0) > vdd / 2
-        if fired and (f"conv_{k}" not in found or f"word_{k}" not in found):
-            raise Failed(f"tdc_sweep: period {k} has done but no time or bits")
+    for k, (delay, kind, period) in enumerate(points, 1):
+        conv = found.get(f"conv_{k}")
+        fired = conv is not None and 0 < conv * 1e9 < period - 0.5
+        if fired and f"word_{k}" not in found:
+            raise Failed(f"tdc_sweep: period {k} has done but no bits")
         if delay is not None and f"tau_{k}" not in found:
             raise Failed(f"tdc_sweep: period {k} has no STOP edge")
         word = found[f"word_{k}"] if fired else None
@@ -381,7 +385,7 @@ def sweep_rows(found, points, vdd):
             raise Failed(f"tdc_sweep: period {k} read bits at mid level ({word})")
         rows.append({"kind": kind, "fired": fired,
                      "tau_ps": found[f"tau_{k}"] * 1e12 if delay is not None else None,
-                     "done_ns": found[f"conv_{k}"] * 1e9 if fired else None,
+                     "done_ns": conv * 1e9 if fired else None,
                      "word": int(round(word)) if fired else None})
     return rows
 

@@ -102,7 +102,6 @@ def sweep_found(points, step=13.0, offset=10.0, receiver=100.0, missing_done=Tru
             word = 1000 + k
         if bad == k:
             continue
-        found[f"donemax_{k}"] = 1.2
         found[f"conv_{k}"] = (1.0 + 0.06 * min(code, 91)) * 1e-9
         found[f"word_{k}"] = float(word)
         codes[word] = code
@@ -113,7 +112,7 @@ class TdcParameters(unittest.TestCase):
     rings = {"cold": (0.84, 0.672), "hot": (0.91, 0.714)}
 
     def parameters(self, **changes):
-        points = bench.sweep_points(13.0, 13)
+        points = bench.sweep_points(13.0, 13, 0.84)
         found, codes = sweep_found(points, **changes)
         rows = bench.sweep_rows(found, points, 1.2)
         for row in rows:
@@ -137,8 +136,25 @@ class TdcParameters(unittest.TestCase):
         with self.assertRaises(bench.Failed):
             self.parameters(bad=3)
 
+    def test_done_of_the_next_period_is_not_this_ones(self):
+        points = bench.sweep_points(13.0, 13, 0.84)
+        found, _ = sweep_found(points)
+        # conversion 3 gave no done, so its measure found conversion 4's, a period later
+        found["conv_3"] = (points[2][2] + 2.0) * 1e-9
+        rows = bench.sweep_rows(found, points, 1.2)
+        self.assertFalse(rows[2]["fired"])
+        self.assertTrue(rows[3]["fired"])
+
+    def test_periods_hold_the_conversion(self):
+        points = bench.sweep_points(13.0, 13, 0.84)
+        kinds = {kind: period for _, kind, period in points}
+        # the lap limit: 91 stages of 60 ps, 1.5 ns and 3 ns
+        self.assertAlmostEqual(kinds["missing"], 9.96, delta=0.06)
+        self.assertAlmostEqual(kinds["beyond"], 9.96, delta=0.06)
+        self.assertTrue(all(period >= 6.0 for _, _, period in points))
+
     def test_garbled_measures_fail(self):
-        points = bench.sweep_points(13.0, 13)
+        points = bench.sweep_points(13.0, 13, 0.84)
         found, _ = sweep_found(points)
         del found["tau_3"]
         with self.assertRaises(bench.Failed):
