@@ -125,25 +125,13 @@
   // transistor TDC holds at done for that hit
   function automatic logic [18:0] tdc_raw(input int code);
     logic [13:0] bits;
-    logic [2:0]  gray;
-    logic [1:0]  wraps;
-    int first, laps, count;
-    first = (code + 3) % 14;
-    laps  = (code + 3) / 14;
-    count = 2 * laps + 1 + (first >= 3) + (first >= 11);
-    bits  = 14'(((7 << first) | (7 >> (14 - first))) & 14'h3FFF);
-    case (count % 8)
-      0: gray = 3'b000;
-      1: gray = 3'b001;
-      2: gray = 3'b011;
-      3: gray = 3'b010;
-      4: gray = 3'b110;
-      5: gray = 3'b111;
-      6: gray = 3'b101;
-      default: gray = 3'b100;
-    endcase
-    wraps = (count / 8 == 2) ? 2'b10 : (count / 8 == 1) ? 2'b01 : 2'b00;
-    return {bits, wraps, gray};
+    int event_, first, count;
+    // a run of three hits from the first, and the slow ring's lap ticks up to the run's end
+    event_ = code + 3;
+    first  = event_ % 14;
+    count  = (event_ + 2 - 5 + 7) / 7;
+    bits   = 14'(((7 << first) | (7 >> (14 - first))) & 14'h3FFF);
+    return {bits, 5'(count)};
   endfunction
 
   logic [13:0] check_arb;
