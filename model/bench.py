@@ -269,7 +269,7 @@ def tdc_sweep_deck(context, header, points, laps):
     """Conversions back to back: START through refrx from 50 ohm with 100 ps edges, STOP a
     divider-like edge from 500 ohm at each point's delay after the reference source's edge (None:
     no STOP), the next START one point's period later. A first conversion at 3 ns arms the TDC."""
-    starts, stops, gap = [3.0], [3.5], SHORT_NS
+    starts, stops, gap = [3.0], [3.5], 6.0
     for delay, _, period in points:
         starts.append(starts[-1] + gap)
         stops.append(None if delay is None else starts[-1] + delay / 1000.0)

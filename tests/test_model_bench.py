@@ -174,6 +174,28 @@ class TdcParameters(unittest.TestCase):
         self.assertTrue(lines[2].startswith("sweep 27 "))
 
 
+class Decks(unittest.TestCase):
+    context = {"netlist": "cells.spice", "vdd": 1.2}
+
+    def test_sweep_deck(self):
+        points = bench.sweep_points(13.0, 13, 0.84)
+        deck = bench.tdc_sweep_deck(self.context, "header.spice", points, 13)
+        self.assertIn("xtdc vdd 0 start stop lim0", deck)
+        self.assertEqual(deck.count("meas tran conv_"), len(points))
+        # lap limit 13 in binary on lim0..lim4 (01101)
+        self.assertIn("vlim0 llim0 0 {vdd*1}", deck)
+        self.assertIn("vlim1 llim1 0 {vdd*0}", deck)
+        self.assertIn("vlim3 llim3 0 {vdd*1}", deck)
+        # the missing point has no STOP measure
+        self.assertEqual(deck.count("meas tran tau_"), len(points) - 1)
+
+    def test_ring_and_dco_decks(self):
+        self.assertIn("rise=5", bench.tdc_ring_deck(self.context, "header.spice"))
+        deck = bench.dco_deck(self.context, "header.spice", bench.dco_codes(), "dco_cold")
+        self.assertEqual(deck.count("\ntran "), len(bench.dco_codes()))
+        self.assertEqual(deck.count("wrdata dco_cold_delay.txt"), 1)
+
+
 class Runs(unittest.TestCase):
     def test_tones_are_whole_cycles_and_rise(self):
         for setting in (1, 2, 4):
