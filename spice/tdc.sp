@@ -217,14 +217,13 @@ xe5 js5 nf5 ns5 jf5 e5 vdd vss tdc_aoi22
 xea e0 e1 e2 eqa vdd vss tdc_nand3 wn=1.0u wp=0.8u
 xeb e3 e4 e5 eqb vdd vss tdc_nand3 wn=1.0u wp=0.8u
 xeq eqa eqb eq vdd vss tdc_nor2 wn=0.6u wp=2.4u
-* equal counts last from a fast tick to the next slow tick, a pulse that starts near zero width
-* as the fast ring closes in; a pulse that outlasts eqd (about two ring events) opens the window
-* at its rise, and a rise before the stop is not taken
-xeqn eq eqn vdd vss tdc_inv
-xeqd1 eqn eqd1 vdd vss tdc_inv wn=0.15u wp=0.3u l=0.25u
-xeqd2 eqd1 eqdn vdd vss tdc_inv wn=0.3u wp=0.6u
-xeqf eqn eqdn eqf vdd vss tdc_nor2 wn=0.4u wp=1.6u
-xgs1 pn eqf rb gs1 gs1b vdd vss tdc_dff
+* equal counts last from a fast tick to the next slow tick; the rise opens the window, and a
+* rise before the stop is not taken. the slow count's first tick meets the fast count's preset
+* one, which no fast tick made: that equality can come after a stop up to eleven events behind,
+* so the rise is taken only once the fast ring has ticked (jf1)
+xeqgn eq jf1 eqgn vdd vss tdc_nand2
+xeqg eqgn eqg vdd vss tdc_inv
+xgs1 pn eqg rb gs1 gs1b vdd vss tdc_dff
 * a stop that comes before sd (the fast ring then under six events behind) opens the window at
 * once; the stop capture samples sd
 xsd1 s sd1 vdd vss tdc_inv wn=0.15u wp=0.15u l=0.35u

@@ -455,3 +455,19 @@ draws more than its 10 mW budget at fast and 125 C because the bias current rise
 temperature, so neither more degeneration nor more current in the lines or the ring is the way on
 without a bias current flatter over temperature; that, and the bias cell's own flicker, are the
 next attempt.
+
+## TDC window opened by the fast count's preset
+The fast Johnson counter starts at one, its tick at event -4 counted before the stop. The slow
+count's first tick reaches its latch about 420 ps after the start (typical corner), and its
+equality with that preset passes the comparator about 240 ps later, so a stop up to eleven slow
+events behind the start came before the rise and the window opened with the fast ring too far
+behind: every arbiter then met the slow ring's edge of the next lap, and stops of 0.61 to 0.81 ns
+read code 16 (the filter that took only rises lasting two ring events opened at the same moment,
+1.54 ns after every start). Taking the rise of the equality itself, and only once the fast counter
+has made its first real tick (jf1 high), opens the window at a lag that grows with the interval
+(runs of five conversions, schematic, 2026-12-21: 0.23 to 0.63 ns at the typical corner and 0.22
+to 0.72 ns at the slow corner within about 2 LSB of one line). A capture of the stop delayed by
+250 ps, tried first, refused the same rise but also opened a 0.38 ns stop too late (10 codes
+high). Still open after this fix in those runs: at the typical corner a 0.56 ns conversion read a
+lap count of zero after 3.9 ns (its bits otherwise right), and at the slow corner a 0.89 ns stop
+opened the window at 6.0 ns, after the rings had met (9 codes high).
