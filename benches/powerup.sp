@@ -72,38 +72,34 @@ xpadp clk_outp 0 cparasitic C=150f
 xpadn clk_outn 0 cparasitic C=150f
 rload clk_outp clk_outn 100
 
+* 1 tohm from every node to ground (at most 1.3 pA) lets klu find the operating point with vdd up
+* and vcc at 0, where the converter's bias node is otherwise singular
+.option rshunt=1e12
+
 .control
 listing e > stress.lst
 
-* a 100 us ramp is quasi-static: dc sweeps of the first supply with the second at 0, and of the
-* second with the first up. in a transient the ring would run for tens of microseconds of such a
-* ramp. the last sweep ends with both supplies up and gives the bias outputs' final currents
-foreach first 1 0
-  alterparam vdd_first = $first
-  alterparam first_up = 0
-  reset
-  if $first eq 1
-    dc vvdd 0 1 0.02
-  else
-    dc vvcc 0 1 0.02
-  end
-  write stress.raw
-  shell python3 $ROOT/benches/stress.py add
-  alterparam first_up = 1
-  reset
-  if $first eq 1
-    dc vvcc 0 1 0.02
-  else
-    dc vvdd 0 1 0.02
-  end
-  write stress.raw
-  shell python3 $ROOT/benches/stress.py add
-end
+* a 100 us ramp of vcc is quasi-static: dc sweeps of vcc with vdd at 0 (vcc first, then a long
+* wait) and with vdd up (vcc second). in a transient the ring would run for tens of microseconds
+* of such a ramp. the second sweep ends with both supplies up and gives the bias outputs' final
+* currents. vdd is not swept: the beta multiplier's start is a fold, and a dc sweep of vdd finds no
+* solution near it (0.6 to 0.7 V at the slow corner, rising or falling). the bias bench ramps vdd
+* over 100 us, and the transients below ramp it in 10 ns
+alterparam vdd_first = 0
+alterparam first_up = 0
+reset
+dc vvcc 0 1 0.02
+write stress.raw
+shell python3 $ROOT/benches/stress.py add
+alterparam vdd_first = 1
+alterparam first_up = 1
+reset
+dc vvcc 0 1 0.02
+write stress.raw
+shell python3 $ROOT/benches/stress.py add
 let current = i(vsdco)
 let level = 0.9*current[length(current)-1]
 set level_dco = "$&level"
-let level = 0.8*current[length(current)-1]
-set stop_at = "$&level"
 let current = i(vsdiv)
 let level = 0.9*current[length(current)-1]
 set level_div = "$&level"
@@ -116,10 +112,17 @@ set level_drv = "$&level"
 
 * the bias start is the first rise of each output through 90% of its final current, counted from
 * the end of the vdd ramp. once the ring runs, the converter's and the driver's outputs carry more
-* than 10% of ripple, and the currents overshoot before they settle
+* than 10% of ripple, and the currents overshoot before they settle. a run whose vdd ramps stops
+* 60 ns after the last output passes 90% of its final current, which covers the bias start at
+* every corner (0.39 us at the slow corner) and what it starts
+* every step stays at 10 ps. at 100 ps the divider's nodes overshoot by 0.14 V more when the
+* converter's bias arrives; with 16 ps, or 12 ps and the default solver, ngspice stops in the
+* npn13G2 model (timestep too small) as vcc rises or the ring starts. klu solves the runs with
+* bipolars at work; the dc sweeps keep the default solver, with which klu finds no operating point
+* at vcc = 0 with vdd up
+set worst = 0
 
-* 10 ns ramps of one supply with the other at 0. vcc alone needs the short steps of every vcc ramp
-* (below). with vcc at 0 the bias starts alone and the bipolars are dead, so the steps may be long
+* 10 ns ramps of one supply with the other at 0: vcc alone, then vdd alone
 alterparam first_up = 0
 alterparam second_on = 0
 alterparam vdd_first = 0
@@ -128,67 +131,65 @@ option klu
 tran 10p 60n 0 10p
 write stress.raw
 shell python3 $ROOT/benches/stress.py add
-alterparam vdd_first = 1
-reset
-tran 10p 600n 0 100p
-write stress.raw
-shell python3 $ROOT/benches/stress.py add
-meas tran up_dco when i(vsdco)=$level_dco rise=1
-meas tran up_div when i(vsdiv)=$level_div rise=1
-meas tran up_c2c when i(vsc2c)=$level_c2c rise=1
-meas tran up_drv when i(vsdrv)=$level_drv rise=1
-let late = up_dco
-foreach name up_div up_c2c up_drv
-  if $name gt late
-    let late = $name
+foreach first 1 0
+  alterparam vdd_first = $first
+  if $first eq 1
+    alterparam first_up = 0
+    alterparam second_on = 0
+    set vdd_end = 15n
+  else
+    alterparam first_up = 1
+    alterparam second_on = 1
+    set vdd_end = 45n
+  end
+  reset
+  option klu
+  stop when i(vsdco) > $level_dco
+  tran 10p 1u 0 10p
+  delete all
+  stop when i(vsdiv) > $level_div
+  resume
+  delete all
+  stop when i(vsc2c) > $level_c2c
+  resume
+  delete all
+  stop when i(vsdrv) > $level_drv
+  resume
+  let t_stop = time[length(time)-1]+60n
+  set t_stop = "$&t_stop"
+  delete all
+  stop when time > $t_stop
+  resume
+  delete all
+  write stress.raw
+  shell python3 $ROOT/benches/stress.py add
+  meas tran up_dco when i(vsdco)=$level_dco rise=1
+  meas tran up_div when i(vsdiv)=$level_div rise=1
+  meas tran up_c2c when i(vsc2c)=$level_c2c rise=1
+  meas tran up_drv when i(vsdrv)=$level_drv rise=1
+  let late = up_dco
+  foreach name up_div up_c2c up_drv
+    if $name gt late
+      let late = $name
+    end
+  end
+  let late = late-$vdd_end
+  if late gt $worst
+    set worst = "$&late"
+  end
+
+* vdd up from the operating point, vcc's 10 ns ramp at 35 ns, 60 ns on
+  if $first eq 1
+    alterparam first_up = 1
+    alterparam second_on = 1
+    reset
+    option klu
+    tran 10p 105n 0 10p
+    write stress.raw
+    shell python3 $ROOT/benches/stress.py add
   end
 end
-let late = late-15n
-set worst = "$&late"
-
-* the second supply's 10 ns ramp, 20 ns after the start, with the first up from the operating
-* point. vcc second: 60 ns past its ramp. vdd second: the run stops 60 ns after the dco's bias
-* output passes 80% of its final current, which covers the bias start at every corner (0.37 us at
-* the slow corner) and the ring's start.
-* steps stay at 10 ps and klu solves: with 16 ps, or 12 ps and the default solver, ngspice stops
-* in the npn13G2 model (timestep too small) as the ring starts at the fast corner. the dc sweeps
-* keep the default solver, with which klu finds no operating point at vcc = 0 with vdd up
-alterparam first_up = 1
-alterparam second_on = 1
-alterparam vdd_first = 1
-reset
-option klu
-tran 10p 105n 0 10p
-write stress.raw
-shell python3 $ROOT/benches/stress.py add
-
-alterparam vdd_first = 0
-reset
-option klu
-stop when i(vsdco) > $stop_at
-tran 10p 1u 0 10p
-let t_stop = time[length(time)-1]+60n
-set t_stop = "$&t_stop"
-delete all
-stop when time > $t_stop
-resume
-write stress.raw
-shell python3 $ROOT/benches/stress.py add
-meas tran up_dco when i(vsdco)=$level_dco rise=1
-meas tran up_div when i(vsdiv)=$level_div rise=1
-meas tran up_c2c when i(vsc2c)=$level_c2c rise=1
-meas tran up_drv when i(vsdrv)=$level_drv rise=1
-let late = up_dco
-foreach name up_div up_c2c up_drv
-  if $name gt late
-    let late = $name
-  end
-end
-let late = late-45n
-if late lt $worst
-  let late = $worst
-end
-let bias_start_us = 1e6*late
+let bias_start_us = 1e6*$worst
 echo "bias_start_us = $&bias_start_us"
 shell python3 $ROOT/benches/stress.py report
 .endc

@@ -471,3 +471,45 @@ to 0.72 ns at the slow corner within about 2 LSB of one line). A capture of the 
 high). Still open after this fix in those runs: at the typical corner a 0.56 ns conversion read a
 lap count of zero after 3.9 ns (its bits otherwise right), and at the slow corner a 0.89 ns stop
 opened the window at 6.0 ns, after the rings had met (9 codes high).
+
+## Power-up bench stopped in the npn13G2 model
+With every block starting from zero supplies, the power-up transients stopped with "timestep too
+small" in an npn13G2 of the driver, div4 or the DCO as vcc rose or the ring started: at 16 and
+25 ps steps at the typical corner, at 100 ps with vcc ramping alone, and at 12 ps at the fast
+corner (70 ns into the vdd-first run). Gear integration, rshunt, a larger itl4, gmin, abstol,
+reltol or a slower vcc ramp did not move it. At 10 ps, or at 12 ps with KLU, it runs through. The
+transients now take 10 ps steps and KLU; the dc sweeps keep the default solver, since KLU found
+no operating point at vcc = 0 with vdd up.
+
+## Power-up operating point taken from a failed KLU solve
+With vdd up and vcc at 0, KLU found no operating point (singular matrix at the converter's bias
+node, gmin and source stepping failed), and the transient went on from a wrong one: the divider's
+keeper read 1.433 V at time 0, where the default solver finds every node within the rails. One
+tohm from every node to ground (`.option rshunt=1e12`, at most 1.3 pA) lets KLU solve it.
+
+## Power-up divider overshoot from long steps
+The vdd-alone transient first ran at 100 ps steps, since no bipolar works with vcc at 0. At the
+fast corner it reported 1.426 V across a divider device as the converter's bias arrived and
+clocked the counter; at 10 ps the same run gives 1.286 V there. Every power-up transient now steps
+at 10 ps.
+
+## Power-up transient with a coarse step never started the bias
+A first power-up transient given as `tran 100p 200n` took 180 points, about 1 ns each, and the
+bias never left its zero state, so the run showed no start-up at all. In ngspice the print step
+does not bound the time step; the largest step defaults to a fiftieth of the span. Every
+power-up transient now states its largest step.
+
+## Power-up bias start read from ripple and overshoot
+The first power-up run at the typical corner reported a bias start of 0.49998 us, the end of its
+window. Once the ring and the dividers run, the converter's and the driver's bias outputs carry
+more than 10% of ripple, so the last rise through 90% of the final current fell in the ripple at
+the end; a later, shorter run ended while the currents still overshot, 50% over their final
+value. The start is now the first rise through 90% of the final current of the dc operating point
+with both supplies up.
+
+## Power-up dc sweep of vdd stopped at the bias start
+At the slow corner a dc sweep of vdd stopped with "timestep too small" at 0.58 to 0.66 V rising
+and 0.73 V falling, with vcc at 0 and with vcc up, in finer steps, with KLU, more iterations or a
+larger gmin alike. The beta multiplier's start is a fold in vdd, so a continuation in vdd has
+nothing to follow across it. vdd is no longer swept in the power-up bench: its slow ramp is the
+bias bench's, and the power-up transients ramp it in 10 ns.
