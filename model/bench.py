@@ -334,17 +334,18 @@ def sweep_points(step_ps, laps, slow_ns, around=2):
     """(STOP delay after the reference source's edge in ps, what it checks, period in ns): one
     point a code over the target's neighbourhood, one near each end of the range, a STOP before
     START, beyond the lap limit and missing, each check followed by an ordinary point. A period
-    holds the conversion (1.5 ns and a slow-ring stage a step of the interval, or the lap limit's
-    7 L stages) and 3 ns for done and the self-reset."""
+    holds the conversion (2.5 ns and a slow-ring stage a step of the interval, or the lap limit's
+    7 L stages) and 3.5 ns for done and the self-reset, and is 8 ns at least."""
     stage_ns = slow_ns / 14
 
     def point(delay, kind):
         steps = 7 * laps if delay is None or kind == "beyond" else max(0.0, delay - RECEIVER_GUESS_PS) / step_ps
-        return delay, kind, max(6.0, round(1.5 + steps * stage_ns + 3.0, 1))
+        return delay, kind, max(8.0, round(2.5 + steps * stage_ns + 3.5, 1))
 
     base = RECEIVER_GUESS_PS
     codes = [point(base + TARGET_INTERVAL_PS + (j + 0.5) * step_ps, "code") for j in range(-around, around + 1)]
-    return [point(base + 60.0, "code"), point(-300.0, "sat_lo"), codes[0], codes[1],
+    # the receiver's delay is 80 to 180 ps over the corners: the low end stays above zero
+    return [point(base + 150.0, "code"), point(-300.0, "sat_lo"), codes[0], codes[1],
             point(base + (7 * laps + 4) * step_ps, "beyond"), codes[2], point(None, "missing"), *codes[3:],
             point(base + 950.0, "code")]
 

@@ -148,10 +148,10 @@ class TdcParameters(unittest.TestCase):
     def test_periods_hold_the_conversion(self):
         points = bench.sweep_points(13.0, 13, 0.84)
         kinds = {kind: period for _, kind, period in points}
-        # the lap limit: 91 stages of 60 ps, 1.5 ns and 3 ns
-        self.assertAlmostEqual(kinds["missing"], 9.96, delta=0.06)
-        self.assertAlmostEqual(kinds["beyond"], 9.96, delta=0.06)
-        self.assertTrue(all(period >= 6.0 for _, _, period in points))
+        # the lap limit: 91 stages of 60 ps, 2.5 ns and 3.5 ns
+        self.assertAlmostEqual(kinds["missing"], 11.46, delta=0.06)
+        self.assertAlmostEqual(kinds["beyond"], 11.46, delta=0.06)
+        self.assertTrue(all(period >= 8.0 for _, _, period in points))
 
     def test_garbled_measures_fail(self):
         points = bench.sweep_points(13.0, 13, 0.84)
