@@ -346,7 +346,7 @@ def sweep_points(step_ps, laps, slow_ns, around=2):
     codes = [point(base + TARGET_INTERVAL_PS + (j + 0.5) * step_ps, "code") for j in range(-around, around + 1)]
     # the receiver's delay is 80 to 180 ps over the corners: the low end stays above zero
     return [point(base + 150.0, "code"), point(-300.0, "sat_lo"), codes[0], codes[1],
-            point(base + (7 * laps + 4) * step_ps, "beyond"), codes[2], point(None, "missing"), *codes[3:],
+            point(base + (7 * laps + 12) * step_ps, "beyond"), codes[2], point(None, "missing"), *codes[3:],
             point(base + 950.0, "code")]
 
 
