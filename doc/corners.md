@@ -44,6 +44,26 @@ Every row holds. The start-up PMOS (0.3 um by 30 um, gate at vss) draws its chan
 the start node while vdd rises, so that node falls to about -0.2 V during a 10 ns ramp and the
 device sees vdd plus that dip. It stays 10 mV under 1.32 V with fast devices at -40 C.
 
+## Driver
+
+driver bench (the DCO drives it, div4 loads the DCO, pads and 100 ohm load it), `signoff sim
+benches/crossings.toml driver --samples 0`, 2026-12-21.
+
+| corner | duty | swing at 3.2 GHz | driver power | voltage stress |
+|---|---|---|---|---|
+| slow_cold | 50.001 to 50.003% | **238.8 mVppd, under 300** | 5.71 mW | 1.14 V |
+| fast_hot_low | 49.998 to 49.999% | 554.6 mVppd | 13.42 mW | 1.14 V |
+| slow_rc_fast | 49.997 to 50.002% | 459.1 mVppd | 11.79 mW | 1.14 V |
+| fast_rc_slow | 49.998 to 50.002% | 309.1 mVppd | 7.79 mW | 1.26 V |
+
+The swing misses the specification's 300 mVppd with slow devices at -40 C. The driver's tail
+current is a copy of the bias current, which the beta multiplier lowers in the cold (13.7 uA at
+slow_cold against 20.5 uA at the typical corner, bias bench), and the swing follows it; with fast
+devices and slow passives it keeps only 9 mV of margin. A driver current that does not follow the
+bias cell's temperature, or a larger tail ratio, is needed; the case stands in signoff/pending as
+crossing_driver_swing. Duty and voltage stress hold at every crossing. The worst device is a DCO
+DAC switch (g-b, a code at vdd) at every corner.
+
 ## divider
 
 divider bench (DCO, div4, cml2cmos and div678 together), `signoff sim benches/crossings.toml`,
