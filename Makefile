@@ -11,7 +11,7 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 RTL := $(sort $(wildcard rtl/*.sv))
 RTL_TESTS := $(basename $(notdir $(wildcard tb/test_*.sv)))
 
-.PHONY: all netlists test test-python test-rtl check loop lint clean crossings
+.PHONY: all netlists test test-python test-rtl check loop loop-whole lint clean crossings
 all: netlists
 
 # leaf cells, netlisted from their schematics; xschem wants a writable home of its own
@@ -37,9 +37,28 @@ build/tb/%.pass: tb/%.sv $(RTL) $(wildcard tb/*.svh)
 lint: $(RTL)
 	verilator --lint-only -Wall -Wno-DECLFILENAME -Irtl $(RTL) --top-module firmlock_logic
 
-# the whole transistor loop at the typical corner
+# the loop bench at the typical corner, in the form benches/loop_timing.csv records for it
 loop: netlists
 	signoff sim signoff/firmlock.toml loop --corner tt
+
+# the whole form at the typical corner, outside CI: every block on transistors from a phase
+# error to settled, several hours, past the bench's time-out in signoff; the corner's header
+# and the cells are set up here as for a hand-run deck
+WHOLE := build/loop-whole
+KIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice
+loop-whole: netlists
+	rm -rf $(WHOLE) && mkdir -p $(WHOLE)
+	{ cat $(KIT)/.spiceinit; printf '%s\n' 'set num_threads=1' 'set ng_nomodcheck' 'set norefvalue' 'set numdgt=10'; } \
+	  > $(WHOLE)/.spiceinit
+	{ echo '* tt'; for lib in MOSlv:mos_tt MOShv:mos_tt RES:res_typ CAP:cap_typ HBT:hbt_typ DIO:dio_tt; do \
+	    echo ".lib $(KIT)/models/corner$${lib%:*}.lib $${lib#*:}"; done; \
+	  printf '%s\n' '.include $(KIT)/models/sg13g2_bondpad.lib' '.option seed=1' '.temp 27' \
+	    '.param vdd=1.2' '.param vcc=1.5'; } > $(WHOLE)/header.spice
+	awk '/^\*\*\.subckt/ { sub(/^\*\*/, ""); joined = 1; print; next } joined && /^\*\+/ { sub(/^\*/, ""); print; next } \
+	  { joined = 0 } /^\*\*\.ends/ { sub(/^\*\*/, "") } !/^\.end$$/ { print }' $(NETLISTS) > $(WHOLE)/cells.spice
+	SIGNOFF_HEADER=$(CURDIR)/$(WHOLE)/header.spice SIGNOFF_NETLIST=$(CURDIR)/$(WHOLE)/cells.spice \
+	  SIGNOFF_DIR=$(CURDIR)/$(WHOLE) SIGNOFF_CORNER=tt SIGNOFF_VDD=1.2 SIGNOFF_VCC=1.5 \
+	  $(PYTHON) benches/loop.py --form whole --minutes 300 2>&1 | tee $(WHOLE)/loop.log
 
 # one bench at one corner while designing: make sim-dco (CORNER=tt)
 CORNER ?= tt

@@ -25,9 +25,13 @@ PERIOD_NS = 10.0
 MODULUS = 32                  # 3.2 GHz: rate 2
 RATE = 2
 BANDWIDTH = 1                 # 2 MHz tracking
-CELL_UNITS = 122              # a unit cell in sub-DAC LSBs
+ALPHA, RHO = 0.085, 8.0e-4    # its gains, from the architecture's z-domain loop
+FINE_POINTS = (32, 96, 127, 128, 160, 224)
+LOCAL_LSB = 8                 # the points either side of the lock code that give its fine gain
+MODEL_KNOTS = len(FINE_POINTS) + 2
+DELAY_STOP_NS = 24.0          # the preset run that measures the divider chain's delay
 TARGET_INTERVAL_PS = 500.0    # the divider edge at mid-range
-STEP_PS = 250.0               # the reference step of the settling run
+STEP_PS = 250.0               # the reference step of the whole form
 CHECK_STEP_PS = 100.0         # the reference step of the ten transistor periods
 STEP = "16p"                  # the largest time step of every deck with the DCO on transistors
 SETTLE_STEP = "100p"          # the same, for the settling run, whose fastest nets are the TDC's
@@ -35,11 +39,15 @@ REF_START_NS = 8.0            # first REF edge; the registers are written before
 CLOSE_EDGE = 1                # REF edges before the write that closes the loop
 CLOSING_EDGE = 4              # REF edge at which the loop has closed (the write takes 3)
 PHASE_START_PS = 60.0         # phase error at the close, ahead of the target
-SETTLE_PERIODS = 72           # REF periods from the close to the reference step
-AFTER_PERIODS = 38            # REF periods after the step
+FREQUENCY_START_LSB = 0.5     # the settling run closes this far above the fitted lock code
+SETTLE_PERIODS = 78           # REF periods of the settling run from the close
+WHOLE_SETTLE_PERIODS = 72     # REF periods of the whole form from the close to its reference step
+WHOLE_AFTER_PERIODS = 38      # and after it
 CHECK_PERIODS = 10
-CHECK_STEP_PERIOD = 4         # the ten-period run steps REF before this period
+CHECK_STEP_PERIOD = 3         # the ten-period run steps REF before this period
 COSIM_DELAY_NS = 0.1          # d_cosim's output delay: shorter ones fail after a rejected time step
+MINUTES_A_PERIOD = {False: 4.0, True: 2.0}   # time-out of a loop run a REF period, by form of DCO
+FORM_VARIABLE = "FIRMLOCK_LOOP_FORM"
 
 
 class Failed(Exception):
@@ -84,8 +92,9 @@ def includes(context, cells=True):
 
 # preset codes, measured on the transistors at this corner
 
-def dco_deck(context, codes):
-    """The DCO loaded as in the loop (divider chain at /32, driver into 100 ohm), once a code."""
+def dco_deck(context, codes, wave=None):
+    """The DCO loaded as in the loop (divider chain at /32, driver into 100 ohm), once a code.
+    At the code numbered wave the run is longer and writes the chain's nets for its delay."""
     lines = ["* loop preset: dco frequency at a list of codes", includes(context),
              # the loop decks hold XSPICE devices, with which ngspice runs at trtol 1; at the same
              # step and trtol 7 the DCO reads up to 1.2% fast (fast corner)
@@ -98,60 +107,113 @@ def dco_deck(context, codes):
     for index in range(7):
         lines += [f"vs{index} ls{index} 0 {{vdd*(floor(fine/{2 ** index})-2*floor(fine/{2 ** (index + 1)}))}}",
                   f"rs{index} ls{index} s{index} 2k"]
-    lines += ["xdco vcc 0 ibdco u0 u1 u2 u3 u4 u5 u6 u7 u8 u9 s0 s1 s2 s3 s4 s5 s6 outp outn dco",
-              "xwdp outp 0 cparasitic C=12f", "xwdn outn 0 cparasitic C=12f",
-              "xdiv vcc 0 ibdiv outp outn qp qn div4",
-              "xc2c vcc vdd 0 ibc2c qp qn clk cml2cmos",
+    lines += ["xdco vcc 0 ibdco u0 u1 u2 u3 u4 u5 u6 u7 u8 u9 s0 s1 s2 s3 s4 s5 s6 dco_p dco_n dco",
+              "xwdp dco_p 0 cparasitic C=12f", "xwdn dco_n 0 cparasitic C=12f",
+              "xdiv vcc 0 ibdiv dco_p dco_n div4_p div4_n div4",
+              "xw4p div4_p 0 cparasitic C=8f", "xw4n div4_n 0 cparasitic C=8f",
+              "xc2c vcc vdd 0 ibc2c div4_p div4_n div4_clk cml2cmos",
+              "xw4c div4_clk 0 cparasitic C=8f",
               "vm0 m0 0 0", "vm1 m1 0 {vdd}",
-              "xd678 vdd 0 clk m0 m1 div div678",
+              "xd678 vdd 0 div4_clk m0 m1 div div678",
               "xwdiv div 0 cparasitic C=40f",
-              "xdrv vcc 0 ibdrv outp outn dop don driver",
+              "xdrv vcc 0 ibdrv dco_p dco_n dop don driver",
               "xpadp dop 0 cparasitic C=180f", "xpadn don 0 cparasitic C=180f", "rterm dop don 100",
-              ".control"]
+              ".control", "set wr_singlescale", "set wr_vecnames"]
     for index, (band, fine) in enumerate(codes):
         lines += [f"alterparam band = {band}", f"alterparam fine = {fine}", "reset",
-                  f"tran {STEP} 8n 0 {STEP}",
-                  "meas tran t1 when v(outp)=v(outn) rise=1 td=2n",
-                  "meas tran t2 when v(outp)=v(outn) rise=9 td=2n",
+                  f"tran {STEP} {DELAY_STOP_NS if index == wave else 10}n 0 {STEP}",
+                  # eight periods from 4.5 ns, past most of the ring's start-up drift
+                  "meas tran t1 when v(dco_p)=v(dco_n) rise=1 td=4.5n",
+                  "meas tran t2 when v(dco_p)=v(dco_n) rise=9 td=4.5n",
                   "let f = 8/(t2-t1)",
                   f"echo \"dco_f_{index} = $&f\""]
+        if index == wave:
+            lines.append("wrdata chain.txt v(dco_p) v(dco_n) v(div4_p) v(div4_n) v(div4_clk) v(div)")
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def dco_frequencies(context, codes, name):
-    found = values(ngspice(dco_deck(context, codes), context["folder"], name, 20))
+def dco_frequencies(context, codes, name, wave=None):
+    """Frequencies at the codes and, with wave, the divider chain's delay (s) at that code."""
+    found = values(ngspice(dco_deck(context, codes, wave), context["folder"], name, 20))
     result = []
     for index, code in enumerate(codes):
         value = found.get(f"dco_f_{index}")
         if value is None or not 1e9 < value < 8e9:
             raise Failed(f"{name}: no DCO frequency at band {code[0]} fine {code[1]}")
         result.append(value)
-    return result
+    if wave is None:
+        return result, None
+    table = loop_measure.read_table((context["folder"] / "chain.txt").read_text(),
+                                    ["v(dco_p)", "v(dco_n)", "v(div4_p)", "v(div4_n)", "v(div4_clk)", "v(div)"])
+    return result, loop_measure.chain_delay(table, context["vdd"])
+
+
+def knots_of(points, code):
+    """The measured points on the same side of the sub-DAC's wrap as the fine code, by code: each
+    half has its own lines, so the fold at 127 to 128 is the measured one."""
+    knots = sorted((point, frequency) for point, frequency in points.items() if (point >= 128) == (code >= 128))
+    if len(knots) < 2:
+        raise Failed(f"fewer than two measured points on the side of fine {code:.1f}")
+    return knots
+
+
+def fine_frequency(points, code):
+    """Frequency at a fine code, on the straight line between its neighbouring points."""
+    knots = knots_of(points, code)
+    index = max(1, min(len(knots) - 1, sum(1 for point, _ in knots if point <= code)))
+    (low, f_low), (high, f_high) = knots[index - 1], knots[index]
+    return f_low + (f_high - f_low) * (code - low) / (high - low)
 
 
 def choose_code(band, points, target):
-    """Fine code (with fraction) and Hz per sub-DAC LSB, from frequencies at fine 32, 96, 160, 224.
+    """Fine code (with fraction) and Hz per sub-DAC LSB there, for the target frequency, from the
+    frequencies measured at a dict of fine codes."""
+    for side, (start, stop) in ((0, (-math.inf, 128)), (128, (128, math.inf))):
+        knots = knots_of(points, side)
+        for index in range(1, len(knots)):
+            (low, f_low), (high, f_high) = knots[index - 1], knots[index]
+            gain = (f_high - f_low) / (high - low)
+            if gain <= 0:
+                raise Failed(f"band {band}: the DCO's frequency does not rise from fine {low} to {high}")
+            code = low + (target - f_low) / gain
+            lower = start if index == 1 else low
+            upper = stop if index == len(knots) - 1 else high
+            if lower <= code < upper:
+                return code, gain
+    raise Failed(f"band {band}: no fine code gives {target / 1e9:.4f} GHz")
 
-    The sub-DAC wraps at 128 with a fold, so each half of the band is fitted on its own."""
-    (f32, f96, f160, f224) = points
-    low_gain, high_gain = (f96 - f32) / 64, (f224 - f160) / 64
-    if low_gain <= 0 or high_gain <= 0:
-        raise Failed(f"band {band}: the DCO's frequency does not rise with the fine code")
-    if target <= f96 + low_gain * 16:
-        return 32 + (target - f32) / low_gain, low_gain
-    return 160 + (target - f160) / high_gain, high_gain
+
+def fold(points):
+    """The step from fine 127 to 128 in sub-DAC LSBs (1 when the handover cell is 128 units), and
+    the cell's size in LSBs."""
+    gain = ((points[127] - points[96]) / 31 + (points[160] - points[128]) / 32) / 2
+    step = (points[128] - points[127]) / gain
+    return step, 127 + step
+
+
+def local_codes(fine):
+    """Two codes about LOCAL_LSB either side of the chosen one, on its side of the wrap, inside
+    the measured ends and off the other measured points, for the fine gain where the loop runs."""
+    low_end, high_end = (33, 126) if fine < 128 else (129, 223)
+    centre = min(high_end - LOCAL_LSB, max(low_end + LOCAL_LSB, round(fine)))
+    low, high = centre - LOCAL_LSB, centre + LOCAL_LSB
+    low += low in FINE_POINTS
+    high -= high in FINE_POINTS
+    return low, high
 
 
 def dco_preset(context, target):
-    """Band, fine code and fine gain for the target frequency, within fine 24 to 231."""
-    ends = dco_frequencies(context, [(0, 128), (9, 128)], "preset_ends")
+    """Band, fine code, fine gain and the measured points, within fine 24 to 231."""
+    ends, _ = dco_frequencies(context, [(0, 128), (9, 128)], "preset_ends")
     band = min(9, max(0, round((target - ends[0]) / ((ends[1] - ends[0]) / 9))))
     tried = set()
     while band not in tried:
         tried.add(band)
-        points = dco_frequencies(context, [(band, 32), (band, 96), (band, 160), (band, 224)], f"preset_band{band}")
-        fine, gain = choose_code(band, points, target)
+        frequencies, delay = dco_frequencies(context, [(band, fine) for fine in FINE_POINTS], f"preset_band{band}",
+                                             FINE_POINTS.index(128))
+        points = dict(zip(FINE_POINTS, frequencies))
+        fine, _ = choose_code(band, points, target)
         if fine < 24 and band > 0:
             band -= 1
         elif fine > 231 and band < 9:
@@ -159,18 +221,30 @@ def dco_preset(context, target):
         else:
             if not 0 <= fine <= 255:
                 raise Failed(f"{target / 1e9:.3f} GHz lies outside the DCO's range")
-            return band, fine, gain
+            if not 0.1e-9 < delay < 5e-9:
+                raise Failed(f"a divider chain delay of {delay * 1e9:.3f} ns")
+            codes = local_codes(fine)
+            frequencies, _ = dco_frequencies(context, [(band, code) for code in codes], f"preset_local{band}")
+            points.update(zip(codes, frequencies))
+            fine, gain = choose_code(band, points, target)
+            return {"band": band, "fine": fine, "gain_hz": gain, "points": points, "delay_ns": delay * 1e9}
     raise Failed(f"no band holds {target / 1e9:.3f} GHz away from the rails")
+
+
+TDC_PORTS = ("lim0 lim1 lim2 lim3 lim4 cal win arb0 arb1 arb2 arb3 arb4 arb5 arb6 arb7 arb8 arb9 arb10 arb11"
+             " arb12 arb13 lap0 lap1 lap2 lap3 lap4 done sat_hi sat_lo cs0 cs1 cs2 cs3 cs4 cs5 cs6 cs7 cs8 cs9"
+             " cs10 cs11 cs12 cf0 cf1 cf2 cf3 cf4 cf5 cf6 cf7 cf8 cf9 cf10 cf11 cf12")
+TDC_OUTPUTS = TDC_PORTS.split()[7:]
 
 
 def tdc_deck(context):
     """Both rings free-running (cal high); their periods give the step, (T_slow - T_fast) / 14."""
+    ports = TDC_PORTS.replace("lim0 lim1 lim2 lim3 lim4 cal win", "l l l l l h l")
     return "\n".join([
         "* loop preset: tdc step from the free-running rings", includes(context),
         ".option klu trtol=1", "vdd vdd 0 {vdd}", "vh h 0 {vdd}", "vl l 0 0",
-        "xtdc vdd 0 l l h h l h a0 a1 a2 a3 a4 a5 a6 a7 a8 a9 a10 a11 a12 a13 p0 p1 p2 p3 p4 done shi slo tdc",
-        ".ic v(xtdc.r)=0 v(xtdc.rb)={vdd} v(xtdc.kill)=0 v(xtdc.killb)={vdd} v(xtdc.h1)={vdd}",
-        ".control", "tran 20p 16n 0 20p uic",
+        f"xtdc vdd 0 l l {ports} tdc",
+        ".control", "tran 20p 16n 0 20p",
         "meas tran ts_a when v(xtdc.xcore.s3)=0.6 rise=3",
         "meas tran ts_b when v(xtdc.xcore.s3)=0.6 rise=9",
         "meas tran tf_a when v(xtdc.xcore.f3)=0.6 rise=3",
@@ -180,6 +254,11 @@ def tdc_deck(context):
         ".endc", ".end", ""])
 
 
+def lap_limit(step_ps):
+    """Whole laps of the slow ring, in which the Vernier gains seven steps, for 1.1 ns."""
+    return min(31, max(5, math.ceil(1100.0 / (7 * step_ps))))
+
+
 def tdc_preset(context):
     found = values(ngspice(tdc_deck(context), context["folder"], "preset_tdc", 10))
     if "t_slow" not in found or "t_fast" not in found:
@@ -187,22 +266,20 @@ def tdc_preset(context):
     step_ps = (found["t_slow"] - found["t_fast"]) / 14 * 1e12
     if not 4 < step_ps < 40:
         raise Failed(f"preset_tdc: a step of {step_ps:.2f} ps")
-    tau_slow_ps = found["t_slow"] / 14 * 1e12
-    # the lap limit in half laps, gray coded on lim2..lim0: 2 (011), or 3 (010) with fast rings
-    lim = 0b010 if tau_slow_ps < 56 else 0b011
-    return step_ps, lim
+    return step_ps, lap_limit(step_ps)
 
 
 def presets(context):
     target = MODULUS * F_REF
-    band, fine, gain = dco_preset(context, target)
+    preset = dco_preset(context, target)
     step_ps, lim = tdc_preset(context)
     # one fine LSB moves the DIV edge by G codes a REF period
-    g = (1 / F_REF) * gain / (target * step_ps * 1e-12)
+    g = (1 / F_REF) * preset["gain_hz"] / (target * step_ps * 1e-12)
     if not 0.05 < g < 3.9:
         raise Failed(f"G = {g:.3f} is outside the register's range")
-    return {"band": band, "fine": fine, "gain_hz": gain, "step_ps": step_ps, "lim": lim, "g": g,
-            "target": round(TARGET_INTERVAL_PS / step_ps), "f_target": target}
+    step, cell = fold(preset["points"])
+    return dict(preset, step_ps=step_ps, lim=lim, g=g, target=round(TARGET_INTERVAL_PS / step_ps), f_target=target,
+                fold_lsb=step, cell_units=cell)
 
 
 # the logic, through d_cosim
@@ -221,8 +298,9 @@ def write_preset(folder, preset, gear, log_name, model=None):
              f"localparam int CLOSE_EDGE = {CLOSE_EDGE};",
              f"localparam int PRESET_CLOSE = {int(preset.get('close', True))};",
              f"localparam string LOG_FILE = \"{log_name}\";"]
-    if model:
-        lines += [f"localparam real MODEL_{key.upper()} = {value!r};" for key, value in model.items()]
+    for key, value in (model or {}).items():
+        kind = "int" if isinstance(value, int) else "real"
+        lines.append(f"localparam {kind} MODEL_{key.upper()} = {value!r};")
     (folder / "preset.svh").write_text("\n".join(lines) + "\n")
 
 
@@ -239,24 +317,19 @@ def compile_logic(folder, name, model):
 
 
 COSIM_IN = ["ref_clk", "done", *[f"arb{index}" for index in range(13, -1, -1)],
-            *[f"lap{index}" for index in range(4, -1, -1)], "sat_hi", "sat_lo", "div", "dco_edge"]
+            *[f"lap{index}" for index in range(4, -1, -1)], "sat_hi", "sat_lo", "div",
+            *[f"cs{index}" for index in range(12, -1, -1)], *[f"cf{index}" for index in range(12, -1, -1)]]
 COSIM_OUT = [*[f"u{index}" for index in range(9, -1, -1)], *[f"s{index}" for index in range(6, -1, -1)],
-             "m1", "m0", "lim4", "lim3", "lim2", "lim1", "lim0", "cal", "lock", "lol", "div_model"]
+             "m1", "m0", "lim4", "lim3", "lim2", "lim1", "lim0", "cal", "win", "lock", "lol", "div_model"]
 
 
 def cosim_lines(vvp):
     """The logic between the analog nets: one threshold at vdd/2, so an edge never passes x."""
     digital_in = " ".join(f"d_{name}" for name in COSIM_IN)
     digital_out = " ".join(f"d_{name}" for name in COSIM_OUT)
-    cmos = [name for name in COSIM_IN if name != "dco_edge"]
     return [
-        f"abridge [{' '.join(cmos)}] [{' '.join(f'd_{name}' for name in cmos)}] to_logic",
+        f"abridge [{' '.join(COSIM_IN)}] [{digital_in}] to_logic",
         ".model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p",
-        # the DCO's count: a probe of its differential output, which loads nothing, against zero;
-        # a level on one output missed the small swing of the slow corner
-        "edco_sense dco_sense 0 dco_p dco_n 1",
-        "abridge_dco [dco_sense] [d_dco_edge] to_logic_cml",
-        ".model to_logic_cml adc_bridge in_low=0 in_high=0 rise_delay=1p fall_delay=1p",
         f"alogic [{digital_in}] [{digital_out}] logic",
         # d_cosim delays every output by this; the settling run's divider model allows for it
         f".model logic d_cosim simulation=\"ivlng\" sim_args=[\"{vvp}\"] delay={COSIM_DELAY_NS}n",
@@ -290,30 +363,42 @@ def analog_lines(reference, behavioural):
         # refrx and tdc on transistors; DIV from the model, through a divider's output resistance
         lines += ["xrefrx vdd 0 ref_in ref_clk refrx", "xwref ref_clk 0 cparasitic C=8f",
                   "rdiv div_model div 500", "xwdiv div 0 cparasitic C=12f",
-                  "xtdc vdd 0 ref_clk div lim0 lim1 lim2 cal arb0 arb1 arb2 arb3 arb4 arb5 arb6 arb7 arb8 arb9"
-                  " arb10 arb11 arb12 arb13 lap0 lap1 lap2 lap3 lap4 done sat_hi sat_lo tdc",
-                  "vdcop dco_p 0 0", "vdcon dco_n 0 0",
-                  ".ic v(xtdc.r)=0 v(xtdc.rb)={vdd} v(xtdc.kill)=0 v(xtdc.killb)={vdd} v(xtdc.h1)={vdd}"]
-        for name in ("u0 u1 u2 u3 u4 u5 u6 u7 u8 u9 s0 s1 s2 s3 s4 s5 s6 m0 m1 lim3 lim4 lock lol").split():
+                  f"xtdc vdd 0 ref_clk div {TDC_PORTS} tdc", ".ic v(div)=0"]
+        for name in ("u0 u1 u2 u3 u4 u5 u6 u7 u8 u9 s0 s1 s2 s3 s4 s5 s6 m0 m1 lock lol").split():
             lines.append(f"x_load_{name} {name} 0 cparasitic C=2f")
     else:
         lines += ["xpll vdd vcc 0 ref_in ref_clk div u0 u1 u2 u3 u4 u5 u6 u7 u8 u9 s0 s1 s2 s3 s4 s5 s6"
-                  " m0 m1 lim0 lim1 lim2 cal arb0 arb1 arb2 arb3 arb4 arb5 arb6 arb7 arb8 arb9 arb10 arb11"
-                  " arb12 arb13 lap0 lap1 lap2 lap3 lap4 done sat_hi sat_lo dco_p dco_n clk_outp clk_outn pll",
+                  f" m0 m1 {TDC_PORTS} dco_p dco_n clk_outp clk_outn pll",
                   "rterm clk_outp clk_outn 100",
                   "xpadp clk_outp 0 cparasitic C=180f", "xpadn clk_outn 0 cparasitic C=180f",
-                  "rdiv_model div_model 0 1meg",
-                  ".ic v(div)=0 v(xpll.xtdc.r)=0 v(xpll.xtdc.rb)={vdd} v(xpll.xtdc.kill)=0"
-                  " v(xpll.xtdc.killb)={vdd} v(xpll.xtdc.h1)={vdd}"]
+                  "rdiv_model div_model 0 1meg", ".ic v(div)=0"]
     return lines
 
 
-def loop_deck(context, vvp, reference, stop_ns, behavioural, edges, power_from_ns):
+def code_levels(preset):
+    """The DCO's code inputs and the divider's modulus at the preset, as node voltages. The bridges
+    of the logic's outputs sit at 0 V in the operating point; these hold it at the preset, so the
+    DCO's DAC does not start from code 0 and settle for hundreds of nanoseconds."""
+    fine = min(255, max(0, math.floor(preset["fine"])))
+    band = preset["band"]
+    levels = {f"u{index}": int(index < band or (index == band and fine >= 128)) for index in range(10)}
+    levels.update({f"s{index}": (fine >> index) & 1 for index in range(7)})
+    levels.update({"m1": RATE >> 1 & 1, "m0": RATE & 1})
+    return levels
+
+
+def loop_deck(context, vvp, reference, stop_ns, behavioural, edges, power_from_ns, preset=None):
     lines = [f"* firmlock loop, {'settling run: behavioural dco and dividers' if behavioural else 'transistors'}",
              includes(context), ".option klu", *analog_lines(reference, behavioural), *cosim_lines(vvp),
              ".control", f"tran {SETTLE_STEP if behavioural else STEP} {stop_ns:.3f}n 0 {SETTLE_STEP if behavioural else STEP}",
              *edge_measures("ref", "ref_clk", edges, context["vdd"] / 2),
              *edge_measures("div", "div", edges + 4, context["vdd"] / 2)]
+    if preset is not None and not behavioural:
+        levels = code_levels(preset)
+        lines.insert(lines.index(".control"), ".ic " + " ".join(f"v({name})={{vdd*{level}}}" for name, level in levels.items()))
+    if not behavioural:
+        # the DCO's outputs, for its count of periods in each DIV period
+        lines += ["set wr_singlescale", "set wr_vecnames", "wrdata dco.txt v(dco_p) v(dco_n)"]
     lines += [f"meas tran i_vdd avg i(vdd) from={power_from_ns:.3f}n to={stop_ns:.3f}n",
               f"meas tran i_vcc avg i(vcc) from={power_from_ns:.3f}n to={stop_ns:.3f}n",
               f"let power_mw = -(i_vdd*{context['vdd']}+i_vcc*{context['vcc']})*1000",
@@ -323,42 +408,67 @@ def loop_deck(context, vvp, reference, stop_ns, behavioural, edges, power_from_n
 
 
 def run_loop(context, preset, name, reference_edges, stop_ns, behavioural, gear, model=None):
-    """One loop run; returns the logic's period log, REF and DIV edge times (s) and the log's values."""
+    """One loop run: the logic's period log, REF and DIV edge times (s), the log's values and, on
+    transistors, the DCO periods counted in each DIV period."""
     folder = context["folder"]
     write_preset(folder, preset, gear, f"{name}.periods", model)
     vvp = compile_logic(folder, name, model is not None)
     power_from = max(reference_edges[0] + 2 * PERIOD_NS, stop_ns - 20 * PERIOD_NS)
     deck = loop_deck(context, vvp, reference_pwl(reference_edges), stop_ns, behavioural, len(reference_edges),
-                     power_from)
+                     power_from, preset)
     start = time.monotonic()
-    text = ngspice(deck, folder, name, context["minutes"])
+    limit = max(context["minutes"], MINUTES_A_PERIOD[behavioural] * len(reference_edges))
+    text = ngspice(deck, folder, name, limit)
     found = values(text)
     # wall time of ten REF periods of this run
     found["seconds_10_periods"] = (time.monotonic() - start) * 10 * PERIOD_NS / stop_ns
     periods = loop_measure.read_periods((folder / f"{name}.periods").read_text())
-    return periods, loop_measure.read_edges(text, "ref"), loop_measure.read_edges(text, "div"), found
+    ref, div = loop_measure.read_edges(text, "ref"), loop_measure.read_edges(text, "div")
+    counts = None
+    if not behavioural:
+        table = loop_measure.read_table((folder / "dco.txt").read_text(), ["v(dco_p)", "v(dco_n)"])
+        counts = loop_measure.dco_counts(table, div)
+    return {"periods": periods, "ref": ref, "div": div, "found": found, "counts": counts}
 
 
 def settling_edges(first_ns, periods, step_period, step_ps):
     return [first_ns + k * PERIOD_NS + (step_ps / 1000.0 if k >= step_period else 0.0) for k in range(periods)]
 
 
+def log_lines(name, periods, ref, div, target):
+    """One printed line a period: the codes, and the interval on the analog nets."""
+    pairs = dict(loop_measure.intervals_ps([edge for edge in loop_measure.line_edges(periods, ref) if edge], div))
+    lines = []
+    for p, edge in zip(periods, loop_measure.line_edges(periods, ref)):
+        interval = pairs.get(edge)
+        shown = f"{interval:.1f} ps" if interval is not None else "none"
+        lines.append(f"{name} line {int(p['period'])}: code {int(p['code'])} (e {int(p['code'] - target)}), "
+                     f"fine {int(p['fine'])}, integrator {p['integrator']:.3f}, gear {int(p['gear'])}, "
+                     f"closed {int(p['closed'])}, interval {shown}")
+    return lines
+
+
 def whole_form(context, preset):
     """The whole transistor loop: an open-loop start that finds the DIV phase, then the run."""
-    folder = context["folder"]
     probe_stop = REF_START_NS + 4 * PERIOD_NS
     edges = settling_edges(REF_START_NS, 4, 99, 0.0)
-    _, probe_ref, div, _ = run_loop(context, dict(preset, close=False), "whole_probe", edges, probe_stop, False, 0)
+    probe = run_loop(context, dict(preset, close=False), "whole_probe", edges, probe_stop, False, 0)
     # the TDC sees the received REF: the source leads it by the receiver's delay
-    first = align(div, preset, None, preset["target"] * preset["step_ps"] + receiver_delay(edges, probe_ref))
-    total = CLOSING_EDGE + SETTLE_PERIODS + AFTER_PERIODS
-    step_period = CLOSING_EDGE + SETTLE_PERIODS
+    first = align(probe["div"], preset, None,
+                  preset["target"] * preset["step_ps"] + receiver_delay(edges, probe["ref"]))
+    total = CLOSING_EDGE + WHOLE_SETTLE_PERIODS + WHOLE_AFTER_PERIODS
+    step_period = CLOSING_EDGE + WHOLE_SETTLE_PERIODS
     edges = settling_edges(first, total, step_period, STEP_PS)
-    periods, ref, div, found = run_loop(context, preset, "whole", edges, edges[-1] + PERIOD_NS, False, 0)
-    result = loop_measure.figures(periods, preset["step_ps"], preset["target"], MODULUS,
-                                  edges[step_period] - 1.0, preset["fine"])
-    result["power_mw"] = found["run_power_mw"]
-    return result
+    run = run_loop(context, preset, "whole", edges, edges[-1] + PERIOD_NS, False, 0)
+    periods = run["periods"]
+    # the counts that end in the last ten periods
+    result = loop_measure.figures(periods, preset["step_ps"], preset["target"], MODULUS, edges[step_period] - 1.0,
+                                  preset["fine"], counts=run["counts"][-10:])
+    result["power_mw"] = run["found"]["run_power_mw"]
+    result["seconds_10_periods"] = run["found"]["seconds_10_periods"]
+    state = loop_measure.step_state(periods, run["ref"], run["div"], edges[step_period], preset["target"])
+    state.update(ref_step_ps=STEP_PS)
+    return result, state, log_lines("whole", periods, run["ref"], run["div"], preset["target"])
 
 
 def probe_period(div_edges):
@@ -404,58 +514,84 @@ def align(div_edges, preset, period_ns=None, interval_ps=None):
     return wanted - CLOSING_EDGE * PERIOD_NS
 
 
+def settling_model(preset, start_fine):
+    """The settling run's DCO and divider chain: the measured points of the preset band, the
+    measured chain delay, and the first DIV edge placed so that the loop closes PHASE_START_PS
+    behind the target interval while running at the start code's frequency."""
+    points = preset["points"]
+    if len(points) != MODEL_KNOTS:
+        raise Failed(f"{len(points)} measured DCO points, where the model takes {MODEL_KNOTS}")
+    divider_ns = MODULUS / fine_frequency(points, start_fine) * 1e9
+    close = REF_START_NS + CLOSING_EDGE * PERIOD_NS
+    first = close + (preset["target"] * preset["step_ps"] + PHASE_START_PS) / 1000 - CLOSING_EDGE * divider_ns
+    model = {"band": int(preset["band"]), "modulus": MODULUS, "delay_ns": preset["delay_ns"],
+             "first_ns": first - COSIM_DELAY_NS}
+    for index, (code, frequency) in enumerate(sorted(points.items())):
+        model[f"code_{index}"] = int(code)
+        model[f"f_{index}"] = frequency
+    return model
+
+
 def two_run_form(context, preset):
-    folder = context["folder"]
-    # settling run: refrx and tdc on transistors, DCO and dividers from their fit at this corner
-    units = CELL_UNITS * (preset["band"] + (1 if preset["fine"] >= 128 else 0)) + (preset["fine"] % 128)
-    first_div = REF_START_NS + CLOSING_EDGE * PERIOD_NS + (preset["target"] * preset["step_ps"] + PHASE_START_PS) / 1000
-    first_div -= CLOSING_EDGE * PERIOD_NS + COSIM_DELAY_NS
-    model = {"f_preset": preset["f_target"], "units_preset": units, "hz_per_unit": preset["gain_hz"],
-             "modulus": MODULUS, "delay_ns": 0.9, "first_ns": first_div}
-    total = CLOSING_EDGE + SETTLE_PERIODS + AFTER_PERIODS
-    step_period = CLOSING_EDGE + SETTLE_PERIODS
-    edges = settling_edges(REF_START_NS, total, step_period, STEP_PS)
-    periods, settle_ref, settle_div, settle_found = run_loop(context, preset, "settle", edges, edges[-1] + PERIOD_NS,
-                                                             True, 0, model)
-    settling = loop_measure.figures(periods, preset["step_ps"], preset["target"], MODULUS,
-                                    edges[step_period] - 1.0, preset["fine"], count=False)
-    before = [p for p in periods if p["closed"] >= 1 and p["t_ns"] < edges[step_period] - 1.0][-10:]
-    settled_fine = sum(p["integrator"] for p in before) / len(before)
+    # settling run: refrx and tdc on transistors, DCO and dividers from their measured points,
+    # closed FREQUENCY_START_LSB above the lock code that the points give; no reference step
+    start_fine = preset["fine"] + FREQUENCY_START_LSB
+    total = CLOSING_EDGE + SETTLE_PERIODS
+    edges = settling_edges(REF_START_NS, total, total, 0.0)
+    end_ns = edges[-1] + PERIOD_NS
+    settle = run_loop(context, dict(preset, fine=start_fine), "settle", edges, end_ns, True, 0,
+                      settling_model(preset, start_fine))
+    periods = settle["periods"]
+    settling = loop_measure.figures(periods, preset["step_ps"], preset["target"], MODULUS, end_ns, preset["fine"])
+    settled_fine = sum(p["integrator"] for p in periods[-10:]) / 10
     # the locked interval, DIV less the received REF, over the same ten periods
-    locked_interval_ps = locked_interval(settle_ref[step_period - 10:step_period], settle_div)
+    locked_interval_ps = locked_interval(settle["ref"][total - 10:total], settle["div"])
 
     # ten transistor periods started in lock, with a reference step of 100 ps: an open-loop probe
     # at the settled code gives the transistors' own offset from it and the DIV phase
     probe_stop = REF_START_NS + 4 * PERIOD_NS
     probe_edges = settling_edges(REF_START_NS, 4, 99, 0.0)
-    _, probe_ref, div, _ = run_loop(context, dict(preset, fine=settled_fine, close=False), "check_probe",
-                                    probe_edges, probe_stop, False, 1)
-    receiver_ps = receiver_delay(probe_edges, probe_ref)
-    period_ns = probe_period(div)
+    probe = run_loop(context, dict(preset, fine=settled_fine, close=False), "check_probe", probe_edges,
+                     probe_stop, False, 1)
+    receiver_ps = receiver_delay(probe_edges, probe["ref"])
+    period_ns = probe_period(probe["div"])
     offset_lsb = (MODULUS / (period_ns * 1e-9) - preset["f_target"]) / preset["gain_hz"]
     locked = dict(preset, fine=settled_fine - offset_lsb)
     # at the corrected code the DIV edges come earlier or later in proportion to their time
-    div = [edge * PERIOD_NS / period_ns for edge in div]
+    div = [edge * PERIOD_NS / period_ns for edge in probe["div"]]
     # the check starts in lock: DIV follows the REF source by the locked interval and the receiver
     first = align(div, locked, PERIOD_NS, locked_interval_ps + receiver_ps) + PHASE_START_PS / 1000.0
-    edges = settling_edges(first, CLOSING_EDGE + CHECK_PERIODS, CLOSING_EDGE + CHECK_STEP_PERIOD, CHECK_STEP_PS)
-    periods, ref, div, found = run_loop(context, locked, "check", edges, edges[-1] + PERIOD_NS, False, 1)
-    check = loop_measure.check_figures(periods, MODULUS, edges[CLOSING_EDGE + CHECK_STEP_PERIOD],
-                                       preset["target"], preset["step_ps"])
-    result = {"locked": int(settling["locked"] == 1 and check["counts_right"] == 1 and check["in_lock"] == 1
-                            and check["sign_right"] == 1),
-              "power_mw": found["run_power_mw"], "preset_offset_lsb": offset_lsb,
+    step_line = CLOSING_EDGE + CHECK_STEP_PERIOD
+    edges = settling_edges(first, CLOSING_EDGE + CHECK_PERIODS, step_line, CHECK_STEP_PS)
+    check = run_loop(context, locked, "check", edges, edges[-1] + PERIOD_NS, False, 1)
+    checked = loop_measure.check_figures(check["periods"], check["ref"], check["div"], check["counts"], MODULUS,
+                                         edges[step_line], CHECK_STEP_PS, preset["target"], preset["step_ps"],
+                                         preset["g"], ALPHA, RHO)
+    result = {"locked": int(settling["locked"] == 1 and checked["counts_right"] == 1 and checked["in_lock"] == 1
+                            and checked["magnitudes_right"] == 1),
+              "power_mw": check["found"]["run_power_mw"], "preset_offset_lsb": offset_lsb,
+              "settle_start_offset_lsb": FREQUENCY_START_LSB,
+              "settle_start_ppm": (fine_frequency(preset["points"], start_fine) / preset["f_target"] - 1) * 1e6,
               "settle_locked_interval_ps": locked_interval_ps, "check_receiver_delay_ps": receiver_ps,
-              "settle_seconds_10_periods": settle_found["seconds_10_periods"],
-              "check_seconds_10_periods": found["seconds_10_periods"],
+              "settle_seconds_10_periods": settle["found"]["seconds_10_periods"],
+              "check_seconds_10_periods": check["found"]["seconds_10_periods"],
               # the whole form on transistors: its open-loop probe and its run
-              "whole_minutes_estimate": found["seconds_10_periods"] * (4 + total) / 10 / 60}
+              "whole_minutes_estimate": check["found"]["seconds_10_periods"]
+              * (4 + CLOSING_EDGE + WHOLE_SETTLE_PERIODS + WHOLE_AFTER_PERIODS) / 10 / 60}
     result.update({f"settle_{key}": value for key, value in settling.items()})
-    result.update({f"check_{key}": value for key, value in check.items()})
-    return result
+    result.update({f"check_{key}": value for key, value in checked.items()})
+    state = loop_measure.step_state(check["periods"], check["ref"], check["div"], edges[step_line], preset["target"])
+    state.update(ref_step_ps=CHECK_STEP_PS)
+    lines = log_lines("check", check["periods"], check["ref"], check["div"], preset["target"])
+    return result, state, lines
 
 
 def form_of(corner):
+    chosen = os.environ.get(FORM_VARIABLE)
+    if chosen:
+        if chosen not in ("whole", "two-run"):
+            raise Failed(f"{FORM_VARIABLE}={chosen!r}: the forms are whole and two-run")
+        return chosen
     with open(ROOT / "benches" / "loop_timing.csv") as stream:
         for row in csv.DictReader(line for line in stream if not line.startswith("#")):
             if row["corner"] == corner:
@@ -465,26 +601,46 @@ def form_of(corner):
     raise Failed(f"benches/loop_timing.csv has no timing for the corner {corner}")
 
 
+def context_of(environment, minutes=55.0):
+    """The loop bench's context from signoff's variables."""
+    context = {name: environment.get(f"SIGNOFF_{name.upper()}")
+               for name in ("header", "netlist", "dir", "corner", "vdd", "vcc")}
+    if not all(context.values()):
+        raise Failed("run by signoff: SIGNOFF_HEADER, _NETLIST, _DIR, _CORNER, _VDD and _VCC are needed")
+    context["vdd"], context["vcc"] = float(context["vdd"]), float(context["vcc"])
+    context["folder"] = pathlib.Path(context["dir"])
+    context["minutes"] = minutes
+    return context
+
+
+def measure(context, form=None):
+    """The loop bench at the context's corner: its figures, and the state of its run with every
+    block on transistors at the reference step, for the model's comparison (doc/loop.md)."""
+    form = form or form_of(context["corner"])
+    preset = presets(context)
+    figures = {f"preset_{key}": preset[key]
+               for key in ("band", "fine", "gain_hz", "step_ps", "target", "g", "fold_lsb", "cell_units", "delay_ns")}
+    if form == "whole":
+        result, state, lines = whole_form(context, preset)
+    else:
+        result, state, lines = two_run_form(context, preset)
+    figures["two_run_form"] = int(form == "two-run")
+    figures.update(result)
+    state.update(band=preset["band"], gain=round(preset["g"] * 16384) / 16384, target=preset["target"],
+                 lap=preset["lim"], bandwidth=BANDWIDTH, modulus=MODULUS, tdc_step_ps=preset["step_ps"])
+    (context["folder"] / "loop_lines.txt").write_text("\n".join(lines) + "\n")
+    return figures, state
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--form", choices=("whole", "two-run"), help="in place of the recorded form")
     parser.add_argument("--minutes", type=float, default=55, help="time-out of each ngspice run")
     args = parser.parse_args(argv)
     try:
-        context = {name: os.environ.get(f"SIGNOFF_{name.upper()}")
-                   for name in ("header", "netlist", "dir", "corner", "vdd", "vcc")}
-        if not all(context.values()):
-            raise Failed("run by signoff: SIGNOFF_HEADER, _NETLIST, _DIR, _CORNER, _VDD and _VCC are needed")
-        context["vdd"], context["vcc"] = float(context["vdd"]), float(context["vcc"])
-        context["folder"] = pathlib.Path(context["dir"])
-        context["minutes"] = args.minutes
-        form = args.form or form_of(context["corner"])
-        preset = presets(context)
-        for key in ("band", "fine", "gain_hz", "step_ps", "target", "g"):
-            print(f"preset_{key} = {preset[key]:.6g}")
-        result = whole_form(context, preset) if form == "whole" else two_run_form(context, preset)
-        print(f"two_run_form = {int(form == 'two-run')}")
-        for name, value in result.items():
+        figures, _ = measure(context_of(os.environ, args.minutes), args.form)
+        print((pathlib.Path(os.environ["SIGNOFF_DIR"]) / "loop_lines.txt").read_text(), end="")
+        for name, value in figures.items():
             print(f"{name} = {value:.6g}")
     except (Failed, loop_measure.Garbled, OSError) as error:
         print(f"loop: {error}", file=sys.stderr)

@@ -10,12 +10,14 @@ module loop_logic (
   input  logic        sat_hi,
   input  logic        sat_lo,
   input  logic        div,
-  input  logic        dco,
+  input  logic [12:0] cnt_s,
+  input  logic [12:0] cnt_f,
   output logic [9:0]  dco_u,
   output logic [6:0]  dco_s,
   output logic [1:0]  div_m,
   output logic [4:0]  tdc_lim,
   output logic        tdc_cal,
+  output logic        tdc_win,
   output logic        lock,
   output logic        lol,
   output logic        div_model
@@ -31,13 +33,24 @@ module loop_logic (
   logic [31:0] prdata;
   logic        pready, pslverr, cal_fail;
   logic        clk;
+  logic        calibrating;
+  logic        clearing = 1'b1;
+
+  // the TDC is cleared by cal held high for its first 1.5 ns, as the tdc bench does
+  initial #1.5 clearing = 1'b0;
+  assign tdc_cal = calibrating | clearing;
 
   // the registers are written on a bench clock before REF starts, which stands for programming
   // long before the run: the gains are then current when the loop closes
   assign clk = programming ? program_clk : ref_clk;
 
-  firmlock_logic dut (
-    .clk, .rst_n, .arb, .lap, .sat_hi, .sat_lo, .done, .tdc_lim, .tdc_cal, .div,
+  // reset codes at the preset: the deck's operating point holds the DCO's code inputs there
+  firmlock_logic #(
+    .BAND_START(PRESET_BAND[3:0]), .FINE_START(PRESET_FINE[23:0]), .GAIN_START(PRESET_GAIN[15:0]),
+    .TARGET_START(PRESET_TARGET[7:0]), .LAP_START(PRESET_LAP[4:0])
+  ) dut (
+    .clk, .rst_n, .arb, .lap, .sat_hi, .sat_lo, .done, .tdc_lim, .tdc_cal(calibrating), .tdc_win,
+    .cnt_s, .cnt_f, .div,
     .dco_u, .dco_s, .div_m, .lock, .lol, .cal_fail,
     .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready, .pslverr);
 
@@ -94,29 +107,23 @@ module loop_logic (
 `ifdef DCO_MODEL
   // the settling run's DCO and divider chain
   loop_dco_model #(
-    .F_PRESET(MODEL_F_PRESET), .UNITS_PRESET(MODEL_UNITS_PRESET), .HZ_PER_UNIT(MODEL_HZ_PER_UNIT),
-    .MODULUS(MODEL_MODULUS), .DELAY_NS(MODEL_DELAY_NS), .FIRST_NS(MODEL_FIRST_NS)
+    .BAND(MODEL_BAND), .CODE_0(MODEL_CODE_0), .CODE_1(MODEL_CODE_1), .CODE_2(MODEL_CODE_2),
+    .CODE_3(MODEL_CODE_3), .CODE_4(MODEL_CODE_4), .CODE_5(MODEL_CODE_5), .CODE_6(MODEL_CODE_6),
+    .CODE_7(MODEL_CODE_7), .F_0(MODEL_F_0), .F_1(MODEL_F_1), .F_2(MODEL_F_2), .F_3(MODEL_F_3),
+    .F_4(MODEL_F_4), .F_5(MODEL_F_5), .F_6(MODEL_F_6), .F_7(MODEL_F_7), .MODULUS(MODEL_MODULUS),
+    .DELAY_NS(MODEL_DELAY_NS), .FIRST_NS(MODEL_FIRST_NS)
   ) model (.dco_u, .dco_s, .div(div_model));
 `else
   assign div_model = 1'b0;
 `endif
-
-  // dco periods in each DIV period
-  int counting = 0, count = 0;
-  always @(posedge dco) counting = counting + 1;
-  always @(posedge div) begin
-    count = counting;
-    counting = 0;
-  end
 
   // one line a REF period
   int period = 0, log;
   initial log = $fopen(LOG_FILE, "w");
   always @(posedge ref_clk) if (!programming) begin
     period = period + 1;
-    #0.01 $fdisplay(log, "P %0d %.4f %0d %0d %0d %.6f %0d %0d %0d %0d %0d %0d", period, $realtime,
-      dut.code, dut.saturated, dut.fine, dut.fine_average / 65536.0, dut.band,
-      lock, lol, dut.gear, dut.closed, count);
+    #0.01 $fdisplay(log, "P %0d %.4f %0d %0d %0d %.6f %0d %0d %0d %0d %0d", period, $realtime,
+      dut.code, dut.saturated, dut.fine, dut.fine_average / 65536.0, dut.band, lock, lol, dut.gear, dut.closed);
     $fflush(log);
   end
 endmodule

@@ -9,8 +9,10 @@ import loop  # noqa: E402
 
 
 class ChooseCode(unittest.TestCase):
-    # 2 MHz a sub-DAC LSB, the upper half 10 MHz lower than a straight line (the fold)
-    points = (3.000e9 + 32 * 2e6, 3.000e9 + 96 * 2e6, 2.990e9 + 160 * 2e6, 2.990e9 + 224 * 2e6)
+    # 2 MHz a sub-DAC LSB below 128 and 2.2 MHz above, with a cell of 125 units: 127 to 128
+    # steps by 2 MHz less 2 LSB
+    points = {32: 3.000e9 + 32 * 2e6, 96: 3.000e9 + 96 * 2e6, 127: 3.000e9 + 127 * 2e6,
+              128: 3.000e9 + 126 * 2e6, 160: 3.000e9 + 126 * 2e6 + 32 * 2.2e6, 224: 3.000e9 + 126 * 2e6 + 96 * 2.2e6}
 
     def test_lower_half(self):
         fine, gain = loop.choose_code(5, self.points, 3.000e9 + 50 * 2e6)
@@ -18,12 +20,103 @@ class ChooseCode(unittest.TestCase):
         self.assertAlmostEqual(gain, 2e6)
 
     def test_upper_half_takes_the_fold(self):
-        fine, gain = loop.choose_code(5, self.points, 2.990e9 + 200 * 2e6)
+        fine, gain = loop.choose_code(5, self.points, 3.000e9 + 126 * 2e6 + 72 * 2.2e6)
         self.assertAlmostEqual(fine, 200.0)
+        self.assertAlmostEqual(gain, 2.2e6)
+        self.assertAlmostEqual(loop.fine_frequency(self.points, 200.0), 3.000e9 + 126 * 2e6 + 72 * 2.2e6)
+
+    def test_local_points_refine_the_line(self):
+        # a point at 200 above the line through 160 and 224 bends the line there
+        points = {**self.points, 200: self.points[160] + 40 * 2.2e6 + 1.1e6}
+        fine, gain = loop.choose_code(5, points, points[200] + 2.2e6)
+        self.assertAlmostEqual(gain, (points[224] - points[200]) / 24)
+        self.assertAlmostEqual(loop.fine_frequency(points, fine), points[200] + 2.2e6)
+
+    def test_below_and_above_the_points(self):
+        self.assertAlmostEqual(loop.choose_code(5, self.points, 3.000e9 + 20 * 2e6)[0], 20.0)
+        self.assertAlmostEqual(loop.choose_code(5, self.points, 3.000e9 + 126 * 2e6 + 110 * 2.2e6)[0], 238.0)
+
+    def test_fold_and_cell(self):
+        step, cell = loop.fold(self.points)
+        # 127 to 128 falls by 2 MHz, about -0.95 LSB at the mean gain of 2.1 MHz
+        self.assertAlmostEqual(step, -2e6 / 2.1e6)
+        self.assertAlmostEqual(cell, 127 - 2e6 / 2.1e6)
+        # a 128-unit cell steps by one LSB at the mean gain
+        monotonic = {**self.points, 128: self.points[127] + 2.1e6, 160: self.points[127] + 2.1e6 + 32 * 2.2e6}
+        self.assertAlmostEqual(loop.fold(monotonic)[1], 128.0)
 
     def test_falling_frequency_fails(self):
+        falling = dict(zip(self.points, reversed(list(self.points.values()))))
         with self.assertRaises(loop.Failed):
-            loop.choose_code(5, tuple(reversed(self.points)), 3.1e9)
+            loop.choose_code(5, falling, 3.1e9)
+
+
+class LapLimit(unittest.TestCase):
+    def test_whole_laps_for_1100_ps(self):
+        # seven steps a lap: 1100 / (7 x 14.25) = 11.03 laps
+        self.assertEqual(loop.lap_limit(14.25), 12)
+        self.assertEqual(loop.lap_limit(1100 / 70), 10)
+        self.assertEqual(loop.lap_limit(20.0), 8)
+        self.assertEqual(loop.lap_limit(40.0), 5)
+        self.assertEqual(loop.lap_limit(5.0), 31)
+
+
+class CodeLevels(unittest.TestCase):
+    def test_band_handover_cell_and_sub_dac(self):
+        # band 5, fine 196 = 1100 0100: cells 0 to 4 on, the handover cell 5 on, s2 and s6
+        levels = loop.code_levels({"band": 5, "fine": 196.8})
+        self.assertEqual([levels[f"u{index}"] for index in range(10)], [1] * 6 + [0] * 4)
+        self.assertEqual([levels[f"s{index}"] for index in range(7)], [0, 0, 1, 0, 0, 0, 1])
+        # fine 100, the integer part that the logic's reset code takes: the handover cell off
+        levels = loop.code_levels({"band": 5, "fine": 100.9})
+        self.assertEqual([levels[f"u{index}"] for index in range(10)], [1] * 5 + [0] * 5)
+        self.assertEqual([levels[f"s{index}"] for index in range(7)], [0, 0, 1, 0, 0, 1, 1])
+        # divide by 32: m1 m0 = 10
+        self.assertEqual((levels["m1"], levels["m0"]), (1, 0))
+
+
+class LocalCodes(unittest.TestCase):
+    def test_either_side_within_the_half(self):
+        self.assertEqual(loop.local_codes(195.7), (188, 204))
+        self.assertEqual(loop.local_codes(60.2), (52, 68))
+        # near the ends and the wrap they stay inside the measured points
+        self.assertEqual(loop.local_codes(230.0), (207, 223))
+        self.assertEqual(loop.local_codes(125.0), (110, 126))
+        self.assertEqual(loop.local_codes(130.0), (129, 145))
+        # never on a measured point: 96 and 160 move inwards
+        self.assertEqual(loop.local_codes(104.0), (97, 112))
+        self.assertEqual(loop.local_codes(152.0), (144, 159))
+
+
+class SettlingModel(unittest.TestCase):
+    def preset(self):
+        codes = (*loop.FINE_POINTS, 92, 108)
+        points = {code: 3.2e9 + (code - 100) * 2e6 for code in codes}
+        return {"band": 5, "points": points, "delay_ns": 0.62, "target": 38, "step_ps": 13.0}
+
+    def test_knots_in_rising_order(self):
+        model = loop.settling_model(self.preset(), 100.0)
+        self.assertEqual([model[f"code_{index}"] for index in range(8)], [32, 92, 96, 108, 127, 128, 160, 224])
+        self.assertEqual((model["band"], model["modulus"], model["delay_ns"]), (5, 32, 0.62))
+        self.assertAlmostEqual(model["f_3"], 3.2e9 + 8 * 2e6)
+
+    def test_closes_behind_the_target_at_the_start_frequency(self):
+        model = loop.settling_model(self.preset(), 100.0)
+        # at 3.2 GHz DIV runs at 10 ns: the fourth edge after the first comes at the close, the
+        # target interval and the start phase later, less d_cosim's delay on the model's output
+        close = loop.REF_START_NS + loop.CLOSING_EDGE * loop.PERIOD_NS
+        fourth = model["first_ns"] + loop.COSIM_DELAY_NS + 4 * 10.0
+        self.assertAlmostEqual(fourth - close, (38 * 13.0 + loop.PHASE_START_PS) / 1000)
+        # 4 MHz fast runs 12.5 ps a period short: the first edge sits 50 ps later
+        faster = loop.settling_model(self.preset(), 102.0)
+        self.assertAlmostEqual((faster["first_ns"] - model["first_ns"]) * 1000, 4 * 10.0 * 4e6 / 3.204e9 * 1000,
+                               places=3)
+
+    def test_missing_points_fail(self):
+        preset = self.preset()
+        del preset["points"][92]
+        with self.assertRaises(loop.Failed):
+            loop.settling_model(preset, 100.0)
 
 
 class Align(unittest.TestCase):
@@ -76,14 +169,35 @@ class Form(unittest.TestCase):
             root = pathlib.Path(folder)
             (root / "benches").mkdir()
             (root / "benches" / "loop_timing.csv").write_text("# recorded\ncorner,seconds_10_periods,form\ntt,280,two-run\n")
-            with mock.patch.object(loop, "ROOT", root):
+            with mock.patch.object(loop, "ROOT", root), mock.patch.dict(loop.os.environ, {loop.FORM_VARIABLE: ""}):
                 self.assertEqual(loop.form_of("tt"), "two-run")
                 with self.assertRaises(loop.Failed):
                     loop.form_of("nowhere")
             (root / "benches" / "loop_timing.csv").write_text("corner,seconds_10_periods,form\ntt,280,half\n")
-            with mock.patch.object(loop, "ROOT", root):
+            with mock.patch.object(loop, "ROOT", root), mock.patch.dict(loop.os.environ, {loop.FORM_VARIABLE: ""}):
                 with self.assertRaises(loop.Failed):
                     loop.form_of("tt")
+
+    def test_form_from_the_environment(self):
+        with mock.patch.dict(loop.os.environ, {loop.FORM_VARIABLE: "whole"}):
+            self.assertEqual(loop.form_of("tt"), "whole")
+        with mock.patch.dict(loop.os.environ, {loop.FORM_VARIABLE: "half"}):
+            with self.assertRaises(loop.Failed):
+                loop.form_of("tt")
+
+
+class Context(unittest.TestCase):
+    told = {"SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "c.spice", "SIGNOFF_DIR": "/tmp/run",
+            "SIGNOFF_CORNER": "slow", "SIGNOFF_VDD": "1.14", "SIGNOFF_VCC": "1.425"}
+
+    def test_context_from_signoff(self):
+        context = loop.context_of(self.told, 30)
+        self.assertEqual((context["vdd"], context["vcc"], context["corner"], context["minutes"]), (1.14, 1.425, "slow", 30))
+        self.assertEqual(context["folder"], pathlib.Path("/tmp/run"))
+
+    def test_missing_variable_fails(self):
+        with self.assertRaises(loop.Failed):
+            loop.context_of({key: value for key, value in self.told.items() if key != "SIGNOFF_VCC"})
 
 
 class Values(unittest.TestCase):

@@ -64,7 +64,8 @@ static counter, not yet the TSPC counter of the specification.
 
 ## Commands
 
-    make loop     # the main job: the whole transistor loop at the typical corner
+    make loop        # the loop bench at the typical corner, in its two-run form (doc/loop.md)
+    make loop-whole  # the whole transistor loop at the typical corner, outside CI (hours)
     make check    # the tests: netlists, measurement-code and RTL tests, then signoff run, whole
 
 `make check` is what CI (.ci/run) calls. Other targets: `make sim-BENCH CORNER=slow` runs one

@@ -513,3 +513,41 @@ and 0.73 V falling, with vcc at 0 and with vcc up, in finer steps, with KLU, mor
 larger gmin alike. The beta multiplier's start is a fold in vdd, so a continuation in vdd has
 nothing to follow across it. vdd is no longer swept in the power-up bench: its slow ramp is the
 bias bench's, and the power-up transients ramp it in 10 ns.
+
+## Loop check run passed on signs alone
+The check run's locked = 1 rested on the code falling on the 100 ps step and on the logic's own
+fine register, averaged over three periods, falling two edges later. A dead filter with the
+delta-sigma dithering 194/195 and a TDC gain 8 times low passed that. The check now measures
+magnitudes on the analog nets: the code step against the step of the REF-to-DIV interval, the
+fine codes at the DCO against the filter's answer to the logged codes, and the interval's
+recovery against G·Δ a period for each fine LSB. Behavioural cases with a dithering open loop
+and with the filter's, the DCO's or the TDC's gain twice off fail it (tests/test_loop_measure.py).
+
+## Settling run's DCO set to the target
+The settling run's behavioural DCO took the target frequency at the preset code, a unit cell of
+122 LSB and a divider delay of 0.9 ns at every corner, so the loop started with no frequency
+error and its settled offset from the preset (0.02 LSB) proved nothing. The model now takes its
+frequency at every code from the band's measured points, fold included, and the chain delay
+measured at the corner, and the run closes 0.5 LSB above the lock code that the points give. A
+3 LSB start did not lock before the step: the integral part removes a frequency error with a time
+constant of α/ρ periods (44 in acquisition, 106 in tracking), and the lock flag needs 64 periods.
+
+## Transistor loop runs started with the DCO at code 0
+The bridges of the logic's outputs sit at 0 V in the operating point, so every transistor loop run
+started with the DCO's DAC at code 0 and stepped to the preset codes in its first nanoseconds.
+The DIV period at a fixed code then drifted from -31 to -19 ps over 20 periods (typical corner),
+which biased the probe's offset and the check run's magnitudes. The decks now hold the code inputs
+and the divider's modulus at their preset levels in the operating point (.ic), and the logic's
+reset codes are the preset; the DIV period settles within three periods.
+
+## Loop presets read the DCO in its start-up
+The preset runs counted eight DCO periods from 2 ns, while the ring was still settling: at band 5,
+fine 195 (typical corner, DCO alone, codes as DC sources) that read 3201.8 MHz against 3205.6 MHz
+at 80 ns. They count from 4.5 ns now (3204.0 MHz); what remains is in the probe's offset. K_DCO
+came from the line through fine 160 and 224, 12% under the slope near fine 195; two codes 8 LSB
+either side of the lock code now give it.
+
+## Loop check run counted DCO periods through an ideal probe
+The logic counted DCO periods from an ideal voltage-controlled source across the DCO's outputs,
+fed to a bridge. The transistor decks now write the DCO's outputs (wrdata) and the bench counts
+the rising zero crossings of their difference between DIV's rising edges.

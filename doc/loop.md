@@ -3,70 +3,161 @@
 `benches/loop.py` is the command bench `loop`: the whole firmlock loop at 3.2 GHz (divide by
 32) at one corner, every analog block on transistors (bias, refrx, tdc, dco, div4, cml2cmos,
 div678, driver, joined in spice/pll.sp) and the logic RTL in Icarus through ngspice's d_cosim
-(benches/loop_logic.sv around rtl/). signoff runs it at tt, slow and fast.
+(benches/loop_logic.sv around rtl/). signoff runs it at tt, slow and fast. The logic starts from
+preset codes that the bench measures at the corner and writes through the register overrides,
+with the sequencer bypassed.
 
 ## Presets, measured at the corner
-- DCO: the DCO loaded as in the loop (divider chain at 32, driver into 100 ohm), at band 0 and 9
-  (fine 128) to pick the band, then at fine 32, 96, 160 and 224 of that band; each half of the
-  band is fitted on its own because the sub-DAC folds at 128. Gives band, fine code (with
-  fraction) and K_DCO in Hz per LSB.
-- TDC: both rings free-running (cal high); step = (T_slow - T_fast) / 14; lap limit 3 half laps,
-  or 2 where a slow-ring stage is under 56 ps.
-- G = T_ref·K_DCO / (f_out·Δ), target = round(500 ps / Δ). They are written through the register
-  overrides before the first REF edge; the loop closes three REF edges after the first.
+- DCO: the DCO loaded as in the loop (div4, cml2cmos and div678 at 32 with the loop's wire
+  loads, the driver into 100 ohm), each code a DC source, its frequency counted over eight periods
+  from 4.5 ns. Band 0 and band 9 at fine 128 pick the band; the band is then run at fine 32, 96,
+  127, 128, 160 and 224, and at two codes about 8 LSB either side of the lock code that these
+  give. Straight lines between neighbouring points, one set below the sub-DAC's wrap and one from
+  128, give the frequency at every fine code, so the fold at 127 to 128 is the measured one; the
+  lock code (with fraction) and K_DCO there come from these lines. The step from 127 to 128 in
+  sub-DAC LSBs is printed as preset_fold_lsb (1 for a handover cell of exactly 128 units), and
+  the cell's size as preset_cell_units. The run at fine 128 lasts 24 ns and gives the divider
+  chain's delay (preset_delay_ns): from the DCO's crossing to DIV's rising edge, each stage from
+  its input's last crossing before its output's edge.
+- TDC: both rings free-running (cal high); step = (T_slow − T_fast) / 14 from the periods of the
+  ring nodes xcore.s3 and xcore.f3. The lap limit is L = ceil(1.1 ns / 7Δ) whole laps of the slow
+  ring, 5 to 31, in binary on lim4 to lim0.
+- G = T_ref·K_DCO / (f_out·Δ), target = round(500 ps / Δ).
 
-These decks run at trtol 1, as every deck with XSPICE devices does (doc/failures.md).
+The decks run at trtol 1, as every deck with XSPICE devices does (doc/failures.md). In the runs
+with the DCO on transistors the operating point holds the DCO's code inputs and the divider's
+modulus at their preset levels (.ic): the bridges of the logic's outputs sit at 0 V there, and a
+DAC started from code 0 drifts for hundreds of nanoseconds (doc/failures.md). Every run clears
+the TDC by holding cal high for its first 1.5 ns, as the tdc bench does; the logic's wrapper
+(benches/loop_logic.sv) adds that to the logic's own cal.
 
 ## Form of the run
-Ten REF periods of the whole transistor loop were timed once at each corner (benches/
-loop_timing.csv): 576, 516 and 847 s at tt, slow and fast. The whole run (a 4-period probe and
-118 periods) would take 113, 101 and 167 minutes, past the 30 minutes of the specification, so
-every corner uses the two-run form of the architecture:
+Ten REF periods of the whole transistor loop are timed at each corner (benches/loop_timing.csv):
+1560 s at tt with the static TDC, and 516 and 847 s at slow and fast with the previous one. The
+whole run (a 4-period probe and 118 periods) would take about 5 hours at tt, far past the 30
+minutes of the specification, so every corner uses the two-run form of the architecture. `make
+loop` runs the bench at tt in that form through signoff; `make loop-whole` runs the whole form at
+tt outside CI (below).
 
 1. Settling run: refrx and tdc on transistors; the DCO and the divider chain behavioural
-   (benches/loop_dco_model.sv), fitted to the preset measurement at that corner. The loop closes
-   in acquisition 60 ps off the target, settles for 72 periods, then the reference source's delay
-   steps by 250 ps and 38 periods follow. Figures settle_*: locked (each of the last 10 periods
-   holds its code within 50 ps of the target, unsaturated, with the lock flag high and no loss
-   of lock), error_tail_ps (largest over those 10), step_peak_ps, settle_ns (from the step until
-   the code stays within 4 codes of the target), lock_ns (from the close to the lock flag),
-   preset_offset_lsb (the settled integrator, mean of the last 10 periods before the step, less
-   the preset).
+   (benches/loop_dco_model.sv). The model's frequency at each fine code is the preset's lines
+   through the eight measured points of the band, fold included, and its DIV edges follow the DCO
+   cycles by the measured chain delay; nothing in it is set to the target. The loop closes in
+   acquisition with its integrator 0.5 LSB above the lock code of those lines (about 270 ppm) and
+   DIV 60 ps behind the target phase, so it must find the frequency as well as the phase, and
+   runs 78 periods from the close, which the lock flag's 64 periods in its window need. A larger
+   start offset does not lock within the run: the integral part removes a frequency error with a
+   time constant of α/ρ periods, 44 in acquisition and 106 in tracking. The run takes no reference
+   step; the transistors' step response is the check run's.
 2. Check run: every block on transistors. An open-loop probe of 4 periods at the settled code
    gives the transistors' own offset from it (preset_offset_lsb, in fine LSB) and the DIV phase;
    then 14 periods start at the corrected code in lock, in the tracking gear, with the reference
-   delayed by 100 ps before the 8th. The REF source is placed so that DIV follows the received
-   REF by the settling run's locked interval (DIV less received REF, mean of its last 10 periods
-   before the step: settle_locked_interval_ps), plus the receiver's delay that the probe measures
-   (check_receiver_delay_ps). Figures check_*: counts_right (every DIV period after the
-   first two holds 32 DCO periods, counted by the logic on the DCO's differential output),
-   in_lock (every closed period before the step within 50 ps of the target, unsaturated),
-   code_step and correction_lsb (the code falls on the step, and the fine code two edges
-   later: sign_right).
+   delayed by 100 ps from its 8th REF edge, three periods after the close. The REF source is
+   placed so that DIV follows the received REF by the settling run's locked interval
+   (settle_locked_interval_ps) plus the receiver's delay that the probe measures
+   (check_receiver_delay_ps).
 
-locked = 1 when the settling run is locked and the check run counts right, starts in lock and
-corrects with the right sign. power_mw is the check run's, all supplies (vdd and vcc, the 100 ohm load
-included), from its third REF edge to its end. Each figure's name says its run.
+locked = 1 when the settling run is locked (each of its last 10 periods within 50 ps of the
+target, unsaturated, with the lock flag high and no loss of lock) and the check run counts right,
+starts in lock and passes its three magnitudes. power_mw is the check run's, all supplies (vdd
+and vcc, the 100 ohm load included), from its third REF edge to its end. Each figure's name says
+its run.
+
+## The check run's magnitudes
+Line n of the logic's period log holds the conversion that REF edge n − 1 started and the fine
+code registered on edge n. The REF-to-DIV interval of each REF edge is measured on the analog
+nets (received REF and DIV at vdd/2). The check holds when all of the following hold.
+
+| quantity | expected | tolerance |
+|---|---|---|
+| DCO periods in every DIV period after the first two | 32 | exact |
+| every closed line before the step | within 50 ps of the target, unsaturated | |
+| code step: first stepped conversion less the last one before | the interval's step over the same two REF edges, over Δ | 2·1.5 + 1 = 4 codes: the INL of two conversions at the specification's 1.5 LSB, and their rounding |
+| interval step less −100 ps (the DIV period's wander in that period) | 0 | 3·G·Δ, three fine LSB of frequency error for one period |
+| fine correction: mean fine code over the 4 lines from two edges after the first stepped conversion, less its mean over the 4 lines before | the filter's answer (α = 0.085, ρ = 8.0e-4, the preset G) to the logged codes, sign included | 1/4 + 1/4 LSB (a first-order delta-sigma's mean over n periods is within 1/n of its input) + 2% |
+| the interval moving back over those 4 periods | G·Δ a period for each fine LSB under the lock code, the lock code taken from the DIV periods before the correction | 25% of the prediction, or 3 ps |
+
+A dead filter with the delta-sigma dithering 194/195 fails the correction; a filter gain twice
+or half the right one fails the correction; a DCO gain (G) twice or half the preset's fails the
+interval's recovery; a TDC gain twice the preset's fails the code step. Each is a case of
+tests/test_loop_measure.py (tests/cases/loop_check_*.txt, written by
+tests/cases/make_loop_cases.py from a behavioural loop). A TDC gain that is half the preset's at
+tt (code step −3.8 where −7.6 is due) lies inside the code step's INL tolerance and is caught by
+the tdc bench's step row, not here.
+
+## The 100 ps step at tt in the first loop
+In the CI run of 2026-12-20 the check run's 100 ps step read −6 codes at tt, where 100/13.10 =
+7.6 are due. That figure was one conversion less the mean of the three before it, so the DIV
+edge's wander in lock entered it, and it was taken through the old TDC's most uneven codes: the
+settling run of the same corner, read against the intervals measured on the analog nets, shows
+code 38 (the target) about 24 ps wide (466 to 490 ps) and codes 29 and 30 missing at a lap
+boundary (code 28 at 355 ps, code 31 at 372 ps). A code step between those two places can lose
+1.5 codes to the TDC alone. The check now takes the code step from the last conversion before
+the step to the first after it, compares it with the interval step measured on the same two REF
+edges, and bounds the difference by the INL, as in the table above. With the repaired DCO and
+divider and the same TDC (tt, 2026-12-21, 05:57) the step read −8 codes where the interval step,
+−96.0 ps, gives −7.33: the DIV period's wander in that period was 4.0 ps, and the TDC's share of
+the difference 0.67 codes.
+
+## Lock time and pull-in
+settle_lock_ns, from the close to the lock flag, is at least 640 ns: the lock detector counts 64
+periods in its window. settle_pull_in_ns, from the close to the first period from which every
+period before the step stays within 40 ps, is the loop's own settling.
+
+## The DCO count
+The DCO periods in each DIV period are counted from the DCO's outputs: the transistor runs write
+dco_p and dco_n (ngspice wrdata, in the run folder) and loop_measure.py counts the rising zero
+crossings of their difference between DIV's rising edges. No probe device is added to the loop.
+
+## The model's comparison
+`measure(context)` in benches/loop.py runs the bench (the context as `context_of` reads it from
+signoff's variables: header, netlist, dir, corner, vdd, vcc, folder, minutes) and returns the
+figures and the state of the run with every block on transistors (the check run, or the whole
+run), which `python3 model/bench.py loop` replays in the model. `python3 benches/loop.py` prints
+the same figures alone.
+
+| key | meaning |
+|---|---|
+| band, gain, target, lap, bandwidth, modulus | the registers written (gain as the Q2.14 value in use) |
+| fine, gear | integrator (fine LSB with fraction) and gear on the line on which the loop closed |
+| interval_ps | DIV less the received REF on that line's REF edge |
+| ref_step_ps, tdc_step_ps | the reference step (+100 in the check run, +250 in the whole run) and the preset's Δ |
+| before | e = code − target of the conversions that the REF edges from the close up to the step started |
+| after | e of the conversions from the first stepped REF edge on |
+
+## The whole form
+`make loop-whole` writes the typical corner's header, the cells and a start-up file into
+build/loop-whole and runs `benches/loop.py --form whole` there (FIRMLOCK_LOOP_FORM=whole does the
+same through signoff, whose time-out for the bench is shorter than the run). The whole form: an
+open-loop probe of 4 periods finds the DIV phase, then the loop closes in acquisition at the preset
+code, 60 ps off the target, settles for 72 periods, takes a 250 ps reference step and runs 38 more
+periods. Its figures are those of the settling run (locked, error_tail_ps, pull_in_ns, lock_ns,
+step_peak_ps, settle_ns, preset_offset_lsb) with counts_right and power_mw, every block on
+transistors.
+
+## Voltage stress
+The loop bench prints no lv_peak_v. benches/stress.py reads a raw file of every node voltage of a
+transient: for the check run, about 7600 unknowns over some 12000 time points, near 0.7 GB a corner
+to write and read again, minutes on a bench that is already the longest of CI. Every block's own
+bench holds its lv_peak_v at 1.32 V at every corner (the stress rows of signoff/firmlock.toml),
+and the powerup bench covers the supply orders with the blocks joined as in the loop.
 
 ## Results
-From the CI run of 2026-12-20 started at 23:41 (`signoff run`, whole, on a clean clone), loop bench, schematics.
-Settling-run figures come from behavioural DCO and dividers with refrx and TDC on transistors;
-check-run figures and power from every block on transistors.
+The runs of this bench so far, each `signoff sim signoff/firmlock.toml loop` at one corner on
+schematics, on a shared machine:
 
-| figure | tt | slow | fast |
-|---|---|---|---|
-| locked | 1 | 1 | 1 |
-| preset band, fine | 5, 195.81 | 9, 166.53 | 3, 86.99 |
-| preset K_DCO, MHz/LSB | 1.827 | 1.472 | 2.268 |
-| preset step, ps; target code; G | 13.10; 38; 0.436 | 18.68; 27; 0.246 | 9.25; 54; 0.766 |
-| settle_lock_ns (close to lock flag) | 640 | 640 | 670 |
-| settle_step_peak_ps (250 ps step) | 248.9 | 242.8 | 249.8 |
-| settle_settle_ns | 161.1 | 131.2 | 181.1 |
-| settle_error_tail_ps | 26.2 | 18.7 | 9.3 |
-| settle_preset_offset_lsb | 0.06 | 0.02 | 0.05 |
-| preset_offset_lsb (transistors at the settled code) | 2.08 | 2.37 | -0.12 |
-| settle_locked_interval_ps; check_receiver_delay_ps | 470.0; 103.1 | 474.6; 140.5 | 486.1; 79.2 |
-| check_counts_right; check_in_lock | 1; 1 | 1; 1 | 1; 1 |
-| check_code_step (100 ps step); check_correction_lsb | -6.00; -1.00 | -6.00; -2.17 | -11.00; -1.33 |
-| power_mw | 17.52 | 18.14 | 17.87 |
-| seconds for ten periods: settling run; check run | 70; 469 | 60; 401 | 85; 606 |
+| run | blocks | what it gave |
+|---|---|---|
+| tt, 2026-12-21, 05:57 | the repaired DCO (128-unit cells) and TSPC div678, the logic with the sequencer bypassed, the previous TDC (dynamic arbiters); settling run 1 LSB off with the 250 ps step | locked 1; check run: code step −8 against −7.33 from the interval step (−96.0 ps, wander 4.0 ps), correction −1.50 LSB against −1.42 ± 0.54, recovery 33.2 ps against 42.3 ps; settling run: lock flag 650 ns after the close (pull-in 10 ns), 250 ps step peak 262 ps, settled in 201 ns; preset_offset_lsb 1.51; power 17.80 mW |
+| tt, 2026-12-21, 07:46 | every repaired block (static TDC) | running |
+
+The slow and fast corners have not been run with this bench yet.
+
+### Time
+The static TDC costs far more to simulate than the previous one: at tt on the shared machine the
+settling run (refrx and tdc on transistors) took 57 s a REF period against 7 s, and the whole
+transistor loop (the whole form's probe) 156 s a period against 47 to 69 s. The settling run no
+longer takes the 250 ps step (38 periods), which the model's comparison does not use; with 82
+settling periods, a 4-period probe and 14 check periods a corner costs about two hours on that
+machine, past the 30 minutes of the specification's aim and signoff's time-out for the bench
+(signoff/pending, ci_time_aim).
