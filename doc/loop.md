@@ -75,7 +75,7 @@ nets (received REF and DIV at vdd/2). The check holds when all of the following 
 | code step: first stepped conversion less the last one before | the interval's step over the same two REF edges, over Δ | 2·1.5 + 1 = 4 codes: the INL of two conversions at the specification's 1.5 LSB, and their rounding |
 | interval step less −100 ps (the DIV period's wander in that period) | 0 | 3·G·Δ, three fine LSB of frequency error for one period |
 | fine correction: mean fine code over the 4 lines from two edges after the first stepped conversion, less its mean over the 4 lines before | the filter's answer (α = 0.085, ρ = 8.0e-4, the preset G) to the logged codes, sign included | 1/4 + 1/4 LSB (a first-order delta-sigma's mean over n periods is within 1/n of its input) + 2% |
-| the interval moving back over those 4 periods | G·Δ a period for each fine LSB under the lock code, the lock code taken from the DIV periods before the correction | 25% of the prediction, or 3 ps |
+| the interval moving back over those 4 periods | G·Δ a period for each fine LSB under the lock code, the lock code taken from the DIV periods from the fourth REF edge to the correction | 35% of the prediction, or 3 ps: the lock code comes from six dithered periods, and each DIV period carries about 2 ps that its fine code does not explain (tt, 2026-12-21) |
 
 A dead filter with the delta-sigma dithering 194/195 fails the correction; a filter gain twice
 or half the right one fails the correction; a DCO gain (G) twice or half the preset's fails the
@@ -137,10 +137,11 @@ transistors.
 
 ## Voltage stress
 The loop bench prints no lv_peak_v. benches/stress.py reads a raw file of every node voltage of a
-transient: for the check run, about 7600 unknowns over some 12000 time points, near 0.7 GB a corner
-to write and read again, minutes on a bench that is already the longest of CI. Every block's own
-bench holds its lv_peak_v at 1.32 V at every corner (the stress rows of signoff/firmlock.toml),
-and the powerup bench covers the supply orders with the blocks joined as in the loop.
+transient: for the check run, more than 7600 node voltages (refrx and the TDC alone have that many)
+over some 20000 time points, over 1 GB a corner to write and read again, on a bench that is
+already the longest of CI. Every block's own bench holds its lv_peak_v at 1.32 V at every corner
+(the stress rows of signoff/firmlock.toml), and the powerup bench covers the supply orders with
+the blocks joined as in the loop.
 
 ## Results
 The runs of this bench so far, each `signoff sim signoff/firmlock.toml loop` at one corner on
