@@ -95,8 +95,11 @@ def loop_gain(current, f_out, celsius, shift_hz=0.0, step=None):
 
 
 def write_dco(path, weights, shift_hz=0.0):
+    """The DCO model's parameter file: the cells' weights (the same at both temperature ends)
+    and the curve at each end."""
     rows, spacing = 129, 11.0
-    lines = [f"temperatures {COLD_C:g} {HOT_C:g}", "weights " + " ".join(f"{w:.4f}" for w in weights),
+    lines = [f"temperatures {COLD_C:g} {HOT_C:g}", "weights_cold " + " ".join(f"{w:.4f}" for w in weights),
+             "weights_hot " + " ".join(f"{w:.4f}" for w in weights),
              f"points {rows} 0 {spacing:g}"]
     for index in range(rows):
         n = index * spacing

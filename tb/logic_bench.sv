@@ -243,8 +243,7 @@ module logic_bench;
         interval_ps = (div_times[index] - ref_time) * 1000.0;
         interval_found = 1'b1;
       end
-    current = real'(dco_s);
-    for (int index = 0; index < 10; index++) if (dco_u[index]) current += dco.weight[index];
+    current = dco.current_lsb(dco_u, dco_s, temperature);
     $fdisplay(log_file, "P %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %.3f %.1f %0d %.3f",
               ref_edge, lock, lol, cal_fail, dut.control.state, dut.band, dut.fine_average,
               dut.fine, dut.code, dut.saturated, dut.closed, dut.gear, dut.lock_hold, dco_u, dco_s,
