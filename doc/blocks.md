@@ -202,7 +202,7 @@ The level around the core (spice/tdc.sp) is static CMOS throughout:
 |---|---|
 | start and stop | matched edge captures, set by the first rising edge and held until the self-reset, whatever the duty; a stop is refused once the slow ring has made 11 Johnson ticks (about 7 laps) |
 | rings | run from their capture until 2 gates after the kill, or while cal is high; a stop's path has two more inverters than the start's, which puts the first hit near event 3 at zero interval |
-| window g | 6-bit Johnson counters of latches on both rings, ticked at slow events 0, 5, 9 and fast events 10, 1, 5 (mod 14); g opens at the rise of an equality of the counts that lasts about two ring events (the fast ring then 4 to 9 events behind), or at once when the stop came within about five events of the start; g closes at the first hit. The arbiters compare the right edges only while the fast ring is 0 to 7 events behind when g opens, and this window does not yet hold that at every interval (doc/failures.md) |
+| window g | 6-bit Johnson counters of latches on both rings, ticked at slow events 0, 5, 9 and fast events 10, 1, 5 (mod 14); g opens at the rise of an equality of the counts once the fast counter has made its first tick (the fast ring then 4 to 9 events behind), or at once when the stop came within about five events of the start; g closes at the first hit. The arbiters compare the right edges only while the fast ring is 0 to 8 events behind when g opens, and this window does not yet hold that at every interval (doc/failures.md) |
 | lap count | slow-ring ticks at position 5, held by a latch from about six events after the window closes: lap0 the tick parity, lap4..lap1 a synchronous count of every second tick, so lap[4:0] is the binary count of ticks up to the last hit and at most one more |
 | cutoff | the lap count equal to lim, sampled five events after each tick, sets sat_hi |
 | sat_lo | a stop captured before the start |
