@@ -8,6 +8,7 @@ command bench `loop` it goes on to the transistor runs of benches/loop.py and pr
 model's phase-step response lies from theirs. doc/model.md describes the models and each figure.
 """
 import argparse
+import concurrent.futures
 import json
 import math
 import os
@@ -391,29 +392,44 @@ def sweep_rows(found, points, vdd):
     return rows
 
 
+MIN_SWEEP_CODES = 4                    # conversions with a code that the line is fitted to, at least
+
+
 def tdc_parameters(rows, rings, corner_c, laps, ring_step_ps):
-    """Step, offset and INL from the conversions; done's timing; the saturation checks."""
+    """Step, offset and INL from the conversions that gave a code; done's timing; the saturation
+    checks. The TDC at the corner may miss some of them (its own bench's rows judge that): a
+    conversion without a code is left out of the line and named, a saturation check that fails is
+    named and the model keeps its own rule there; too few codes left fail."""
+    notes = []
     for index, row in enumerate(rows):
-        if row["kind"] == "code" and not (row["fired"] and 0 <= row["code"] < 255):
+        row["used"] = row["kind"] == "code" and row["fired"] and 0 <= row["code"] < 255
+        if row["kind"] == "code" and not row["used"]:
             after = f", after a conversion with {rows[index - 1]['kind'].replace('_', ' ')}" if index else ""
-            raise Failed(f"tdc_sweep: conversion {index + 1} ({row['tau_ps']:.0f} ps) gave "
-                         f"{'no done' if not row['fired'] else 'no code'}{after}")
-    codes = [row for row in rows if row["kind"] == "code"]
+            notes.append(f"tdc_sweep: conversion {index + 1} ({row['tau_ps']:.0f} ps) gave "
+                         f"{'no done' if not row['fired'] else 'no code'}{after}; left out of the line")
+    codes = [row for row in rows if row["used"]]
+    if len(codes) < MIN_SWEEP_CODES or len({row["code"] for row in codes}) < 2:
+        raise Failed(f"tdc_sweep: {len(codes)} conversions gave a code, fewer than {MIN_SWEEP_CODES}: "
+                     + "; ".join(notes))
     step, offset, inl = measure.fit_tdc([row["tau_ps"] for row in codes], [row["code"] for row in codes])
     linear = [math.floor((row["tau_ps"] - offset) / step) for row in codes]
     done_b, done_a = np.polyfit(linear, [row["done_ns"] for row in codes], 1)
     kinds = {row["kind"]: row for row in rows}
     low, beyond, missing = kinds["sat_lo"], kinds["beyond"], kinds["missing"]
+    sat_lo_done = low["done_ns"]
     if not (low["fired"] and low["code"] == 0 and low["word"] >> 20 & 1):
-        raise Failed("tdc_sweep: a STOP before START did not end as sat_lo")
+        notes.append("tdc_sweep: a STOP before START did not end as sat_lo; the model gives sat_lo there, "
+                     "done at the fitted time of code 0")
+        sat_lo_done = float(done_a)
     if not (beyond["fired"] and beyond["code"] == 255):
-        raise Failed(f"tdc_sweep: an interval beyond {laps} laps did not saturate")
+        notes.append(f"tdc_sweep: an interval beyond {laps} laps did not saturate; the model saturates it")
     if missing["fired"] and missing["code"] != 255:
-        raise Failed("tdc_sweep: a missing STOP gave a code")
+        notes.append(f"tdc_sweep: a missing STOP gave code {missing['code']}; the model gives sat_hi with done")
     return {"rings_ns": rings, "corner_c": corner_c, "step_ps": step, "offset_ps": offset, "inl": inl,
             "ring_step_ps": ring_step_ps, "laps": laps, "done_a_ns": float(done_a), "done_b_ns": float(done_b),
-            "sat_lo_done_ns": low["done_ns"], "missing_done": int(missing["fired"]),
-            "sweep": rows}
+            "sat_lo_done_ns": sat_lo_done, "missing_done": int(missing["fired"]),
+            "codes_used": len(codes), "codes_left_out": sum(1 for row in rows if row["kind"] == "code") - len(codes),
+            "notes": notes, "sweep": rows}
 
 
 def write_tdc(folder, tdc):
@@ -440,7 +456,7 @@ def build(folder):
     objects = folder / "verilated"
     arguments = ["verilator", "--binary", "--timing", "--timescale", "1ns/1fs", "--top-module", "model_harness",
                  # lint is the logic's own check (make lint); its warnings stay in the log here
-                 "-Wno-fatal", "-Wno-ZERODLY",
+                 "-Wno-fatal", "-Wno-ZERODLY", "--build-jobs", "1",
                  "-Mdir", str(objects), "-o", "model", *sources]
     done = subprocess.run(arguments, capture_output=True, text=True, env=dict(os.environ, TMPDIR="/tmp"))
     (folder / "verilator.log").write_text(done.stdout + done.stderr)
@@ -692,14 +708,30 @@ def ramp_rows(context, parameters):
     require_lock(rows, "ramp")
     before = (rows["k"] >= start - SETTLE) & (rows["k"] < start)
     during = (rows["k"] >= start) & (rows["k"] < start + RAMP_PERIODS)
-    if np.any(np.isnan(rows["interval_ps"][before | during])):
-        raise Failed("ramp: a period without a DIV edge near REF")
+    if not np.all(rows["lock"][before] == 1) or np.any(np.isnan(rows["interval_ps"][before])):
+        raise NoLock("ramp: the loop was not locked through the periods before the ramp")
     locked = float(np.mean(rows["interval_ps"][before]))
     reads = [read for read in log["reads"] if start <= read[0] < start + RAMP_PERIODS]
-    return {"ramp_lol": measure.lock_losses(rows, start, start + RAMP_PERIODS),
-            "ramp_phase_ps": float(np.max(np.abs(rows["interval_ps"][during] - locked))),
-            "ramp_band_moves": measure.band_moves(reads),
-            "ramp_rate_ghz": modulus / 10, "ramp_start_fine": fine, "ramp_drift_lsb": drift}
+    figures = {"ramp_lol": measure.lock_losses(rows, start, start + RAMP_PERIODS),
+               "ramp_band_moves": measure.band_moves(reads),
+               "ramp_rate_ghz": modulus / 10, "ramp_start_fine": fine, "ramp_drift_lsb": drift}
+    notes = []
+    figures["ramp_phase_ps"], bound = measure.peak_phase_error_ps(rows["interval_ps"][during], locked)
+    # where lock falls, the error up to that period, and where and at what temperature it fell
+    falls = np.nonzero(during & (rows["lock"] == 0))[0]
+    if len(falls):
+        first = falls[0]
+        celsius = float(environment.temperature[rows["k"][first]])
+        held = during & (rows["k"] < rows["k"][first])
+        figures["ramp_phase_before_loss_ps"] = measure.peak_phase_error_ps(rows["interval_ps"][held], locked)[0]
+        figures["ramp_first_loss_c"] = celsius
+        moves = [(k, data & 0xF) for k, address, data in reads if address == stimulus.BAND and k < rows["k"][first]]
+        notes.append(f"ramp: lock fell {(rows['k'][first] - start) / 100:.1f} us into the ramp, at {celsius:.1f} C, "
+                     f"in band {moves[-1][1] if moves else 'unread'}")
+    if bound:
+        notes.append("ramp: a period had no DIV edge within half a period of REF, so ramp_phase_ps is printed as "
+                     "the half period, a bound")
+    return figures, notes
 
 
 # the loop comparison: the model from the transistor run's state, the same reference step
@@ -772,77 +804,118 @@ def context_from_environment():
     return context
 
 
-def parameters_at_corner(context):
-    """Every block measurement, the models' files and the parameters as JSON in the run folder."""
-    dco = measure_dco(context)
-    tdc = measure_tdc(context)
+def plain(value):
+    """A value as JSON holds it."""
+    if isinstance(value, dict):
+        return {str(key): plain(item) for key, item in value.items()}
+    if isinstance(value, (list, tuple)):
+        return [plain(item) for item in value]
+    if isinstance(value, np.ndarray):
+        return value.tolist()
+    if isinstance(value, np.generic):
+        return value.item()
+    return value
+
+
+def parameters_at_corner(context, with_noise):
+    """Every block measurement, the models' files and the parameters as JSON in the run folder;
+    the model built; the noise budget's estimate where asked (or the reason it failed). Two
+    simulations at a time: the TDC's runs beside the DCO's, the build and the noise budget."""
+    pool = concurrent.futures.ThreadPoolExecutor(max_workers=1)
+    try:
+        tdc_job = pool.submit(measure_tdc, context)
+        dco = measure_dco(context)
+        context["model"] = build(context["folder"])
+        noise = None
+        if with_noise:
+            try:
+                noise = noise_estimate(context)
+            except Failed as error:
+                noise = error
+        tdc = tdc_job.result()
+    finally:
+        pool.shutdown(wait=True, cancel_futures=True)
     parameters = {"dco": dco_parameters(dco), "tdc": tdc, "divider": dco}
     write_dco(context["folder"], parameters["dco"])
     write_tdc(context["folder"], tdc)
     write_divider(context["folder"], dco)
-
-    def plain(value):
-        if isinstance(value, dict):
-            return {str(key): plain(item) for key, item in value.items()}
-        if isinstance(value, (list, tuple)):
-            return [plain(item) for item in value]
-        if isinstance(value, np.ndarray):
-            return value.tolist()
-        if isinstance(value, np.generic):
-            return value.item()
-        return value
-
     (context["folder"] / "parameters.json").write_text(json.dumps(plain(parameters), indent=1))
-    return parameters
+    return parameters, noise
 
 
-def model_rows(context, parameters):
-    """Every model row that can be made; notes on figures that are bounds; the reasons for the
-    figures that can't be made (no lock), and for those whose simulation failed."""
-    figures, notes, unmade, failed = {}, [], {}, {}
-    lock, lock_notes = lock_rows(context)
-    figures.update(lock)
-    figures["relock_us"], _, relock_notes = relock_row(context)
-    notes += lock_notes + relock_notes
-    for bandwidth_mhz in (1, 2, 4):
+def emit(name, value):
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def say(note):
+    print(f"model: {note}", file=sys.stderr, flush=True)
+
+
+def model_rows(context, parameters, noise):
+    """Every model row that can be made, each printed as it is made, with notes on figures that
+    are bounds; the reasons for the figures that can't be made (no lock), and for those whose
+    simulation failed. noise is the noise budget's estimate, or the Failed that it raised."""
+    figures, unmade, failed = {}, {}, {}
+
+    def group(names, work):
         try:
-            corner, peak, _ = transfer_rows(context, bandwidth_mhz)
+            made, notes = work()
         except NoLock as error:
-            unmade[f"bw_{bandwidth_mhz}mhz"] = unmade[f"peaking_{bandwidth_mhz}mhz_db"] = str(error)
+            unmade.update({name: str(error) for name in names})
+        except (Failed, measure.Garbled) as error:
+            failed.update({name: str(error) for name in names})
         else:
-            figures[f"bw_{bandwidth_mhz}mhz"] = corner
-            figures[f"peaking_{bandwidth_mhz}mhz_db"] = peak
-    try:
-        figures.update(ramp_rows(context, parameters))
-    except NoLock as error:
-        for name in ("ramp_lol", "ramp_phase_ps", "ramp_band_moves"):
-            unmade[name] = str(error)
-    try:
-        figures["jitter_det_ps"] = jitter_run(context, None, "jitter_noiseless")
-        noise = noise_estimate(context)
-        figures.update({f"noise_{key}": value for key, value in noise.items()})
-        figures["jitter_ps"] = jitter_run(context, noise, "jitter")
-    except NoLock as error:
-        unmade["jitter_ps"] = str(error)
-    except Failed as error:
-        failed["jitter_ps"] = str(error)
-    return figures, notes, unmade, failed
+            for name, value in made.items():
+                emit(name, value)
+                figures[name] = value
+            for note in notes:
+                say(note)
+
+    def relock():
+        worst, _, notes = relock_row(context)
+        return {"relock_us": worst}, notes
+
+    def transfer(bandwidth_mhz):
+        corner, peak, _ = transfer_rows(context, bandwidth_mhz)
+        return {f"bw_{bandwidth_mhz}mhz": corner, f"peaking_{bandwidth_mhz}mhz_db": peak}, []
+
+    def jitter():
+        made = {"jitter_det_ps": jitter_run(context, None, "jitter_noiseless")}
+        emit("jitter_det_ps", made.pop("jitter_det_ps"))
+        if isinstance(noise, Exception):
+            raise noise
+        made.update({f"noise_{key}": value for key, value in noise.items()})
+        made["jitter_ps"] = jitter_run(context, noise, "jitter")
+        return made, ["jitter_ps is an estimate from the device-noise estimates of model/noise_budget.py, "
+                      "injected as seeded sequences; jitter_det_ps is the noiseless run's"]
+
+    group(["lock_us_n24", "lock_us_n28", "lock_us_n32"], lambda: lock_rows(context))
+    group(["relock_us"], relock)
+    for bandwidth_mhz in (1, 2, 4):
+        group([f"bw_{bandwidth_mhz}mhz", f"peaking_{bandwidth_mhz}mhz_db"], lambda: transfer(bandwidth_mhz))
+    group(["ramp_lol", "ramp_phase_ps", "ramp_band_moves"], lambda: ramp_rows(context, parameters))
+    group(["jitter_ps"], jitter)
+    return figures, unmade, failed
 
 
 def print_block_figures(parameters):
     dco, tdc = parameters["dco"], parameters["tdc"]
-    print(f"dco_cell_weight_lsb = {dco['weight']:.4f}")
+    emit("dco_cell_weight_lsb", dco["weight"])
     for label in ("cold", "hot"):
         divider = parameters["divider"][label]
-        print(f"dco_f_bottom_{label}_ghz = {divider['f_hz'][0] / 1e9:.4f}")
-        print(f"dco_f_top_{label}_ghz = {divider['f_hz'][-1] / 1e9:.4f}")
-        print(f"divider_delay_{label}_ns = {divider['divider_delay_ns']:.4f}")
-    print(f"tdc_step_ps = {tdc['step_ps']:.4f}")
-    print(f"tdc_offset_ps = {tdc['offset_ps']:.3f}")
-    print(f"tdc_inl_lsb = {max(abs(value) for value in tdc['inl'].values())}")
+        emit(f"dco_f_bottom_{label}_ghz", divider["f_hz"][0] / 1e9)
+        emit(f"dco_f_top_{label}_ghz", divider["f_hz"][-1] / 1e9)
+        emit(f"divider_delay_{label}_ns", divider["divider_delay_ns"])
+    emit("tdc_step_ps", tdc["step_ps"])
+    emit("tdc_offset_ps", tdc["offset_ps"])
+    emit("tdc_inl_lsb", max(abs(value) for value in tdc["inl"].values()))
+    emit("tdc_sweep_codes_used", tdc["codes_used"])
+    emit("tdc_sweep_codes_left_out", tdc["codes_left_out"])
     for label in ("cold", "hot"):
         slow, fast = tdc["rings_ns"][label]
-        print(f"tdc_ring_step_{label}_ps = {(slow - fast) / 14 * 1000:.4f}")
+        emit(f"tdc_ring_step_{label}_ps", (slow - fast) / 14 * 1000)
+    for note in tdc["notes"]:
+        say(note)
 
 
 def main(argv=None):
@@ -850,32 +923,25 @@ def main(argv=None):
     parser.add_argument("bench", choices=("model", "loop"))
     args = parser.parse_args(argv)
     start = time.monotonic()
-    notes, unmade, failed = [], {}, {}
+    unmade, failed = {}, {}
     try:
         context = context_from_environment()
-        parameters = parameters_at_corner(context)
+        parameters, noise = parameters_at_corner(context, with_noise=args.bench == "model")
         print_block_figures(parameters)
-        context["model"] = build(context["folder"])
         if args.bench == "model":
-            figures, notes, unmade, failed = model_rows(context, parameters)
+            _, unmade, failed = model_rows(context, parameters, noise)
         else:
-            figures = loop_rows(context, parameters)
-        for name, value in figures.items():
-            print(f"{name} = {value:.6g}")
-        if args.bench == "model":
-            print("model: jitter_ps is an estimate from the device-noise estimates of model/noise_budget.py, "
-                  "injected as seeded sequences; jitter_det_ps is the noiseless run's", file=sys.stderr)
+            for name, value in loop_rows(context, parameters).items():
+                emit(name, value)
     except (Failed, NoLock, measure.Garbled, OSError) as error:
-        print(f"model: {error}", file=sys.stderr)
+        say(str(error))
         return 1
-    print(f"model_minutes = {(time.monotonic() - start) / 60:.2f}")
-    for note in notes:
-        print(f"model: {note}", file=sys.stderr)
+    emit("model_minutes", (time.monotonic() - start) / 60)
     for name, reason in unmade.items():
-        print(f"model: {name} not made: {reason}", file=sys.stderr)
+        say(f"{name} not made: {reason}")
     # a simulation that failed fails the bench, after the figures that were made
     for name, reason in failed.items():
-        print(f"model: {name} not made, its simulation failed: {reason}", file=sys.stderr)
+        say(f"{name} not made, its simulation failed: {reason}")
     return 1 if failed else 0
 
 

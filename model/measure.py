@@ -233,6 +233,18 @@ def lock_losses(rows, start_k, end_k):
     return int(np.sum((lock[:-1] == 1) & (lock[1:] == 0)) + np.sum((lol[:-1] == 0) & (lol[1:] == 1)))
 
 
+def peak_phase_error_ps(intervals_ps, locked_ps, half_period_ps=5000.0):
+    """Largest |interval - locked| over the periods, and whether it is a bound: a period with no
+    DIV edge within half a period of REF (NaN) has an error beyond the half period, which is then
+    the figure."""
+    intervals = np.asarray(intervals_ps, float)
+    if len(intervals) == 0 or not math.isfinite(locked_ps):
+        raise Garbled("no periods, or no locked interval, to judge the phase error by")
+    if np.any(np.isnan(intervals)):
+        return float(half_period_ps), True
+    return float(min(np.max(np.abs(intervals - locked_ps)), half_period_ps)), False
+
+
 def band_moves(reads, address=0x20):
     """Changes of the band register between successive reads of it."""
     bands = [data & 0xF for _, place, data in reads if place == address]

@@ -132,9 +132,41 @@ class TdcParameters(unittest.TestCase):
     def test_missing_stop_without_done(self):
         self.assertEqual(self.parameters(missing_done=False)["missing_done"], 0)
 
-    def test_code_without_done_fails(self):
+    def test_code_without_done_is_left_out_and_named(self):
+        whole, short = self.parameters(), self.parameters(bad=3)
+        self.assertEqual(short["codes_left_out"], 1)
+        self.assertEqual(short["codes_used"], whole["codes_used"] - 1)
+        self.assertIn("conversion 3", short["notes"][0])
+        self.assertAlmostEqual(short["step_ps"], 13.0, delta=0.3)
+
+    def test_too_few_codes_fail(self):
+        points = bench.sweep_points(13.0, 13, 0.84)
+        found, codes = sweep_found(points)
+        rows = bench.sweep_rows(found, points, 1.2)
+        kept = 0
+        for row in rows:
+            if row["fired"]:
+                row["code"] = codes[row["word"]]
+            if row["kind"] == "code":
+                kept += 1
+                if kept > bench.MIN_SWEEP_CODES - 1:
+                    row["fired"] = False
         with self.assertRaises(bench.Failed):
-            self.parameters(bad=3)
+            bench.tdc_parameters(rows, self.rings, 27.0, 13, 13.0)
+
+    def test_failed_saturation_checks_are_named(self):
+        points = bench.sweep_points(13.0, 13, 0.84)
+        found, codes = sweep_found(points)
+        rows = bench.sweep_rows(found, points, 1.2)
+        for row in rows:
+            if row["fired"]:
+                row["code"] = codes[row["word"]]
+            # a missing STOP read as sat_lo, as the static core at the slow corner gives
+            if row["kind"] == "missing":
+                row["code"], row["word"] = 0, 1 << 20
+        tdc = bench.tdc_parameters(rows, self.rings, 27.0, 13, 13.0)
+        self.assertEqual(tdc["missing_done"], 1)
+        self.assertTrue(any("missing STOP gave code 0" in note for note in tdc["notes"]))
 
     def test_done_of_the_next_period_is_not_this_ones(self):
         points = bench.sweep_points(13.0, 13, 0.84)

@@ -200,6 +200,20 @@ class Lock(unittest.TestCase):
         reads = [(0, 0x20, 4), (10, 0x04, 1), (20, 0x20, 4), (30, 0x20, 5), (40, 0x20, 5), (50, 0x20, 4)]
         self.assertEqual(measure.band_moves(reads), 2)
 
+    def test_peak_phase_error_either_sign(self):
+        self.assertEqual(measure.peak_phase_error_ps([510.0, 470.0, 530.0], 500.0), (30.0, False))
+        self.assertEqual(measure.peak_phase_error_ps([530.0, 470.0, 510.0], 500.0), (30.0, False))
+        self.assertEqual(measure.peak_phase_error_ps([520.0, 455.0], 500.0), (45.0, False))
+
+    def test_missing_div_edge_is_a_bound(self):
+        self.assertEqual(measure.peak_phase_error_ps([500.0, float("nan"), 510.0], 500.0), (5000.0, True))
+
+    def test_no_periods_fail(self):
+        with self.assertRaises(measure.Garbled):
+            measure.peak_phase_error_ps([], 500.0)
+        with self.assertRaises(measure.Garbled):
+            measure.peak_phase_error_ps([500.0], float("nan"))
+
 
 class Jitter(unittest.TestCase):
     def test_output_delay(self):
