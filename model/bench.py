@@ -191,13 +191,16 @@ def dco_parameters(dco, seed=SEED, sigma=CELL_SIGMA_LSB):
             "nodes": {label: nodes[label][0] for label in nodes}, "grid": grid, "table": tables}
 
 
-def write_dco(folder, parameters):
+def write_dco(folder, parameters, name="dco.txt", equal=False):
+    """The DCO model's file; equal: every cell at the measured weight, with no mismatch."""
+    weights = {label: [parameters["weights_cold_hot"][index]] * 10 if equal else parameters["cell_weights"][label]
+               for index, label in enumerate(("cold", "hot"))}
     lines = [f"temperatures {COLD_C:g} {HOT_C:g}",
-             "weights_cold " + " ".join(f"{w:.6f}" for w in parameters["cell_weights"]["cold"]),
-             "weights_hot " + " ".join(f"{w:.6f}" for w in parameters["cell_weights"]["hot"]),
+             "weights_cold " + " ".join(f"{w:.6f}" for w in weights["cold"]),
+             "weights_hot " + " ".join(f"{w:.6f}" for w in weights["hot"]),
              f"points {len(parameters['grid'])} {parameters['grid'][0]:.6f} {parameters['grid'][1] - parameters['grid'][0]:.6f}"]
     lines += [f"{cold:.3f} {hot:.3f}" for cold, hot in zip(parameters["table"]["cold"], parameters["table"]["hot"])]
-    (folder / "dco.txt").write_text("\n".join(lines) + "\n")
+    (folder / name).write_text("\n".join(lines) + "\n")
 
 
 def dco_frequency(parameters, n, celsius):
@@ -465,13 +468,13 @@ def build(folder):
     return objects / "model"
 
 
-def run(context, name, environment, release=2, writes=(), polls=(), grid=False, div_phase=0.0):
+def run(context, name, environment, release=2, writes=(), polls=(), grid=False, div_phase=0.0, dco="dco.txt"):
     """One model run; returns its log as arrays (measure.read_log). div_phase (DCO cycles) brings
     the divider's count forward."""
     folder = context["folder"]
     stimulus.write_schedule(folder / f"{name}.schedule", environment, release, writes, polls, grid)
     arguments = [str(context["model"]), f"+schedule={folder / name}.schedule", f"+log={folder / name}.log",
-                 f"+dco={folder / 'dco.txt'}", f"+tdc={folder / 'tdc.txt'}", f"+divider={folder / 'divider.txt'}",
+                 f"+dco={folder / dco}", f"+tdc={folder / 'tdc.txt'}", f"+divider={folder / 'divider.txt'}",
                  f"+div_phase={div_phase:.9f}"]
     done = subprocess.run(arguments, capture_output=True, text=True)
     (folder / f"{name}.out").write_text(done.stdout + done.stderr)
@@ -670,14 +673,14 @@ def ramp_drift_lsb(parameters, modulus):
     return needed[1] - needed[0]
 
 
-def ramp_rate(context, parameters):
+def ramp_rate(context, parameters, dco="dco.txt", ramp="ramp"):
     """The rate whose locked fine code at -40 C lies nearest the rail that the ramp drives it to:
     the ramp crosses a band where the code passes 223 (rising) or 32 (falling)."""
     choices = []
     for modulus in RATES:
-        name = f"ramp_start_n{modulus}"
+        name = f"{ramp}_start_n{modulus}"
         environment = stimulus.Environment(RELEASE + LOCK_WAIT + SETTLE, COLD_C)
-        log = run(context, name, environment, RELEASE, rate_writes(modulus), polls=[(stimulus.FINE, 500)])
+        log = run(context, name, environment, RELEASE, rate_writes(modulus), polls=[(stimulus.FINE, 500)], dco=dco)
         try:
             require_lock(measure.periods(log), name)
         except NoLock:
@@ -691,10 +694,10 @@ def ramp_rate(context, parameters):
     return max(choices)
 
 
-def ramp_rows(context, parameters):
+def ramp_rows(context, parameters, dco="dco.txt", name="ramp"):
     """LOL flags, band moves and the peak phase error from the locked interval over a 2 ms ramp
     from -40 to 125 C, at the rate that starts nearest a fine rail."""
-    margin, modulus, fine, drift = ramp_rate(context, parameters)
+    margin, modulus, fine, drift = ramp_rate(context, parameters, dco, name)
     start = RELEASE + LOCK_WAIT + 2 * SETTLE
     periods = start + RAMP_PERIODS + SETTLE
     environment = stimulus.Environment(periods, COLD_C)
@@ -702,14 +705,14 @@ def ramp_rows(context, parameters):
     environment.temperature[start:start + RAMP_PERIODS] = COLD_C + (HOT_C - COLD_C) * (
         (steps - start) // RAMP_STEP * RAMP_STEP) / RAMP_PERIODS
     environment.temperature[start + RAMP_PERIODS:] = HOT_C
-    log = run(context, "ramp", environment, RELEASE, rate_writes(modulus),
-              polls=[(stimulus.BAND, BAND_POLL)])
+    log = run(context, name, environment, RELEASE, rate_writes(modulus),
+              polls=[(stimulus.BAND, BAND_POLL)], dco=dco)
     rows = measure.periods(log)
-    require_lock(rows, "ramp")
+    require_lock(rows, name)
     before = (rows["k"] >= start - SETTLE) & (rows["k"] < start)
     during = (rows["k"] >= start) & (rows["k"] < start + RAMP_PERIODS)
     if not np.all(rows["lock"][before] == 1) or np.any(np.isnan(rows["interval_ps"][before])):
-        raise NoLock("ramp: the loop was not locked through the periods before the ramp")
+        raise NoLock(f"{name}: the loop was not locked through the periods before the ramp")
     locked = float(np.mean(rows["interval_ps"][before]))
     reads = [read for read in log["reads"] if start <= read[0] < start + RAMP_PERIODS]
     figures = {"ramp_lol": measure.lock_losses(rows, start, start + RAMP_PERIODS),
@@ -726,12 +729,17 @@ def ramp_rows(context, parameters):
         figures["ramp_phase_before_loss_ps"] = measure.peak_phase_error_ps(rows["interval_ps"][held], locked)[0]
         figures["ramp_first_loss_c"] = celsius
         moves = [(k, data & 0xF) for k, address, data in reads if address == stimulus.BAND and k < rows["k"][first]]
-        notes.append(f"ramp: lock fell {(rows['k'][first] - start) / 100:.1f} us into the ramp, at {celsius:.1f} C, "
+        notes.append(f"{name}: lock fell {(rows['k'][first] - start) / 100:.1f} us into the ramp, at {celsius:.1f} C, "
                      f"in band {moves[-1][1] if moves else 'unread'}")
     if bound:
-        notes.append("ramp: a period had no DIV edge within half a period of REF, so ramp_phase_ps is printed as "
-                     "the half period, a bound")
+        notes.append(f"{name}: a period had no DIV edge within half a period of REF, so the phase error is "
+                     "printed as the half period, a bound")
     return figures, notes
+
+
+def equal_cells_ramp(context, parameters):
+    made, notes = ramp_rows(context, parameters, "dco_equal.txt", "ramp_equal_cells")
+    return {f"ramp_equal_cells_{key[5:]}": value for key, value in made.items()}, notes
 
 
 # the loop comparison: the model from the transistor run's state, the same reference step
@@ -837,6 +845,7 @@ def parameters_at_corner(context, with_noise):
         pool.shutdown(wait=True, cancel_futures=True)
     parameters = {"dco": dco_parameters(dco), "tdc": tdc, "divider": dco}
     write_dco(context["folder"], parameters["dco"])
+    write_dco(context["folder"], parameters["dco"], "dco_equal.txt", equal=True)
     write_tdc(context["folder"], tdc)
     write_divider(context["folder"], dco)
     (context["folder"] / "parameters.json").write_text(json.dumps(plain(parameters), indent=1))
@@ -894,6 +903,9 @@ def model_rows(context, parameters, noise):
     for bandwidth_mhz in (1, 2, 4):
         group([f"bw_{bandwidth_mhz}mhz", f"peaking_{bandwidth_mhz}mhz_db"], lambda: transfer(bandwidth_mhz))
     group(["ramp_lol", "ramp_phase_ps", "ramp_band_moves"], lambda: ramp_rows(context, parameters))
+    # the same ramp with every cell at the measured weight: the TDC step's temperature coefficient
+    # and the drift without the cells' mismatch at the MSB switch [S1, S2]
+    group(["ramp_equal_cells"], lambda: equal_cells_ramp(context, parameters))
     group(["jitter_ps"], jitter)
     return figures, unmade, failed
 

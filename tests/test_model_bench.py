@@ -77,6 +77,19 @@ class DcoParameters(unittest.TestCase):
         self.assertNotEqual(first, other)
         self.assertAlmostEqual(float(np.std(np.array(first) - 128.0)), 1.6, delta=1.0)
 
+    def test_equal_cells_file(self):
+        parameters = bench.dco_parameters(self.dco(128.0, 126.0))
+        with tempfile.TemporaryDirectory() as name:
+            bench.write_dco(pathlib.Path(name), parameters)
+            bench.write_dco(pathlib.Path(name), parameters, "dco_equal.txt", equal=True)
+            seeded = (pathlib.Path(name) / "dco.txt").read_text().splitlines()
+            equal = (pathlib.Path(name) / "dco_equal.txt").read_text().splitlines()
+        cold, hot = parameters["weights_cold_hot"]
+        self.assertEqual(equal[1].split()[1:], [f"{cold:.6f}"] * 10)
+        self.assertEqual(equal[2].split()[1:], [f"{hot:.6f}"] * 10)
+        self.assertEqual(len(set(seeded[1].split()[1:])), 10)
+        self.assertEqual(seeded[3:], equal[3:])
+
     def test_falling_frequency_fails(self):
         dco = self.dco(128.0, 128.0)
         dco["hot"]["f_hz"][3] = dco["hot"]["f_hz"][2] - 1e6
