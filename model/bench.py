@@ -399,8 +399,8 @@ MIN_SWEEP_CODES = 4                    # conversions with a code that the line i
 
 
 def tdc_parameters(rows, rings, corner_c, laps, ring_step_ps):
-    """Step, offset and INL from the conversions that gave a code; done's timing; the saturation
-    checks. The TDC at the corner may miss some of them (its own bench's rows judge that): a
+    """The step from the ring periods, offset and INL from the conversions that gave a code; done's
+    timing; the saturation checks. The TDC at the corner may miss some of them (its own bench's rows judge that): a
     conversion without a code is left out of the line and named, a saturation check that fails is
     named and the model keeps its own rule there; too few codes left fail."""
     notes = []
@@ -414,11 +414,25 @@ def tdc_parameters(rows, rings, corner_c, laps, ring_step_ps):
     if len(codes) < MIN_SWEEP_CODES or len({row["code"] for row in codes}) < 2:
         raise Failed(f"tdc_sweep: {len(codes)} conversions gave a code, fewer than {MIN_SWEEP_CODES}: "
                      + "; ".join(notes))
-    step, offset, inl = measure.fit_tdc([row["tau_ps"] for row in codes], [row["code"] for row in codes])
-    linear = [math.floor((row["tau_ps"] - offset) / step) for row in codes]
-    done_b, done_a = np.polyfit(linear, [row["done_ns"] for row in codes], 1)
+    # the step is the Vernier's, from the ring periods at the corner, as the logic measures it; the
+    # sweep's own line, which a miscounted lap at a long interval can tilt, is kept as a check
+    step = ring_step_ps
+    offset, inl = measure.fit_tdc_at_step([row["tau_ps"] for row in codes], [row["code"] for row in codes], step)
+    try:
+        sweep_step = measure.fit_tdc([row["tau_ps"] for row in codes], [row["code"] for row in codes])[0]
+    except measure.Garbled:
+        sweep_step = math.nan
     kinds = {row["kind"]: row for row in rows}
     low, beyond, missing = kinds["sat_lo"], kinds["beyond"], kinds["missing"]
+    # done's line through the conversions on the step's line and the lap limit's, whose time
+    # bounds the period
+    timed = [(math.floor((row["tau_ps"] - offset) / step), row["done_ns"]) for row in codes]
+    timed = [(k, done) for k, done in timed if abs(inl.get(k, 0)) <= 2]
+    if beyond["fired"] and beyond["code"] == 255:
+        timed.append((7 * laps, beyond["done_ns"]))
+    if len({k for k, _ in timed}) < 2:
+        raise Failed("tdc_sweep: fewer than two conversions on the line to time done by")
+    done_b, done_a = np.polyfit([k for k, _ in timed], [done for _, done in timed], 1)
     sat_lo_done = low["done_ns"]
     if not (low["fired"] and low["code"] == 0 and low["word"] >> 20 & 1):
         notes.append("tdc_sweep: a STOP before START did not end as sat_lo; the model gives sat_lo there, "
@@ -431,7 +445,7 @@ def tdc_parameters(rows, rings, corner_c, laps, ring_step_ps):
     return {"rings_ns": rings, "corner_c": corner_c, "step_ps": step, "offset_ps": offset, "inl": inl,
             "ring_step_ps": ring_step_ps, "laps": laps, "done_a_ns": float(done_a), "done_b_ns": float(done_b),
             "sat_lo_done_ns": sat_lo_done, "missing_done": int(missing["fired"]),
-            "codes_used": len(codes), "codes_left_out": sum(1 for row in rows if row["kind"] == "code") - len(codes),
+            "sweep_step_ps": sweep_step, "codes_used": len(codes), "codes_left_out": sum(1 for row in rows if row["kind"] == "code") - len(codes),
             "notes": notes, "sweep": rows}
 
 
@@ -921,6 +935,7 @@ def print_block_figures(parameters):
     emit("tdc_step_ps", tdc["step_ps"])
     emit("tdc_offset_ps", tdc["offset_ps"])
     emit("tdc_inl_lsb", max(abs(value) for value in tdc["inl"].values()))
+    emit("tdc_sweep_step_ps", tdc["sweep_step_ps"])
     emit("tdc_sweep_codes_used", tdc["codes_used"])
     emit("tdc_sweep_codes_left_out", tdc["codes_left_out"])
     for label in ("cold", "hot"):

@@ -99,7 +99,9 @@ module model_harness;
 
   divider_model divider (.div_m, .frequency, .phase, .marked, .temperature, .jitter_ns(div_jitter_ns), .div);
 
-  tdc_model tdc (.start(ref_clk), .stop(div), .lim(tdc_lim), .cal(tdc_cal), .win(tdc_win), .temperature,
+  // a conversion longer than a period (the reset lap limit at a slow corner) drops the next START;
+  // with the loop closed that stops the run
+  tdc_model #(.OVERLAP_FATAL(1'b0)) tdc (.start(ref_clk), .stop(div), .lim(tdc_lim), .cal(tdc_cal), .win(tdc_win), .temperature,
                  .jitter_ps(tdc_jitter_ps), .arb, .lap, .done, .sat_hi, .sat_lo, .cs(cnt_s), .cf(cnt_f),
                  .code(tdc_code));
 
@@ -127,6 +129,7 @@ module model_harness;
       ref_clk = 1'b0;
     end
     #(PERIOD_NS);
+    if (tdc.overlaps != 0) $display("harness: %0d STARTs dropped while the TDC converted", tdc.overlaps);
     $fdisplay(log_file, "E %0d", periods);
     $fclose(log_file);
     $finish;
@@ -145,6 +148,15 @@ module model_harness;
     // lock must not stay high through a run of saturated or missing conversions, apart from the
     // TDC's calibration windows, during which the lock detector holds
     assert (saturated_in_lock < 8) else $fatal(1, "harness: lock high through 8 saturated periods at %0.3f ns", $realtime);
+  end
+
+  int overlaps_seen = 0;
+
+  always @(posedge ref_clk) begin
+    #(PERIOD_NS / 4.0);
+    assert (tdc.overlaps == overlaps_seen || !dut.closed)
+      else $fatal(1, "harness: START while the TDC converts, with the loop closed, at %0.3f ns", $realtime);
+    overlaps_seen = tdc.overlaps;
   end
 
   always @(posedge div) $fdisplay(log_file, "D %.6f", $realtime);

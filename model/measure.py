@@ -152,6 +152,23 @@ def fit_tdc(intervals_ps, codes):
     return step, offset, inl
 
 
+def fit_tdc_at_step(intervals_ps, codes, step_ps):
+    """Offset and the integer INL per code from conversions at known intervals, for a given step:
+    the offset is the median over the conversions of interval - step (code + 1/2), so that a
+    minority of miscounted laps does not move it, and each code's INL is its difference from the
+    code of that line (floor), for the codes from 0 up."""
+    tau = np.asarray(intervals_ps, float)
+    code = np.asarray(codes, float)
+    if len(tau) < 3 or len(tau) != len(code):
+        raise Garbled("the TDC sweep has fewer than three conversions")
+    if not step_ps > 0:
+        raise Garbled("a TDC step that is not positive")
+    offset = float(np.median(tau - step_ps * (code + 0.5)))
+    linear = np.floor((tau - offset) / step_ps).astype(int)
+    inl = {int(k): int(c) - int(k) for k, c in zip(linear, code) if k >= 0}
+    return offset, inl
+
+
 # the model's log
 
 def read_log(text):

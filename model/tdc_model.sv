@@ -6,7 +6,8 @@
 // calibration both rings free-run and the counters take ring periods while win is high.
 // The raw bits of a code are a pattern that tdc_decode reads as that code.
 module tdc_model #(
-  parameter int CODES = 256
+  parameter int CODES = 256,
+  parameter bit OVERLAP_FATAL = 1'b1  // 0: a START while converting is dropped and counted
 ) (
   input  logic        start,
   input  logic        stop,
@@ -109,8 +110,13 @@ module tdc_model #(
 
   always @(posedge stop) stop_ns = $realtime;
 
+  int overlaps = 0;
+
   always @(posedge start)
-    assert (!ready || cal || !busy || started_ns == $realtime) else $fatal(1, "tdc_model: START at %0.3f ns while converting", $realtime);
+    if (ready && !cal && busy && started_ns != $realtime) begin
+      assert (!OVERLAP_FATAL) else $fatal(1, "tdc_model: START at %0.3f ns while converting", $realtime);
+      overlaps++;
+    end
 
   function automatic int code_of(input real tau_ps, input real celsius);
     real place;

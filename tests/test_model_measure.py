@@ -127,6 +127,24 @@ class TdcFit(unittest.TestCase):
         self.assertEqual(inl[27], 13)
         self.assertEqual(inl[28], 0)
 
+    def test_offset_and_inl_at_a_given_step(self):
+        step, offset = 15.2, 13.0
+        tau = offset + (np.array([0, 24, 25, 27, 28, 56]) + 0.3) * step
+        codes = np.floor((tau - offset) / step).astype(int)
+        codes[2] += 1
+        codes[5] += 14
+        found_offset, inl = measure.fit_tdc_at_step(tau, codes, step)
+        self.assertAlmostEqual(found_offset, offset - 0.2 * step, delta=0.01)
+        self.assertEqual(inl, {0: 0, 24: 0, 25: 1, 27: 0, 28: 0, 56: 14})
+        # the line's own fit would take the miscounted lap as a steeper step
+        self.assertLess(measure.fit_tdc(tau, codes)[0], 0.9 * step)
+
+    def test_given_step_garbled_input_fails(self):
+        with self.assertRaises(measure.Garbled):
+            measure.fit_tdc_at_step([10, 20], [1, 2], 10.0)
+        with self.assertRaises(measure.Garbled):
+            measure.fit_tdc_at_step([10, 20, 30], [1, 2, 3], 0.0)
+
     def test_falling_codes_fail(self):
         with self.assertRaises(measure.Garbled):
             measure.fit_tdc([10, 20, 30], [3, 2, 1])
