@@ -34,19 +34,31 @@ TARGET_INTERVAL_PS = 500.0    # the divider edge at mid-range
 STEP_PS = 250.0               # the reference step of the whole form
 CHECK_STEP_PS = 100.0         # the reference step of the ten transistor periods
 STEP = "16p"                  # the largest time step of every deck with the DCO on transistors
-SETTLE_STEP = "100p"          # the same, for the settling run, whose fastest nets are the TDC's
+SETTLE_STEP = "100p"          # the same, for the runs with the DCO model, whose fastest nets are the TDC's
 REF_START_NS = 8.0            # first REF edge; the registers are written before it
-CLOSE_EDGE = 1                # REF edges before the write that closes the loop
-CLOSING_EDGE = 4              # REF edge at which the loop has closed (the write takes 3)
+CLOSING_EDGE = 2              # REF edge at which the loop has closed (its write ends on the first)
 PHASE_START_PS = 60.0         # phase error at the close, ahead of the target
 FREQUENCY_START_LSB = 0.5     # the settling run closes this far above the fitted lock code
-SETTLE_PERIODS = 78           # REF periods of the settling run from the close
+SETTLE_PERIODS = 100          # REF periods of the settling run from the close
 WHOLE_SETTLE_PERIODS = 72     # REF periods of the whole form from the close to its reference step
 WHOLE_AFTER_PERIODS = 38      # and after it
 CHECK_PERIODS = 10
 CHECK_STEP_PERIOD = 3         # the ten-period run steps REF before this period
+CHECK_TAIL_NS = 2.0           # the check run ends this long after its last REF edge, past its DIV edge
+TRANSFER_EDGES = 4            # the TDC transfer run: three conversions, each logged on the next edge
+TRANSFER_WINDOW_PS = 150.0    # a reading further from the ideal transfer is a misconversion
+TRANSFER_START_NS = 4.0       # its first REF edge, after the logic's programming and the TDC's clear
+SHIFT_GUESS_PS = 45.0         # the receiver's delay less the DCO model's DIV path to the analog net
+                              # (108 less 62 ps at tt), which places the transfer run's DIV near
+                              # the target; the run measures both
+DCO_RUN_NS = 43.0             # the DCO alone at the check's code: DIV periods from its start
+DCO_SETTLED_NS = 15.0         # and its settled period from here on, past its first period
+START_PROBE_NS = 4.0          # the whole deck up to past DIV's first edge
+CHECK_START_NS = 4.0          # the check run's first REF edge comes after this, past the TDC's clear
+SAME_START_PS = 150.0         # DIV's first edge in the DCO run and the whole deck: the same divider
+                              # state within half a DCO period
 COSIM_DELAY_NS = 0.1          # d_cosim's output delay: shorter ones fail after a rejected time step
-MINUTES_A_PERIOD = {False: 4.0, True: 2.0}   # time-out of a loop run a REF period, by form of DCO
+MINUTES_A_PERIOD = {"pll": 4.0, "tdc": 2.0, "settle": 0.5}   # time-out of a loop run a REF period, by kind
 FORM_VARIABLE = "FIRMLOCK_LOOP_FORM"
 
 
@@ -56,15 +68,20 @@ class Failed(Exception):
 
 # ngspice
 
+SECONDS = {}                  # wall time of each ngspice run of the bench, by name
+
+
 def ngspice(deck, folder, name, minutes):
     """Run a deck in the folder and return its log. A run that fails or times out raises."""
     (folder / f"{name}.sp").write_text(deck)
+    began = time.monotonic()
     try:
         done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
                               timeout=minutes * 60)
     except subprocess.TimeoutExpired:
         raise Failed(f"ngspice {name} ran past {minutes} minutes") from None
     text = done.stdout + done.stderr
+    SECONDS[name] = time.monotonic() - began
     (folder / f"{name}.log").write_text(text)
     # the edge lists ask for more edges than a run has; those measures end the lists
     bad = [line for line in text.splitlines()
@@ -92,9 +109,9 @@ def includes(context, cells=True):
 
 # preset codes, measured on the transistors at this corner
 
-def dco_deck(context, codes, wave=None):
+def dco_deck(context, codes, wave=None, wave_ns=DELAY_STOP_NS):
     """The DCO loaded as in the loop (divider chain at /32, driver into 100 ohm), once a code.
-    At the code numbered wave the run is longer and writes the chain's nets for its delay."""
+    At the code numbered wave the run lasts wave_ns and writes the chain's nets."""
     lines = ["* loop preset: dco frequency at a list of codes", includes(context),
              # the loop decks hold XSPICE devices, with which ngspice runs at trtol 1; at the same
              # step and trtol 7 the DCO reads up to 1.2% fast (fast corner)
@@ -121,7 +138,7 @@ def dco_deck(context, codes, wave=None):
               ".control", "set wr_singlescale", "set wr_vecnames"]
     for index, (band, fine) in enumerate(codes):
         lines += [f"alterparam band = {band}", f"alterparam fine = {fine}", "reset",
-                  f"tran {STEP} {DELAY_STOP_NS if index == wave else 10}n 0 {STEP}",
+                  f"tran {STEP} {wave_ns if index == wave else 10}n 0 {STEP}",
                   # eight periods from 4.5 ns, past most of the ring's start-up drift
                   "meas tran t1 when v(dco_p)=v(dco_n) rise=1 td=4.5n",
                   "meas tran t2 when v(dco_p)=v(dco_n) rise=9 td=4.5n",
@@ -133,16 +150,16 @@ def dco_deck(context, codes, wave=None):
     return "\n".join(lines)
 
 
-def dco_frequencies(context, codes, name, wave=None):
+def dco_frequencies(context, codes, name, wave=None, wave_ns=DELAY_STOP_NS):
     """Frequencies at the codes and, with wave, the divider chain's delay (s) at that code."""
-    found = values(ngspice(dco_deck(context, codes, wave), context["folder"], name, 20))
+    found = values(ngspice(dco_deck(context, codes, wave, wave_ns), context["folder"], name, 20))
     result = []
     for index, code in enumerate(codes):
         value = found.get(f"dco_f_{index}")
         if value is None or not 1e9 < value < 8e9:
             raise Failed(f"{name}: no DCO frequency at band {code[0]} fine {code[1]}")
         result.append(value)
-    if wave is None:
+    if wave is None or wave_ns != DELAY_STOP_NS:
         return result, None
     table = loop_measure.read_table((context["folder"] / "chain.txt").read_text(),
                                     ["v(dco_p)", "v(dco_n)", "v(div4_p)", "v(div4_n)", "v(div4_clk)", "v(div)"])
@@ -244,7 +261,8 @@ def tdc_deck(context):
         "* loop preset: tdc step from the free-running rings", includes(context),
         ".option klu trtol=1", "vdd vdd 0 {vdd}", "vh h 0 {vdd}", "vl l 0 0",
         f"xtdc vdd 0 l l {ports} tdc",
-        ".control", "tran 20p 16n 0 20p",
+        # the ninth rise of the slow ring comes by about 10 ns at the slow corner
+        ".control", "tran 20p 12n 0 20p",
         "meas tran ts_a when v(xtdc.xcore.s3)=0.6 rise=3",
         "meas tran ts_b when v(xtdc.xcore.s3)=0.6 rise=9",
         "meas tran tf_a when v(xtdc.xcore.f3)=0.6 rise=3",
@@ -295,7 +313,6 @@ def write_preset(folder, preset, gear, log_name, model=None):
              f"localparam logic [31:0] PRESET_RATE = {RATE};",
              f"localparam logic [31:0] PRESET_BANDWIDTH = {BANDWIDTH};",
              f"localparam real REF_START_NS = {REF_START_NS};",
-             f"localparam int CLOSE_EDGE = {CLOSE_EDGE};",
              f"localparam int PRESET_CLOSE = {int(preset.get('close', True))};",
              f"localparam string LOG_FILE = \"{log_name}\";"]
     for key, value in (model or {}).items():
@@ -304,12 +321,15 @@ def write_preset(folder, preset, gear, log_name, model=None):
     (folder / "preset.svh").write_text("\n".join(lines) + "\n")
 
 
-def compile_logic(folder, name, model):
+def compile_logic(folder, name, kind):
     sources = [ROOT / "benches" / "loop_logic.sv", *sorted((ROOT / "rtl").glob("*.sv"))]
-    if model:
-        sources.insert(1, ROOT / "benches" / "loop_dco_model.sv")
     arguments = ["iverilog", "-g2012", "-I", str(folder), "-o", str(folder / f"{name}.vvp")]
-    arguments += ["-DDCO_MODEL"] if model else []
+    if kind != "pll":
+        sources.insert(1, ROOT / "benches" / "loop_dco_model.sv")
+        arguments.append("-DDCO_MODEL")
+    if kind == "settle":
+        sources.insert(1, ROOT / "benches" / "loop_tdc_model.sv")
+        arguments.append("-DTDC_MODEL")
     done = subprocess.run(arguments + [str(path) for path in sources], capture_output=True, text=True)
     if done.returncode != 0:
         raise Failed(f"iverilog: {done.stdout + done.stderr}")
@@ -355,15 +375,22 @@ def edge_measures(name, node, count, threshold):
     return [f"meas tran {name}_{k} when v({node})={threshold:.4f} rise={k}" for k in range(1, count + 1)]
 
 
-def analog_lines(reference, behavioural):
-    """The loop's analog part: REF source, supplies and, for the settling run, TDC alone."""
+def analog_lines(reference, kind):
+    """The loop's analog part: REF source, supplies and, by kind of run, every block (pll), refrx
+    and the TDC with DIV from the DCO model (tdc), or refrx alone with the DCO and TDC models
+    in the logic's simulation (settle)."""
     lines = ["vdd vdd 0 {vdd}", "vcc vcc 0 {vcc}",
              f"vref refsrc 0 {reference}", "rref refsrc ref_in 50"]
-    if behavioural:
-        # refrx and tdc on transistors; DIV from the model, through a divider's output resistance
+    if kind in ("tdc", "settle"):
+        # refrx on transistors; DIV from the model, through a divider's output resistance
         lines += ["xrefrx vdd 0 ref_in ref_clk refrx", "xwref ref_clk 0 cparasitic C=8f",
-                  "rdiv div_model div 500", "xwdiv div 0 cparasitic C=12f",
-                  f"xtdc vdd 0 ref_clk div {TDC_PORTS} tdc", ".ic v(div)=0"]
+                  "rdiv div_model div 500", "xwdiv div 0 cparasitic C=12f", ".ic v(div)=0"]
+        if kind == "tdc":
+            lines.append(f"xtdc vdd 0 ref_clk div {TDC_PORTS} tdc")
+        else:
+            # the TDC's result nets, unused by the logic with its TDC model, held at 0
+            lines += [f"r_tie_{name} {name} 0 100k" for name in TDC_OUTPUTS]
+            lines.append("xwstart ref_clk 0 cparasitic C=4f")
         for name in ("u0 u1 u2 u3 u4 u5 u6 u7 u8 u9 s0 s1 s2 s3 s4 s5 s6 m0 m1 lock lol").split():
             lines.append(f"x_load_{name} {name} 0 cparasitic C=2f")
     else:
@@ -387,10 +414,16 @@ def code_levels(preset):
     return levels
 
 
-def loop_deck(context, vvp, reference, stop_ns, behavioural, edges, power_from_ns, preset=None):
-    lines = [f"* firmlock loop, {'settling run: behavioural dco and dividers' if behavioural else 'transistors'}",
-             includes(context), ".option klu", *analog_lines(reference, behavioural), *cosim_lines(vvp),
-             ".control", f"tran {SETTLE_STEP if behavioural else STEP} {stop_ns:.3f}n 0 {SETTLE_STEP if behavioural else STEP}",
+TITLES = {"pll": "transistors", "tdc": "refrx and tdc on transistors, dco and dividers behavioural",
+          "settle": "settling run: refrx on transistors, dco, dividers and tdc behavioural"}
+
+
+def loop_deck(context, vvp, reference, stop_ns, kind, edges, power_from_ns, preset=None):
+    behavioural = kind != "pll"
+    step = SETTLE_STEP if behavioural else STEP
+    lines = [f"* firmlock loop, {TITLES[kind]}",
+             includes(context), ".option klu", *analog_lines(reference, kind), *cosim_lines(vvp),
+             ".control", f"tran {step} {stop_ns:.3f}n 0 {step}",
              *edge_measures("ref", "ref_clk", edges, context["vdd"] / 2),
              *edge_measures("div", "div", edges + 4, context["vdd"] / 2)]
     if preset is not None and not behavioural:
@@ -407,25 +440,27 @@ def loop_deck(context, vvp, reference, stop_ns, behavioural, edges, power_from_n
     return "\n".join(lines)
 
 
-def run_loop(context, preset, name, reference_edges, stop_ns, behavioural, gear, model=None):
-    """One loop run: the logic's period log, REF and DIV edge times (s), the log's values and, on
-    transistors, the DCO periods counted in each DIV period."""
+def run_loop(context, preset, name, reference_edges, stop_ns, kind, gear, model=None, count=True):
+    """One loop run of a kind (pll, tdc or settle): the logic's period log, REF and DIV edge times
+    (s), the log's values and, on transistors, the DCO periods counted in each DIV period."""
     folder = context["folder"]
+    behavioural = kind != "pll"
     write_preset(folder, preset, gear, f"{name}.periods", model)
-    vvp = compile_logic(folder, name, model is not None)
-    power_from = max(reference_edges[0] + 2 * PERIOD_NS, stop_ns - 20 * PERIOD_NS)
-    deck = loop_deck(context, vvp, reference_pwl(reference_edges), stop_ns, behavioural, len(reference_edges),
+    vvp = compile_logic(folder, name, kind)
+    power_from = min(stop_ns / 2, max(reference_edges[0] + 2 * PERIOD_NS, stop_ns - 20 * PERIOD_NS))
+    deck = loop_deck(context, vvp, reference_pwl(reference_edges), stop_ns, kind, len(reference_edges),
                      power_from, preset)
     start = time.monotonic()
-    limit = max(context["minutes"], MINUTES_A_PERIOD[behavioural] * len(reference_edges))
+    limit = max(context["minutes"], MINUTES_A_PERIOD[kind] * len(reference_edges))
     text = ngspice(deck, folder, name, limit)
     found = values(text)
     # wall time of ten REF periods of this run
     found["seconds_10_periods"] = (time.monotonic() - start) * 10 * PERIOD_NS / stop_ns
-    periods = loop_measure.read_periods((folder / f"{name}.periods").read_text())
+    text_periods = (folder / f"{name}.periods").read_text()
+    periods = loop_measure.read_periods(text_periods) if text_periods.strip() else []
     ref, div = loop_measure.read_edges(text, "ref"), loop_measure.read_edges(text, "div")
     counts = None
-    if not behavioural:
+    if not behavioural and count:
         table = loop_measure.read_table((folder / "dco.txt").read_text(), ["v(dco_p)", "v(dco_n)"])
         counts = loop_measure.dco_counts(table, div)
     return {"periods": periods, "ref": ref, "div": div, "found": found, "counts": counts}
@@ -452,14 +487,14 @@ def whole_form(context, preset):
     """The whole transistor loop: an open-loop start that finds the DIV phase, then the run."""
     probe_stop = REF_START_NS + 4 * PERIOD_NS
     edges = settling_edges(REF_START_NS, 4, 99, 0.0)
-    probe = run_loop(context, dict(preset, close=False), "whole_probe", edges, probe_stop, False, 0)
+    probe = run_loop(context, dict(preset, close=False), "whole_probe", edges, probe_stop, "pll", 0)
     # the TDC sees the received REF: the source leads it by the receiver's delay
     first = align(probe["div"], preset, None,
                   preset["target"] * preset["step_ps"] + receiver_delay(edges, probe["ref"]))
     total = CLOSING_EDGE + WHOLE_SETTLE_PERIODS + WHOLE_AFTER_PERIODS
     step_period = CLOSING_EDGE + WHOLE_SETTLE_PERIODS
     edges = settling_edges(first, total, step_period, STEP_PS)
-    run = run_loop(context, preset, "whole", edges, edges[-1] + PERIOD_NS, False, 0)
+    run = run_loop(context, preset, "whole", edges, edges[-1] + PERIOD_NS, "pll", 0)
     periods = run["periods"]
     # the counts that end in the last ten periods
     result = loop_measure.figures(periods, preset["step_ps"], preset["target"], MODULUS, edges[step_period] - 1.0,
@@ -469,22 +504,6 @@ def whole_form(context, preset):
     state = loop_measure.step_state(periods, run["ref"], run["div"], edges[step_period], preset["target"])
     state.update(ref_step_ps=STEP_PS)
     return result, state, log_lines("whole", periods, run["ref"], run["div"], preset["target"])
-
-
-def probe_period(div_edges):
-    """Mean DIV period (ns) of an open-loop probe, over every period after the first two edges,
-    which the counter's start leaves short; one period alone moves by the delta-sigma's dither."""
-    if len(div_edges) < 5:
-        raise Failed(f"the open-loop probe gave {len(div_edges)} DIV edges, fewer than five")
-    return (div_edges[-1] - div_edges[2]) / (len(div_edges) - 3) * 1e9
-
-
-def locked_interval(ref_edges, div_edges):
-    """Mean DIV less REF (ps) over the given REF edges (s), each paired with its nearest DIV edge."""
-    pairs = loop_measure.intervals_ps(ref_edges, div_edges)
-    if len(pairs) < 10 or len(pairs) != len(ref_edges):
-        raise Failed(f"the settling run gave {len(pairs)} REF and DIV pairs before the step, not 10")
-    return sum(interval for _, interval in pairs) / len(pairs)
 
 
 def receiver_delay(source_ns, received):
@@ -514,65 +533,163 @@ def align(div_edges, preset, period_ns=None, interval_ps=None):
     return wanted - CLOSING_EDGE * PERIOD_NS
 
 
-def settling_model(preset, start_fine):
-    """The settling run's DCO and divider chain: the measured points of the preset band, the
-    measured chain delay, and the first DIV edge placed so that the loop closes PHASE_START_PS
-    behind the target interval while running at the start code's frequency."""
+def dco_model(preset, fine, div_ns, div_index):
+    """The DCO and divider chain model of the runs with behavioural DCO: the measured points of
+    the preset band, the measured chain delay, and its DIV edge number div_index (from 0) at
+    div_ns while it runs at the given fine code's frequency."""
     points = preset["points"]
     if len(points) != MODEL_KNOTS:
         raise Failed(f"{len(points)} measured DCO points, where the model takes {MODEL_KNOTS}")
-    divider_ns = MODULUS / fine_frequency(points, start_fine) * 1e9
-    close = REF_START_NS + CLOSING_EDGE * PERIOD_NS
-    first = close + (preset["target"] * preset["step_ps"] + PHASE_START_PS) / 1000 - CLOSING_EDGE * divider_ns
+    divider_ns = MODULUS / fine_frequency(points, fine) * 1e9
+    first = div_ns - div_index * divider_ns
+    if first < 1.0:
+        raise Failed(f"the DCO model's first DIV edge would come at {first:.3f} ns")
     model = {"band": int(preset["band"]), "modulus": MODULUS, "delay_ns": preset["delay_ns"],
-             "first_ns": first - COSIM_DELAY_NS}
+             "first_ns": first - COSIM_DELAY_NS, "step_ps": preset["step_ps"]}
     for index, (code, frequency) in enumerate(sorted(points.items())):
         model[f"code_{index}"] = int(code)
         model[f"f_{index}"] = frequency
     return model
 
 
+def settling_model(preset, start_fine, shift_ps=0.0):
+    """The settling run's model: the loop closes PHASE_START_PS behind the target interval while
+    the DCO runs at the start code's frequency. shift_ps is the receiver's delay less the model's
+    DIV path to the analog net, so that the interval holds between the analog nets."""
+    close = REF_START_NS + CLOSING_EDGE * PERIOD_NS
+    interval_ps = preset["target"] * preset["step_ps"] + PHASE_START_PS + shift_ps
+    return dco_model(preset, start_fine, close + interval_ps / 1000, CLOSING_EDGE)
+
+
+def tdc_transfer(context, preset):
+    """The transistor TDC near the lock: refrx and tdc on transistors, DIV from the DCO model, the
+    loop open. DIV comes about the target's interval after the received REF and moves a third of
+    a step later each period, so three conversions spread over the target's code. Returns the
+    interval (ps, DIV less the received REF) at which the TDC reads the target, the centre of that
+    code, the receiver's delay (ps) with the TDC's START capture as its load, the model's DIV path
+    from its edge time to the analog net (ps), and the three readings."""
+    edges = settling_edges(TRANSFER_START_NS, TRANSFER_EDGES, TRANSFER_EDGES, 0.0)
+    fine = preset["fine"] - 1 / (3 * preset["g"])
+    target_ps = preset["target"] * preset["step_ps"]
+    div_ns = edges[0] + (target_ps + SHIFT_GUESS_PS) / 1000
+    model = dco_model(preset, fine, div_ns, 0)
+    run = run_loop(context, dict(preset, fine=fine, close=False), "tdc_transfer", edges,
+                   edges[-1] + 0.5, "tdc", 0, model)
+    receiver_ps = receiver_delay(edges, run["ref"])
+    if not run["div"]:
+        raise Failed("the TDC transfer run gave no DIV edge")
+    path_ps = (run["div"][0] * 1e9 - div_ns) * 1000
+    readings = target_readings(run["periods"], run["ref"], run["div"], preset["target"], preset["step_ps"],
+                               TRANSFER_EDGES - 1)
+    return target_interval(readings, target_ps), receiver_ps, path_ps, readings
+
+
+def target_interval(readings, ideal_ps):
+    """The interval (ps) at which the TDC reads the target: the mean of the readings within
+    TRANSFER_WINDOW_PS of the ideal one (the target's code times the step), or the ideal one when
+    none is, so that the check run still runs and shows the conversions."""
+    near = [reading for reading in readings if abs(reading - ideal_ps) <= TRANSFER_WINDOW_PS]
+    return sum(near) / len(near) if near else ideal_ps
+
+
+def target_readings(periods, ref_edges, div_edges, target, step_ps, conversions):
+    """For each of the first conversions of an open-loop run, its interval (ps, DIV less the
+    received REF of the edge that started it) less its code's distance from the target in steps:
+    line n logs the conversion of REF edge n - 1."""
+    lines = {round(p["period"]): p for p in periods}
+    pairs = loop_measure.intervals_ps(ref_edges[:conversions], div_edges)
+    if len(pairs) != conversions:
+        raise Failed(f"{len(pairs)} of the first {conversions} REF edges paired with a DIV edge")
+    readings = []
+    for index in range(1, conversions + 1):
+        line = lines.get(index + 1)
+        if line is None or line["saturated"]:
+            raise Failed(f"conversion {index} of the TDC transfer run gave no code")
+        readings.append(pairs[index - 1][1] - (line["code"] - target) * step_ps)
+    return readings
+
+
+def dco_run(context, preset, fine):
+    """The DCO alone, loaded as in the loop, at an integer fine code from its start: its DIV
+    edges (s) and its settled DIV period (ns)."""
+    frequencies, _ = dco_frequencies(context, [(preset["band"], fine)], "dco_run", 0, DCO_RUN_NS)
+    table = loop_measure.read_table((context["folder"] / "chain.txt").read_text(), ["v(div)"])
+    div = loop_measure.crossings(table["time"], table["v(div)"], context["vdd"] / 2)
+    return div, settled_period(div)
+
+
+def settled_period(div_edges):
+    """Mean DIV period (ns) over the edges (s) from DCO_SETTLED_NS on, past the DCO's start."""
+    settled = [edge for edge in div_edges if edge * 1e9 >= DCO_SETTLED_NS]
+    if len(div_edges) < 5 or len(settled) < 3:
+        raise Failed(f"the DCO run gave {len(div_edges)} DIV edges, {len(settled)} after {DCO_SETTLED_NS} ns")
+    return (settled[-1] - settled[0]) / (len(settled) - 1) * 1e9
+
+
+def check_start(first_div_ns, dco_div, period_ns, interval_ps):
+    """First REF source edge of the check run: DIV's first edge in the whole deck (ns), carried on
+    by the DCO run's DIV periods scaled to the REF period, gives the DIV edge that the REF edge of
+    the close meets; REF leads it by the interval (ps, DIV less the REF source). The DCO run's
+    first DIV edge must match the whole deck's, or its divider started in another state."""
+    if abs(dco_div[0] * 1e9 - first_div_ns) * 1000 > SAME_START_PS:
+        raise Failed(f"DIV's first edge at {dco_div[0] * 1e9:.4f} ns in the DCO run and {first_div_ns:.4f} ns "
+                     "in the whole deck: the divider started in another state")
+    scale = PERIOD_NS / period_ns
+    later = [first_div_ns + (edge - dco_div[0]) * 1e9 * scale for edge in dco_div]
+    close = next((edge for edge in later
+                  if edge - interval_ps / 1000.0 - CLOSING_EDGE * PERIOD_NS >= CHECK_START_NS), None)
+    if close is None:
+        raise Failed("the DCO run does not reach the check run's close")
+    return close - interval_ps / 1000.0 - CLOSING_EDGE * PERIOD_NS
+
+
 def two_run_form(context, preset):
-    # settling run: refrx and tdc on transistors, DCO and dividers from their measured points,
-    # closed FREQUENCY_START_LSB above the lock code that the points give; no reference step
+    # the transistor TDC at the target: its interval there and the receiver's delay
+    transfer_ps, receiver_ps, path_ps, readings = tdc_transfer(context, preset)
+
+    # settling run: refrx on transistors, DCO, dividers and TDC behavioural from their points,
+    # closed FREQUENCY_START_LSB above the lock code that the points give and PHASE_START_PS
+    # behind the target between the analog nets; no reference step
     start_fine = preset["fine"] + FREQUENCY_START_LSB
     total = CLOSING_EDGE + SETTLE_PERIODS
     edges = settling_edges(REF_START_NS, total, total, 0.0)
     end_ns = edges[-1] + PERIOD_NS
-    settle = run_loop(context, dict(preset, fine=start_fine), "settle", edges, end_ns, True, 0,
-                      settling_model(preset, start_fine))
+    settle = run_loop(context, dict(preset, fine=start_fine), "settle", edges, end_ns, "settle", 0,
+                      settling_model(preset, start_fine, receiver_ps - path_ps))
     periods = settle["periods"]
     settling = loop_measure.figures(periods, preset["step_ps"], preset["target"], MODULUS, end_ns, preset["fine"])
-    settled_fine = sum(p["integrator"] for p in periods[-10:]) / 10
-    # the locked interval, DIV less the received REF, over the same ten periods
-    locked_interval_ps = locked_interval(settle["ref"][total - 10:total], settle["div"])
 
-    # ten transistor periods started in lock, with a reference step of 100 ps: an open-loop probe
-    # at the settled code gives the transistors' own offset from it and the DIV phase
-    probe_stop = REF_START_NS + 4 * PERIOD_NS
-    probe_edges = settling_edges(REF_START_NS, 4, 99, 0.0)
-    probe = run_loop(context, dict(preset, fine=settled_fine, close=False), "check_probe", probe_edges,
-                     probe_stop, False, 1)
-    receiver_ps = receiver_delay(probe_edges, probe["ref"])
-    period_ns = probe_period(probe["div"])
-    offset_lsb = (MODULUS / (period_ns * 1e-9) - preset["f_target"]) / preset["gain_hz"]
-    locked = dict(preset, fine=settled_fine - offset_lsb)
-    # at the corrected code the DIV edges come earlier or later in proportion to their time
-    div = [edge * PERIOD_NS / period_ns for edge in probe["div"]]
-    # the check starts in lock: DIV follows the REF source by the locked interval and the receiver
-    first = align(div, locked, PERIOD_NS, locked_interval_ps + receiver_ps) + PHASE_START_PS / 1000.0
+    # the DCO alone at the integer code nearest the preset, its DIV periods from its start
+    code = min(255, max(0, round(preset["fine"])))
+    dco_div, period_ns = dco_run(context, preset, code)
+    frequency = MODULUS / (period_ns * 1e-9)
+    offset_lsb = (frequency - fine_frequency(preset["points"], code)) / preset["gain_hz"]
+    lock_code = code - (frequency - preset["f_target"]) / preset["gain_hz"]
+    locked = dict(preset, fine=lock_code)
+    # the whole deck at the lock code up to DIV's first edge: the check run is the same deck, so
+    # its start is the same
+    start = run_loop(context, locked, "check_start", [START_PROBE_NS + 20.0], START_PROBE_NS, "pll", 1, count=False)
+    if not start["div"]:
+        raise Failed(f"no DIV edge in the check run's first {START_PROBE_NS} ns")
+    first = check_start(start["div"][0] * 1e9, dco_div, period_ns, transfer_ps + receiver_ps)
+
+    # ten transistor periods started in lock, with a reference step of 100 ps
     step_line = CLOSING_EDGE + CHECK_STEP_PERIOD
     edges = settling_edges(first, CLOSING_EDGE + CHECK_PERIODS, step_line, CHECK_STEP_PS)
-    check = run_loop(context, locked, "check", edges, edges[-1] + PERIOD_NS, False, 1)
+    check = run_loop(context, locked, "check", edges, edges[-1] + CHECK_TAIL_NS, "pll", 1)
     checked = loop_measure.check_figures(check["periods"], check["ref"], check["div"], check["counts"], MODULUS,
                                          edges[step_line], CHECK_STEP_PS, preset["target"], preset["step_ps"],
                                          preset["g"], ALPHA, RHO)
     result = {"locked": int(settling["locked"] == 1 and checked["counts_right"] == 1 and checked["in_lock"] == 1
                             and checked["magnitudes_right"] == 1),
               "power_mw": check["found"]["run_power_mw"], "preset_offset_lsb": offset_lsb,
+              "check_lock_code": lock_code, "check_first_div_ns": start["div"][0] * 1e9,
               "settle_start_offset_lsb": FREQUENCY_START_LSB,
               "settle_start_ppm": (fine_frequency(preset["points"], start_fine) / preset["f_target"] - 1) * 1e6,
-              "settle_locked_interval_ps": locked_interval_ps, "check_receiver_delay_ps": receiver_ps,
+              "tdc_target_interval_ps": transfer_ps, "tdc_transfer_spread_ps": max(readings) - min(readings),
+              "tdc_transfer_misread": sum(abs(reading - preset["target"] * preset["step_ps"]) > TRANSFER_WINDOW_PS
+                                          for reading in readings),
+              "check_receiver_delay_ps": receiver_ps,
               "settle_seconds_10_periods": settle["found"]["seconds_10_periods"],
               "check_seconds_10_periods": check["found"]["seconds_10_periods"],
               # the whole form on transistors: its open-loop probe and its run
@@ -626,6 +743,8 @@ def measure(context, form=None):
         result, state, lines = two_run_form(context, preset)
     figures["two_run_form"] = int(form == "two-run")
     figures.update(result)
+    figures.update({f"minutes_{name}": seconds / 60 for name, seconds in SECONDS.items()})
+    figures["minutes_ngspice"] = sum(SECONDS.values()) / 60
     state.update(band=preset["band"], gain=round(preset["g"] * 16384) / 16384, target=preset["target"],
                  lap=preset["lim"], bandwidth=BANDWIDTH, modulus=MODULUS, tdc_step_ps=preset["step_ps"])
     (context["folder"] / "loop_lines.txt").write_text("\n".join(lines) + "\n")

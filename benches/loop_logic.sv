@@ -45,11 +45,24 @@ module loop_logic (
   assign clk = programming ? program_clk : ref_clk;
 
   // reset codes at the preset: the deck's operating point holds the DCO's code inputs there
+  // the TDC's results: the transistor TDC's, or in the settling run the behavioural one's
+  logic [13:0] arb_in;
+  logic [4:0]  lap_in;
+  logic        done_in, sat_hi_in, sat_lo_in;
+`ifdef TDC_MODEL
+  // START and STOP both through the deck's bridges, so the model reads the analog interval
+  loop_tdc_model #(.STEP_PS(MODEL_STEP_PS)) tdc_model (
+    .start(ref_clk), .stop(div), .lim(tdc_lim), .arb(arb_in), .lap(lap_in), .done(done_in),
+    .sat_hi(sat_hi_in), .sat_lo(sat_lo_in));
+`else
+  assign {arb_in, lap_in, done_in, sat_hi_in, sat_lo_in} = {arb, lap, done, sat_hi, sat_lo};
+`endif
+
   firmlock_logic #(
     .BAND_START(PRESET_BAND[3:0]), .FINE_START(PRESET_FINE[23:0]), .GAIN_START(PRESET_GAIN[15:0]),
     .TARGET_START(PRESET_TARGET[7:0]), .LAP_START(PRESET_LAP[4:0])
   ) dut (
-    .clk, .rst_n, .arb, .lap, .sat_hi, .sat_lo, .done, .tdc_lim, .tdc_cal(calibrating), .tdc_win,
+    .clk, .rst_n, .arb(arb_in), .lap(lap_in), .sat_hi(sat_hi_in), .sat_lo(sat_lo_in), .done(done_in), .tdc_lim, .tdc_cal(calibrating), .tdc_win,
     .cnt_s, .cnt_f, .div,
     .dco_u, .dco_s, .div_m, .lock, .lol, .cal_fail,
     .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready, .pslverr);
@@ -94,14 +107,23 @@ module loop_logic (
     apb_write(8'h00, 32'h0000_0003 | (PRESET_RATE << 4) | (PRESET_BANDWIDTH << 8));
     status = 32'h20;
     while (status[5]) apb_read(8'h04, status);
+    // the close: the write that ends the fine override takes its setup and enable phases on the
+    // bench clock and completes on REF's first edge, so the loop has closed by the second, whose
+    // result is the first real conversion; the integrator starts from the preset fine code
+    if (PRESET_CLOSE != 0) begin
+      @(negedge program_clk);
+      psel = 1'b1; pwrite = 1'b1; paddr = 8'h0C; pwdata = PRESET_FINE; penable = 1'b0;
+    end
     @(negedge program_clk);
+    penable = psel;
     programming = 1'b0;
     program_clk = 1'b0;
     if ($realtime > REF_START_NS) $display("LOOP_LOGIC_ERROR programming ran past the first REF edge");
-    // the close, once REF results are real: after CLOSE_EDGE REF edges the override ends and
-    // the integrator starts from the preset fine code
-    repeat (CLOSE_EDGE) @(posedge ref_clk);
-    if (PRESET_CLOSE != 0) apb_write(8'h0C, PRESET_FINE);
+    if (PRESET_CLOSE != 0) begin
+      @(negedge ref_clk);
+      if (pslverr) $display("LOOP_LOGIC_ERROR pslverr at address 0c");
+      psel = 1'b0; penable = 1'b0; pwrite = 1'b0;
+    end
   end
 
 `ifdef DCO_MODEL

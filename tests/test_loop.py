@@ -102,15 +102,21 @@ class SettlingModel(unittest.TestCase):
 
     def test_closes_behind_the_target_at_the_start_frequency(self):
         model = loop.settling_model(self.preset(), 100.0)
-        # at 3.2 GHz DIV runs at 10 ns: the fourth edge after the first comes at the close, the
-        # target interval and the start phase later, less d_cosim's delay on the model's output
-        close = loop.REF_START_NS + loop.CLOSING_EDGE * loop.PERIOD_NS
-        fourth = model["first_ns"] + loop.COSIM_DELAY_NS + 4 * 10.0
-        self.assertAlmostEqual(fourth - close, (38 * 13.0 + loop.PHASE_START_PS) / 1000)
-        # 4 MHz fast runs 12.5 ps a period short: the first edge sits 50 ps later
+        # at 3.2 GHz DIV runs at 10 ns: the edge CLOSING_EDGE periods after the first comes at the
+        # close, the target interval and the start phase later, less d_cosim's delay on the
+        # model's output
+        n = loop.CLOSING_EDGE
+        close = loop.REF_START_NS + n * loop.PERIOD_NS
+        edge = model["first_ns"] + loop.COSIM_DELAY_NS + n * 10.0
+        self.assertAlmostEqual(edge - close, (38 * 13.0 + loop.PHASE_START_PS) / 1000)
+        # 4 MHz fast runs 12.5 ps a period short: the first edge sits 12.5 ps a period later
         faster = loop.settling_model(self.preset(), 102.0)
-        self.assertAlmostEqual((faster["first_ns"] - model["first_ns"]) * 1000, 4 * 10.0 * 4e6 / 3.204e9 * 1000,
+        self.assertAlmostEqual((faster["first_ns"] - model["first_ns"]) * 1000, n * 10.0 * 4e6 / 3.204e9 * 1000,
                                places=3)
+        # the receiver's delay less the model's DIV path moves DIV later by as much
+        shifted = loop.settling_model(self.preset(), 100.0, 104.0 - 61.0)
+        self.assertAlmostEqual((shifted["first_ns"] - model["first_ns"]) * 1000, 43.0, places=6)
+        self.assertEqual(shifted["step_ps"], 13.0)
 
     def test_missing_points_fail(self):
         preset = self.preset()
@@ -207,21 +213,6 @@ class Values(unittest.TestCase):
 
 
 class Intervals(unittest.TestCase):
-    def test_locked_interval_is_div_less_ref(self):
-        ref = [(10.0 * k + 0.1) * 1e-9 for k in range(10)]
-        div = [(10.0 * k + 0.57) * 1e-9 for k in range(12)]
-        self.assertAlmostEqual(loop.locked_interval(ref, div), 470.0, places=6)
-        # DIV ahead of REF reads negative
-        early = [(10.0 * k - 0.2) * 1e-9 for k in range(12)]
-        self.assertAlmostEqual(loop.locked_interval(ref, early), -300.0, places=6)
-
-    def test_locked_interval_needs_ten_pairs(self):
-        ref = [(10.0 * k + 0.1) * 1e-9 for k in range(10)]
-        with self.assertRaises(loop.Failed):
-            loop.locked_interval(ref[:9], [(10.0 * k + 0.5) * 1e-9 for k in range(12)])
-        with self.assertRaises(loop.Failed):
-            loop.locked_interval(ref, [])
-
     def test_receiver_delay(self):
         source = [8.0, 18.0, 28.0, 38.0]
         received = [(t + 0.103) * 1e-9 for t in source]
@@ -235,17 +226,90 @@ class Intervals(unittest.TestCase):
             loop.receiver_delay(source, [(t - 0.1) * 1e-9 for t in source])
 
 
-class ProbePeriod(unittest.TestCase):
-    def test_mean_after_the_start(self):
-        # the fast corner's probe: a short start, then 9.9974, 9.9959 and 10.0092 ns
-        div = [2.701121e-09, 5.202246e-09, 1.519590e-08, 2.519330e-08, 3.518920e-08, 4.519836e-08]
-        self.assertAlmostEqual(loop.probe_period(div), (45.19836 - 15.19590) / 3, places=6)
-        # the last period alone would read 1.3 LSB off; the mean is within 0.1 ns of 10 ns
-        self.assertLess(abs(loop.probe_period(div) - 10.0), 0.001)
+def line(period, code, saturated=0):
+    return {"period": period, "t_ns": 10.0 * period, "code": code, "saturated": saturated, "fine": 100,
+            "integrator": 100.0, "band": 5, "lock": 0, "lol": 0, "gear": 0, "closed": 0}
+
+
+class TargetReadings(unittest.TestCase):
+    # received REF edges at 4.1, 14.1, 24.1 ns; DIV 480, 484.3 and 488.7 ps later
+    ref = [4.1e-9, 14.1e-9, 24.1e-9, 34.1e-9]
+    div = [4.58e-9, 14.5843e-9, 24.5887e-9, 34.593e-9]
+
+    def test_interval_less_the_codes_distance(self):
+        # line 1 holds no conversion; lines 2 to 4 hold those of REF edges 1 to 3
+        periods = [line(1, 255, 1), line(2, 36), line(3, 37), line(4, 37)]
+        readings = loop.target_readings(periods, self.ref, self.div, 38, 13.0, 3)
+        self.assertEqual(len(readings), 3)
+        self.assertAlmostEqual(readings[0], 480.0 + 2 * 13.0, places=3)
+        self.assertAlmostEqual(readings[1], 484.3 + 13.0, places=3)
+        self.assertAlmostEqual(readings[2], 488.7 + 13.0, places=3)
+        # a code above the target reads the interval less its steps
+        periods[1] = line(2, 40)
+        self.assertAlmostEqual(loop.target_readings(periods, self.ref, self.div, 38, 13.0, 3)[0], 480.0 - 26.0,
+                               places=3)
+
+    def test_saturated_or_missing_conversion_fails(self):
+        with self.assertRaises(loop.Failed):
+            loop.target_readings([line(1, 255, 1), line(2, 255, 1), line(3, 37), line(4, 37)],
+                                 self.ref, self.div, 38, 13.0, 3)
+        with self.assertRaises(loop.Failed):
+            loop.target_readings([line(1, 255, 1), line(2, 36), line(3, 37)], self.ref, self.div, 38, 13.0, 3)
+        with self.assertRaises(loop.Failed):
+            loop.target_readings([line(1, 255, 1), line(2, 36), line(3, 37), line(4, 37)],
+                                 self.ref, self.div[:1], 38, 13.0, 3)
+
+
+class TargetInterval(unittest.TestCase):
+    def test_mean_of_the_readings_near_the_ideal(self):
+        self.assertAlmostEqual(loop.target_interval([500.0, 510.0, 520.0], 498.0), 510.0)
+        # a code read as 0 at 550 ps reads 550 + 35 steps: left out
+        self.assertAlmostEqual(loop.target_interval([1048.0, 510.0, 520.0], 498.0), 515.0)
+
+    def test_no_reading_near_falls_back_to_the_ideal(self):
+        self.assertAlmostEqual(loop.target_interval([1048.0, 1053.0, 1058.0], 498.0), 498.0)
+        self.assertAlmostEqual(loop.target_interval([200.0], 498.0), 498.0)
+
+
+class SettledPeriod(unittest.TestCase):
+    def test_mean_from_the_settled_time(self):
+        # a long first period from the start, then 9.998 ns
+        div = [1.79e-9, 11.81e-9] + [(11.81 + 9.998 * k) * 1e-9 for k in range(1, 4)]
+        self.assertAlmostEqual(loop.settled_period(div), 9.998, places=6)
 
     def test_too_few_edges_fail(self):
         with self.assertRaises(loop.Failed):
-            loop.probe_period([2e-9, 5e-9, 15e-9, 25e-9])
+            loop.settled_period([1.79e-9, 11.8e-9, 21.8e-9, 31.8e-9])
+        with self.assertRaises(loop.Failed):
+            loop.settled_period([1e-9, 2e-9, 3e-9, 4e-9, 21e-9, 31e-9])
+
+
+class CheckStart(unittest.TestCase):
+    # the DCO run: a first edge at 2.70 ns, a short start, then 10.02 ns periods
+    dco_div = [2.70e-9, 5.20e-9] + [(5.20 + 10.02 * k) * 1e-9 for k in range(1, 6)]
+
+    def test_ref_leads_the_div_edge_of_the_close(self):
+        # the whole deck's first DIV edge 40 ps after the DCO run's; 600 ps from source to DIV
+        first = loop.check_start(2.74, self.dco_div, 10.02, 600.0)
+        # every DCO period scaled by 10 / 10.02 from 2.74 ns: the close's edge is the first that
+        # puts the first REF edge past the check's start
+        later = [2.74 + (edge * 1e9 - 2.70) * 10.0 / 10.02 for edge in self.dco_div]
+        close = next(edge for edge in later if edge - 0.6 - loop.CLOSING_EDGE * 10.0 >= loop.CHECK_START_NS)
+        self.assertAlmostEqual(first, close - 0.6 - loop.CLOSING_EDGE * 10.0, places=6)
+        self.assertGreaterEqual(first, loop.CHECK_START_NS)
+        # a longer interval moves REF earlier by as much
+        self.assertAlmostEqual(loop.check_start(2.74, self.dco_div, 10.02, 700.0) - first, -0.1, places=6)
+
+    def test_another_divider_start_fails(self):
+        # a DCO period (about 312 ps) apart: the divider started in another state
+        with self.assertRaises(loop.Failed):
+            loop.check_start(2.70 + 0.312, self.dco_div, 10.02, 600.0)
+        with self.assertRaises(loop.Failed):
+            loop.check_start(2.70 - 0.312, self.dco_div, 10.02, 600.0)
+
+    def test_short_run_fails(self):
+        with self.assertRaises(loop.Failed):
+            loop.check_start(2.70, self.dco_div[:3], 10.02, 600.0)
 
 
 if __name__ == "__main__":

@@ -19,9 +19,9 @@ with the sequencer bypassed.
   the cell's size as preset_cell_units. The run at fine 128 lasts 24 ns and gives the divider
   chain's delay (preset_delay_ns): from the DCO's crossing to DIV's rising edge, each stage from
   its input's last crossing before its output's edge.
-- TDC: both rings free-running (cal high); step = (T_slow − T_fast) / 14 from the periods of the
-  ring nodes xcore.s3 and xcore.f3. The lap limit is L = ceil(1.1 ns / 7Δ) whole laps of the slow
-  ring, 5 to 31, in binary on lim4 to lim0.
+- TDC: both rings free-running (cal high) for 12 ns; step = (T_slow − T_fast) / 14 from the
+  periods of the ring nodes xcore.s3 and xcore.f3 between their 3rd and 9th rises. The lap limit
+  is L = ceil(1.1 ns / 7Δ) whole laps of the slow ring, 5 to 31, in binary on lim4 to lim0.
 - G = T_ref·K_DCO / (f_out·Δ), target = round(500 ps / Δ).
 
 The decks run at trtol 1, as every deck with XSPICE devices does (doc/failures.md). In the runs
@@ -29,39 +29,62 @@ with the DCO on transistors the operating point holds the DCO's code inputs and 
 modulus at their preset levels (.ic): the bridges of the logic's outputs sit at 0 V there, and a
 DAC started from code 0 drifts for hundreds of nanoseconds (doc/failures.md). Every run clears
 the TDC by holding cal high for its first 1.5 ns, as the tdc bench does; the logic's wrapper
-(benches/loop_logic.sv) adds that to the logic's own cal.
+(benches/loop_logic.sv) adds that to the logic's own cal. The write that closes the loop takes
+its APB setup and enable phases on the wrapper's programming clock and completes on REF's first
+edge, so the loop has closed by the second edge, whose result is the first real conversion.
 
 ## Form of the run
-Ten REF periods of the whole transistor loop are timed at each corner (benches/loop_timing.csv):
-1560 s at tt with the static TDC, and 516 and 847 s at slow and fast with the previous one. The
-whole run (a 4-period probe and 118 periods) would take about 5 hours at tt, far past the 30
-minutes of the specification, so every corner uses the two-run form of the architecture. `make
-loop` runs the bench at tt in that form through signoff; `make loop-whole` runs the whole form at
-tt outside CI (below).
+The static TDC has about 2090 sg13_lv devices, and every Newton iteration evaluates all of them
+(about 24 ms an iteration at tt). The whole transistor deck takes about 560 iterations a
+nanosecond, set by the DCO's 3.2 GHz: 20 ns of it took 278 s at tt (2026-12-21, on a machine
+shared with four other runs), about 130 s a REF period. A deck with refrx and the TDC on
+transistors and the DCO behavioural took 55 s a REF period (2026-12-21, 07:03), so the earlier
+settling run (82 periods) alone took over an hour, and with a 4-period probe and 14 check periods
+a corner came to about two hours. The lock flag needs 64 periods in its window, so no run that
+shows it can hold the transistor TDC within CI's time. Each corner runs this form, with `make
+loop` running it at tt through signoff and `make loop-whole` the whole form outside CI (below).
 
-1. Settling run: refrx and tdc on transistors; the DCO and the divider chain behavioural
-   (benches/loop_dco_model.sv). The model's frequency at each fine code is the preset's lines
-   through the eight measured points of the band, fold included, and its DIV edges follow the DCO
-   cycles by the measured chain delay; nothing in it is set to the target. The loop closes in
-   acquisition with its integrator 0.5 LSB above the lock code of those lines (about 270 ppm) and
-   DIV 60 ps behind the target phase, so it must find the frequency as well as the phase, and
-   runs 78 periods from the close, which the lock flag's 64 periods in its window need. A larger
-   start offset does not lock within the run: the integral part removes a frequency error with a
-   time constant of α/ρ periods, 44 in acquisition and 106 in tracking. The run takes no reference
-   step; the transistors' step response is the check run's.
-2. Check run: every block on transistors. An open-loop probe of 4 periods at the settled code
-   gives the transistors' own offset from it (preset_offset_lsb, in fine LSB) and the DIV phase;
-   then 14 periods start at the corrected code in lock, in the tracking gear, with the reference
-   delayed by 100 ps from its 8th REF edge, three periods after the close. The REF source is
-   placed so that DIV follows the received REF by the settling run's locked interval
-   (settle_locked_interval_ps) plus the receiver's delay that the probe measures
-   (check_receiver_delay_ps).
+1. TDC transfer run: refrx and the TDC on transistors, the DCO and dividers behavioural
+   (benches/loop_dco_model.sv), the loop open. DIV comes about the target's interval after the
+   received REF and a third of a step later each period, and three conversions give three
+   readings, each its interval less its code's distance from the target in steps. Their mean is
+   the interval at which the transistor TDC reads the target (tdc_target_interval_ps); a reading
+   more than 150 ps from the target's code times the step is a misconversion
+   (tdc_transfer_misread), left out of the mean. The run also gives the receiver's delay with the
+   TDC's START capture as its load (check_receiver_delay_ps) and the model's DIV path from its edge
+   time to the analog net.
+2. Settling run: refrx on transistors; the DCO, dividers and TDC behavioural. The DCO model's
+   frequency at each fine code is the preset's lines through the eight measured points of the
+   band, fold included, and its DIV edges follow the DCO cycles by the measured chain delay; the
+   TDC model (benches/loop_tdc_model.sv) reads floor(interval / Δ) with the preset's Δ and lap
+   limit, both its inputs taken through the deck's bridges so that it reads the analog interval.
+   Nothing in it is set to the target. The loop closes in acquisition with its integrator 0.5 LSB
+   above the lock code of the lines (about 270 ppm) and DIV 60 ps behind the target between the
+   analog nets, so it must find the frequency as well as the phase, and runs 100 periods from the
+   close; the lock flag needs 64 periods in its window after the pull-in. The run takes seconds.
+   It shows the logic acquiring and its lock flag with blocks fitted at the corner; the transistor
+   TDC enters the transfer and check runs only. The run takes no reference step.
+3. DCO run: the DCO loaded as in the loop (the preset runs' deck), at the integer fine code nearest
+   the preset's lock code, 43 ns from its start. Its DIV period from 15 ns on gives the lock code
+   of the transistors (check_lock_code) and their offset from the preset's lines at that code
+   (preset_offset_lsb, in fine LSB); its DIV periods from the start carry the check run's DIV on.
+4. Start probe: the check run's own deck, every block on transistors, for its first 4 ns, which
+   its REF source does not reach. The check run is the same deck up to its first REF edge, so its
+   DIV's first edge comes at the same time (check_first_div_ns). The DCO run's DIV edges from its
+   first, scaled to the REF period, then give the check run's DIV edges; the DCO run's first DIV
+   edge must lie within 150 ps of the whole deck's (half a DCO period), or its divider started in
+   another state and the bench fails.
+5. Check run: every block on transistors, 12 REF edges, the first placed so that at the close DIV
+   follows the received REF by tdc_target_interval_ps. The DCO runs at the lock code from the
+   start; the loop closes on the second edge in the tracking gear, the reference is delayed by
+   100 ps from the fifth edge, three periods after the close, and the run ends 2 ns after the
+   12th edge, past its DIV edge.
 
 locked = 1 when the settling run is locked (each of its last 10 periods within 50 ps of the
 target, unsaturated, with the lock flag high and no loss of lock) and the check run counts right,
 starts in lock and passes its three magnitudes. power_mw is the check run's, all supplies (vdd
 and vcc, the 100 ohm load included), from its third REF edge to its end. Each figure's name says
-its run.
+its run; minutes_NAME is the wall time of each ngspice run and minutes_ngspice their sum.
 
 ## The check run's magnitudes
 Line n of the logic's period log holds the conversion that REF edge n − 1 started and the fine
@@ -75,7 +98,7 @@ nets (received REF and DIV at vdd/2). The check holds when all of the following 
 | code step: first stepped conversion less the last one before | the interval's step over the same two REF edges, over Δ | 2·1.5 + 1 = 4 codes: the INL of two conversions at the specification's 1.5 LSB, and their rounding |
 | interval step less −100 ps (the DIV period's wander in that period) | 0 | 3·G·Δ, three fine LSB of frequency error for one period |
 | fine correction: mean fine code over the 4 lines from two edges after the first stepped conversion, less its mean over the 4 lines before | the filter's answer (α = 0.085, ρ = 8.0e-4, the preset G) to the logged codes, sign included | 1/4 + 1/4 LSB (a first-order delta-sigma's mean over n periods is within 1/n of its input) + 2% |
-| the interval moving back over those 4 periods | G·Δ a period for each fine LSB under the lock code, the lock code taken from the DIV periods from the fourth REF edge to the correction | 35% of the prediction, or 3 ps: the lock code comes from six dithered periods, and each DIV period carries about 2 ps that its fine code does not explain (tt, 2026-12-21) |
+| the interval moving back over those 4 periods | G·Δ a period for each fine LSB under the lock code, the lock code taken from the DIV periods from the fourth REF edge to the correction | 35% of the prediction, or 3 ps: the lock code comes from the dithered periods before the correction (four since the loop closes on the second edge, six before), and each DIV period carries about 2 ps that its fine code does not explain (tt, 2026-12-21) |
 
 A dead filter with the delta-sigma dithering 194/195 fails the correction; a filter gain twice
 or half the right one fails the correction; a DCO gain (G) twice or half the preset's fails the
@@ -133,7 +156,9 @@ open-loop probe of 4 periods finds the DIV phase, then the loop closes in acquis
 code, 60 ps off the target, settles for 72 periods, takes a 250 ps reference step and runs 38 more
 periods. Its figures are those of the settling run (locked, error_tail_ps, pull_in_ns, lock_ns,
 step_peak_ps, settle_ns, preset_offset_lsb) with counts_right and power_mw, every block on
-transistors.
+transistors. It has not been run on the current blocks (static TDC, 128-unit DCO, TSPC div678):
+at about 130 s a REF period at tt its 116 periods would take about four hours on one core
+(whole_minutes_estimate prints the figure from each check run). It stays in signoff/pending.
 
 ## Voltage stress
 The loop bench prints no lv_peak_v. benches/stress.py reads a raw file of every node voltage of a
