@@ -53,10 +53,8 @@ SHIFT_GUESS_PS = 45.0         # the receiver's delay less the DCO model's DIV pa
                               # the target; the run measures both
 DCO_RUN_NS = 43.0             # the DCO alone at the check's code: DIV periods from its start
 DCO_SETTLED_NS = 15.0         # and its settled period from here on, past its first period
-START_PROBE_NS = 4.0          # the whole deck up to past DIV's first edge
+START_PROBE_NS = 14.0         # the whole deck up to past DIV's second edge
 CHECK_START_NS = 4.0          # the check run's first REF edge comes after this, past the TDC's clear
-SAME_START_PS = 150.0         # DIV's first edge in the DCO run and the whole deck: the same divider
-                              # state within half a DCO period
 COSIM_DELAY_NS = 0.1          # d_cosim's output delay: shorter ones fail after a rejected time step
 MINUTES_A_PERIOD = {"pll": 4.0, "tdc": 2.0, "settle": 0.5}   # time-out of a loop run a REF period, by kind
 FORM_VARIABLE = "FIRMLOCK_LOOP_FORM"
@@ -626,16 +624,16 @@ def settled_period(div_edges):
     return (settled[-1] - settled[0]) / (len(settled) - 1) * 1e9
 
 
-def check_start(first_div_ns, dco_div, period_ns, interval_ps):
-    """First REF source edge of the check run: DIV's first edge in the whole deck (ns), carried on
-    by the DCO run's DIV periods scaled to the REF period, gives the DIV edge that the REF edge of
-    the close meets; REF leads it by the interval (ps, DIV less the REF source). The DCO run's
-    first DIV edge must match the whole deck's, or its divider started in another state."""
-    if abs(dco_div[0] * 1e9 - first_div_ns) * 1000 > SAME_START_PS:
-        raise Failed(f"DIV's first edge at {dco_div[0] * 1e9:.4f} ns in the DCO run and {first_div_ns:.4f} ns "
-                     "in the whole deck: the divider started in another state")
+def check_start(whole_div, dco_div, period_ns, interval_ps):
+    """First REF source edge of the check run. DIV's second edge in the whole deck (s) is carried
+    on by the DCO run's DIV periods from its second edge, scaled to the REF period, to the DIV edge
+    that the REF edge of the close meets; REF leads it by the interval (ps, DIV less the REF
+    source). The first DIV edge is left out: the divider's state at the start differs between the
+    two decks, and its first count may be short."""
+    if len(whole_div) < 2 or len(dco_div) < 3:
+        raise Failed(f"{len(whole_div)} DIV edges in the whole deck's start and {len(dco_div)} in the DCO run")
     scale = PERIOD_NS / period_ns
-    later = [first_div_ns + (edge - dco_div[0]) * 1e9 * scale for edge in dco_div]
+    later = [whole_div[1] * 1e9 + (edge - dco_div[1]) * 1e9 * scale for edge in dco_div[1:]]
     close = next((edge for edge in later
                   if edge - interval_ps / 1000.0 - CLOSING_EDGE * PERIOD_NS >= CHECK_START_NS), None)
     if close is None:
@@ -666,12 +664,10 @@ def two_run_form(context, preset):
     offset_lsb = (frequency - fine_frequency(preset["points"], code)) / preset["gain_hz"]
     lock_code = code - (frequency - preset["f_target"]) / preset["gain_hz"]
     locked = dict(preset, fine=lock_code)
-    # the whole deck at the lock code up to DIV's first edge: the check run is the same deck, so
-    # its start is the same
+    # the whole deck at the lock code up to DIV's second edge: the check run is the same deck up
+    # to its first REF edge, so its start is the same
     start = run_loop(context, locked, "check_start", [START_PROBE_NS + 20.0], START_PROBE_NS, "pll", 1, count=False)
-    if not start["div"]:
-        raise Failed(f"no DIV edge in the check run's first {START_PROBE_NS} ns")
-    first = check_start(start["div"][0] * 1e9, dco_div, period_ns, transfer_ps + receiver_ps)
+    first = check_start(start["div"], dco_div, period_ns, transfer_ps + receiver_ps)
 
     # ten transistor periods started in lock, with a reference step of 100 ps
     step_line = CLOSING_EDGE + CHECK_STEP_PERIOD
@@ -683,7 +679,7 @@ def two_run_form(context, preset):
     result = {"locked": int(settling["locked"] == 1 and checked["counts_right"] == 1 and checked["in_lock"] == 1
                             and checked["magnitudes_right"] == 1),
               "power_mw": check["found"]["run_power_mw"], "preset_offset_lsb": offset_lsb,
-              "check_lock_code": lock_code, "check_first_div_ns": start["div"][0] * 1e9,
+              "check_lock_code": lock_code, "check_second_div_ns": start["div"][1] * 1e9,
               "settle_start_offset_lsb": FREQUENCY_START_LSB,
               "settle_start_ppm": (fine_frequency(preset["points"], start_fine) / preset["f_target"] - 1) * 1e6,
               "tdc_target_interval_ps": transfer_ps, "tdc_transfer_spread_ps": max(readings) - min(readings),

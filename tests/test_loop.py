@@ -285,31 +285,33 @@ class SettledPeriod(unittest.TestCase):
 
 
 class CheckStart(unittest.TestCase):
-    # the DCO run: a first edge at 2.70 ns, a short start, then 10.02 ns periods
+    # the DCO run: a first edge at 2.70 ns, a short first count, then 10.02 ns periods
     dco_div = [2.70e-9, 5.20e-9] + [(5.20 + 10.02 * k) * 1e-9 for k in range(1, 6)]
+    # the whole deck: its divider started in another state, its second edge at 5.54 ns
+    whole_div = [2.37e-9, 5.54e-9]
 
     def test_ref_leads_the_div_edge_of_the_close(self):
-        # the whole deck's first DIV edge 40 ps after the DCO run's; 600 ps from source to DIV
-        first = loop.check_start(2.74, self.dco_div, 10.02, 600.0)
-        # every DCO period scaled by 10 / 10.02 from 2.74 ns: the close's edge is the first that
-        # puts the first REF edge past the check's start
-        later = [2.74 + (edge * 1e9 - 2.70) * 10.0 / 10.02 for edge in self.dco_div]
+        first = loop.check_start(self.whole_div, self.dco_div, 10.02, 600.0)
+        # the DCO run's periods from its second edge, scaled by 10 / 10.02, from 5.54 ns: the
+        # close's edge is the first that puts the first REF edge past the check's start
+        later = [5.54 + (edge * 1e9 - 5.20) * 10.0 / 10.02 for edge in self.dco_div[1:]]
         close = next(edge for edge in later if edge - 0.6 - loop.CLOSING_EDGE * 10.0 >= loop.CHECK_START_NS)
         self.assertAlmostEqual(first, close - 0.6 - loop.CLOSING_EDGE * 10.0, places=6)
         self.assertGreaterEqual(first, loop.CHECK_START_NS)
         # a longer interval moves REF earlier by as much
-        self.assertAlmostEqual(loop.check_start(2.74, self.dco_div, 10.02, 700.0) - first, -0.1, places=6)
+        self.assertAlmostEqual(loop.check_start(self.whole_div, self.dco_div, 10.02, 700.0) - first, -0.1,
+                               places=6)
+        # the whole deck's first edge does not count
+        moved = loop.check_start([1.0e-9, 5.54e-9], self.dco_div, 10.02, 600.0)
+        self.assertAlmostEqual(moved, first, places=9)
 
-    def test_another_divider_start_fails(self):
-        # a DCO period (about 312 ps) apart: the divider started in another state
+    def test_too_few_edges_fail(self):
         with self.assertRaises(loop.Failed):
-            loop.check_start(2.70 + 0.312, self.dco_div, 10.02, 600.0)
+            loop.check_start(self.whole_div[:1], self.dco_div, 10.02, 600.0)
         with self.assertRaises(loop.Failed):
-            loop.check_start(2.70 - 0.312, self.dco_div, 10.02, 600.0)
-
-    def test_short_run_fails(self):
+            loop.check_start(self.whole_div, self.dco_div[:2], 10.02, 600.0)
         with self.assertRaises(loop.Failed):
-            loop.check_start(2.70, self.dco_div[:3], 10.02, 600.0)
+            loop.check_start(self.whole_div, self.dco_div[:3], 10.02, 600.0)
 
 
 if __name__ == "__main__":

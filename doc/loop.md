@@ -68,12 +68,13 @@ loop` running it at tt through signoff and `make loop-whole` the whole form outs
    the preset's lock code, 43 ns from its start. Its DIV period from 15 ns on gives the lock code
    of the transistors (check_lock_code) and their offset from the preset's lines at that code
    (preset_offset_lsb, in fine LSB); its DIV periods from the start carry the check run's DIV on.
-4. Start probe: the check run's own deck, every block on transistors, for its first 4 ns, which
+4. Start probe: the check run's own deck, every block on transistors, for its first 14 ns, which
    its REF source does not reach. The check run is the same deck up to its first REF edge, so its
-   DIV's first edge comes at the same time (check_first_div_ns). The DCO run's DIV edges from its
-   first, scaled to the REF period, then give the check run's DIV edges; the DCO run's first DIV
-   edge must lie within 150 ps of the whole deck's (half a DCO period), or its divider started in
-   another state and the bench fails.
+   DIV comes at the same time. The DCO run's DIV periods from its second edge, scaled to the REF
+   period, carry on from the whole deck's second DIV edge (check_second_div_ns) to the check run's
+   DIV edges. The first edge is left out: the divider's state at the start differs between the two
+   decks (at tt the first DIV edge came at 2.129 ns in the DCO run and 1.791 ns in the whole deck,
+   about one DCO period apart), and its first count may be short.
 5. Check run: every block on transistors, 12 REF edges, the first placed so that at the close DIV
    follows the received REF by tdc_target_interval_ps. The DCO runs at the lock code from the
    start; the loop closes on the second edge in the tracking gear, the reference is delayed by
