@@ -551,3 +551,32 @@ either side of the lock code now give it.
 The logic counted DCO periods from an ideal voltage-controlled source across the DCO's outputs,
 fed to a bridge. The transistor decks now write the DCO's outputs (wrdata) and the bench counts
 the rising zero crossings of their difference between DIV's rising edges.
+
+## Loop bench past CI's time with the static TDC
+In the CI run of 2026-12-21 the loop bench had not finished at tt after 80 minutes. The static
+TDC has about 2090 sg13_lv devices and each Newton iteration evaluates all of them (about 24 ms
+an iteration at tt); the settling run with refrx and the TDC on transistors took 55 s a REF
+period and needed 82 of them for the lock flag's 64, and the whole transistor deck about 130 s a
+period for a 4-period probe and 14 check periods, about two hours a corner. The settling run now
+takes the TDC behavioural as well (benches/loop_tdc_model.sv, the step measured at the corner)
+and runs in seconds; the transistor TDC's interval at the target comes from a three-conversion
+transfer run; the probe gave way to a DCO run alone and the whole deck's first 14 ns; the loop
+closes on REF's second edge, so the check run has 12 edges and ends 2 ns after the last.
+
+## Loop check start taken from the DCO run's first DIV edge
+The check run's DIV edges were predicted from the whole deck's first DIV edge and the DCO run's
+periods, with the DCO run's first edge required within half a DCO period of the whole deck's. At
+tt they came at 2.129 and 1.791 ns: the divider's state at the start is not the same in the two
+decks, and at the fast corner its first count can be short. The prediction now starts from the
+whole deck's second DIV edge (a 14 ns start probe) and the DCO run's periods from its second.
+
+## Loop TDC transfer run read code 0
+The first transfer run placed DIV 552 ps after the received REF (the receiver's delay guessed,
+the DCO model's 62 ps path to the analog net left out), and every conversion read code 0. The
+TDC raised done while its lap count was still rippling from 7 to 8: lap read 00000 at done's
+rise and 01000 11 ps later, so the capture held lap 0 and the decoder's event count fell below
+zero (typical corner, transfer deck, 2026-12-21). At the target's interval, about 500 ps, the
+same TDC read 36, 38 and 38. The transfer run now places DIV with the receiver's delay less the
+model's path (45 ps at tt), and a reading more than 150 ps off the target's code times the step
+is counted as a misconversion and left out. The race between done and the lap count is the
+TDC's; it remains open there.
