@@ -5,7 +5,7 @@ tdc: vernier ring tdc, calibration counts and a sweep from 0 to 1.1 ns, start th
 * conversion per 10 ns reference period, the stop delay changing each period and the reference
 * duty alternating 45 and 55 %; then a stop before the start, stops past the range, a late stop
 * and a missing stop. the lap limit is the logic's, ceil(1.1 ns / (7 step)), from the first run.
-.param calon=1 lim0=0 lim1=0 lim2=0 lim3=0 lim4=0
+.param calon=1 lim0=0 lim1=0 lim2=0 lim3=0 lim4=0 rxd=0.10n
 
 vdd vdd 0 {vdd}
 vddref vddref 0 {vdd}
@@ -22,28 +22,29 @@ vref refsrc 0 pwl(
 + 127.550n 0 131.950n 0 132.050n {vdd} 136.450n {vdd} 136.550n 0 141.950n 0 142.050n {vdd}
 + 147.450n {vdd} 147.550n 0 151.950n 0 152.050n {vdd} 156.450n {vdd} 156.550n 0 161.950n 0
 + 162.050n {vdd} 167.450n {vdd} 167.550n 0 171.950n 0 172.050n {vdd} 176.450n {vdd} 176.550n 0
-+ 181.950n 0 182.050n {vdd} 187.450n {vdd} 187.550n 0 191.950n 0 192.050n {vdd} 196.450n {vdd}
-+ 196.550n 0 201.950n 0 202.050n {vdd} 207.450n {vdd} 207.550n 0 211.950n 0 212.050n {vdd}
-+ 216.450n {vdd} 216.550n 0)
++ 181.950n 0 182.050n {vdd} 187.450n {vdd} 187.550n 0)
 rref refsrc ref_in 50
 xref vddref 0 ref_in ref_clk refrx
 * the logic's clock tree on ref_clk
 xrefload ref_clk 0 cparasitic C=20f
 
-* stop: a divider-like cmos edge, 60 ps, from 500 ohm
+* stop: a divider-like cmos edge, 60 ps, from 500 ohm, timed from the received start (rxd)
 vdiv divsrc 0 pwl(
-+ 0.000n 0 2.570n 0 2.630n {vdd} 6.570n {vdd} 6.630n 0 12.100n 0 12.160n {vdd} 16.100n {vdd}
-+ 16.160n 0 22.167n 0 22.227n {vdd} 26.167n {vdd} 26.227n 0 32.234n 0 32.294n {vdd} 36.234n
-+ {vdd} 36.294n 0 42.301n 0 42.361n {vdd} 46.301n {vdd} 46.361n 0 52.368n 0 52.428n {vdd}
-+ 56.368n {vdd} 56.428n 0 62.435n 0 62.495n {vdd} 66.435n {vdd} 66.495n 0 72.502n 0 72.562n
-+ {vdd} 76.502n {vdd} 76.562n 0 82.569n 0 82.629n {vdd} 86.569n {vdd} 86.629n 0 92.636n 0
-+ 92.696n {vdd} 96.636n {vdd} 96.696n 0 102.703n 0 102.763n {vdd} 106.703n {vdd} 106.763n 0
-+ 112.770n 0 112.830n {vdd} 116.770n {vdd} 116.830n 0 122.837n 0 122.897n {vdd} 126.837n {vdd}
-+ 126.897n 0 132.904n 0 132.964n {vdd} 136.904n {vdd} 136.964n 0 142.971n 0 143.031n {vdd}
-+ 146.971n {vdd} 147.031n 0 153.070n 0 153.130n {vdd} 157.070n {vdd} 157.130n 0 163.105n 0
-+ 163.165n {vdd} 167.105n {vdd} 167.165n 0 171.770n 0 171.830n {vdd} 175.770n {vdd} 175.830n 0
-+ 183.320n 0 183.380n {vdd} 187.320n {vdd} 187.380n 0 193.670n 0 193.730n {vdd} 197.670n {vdd}
-+ 197.730n 0 205.270n 0 205.330n {vdd} 209.270n {vdd} 209.330n 0)
++ {0.000n+rxd} 0 {2.470n+rxd} 0 {2.530n+rxd} {vdd} {6.470n+rxd} {vdd} {6.530n+rxd} 0
++ {12.000n+rxd} 0 {12.060n+rxd} {vdd} {16.000n+rxd} {vdd} {16.060n+rxd} 0 {22.080n+rxd} 0
++ {22.140n+rxd} {vdd} {26.080n+rxd} {vdd} {26.140n+rxd} 0 {32.160n+rxd} 0 {32.220n+rxd} {vdd}
++ {36.160n+rxd} {vdd} {36.220n+rxd} 0 {42.240n+rxd} 0 {42.300n+rxd} {vdd} {46.240n+rxd} {vdd}
++ {46.300n+rxd} 0 {52.320n+rxd} 0 {52.380n+rxd} {vdd} {56.320n+rxd} {vdd} {56.380n+rxd} 0
++ {62.400n+rxd} 0 {62.460n+rxd} {vdd} {66.400n+rxd} {vdd} {66.460n+rxd} 0 {72.480n+rxd} 0
++ {72.540n+rxd} {vdd} {76.480n+rxd} {vdd} {76.540n+rxd} 0 {82.560n+rxd} 0 {82.620n+rxd} {vdd}
++ {86.560n+rxd} {vdd} {86.620n+rxd} 0 {92.640n+rxd} 0 {92.700n+rxd} {vdd} {96.640n+rxd} {vdd}
++ {96.700n+rxd} 0 {102.720n+rxd} 0 {102.780n+rxd} {vdd} {106.720n+rxd} {vdd} {106.780n+rxd} 0
++ {112.800n+rxd} 0 {112.860n+rxd} {vdd} {116.800n+rxd} {vdd} {116.860n+rxd} 0 {122.880n+rxd} 0
++ {122.940n+rxd} {vdd} {126.880n+rxd} {vdd} {126.940n+rxd} 0 {132.970n+rxd} 0 {133.030n+rxd}
++ {vdd} {136.970n+rxd} {vdd} {137.030n+rxd} 0 {141.670n+rxd} 0 {141.730n+rxd} {vdd}
++ {145.670n+rxd} {vdd} {145.730n+rxd} 0 {153.010n+rxd} 0 {153.070n+rxd} {vdd} {157.010n+rxd}
++ {vdd} {157.070n+rxd} 0 {163.220n+rxd} 0 {163.280n+rxd} {vdd} {167.220n+rxd} {vdd}
++ {167.280n+rxd} 0 {175.170n+rxd} 0 {175.230n+rxd} {vdd} {179.170n+rxd} {vdd} {179.230n+rxd} 0)
 rdiv divsrc stop 500
 
 * lap limit, calibration and count window from the logic, 2 kohm outputs; cal also clears
@@ -138,6 +139,12 @@ let cs = 1*(v(cs0) gt 0.6) + 2*(v(cs1) gt 0.6) + 4*(v(cs2) gt 0.6) + 8*(v(cs3) g
 let cf = 1*(v(cf0) gt 0.6) + 2*(v(cf1) gt 0.6) + 4*(v(cf2) gt 0.6) + 8*(v(cf3) gt 0.6) + 16*(v(cf4) gt 0.6) + 32*(v(cf5) gt 0.6) + 64*(v(cf6) gt 0.6) + 128*(v(cf7) gt 0.6) + 256*(v(cf8) gt 0.6) + 512*(v(cf9) gt 0.6) + 1024*(v(cf10) gt 0.6) + 2048*(v(cf11) gt 0.6) + 4096*(v(cf12) gt 0.6)
 let count_s = cs[length(cs)-1]
 let count_f = cf[length(cf)-1]
+* the receiver's delay, so that each stop lands at its interval after the received start
+meas tran t_rx when v(ref_clk)=0.6 rise=1
+let rx_delay = t_rx - 2.000e-9
+let rx_delay_ps = rx_delay*1e12
+echo "tdc_rx_delay_ps = $&rx_delay_ps"
+alterparam rxd = $&rx_delay
 meas tran done_max max v(done) from=2n to=14.5n
 * lap limit of the logic: ceil(1.1 ns / (7 step))
 let lim_count = ceil(1.1e-9/(7*(t_slow-t_fast)/14))
@@ -165,10 +172,10 @@ if bits % 2 = 1
 end
 reset
 * the sweep
-tran 100p 222.0n 0 100p uic
+tran 100p 192.0n 0 100p uic
 write stress.raw
 shell python3 $ROOT/benches/stress.py add
-meas tran i_tdc avg i(vdd) from=2n to=222.0n
+meas tran i_tdc avg i(vdd) from=2n to=192.0n
 let supply = v(vdd)
 let tdc_power_mw = -i_tdc*supply[0]*1e3
 echo "tdc_power_mw = $&tdc_power_mw"

@@ -5,21 +5,20 @@ import pathlib
 PERIOD = 10e-9
 FIRST = 2e-9
 EDGE_REF, EDGE_DIV = 100e-12, 60e-12
-RECEIVER = 0.1e-9
+RECEIVER = 0.1e-9     # until the calibration run has measured the receiver
 WINDOW_PERIODS = 1
 CAL_END = 14.5e-9
 
 # stop after the received start: the fine sweep, then a stop before the start, stops past the
 # range, a late stop and a missing one (None)
-SWEEP = [0.03e-9 + 0.067e-9 * k for k in range(16)]
-SWEEP[min(range(16), key=lambda k: abs(SWEEP[k] - 1e-9))] = 1e-9
-SPECIAL = [-0.3e-9, 1.25e-9, 1.6e-9, 3.2e-9, None]
+SWEEP = [0.03e-9 + 0.08e-9 * k for k in range(12)] + [1e-9]
+SPECIAL = [-0.3e-9, 1.04e-9, 1.25e-9, 3.2e-9, None]
 OUTPUTS = ([f"arb{i}" for i in range(14)] + [f"lap{i}" for i in range(5)] + ["done", "sat_hi", "sat_lo"]
            + [f"cs{i}" for i in range(13)] + [f"cf{i}" for i in range(13)])
 
 
-def pwl(points):
-    text = " ".join(f"{t * 1e9:.3f}n {v}" for t, v in points)
+def pwl(points, shift=""):
+    text = " ".join(f"{{{t * 1e9:.3f}n{shift}}} {v}" if shift else f"{t * 1e9:.3f}n {v}" for t, v in points)
     words, lines, line = text.split(), [], "+"
     for word in words:
         if len(line) + len(word) > 95:
@@ -40,7 +39,7 @@ def sources():
         if k == 0:
             interval = 0.5e-9
         if interval is not None:
-            ts = t0 + RECEIVER + interval
+            ts = t0 + interval
             div += [(ts - EDGE_DIV / 2, "0"), (ts + EDGE_DIV / 2, "{vdd}"),
                     (ts + 4e-9 - EDGE_DIV / 2, "{vdd}"), (ts + 4e-9 + EDGE_DIV / 2, "0")]
     return ref, div, FIRST + PERIOD * len(intervals)
@@ -48,7 +47,7 @@ def sources():
 
 def main():
     ref, div, end = sources()
-    deck = TEMPLATE.format(ref=pwl(ref), div=pwl(div), end=end * 1e9, cal_end=CAL_END * 1e9,
+    deck = TEMPLATE.format(ref=pwl(ref), div=pwl(div, "+rxd"), first=FIRST * 1e9, rxd0=RECEIVER * 1e9, end=end * 1e9, cal_end=CAL_END * 1e9,
                            win_on=(FIRST + 0.3e-9) * 1e9, win_off=(FIRST + 0.3e-9 + WINDOW_PERIODS * PERIOD) * 1e9,
                            window=WINDOW_PERIODS * PERIOD * 1e9, count_at=(CAL_END - 0.5e-9) * 1e9,
                            win_on_e=(FIRST + 0.36e-9) * 1e9, win_off_e=(FIRST + 0.36e-9 + WINDOW_PERIODS * PERIOD) * 1e9,
@@ -68,7 +67,7 @@ TEMPLATE = """tdc: vernier ring tdc, calibration counts and a sweep from 0 to 1.
 * conversion per 10 ns reference period, the stop delay changing each period and the reference
 * duty alternating 45 and 55 %; then a stop before the start, stops past the range, a late stop
 * and a missing stop. the lap limit is the logic's, ceil(1.1 ns / (7 step)), from the first run.
-.param calon=1 lim0=0 lim1=0 lim2=0 lim3=0 lim4=0
+.param calon=1 lim0=0 lim1=0 lim2=0 lim3=0 lim4=0 rxd={rxd0:.2f}n
 
 vdd vdd 0 {{vdd}}
 vddref vddref 0 {{vdd}}
@@ -81,7 +80,7 @@ xref vddref 0 ref_in ref_clk refrx
 * the logic's clock tree on ref_clk
 xrefload ref_clk 0 cparasitic C=20f
 
-* stop: a divider-like cmos edge, 60 ps, from 500 ohm
+* stop: a divider-like cmos edge, 60 ps, from 500 ohm, timed from the received start (rxd)
 vdiv divsrc 0 pwl(
 {div})
 rdiv divsrc stop 500
@@ -131,6 +130,12 @@ let cs = {cs}
 let cf = {cf}
 let count_s = cs[length(cs)-1]
 let count_f = cf[length(cf)-1]
+* the receiver's delay, so that each stop lands at its interval after the received start
+meas tran t_rx when v(ref_clk)=0.6 rise=1
+let rx_delay = t_rx - {first:.3f}e-9
+let rx_delay_ps = rx_delay*1e12
+echo "tdc_rx_delay_ps = $&rx_delay_ps"
+alterparam rxd = $&rx_delay
 meas tran done_max max v(done) from=2n to={cal_end:.1f}n
 * lap limit of the logic: ceil(1.1 ns / (7 step))
 let lim_count = ceil(1.1e-9/(7*(t_slow-t_fast)/14))

@@ -22,6 +22,17 @@ xmnb m1 b m2 vss sg13_lv_nmos w={wn} l=0.13u
 xmnc m2 c vss vss sg13_lv_nmos w={wn} l=0.13u
 .ends tdc_nand3
 
+.subckt tdc_nand4 a b c d y vdd vss
+xmpa y a vdd vdd sg13_lv_pmos w=0.8u l=0.13u
+xmpb y b vdd vdd sg13_lv_pmos w=0.8u l=0.13u
+xmpc y c vdd vdd sg13_lv_pmos w=0.8u l=0.13u
+xmpd y d vdd vdd sg13_lv_pmos w=0.8u l=0.13u
+xmna y a m1 vss sg13_lv_nmos w=1.2u l=0.13u
+xmnb m1 b m2 vss sg13_lv_nmos w=1.2u l=0.13u
+xmnc m2 c m3 vss sg13_lv_nmos w=1.2u l=0.13u
+xmnd m3 d vss vss sg13_lv_nmos w=1.2u l=0.13u
+.ends tdc_nand4
+
 .subckt tdc_nor2 a b y vdd vss wn=0.3u wp=0.8u
 xmpa m a vdd vdd sg13_lv_pmos w={wp} l=0.13u
 xmpb y b m vdd sg13_lv_pmos w={wp} l=0.13u
@@ -29,13 +40,13 @@ xmna y a vss vss sg13_lv_nmos w={wn} l=0.13u
 xmnb y b vss vss sg13_lv_nmos w={wn} l=0.13u
 .ends tdc_nor2
 
-.subckt tdc_nor3 a b c y vdd vss
-xmpa m1 a vdd vdd sg13_lv_pmos w=1.2u l=0.13u
-xmpb m2 b m1 vdd sg13_lv_pmos w=1.2u l=0.13u
-xmpc y c m2 vdd sg13_lv_pmos w=1.2u l=0.13u
-xmna y a vss vss sg13_lv_nmos w=0.3u l=0.13u
-xmnb y b vss vss sg13_lv_nmos w=0.3u l=0.13u
-xmnc y c vss vss sg13_lv_nmos w=0.3u l=0.13u
+.subckt tdc_nor3 a b c y vdd vss wn=0.3u wp=1.2u
+xmpa m1 a vdd vdd sg13_lv_pmos w={wp} l=0.13u
+xmpb m2 b m1 vdd sg13_lv_pmos w={wp} l=0.13u
+xmpc y c m2 vdd sg13_lv_pmos w={wp} l=0.13u
+xmna y a vss vss sg13_lv_nmos w={wn} l=0.13u
+xmnb y b vss vss sg13_lv_nmos w={wn} l=0.13u
+xmnc y c vss vss sg13_lv_nmos w={wn} l=0.13u
 .ends tdc_nor3
 
 * y = not (a b + c d)
@@ -109,7 +120,7 @@ xfb f rb fb vdd vss tdc_nand2 wn={wn} wp={wp}
 
 * 13-bit ripple counter of ring periods, counting while en is high, cleared while rb is low
 .subckt tdc_count13 c en rb q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 vdd vss
-xr rb r vdd vss tdc_inv
+
 xg c en r k vdd vss tdc_gate
 xt0 k rb q0 b0 vdd vss tdc_tff
 xt1 b0 rb q1 b1 vdd vss tdc_tff
@@ -125,28 +136,6 @@ xt10 b9 rb q10 b10 vdd vss tdc_tff
 xt11 b10 rb q11 b11 vdd vss tdc_tff
 xt12 b11 rb q12 b12 vdd vss tdc_tff
 .ends tdc_count13
-
-* six-bit johnson counter of latches, each clocked at its own ring event (three a period), so
-* one bit changes at each tick and an equality with the other ring's counter has no glitch;
-* bits 0 and 3 open on k0, 1 and 4 on k1, 2 and 5 on k2; rb clears, or in the fast ring's
-* counter sets bit 0
-.subckt tdc_johnson k0 k1 k2 r rb j0 j1 j2 j3 j4 j5 n0 n1 n2 n3 n4 n5 vdd vss
-xb0 n5 k0 r j0 n0 vdd vss tdc_latch
-xb1 j0 k1 r j1 n1 vdd vss tdc_latch
-xb2 j1 k2 r j2 n2 vdd vss tdc_latch
-xb3 j2 k0 r j3 n3 vdd vss tdc_latch
-xb4 j3 k1 r j4 n4 vdd vss tdc_latch
-xb5 j4 k2 r j5 n5 vdd vss tdc_latch
-.ends tdc_johnson
-
-.subckt tdc_johnson1 k0 k1 k2 r rb j0 j1 j2 j3 j4 j5 n0 n1 n2 n3 n4 n5 vdd vss
-xb0 n5 k0 rb j0 n0 vdd vss tdc_latchs
-xb1 j0 k1 r j1 n1 vdd vss tdc_latch
-xb2 j1 k2 r j2 n2 vdd vss tdc_latch
-xb3 j2 k0 r j3 n3 vdd vss tdc_latch
-xb4 j3 k1 r j4 n4 vdd vss tdc_latch
-xb5 j4 k2 r j5 n5 vdd vss tdc_latch
-.ends tdc_johnson1
 
 .subckt tdc vdd vss start stop lim0 lim1 lim2 lim3 lim4 cal win
 + arb0 arb1 arb2 arb3 arb4 arb5 arb6 arb7 arb8 arb9 arb10 arb11 arb12 arb13
@@ -169,10 +158,10 @@ xil3p lb3 lp3 vdd vss tdc_inv
 xil4p lb4 lp4 vdd vss tdc_inv
 
 * matched edge captures, set by the first edge and held until the reset whatever the duty of
-* start and stop; a stop is refused once the slow johnson count reaches 11 (late)
+* start and stop
 xcsd s vdd sdin vdd vss tdc_nor2
 xcs sdin start rb sq sqb vdd vss tdc_dff
-xcpd p lateb pd0 vdd vss tdc_nor2
+xcpd p vdd pd0 vdd vss tdc_nor2
 xcp pd0 stop rb pq pqb vdd vss tdc_dff
 * each capture drives about ten gates
 xcsb1 sq sn vdd vss tdc_inv wn=0.6u wp=1.2u
@@ -190,67 +179,106 @@ xsst srn calb sst vdd vss tdc_nand2 wn=1.6u wp=1.6u
 xfrn pd d1 frn vdd vss tdc_nand2 wn=0.8u wp=0.8u
 xfst frn calb fst vdd vss tdc_nand2 wn=1.6u wp=1.6u
 
-xcore vdd vss sst fst g rb arb0 arb1 arb2 arb3 arb4 arb5 arb6 arb7 arb8 arb9 arb10 arb11 arb12 arb13
+xcore vdd vss sst fst g rb h0 h1 h2 h3 h4 h5 h6 h7 h8 h9 h10 h11 h12 h13
 + sc0 sc1 sc2 sc3 sc4 sc5 sc6 fc0 fc1 fc2 fc3 fc4 fc5 fc6 tdc_core
 
-* window: johnson counters tick at slow events 0, 5, 9 and fast events 10, 1, 5 (mod 14), the
-* fast one from one (its tick at -4 is before the stop). the window opens when a fast tick makes
-* the counts equal, with the fast ring then 4 to 9 events behind (4 to 7 once the equality is
-* long enough to be seen); g is up about eight events later, 2 to 5 behind, where every arbiter
-* compares the right pair of edges
-xks0n sc0 s ks0n vdd vss tdc_nand2 wn=0.6u wp=0.6u
-xks0 ks0n ks0 vdd vss tdc_inv wn=0.6u wp=1.2u
-xks1 sc5 sn ks1 vdd vss tdc_nor2 wn=0.4u wp=1.6u
-xks2 sc2 sn ks2 vdd vss tdc_nor2 wn=0.4u wp=1.6u
-xjs ks0 ks1 ks2 r rb js0 js1 js2 js3 js4 js5 ns0 ns1 ns2 ns3 ns4 ns5 vdd vss tdc_johnson
-xkf0n fc3 p kf0n vdd vss tdc_nand2 wn=0.6u wp=0.6u
-xkf0 kf0n kf0 vdd vss tdc_inv wn=0.6u wp=1.2u
-xkf1 fc1 pn kf1 vdd vss tdc_nor2 wn=0.4u wp=1.6u
-xkf2 fc5 pn kf2 vdd vss tdc_nor2 wn=0.4u wp=1.6u
-xjf kf0 kf1 kf2 r rb jf0 jf1 jf2 jf3 jf4 jf5 nf0 nf1 nf2 nf3 nf4 nf5 vdd vss tdc_johnson1
-xe0 js0 nf0 ns0 jf0 e0 vdd vss tdc_aoi22
-xe1 js1 nf1 ns1 jf1 e1 vdd vss tdc_aoi22
-xe2 js2 nf2 ns2 jf2 e2 vdd vss tdc_aoi22
-xe3 js3 nf3 ns3 jf3 e3 vdd vss tdc_aoi22
-xe4 js4 nf4 ns4 jf4 e4 vdd vss tdc_aoi22
-xe5 js5 nf5 ns5 jf5 e5 vdd vss tdc_aoi22
-xea e0 e1 e2 eqa vdd vss tdc_nand3 wn=1.0u wp=0.8u
-xeb e3 e4 e5 eqb vdd vss tdc_nand3 wn=1.0u wp=0.8u
-xeq eqa eqb eq vdd vss tdc_nor2 wn=0.6u wp=2.4u
-* equal counts last from a fast tick to the next slow tick; the rise opens the window, and a
-* rise before the stop is not taken. the slow count's first tick meets the fast count's preset
-* one, which no fast tick made: that equality can come after a stop up to eleven events behind,
-* so the rise is taken only once the fast ring has ticked (jf1)
-xeqgn eq jf1 eqgn vdd vss tdc_nand2
-xeqg eqgn eqg vdd vss tdc_inv
-xgs1 pn eqg rb gs1 gs1b vdd vss tdc_dff
-* a stop that comes before sd (the fast ring then under six events behind) opens the window at
-* once; the stop capture samples sd
+* the hit latches drive the hit tree; the pins, 6 fF each, go through buffers
+xab0 h0 hn0 vdd vss tdc_inv
+xa0 hn0 arb0 vdd vss tdc_inv wn=0.6u wp=1.2u
+xab1 h1 hn1 vdd vss tdc_inv
+xa1 hn1 arb1 vdd vss tdc_inv wn=0.6u wp=1.2u
+xab2 h2 hn2 vdd vss tdc_inv
+xa2 hn2 arb2 vdd vss tdc_inv wn=0.6u wp=1.2u
+xab3 h3 hn3 vdd vss tdc_inv
+xa3 hn3 arb3 vdd vss tdc_inv wn=0.6u wp=1.2u
+xab4 h4 hn4 vdd vss tdc_inv
+xa4 hn4 arb4 vdd vss tdc_inv wn=0.6u wp=1.2u
+xab5 h5 hn5 vdd vss tdc_inv
+xa5 hn5 arb5 vdd vss tdc_inv wn=0.6u wp=1.2u
+xab6 h6 hn6 vdd vss tdc_inv
+xa6 hn6 arb6 vdd vss tdc_inv wn=0.6u wp=1.2u
+xab7 h7 hn7 vdd vss tdc_inv
+xa7 hn7 arb7 vdd vss tdc_inv wn=0.6u wp=1.2u
+xab8 h8 hn8 vdd vss tdc_inv
+xa8 hn8 arb8 vdd vss tdc_inv wn=0.6u wp=1.2u
+xab9 h9 hn9 vdd vss tdc_inv
+xa9 hn9 arb9 vdd vss tdc_inv wn=0.6u wp=1.2u
+xab10 h10 hn10 vdd vss tdc_inv
+xa10 hn10 arb10 vdd vss tdc_inv wn=0.6u wp=1.2u
+xab11 h11 hn11 vdd vss tdc_inv
+xa11 hn11 arb11 vdd vss tdc_inv wn=0.6u wp=1.2u
+xab12 h12 hn12 vdd vss tdc_inv
+xa12 hn12 arb12 vdd vss tdc_inv wn=0.6u wp=1.2u
+xab13 h13 hn13 vdd vss tdc_inv
+xa13 hn13 arb13 vdd vss tdc_inv wn=0.6u wp=1.2u
+
+* window: an arbiter may compare only while the fast ring is 0 to 7 events behind. two 4-bit
+* johnson counters count ring periods, the slow one at event 4 (sc4 rises), the fast one at
+* event 0 (fc0 rises) just after it is sampled; sampled there, their counts agree while the
+* fast ring is about -3 to 10 events behind (the count, its flip-flop and the comparator take
+* about 9 slow events). at each fast lap tick (both edges of fc0, two gates late) a flip-flop
+* samples sc0, in phase while the fast ring is 0 to 7 events behind modulo a period, and one
+* takes the equality; both high set the window
+* clock buffers: each drives two to four flip-flop clocks, 9 to 18 fF
+xks1 sc4 ks1 vdd vss tdc_inv wn=0.6u wp=1.2u
+xks ks1 ks vdd vss tdc_inv wn=1.2u wp=2.4u
+xkd1 fc0 kd1 vdd vss tdc_inv wn=1.0u wp=2.0u
+xkd kd1 kd vdd vss tdc_inv wn=1.0u wp=2.0u
+xkd7 kd kd7 vdd vss tdc_inv wn=0.6u wp=1.2u
+xkf kd1 kf vdd vss tdc_inv wn=1.2u wp=2.4u
+xjs0 js3 ks rb js0 jsb0 vdd vss tdc_dff
+xjs1 jsb0 ks rb js1 jsb1 vdd vss tdc_dff
+xjs2 jsb1 ks rb js2 jsb2 vdd vss tdc_dff
+xjs3 jsb2 ks rb js3 jsb3 vdd vss tdc_dff
+xjf0 jf3 kf rb jf0 jfb0 vdd vss tdc_dff
+xjf1 jfb0 kf rb jf1 jfb1 vdd vss tdc_dff
+xjf2 jfb1 kf rb jf2 jfb2 vdd vss tdc_dff
+xjf3 jfb2 kf rb jf3 jfb3 vdd vss tdc_dff
+* neq: the counts differ
+xe0 js0 jf0 jsb0 jfb0 x0 vdd vss tdc_aoi22
+xe1 js1 jf1 jsb1 jfb1 x1 vdd vss tdc_aoi22
+xe2 js2 jf2 jsb2 jfb2 x2 vdd vss tdc_aoi22
+xe3 js3 jf3 jsb3 jfb3 x3 vdd vss tdc_aoi22
+xea x0 x1 xa vdd vss tdc_nor2
+xeb x2 x3 xb vdd vss tdc_nor2
+xeq xa xb neq vdd vss tdc_nand2
+* sc0's sampled copies pass one gate more than their clocks, which puts the window's opening
+* 2 to 5 events behind at every corner
+xsc01 sc0 sc01 vdd vss tdc_inv
+xsc02 sc01 sc02 vdd vss tdc_inv
+xsc0b sc02 sc0b vdd vss tdc_inv
+xsc0d sc0b sc0d vdd vss tdc_inv
+* at kd: counts equal and sc0 high; at kd7: equal at kd and sc0 low
+xse neq kd rb eqs eqsb vdd vss tdc_dff
+xsl0 sc0b kd rb ld0 ld0b vdd vss tdc_dff
+xse7 eqsb kd7 rb eq7 eq7b vdd vss tdc_dff
+xsl7 sc0d kd7 rb ld7 ld7b vdd vss tdc_dff
+xw0 eqs ld0 w0n vdd vss tdc_nand2 wn=0.8u wp=0.8u
+xw7 eq7 ld7 w7n vdd vss tdc_nand2 wn=0.8u wp=0.8u
+* a stop that comes before sd (the fast ring then under about four events behind) opens the
+* window at once; the stop capture samples sd
 xsd1 s sd1 vdd vss tdc_inv wn=0.15u wp=0.15u l=0.35u
 xsd2 sd1 sd vdd vss tdc_inv
 xgs0 sd p rb gs0 gs0b vdd vss tdc_dff
-xgo gs1b gs0b gsi vdd vss tdc_nand2 wn=0.8u wp=0.8u
-xgi gsi gsn vdd vss tdc_inv wn=0.6u wp=1.2u
-* sticky window flag
-xgf gsn rb gq gqb vdd vss tdc_flag wn=0.8u wp=0.8u
-* the window closes at the first hit or a flag; g drives fourteen mutex inputs
-xgk gq blockb satb gxn vdd vss tdc_nand3 wn=1.2u wp=0.8u
-xgb gxn g vdd vss tdc_inv wn=1.5u wp=3.0u
-* late: slow johnson state 000001, eleven ticks
-xlt js5 ns4 ltsn vdd vss tdc_nand2
-xlf ltsn rb late lateb vdd vss tdc_flag
+* sticky window flag, set by any of the three
+xgf w0n w7n gs0b gqb gq vdd vss tdc_nand4
+xgfb gq rb gqb vdd vss tdc_nand2
+* the window closes at the first hit or a flag; g drives fourteen mutex inputs, about 40 fF
+xgk gq blockb satb gxn vdd vss tdc_nand3 wn=2.0u wp=1.6u
+xgb gxn g vdd vss tdc_inv wn=3.0u wp=6.0u
 
 * lap count in whole slow laps, ticked at position 5 (sc5 falls at events 5, 19, ... and rises
 * at 12, 26, ...) and frozen after the first hit: ug holds sc5 from then on, so lap0 = not ug
 * and the count of its rising edges (lap4..lap1, synchronous) always move together
-xh1 arb0 arb1 arb2 hb1 vdd vss tdc_nor3
-xh2 arb3 arb4 arb5 hb2 vdd vss tdc_nor3
-xh3 arb6 arb7 arb8 hb3 vdd vss tdc_nor3
-xh4 arb9 arb10 arb11 hb4 vdd vss tdc_nor3
-xh5 arb12 arb13 hb5 vdd vss tdc_nor2
-xh6 hb1 hb2 hb3 hx1 vdd vss tdc_nand3 wn=0.8u wp=0.8u
-xh7 hb4 hb5 hx2 vdd vss tdc_nand2 wn=0.8u wp=0.8u
-xbk hx1 hx2 blockb vdd vss tdc_nor2 wn=0.6u wp=1.6u
+* the hit tree: fast both ways, for a short run of hits and a short self-reset
+xh1 h0 h1 h2 hb1 vdd vss tdc_nor3 wn=0.4u wp=2.4u
+xh2 h3 h4 h5 hb2 vdd vss tdc_nor3 wn=0.4u wp=2.4u
+xh3 h6 h7 h8 hb3 vdd vss tdc_nor3 wn=0.4u wp=2.4u
+xh4 h9 h10 h11 hb4 vdd vss tdc_nor3 wn=0.4u wp=2.4u
+xh5 h12 h13 hb5 vdd vss tdc_nor2 wn=0.4u wp=1.6u
+xh6 hb1 hb2 hb3 hx1 vdd vss tdc_nand3 wn=1.6u wp=0.8u
+xh7 hb4 hb5 hx2 vdd vss tdc_nand2 wn=1.2u wp=0.8u
+xbk hx1 hx2 blockb vdd vss tdc_nor2 wn=0.8u wp=3.2u
 xbi blockb block vdd vss tdc_inv
 * the count freezes about six events after g has closed: a slow edge whose fast edge came before
 * g closed still hits, up to four events later, so every tick up to the last hit is in the count
@@ -261,66 +289,99 @@ xbd3 bd2a bd3 vdd vss tdc_inv wn=0.15u wp=0.3u l=0.35u
 xbd4 bd3 bd2 vdd vss tdc_inv
 xenn s bd2 lenn vdd vss tdc_nand2
 xen lenn len vdd vss tdc_inv wn=0.6u wp=1.2u
-xug sc5 len rb ug lap0 vdd vss tdc_latchs
+xug sc5 len rb ug ugb vdd vss tdc_latchs
 xlkb ug lkb vdd vss tdc_inv wn=0.6u wp=1.2u
 xlk lkb lk vdd vss tdc_inv wn=1.2u wp=2.4u
-xl1 lap1 lk rb lap1 lb1q vdd vss tdc_dff
-xt2 lap2 lb1q lb2q lap1 t2 vdd vss tdc_aoi22
-xl2 t2 lk rb lap2 lb2q vdd vss tdc_dff
-xu3n lap1 lap2 u3n vdd vss tdc_nand2
+xl1 q1 lk rb q1 qb1 vdd vss tdc_dff
+xt2 q2 qb1 qb2 q1 t2 vdd vss tdc_aoi22
+xl2 t2 lk rb q2 qb2 vdd vss tdc_dff
+xu3n q1 q2 u3n vdd vss tdc_nand2
 xu3 u3n u3 vdd vss tdc_inv
-xt3 lap3 u3n lb3q u3 t3 vdd vss tdc_aoi22
-xl3 t3 lk rb lap3 lb3q vdd vss tdc_dff
-xu4n lap1 lap2 lap3 u4n vdd vss tdc_nand3
+xt3 q3 u3n qb3 u3 t3 vdd vss tdc_aoi22
+xl3 t3 lk rb q3 qb3 vdd vss tdc_dff
+xu4n q1 q2 q3 u4n vdd vss tdc_nand3
 xu4 u4n u4 vdd vss tdc_inv
-xt4 lap4 u4n lb4q u4 t4 vdd vss tdc_aoi22
-xl4 t4 lk rb lap4 lb4q vdd vss tdc_dff
-xlapn0 lap0 lapn0 vdd vss tdc_inv
+xt4 q4 u4n qb4 u4 t4 vdd vss tdc_aoi22
+xl4 t4 lk rb q4 qb4 vdd vss tdc_dff
+* the parity bit passes as many gates as the flip-flops' clock and output, so every bit of the
+* count changes within about a gate of the others
+xq01 ug q01 vdd vss tdc_inv
+xq02 q01 q02 vdd vss tdc_inv
+xq03 q02 q03 vdd vss tdc_inv
+xq04 q03 qb0 vdd vss tdc_inv
+xq0 qb0 q0 vdd vss tdc_inv
+* pins through buffers, 6 fF each
+xlp0 qb0 lap0 vdd vss tdc_inv wn=0.6u wp=1.2u
+xlp1 qb1 lap1 vdd vss tdc_inv wn=0.6u wp=1.2u
+xlp2 qb2 lap2 vdd vss tdc_inv wn=0.6u wp=1.2u
+xlp3 qb3 lap3 vdd vss tdc_inv wn=0.6u wp=1.2u
+xlp4 qb4 lap4 vdd vss tdc_inv wn=0.6u wp=1.2u
 
-* cutoff: the lap count equal to lim sets sat_hi. the count moves at each sc5 edge and settles
-* within about four events, so it is compared five events after each edge (both edges of sc3)
-xc0 lap0 lb0 lapn0 lp0 c0 vdd vss tdc_aoi22
-xc1 lap1 lb1 lb1q lp1 c1 vdd vss tdc_aoi22
-xc2 lap2 lb2 lb2q lp2 c2 vdd vss tdc_aoi22
-xc3 lap3 lb3 lb3q lp3 c3 vdd vss tdc_aoi22
-xc4 lap4 lb4 lb4q lp4 c4 vdd vss tdc_aoi22
+* cutoff: the lap count equal to lim sets sat_hi. the count and its match settle about nine
+* gates after each edge of ug and hold until nine gates after the next, so the match is sampled
+* nine gates after it (lk and six inverters), mid-way at every corner
+xc0 q0 lb0 qb0 lp0 c0 vdd vss tdc_aoi22
+xc1 q1 lb1 qb1 lp1 c1 vdd vss tdc_aoi22
+xc2 q2 lb2 qb2 lp2 c2 vdd vss tdc_aoi22
+xc3 q3 lb3 qb3 lp3 c3 vdd vss tdc_aoi22
+xc4 q4 lb4 qb4 lp4 c4 vdd vss tdc_aoi22
 xca c0 c1 c2 cla vdd vss tdc_nand3
 xcb c3 c4 clb vdd vss tdc_nand2
 xcl cla clb cl vdd vss tdc_nor2
 xcln cl cln vdd vss tdc_inv
-xcs3 sc3 sc3b vdd vss tdc_inv
-xch1 cln sc3 rb ch1 ch1b vdd vss tdc_dff
-xch2 cln sc3b rb ch2 ch2b vdd vss tdc_dff
+xcd1 lk cd1 vdd vss tdc_inv
+xcd2 cd1 cd2 vdd vss tdc_inv
+xcd3 cd2 cd3 vdd vss tdc_inv
+xcd4 cd3 cd4 vdd vss tdc_inv
+xcd5 cd4 cd5 vdd vss tdc_inv
+xcd6 cd5 cdr vdd vss tdc_inv
+xcdf cdr cdf vdd vss tdc_inv
+xch1 cln cdr rb ch1 ch1b vdd vss tdc_dff
+xch2 cln cdf rb ch2 ch2b vdd vss tdc_dff
 xchs ch1b ch2b hisn vdd vss tdc_nand2
 xhin hisn hisi vdd vss tdc_inv
-xhi hisi rb sat_hi hib vdd vss tdc_flag
+xhi hisi rb sat_hi hib vdd vss tdc_flag wn=0.8u wp=0.8u
 
 * stop before start
 xlo pd sn losn vdd vss tdc_nand2
 xlof losn rb sat_lo lob vdd vss tdc_flag
 xlos lob sn los vdd vss tdc_nor2
 
-* kill: a hit at position 0 (the lap count is frozen), the cutoff, or a stop before start
+* kill: any hit, the cutoff, or a stop before start once the start is in
 xsat sat_hi los satb vdd vss tdc_nor2
-xkn block sat_hi los killb vdd vss tdc_nor3
+xkn block sat_hi los killb vdd vss tdc_nor3 wn=0.4u wp=2.4u
 xk killb kill vdd vss tdc_inv wn=0.6u wp=1.2u
 * done about 300 ps after the kill, when the hit latches and the lap count have settled; low
 * in calibration
-xd1 kill d1 vdd vss tdc_inv wn=0.15u wp=0.15u l=0.35u
-xd2 d1 d2 vdd vss tdc_inv wn=0.15u wp=0.15u l=0.35u
-xd3 d2 d3 vdd vss tdc_inv wn=0.15u wp=0.15u l=0.35u
-xdone d3 calp done vdd vss tdc_nor2 wn=0.6u wp=1.6u
+xd1 kill d1 vdd vss tdc_inv wn=0.15u wp=0.3u l=0.18u
+xd2 d1 d2 vdd vss tdc_inv wn=0.15u wp=0.3u l=0.18u
+xd3 d2 d3 vdd vss tdc_inv wn=0.15u wp=0.3u l=0.18u
+* after a hit, done also waits for the frozen lap count: len low and six gates more
+xlw1 len lw1 vdd vss tdc_inv
+xlw2 lw1 lw2 vdd vss tdc_inv
+xlw3 lw2 lw3 vdd vss tdc_inv
+xlw4 lw3 lw4 vdd vss tdc_inv
+xlw5 lw4 lw5 vdd vss tdc_inv
+xlw6 lw5 lw6 vdd vss tdc_inv
+xwtn block lw6 wtn vdd vss tdc_nand2
+xwt wtn wt vdd vss tdc_inv
+* done falls three gates after the kill
+xdo1 killb d3 do1 vdd vss tdc_nor2
+xdo2 calp wt do2 vdd vss tdc_nor2
+xdon do1 do2 donen vdd vss tdc_nand2
+xdone donen done vdd vss tdc_inv wn=0.6u wp=1.2u
 * self-reset about 400 ps after done (the bits hold at least 300 ps for the capture register),
 * released when done falls; cal holds the reset
-xr1 done r1 vdd vss tdc_inv wn=0.15u wp=0.15u l=0.5u
-xr2 r1 r2 vdd vss tdc_inv wn=0.15u wp=0.15u l=0.5u
-xr3 r2 r3 vdd vss tdc_inv wn=0.15u wp=0.15u l=0.5u
+xr1 done r1 vdd vss tdc_inv wn=0.15u wp=0.3u l=0.18u
+xr2 r1 r2 vdd vss tdc_inv wn=0.15u wp=0.3u l=0.18u
+xr3 r2 r3 vdd vss tdc_inv wn=0.15u wp=0.3u l=0.18u
 xr4 r3 r4 vdd vss tdc_inv
 xrs done r4 rsn vdd vss tdc_nand2
-xrbn rsn calb rbn vdd vss tdc_nand2
-* rb and r reach about 60 gates
-xrb rbn rb vdd vss tdc_inv wn=1.0u wp=2.0u
-xr rb r vdd vss tdc_inv wn=1.0u wp=2.0u
+xrbn rsn calb rbnn vdd vss tdc_nand2
+xrbi rbnn rbn vdd vss tdc_inv wn=0.4u wp=0.8u
+* rb reaches about 90 gates
+xrb1 rbn rb1 vdd vss tdc_inv wn=1.0u wp=2.0u
+xrb rb1 rb vdd vss tdc_inv wn=3.0u wp=6.0u
 
 * calibration: both rings' periods counted while cal and win are high, win taken into each
 * ring's own clock by the counter's gate; cleared while cal is low
