@@ -36,7 +36,7 @@ CHECK_STEP_PS = 100.0         # the reference step of the ten transistor periods
 STEP = "16p"                  # the largest time step of every deck with the DCO on transistors
 SETTLE_STEP = "100p"          # the same, for the runs with the DCO model, whose fastest nets are the TDC's
 REF_START_NS = 8.0            # first REF edge; the registers are written before it
-CLOSING_EDGE = 2              # REF edge at which the loop has closed (its write ends on the first)
+CLOSING_EDGE = 3              # REF edge at which the loop has closed (its write ends on the one before)
 PHASE_START_PS = 60.0         # phase error at the close, ahead of the target
 FREQUENCY_START_LSB = 0.5     # the settling run closes this far above the fitted lock code
 SETTLE_PERIODS = 100          # REF periods of the settling run from the close
@@ -312,6 +312,7 @@ def write_preset(folder, preset, gear, log_name, model=None):
              f"localparam logic [31:0] PRESET_BANDWIDTH = {BANDWIDTH};",
              f"localparam real REF_START_NS = {REF_START_NS};",
              f"localparam int PRESET_CLOSE = {int(preset.get('close', True))};",
+             f"localparam int CLOSE_WRITE_EDGE = {CLOSING_EDGE - 1};",
              f"localparam string LOG_FILE = \"{log_name}\";"]
     for key, value in (model or {}).items():
         kind = "int" if isinstance(value, int) else "real"

@@ -107,19 +107,20 @@ module loop_logic (
     apb_write(8'h00, 32'h0000_0003 | (PRESET_RATE << 4) | (PRESET_BANDWIDTH << 8));
     status = 32'h20;
     while (status[5]) apb_read(8'h04, status);
-    // the close: the write that ends the fine override takes its setup and enable phases on the
-    // bench clock and completes on REF's first edge, so the loop has closed by the second, whose
-    // result is the first real conversion; the integrator starts from the preset fine code
-    if (PRESET_CLOSE != 0) begin
-      @(negedge program_clk);
-      psel = 1'b1; pwrite = 1'b1; paddr = 8'h0C; pwdata = PRESET_FINE; penable = 1'b0;
-    end
     @(negedge program_clk);
-    penable = psel;
     programming = 1'b0;
     program_clk = 1'b0;
     if ($realtime > REF_START_NS) $display("LOOP_LOGIC_ERROR programming ran past the first REF edge");
+    // the close: the write that ends the fine override completes on REF edge CLOSE_WRITE_EDGE,
+    // its setup cycle the edge before, so the loop has closed by the next edge; the first
+    // conversion reads sat_lo (DIV's first edge comes before any START) and stays outside the
+    // closed loop. The integrator starts from the preset fine code.
     if (PRESET_CLOSE != 0) begin
+      if (CLOSE_WRITE_EDGE < 2) $display("LOOP_LOGIC_ERROR the close's write needs a REF edge for its setup");
+      repeat (CLOSE_WRITE_EDGE - 2) @(negedge ref_clk);
+      psel = 1'b1; pwrite = 1'b1; paddr = 8'h0C; pwdata = PRESET_FINE; penable = 1'b0;
+      @(negedge ref_clk);
+      penable = 1'b1;
       @(negedge ref_clk);
       if (pslverr) $display("LOOP_LOGIC_ERROR pslverr at address 0c");
       psel = 1'b0; penable = 1'b0; pwrite = 1'b0;

@@ -580,3 +580,11 @@ same TDC read 36, 38 and 38. The transfer run now places DIV with the receiver's
 model's path (45 ps at tt), and a reading more than 150 ps off the target's code times the step
 is counted as a misconversion and left out. The race between done and the lap count is the
 TDC's; it remains open there.
+
+## Loop check run closed on the TDC's sat_lo
+With the close's write completing on REF's first edge, the check run's loop closed on the second
+line, whose conversion read sat_lo (code 0) at tt and slow: DIV's first edge comes before any
+START in the whole deck, and the TDC holds that STOP until the next START. The filter took the
+saturated error and kicked the fine code 10 LSB (typical corner, 2026-12-21), and the closed line
+failed the check's start in lock. The write now takes REF's first edge for its setup cycle and
+completes on the second, so the loop closes on the third edge, past that conversion.

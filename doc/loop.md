@@ -30,8 +30,9 @@ modulus at their preset levels (.ic): the bridges of the logic's outputs sit at 
 DAC started from code 0 drifts for hundreds of nanoseconds (doc/failures.md). Every run clears
 the TDC by holding cal high for its first 1.5 ns, as the tdc bench does; the logic's wrapper
 (benches/loop_logic.sv) adds that to the logic's own cal. The write that closes the loop takes
-its APB setup and enable phases on the wrapper's programming clock and completes on REF's first
-edge, so the loop has closed by the second edge, whose result is the first real conversion.
+REF's first edge for its APB setup cycle and completes on the second, so the loop has closed by
+the third edge. DIV's first edge in the transistor decks comes before any START, so the TDC's
+first conversion reads sat_lo; it stays outside the closed loop.
 
 ## Form of the run
 The static TDC has about 2090 sg13_lv devices, and every Newton iteration evaluates all of them
@@ -75,11 +76,11 @@ loop` running it at tt through signoff and `make loop-whole` the whole form outs
    DIV edges. The first edge is left out: the divider's state at the start differs between the two
    decks (at tt the first DIV edge came at 2.129 ns in the DCO run and 1.791 ns in the whole deck,
    about one DCO period apart), and its first count may be short.
-5. Check run: every block on transistors, 12 REF edges, the first placed so that at the close DIV
+5. Check run: every block on transistors, 13 REF edges, the first placed so that at the close DIV
    follows the received REF by tdc_target_interval_ps. The DCO runs at the lock code from the
-   start; the loop closes on the second edge in the tracking gear, the reference is delayed by
-   100 ps from the fifth edge, three periods after the close, and the run ends 2 ns after the
-   12th edge, past its DIV edge.
+   start; the loop closes on the third edge in the tracking gear, the reference is delayed by
+   100 ps from the seventh edge, three periods after the close, and the run ends 2 ns after the
+   13th edge, past its DIV edge.
 
 locked = 1 when the settling run is locked (each of its last 10 periods within 50 ps of the
 target, unsaturated, with the lock flag high and no loss of lock) and the check run counts right,
@@ -99,7 +100,7 @@ nets (received REF and DIV at vdd/2). The check holds when all of the following 
 | code step: first stepped conversion less the last one before | the interval's step over the same two REF edges, over Δ | 2·1.5 + 1 = 4 codes: the INL of two conversions at the specification's 1.5 LSB, and their rounding |
 | interval step less −100 ps (the DIV period's wander in that period) | 0 | 3·G·Δ, three fine LSB of frequency error for one period |
 | fine correction: mean fine code over the 4 lines from two edges after the first stepped conversion, less its mean over the 4 lines before | the filter's answer (α = 0.085, ρ = 8.0e-4, the preset G) to the logged codes, sign included | 1/4 + 1/4 LSB (a first-order delta-sigma's mean over n periods is within 1/n of its input) + 2% |
-| the interval moving back over those 4 periods | G·Δ a period for each fine LSB under the lock code, the lock code taken from the DIV periods from the fourth REF edge to the correction | 35% of the prediction, or 3 ps: the lock code comes from the dithered periods before the correction (four since the loop closes on the second edge, six before), and each DIV period carries about 2 ps that its fine code does not explain (tt, 2026-12-21) |
+| the interval moving back over those 4 periods | G·Δ a period for each fine LSB under the lock code, the lock code taken from the DIV periods from the fourth REF edge to the correction | 35% of the prediction, or 3 ps: the lock code comes from the dithered periods before the correction (five since the loop closes on the third edge, six before), and each DIV period carries about 2 ps that its fine code does not explain (tt, 2026-12-21) |
 
 A dead filter with the delta-sigma dithering 194/195 fails the correction; a filter gain twice
 or half the right one fails the correction; a DCO gain (G) twice or half the preset's fails the
