@@ -120,7 +120,7 @@ xfb f rb fb vdd vss tdc_nand2 wn={wn} wp={wp}
 
 * 13-bit ripple counter of ring periods, counting while en is high, cleared while rb is low
 .subckt tdc_count13 c en rb q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 vdd vss
-
+xr rb r vdd vss tdc_inv
 xg c en r k vdd vss tdc_gate
 xt0 k rb q0 b0 vdd vss tdc_tff
 xt1 b0 rb q1 b1 vdd vss tdc_tff
