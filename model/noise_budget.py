@@ -444,7 +444,10 @@ def noise_deck(context, band, fine, k, bias, weights, mean_weights):
         lines.append(f"hy_{index} y_{index} {previous_y} vh_{node} {weights[node]:.6e}")
         lines.append(f"hz_{index} z_{index} {previous_z} vh_{node} {mean_weights[node]:.6e}")
         previous_y, previous_z = f"y_{index}", f"z_{index}"
-    lines.append(".control")
+    # with both ring nodes of a pair held, a device between held nodes has internal nodes that
+    # float at some bias points (singular matrix, slow corner, band 9); 1 Tohm to ground ties
+    # them and moves the noise of a solvable point by under 1 ppm
+    lines += [".option rshunt=1e12", ".control"]
     for name, node in (("y", previous_y), ("z", previous_z)):
         lines += [f"noise v({node}) vnoise_in dec 1 {NOISE_FREQUENCIES[0]:g} {NOISE_FREQUENCIES[-1]:g}",
                   f"wrdata dco_noise_{name}{k}.txt noise1.onoise_spectrum", "destroy all"]
