@@ -243,15 +243,19 @@ def limit_sources(laps):
     return lines
 
 
+RING_DECK_NS = 18                      # the 5th rise of the slow counter's first bit at 12.8 ns (slow, -40 C)
+
+
 def tdc_ring_deck(context, header):
     """Both rings free-running with the window open: the counters' first bits toggle once a ring
     period."""
     lines = ["* model: tdc ring periods", f".include {header}", f".include {context['netlist']}",
              f".include {ROOT / 'spice' / 'tdc.sp'}", "vdd vdd 0 {vdd}", "vstart start 0 0", "vstop stop 0 0",
              *limit_sources(14), *logic_source("cal", 1), *logic_source("win", 1), *tdc_instance(),
-             ".option klu", ".control", f"tran {TDC_STEP} 12n 0 {TDC_STEP}"]
+             ".option klu", ".control", f"tran {TDC_STEP} {RING_DECK_NS}n 0 {TDC_STEP}"]
     half = context["vdd"] / 2
-    # three periods of each counter's first bit, six ring periods
+    # three periods of each counter's first bit, six ring periods; the slow counter's first rise
+    # comes 4.5 ns after cal at the slow corner and -40 C
     for ring, bit in (("slow", "cs0"), ("fast", "cf0")):
         lines += [f"meas tran {ring}_a when v({bit})={half:.4f} rise=2",
                   f"meas tran {ring}_b when v({bit})={half:.4f} rise=5"]

@@ -235,7 +235,9 @@ class Decks(unittest.TestCase):
         self.assertEqual(deck.count("meas tran tau_"), len(points) - 1)
 
     def test_ring_and_dco_decks(self):
-        self.assertIn("rise=5", bench.tdc_ring_deck(self.context, "header.spice"))
+        ring = bench.tdc_ring_deck(self.context, "header.spice")
+        self.assertIn("rise=5", ring)
+        self.assertIn("tran 20p 18n 0 20p", ring)
         deck = bench.dco_deck(self.context, "header.spice", bench.dco_codes(), "dco_cold")
         self.assertEqual(deck.count("\ntran "), len(bench.dco_codes()))
         self.assertEqual(deck.count("wrdata dco_cold_delay.txt"), 1)
