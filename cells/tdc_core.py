@@ -83,7 +83,8 @@ def arbiter(sheet, name, x, y, a, b, out):
     x = inverter(sheet, f"{name}x", x, y, nb, x_, "0.3u", "0.6u", "0.13u", "fast grant")
     x = nand(sheet, f"{name}s", x, y, [a, x_], sn, "0.5u", "0.4u",
              "set: slow edge after a fast grant, three gate delays ahead of the grant's false flip")
-    x = nand(sheet, f"{name}q", x, y, [sn, hb], out, "0.8u", "0.6u", "hit latch, drives the hit tree and the pin")
+    x = nand(sheet, f"{name}q", x, y, [sn, hb], out, "0.8u", "1.2u",
+             "hit latch: a wide pull-up, so a hit reaches the hit tree and closes g soon")
     x = nand(sheet, f"{name}h", x, y, [out, "rb"], hb, "0.4u", "0.3u", "hit latch, cleared by rb")
     for k, node in enumerate((na, nb, x_, sn, hb, out)):
         sheet.wire(f"C{name}w{k}", x, y, node, ARB_WIRE, "local wire")

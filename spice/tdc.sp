@@ -271,10 +271,10 @@ xgb gxn g vdd vss tdc_inv wn=3.0u wp=6.0u
 * at 12, 26, ...) and frozen after the first hit: ug holds sc5 from then on, so lap0 = not ug
 * and the count of its rising edges (lap4..lap1, synchronous) always move together
 * the hit tree: fast both ways, for a short run of hits and a short self-reset
-xh1 h0 h1 h2 hb1 vdd vss tdc_nor3 wn=0.4u wp=2.4u
-xh2 h3 h4 h5 hb2 vdd vss tdc_nor3 wn=0.4u wp=2.4u
-xh3 h6 h7 h8 hb3 vdd vss tdc_nor3 wn=0.4u wp=2.4u
-xh4 h9 h10 h11 hb4 vdd vss tdc_nor3 wn=0.4u wp=2.4u
+xh1 h0 h1 h2 hb1 vdd vss tdc_nor3 wn=0.6u wp=2.4u
+xh2 h3 h4 h5 hb2 vdd vss tdc_nor3 wn=0.6u wp=2.4u
+xh3 h6 h7 h8 hb3 vdd vss tdc_nor3 wn=0.6u wp=2.4u
+xh4 h9 h10 h11 hb4 vdd vss tdc_nor3 wn=0.6u wp=2.4u
 xh5 h12 h13 hb5 vdd vss tdc_nor2 wn=0.4u wp=1.6u
 xh6 hb1 hb2 hb3 hx1 vdd vss tdc_nand3 wn=1.6u wp=0.8u
 xh7 hb4 hb5 hx2 vdd vss tdc_nand2 wn=1.2u wp=0.8u
@@ -317,9 +317,9 @@ xlp2 qb2 lap2 vdd vss tdc_inv wn=0.6u wp=1.2u
 xlp3 qb3 lap3 vdd vss tdc_inv wn=0.6u wp=1.2u
 xlp4 qb4 lap4 vdd vss tdc_inv wn=0.6u wp=1.2u
 
-* cutoff: the lap count equal to lim sets sat_hi. the count and its match settle about nine
-* gates after each edge of ug and hold until nine gates after the next, so the match is sampled
-* nine gates after it (lk and six inverters), mid-way at every corner
+* cutoff: the lap count equal to lim sets sat_hi. the match settles about eleven gates after
+* each edge of ug (with the sampler's set-up) and holds until eight gates after the next, so it
+* is sampled about fourteen gates after it (lk and ten inverters), mid-way at every corner
 xc0 q0 lb0 qb0 lp0 c0 vdd vss tdc_aoi22
 xc1 q1 lb1 qb1 lp1 c1 vdd vss tdc_aoi22
 xc2 q2 lb2 qb2 lp2 c2 vdd vss tdc_aoi22
@@ -334,13 +334,18 @@ xcd2 cd1 cd2 vdd vss tdc_inv
 xcd3 cd2 cd3 vdd vss tdc_inv
 xcd4 cd3 cd4 vdd vss tdc_inv
 xcd5 cd4 cd5 vdd vss tdc_inv
-xcd6 cd5 cdr vdd vss tdc_inv
+xcd6 cd5 cd6 vdd vss tdc_inv
+xcd7 cd6 cd7 vdd vss tdc_inv
+xcd8 cd7 cd8 vdd vss tdc_inv
+xcd9 cd8 cd9 vdd vss tdc_inv
+xcd10 cd9 cdr vdd vss tdc_inv
 xcdf cdr cdf vdd vss tdc_inv
 xch1 cln cdr rb ch1 ch1b vdd vss tdc_dff
 xch2 cln cdf rb ch2 ch2b vdd vss tdc_dff
 xchs ch1b ch2b hisn vdd vss tdc_nand2
 xhin hisn hisi vdd vss tdc_inv
-xhi hisi rb sat_hi hib vdd vss tdc_flag wn=0.8u wp=0.8u
+xhi hisi rb shi hib vdd vss tdc_flag wn=0.8u wp=0.8u
+xshp hib sat_hi vdd vss tdc_inv wn=0.6u wp=1.2u
 
 * stop before start
 xlo pd sn losn vdd vss tdc_nand2
@@ -348,8 +353,8 @@ xlof losn rb sat_lo lob vdd vss tdc_flag
 xlos lob sn los vdd vss tdc_nor2
 
 * kill: any hit, the cutoff, or a stop before start once the start is in
-xsat sat_hi los satb vdd vss tdc_nor2
-xkn block sat_hi los killb vdd vss tdc_nor3 wn=0.4u wp=2.4u
+xsat shi los satb vdd vss tdc_nor2
+xkn block shi los killb vdd vss tdc_nor3 wn=0.6u wp=2.4u
 xk killb kill vdd vss tdc_inv wn=0.6u wp=1.2u
 * done about 300 ps after the kill, when the hit latches and the lap count have settled; low
 * in calibration
