@@ -373,8 +373,8 @@ def measure_tdc(context):
     text = ngspice(tdc_sweep_deck(context, header_at(context, corner_c), points, laps), folder, "tdc_sweep", 40,
                    may_fail=r"conv_\d+|word_\d+")
     rows = sweep_rows(measure.values(text), points, context["vdd"])
-    fired = [row for row in rows if row["fired"]]
-    for row, code in zip(fired, decode(folder, [row["word"] for row in fired])):
+    read = [row for row in rows if row["word"] is not None]
+    for row, code in zip(read, decode(folder, [row["word"] for row in read])):
         row["code"] = code
     return tdc_parameters(rows, rings, corner_c, laps, ring_step_ps)
 
@@ -391,12 +391,12 @@ def sweep_rows(found, points, vdd):
         if delay is not None and f"tau_{k}" not in found:
             raise Failed(f"tdc_sweep: period {k} has no STOP edge")
         word = found[f"word_{k}"] if fired else None
-        if fired and not (0 <= word < 2 ** len(RAW_BITS) and abs(word - round(word)) < 0.01):
-            raise Failed(f"tdc_sweep: period {k} read bits at mid level ({word})")
+        # bits still moving as done rises read at mid level: the conversion gives no code
+        settled = fired and 0 <= word < 2 ** len(RAW_BITS) and abs(word - round(word)) < 0.01
         rows.append({"kind": kind, "fired": fired,
                      "tau_ps": found[f"tau_{k}"] * 1e12 if delay is not None else None,
                      "done_ns": conv * 1e9 if fired else None,
-                     "word": int(round(word)) if fired else None})
+                     "word": int(round(word)) if settled else None, "mid_level": fired and not settled})
     return rows
 
 
@@ -410,11 +410,13 @@ def tdc_parameters(rows, rings, corner_c, laps, ring_step_ps):
     named and the model keeps its own rule there; too few codes left fail."""
     notes = []
     for index, row in enumerate(rows):
-        row["used"] = row["kind"] == "code" and row["fired"] and 0 <= row["code"] < 255
+        row.setdefault("code", None)
+        row["used"] = row["kind"] == "code" and row["fired"] and row["code"] is not None and 0 <= row["code"] < 255
         if row["kind"] == "code" and not row["used"]:
             after = f", after a conversion with {rows[index - 1]['kind'].replace('_', ' ')}" if index else ""
-            notes.append(f"tdc_sweep: conversion {index + 1} ({row['tau_ps']:.0f} ps) gave "
-                         f"{'no done' if not row['fired'] else 'no code'}{after}; left out of the line")
+            what = "no done" if not row["fired"] else "its bits at mid level at done" if row["mid_level"] else "no code"
+            notes.append(f"tdc_sweep: conversion {index + 1} ({row['tau_ps']:.0f} ps) gave {what}{after}; "
+                         "left out of the line")
     codes = [row for row in rows if row["used"]]
     if len(codes) < MIN_SWEEP_CODES or len({row["code"] for row in codes}) < 2:
         raise Failed(f"tdc_sweep: {len(codes)} conversions gave a code, fewer than {MIN_SWEEP_CODES}: "
@@ -433,20 +435,21 @@ def tdc_parameters(rows, rings, corner_c, laps, ring_step_ps):
     # bounds the period
     timed = [(math.floor((row["tau_ps"] - offset) / step), row["done_ns"]) for row in codes]
     timed = [(k, done) for k, done in timed if abs(inl.get(k, 0)) <= 2]
-    if beyond["fired"] and beyond["code"] == 255:
+    if beyond["code"] == 255:
         timed.append((7 * laps, beyond["done_ns"]))
     if len({k for k, _ in timed}) < 2:
         raise Failed("tdc_sweep: fewer than two conversions on the line to time done by")
     done_b, done_a = np.polyfit([k for k, _ in timed], [done for _, done in timed], 1)
     sat_lo_done = low["done_ns"]
-    if not (low["fired"] and low["code"] == 0 and low["word"] >> 20 & 1):
+    if not (low["code"] == 0 and low["word"] >> 20 & 1):
         notes.append("tdc_sweep: a STOP before START did not end as sat_lo; the model gives sat_lo there, "
                      "done at the fitted time of code 0")
         sat_lo_done = float(done_a)
-    if not (beyond["fired"] and beyond["code"] == 255):
+    if beyond["code"] != 255:
         notes.append(f"tdc_sweep: an interval beyond {laps} laps did not saturate; the model saturates it")
     if missing["fired"] and missing["code"] != 255:
-        notes.append(f"tdc_sweep: a missing STOP gave code {missing['code']}; the model gives sat_hi with done")
+        notes.append(f"tdc_sweep: a missing STOP gave {'code %d' % missing['code'] if missing['code'] is not None else 'bits at mid level'}"
+                     "; the model gives sat_hi with done")
     return {"rings_ns": rings, "corner_c": corner_c, "step_ps": step, "offset_ps": offset, "inl": inl,
             "ring_step_ps": ring_step_ps, "laps": laps, "done_a_ns": float(done_a), "done_b_ns": float(done_b),
             "sat_lo_done_ns": sat_lo_done, "missing_done": int(missing["fired"]),

@@ -206,8 +206,21 @@ class TdcParameters(unittest.TestCase):
             bench.sweep_rows(found, points, 1.2)
         found, _ = sweep_found(points)
         found["word_3"] = 1000.5
-        with self.assertRaises(bench.Failed):
-            bench.sweep_rows(found, points, 1.2)
+        rows = bench.sweep_rows(found, points, 1.2)
+        self.assertTrue(rows[2]["mid_level"])
+        self.assertIsNone(rows[2]["word"])
+
+    def test_bits_at_mid_level_are_left_out_and_named(self):
+        points = bench.sweep_points(13.0, 13, 0.84)
+        found, codes = sweep_found(points)
+        found["word_3"] = 1000.5
+        rows = bench.sweep_rows(found, points, 1.2)
+        for row in rows:
+            if row["word"] is not None:
+                row["code"] = codes[row["word"]]
+        tdc = bench.tdc_parameters(rows, self.rings, 27.0, 13, 13.0)
+        self.assertEqual(tdc["codes_left_out"], 1)
+        self.assertIn("bits at mid level", tdc["notes"][0])
 
     def test_step_follows_the_rings(self):
         # 12 ps cold and 14 ps hot; the swept 13 ps at 27 C scales with them
