@@ -588,3 +588,55 @@ START in the whole deck, and the TDC holds that STOP until the next START. The f
 saturated error and kicked the fine code 10 LSB (typical corner, 2026-12-21), and the closed line
 failed the check's start in lock. The write now takes REF's first edge for its setup cycle and
 completes on the second, so the loop closes on the third edge, past that conversion.
+
+## Model ramp stopped at a lost lock
+The ramp treated a period without a DIV edge near REF as a failed simulation, so when the loop
+lost lock in the ramp (typical corner, 2026-12-21) the bench exited 1 and printed no model row at
+all. A lost lock is a result: ramp_lol counts it, ramp_phase_ps is printed as the half period, a
+bound, with the temperature at which lock fell, and every figure is printed as it is made, so a
+later failure keeps the earlier rows.
+
+## Lock lost in the ramp at the MSB switch of a new band
+In the model's ramp at 2.8 GHz the logic measures the residual at the MSB switch once, on the
+handover cell of the band it starts in, and keeps it after a band move. With the model's seeded
+cell mismatch (σ 1.6 LSB, seed 1) band 3's cell reads −2.24 LSB and band 4's is +1.28 LSB: when
+the fine code later reaches the MSB switch of band 4 the DCO steps by about 4.3 LSB where 1 is
+due, the phase swings by 700 ps and lock falls at 98 C (model bench, typical corner, 2026-12-21;
+at the slow corner at 122 C in band 7). The same ramp with every cell at the measured weight
+holds lock within 34 ps. The fix is the logic's: measure the residual again after a band move, or
+once for each band's handover cell at start-up. Open; the ramp rows stay in signoff/pending.
+
+## Model TDC line tilted by a miscounted lap
+At the slow corner the static TDC's sweep read code 70 at 874 ps, where the others' line gives 55
+(one lap of 14 codes too many), and the least-squares line through five conversions gave a step
+of 10.26 ps against the rings' 15.22 ps. The logic calibrates by the rings, so its G measurement
+came out 1.5 times its estimate and every start ended in cal_fail, cause 4. The model now takes
+the step from the ring periods, as the logic does, the offset as the median over the sweep's
+conversions and the miscounted lap as the INL of its code; the sweep's own step is printed as a
+check. The lap miscount itself is the TDC's.
+
+## Model TDC conversion longer than a period
+With the TDC's line fixed, done at the lap limit came 10.1 ns after START at the slow corner with
+the reset lap limit of 14, so the next START came mid-conversion and the TDC model stopped the
+run before the sequencer had set the lap limit (11). The transistor TDC is as slow there (8.43 ns
+at 11 laps in the sweep). The model now drops and counts such a START and stops the run only if
+it happens with the loop closed; the logic's own bench keeps the stop at once.
+
+## Noise budget without an operating point at the slow corner
+Inside the model bench at the slow corner (2026-12-21) the DCO's first held-node noise deck, at
+band 9 fine 180, found no operating point: a singular matrix at the internal base and collector
+of a ring transistor whose terminals sit between held nodes. Every model row was lost with it,
+since the bench exits 1 when a simulation fails. The decks now tie every node to ground through
+1 Tohm (.option rshunt), which moved a deck that solved without it (typical corner, band 5) by
+under 1 ppm.
+
+## Model ring periods past the deck's end
+After the TDC's calibration counters took back their reset inverter, the slow counter's first
+bit rose first 4.5 ns after cal at the slow corner and −40 C, and its fifth rise (12.8 ns) fell
+past the ring deck's 12 ns, so the measure failed and the bench with it. The ring decks now run
+18 ns.
+
+## Model TDC sweep stopped at bits still moving at done
+At the fast corner (2026-12-21) one conversion of the sweep, at 540 ps, read its raw bits at
+mid level as done rose, and the bench stopped on it as on a garbled measure. It is the TDC's
+result, not the measure's: the conversion is now left out of the line and named.
