@@ -640,3 +640,47 @@ past the ring deck's 12 ns, so the measure failed and the bench with it. The rin
 At the fast corner (2026-12-21) one conversion of the sweep, at 540 ps, read its raw bits at
 mid level as done rose, and the bench stopped on it as on a garbled measure. It is the TDC's
 result, not the measure's: the conversion is now left out of the line and named.
+
+## TDC window, lap count and cutoff, third attempt
+The second attempt's window (Johnson counters of latches ticked three times a ring period, opened
+at the rise of their equality) still opened at the wrong lag: the equality is a pulse that shrinks
+to nothing as the fast ring closes in, and a latch took three to five ring events to follow its
+tick. Short decks of the tdc bench's stimulus (schematic, 2026-12-21) found four more faults
+behind the misread and missing conversions. The cutoff's match of the lap count and lim was
+sampled five events after each tick, before the count had settled, and the count's parity bit
+changed five gates before the other bits, so an even count was visible for 190 ps at the
+typical corner, less than the comparator's delay: a missing stop's conversion never ended at the
+typical and fast corners and ended three laps late (8.5 ns) at the slow corner. At the slow
+corner done came before the frozen count had settled (a code 14 low), and the self-reset took
+2.7 to 3.5 ns after done, so a late conversion's reset ran into the next start. And the window
+closed about 620 ps after the first hit at the slow corner, which made runs of 11 to 14 hits (a
+run of 14 has no first hit).
+
+The window now counts whole ring periods on edge flip-flops (4-bit Johnson counters, the slow one
+ticked at event 4, the fast one at event 0), and at each fast lap tick (both edges of fc0, two
+gates late) one flip-flop samples their equality, true while the fast ring is about -3 to 10
+events behind, and another samples the slow ring's tap sc0, in phase while it is 0 to 7 events
+behind modulo a period; both true set the window, so no pulse is caught and no count is compared
+while it moves. The lap count's parity bit passes five gates so that the bits change nearly
+together, the pins are buffered, and the match is sampled about fourteen gates after each tick.
+Done waits for the frozen count after a hit and falls three gates after the kill; the hit tree,
+the hit latch's pull-up and the reset buffer were sized for both edges. Faults of this attempt's
+own drafts: an inverter of 0.3/0.6 um driving four flip-flop clocks never finished an edge at the
+fast ring's rate; the counts' comparator took 400 ps at the slow corner, which moved the slow
+count's tick from event 8 to event 4; a cutoff sampled nine gates after the tick sampled before
+the match had settled at the slow corner (the late stop's conversion never ended); and a line
+deleted inside the calibration counter's subcircuit left its clock gate's reset floating (counts
+of zero), found by a check of every subcircuit's nets.
+
+On the tdc bench (`signoff sim` at tt, slow and fast, schematic, 2026-12-21) this attempt meets
+every row at the typical corner, and step, INL, calibration and count at the slow corner. Still
+open at the slow corner: the cutoff missed the lim-th lap twice in the bench, so a late stop's
+conversion never ended and a 1.26 ns stop read a code instead of sat_hi, while a short deck of a
+missing stop caught it (the match valid from 0.55 to 1.06 ns after the latch's edge, sampled at
+0.73 ns) and still ended at 8.2 ns, since each small gate there takes 60 to 100 ps and the
+sampler, the flag and the done chain add about 1 ns. The next attempt takes the cutoff from the
+ring (a sample at a fixed ring event after the tick, and a faster sampler and flag). At the fast
+corner the stop 33 ps after the start read 2 codes below the line of the others (INL 1.6 LSB in
+the run before the last): its hit falls in the rings' first events, whose delays differ from the
+running ring's, and the stop path's offset cannot grow without losing range under the logic's
+lap limit.
