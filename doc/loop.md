@@ -165,27 +165,42 @@ at about 130 s a REF period at tt its 116 periods would take about four hours on
 ## Voltage stress
 The loop bench prints no lv_peak_v. benches/stress.py reads a raw file of every node voltage of a
 transient: for the check run, more than 7600 node voltages (refrx and the TDC alone have that many)
-over some 20000 time points, over 1 GB a corner to write and read again, on a bench that is
-already the longest of CI. Every block's own bench holds its lv_peak_v at 1.32 V at every corner
-(the stress rows of signoff/firmlock.toml), and the powerup bench covers the supply orders with
-the blocks joined as in the loop.
+over about 19000 time points, about 1.2 GB a corner to write and read again, on the bench that is
+already the longest of CI; and the TDC inside it breaks the rule by itself (stress_tdc,
+signoff/pending). Every block's own bench holds its lv_peak_v at 1.32 V at every corner (the
+stress rows of signoff/firmlock.toml), and the powerup bench covers the supply orders with the
+blocks joined as in the loop.
 
 ## Results
-The runs of this bench so far, each `signoff sim signoff/firmlock.toml loop` at one corner on
+The runs of this bench, each `signoff sim signoff/firmlock.toml loop` at one corner on
 schematics, on a shared machine:
 
 | run | blocks | what it gave |
 |---|---|---|
-| tt, 2026-12-21, 05:57 | the repaired DCO (128-unit cells) and TSPC div678, the logic with the sequencer bypassed, the previous TDC (dynamic arbiters); settling run 1 LSB off with the 250 ps step | locked 1; check run: code step −8 against −7.33 from the interval step (−96.0 ps, wander 4.0 ps), correction −1.50 LSB against −1.42 ± 0.54, recovery 33.2 ps against 42.3 ps; settling run: lock flag 650 ns after the close (pull-in 10 ns), 250 ps step peak 262 ps, settled in 201 ns; preset_offset_lsb 1.51; power 17.80 mW |
-| tt, 2026-12-21, 07:46 | every repaired block (static TDC) | running |
-
-The slow and fast corners have not been run with this bench yet.
+| tt, 2026-12-21, 05:57 | the repaired DCO (128-unit cells) and TSPC div678, the previous TDC (dynamic arbiters), the earlier form | locked 1; check run: code step −8 against −7.33 from the interval step (−96.0 ps, wander 4.0 ps), correction −1.50 LSB against −1.42 ± 0.54, recovery 33.2 ps against 42.3 ps; settling run: lock flag 650 ns after the close (pull-in 10 ns), 250 ps step peak 262 ps, settled in 201 ns; preset_offset_lsb 1.51; power 17.80 mW |
+| tt, 2026-12-21, CI | every repaired block (static TDC), the earlier form | not finished within the bench's 80 minutes |
+| tt, 2026-12-21, 10:44 | every block of the current tree: static TDC, 128-unit DCO, TSPC div678; this form | locked 0: the check run's conversion on REF edge 3 read 23 where the lines around it read 37 (target 35, DIV 503 ps after REF throughout), which fails its start in lock. Its magnitudes held: code step −7 against −6.97 from the interval step (−97.5 ps, wander 2.5 ps), correction −0.75 LSB against −1.00 ± 0.53, recovery 20.4 ps against 18.6 ps; counts right. Settling run (behavioural TDC): locked, start error 43 ps, pull-in 30 ns, lock flag 670 ns after the close. Transfer run: codes 4, 35 and 35, the first a misconversion, target interval 506.7 ps; receiver 108.2 ps; preset_offset_lsb 1.33, lock code 71.81 (band 6); power 18.61 mW |
+| slow, 2026-12-21, 10:44 | the same | locked 0: the conversion on REF edge 4 read 22 (target 33, DIV 494 ps after REF) and that on edge 10 read 255 with no saturation flag, which the filter took as a large error (fine 185 to 221); code step −6 against −6.10, correction 8 LSB against 20.1 (the 255), recovery −50.1 against −100.1 ps; counts right. Settling run locked (lock flag 670 ns). Transfer: 31, 32 and 32, target interval 494.5 ps; the check read 36 at 494 to 498 ps, three codes above the transfer run, whose DIV comes from the DCO model through 500 ohm; receiver 147.0 ps; preset_offset_lsb 1.04, lock code 186.38 (band 9); power 19.22 mW |
+| fast, 2026-12-21, 10:44 | the same | running |
 
 ### Time
-The static TDC costs far more to simulate than the previous one: at tt on the shared machine the
-settling run (refrx and tdc on transistors) took 57 s a REF period against 7 s, and the whole
-transistor loop (the whole form's probe) 156 s a period against 47 to 69 s. The settling run no
-longer takes the 250 ps step (38 periods), which the model's comparison does not use; with 82
-settling periods, a 4-period probe and 14 check periods a corner costs about two hours on that
-machine, past the 30 minutes of the specification's aim and signoff's time-out for the bench
-(signoff/pending, ci_time_aim).
+At each corner, on the machine shared with three tdc benches (signoff sim of the three corners
+at once, 2026-12-21), in minutes of ngspice:
+
+| run | tt | slow | fast |
+|---|---|---|---|
+| presets (DCO ends, band, local codes; TDC rings) | 6.8 | 5.4 | running |
+| TDC transfer run (34.5 ns, refrx and TDC on transistors) | 3.8 | 3.4 | running |
+| settling run (100 periods, refrx on transistors) | 0.13 | 0.14 | running |
+| DCO run (43 ns) | 1.4 | 1.4 | running |
+| start probe (14 ns of the whole deck) | 4.8 | 4.1 | running |
+| check run (13 periods of the whole deck) | 41.9 | 36.7 | running |
+| all | 58.9 | 51.3 | running |
+
+The whole deck ran at about 19 s a nanosecond there, against 14 s (20 ns of it in 278 s) with
+four other runs on the machine earlier the same day; at that rate the bench takes about 40
+minutes, so it is not within the 35 minutes aimed at, and under CI's load it may reach its
+time-out of 60 minutes (signoff/pending, ci_time_aim). It was not timed on a machine of its own. The settling run, which took over an
+hour with the transistor TDC, now takes seconds; the check run is most of the rest, its cost the
+static TDC's 2090 devices at each of the DCO's time points. What the earlier form spent: 82
+settling periods at 55 s, a 4-period probe and 14 check periods at about 130 s.
