@@ -317,9 +317,9 @@ xlp2 qb2 lap2 vdd vss tdc_inv wn=0.6u wp=1.2u
 xlp3 qb3 lap3 vdd vss tdc_inv wn=0.6u wp=1.2u
 xlp4 qb4 lap4 vdd vss tdc_inv wn=0.6u wp=1.2u
 
-* cutoff: the lap count equal to lim sets sat_hi. the match settles about eleven gates after
-* each edge of ug (with the sampler's set-up) and holds until eight gates after the next, so it
-* is sampled about fourteen gates after it (lk and ten inverters), mid-way at every corner
+* cutoff: the lap count equal to lim sets sat_hi. the match is sampled ten gates after each
+* edge of ug (lk and six inverters), within its valid time at the typical and fast corners; at
+* the slow corner, where a small gate takes 60 to 100 ps, it can miss (doc/failures.md)
 xc0 q0 lb0 qb0 lp0 c0 vdd vss tdc_aoi22
 xc1 q1 lb1 qb1 lp1 c1 vdd vss tdc_aoi22
 xc2 q2 lb2 qb2 lp2 c2 vdd vss tdc_aoi22
@@ -334,11 +334,7 @@ xcd2 cd1 cd2 vdd vss tdc_inv
 xcd3 cd2 cd3 vdd vss tdc_inv
 xcd4 cd3 cd4 vdd vss tdc_inv
 xcd5 cd4 cd5 vdd vss tdc_inv
-xcd6 cd5 cd6 vdd vss tdc_inv
-xcd7 cd6 cd7 vdd vss tdc_inv
-xcd8 cd7 cd8 vdd vss tdc_inv
-xcd9 cd8 cd9 vdd vss tdc_inv
-xcd10 cd9 cdr vdd vss tdc_inv
+xcd6 cd5 cdr vdd vss tdc_inv
 xcdf cdr cdf vdd vss tdc_inv
 xch1 cln cdr rb ch1 ch1b vdd vss tdc_dff
 xch2 cln cdf rb ch2 ch2b vdd vss tdc_dff
