@@ -42,7 +42,7 @@ temperature, which the bias bench reports.
 
 | level | ports, in order | function |
 |---|---|---|
-| `tdc` (spice/tdc.sp) | vdd vss start stop lim0 … lim4 cal win arb0 … arb13 lap0 … lap4 done sat_hi sat_lo cs0 … cs12 cf0 … cf12 | tdc_core, START and STOP edge captures, Johnson window counters on both rings, slow lap count, cutoff at lim laps (binary), sat_hi, sat_lo, done and self-reset; cal makes both rings free-run and win gates their 13-bit period counters cs and cf |
+| `tdc` (spice/tdc.sp) | vdd vss start stop lim0 … lim4 cal win arb0 … arb13 lap0 … lap4 done sat_hi sat_lo cs0 … cs12 cf0 … cf12 | tdc_core, START and STOP edge captures, window from ring-period counters and a phase sample, slow lap count, cutoff at lim laps (binary), sat_hi, sat_lo, done and self-reset; cal makes both rings free-run and win gates their 13-bit period counters cs and cf |
 | `pll` (spice/pll.sp) | vdd vcc vss ref_in ref_clk div u0 … u9 s0 … s6 m0 m1 lim0 lim1 lim2 cal arb0 … arb13 lap0 … lap4 done sat_hi sat_lo dco_p dco_n clk_outp clk_outn | every analog block, joined by estimated wires; the logic drives the codes |
 
 ## Tuning code of the DCO
@@ -200,13 +200,13 @@ The level around the core (spice/tdc.sp) is static CMOS throughout:
 
 | function | how |
 |---|---|
-| start and stop | matched edge captures, set by the first rising edge and held until the self-reset, whatever the duty; a stop is refused once the slow ring has made 11 Johnson ticks (about 7 laps) |
+| start and stop | matched edge captures, set by the first rising edge and held until the self-reset, whatever the duty; a late stop needs no refusal, since the window cannot open before the cutoff |
 | rings | run from their capture until 2 gates after the kill, or while cal is high; a stop's path has two more inverters than the start's, which puts the first hit near event 3 at zero interval |
-| window g | 6-bit Johnson counters of latches on both rings, ticked at slow events 0, 5, 9 and fast events 10, 1, 5 (mod 14); g opens at the rise of an equality of the counts once the fast counter has made its first tick (the fast ring then 4 to 9 events behind), or at once when the stop came within about five events of the start; g closes at the first hit. The arbiters compare the right edges only while the fast ring is 0 to 8 events behind when g opens, and this window does not yet hold that at every interval (doc/failures.md) |
-| lap count | slow-ring ticks at position 5, held by a latch from about six events after the window closes: lap0 the tick parity, lap4..lap1 a synchronous count of every second tick, so lap[4:0] is the binary count of ticks up to the last hit and at most one more |
-| cutoff | the lap count equal to lim, sampled five events after each tick, sets sat_hi |
+| window g | an arbiter compares the right pair of edges only while the fast ring is 0 to 7 events behind when g opens. Two 4-bit Johnson counters of edge flip-flops count ring periods (the slow one at event 4, sc4 rising; the fast one at event 0, fc0 rising); at each fast lap tick (both edges of fc0, two gates late) one flip-flop samples their equality (true while the fast ring is about -3 to 10 events behind) and another samples sc0 (in phase while it is 0 to 7 events behind, modulo a period); both true set the sticky window flag, the fast ring then 1 to 5 events behind (short decks at the three corners, schematic). A stop within about four events of the start opens g at once. g closes at the first hit |
+| lap count | slow-ring ticks at position 5, held by a latch from about six events after the window closes: lap0 the tick parity, lap4..lap1 a synchronous count of every second tick, so lap[4:0] is the binary count of ticks up to the last hit and at most one more. The parity passes five gates, as many as the flip-flops' clock and output, so every bit changes within a gate of the others; the pins are buffered |
+| cutoff | the lap count equal to lim sets sat_hi; the match is sampled nine gates after each tick (lk and six inverters), mid-way through the time it is valid |
 | sat_lo | a stop captured before the start |
-| done, reset | done about 300 ps after the kill (a hit, sat_hi, or sat_lo once the start is in), low in calibration; the self-reset about 400 ps after done clears everything until done falls |
+| done, reset | done three gates of long length after the kill (a hit, sat_hi, or sat_lo once the start is in) and, after a hit, once the frozen count has settled; low in calibration. The self-reset three long gates after done clears everything; done falls three gates after the kill and releases it |
 | calibration | cal runs both rings and holds the reset; while win is high, two 13-bit ripple counters count ring periods (cs on the slow ring's position 3, cf on the fast ring's), win taken into each ring by a clock gate that opens only while the ring's clock is low; cleared while cal is low |
 
 rtl/tdc_decode.sv turns the bits into the code: the first hit e is where the longest circular
@@ -217,20 +217,21 @@ the last hit, e + 14 q + R - 1, and at most one more, which fixes q = floor((7 C
 Benches and the loop probe the ring nodes xcore.s0 to xcore.s6 and xcore.f0 to xcore.f6 (the
 periods of s3 and f3 give T_slow and T_fast); the slow ring's stage outputs before the resistors
 are xcore.s0d to xcore.s6d. A deck that does not start in calibration clears the TDC by holding
-cal high for a nanosecond; the reset nodes are r and rb, the kill kill, the captures s and p.
+cal high for a nanosecond; the reset node is rb, the kill kill, the captures s and p.
 
 ### The step over corners and after layout
 
 The step of the slow ring's resistors tracks the stage delay less than a step made of loads or
-drive ratios. From the free-running rings (tdc bench, calibration run, schematic, 2026-12-21):
+drive ratios. From the free-running rings (tdc bench, calibration run, `signoff sim` at each
+corner, schematic, 2026-12-21; fast is ff at -40 C and 1.26 V, slow ss at 125 C and 1.14 V):
 
 | corner | τ_slow, ps | τ_fast, ps | step (T_slow − T_fast)/14, ps |
 |---|---|---|---|
-| fast | 46.8 | 33.3 | 13.55 |
-| typical | 56.0 | 41.8 | 14.25 |
-| slow | 68.1 | 53.4 | 14.69 |
+| fast | 43.66 | 30.37 | 13.29 |
+| typical | 56.17 | 41.81 | 14.35 |
+| slow | 74.37 | 59.05 | 15.32 |
 
-From fast to slow the stage delay moves 1.46:1 and the step 1.08:1; the previous core's step, a
+From fast to slow the stage delay moves 1.70:1 and the step 1.15:1; the previous core's step, a
 difference of loads, moved 2.0:1 (9.48 to 18.97 ps). The rppd's sheet resistance moves
 ±10% with process and its temperature coefficient is 170 ppm/K, so most of what remains comes
 from the node capacitance and the edge rate that the resistor slows.
@@ -241,36 +242,43 @@ stage's 6 um of gate, two 1.5 um taps, the 2 um dummy gate, the driving drains) 
 estimated wire. An extracted ring runs at 0.45 to 0.8 of its bare schematic's speed when its stages
 are small and the wire is most of the node; here an extracted wire of three
 times the estimate (6 fF) raises the node by about 30%, a factor of 1.0 to 1.3 on the step,
-which takes the schematic's 13.55 to 14.69 ps to at most 19.1 ps, inside 8 to 20 ps after layout.
+which takes the schematic's 13.29 to 15.32 ps to at most 19.9 ps, just inside 8 to 20 ps after
+layout.
 Should the extraction come out heavier, the resistor is one drawn device a stage, equal in all
 seven, and its length sets the step.
 
 ### Bench figures
 
-The tdc bench on the schematic (2026-12-21; typical through `signoff sim`, slow and fast as hand
-runs of the same deck with the corner's models). The window's misread conversions (doc/failures.md)
-pull the fitted step, the INL and the calibration error; the codes of the other conversions lie
-within about 1 LSB of a line of the calibration step.
+The tdc bench on the schematic through `signoff sim` at each corner, 2026-12-21, in two runs: A,
+the design with the cutoff sampled ten gates after each tick (commit 4c14924); B, the cutoff sampled fourteen gates after the tick, with the wider hit latch
+pull-up, hit tree and sat_hi buffer (commit e02ad12). The committed design is B's with A's
+cutoff, which met the typical and fast corners' late and missing stops in A (and in short decks
+of the committed level at tt and fast); neither sampling point holds at the slow corner
+(doc/failures.md). Every conversion of B's sweep at the typical and slow corners lies within
+1 LSB of the fitted line.
 
-| figure | typical | slow | fast | limit |
+| figure | typical A / B | slow A / B | fast A / B | limit |
 |---|---|---|---|---|
-| step, swept, ps | 21.88 | 53.69 | 15.14 | 8 to 20 |
-| step from the ring periods, ps | 14.25 | 14.69 | 13.55 | |
-| range, ns | 1.226 | 0.171 | 1.036 | ≥ 1.0 |
-| INL, LSB | 23.76 | 19.31 | 22.45 | ≤ 1.5 |
-| conversion, ns | 7.495 | 7.957 | 6.199 | ≤ 8 |
-| calibration error, % | 34.91 | 72.65 | 10.49 | ≤ 3 |
-| count error, counts | 0.24 | 0.63 | 0.54 | ≤ 1 |
-| lv_peak_v, V | 1.611 | 1.591 | 1.645 | ≤ 1.32 |
-| power, mW | 0.97 | 0.82 | 1.02 | |
+| step, swept, ps | 14.50 / 14.40 | 15.61 / 15.60 | 13.43 / 13.43 | 8 to 20 |
+| step from the ring periods, ps | 14.35 | 15.32 | 13.29 | |
+| range, ns | 1.005 / 1.004 | 0.436 / 1.256 | 1.043 / 1.253 | ≥ 1.0 |
+| INL, LSB | 0.892 / 0.985 | 0.735 / 0.783 | 1.604 / 1.604 | ≤ 1.5 |
+| conversion, ns | 6.317 / 6.098 | none / none | 5.181 / none | ≤ 8 |
+| calibration error, % | 0.99 / 0.32 | 1.83 / 1.78 | 1.13 / 1.11 | ≤ 3 |
+| count error, counts | 0.28 / 0.28 | 0.60 / 0.60 | 0.52 / 0.52 | ≤ 1 |
+| lv_peak_v, V | 1.597 / 1.597 | 1.489 / 1.489 | 1.712 / 1.701 | ≤ 1.32 |
+| power, mW | 1.10 / 1.08 | 0.87 / 0.87 | 1.23 / 1.31 | |
 
-Misread at the typical corner: the stops at 0.61 to 0.81 ns; at the slow corner 0.78 to 0.97 ns
-and a conversion that ran into the next period after a 1.19 ns stop; at the fast corner 0.17,
-0.37 and 0.50 to 0.63 ns. A run of the fast corner before the window's equality filter (and
-with the shorter lap freeze) read every stop right but one.
+At the slow corner in A a stop of 0.52 ns made a run of 14 hits (no first hit, so the range
+ended at 0.436 ns); B's faster hit latch and tree read it right. "none": the cutoff missed the
+lim-th lap, so the late stop's conversion never ended; where it missed, a stop of 1.25 ns read a
+code instead of sat_hi, which is why B's range there passes 1.25 ns. At the fast corner the stop
+33 ps after the start reads 2 codes below the line of the others. A 1 ns stop's conversion takes
+4.6, 5.7 and 7.3 ns at the fast, typical and slow corners; the window opens with the fast ring 1
+to 5 events behind (short decks at the three corners).
 
-The tdc bench takes about 27 minutes of one core a run (typical corner, 2026-12-21, with the
-machine shared), over the 8 core-minutes of the architecture (doc/failures.md).
+A run takes 24 to 32 minutes of one core (three corners at once on the shared machine): 2268
+devices and 19 reference periods, against the 8 core-minutes of the architecture.
 
 ## Loop path
 
