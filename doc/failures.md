@@ -678,8 +678,10 @@ open at the slow corner: the cutoff missed the lim-th lap twice in the bench, so
 conversion never ended and a 1.26 ns stop read a code instead of sat_hi, while a short deck of a
 missing stop caught it (the match valid from 0.55 to 1.06 ns after the latch's edge, sampled at
 0.73 ns) and still ended at 8.2 ns, since each small gate there takes 60 to 100 ps and the
-sampler, the flag and the done chain add about 1 ns. The next attempt takes the cutoff from the
-ring (a sample at a fixed ring event after the tick, and a faster sampler and flag). At the fast
+sampler, the flag and the done chain add about 1 ns. A sample four gates later (run B in
+doc/blocks.md) missed it at the fast corner too, so the level keeps the ten-gate sample. The next
+attempt takes the cutoff from the ring (a sample at a fixed ring event after the tick, and a
+faster sampler and flag). At the fast
 corner the stop 33 ps after the start read 2 codes below the line of the others (INL 1.6 LSB in
 the run before the last): its hit falls in the rings' first events, whose delays differ from the
 running ring's, and the stop path's offset cannot grow without losing range under the logic's
