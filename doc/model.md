@@ -48,8 +48,8 @@ With τ the interval from START (REF) to STOP (DIV) plus the conversion's jitter
 
 c = floor((τ − τ0) / Δ(T)) + INL[c],  Δ(T) = Δ0 · δ(T) / δ(T0),  δ = (T_slow − T_fast) / 14,
 
-where Δ0 and τ0 are the step and offset of the sweep at the corner's temperature T0, δ(T) the
-step from the free-running ring periods, linear between −40 and 125 C, and INL[c] the measured
+where δ(T) is the step from the free-running ring periods, linear between −40 and 125 C, Δ0 =
+δ(T0) the step at the corner's temperature T0, τ0 the sweep's offset and INL[c] the measured
 code's difference from the line at one point per code. A STOP before START (after the TDC
 re-armed) ends as sat_lo; no STOP within 7 L steps, with L the lap limit from the logic, ends as
 sat_hi at the lap limit's time (or with no done, where the transistor TDC gives none for a missing
@@ -57,7 +57,10 @@ STOP). done follows START by a + b c, or a + 7 b L at the limit, both fitted to 
 bits of a code are a pattern that `tdc_decode` reads as that code: at time zero the model sweeps
 circular runs of arbiter hits and every lap count through the decoder and keeps the first
 pattern of each code. In calibration (cal high) both rings free-run with the periods T_slow(T)
-and T_fast(T), and the counters take the ring edges while win is high.
+and T_fast(T), and the counters take the ring edges while win is high. A START that comes while
+a conversion runs (a + 7 b L longer than a period, as the reset lap limit of 14 makes it at the
+slow corner) is dropped and counted; in the loop model's harness that stops the run only while
+the loop is closed, and in other benches it stops the run at once.
 
 ### Harness (model/harness.sv)
 
@@ -84,6 +87,20 @@ The cell weight is W = 127 (F(band 6) − F(band 5)) / (F(band 5, fine 127) − 
 mean of the two ends. The raw TDC bits at each done are read as one number through a probe that
 loads nothing and decoded by rtl/tdc_decode.sv (model/decode_codes.sv, Icarus).
 
+The TDC's step is the Vernier's, δ(T0) from the ring periods, which is what the logic's own
+calibration measures. The sweep gives the offset, as the median over its conversions of
+τ − Δ0 (c + 1/2), and each code's INL against that line, so a conversion whose lap was
+miscounted stays in the model as the INL of its code and does not tilt the line. The sweep's own
+least-squares step is printed beside it (tdc_sweep_step_ps) as a check. done's line is fitted to
+the conversions within 2 codes of the line and to the lap limit's conversion. The static TDC
+still misses some of its rows at some corners (its own bench judges them), so the model takes
+what the transistors give and says what it took: a conversion without a done or a code is left
+out and named (tdc_sweep_codes_used, tdc_sweep_codes_left_out), fewer than four codes fail the
+bench, and a saturation check that fails is named while the model keeps its own rule there.
+
+The bench runs two simulations at a time: the TDC's three decks in one thread, the DCO's two,
+the Verilator build and the noise budget in the other; the model's runs follow.
+
 ## Runs and rows
 
 Every run starts from reset with the sequencer on (no register access), as the chip does, except
@@ -94,7 +111,8 @@ the loop comparison, which starts from the transistor run's preset codes with th
 | lock_us_n24, n28, n32 | cold start at each rate (the rate written in the bias wait), 80 µs; time from reset release to the lock that holds to the end, or 80 where it does not lock |
 | relock_us | cold start at 3.2 GHz, then 24, 28, 32, 28, 24 and 32 written every 70 µs: each ordered pair of rates once; the worst time from a write to the lock that holds until the next, or 70 where it does not lock |
 | bw_1mhz, 2mhz, 4mhz; peaking_* | cold start at 3.2 GHz, the setting written with STEP_TRACK off, then the reference edges modulated by 100 ps sine tones from 1% to 5 times the setting (whole cycles, 2000 periods or more each, 1000 periods to settle); the DCO's phase against the tone gives the jitter transfer; −3 dB by log-linear interpolation, peak the largest gain |
-| ramp_lol, ramp_phase_ps, ramp_band_moves | cold start at −40 C, then 2 ms to 125 C in steps of 8 mC, at the rate whose locked fine code lies nearest the rail that the ramp drives it to; loss-of-lock events, the largest DIV less REF from its mean over the 1000 periods before the ramp, changes of the BAND register read every 64 periods |
+| ramp_lol, ramp_phase_ps, ramp_band_moves | cold start at −40 C, then 2 ms to 125 C in steps of 8 mC, at the rate whose locked fine code lies nearest the rail that the ramp drives it to; loss-of-lock events (each fall of lock and each rise of lol), the largest DIV less REF from its mean over the 1000 periods before the ramp, changes of the BAND register read every 64 periods. A period with no DIV edge within half a period of REF (a lost lock) makes the phase figure 5000 ps, a bound; where lock falls, the bench prints the temperature (ramp_first_loss_c) and the largest error before it (ramp_phase_before_loss_ps) |
+| ramp_equal_cells_* (no row) | the same ramp with every cell at the measured weight and no mismatch: the TDC step's temperature coefficient and the drift without the cells' differences at the MSB switch, which parts review case S2 from S1 |
 | jitter_ps | cold start at 3.2 GHz with every noise sequence from reset; 65536 periods in lock; the DCO's time error at each mid-period, Welch's average of 16384-point segments, integrated from 10 kHz to 50 MHz |
 | jitter_det_ps | the same run with no noise |
 
@@ -104,6 +122,73 @@ budget, a model's assertion) fails the bench after the figures that were made.
 
 The time error of the DCO is (N f_ref t − φ(t)) / (N f_ref), sampled at the REF rate, so noise
 above 50 MHz folds into the band, which makes the figure an upper estimate.
+
+## Figures
+
+Every figure here is from the loop model, its parameters measured on the schematics (no
+extracted layout) by `signoff sim signoff/firmlock.toml model --corner C` on 2026-12-21: tt at
+10:21 UTC, slow at 11:40, fast at 11:24. The tt run came before three changes of the TDC's
+netlist (10:40 to 11:15) and before the bench's ring decks grew to 18 ns. The slow run measured
+every block, but its model runs stopped where the loop drove the DCO model past its measured
+curve (a TDC whose sweep read 4.2 ps a code at that hour); its slow column is the model's runs
+again by hand on that run's parameters, with the curve's end segments carried on for the cells'
+mismatch (model/dco_model.sv), the noise budget left out. jitter_ps is an estimate
+from the device-noise estimates of model/noise_budget.py, injected as seeded sequences; the
+noiseless run's jitter_det_ps is printed apart.
+
+| row (figure) | limit | tt | slow | fast |
+|---|---|---|---|---|
+| lock_24 (lock_us_n24) | ≤ 50 µs | 28.36 | 25.92 | 28.16 |
+| lock_28 (lock_us_n28) | ≤ 50 µs | 29.78 | 27.16 | 28.27 |
+| lock_32 (lock_us_n32) | ≤ 50 µs | 26.38 | 26.89 | 29.12 |
+| relock (relock_us) | ≤ 50 µs | 27.77 | 25.53 | 70, no lock (2.4 to 2.8 GHz) |
+| bw_1mhz | 0.75 to 1.25 MHz | 1.012 | 0.978 | 1.080 |
+| bw_2mhz | 1.5 to 2.5 MHz | 1.983 | 1.949 | 2.008 |
+| bw_4mhz | 3.0 to 5.0 MHz | 3.943 | 3.955 | 4.003 |
+| peaking_1mhz (stretch) | ≤ 1.5 dB | 0.22 | 0.47 | 0.32 |
+| peaking_2mhz | ≤ 1.5 dB | 0.31 | 0.53 | 0.27 |
+| peaking_4mhz (stretch) | ≤ 1.5 dB | 0.53 | 0.71 | 0.50 |
+| ramp_lol | 0 flags | 2 (lock fell at 98.3 C, band 4) | 0 | 0 |
+| ramp_phase (ramp_phase_ps) | ≤ 50 ps | 5000, a bound (701 before lock fell) | 469.8 | 149.6 |
+| ramp_bands (ramp_band_moves) | ≥ 1 | 1 | 1 | 1 |
+| jitter (jitter_ps), an estimate | ≤ 10 ps | 11.47 | not measured | 15.74 |
+| jitter_target (stretch), an estimate | ≤ 2 ps | 11.47 | not measured | 15.74 |
+| ramp rate; start fine code | | 2.8 GHz; 184.1 | 2.8 GHz; 169.9 | 3.2 GHz; 189.5 |
+| ramp with equal cells: phase, lol, moves | | 34.0 ps, 0, 1 | 28.1 ps, 0, 1 | 20.6 ps, 0, 0 (2.8 GHz, from fine 135.7) |
+| jitter_det_ps (noiseless) | | 2.68 | 1.20 | 2.73 |
+| noise budget: L(1 MHz) white FM; 1/f³ corner | | −79.5 dBc/Hz; 298 kHz | not printed | −79.2 dBc/Hz; 852 kHz |
+| TDC step (rings); sweep's own step; codes used, left out | | 14.31; 14.31 ps; 7, 0 | 15.36; 4.19 ps; 4, 3 | 13.14; 13.14 ps; 7, 0 |
+| bench minutes (two simulations at a time) | ≤ 40 | 12.8 | 16.8 (stopped before the model's runs) | 16.1 |
+
+What the TDC sweep left out or named: at slow three conversions gave no done (74, 447 and 462 ps) and the interval beyond 11 laps did not
+saturate, and a conversion far from the line read 79 codes off it; at fast the interval beyond 12 laps
+did not saturate (the model saturates it) and, in the run before, a conversion at 540 ps read its
+bits at mid level. The TDC's largest INL against the ring step's line, 6 and 13 codes at tt and
+fast, is the sweep's point near the end of the range (base + 950 ps), a lap miscounted there.
+
+Findings for the logic, from these runs:
+
+- Ramp, review case S1: the residual at the MSB switch is measured once, on the start band's
+  handover cell, and kept after a band move. With the seeded cell mismatch, band 4's cell differs
+  from band 3's by 3.5 LSB (tt): once the fine code reaches band 4's MSB switch the DCO steps by
+  about 4.3 LSB where 1 is due, and lock falls (tt, 98.3 C). The same ramp with every cell at the
+  measured weight holds (34.0 ps at tt, 28.1 ps at slow, 20.6 ps at fast), so the step's
+  temperature coefficient (case S2) is taken out; the ramp's remaining error is the cells'.
+- Re-lock at fast: after the change from 2.4 to 2.8 GHz the sequencer's acquisition did not
+  settle within 1000 periods (cal_fail, cause 5), and the loop stays open until the next rate.
+- At the slow corner, with the reset lap limit of 14, a conversion lasts past the next REF edge
+  (done at about 10 ns); the harness drops that START while the loop is still open.
+
+## Fault
+
+tests/faults/dco_cell_short.patch draws the DCO's unit cell 5 with 104 units in place of 128. The
+model bench measures the cell from band 5 to band 6, so every cell of the model folds by about 23
+LSB at its MSB switch. `python3 model/bench.py fault` (the [[fault]] dco_cell_short of
+signoff/firmlock.toml) measures the blocks at the typical corner from build/cells and runs the
+cold start at 2.8 GHz alone; it exits 1 and says so where lock_28's limit is missed. The command was not run
+through signoff here. A trial by hand (2026-12-21, typical corner: the DCO measured on the
+patched netlist, the TDC's parameters from a clean run) read lock_28 as 80 µs, no lock in the run,
+where the clean design reads 29.78 µs; re-lock went from 27.7 to 70 µs, and the other rows held.
 
 ## Interface of the noise budget
 
