@@ -66,8 +66,11 @@ module dco_model #(
     int  k;
     real place, share, cold, hot;
     place = (at - first_n) / spacing;
-    if (place < 0.0 || place > real'(points - 1)) $fatal(1, "dco_model: n = %f beyond the measured curve", at);
-    k     = place >= real'(points - 1) ? points - 2 : int'($floor(place));
+    // the end segments carry on for the cells' mismatch (16 LSB, 3 sigma of ten cells' sum),
+    // which the measured curve's nominal cells do not reach
+    if (place < -16.0 / spacing || place > real'(points - 1) + 16.0 / spacing)
+      $fatal(1, "dco_model: n = %f beyond the measured curve", at);
+    k     = place < 0.0 ? 0 : place >= real'(points - 1) ? points - 2 : int'($floor(place));
     share = place - real'(k);
     cold  = table_cold[k] + share * (table_cold[k + 1] - table_cold[k]);
     hot   = table_hot[k] + share * (table_hot[k + 1] - table_hot[k]);
