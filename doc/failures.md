@@ -686,3 +686,9 @@ corner the stop 33 ps after the start read 2 codes below the line of the others 
 the run before the last): its hit falls in the rings' first events, whose delays differ from the
 running ring's, and the stop path's offset cannot grow without losing range under the logic's
 lap limit.
+
+## Model DCO past its measured curve at the top code
+At the slow corner (2026-12-21, 11:40) the loop, with a TDC whose sweep read 4.2 ps a code at that
+hour, drove the DCO to its top code, where the seeded cells' sum (n = 1404.1) lay past the curve
+tabled on the nominal cell, and the model stopped every run. The curve's end segments now carry
+on for 16 LSB, three standard deviations of the ten cells' mismatch; beyond that it still stops.
