@@ -978,11 +978,18 @@ def fault_context(folder):
         path = ROOT / library["schematic"].format(cell=cell)
         if not path.exists():
             raise Failed(f"{path} is not built (make netlists)")
+        header = False
         for line in path.read_text().splitlines():
             if re.match(r"^\*\*\.(subckt|ends)\b", line):
                 cells.append(line[2:])
-            elif line.strip() and line.strip() != ".end" and not line.startswith("*"):
-                cells.append(line)
+                header = line.startswith("**.subckt")
+            elif header and line.startswith("*+"):
+                # the subcircuit line's own continuation, commented with it
+                cells.append(line[1:])
+            else:
+                header = False
+                if line.strip() and line.strip() != ".end" and not line.startswith("*"):
+                    cells.append(line)
     (folder / "cells.spice").write_text("\n".join(cells) + "\n")
     (folder / ".spiceinit").write_text("\n".join([
         "set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10",

@@ -295,7 +295,7 @@ class FaultContext(unittest.TestCase):
             (root / "build" / "cells").mkdir(parents=True)
             for cell in ("bias", "refrx", "tdc_core", "dco", "div4", "cml2cmos", "div678", "driver"):
                 (root / "build" / "cells" / f"{cell}.spice").write_text(
-                    f"** sch_path: cells/{cell}.sch\n**.subckt {cell} a b\n*.ipin a\nr1 a b 1k\n**.ends\n.end\n")
+                    f"** sch_path: cells/{cell}.sch\n**.subckt {cell} a\n*+ b\n*.ipin a\nr1 a b 1k\n**.ends\n.end\n")
             saved = bench.ROOT
             bench.ROOT = root
             try:
@@ -310,6 +310,6 @@ class FaultContext(unittest.TestCase):
         self.assertIn("cornerMOSlv.lib mos_tt", header)
         self.assertIn(".temp 27", header)
         self.assertIn(".param vcc=1.5", header)
-        self.assertEqual(cells[:3], [".subckt bias a b", "r1 a b 1k", ".ends"])
-        self.assertEqual(len(cells), 24)
+        self.assertEqual(cells[:4], [".subckt bias a", "+ b", "r1 a b 1k", ".ends"])
+        self.assertEqual(len(cells), 32)
         self.assertEqual((context["vdd"], context["temp"]), (1.2, 27.0))
