@@ -181,7 +181,7 @@ schematics, on a shared machine:
 | tt, 2026-12-21, CI | every repaired block (static TDC), the earlier form | not finished within the bench's 80 minutes |
 | tt, 2026-12-21, 10:44 | every block of the current tree: static TDC, 128-unit DCO, TSPC div678; this form | locked 0: the check run's conversion on REF edge 3 read 23 where the lines around it read 37 (target 35, DIV 503 ps after REF throughout), which fails its start in lock. Its magnitudes held: code step −7 against −6.97 from the interval step (−97.5 ps, wander 2.5 ps), correction −0.75 LSB against −1.00 ± 0.53, recovery 20.4 ps against 18.6 ps; counts right. Settling run (behavioural TDC): locked, start error 43 ps, pull-in 30 ns, lock flag 670 ns after the close. Transfer run: codes 4, 35 and 35, the first a misconversion, target interval 506.7 ps; receiver 108.2 ps; preset_offset_lsb 1.33, lock code 71.81 (band 6); power 18.61 mW |
 | slow, 2026-12-21, 10:44 | the same | locked 0: the conversion on REF edge 4 read 22 (target 33, DIV 494 ps after REF) and that on edge 10 read 255 with no saturation flag, which the filter took as a large error (fine 185 to 221); code step −6 against −6.10, correction 8 LSB against 20.1 (the 255), recovery −50.1 against −100.1 ps; counts right. Settling run locked (lock flag 670 ns). Transfer: 31, 32 and 32, target interval 494.5 ps; the check read 36 at 494 to 498 ps, three codes above the transfer run, whose DIV comes from the DCO model through 500 ohm; receiver 147.0 ps; preset_offset_lsb 1.04, lock code 186.38 (band 9); power 19.22 mW |
-| fast, 2026-12-21, 10:44 | the same | not ended when this was written: its check run had run 48 minutes and reached line 9 of 13, the lines before the step reading 36, 35, 36, 38 and 38 (target 38) and those after it 32 and 34, with no misconversion so far |
+| fast, 2026-12-21, 10:44 | the same | no value: the check run's ngspice passed the bench's own limit of 55 minutes a run at line 11 of 13 (109 ns), and the bench exited 1. Its lines before the step read 36, 35, 36, 38 and 38 (target 38), those after it 32, 34, 34 and 36, with no misconversion |
 
 ### Time
 At each corner, on the machine shared with three tdc benches (signoff sim of the three corners
@@ -194,13 +194,13 @@ at once, 2026-12-21), in minutes of ngspice:
 | settling run (100 periods, refrx on transistors) | 0.13 | 0.14 | about 0.1 |
 | DCO run (43 ns) | 1.4 | 1.4 | 2.2 |
 | start probe (14 ns of the whole deck) | 4.8 | 4.1 | 6.3 |
-| check run (13 periods of the whole deck) | 41.9 | 36.7 | over 48, line 9 of 13 at 48 |
-| all | 58.9 | 51.3 | over 70 |
+| check run (13 periods of the whole deck) | 41.9 | 36.7 | 55, cut off at line 11 of 13 |
+| all | 58.9 | 51.3 | 78, cut off |
 
 The whole deck ran at about 19 s a nanosecond there, against 14 s (20 ns of it in 278 s) with
 four other runs on the machine earlier the same day; at that rate the bench takes about 40
 minutes, so it is not within the 35 minutes aimed at, and under CI's load it may reach its
-time-out of 60 minutes (signoff/pending, ci_time_aim); the fast corner passed 60 minutes in these runs, whose signoff time-out was still 80. It was not timed on a machine of its own. The fast corner's times come from the run folder's file times. The settling run, which took over an
+time-out of 60 minutes (signoff/pending, ci_time_aim); the fast corner passed 60 minutes in these runs, whose signoff time-out was still 80, and its check run was cut off by the bench's own limit of 55 minutes a run. It was not timed on a machine of its own. The fast corner's times come from the run folder's file times. The settling run, which took over an
 hour with the transistor TDC, now takes seconds; the check run is most of the rest, its cost the
 static TDC's 2090 devices at each of the DCO's time points. What the earlier form spent: 82
 settling periods at 55 s, a 4-period probe and 14 check periods at about 130 s.
