@@ -1,19 +1,32 @@
 # Review table
 
-One line for each finding of the design review (doc/design_review.rst): the test or run that
+One line for each finding of the design review (doc/design_review.rst: R1 to R11, and the second
+review's S1 and S2) and of its section Review of the first loop (L1 to L10): the test or run that
 covers it and its state. "Met" means the named run was made and its figure holds; figures are
-from the schematics unless the line says otherwise.
+from the schematics unless the line says model.
 
 | finding | covered by | state |
 |---|---|---|
 | R1 two-edge latency | tb/test_latency (make test-rtl): one TDC code step moves the fine code exactly two REF edges later, and not one or three | met: the test passes |
-| R2 lap counter aliasing in calibration | row tdc_cal (tdc bench: step from the free-running ring periods); the 13-bit ring-period counters and the logic bench case with rings at 2.5 GHz | tdc_cal met at tt, slow and fast (1.28, 1.29, 1.60%); the counters and the logic bench are not built yet (signoff/pending) |
+| R2 lap counter aliasing in calibration | row tdc_cal (the step from 13-bit counts of each free-running ring over a window of REF periods, spice/tdc.sp); the logic bench's case rings_2g5 | met: tdc_cal 0.99 / 1.83 / 1.13% at tt / slow / fast (tdc bench, 2026-12-21, schematic); rings_2g5 passes (tb/logic_bench.py, 2026-12-21) |
 | R3 rings gated by REF and DIV | tdc bench: REF duty alternating 45 and 55% over consecutive periods, edge-capture flops holding START and STOP | met: the sweep at both duties gives the step and INL rows at tt, slow and fast |
-| R4 lap limit at the slow corner | row tdc_conversion: a 1 ns interval, a late STOP and a missing STOP; the lap limit register set from the measured step | met: conv_ns 6.43, 7.13, 6.03 ns at tt, slow, fast against 8; the logic bench case with DIV missing comes with the logic bench |
-| R5 limit cycles of an integer fine code | tb/test_deltasigma: the first-order delta-sigma on the fine code's fraction bits | the RTL test passes; the jitter proof comes with the model (rows jitter, jitter_target pending) |
-| R6 band-move compensation error | dco cell: the fine DAC's MSB is the next band cell (current-neutral handover), sub-DAC 104% of a cell; dco bench | cell built, dco rows met; the drift logic and the model rows ramp_phase and ramp_bands are not built yet (signoff/pending) |
-| R7 frozen code biases open-loop slopes | logic bench, G measured at whole and half codes | comes with the gain calibration and the logic bench (signoff/pending) |
+| R4 lap limit at the slow corner | row tdc_conversion: a 1 ns interval, a late STOP and a missing STOP; the lap limit register set from the measured step | open: 6.32 and 5.18 ns at tt and fast, but at slow the cutoff misses the lim-th lap and a late stop's conversion does not end (tdc bench, 2026-12-21, schematic; signoff/pending, tdc_conversion) |
+| R5 limit cycles of an integer fine code | tb/test_deltasigma: the first-order delta-sigma on the fine code's fraction bits; the model's jitter run | the RTL test passes; jitter is an estimate over the limit (11.47 and 15.74 ps at tt and fast, model with the noise budget's sources, 2026-12-21; noiseless part 2.68 and 2.73 ps; signoff/pending) |
+| R6 band-move compensation error | dco cell: the handover cell of 128 units against the 127-unit sub-DAC, so a band move changes no current; the residual at the MSB switch measured and applied there (S1 below) | cell built, dco and dco_dac rows met (L5 below); the ramp rows open (S1 below) |
+| R7 frozen code biases open-loop slopes | rtl/gain_calibration.sv: G measured with the loop closed on its proportional term; the logic bench's cases gain_whole and gain_half | met: G within 1.08% at whole and half codes (tb/logic_bench.py, 2026-12-21, model) |
 | R8 band overlap at the top band | row dco_overlap: ten unit cells and a fine full scale of two cells | met: least overlap 6.00% (slow, -40 C) over the three corners at -40, 27 and 125 C |
 | R9 DCO following the absolute bias | rows dco_bottom, dco_top, dco_overlap at -40, 27 and 125 C at every corner | met: highest f_bottom 2.224 GHz (fast, -40 C), lowest f_top 3.423 GHz (slow, 125 C) |
-| R10 transistor loop off its preset | loop bench: settles from its own preset, then the reference steps by 250 ps | met at tt, slow and fast in the CI run of 2026-12-20 started at 23:41 (two-run form: the settling run settles from its preset, locks 640 to 670 ns after the close, and settles from the 250 ps step in 161, 131 and 181 ns; the check run starts in lock on transistors at the settled code less the offset it measures, 2.08, 2.37 and -0.12 LSB); the model's part (model_agreement) comes with the model |
-| R11 CI time | doc/ci_time.md: core-minutes of each bench against the budget of the architecture | over the aim: the block benches take about 18 minutes of wall time and the loop's three runs up to 39 more, 60 minutes in all (the check run costs 434 to 509 s for ten transistor periods at trtol 1); details in doc/ci_time.md |
+| R10 transistor loop off its preset | loop bench: the settling run closes 0.5 LSB above the lock code fitted to the DCO points measured at the corner and 60 ps off in phase | the settling run locks at tt and slow (loop bench, 2026-12-21, its TDC behavioural since that run, doc/loop.md); the check run on transistors does not hold lock (L3 below) |
+| R11 CI time | doc/ci_time.md: core-minutes of each bench against the budget of the architecture | over the aim of 30 minutes (doc/ci_time.md; signoff/pending, ci_time_aim) |
+| L1 TDC arbiters on floating nodes | spice/tdc.sp and cells/tdc_core (written by cells/tdc_core.py): fourteen static arbiters of one topology for both edges (a mutex whose fast side is granted only while the window is open, then a hit latch held until the self-reset), rings stopped by their start NANDs with every node driven; rows stress_tdc and the tdc rows at tt, slow and fast | built; every arbiter, counter and flag is driven at all times, but the 1.32 V rule still fails at the joints of stacks whose top input toggles above an off device (stress_tdc 1.597 / 1.489 / 1.712 V at tt / slow / fast, pending); tdc_step, tdc_cal and tdc_count are met at every corner, tdc_inl at tt and slow, tdc_range at tt and fast; tdc_inl at fast (1.60 LSB) and tdc_conversion at slow (a late stop's conversion that never ends) are not (tdc bench, `signoff sim`, 2026-12-21, schematic, three attempts; signoff/pending, doc/failures.md) |
+| L2 TDC stage balance on ideal capacitors | cells/tdc_core: two rows of seven identical stage cells, every ring node loaded by two tap inverters, a dummy gate and the same 2 fF wire estimate, the step set by an rppd after each slow-ring stage; no trim capacitor; rows tdc_step, tdc_inl, tdc_inl_mismatch | built; step 14.50 / 15.61 / 13.43 ps at tt / slow / fast (tdc bench, 2026-12-21, schematic), the spread over corners 1.16 : 1 against 2 : 1 before; tdc_inl_mismatch not yet measured on this core (pending), the first core's 1.768 LSB stands as its last figure |
+| L3 the check run's lock not earned | benches/loop_measure.py check_figures: the code step against the interval step measured on the analog nets (tolerance 4 codes from the INL), the fine correction against the filter's answer to the logged codes, the interval's recovery against G·Δ per fine LSB; tests/test_loop_measure.py, whose dithering open loop, filter gain twice, half and inverted, DCO gain twice and half and TDC gain twice fail (doc/loop.md, The check run's magnitudes) | built; the tests pass (make test, 2026-12-21); on transistors the magnitudes held at tt (code step −7 against −6.97, correction −0.75 against −1.00 ± 0.53 LSB, recovery 20.4 against 18.6 ps) and the code step at slow (−6 against −6.10), but loop.locked is 0 at both: a conversion in the check run misread by the static TDC (loop bench, `signoff sim`, 2026-12-21, schematic; lock_tt and lock_corners pending) |
+| L4 the 100 ps step read −6 codes at tt | doc/loop.md, The 100 ps step at tt in the first loop: the old figure took the DIV edge's wander in and crossed the old TDC's most uneven codes (code 38 about 24 ps wide, codes 29 and 30 missing); the check now bounds the code step against the measured interval step by the INL | explained; bounded in the check; the last figure on transistors: −8 codes against −7.33 from the interval step (tt, 2026-12-21 05:57, the previous TDC, schematic) |
+| L5 fine DAC not monotonic at 127 → 128 | cells/dco: ten unit cells of 128 units and a 127-unit binary sub-DAC, one unit device repeated; dco_dac bench (DNL over every sub-DAC code of bands 0 and 9, MSB switch included) and the dco bench's msb_freq_lsb; rows dco_dnl, dco_msb_step, dco_msb_frequency, dco_dnl_mismatch, dco_msb_mismatch; the fault dco_bit5_copied | met at tt, slow and fast at -40, 27 and 125 C: DNL at most 0.0167 LSB, MSB step 0.9997 to 1.0005 LSB, in frequency 0.991 to 1.011 LSB; under mismatch (8 samples, tt) DNL 0.46 to 1.34 LSB, MSB step −0.28 to 2.34 LSB (dco and dco_dac benches, `signoff sim`, 2026-12-21, schematic; doc/blocks.md) |
+| L6 settling run's DCO set to the target | benches/loop.py: the settling run's behavioural DCO (benches/loop_dco_model.sv) reads f(code) from the points measured on transistors at the corner with their fold, the divider delay from the preset run, and the run closes 0.5 LSB above the fitted lock code and 60 ps off in phase | built (benches/loop.py, doc/loop.md); to fit CI the settling run's TDC is now behavioural too, fitted at the corner, with refrx on transistors, and a three-conversion transfer run of the transistor TDC gives the target interval; the settling run locked at tt (lock flag 670 ns after the close) and slow (loop bench, 2026-12-21) |
+| L7 the whole transistor loop never closed from a phase error | `make loop-whole`: the whole form (every block on transistors, from a phase error to settled) at tt, outside CI | open: `make loop-whole` is built but has not run on the current blocks (about four hours at tt, doc/loop.md); signoff/pending, loop_whole |
+| L8 lock windows in codes | rtl/lock_det.sv: the lock window 0.08 of the target (40 ps) and the loss window 0.5 of it (250 ps), in codes of Q.4 from the target that the measured step sets; tb/test_lockdet, the logic bench | met: the tests and the logic bench pass (make test, tb/logic_bench.py, 2026-12-21) |
+| L9 div678 static, over-stressed | cells/div678: the TSPC counter; divider bench at every corner and temperature; rows divider_count, stress_divider | met: no miscount at tt, slow and fast at -40, 27 and 125 C; largest lv voltage 1.3143 V (fast, -40 C), 6 mV inside the rule (divider bench, `signoff sim`, 2026-12-21, schematic; doc/blocks.md, Divider delay) |
+| L10 voltage stress checked by hand | benches/stress.py in every transistor bench (doc/stress.md), rows stress_bias, stress_driver, stress_dco, stress_divider, stress_tdc at every corner; benches/powerup.sp with both supply orders (stress_powerup, powerup_bias_start); the DCO's clamp with vcc before vdd | met for bias, driver, dco, divider and power-up (power-up 1.257, 1.215, 1.314 V at tt, slow, fast; `signoff sim`, 2026-12-21, schematic); built; every arbiter, counter and flag is driven at all times, but the 1.32 V rule still fails at the joints of stacks whose top input toggles above an off device (stress_tdc 1.597 / 1.489 / 1.712 V at tt / slow / fast, pending); tdc_step, tdc_cal and tdc_count are met at every corner, tdc_inl at tt and slow, tdc_range at tt and fast; tdc_inl at fast (1.60 LSB) and tdc_conversion at slow (a late stop's conversion that never ends) are not (tdc bench, `signoff sim`, 2026-12-21, schematic, three attempts; signoff/pending, doc/failures.md)0; the joined loop does not print the figure (rule_lv_1v32_loop, pending) |
+| S1 band-move residual | rtl/gain_calibration.sv and rtl/loop_filter.sv: the residual measured at the MSB switch and applied there; tb/test_gain_calibration, tb/test_drift; the logic bench's band move with a planted residual of −1 LSB; the model's ramp | logic built and its tests pass; the model's ramp with the seeded cell mismatch loses lock at tt (98.3 C, band 4, where band 4's cell differs from band 3's by 3.5 LSB and the residual is measured once, on the start band) and misses ramp_phase at slow (469.8 ps); with every cell at its measured weight the ramp holds at 34.0 / 28.1 / 20.6 ps (model, tt / slow / fast, 2026-12-21; doc/model.md); ramp rows pending: the residual must be measured for each band's cell |
+| S2 TDC step over temperature | rtl/tdc_calibration.sv: the step re-measured in lock every 1024 periods (about 48 coasting periods), the target and G rescaled; tb/test_step_track; the model's ramp with the step's temperature coefficient | logic built (tb/test_step_track passes); the model carries the step's temperature coefficient from ring periods at both temperature ends, and the ramp with equal cells holds within 34.0 ps at every corner (model, 2026-12-21; doc/model.md) |
