@@ -692,3 +692,12 @@ At the slow corner (2026-12-21, 11:40) the loop, with a TDC whose sweep read 4.2
 hour, drove the DCO to its top code, where the seeded cells' sum (n = 1404.1) lay past the curve
 tabled on the nominal cell, and the model stopped every run. The curve's end segments now carry
 on for 16 LSB, three standard deviations of the ten cells' mismatch; beyond that it still stops.
+
+## Logic bench left on the DCO model's old parameter file
+The DCO model came to take each cell's weight at both temperature ends (weights_cold and
+weights_hot), and the model bench wrote the new file, but the logic bench still wrote one weights
+line and read a weight array that the model no longer had; in the CI run of 2026-12-21 it failed
+to compile, so logic_bench, logic_cases, logic_reset and the band-move fault gave nothing. The
+logic bench now writes both lines (its cells do not move with temperature) and reads the current
+through the model's own function, and passes its 17 cases. A change to a model's file is run
+through every bench that reads it before it lands.
