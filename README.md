@@ -5,8 +5,9 @@ firmlock is an all-digital integer-N PLL on IHP SG13G2. It multiplies a 100 MHz 
 time-to-digital converter compares the reference with the divided clock; a proportional-integral
 digital filter with acquisition and tracking gears and a first-order delta-sigma on the fine code
 drives a three-stage npn13G2 CML ring oscillator (ten band cells and an 8-bit fine DAC); a CML
-divide-by-4 and a CMOS divide-by-6/7/8 (static flops in this first cut; the TSPC counter of the
-specification is pending) close the loop. The supplies are 1.2 V CMOS (vdd) and
+divide-by-4 and a TSPC divide-by-6/7/8 close the loop. The logic calibrates the converter's step
+and the loop's gain against the reference from reset, searches the band, tracks temperature across
+bands and detects lock and loss of lock. The supplies are 1.2 V CMOS (vdd) and
 1.5 V bipolar (vcc), each 5% either way, over -40 to 125 C.
 
 ```
@@ -25,52 +26,70 @@ specification is pending) close the loop. The supplies are 1.2 V CMOS (vdd) and
 
 ## Results
 
-Every figure below is from the schematics (transistors, no layout yet), or, where it says so,
-from the loop bench's settling run with behavioural DCO and dividers; none is from an extracted
-layout and none from the loop model, which is not built yet. The run is the whole
-`signoff run signoff/firmlock.toml` of CI on 2026-12-20, on a clean clone (the block benches
-gave the same figures in each CI run of that day; the loop's figures are from the run started at
-23:41; a run leaves its figures in build/signoff/firmlock/spec/values.csv); the loop bench is
-described in doc/loop.md. Limits are
-the specification's (signoff/firmlock.limits.toml). Rows not yet met, and every part not yet
-built, are listed in signoff/pending, which CI prints.
+Each figure names its source: the schematics (transistors, no layout yet; none is from an
+extracted layout), or the loop model, whose blocks are measured on the schematics at the corner.
+The runs are `signoff sim` of one bench at one corner on 2026-12-21 (the block benches; doc/blocks.md,
+doc/model.md and doc/loop.md give each run), and the logic bench. Limits are the specification's
+(signoff/firmlock.limits.toml) or, for the rows the project adds, its own (signoff/firmlock.toml).
+Rows not yet met, and every part not yet built, are listed in signoff/pending, which CI prints;
+they are marked **open** here.
 
-| row | limit | figure | where | source, run |
-|---|---|---|---|---|
-| dco_bottom | ≤ 2.4 GHz | 1.823 / 1.552 / 2.193 GHz at 27 C; 2.224 GHz the highest (fast, -40 C) | tt / slow / fast at -40, 27, 125 C | schematic; dco bench |
-| dco_top | ≥ 3.2 GHz | 4.352 / 3.561 / 5.399 GHz at 27 C; 3.423 GHz the lowest (slow, 125 C) | tt / slow / fast at -40, 27, 125 C | schematic; dco bench |
-| dco_overlap | ≥ 3% | 6.00%, the least (slow, -40 C) | tt, slow, fast at -40, 27, 125 C | schematic; dco bench |
-| tdc_step | 8 to 20 ps | 13.31 / 18.97 / 9.48 ps | tt / slow / fast | schematic; tdc bench at each corner |
-| tdc_range | ≥ 1.0 ns | 1.151 / 1.528 / 1.122 ns | tt / slow / fast | schematic; tdc bench |
-| tdc_inl | ≤ 1.5 LSB | 0.976 / 1.354 / 0.913 LSB | tt / slow / fast | schematic; tdc bench |
-| tdc_inl_mismatch | ≤ 1.5 LSB | **1.768 LSB, unmet** (8 samples 0.836 to 1.768, two over) | tt, 8 seeded samples | schematic; tdc bench with samples |
-| tdc_conversion | ≤ 8 ns | 6.43 / 7.13 / 6.03 ns | tt / slow / fast | schematic; tdc bench |
-| tdc_cal | ≤ 3% | 1.28 / 1.29 / 1.60% | tt / slow / fast | schematic; tdc bench |
-| divider_count | 0 periods | 0 in every run (divide by 24, 28, 32; driven by the DCO from 1.50 to 5.45 GHz) | tt, slow, fast at -40, 27, 125 C | schematic; divider bench |
-| duty | 47 to 53% | 49.995 to 50.005% | tt, slow, fast at 2.4, 2.8, 3.2 GHz | schematic; driver bench |
-| duty_mismatch | 47 to 53% | 49.57 to 51.80% | tt, 8 seeded samples, 3 rates | schematic; driver bench |
-| swing | ≥ 300 mVppd | 367.4 / 409.3 / 347.1 mVppd; 343.7 the least of 8 samples | tt / slow / fast | schematic; driver bench |
-| bias_start | ≤ 2 us | 0.059 / 0.367 / 0.034 us | tt / slow / fast | schematic; bias bench |
-| lock_tt | locked | 1: settling run locked 640 ns after the close, settled from a 250 ps REF step in 161 ns; ten transistor periods started in lock, 32 DCO periods each, a 100 ps step corrected with the right sign | tt | two-run form (doc/loop.md): settling run with behavioural DCO and dividers, check run with every block as transistors; loop bench |
-| lock_corners | locked | 1 at slow and at fast (a 100 ps step gives codes -6 and -11, fine -2.17 and -1.33 LSB) | slow, fast | two-run form, as above |
-| power | ≤ 40 mW | 17.52 mW (18.14 slow, 17.87 fast) | tt | schematic; the loop bench's check run, all supplies, from its third REF edge to its end |
-| model rows, model_agreement | | not built yet | | signoff/pending |
-| logic_bench, logic_cases, logic_reset, flow rows | | not built yet | | signoff/pending |
+| row | limit | figure (tt / slow / fast unless said) | source, run |
+|---|---|---|---|
+| dco_bottom | ≤ 2.4 GHz | 1.822 / 1.531 / 2.224 GHz at 27 C; 2.255 GHz the highest (fast, -40 C) | schematic; dco bench at -40, 27 and 125 C |
+| dco_top | ≥ 3.2 GHz | 4.232 / 3.443 / 5.281 GHz at 27 C; 3.373 GHz the lowest (slow, 125 C) | schematic; dco bench |
+| dco_overlap | ≥ 3% | 5.01%, the least (slow, -40 C) | schematic; dco bench |
+| dco_dnl, dco_msb_step, dco_msb_frequency (project) | ≤ 0.5 LSB; 0.5 to 1.5 LSB | DNL ≤ 0.0167 LSB; MSB step 0.9997 to 1.0005 LSB, in frequency 0.991 to 1.011 LSB | schematic; dco_dac and dco benches at -40, 27 and 125 C |
+| dco_dnl_mismatch, dco_msb_mismatch (project) | ≤ 1 LSB; -31 to 33 LSB | sub-DAC DNL 0.34 to 0.63 LSB; MSB step -0.28 to 2.34 LSB | schematic; dco_dac bench, 8 seeded samples at tt |
+| tdc_step | 8 to 20 ps | 14.45 / 15.62 / 13.43 ps | schematic; tdc bench |
+| tdc_range | ≥ 1.0 ns | 1.045 / 1.046 / 1.043 ns | schematic; tdc bench |
+| tdc_inl | ≤ 1.5 LSB | 0.898 / 0.773 / **1.604 LSB, open** at fast (the stop 33 ps after the start) | schematic; tdc bench |
+| tdc_inl_mismatch | ≤ 1.5 LSB | **open**: not measured on the static core (the first core's 1.768 LSB) | |
+| tdc_conversion | ≤ 8 ns | 6.251 / **none, open** / 5.14 ns (at slow a late stop's conversion does not end) | schematic; tdc bench |
+| tdc_cal | ≤ 3% | 0.661 / 1.891 / 1.113% | schematic; tdc bench |
+| tdc_count (project) | ≤ 1 count | 0.283 / 0.604 / 0.517 | schematic; tdc bench |
+| stress_tdc (project) | ≤ 1.32 V | **1.597 / 1.489 / 1.701 V, open** | schematic; tdc bench |
+| divider_count | 0 periods | 0 in every run (divide by 24, 28, 32; DCO from 1.49 to 5.47 GHz) | schematic; divider bench at -40, 27 and 125 C |
+| duty | 47 to 53% | 49.996 to 50.001 / 50.002 to 50.005 / 49.996 to 49.997% | schematic; driver bench at 2.4, 2.8 and 3.2 GHz |
+| duty_mismatch | 47 to 53% | 49.175 to 51.786% | schematic; driver bench, 8 seeded samples at tt, 3 rates |
+| swing | ≥ 300 mVppd | 367.3 / 409.2 / 346.5 mVppd; 352.6 the least of 8 samples at tt | schematic; driver bench |
+| bias_start | ≤ 2 us | 0.059 / 0.367 / 0.034 us | schematic; bias bench |
+| stress_bias, stress_driver (project) | ≤ 1.32 V | 1.2566 / 1.1919 / 1.3099 V; 1.20 / 1.14 / 1.26 V | schematic; bias and driver benches |
+| stress_powerup, powerup_bias_start (project) | ≤ 1.32 V; ≤ 2 us | 1.257 / 1.215 / 1.314 V; 0.060 / 0.364 / 0.036 us, both supply orders | schematic; powerup bench |
+| stress_dco, stress_divider (project) | ≤ 1.32 V | 1.20 / 1.14 / 1.26 V; 1.2505 / 1.1962 / 1.3143 V (fast, -40 C, the worst) | schematic; dco and divider benches |
+| lock_tt, lock_corners | locked | **open**: 0 at tt and slow, no value at fast (its check run past the bench's limit); the settling run locks (its TDC behavioural), the check run with every block on transistors meets its magnitudes at tt, but a conversion of the static TDC misreads by about 14 codes | schematic; loop bench (doc/loop.md) |
+| power | ≤ 40 mW | 18.61 mW (19.22 at slow) | schematic; the loop bench's check run, all supplies |
+| lock_24, lock_28, lock_32 | ≤ 50 µs | 28.36 / 25.92 / 28.16; 29.78 / 27.16 / 28.27; 26.38 / 26.89 / 29.12 µs | model |
+| relock | ≤ 50 µs | 27.77 / 25.53 µs; **open** at fast (no lock after 2.4 to 2.8 GHz) | model |
+| bw_1mhz, bw_2mhz, bw_4mhz | 0.75-1.25, 1.5-2.5, 3-5 MHz | 1.012 / 0.978 / 1.080; 1.983 / 1.949 / 2.008; 3.943 / 3.955 / 4.003 MHz | model |
+| peaking_2mhz (1 and 4 MHz stretch) | ≤ 1.5 dB | 0.31 / 0.53 / 0.27 dB (0.22 to 0.71 at the others) | model |
+| ramp_lol, ramp_phase, ramp_bands | 0; ≤ 50 ps; ≥ 1 | **open**: lock lost at tt (98.3 C), 469.8 ps at slow, 149.6 ps at fast; 1 band move at each; with every cell at its measured weight 34.0 / 28.1 / 20.6 ps | model |
+| jitter | ≤ 10 ps | **open**: 11.47 ps at tt, 15.74 at fast, an estimate from the device-noise estimates (slow not measured) | model with model/noise_budget.py |
+| model_agreement | ≤ 20% | **open**: not measured (doc/loop.md) | |
+| logic_bench, logic_cases, logic_reset | | 17 of 17 cases pass; 0 unknown output bits after reset | model; tb/logic_bench.py |
+| flow_setup, flow_hold, flow_drc | | **open**: the OpenROAD flow of the logic is not built yet | |
 
-Open beyond the rows (signoff/pending): the 1.32 V rule for sg13_lv devices fails in transient
-at the fast corner in tdc_core and tdc (floating arbiter and flop nodes, up to 1.693 V) and in
-div678 (up to 1.366 V on clock edges), and in the DCO when vcc rises before vdd; div678 is a
-static counter, not yet the TSPC counter of the specification.
+The model's figures are from doc/model.md (model bench at tt, slow and fast, 2026-12-21); the
+loop's from doc/loop.md (loop bench at tt and slow, 2026-12-21, beside other runs). Open beyond
+the rows (signoff/pending): the TDC breaks the 1.32 V rule at the joints of stacked devices, the
+TDC core is not drawn yet, the DCO's noise sets the jitter estimate over its limit after three
+attempts, and the driver's swing falls under 300 mVppd at the crossing corner with slow devices at
+-40 C.
 
 ## Commands
 
-    make loop        # the loop bench at the typical corner, in its two-run form (doc/loop.md)
-    make loop-whole  # the whole transistor loop at the typical corner, outside CI (hours)
+    make loop     # the main job: the loop bench at the typical corner (doc/loop.md)
     make check    # the tests: netlists, measurement-code and RTL tests, then signoff run, whole
 
-`make check` is what CI (.ci/run) calls. Other targets: `make sim-BENCH CORNER=slow` runs one
-bench at one corner, `make test` the measurement-code and RTL tests alone, `make lint` Verilator's
-lint of the logic.
+`make loop` runs, at the typical corner, the DCO and TDC presets on transistors, a settling run
+(refrx on transistors; the DCO, dividers and TDC behavioural, fitted to what the transistors gave
+at the corner) that closes the loop off in frequency and phase, a three-conversion transfer run
+of the transistor TDC, and a check run of 13 REF periods with every block on transistors and a
+100 ps reference step. `make loop-whole` runs the whole form (every block on transistors from a
+phase error to settled) outside CI; it takes about four hours and has not run on the current
+blocks. `make check` is what CI (.ci/run) calls. Other targets: `make sim-BENCH CORNER=slow` runs
+one bench at one corner, `make test` the measurement-code and RTL tests alone, `make crossings`
+the crossing corners (doc/corners.md), `make lint` Verilator's lint of the logic.
 
 The project needs ngspice with its ivlng co-simulation library, xschem, Icarus Verilog, Verilator,
 Yosys, Python 3 with numpy, the IHP SG13G2 kit under PDK_ROOT, and `signoff`, the sign-off tool
@@ -86,7 +105,8 @@ stands in signoff/pending.
 | spice/ | hand-written SPICE above them: tdc (the converter around its core), pll (the whole loop) |
 | rtl/ | the logic, synthesisable SystemVerilog |
 | benches/ | ngspice decks of the block benches, their measurement scripts, and the loop bench |
-| tb/ | RTL tests in Icarus |
+| tb/ | RTL tests in Icarus, and the logic bench around the loop model |
+| model/ | the real-number loop model (DCO, TDC, divider), its bench and the noise budget |
 | tests/ | tests of the measurement scripts; tests/cases holds their inputs |
 | signoff/ | sign-off configuration, the specification's limits, the pending list |
 | doc/ | blocks and ports, the logic and its registers, design review, review table, failures, CI time, loop timing |
