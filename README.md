@@ -59,17 +59,18 @@ they are marked **open** here.
 | stress_dco, stress_divider (project) | ≤ 1.32 V | 1.20 / 1.14 / 1.26 V; 1.2505 / 1.1962 / 1.3143 V (fast, -40 C, the worst) | schematic; dco and divider benches |
 | lock_tt, lock_corners | locked | **open**: 0 at tt and slow, no value at fast (its check run past the bench's limit); the settling run locks (its TDC behavioural), the check run with every block on transistors meets its magnitudes at tt, but a conversion of the static TDC misreads by about 14 codes | schematic; loop bench (doc/loop.md) |
 | power | ≤ 40 mW | 18.61 mW (19.22 at slow) | schematic; the loop bench's check run, all supplies |
-| lock_24, lock_28, lock_32 | ≤ 50 µs | 28.36 / 25.92 / 28.16; 29.78 / 27.16 / 28.27; 26.38 / 26.89 / 29.12 µs | model |
-| relock | ≤ 50 µs | 27.77 / 25.53 µs; **open** at fast (no lock after 2.4 to 2.8 GHz) | model |
-| bw_1mhz, bw_2mhz, bw_4mhz | 0.75-1.25, 1.5-2.5, 3-5 MHz | 1.012 / 0.978 / 1.080; 1.983 / 1.949 / 2.008; 3.943 / 3.955 / 4.003 MHz | model |
-| peaking_2mhz (1 and 4 MHz stretch) | ≤ 1.5 dB | 0.31 / 0.53 / 0.27 dB (0.22 to 0.71 at the others) | model |
-| ramp_lol, ramp_phase, ramp_bands | 0; ≤ 50 ps; ≥ 1 | **open**: lock lost at tt (98.3 C), 469.8 ps at slow, 149.6 ps at fast; 1 band move at each; with every cell at its measured weight 34.0 / 28.1 / 20.6 ps | model |
-| jitter | ≤ 10 ps | **open**: 11.47 ps at tt, 15.74 at fast, an estimate from the device-noise estimates (slow not measured) | model with model/noise_budget.py |
+| lock_24, lock_28, lock_32 | ≤ 50 µs | 27.46 / 25.90 / 28.17; 27.13 / 27.92 / 28.26; 26.34 / 26.88 / 29.08 µs | model |
+| relock | ≤ 50 µs | 27.64 / 25.12 / 27.32 µs | model |
+| bw_1mhz, bw_2mhz, bw_4mhz | 0.75-1.25, 1.5-2.5, 3-5 MHz | 0.993 / 1.027 / 0.994; 1.942 / 2.005 / 1.955; 3.803 / 3.995 / 3.924 MHz | model |
+| peaking_2mhz (1 and 4 MHz stretch) | ≤ 1.5 dB | 0.62 / 0.54 / 0.69 dB (0.47 to 0.72 at the others) | model |
+| ramp_lol, ramp_phase, ramp_bands | 0; ≤ 50 ps; ≥ 1 | 0 flags; **575.4 / 497.7 / 153.1 ps, open**; 1 band move at each; with every cell at its measured weight 34.0 / 28.1 / 20.6 ps | model |
+| jitter | ≤ 10 ps | **12.45 / 8.66 / 17.12 ps, open** at tt and fast; an estimate from the device-noise estimates | model with model/noise_budget.py |
 | model_agreement | ≤ 20% | **open**: not measured (doc/loop.md) | |
 | logic_bench, logic_cases, logic_reset | | 17 of 17 cases pass; 0 unknown output bits after reset | model; tb/logic_bench.py |
 | flow_setup, flow_hold, flow_drc | | **open**: the OpenROAD flow of the logic is not built yet | |
 
-The model's figures are from doc/model.md (model bench at tt, slow and fast, 2026-12-21); the
+The model's figures are from the model bench at tt, slow and fast (`signoff sim`, 2026-12-21 from
+12:19, on the committed TDC; the earlier runs in doc/model.md differ by the TDC's changes); the
 loop's from doc/loop.md (loop bench at tt and slow, 2026-12-21, beside other runs). Open beyond
 the rows (signoff/pending): the TDC breaks the 1.32 V rule at the joints of stacked devices, the
 TDC core is not drawn yet, the DCO's noise sets the jitter estimate over its limit after three
