@@ -200,7 +200,7 @@ at once, 2026-12-21), in minutes of ngspice:
 The whole deck ran at about 19 s a nanosecond there, against 14 s (20 ns of it in 278 s) with
 four other runs on the machine earlier the same day; at that rate the bench takes about 40
 minutes, so it is not within the 35 minutes aimed at, and under CI's load it may reach its
-time-out of 60 minutes (signoff/pending, ci_time_aim); the fast corner passed 60 minutes in these runs, whose signoff time-out was still 80, and its check run was cut off by the bench's own limit of 55 minutes a run. It was not timed on a machine of its own. The fast corner's times come from the run folder's file times. The settling run, which took over an
+time-out, now 75 minutes to leave the typical corner's 59 some room (signoff/pending, ci_time_aim); the fast corner passed 60 minutes in these runs, whose signoff time-out was still 80, and its check run was cut off by the bench's own limit of 55 minutes a run. It was not timed on a machine of its own. The fast corner's times come from the run folder's file times. The settling run, which took over an
 hour with the transistor TDC, now takes seconds; the check run is most of the rest, its cost the
 static TDC's 2090 devices at each of the DCO's time points. What the earlier form spent: 82
 settling periods at 55 s, a 4-period probe and 14 check periods at about 130 s.

@@ -179,6 +179,24 @@ Findings for the logic, from these runs:
 - At the slow corner, with the reset lap limit of 14, a conversion lasts past the next REF edge
   (done at about 10 ns); the harness drops that START while the loop is still open.
 
+### On the committed TDC
+
+The same bench again at tt, slow and fast (`signoff sim`, 2026-12-21 from 12:19 UTC, all three
+at once, schematics, the TDC as committed at that hour; model figures):
+
+| row (figure) | limit | tt | slow | fast |
+|---|---|---|---|---|
+| lock_24 / lock_28 / lock_32 | ≤ 50 µs | 27.46 / 27.13 / 26.34 | 25.90 / 27.92 / 26.88 | 28.17 / 28.26 / 29.08 |
+| relock | ≤ 50 µs | 27.64 | 25.12 | 27.32 |
+| bw_1mhz / bw_2mhz / bw_4mhz | | 0.993 / 1.942 / 3.803 | 1.027 / 2.005 / 3.995 | 0.994 / 1.955 / 3.924 |
+| peaking 1 / 2 / 4 MHz | ≤ 1.5 dB | 0.55 / 0.62 / 0.72 | 0.47 / 0.54 / 0.72 | 0.72 / 0.69 / 0.71 |
+| ramp_lol; ramp_phase; ramp_bands | 0; ≤ 50 ps; ≥ 1 | 0; 575.4; 1 | 0; 497.7; 1 | 0; 153.1; 1 |
+| jitter, an estimate | ≤ 10 ps | 12.45 | 8.66 | 17.12 |
+
+Every run printed every row. With this TDC the re-lock at fast holds and no ramp loses lock; the
+ramp's phase error at the new band's MSB switch (case S1) and the jitter estimate stay over their
+limits (signoff/pending).
+
 ## Fault
 
 tests/faults/dco_cell_short.patch draws the DCO's unit cell 5 with 104 units in place of 128. The
