@@ -44,7 +44,7 @@ they are marked **open** here.
 | tdc_step | 8 to 20 ps | 14.45 / 15.62 / 13.43 ps | schematic; tdc bench |
 | tdc_range | ≥ 1.0 ns | 1.045 / 1.046 / 1.043 ns | schematic; tdc bench |
 | tdc_inl | ≤ 1.5 LSB | 0.898 / 0.773 / **1.604 LSB, open** at fast (the stop 33 ps after the start) | schematic; tdc bench |
-| tdc_inl_mismatch | ≤ 1.5 LSB | **open**: not measured on the static core (the first core's 1.768 LSB) | |
+| tdc_inl_mismatch | ≤ 1.5 LSB | **open**: 12.36 LSB, the worst of 8 seeded samples (two samples misread a conversion by about 12 codes; the other six 0.62 to 0.97) | schematic; tdc bench, 8 samples at tt, CI run of 2026-12-21 from 12:43 |
 | tdc_conversion | ≤ 8 ns | 6.251 / **none, open** / 5.14 ns (at slow a late stop's conversion does not end) | schematic; tdc bench |
 | tdc_cal | ≤ 3% | 0.661 / 1.891 / 1.113% | schematic; tdc bench |
 | tdc_count (project) | ≤ 1 count | 0.283 / 0.604 / 0.517 | schematic; tdc bench |
@@ -57,8 +57,9 @@ they are marked **open** here.
 | stress_bias, stress_driver (project) | ≤ 1.32 V | 1.2566 / 1.1919 / 1.3099 V; 1.20 / 1.14 / 1.26 V | schematic; bias and driver benches |
 | stress_powerup, powerup_bias_start (project) | ≤ 1.32 V; ≤ 2 us | 1.257 / 1.215 / 1.314 V; 0.060 / 0.364 / 0.036 us, both supply orders | schematic; powerup bench |
 | stress_dco, stress_divider (project) | ≤ 1.32 V | 1.20 / 1.14 / 1.26 V; 1.2505 / 1.1962 / 1.3143 V (fast, -40 C, the worst) | schematic; dco and divider benches |
-| lock_tt, lock_corners | locked | **open**: 0 at tt and slow, no value at fast (its check run past the bench's limit); the settling run locks (its TDC behavioural), the check run with every block on transistors meets its magnitudes at tt, but a conversion of the static TDC misreads by about 14 codes | schematic; loop bench (doc/loop.md) |
-| power | ≤ 40 mW | 18.61 mW (19.22 at slow) | schematic; the loop bench's check run, all supplies |
+| lock_tt | locked | 1: the settling run locks 670 ns after the close; the check run, every block on transistors, 32 DCO periods in each DIV period, starts in lock, and its 100 ps step gives code step −7 (−6.97 due), correction −2.25 LSB (−2.12 ± 0.55 due), recovery 23.05 ps (26.54 due) | schematic (settling run: refrx on transistors, the rest behavioural); loop bench, CI run of 2026-12-21 from 12:43 |
+| lock_corners | locked | **open**: 1 at tt, 0 at slow (the recovery 4.03 ps where 25.04 are due; code step and correction held), 1 at fast (code step −6 against −7.53, correction −0.50 against −0.53 LSB, recovery 73.63 against 72.06 ps) | schematic; loop bench, the same CI run |
+| power | ≤ 40 mW | 18.58 mW (19.19 at slow, 19.06 at fast) | schematic; the loop bench's check run, all supplies, the same CI run |
 | lock_24, lock_28, lock_32 | ≤ 50 µs | 27.46 / 25.90 / 28.17; 27.13 / 27.92 / 28.26; 26.34 / 26.88 / 29.08 µs | model |
 | relock | ≤ 50 µs | 27.64 / 25.12 / 27.32 µs | model |
 | bw_1mhz, bw_2mhz, bw_4mhz | 0.75-1.25, 1.5-2.5, 3-5 MHz | 0.993 / 1.027 / 0.994; 1.942 / 2.005 / 1.955; 3.803 / 3.995 / 3.924 MHz | model |
@@ -71,7 +72,8 @@ they are marked **open** here.
 
 The model's figures are from the model bench at tt, slow and fast (`signoff sim`, 2026-12-21 from
 12:19, on the committed TDC; the earlier runs in doc/model.md differ by the TDC's changes); the
-loop's from doc/loop.md (loop bench at tt and slow, 2026-12-21, beside other runs). Open beyond
+loop's from the loop bench in the CI run of 2026-12-21 from 12:43 on a clean clone (doc/loop.md
+describes the bench). Open beyond
 the rows (signoff/pending): the TDC breaks the 1.32 V rule at the joints of stacked devices, the
 TDC core is not drawn yet, the DCO's noise sets the jitter estimate over its limit after three
 attempts, and the driver's swing falls under 300 mVppd at the crossing corner with slow devices at

@@ -1,24 +1,31 @@
 # CI time
 
-Core-minutes of each bench in one whole `signoff run signoff/firmlock.toml` on this machine
-(8 cores), against the budget of the architecture (Benches, model and runs), from the run
-folders' times in the CI runs of 2026-12-20 on a clean clone (the block benches from the run
-started at 21:43, the loop from the one started at 23:41). One ngspice thread a run.
+Core-minutes of each bench in the whole `signoff run signoff/firmlock.toml` of the CI run of
+2026-12-21 from 12:43 UTC (.ci/run on a clean clone, this machine's 8 cores, one ngspice thread a
+run), taken from each run folder's first and last file times, against the budget of the
+architecture (Benches, model and runs). The spec check took 76 minutes of wall time; the tests
+before it about 7; the faults after it are not in the table.
 
 | bench | runs | budget, core-min a run | measured, core-min a run (longest) | measured in all | budget in all |
 |---|---|---|---|---|---|
-| dco | 9 | 2 | 1.6 (1.7) | 14 | 18 |
-| tdc | 11 | 8 | 8.2 (9.8) | 91 | 88 |
-| divider | 9 | 2 | 3.5 (4.5) | 31 | 18 |
-| driver | 11 | 2 | 1.2 (1.3) | 13 | 22 |
+| loop | 3 | 25 | 54 (70.6, fast) | 162 | 75 |
+| tdc | 11 | 8 | 20.4 (25.9, tt) | 225 | 88 |
+| model | 3 | 15 | 17.3 (17.6, slow) | 52 | 45 |
+| divider | 9 | 2 | 4.1 (5.5) | 37 | 18 |
+| powerup | 3 | not budgeted | 10.2 (13.9, slow) | 31 | |
+| dco | 9 | 2 | 2.1 (2.6) | 19 | 18 |
+| driver | 11 | 2 | 1.3 (1.5) | 14 | 22 |
+| dco_dac | 17 | not budgeted | 0.2 | 3 | |
+| logic | 1 | 5 | 2.5 | 2.5 | 5 |
 | bias | 3 | 1 | under 0.1 | 0 | 3 |
-| loop | 3 | 25 | 32 (39, fast) | 95 | 75 |
-| model, logic, flow | | 15 × 3, 5, 10 | not built yet | | 60 |
+| flow | | 10 | not built yet | | 10 |
 
-The block benches finish in about 18 minutes of wall time. The loop's three runs, one a
-corner, take 30, 26 and 39 minutes; signoff started them after the block benches, so the whole
-run (.ci/run, make check included) took 60 minutes, over the 30 minutes that CI aims at and inside its 120. The loop is over its budget
-because its check run, ten transistor periods after a 4-period probe and 4 periods to close,
-costs 401 to 847 s for every ten periods at trtol 1 (benches/loop_timing.csv and doc/loop.md),
-and the settling run 60 to 135 s for ten periods with the TDC on transistors. The divider is over
-its budget because the DCO's npn13G2 devices need a step of 12 ps or less at the fast corner.
+In all about 545 core-minutes in the spec check, against some 280 budgeted: on 8 cores at least
+68 minutes, and on the 2 cores of a smaller machine about 4.5 hours. The wall time is set by the
+loop: signoff starts its three runs first, and the fast corner's ends after 70.6 minutes (its
+time-out is 75). Its check run, 13 REF periods with every block on transistors, costs 1187 to
+1297 s of ngspice for every ten periods (loop bench's check_seconds_10_periods at slow and tt), as
+the static TDC's 2090 devices are evaluated at each of the DCO's time points (doc/loop.md). The
+tdc bench is over its budget for the same converter (2268 devices, 19 REF periods a run), and CI
+runs it eleven times, eight of them the seeded samples of tdc_inl_mismatch. The whole run is over
+the aim of 30 minutes and inside the limit of 120; signoff/pending lists the aim as ci_time_aim.

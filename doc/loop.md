@@ -204,3 +204,20 @@ time-out, now 75 minutes to leave the typical corner's 59 some room (signoff/pen
 hour with the transistor TDC, now takes seconds; the check run is most of the rest, its cost the
 static TDC's 2090 devices at each of the DCO's time points. What the earlier form spent: 82
 settling periods at 55 s, a 4-period probe and 14 check periods at about 130 s.
+
+## In CI
+In the CI run of 2026-12-21 from 12:43 UTC (clean clone, on the TDC committed at a23492e and
+after) the bench ended at every corner, in 47.6, 44.2 and 70.6 minutes at tt, slow and fast:
+loop.locked is 1 at tt and at fast and 0 at slow (schematic; the settling run's TDC
+behavioural, the check run with every block on transistors).
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| code step, due from the interval step | −7, −6.97 | −6, −6.52 | −6, −7.53 |
+| correction, due | −2.25, −2.12 ± 0.55 LSB | −2.25, −2.24 ± 0.55 LSB | −0.50, −0.53 LSB |
+| recovery, due | 23.05, 26.54 ps | **4.03, 25.04 ps** | 73.63, 72.06 ps |
+| settling run's lock flag after the close | 670 ns | | |
+| power | 18.58 mW | 19.19 mW | 19.06 mW |
+
+At slow the interval moved back by a sixth of what the fine codes predict, outside the recovery's
+35%; lock_corners stays in signoff/pending.
