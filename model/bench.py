@@ -14,11 +14,9 @@ import math
 import os
 import pathlib
 import re
-import shutil
 import subprocess
 import sys
 import time
-import tomllib
 
 import numpy as np
 
@@ -953,79 +951,10 @@ def print_block_figures(parameters):
         say(note)
 
 
-# the fault check: one row of the model at the typical corner, outside signoff
-
-FAULT_ROW = "lock_28"
-
-
-def fault_context(folder):
-    """The typical corner's header and the cells' netlist from build/cells, as signoff gives them
-    to a command bench, with ngspice's start-up file in the run folder."""
-    limits = tomllib.loads((ROOT / "signoff" / "firmlock.limits.toml").read_text())
-    corner = next(corner for corner in limits["corner"] if corner["name"] == "tt")
-    library = tomllib.loads((ROOT / "signoff" / "firmlock.toml").read_text())["library"]
-    folder.mkdir(parents=True, exist_ok=True)
-    models = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-    process = corner["process"]
-    (folder / "header.spice").write_text("\n".join([
-        "* tt", *(f".lib {models / 'models' / name}.lib {kind}" for name, kind in (
-            ("cornerMOSlv", f"mos_{process}"), ("cornerMOShv", f"mos_{process}"), ("cornerRES", "res_typ"),
-            ("cornerCAP", "cap_typ"), ("cornerHBT", "hbt_typ"), ("cornerDIO", f"dio_{process}"))),
-        f".include {models / 'models' / 'sg13g2_bondpad.lib'}", ".option seed=1", f".temp {corner['temp']}",
-        f".param vdd={corner['vdd']}", f".param vcc={corner['params']['vcc']}", ""]))
-    cells = []
-    for cell in library["cells"]:
-        path = ROOT / library["schematic"].format(cell=cell)
-        if not path.exists():
-            raise Failed(f"{path} is not built (make netlists)")
-        header = False
-        for line in path.read_text().splitlines():
-            if re.match(r"^\*\*\.(subckt|ends)\b", line):
-                cells.append(line[2:])
-                header = line.startswith("**.subckt")
-            elif header and line.startswith("*+"):
-                # the subcircuit line's own continuation, commented with it
-                cells.append(line[1:])
-            else:
-                header = False
-                if line.strip() and line.strip() != ".end" and not line.startswith("*"):
-                    cells.append(line)
-    (folder / "cells.spice").write_text("\n".join(cells) + "\n")
-    (folder / ".spiceinit").write_text("\n".join([
-        "set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10",
-        *(f"osdi {models / 'osdi' / name}.osdi" for name in ("mosvar", "psp103", "psp103_nqs", "r3_cmc")), ""]))
-    return {"header": str(folder / "header.spice"), "netlist": str(folder / "cells.spice"), "dir": str(folder),
-            "corner": "tt", "vdd": float(corner["vdd"]), "vcc": float(corner["params"]["vcc"]),
-            "temp": float(corner["temp"]), "folder": folder}, limits
-
-
-def fault_check():
-    """lock_28 at the typical corner alone: the blocks measured as the bench measures them, then the
-    cold start at 2.8 GHz. Exits 1, saying so, where the row's limit is not met."""
-    context, limits = fault_context(ROOT / "build" / "model_fault")
-    row = next(row for row in limits["spec"] if row["name"] == FAULT_ROW)
-    parameters_at_corner(context, with_noise=False)
-    figures, notes = lock_rows(context, moduli=(28,))
-    value = figures["lock_us_n28"]
-    emit("lock_us_n28", value)
-    for note in notes:
-        say(note)
-    if value > row["max"]:
-        print(f"model fault check: {FAULT_ROW} over the specification's limit ({value:g} us, at most {row['max']})")
-        return 1
-    return 0
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=("model", "loop", "fault"))
+    parser.add_argument("bench", choices=("model", "loop"))
     args = parser.parse_args(argv)
-    if args.bench == "fault":
-        try:
-            return fault_check()
-        except (Failed, NoLock, measure.Garbled, OSError, KeyError, StopIteration) as error:
-            say(f"fault check: {error!r}")
-            return 2
     start = time.monotonic()
     unmade, failed = {}, {}
     try:

@@ -285,31 +285,3 @@ if __name__ == "__main__":
     unittest.main()
 
 
-class FaultContext(unittest.TestCase):
-    def test_header_and_cells_as_signoff_gives_them(self):
-        with tempfile.TemporaryDirectory() as name:
-            root = pathlib.Path(name)
-            (root / "signoff").mkdir()
-            for file in ("firmlock.limits.toml", "firmlock.toml"):
-                (root / "signoff" / file).write_text((bench.ROOT / "signoff" / file).read_text())
-            (root / "build" / "cells").mkdir(parents=True)
-            for cell in ("bias", "refrx", "tdc_core", "dco", "div4", "cml2cmos", "div678", "driver"):
-                (root / "build" / "cells" / f"{cell}.spice").write_text(
-                    f"** sch_path: cells/{cell}.sch\n**.subckt {cell} a\n*+ b\n*.ipin a\nr1 a b 1k\n**.ends\n.end\n")
-            saved = bench.ROOT
-            bench.ROOT = root
-            try:
-                context, limits = bench.fault_context(root / "run")
-                with self.assertRaises(bench.Failed):
-                    (root / "build" / "cells" / "div4.spice").unlink()
-                    bench.fault_context(root / "run")
-            finally:
-                bench.ROOT = saved
-            header = (root / "run" / "header.spice").read_text()
-            cells = (root / "run" / "cells.spice").read_text().splitlines()
-        self.assertIn("cornerMOSlv.lib mos_tt", header)
-        self.assertIn(".temp 27", header)
-        self.assertIn(".param vcc=1.5", header)
-        self.assertEqual(cells[:4], [".subckt bias a", "+ b", "r1 a b 1k", ".ends"])
-        self.assertEqual(len(cells), 32)
-        self.assertEqual((context["vdd"], context["temp"]), (1.2, 27.0))

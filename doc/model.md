@@ -201,12 +201,12 @@ limits (signoff/pending).
 
 tests/faults/dco_cell_short.patch draws the DCO's unit cell 5 with 104 units in place of 128. The
 model bench measures the cell from band 5 to band 6, so every cell of the model folds by about 23
-LSB at its MSB switch. `python3 model/bench.py fault` (the [[fault]] dco_cell_short of
-signoff/firmlock.toml) measures the blocks at the typical corner from build/cells and runs the
-cold start at 2.8 GHz alone; it exits 1 and says so where lock_28's limit is missed. The command was not run
-through signoff here. A trial by hand (2026-12-21, typical corner: the DCO measured on the
-patched netlist, the TDC's parameters from a clean run) read lock_28 as 80 µs, no lock in the run,
-where the clean design reads 29.78 µs; re-lock went from 27.7 to 70 µs, and the other rows held.
+LSB at its MSB switch. The [[fault]] dco_cell_short of signoff/firmlock.toml plants it and has
+signoff run the row lock_28 on the patched copy. In the CI run of 2026-12-21 from 12:43 the same
+patch, run through a command that measured the blocks at the typical corner and ran the cold start
+at 2.8 GHz alone, read lock_28 as 80 µs, no lock in the run, where the clean copy read 27.13 µs
+(model, schematic), and the fault was caught; the entry that names the row itself has not yet run
+through signoff.
 
 ## Interface of the noise budget
 
