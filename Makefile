@@ -76,8 +76,11 @@ crossings: netlists
 	    | tee build/crossings/$$bench.$$corner.log || status=1; \
 	done; done; exit $$status
 
-# everything CI runs
-check: netlists test
+# everything CI runs; the netlists and the tests on every core, then the sign-off
+JOBS ?= $(shell nproc)
+check:
+	$(MAKE) --no-print-directory -j$(JOBS) netlists
+	$(MAKE) --no-print-directory -j$(JOBS) test
 	signoff run signoff/firmlock.toml
 
 clean:

@@ -16,6 +16,7 @@ import pathlib
 import re
 import subprocess
 import sys
+import threading
 import time
 
 import numpy as np
@@ -71,7 +72,11 @@ def header_at(context, celsius):
     if len(re.findall(r"(?mi)^\.temp\s", text)) != 1:
         raise Failed("the corner's header has no single .temp line")
     path = context["folder"] / f"header_{celsius:+.0f}.spice"
-    path.write_text(re.sub(r"(?mi)^\.temp\s.*$", f".temp {celsius:g}", text))
+    # the DCO's and the TDC's runs ask for the same header at once: written aside, then renamed,
+    # so that no run reads it half written
+    aside = path.with_name(f"{path.name}.{threading.get_ident()}")
+    aside.write_text(re.sub(r"(?mi)^\.temp\s.*$", f".temp {celsius:g}", text))
+    aside.replace(path)
     return path
 
 
@@ -359,7 +364,11 @@ def sweep_points(step_ps, laps, slow_ns, around=2):
 
 def measure_tdc(context):
     folder = context["folder"]
-    rings = {label: ring_periods(context, label, celsius) for label, celsius in (("cold", COLD_C), ("hot", HOT_C))}
+    # both ends at once: the sweep, which needs them, is the bench's longest run
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = {label: pool.submit(ring_periods, context, label, celsius)
+                for label, celsius in (("cold", COLD_C), ("hot", HOT_C))}
+        rings = {label: job.result() for label, job in jobs.items()}
     corner_c = context["temp"]
     share = (corner_c - COLD_C) / (HOT_C - COLD_C)
     slow = rings["cold"][0] + share * (rings["hot"][0] - rings["cold"][0])
@@ -848,7 +857,7 @@ def plain(value):
 def parameters_at_corner(context, with_noise):
     """Every block measurement, the models' files and the parameters as JSON in the run folder;
     the model built; the noise budget's estimate where asked (or the reason it failed). Two
-    simulations at a time: the TDC's runs beside the DCO's, the build and the noise budget."""
+    or three simulations at a time: the TDC's runs beside the DCO's, the build and the noise budget."""
     pool = concurrent.futures.ThreadPoolExecutor(max_workers=1)
     try:
         tdc_job = pool.submit(measure_tdc, context)

@@ -446,8 +446,10 @@ def noise_deck(context, band, fine, k, bias, weights, mean_weights):
         previous_y, previous_z = f"y_{index}", f"z_{index}"
     # with both ring nodes of a pair held, a device between held nodes has internal nodes that
     # float at some bias points (singular matrix, slow corner, band 9); 1 Tohm to ground ties
-    # them and moves the noise of a solvable point by under 1 ppm
-    lines += [".option rshunt=1e12", ".control"]
+    # them and moves the noise of a solvable point by under 1 ppm. More Newton iterations and
+    # finer gmin steps: a DCO with one band cell short (slow corner, band 9, point 6) found no
+    # operating point without them; on points that solved before, the noise moves by under 1e-8
+    lines += [".option rshunt=1e12 itl1=2000 gminsteps=50", ".control"]
     for name, node in (("y", previous_y), ("z", previous_z)):
         lines += [f"noise v({node}) vnoise_in dec 1 {NOISE_FREQUENCIES[0]:g} {NOISE_FREQUENCIES[-1]:g}",
                   f"wrdata dco_noise_{name}{k}.txt noise1.onoise_spectrum", "destroy all"]

@@ -98,8 +98,9 @@ what the transistors give and says what it took: a conversion without a done or 
 out and named (tdc_sweep_codes_used, tdc_sweep_codes_left_out), fewer than four codes fail the
 bench, and a saturation check that fails is named while the model keeps its own rule there.
 
-The bench runs two simulations at a time: the TDC's three decks in one thread, the DCO's two,
-the Verilator build and the noise budget in the other; the model's runs follow.
+The bench runs two or three simulations at a time: the TDC's ring periods at both temperature
+ends at once and then its sweep in one thread, the DCO's two decks, the Verilator build and the
+noise budget in the other; the model's runs follow.
 
 ## Runs and rows
 
