@@ -701,3 +701,14 @@ to compile, so logic_bench, logic_cases, logic_reset and the band-move fault gav
 logic bench now writes both lines (its cells do not move with temperature) and reads the current
 through the model's own function, and passes its 17 cases. A change to a model's file is run
 through every bench that reads it before it lands.
+
+## Noise budget without an operating point under the model fault
+In the CI run of commit 428bd9f (2026-12-21) the fault dco_cell_short (a DCO band cell drawn 24
+units short) was not caught: at the slow corner the patched DCO's locked code moved to band 9,
+fine 187, and there the noise deck's operating point with the ring nodes held at bias point 6
+failed (gmin stepping, source stepping and the transient start all failed, at singular internal
+nodes of an npn13G2). The model bench exits non-zero when a simulation fails, so lock_28 had no
+value at slow and signoff counted no pass turned to fail. The noise decks now take 2000 Newton
+iterations and 50 gmin steps for their operating point; the patched point solves (noise budget
+rerun by hand on that corner's folder, 2026-12-21 16:50), and the clean slow corner's points 3
+and 6 give the same noise to within 1e-8.
