@@ -221,3 +221,14 @@ behavioural, the check run with every block on transistors).
 
 At slow the interval moved back by a sixth of what the fine codes predict, outside the recovery's
 35%; lock_corners stays in signoff/pending.
+
+The DCO alone does follow such a step at slow. With the slow corner's header and cells of that
+run, band 9 and the bench's own DCO, divider and driver loads (trtol 1, 16 ps largest step, as
+the loop's decks; hand-run decks, 2026-12-21, schematic), fine 187 gave 3.20234 GHz and fine 184
+3.19861 GHz over 60 cycles from 38 ns (3.73 MHz, 1.24 MHz a code against the preset's 1.12), and
+a step from 187 to 184 at 20 ns gave 3.19847 GHz from 38 ns: the DCO had settled to the lower
+code within 18 ns. At the check run's codes (184 and 185 after the step, 186.6 before) that is
+about 8 ps a period of DIV moving later, where the check run's interval moved about 1 ps a
+period. The shortfall therefore lies in the joined run (the codes as the DCO receives them from
+the logic's bridges, or the interval the TDC reads), not in the DCO's gain; the check run keeps no
+waveforms to tell which, and a run that writes the DCO's code lines and DIV is the next step.
