@@ -144,7 +144,8 @@ module firmlock_logic #(
     .holding(step_holding), .done(step_done), .valid(step_valid), .step(step_value),
     .target(step_target), .lap(step_lap), .last_slow(count_slow), .last_fast(count_fast));
 
-  logic               gain_start_estimate, gain_start_measure, gain_start_residual;
+  logic               gain_start_estimate, gain_start_measure, gain_start_residual, gain_start_retrack;
+  logic signed [16:0] fine_code;
   logic               gain_start_rescale, gain_cancel, gain_busy, gain_done, gain_fail, gain_hold;
   logic signed [7:0]  gain_offset;
   logic               gain_direct, gain_recentre, gain_residual_valid;
@@ -156,6 +157,7 @@ module firmlock_logic #(
   gain_calibration gain_measure (
     .clk, .rst_n(rst_sync_n), .cancel(gain_cancel), .start_estimate(gain_start_estimate),
     .start_gain(gain_start_measure), .start_residual(gain_start_residual),
+    .start_retrack(gain_start_retrack), .fine_code,
     .start_rescale(gain_start_rescale), .kdco_count, .step(step_calibrated), .step_new(step_next),
     .gain_estimate(gain), .target(target_used), .lap(tdc_lim), .band, .fine_average,
     .code(code_effective), .saturated, .busy(gain_busy), .done(gain_done), .fail(gain_fail),
@@ -165,7 +167,8 @@ module firmlock_logic #(
 
   // sequencer
   logic               sequence_active, sequence_close, sequence_integrate, gear_request, load;
-  logic               residual_apply;
+  logic               residual_apply, residual_single, residual_checked;
+  logic               residual_measured, near_switch, residual_wall;
   logic               drift_enable, lock_enable, lock_hold, coast;
   logic [3:0]         load_band;
   logic [23:0]        load_fine;
@@ -174,17 +177,20 @@ module firmlock_logic #(
   sequencer #(.GAIN_START(GAIN_START), .TARGET_START(TARGET_START), .LAP_START(LAP_START)) control (
     .clk, .rst_n(rst_sync_n), .enable(sequence_enable), .restart, .step_track,
     .closed, .gear, .gains_current, .lock, .error, .saturated, .lock_window,
+    .residual_measured, .near_switch,
     .search_start, .search_cancel, .search_done, .search_fail, .search_no_div, .search_band,
     .search_fine,
     .step_start_long, .step_start_short, .step_cancel, .step_busy, .step_holding, .step_done,
     .step_valid, .step_value, .step_target, .step_lap,
-    .gain_start_estimate, .gain_start_measure, .gain_start_residual, .gain_start_rescale,
+    .gain_start_estimate, .gain_start_measure, .gain_start_residual, .gain_start_retrack,
+    .gain_start_rescale,
     .gain_cancel, .gain_done, .gain_fail, .gain_hold, .gain_recentre, .gain_direct, .gain_value,
     .gain_residual,
     .gain_residual_valid,
     .active(sequence_active), .close_request(sequence_close), .integrate(sequence_integrate),
     .gear_request, .load, .load_band,
-    .load_fine, .residual_apply, .residual, .drift_enable, .lock_enable, .lock_hold, .coast,
+    .load_fine, .residual_apply, .residual_single, .residual_checked, .residual_wall, .residual,
+    .drift_enable, .lock_enable, .lock_hold, .coast,
     .gain(gain_calibrated), .target(target_calibrated), .lap(lap_calibrated),
     .step(step_calibrated), .step_next, .cal_fail, .state_code, .fail_cause);
 
@@ -222,13 +228,16 @@ module firmlock_logic #(
     .fine_override_enable, .fine_override, .offset(sequence_active ? gain_offset : 8'sd0),
     .direct, .direct_band, .direct_code, .load(sequence_active && load), .load_band, .load_fine,
     .residual, .residual_apply(sequence_active && residual_apply),
+    .residual_single, .residual_checked(sequence_active && residual_checked),
+    .residual_wall(sequence_active && residual_wall),
     .drift_enable(!sequence_active || drift_enable), .band_override_enable, .band_override,
     .proportional_acquisition, .integral_acquisition,
     .proportional_tracking, .integral_tracking,
     .proportional_acquisition_offset, .integral_acquisition_offset,
     .proportional_tracking_offset, .integral_tracking_offset,
     .code_effective, .error, .saturated,
-    .closed, .gear, .band, .residual_used, .high_side, .fine_average, .fine, .dco_u, .dco_s);
+    .closed, .gear, .band, .residual_used, .residual_measured, .near_switch, .fine_code, .high_side,
+    .fine_average, .fine, .dco_u, .dco_s);
 
   lock_det lock_detector (
     .clk, .rst_n(rst_sync_n), .enable(sequence_active ? lock_enable : closed),

@@ -5,6 +5,7 @@ module gain_calibration (
   input  logic               start_estimate,
   input  logic               start_gain,
   input  logic               start_residual,
+  input  logic               start_retrack,
   input  logic               start_rescale,
   input  logic [7:0]         kdco_count,
   input  logic [15:0]        step,
@@ -14,6 +15,7 @@ module gain_calibration (
   input  logic [4:0]         lap,
   input  logic [3:0]         band,
   input  logic [23:0]        fine_average,
+  input  logic signed [16:0] fine_code,
   input  logic [6:0]         code,
   input  logic               saturated,
   output logic               busy,
@@ -34,6 +36,8 @@ module gain_calibration (
   localparam int          PAIR_SLOT        = 44;
   localparam logic signed [16:0] RESIDUAL_SPAN = 17'sd8191;
   localparam int          RECENTRE_PERIODS = 32;
+  localparam int          RETRACK_PERIODS  = 16;
+  localparam logic [4:0]  RETRACK_GROUPS   = 5'd8;
   localparam logic [15:0] GAIN_MIN         = 16'd819;
   localparam logic [15:0] GAIN_MAX         = 16'd32767;
 
@@ -98,7 +102,7 @@ module gain_calibration (
   // group of two pairs a block finds r roughly, so that y allows for it in the groups that
   // measure it: a residual of tens of LSB would otherwise walk a long block's phase out of range.
   logic signed [16:0] needed, needed_held, doubled;
-  logic               coarse;
+  logic               coarse, tracking;
   logic signed [13:0] coarse_residual;
   logic signed [15:0] offset_value;
   logic signed [9:0]  compensation;
@@ -157,7 +161,7 @@ module gain_calibration (
   assign pairs_by_gain     = gain < 16'd3441 ? 3'd5 : gain < 16'd6881 ? 3'd4 : gain < 16'd13763 ? 3'd3 : 3'd2;
   assign pairs_by_residual = drift_size <= 30'd5242880 ? 3'd5 : drift_size <= 30'd10485760 ? 3'd4
                            : drift_size <= 30'd20971520 ? 3'd3 : drift_size <= 30'd41943040 ? 3'd2 : 3'd1;
-  assign groups_wanted     = pairs_log >= 3'd4 ? 5'd2 : pairs_log == 3'd3 ? 5'd4 : pairs_log == 3'd2 ? 5'd8 : 5'd16;
+  assign groups_wanted     = tracking ? RETRACK_GROUPS : pairs_log >= 3'd4 ? 5'd2 : pairs_log == 3'd3 ? 5'd4 : pairs_log == 3'd2 ? 5'd8 : 5'd16;
 
   assign block_periods = 9'd2 << pairs_log;
   assign half_block    = 6'd1 << (pairs_log - 3'd1);
@@ -244,6 +248,7 @@ module gain_calibration (
       frozen_offset    <= '0;
       needed_held      <= '0;
       coarse           <= 1'b0;
+      tracking         <= 1'b0;
       coarse_residual  <= '0;
       residual         <= '0;
       residual_valid   <= 1'b0;
@@ -267,11 +272,12 @@ module gain_calibration (
             busy         <= 1'b1;
             fail         <= 1'b0;
             divide_start <= 1'b1;
-          end else if (start_residual) begin
+          end else if (start_residual || start_retrack) begin
             state           <= PLAN;
             busy            <= 1'b1;
             residual_valid  <= 1'b0;
             coarse          <= 1'b1;
+            tracking        <= start_retrack;
             coarse_residual <= '0;
           end
         ESTIMATE, RESCALE:
@@ -347,7 +353,10 @@ module gain_calibration (
           residual_sum <= '0;
           group_sum    <= '0;
           group_valid  <= 1'b1;
-          pairs_log    <= coarse ? 3'd1 : pairs_by_gain < pairs_by_residual ? pairs_by_gain : pairs_by_residual;
+          // in lock the needed code is the loop's own value, taken afresh for each group, so a
+          // drift within a group stays linear
+          if (tracking) needed_held <= fine_code;
+          pairs_log    <= coarse || tracking ? 3'd1 : pairs_by_gain < pairs_by_residual ? pairs_by_gain : pairs_by_residual;
           if (representable) state <= GROUP;
           else               state <= FINISH;
         end
@@ -356,10 +365,11 @@ module gain_calibration (
             group_sum   <= group_sum + 22'(term_pair);
             group_valid <= group_valid && !saturated;
           end
-          if (timer == block_periods + 9'(RECENTRE_PERIODS) - 9'd1) begin
+          if (timer == block_periods + (tracking ? 9'(RETRACK_PERIODS) : 9'(RECENTRE_PERIODS)) - 9'd1) begin
             timer <= '0;
             block <= block + 1'b1;
             if (block == 2'd3) begin
+              if (tracking) needed_held <= fine_code;
               groups      <= groups + 1'b1;
               group_sum   <= '0;
               group_valid <= 1'b1;
@@ -427,9 +437,10 @@ module gain_calibration (
           direct_code = block == 2'd0 || block == 2'd3 ? 8'd128 : 8'd127;
       end else begin
         // the loop comes back with a step of 0 to 3 LSB held in, so each group starts its blocks
-        // at another fraction of a code and the codes' rounding does not repeat
+        // at another fraction of a code and the codes' rounding does not repeat; in lock no step
+        // is held in, since it would move the locked phase
         recentre = 1'b1;
-        offset   = 8'(dither);
+        offset   = tracking ? 8'sd0 : 8'(dither);
       end
     end
   end

@@ -27,9 +27,13 @@ module loop_filter #(
   input  logic [3:0]         load_band,
   input  logic [23:0]        load_fine,
 
-  // residual at the fine code's MSB switch, Q5.8 LSB (up to 32 either way), and band moves
+  // residual at the fine code's MSB switch, Q5.8 LSB (up to 32 either way), for every band or
+  // the band in use alone, and band moves
   input  logic signed [13:0] residual,
   input  logic               residual_apply,
+  input  logic               residual_single,
+  input  logic               residual_checked,
+  input  logic               residual_wall,
   input  logic               drift_enable,
   input  logic               band_override_enable,
   input  logic [3:0]         band_override,
@@ -53,6 +57,9 @@ module loop_filter #(
   output logic               gear,
   output logic [3:0]         band,
   output logic signed [13:0] residual_used,
+  output logic               residual_measured,
+  output logic               near_switch,
+  output logic signed [16:0] fine_code,
   output logic               high_side,
   output logic [23:0]        fine_average,
   output logic [7:0]         fine,
@@ -166,6 +173,29 @@ module loop_filter #(
                   - $signed({3'b0, proportional_offset})
                   + (31'(offset) <<< 16);
 
+  // each band's MSB cell has its own residual: the start band's is measured at start-up and
+  // stands for the others until the loop nears the switch in a band of its own and measures it
+  // there. A band's residual is both its levels above the switch and its handover, so a move
+  // changes the code by exactly 128 whichever value is held.
+  logic signed [13:0] residual_table [10];
+  logic        [9:0]  residual_known;
+  logic signed [13:0] residual_below;
+
+  assign residual_used     = residual_table[band_register];
+  assign residual_below    = residual_table[band_register == 4'd0 ? 4'd0 : band_register - 1'b1];
+  assign residual_measured = residual_known[band_register];
+
+  // the value as a whole code and fraction (the residual taken off above the switch), and
+  // whether it lies within 1.75 LSB of the switch on the side in use, where the MSB cell's
+  // residual comes into use; until it is measured the switch is a wall: the side in use stays
+  // and its last code holds as a rail, since a level of the wrong size there makes the dither
+  // hunt across the switch
+  logic wall;
+
+  assign fine_code   = signed'({1'b0, integrator[31:16]}) - (high_side ? 17'(residual_used) : 17'sd0);
+  assign near_switch = high_side ? fine_code < 17'sd33216 : fine_code >= 17'sd32320;
+  assign wall        = residual_wall && !residual_measured;
+
   // first-order delta-sigma on the DAC's own levels: code c gives c below the MSB switch and
   // c + residual above it, and the error of each level is carried to the next period. Where both
   // sides can serve the value (a negative residual) the side in use is kept, so dither about the
@@ -180,14 +210,14 @@ module loop_filter #(
   assign above     = wanted - 24'(residual_used);
   assign low_fits  = wanted < 24'sd32768;
   assign high_fits = above >= 24'sd32768;
-  assign high_next = low_fits && high_fits ? high_side : high_fits;
+  assign high_next = wall || (low_fits && high_fits) ? high_side : high_fits;
 
   logic [7:0] code_above, code_below;
 
-  assign code_above = above >= 24'sd65536 ? 8'd255 : above[15:8];
+  assign code_above = above >= 24'sd65536 ? 8'd255 : !high_fits ? 8'd128 : above[15:8];
   assign code_below = wanted < 0 ? 8'd0 : !low_fits ? 8'd127 : {1'b0, wanted[14:8]};
   assign code       = high_next ? code_above : code_below;
-  assign rail       = high_next ? above >= 24'sd65536 : wanted < 0;
+  assign rail       = high_next ? above >= 24'sd65536 || (wall && !high_fits) : wanted < 0 || (wall && !low_fits);
 
   assign level = high_next ? $signed({8'b0, code, 8'b0}) + 24'(residual_used)
                            : $signed({8'b0, code, 8'b0});
@@ -198,13 +228,14 @@ module loop_filter #(
   localparam logic [31:0] MOVE_DOWN = 32'h2000_0000;
 
   logic               move_up, move_down;
-  logic signed [34:0] handover;
+  logic signed [34:0] handover_up, handover_down;
 
   assign move_up   = drift_enable && closed && gear == TRACKING && !band_override_enable
                   && band_register < 4'd9 && integrator > MOVE_UP;
   assign move_down = drift_enable && closed && gear == TRACKING && !band_override_enable
                   && band_register > 4'd0 && integrator < MOVE_DOWN;
-  assign handover  = 35'sd2147483648 + (35'(residual_used) <<< 16);
+  assign handover_up   = 35'sd2147483648 + (35'(residual_used) <<< 16);
+  assign handover_down = 35'sd2147483648 + (35'(residual_below) <<< 16);
 
   logic [30:0] integral_term;
 
@@ -213,8 +244,8 @@ module loop_filter #(
   always_comb begin
     integrator_next = $signed({3'b0, base}) + $signed({4'b0, integral_term})
                     - $signed({3'b0, integral_offset});
-    if (move_up)        integrator_next = integrator_next - handover;
-    else if (move_down) integrator_next = integrator_next + handover;
+    if (move_up)        integrator_next = integrator_next - handover_up;
+    else if (move_down) integrator_next = integrator_next + handover_down;
   end
 
   // products in sixteenths of a code, cut back to the gains' own scale
@@ -236,7 +267,8 @@ module loop_filter #(
     if (!rst_n) begin
       integrator_sum <= $signed({3'b0, RESET_FINE, 8'b0});
       band_register  <= RESET_BAND;
-      residual_used  <= '0;
+      residual_known <= '0;
+      for (int i = 0; i < 10; i++) residual_table[i] <= '0;
       high_side      <= RESET_FINE[23];
       carry          <= '0;
       fine           <= RESET_FINE[23:16];
@@ -251,16 +283,21 @@ module loop_filter #(
       end else if (residual_apply) begin
         // a new residual moves the levels above the switch, so the value held there moves
         // with it and the current stays
-        residual_used <= residual;
+        for (int i = 0; i < 10; i++)
+          if (!residual_single || 4'(i) == band_register) residual_table[i] <= residual;
         if (high_side)
           integrator_sum <= $signed({3'b0, integrator}) + ((35'(residual) - 35'(residual_used)) <<< 16);
       end else if (!direct) begin
         integrator_sum <= integrator_next;
         if (move_up)   band_register <= band_register + 1'b1;
         if (move_down) band_register <= band_register - 1'b1;
-        high_side <= high_next;
+        // a move hands the MSB cell over: the new band starts below its switch going up and
+        // above it going down
+        high_side <= move_up ? 1'b0 : move_down ? 1'b1 : high_next;
         carry     <= rail ? '0 : 14'(wanted - level);
       end
+      if (residual_apply && !residual_single) residual_known <= '0;
+      if (residual_checked) residual_known[band_register] <= 1'b1;
       fine  <= code_out;
       dco_u <= ((10'b1 << band_out) - 10'b1) | (code_out[7] ? 10'b1 << band_out : 10'b0);
       dco_s <= code_out[6:0];

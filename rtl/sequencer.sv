@@ -17,6 +17,8 @@ module sequencer #(
   input  logic signed [12:0] error,
   input  logic               saturated,
   input  logic [12:0]        lock_window,
+  input  logic               residual_measured,
+  input  logic               near_switch,
 
   // band search
   output logic               search_start,
@@ -43,6 +45,7 @@ module sequencer #(
   output logic               gain_start_estimate,
   output logic               gain_start_measure,
   output logic               gain_start_residual,
+  output logic               gain_start_retrack,
   output logic               gain_start_rescale,
   output logic               gain_cancel,
   input  logic               gain_done,
@@ -63,6 +66,9 @@ module sequencer #(
   output logic [3:0]         load_band,
   output logic [23:0]        load_fine,
   output logic               residual_apply,
+  output logic               residual_single,
+  output logic               residual_checked,
+  output logic               residual_wall,
   output logic signed [13:0] residual,
   output logic               drift_enable,
   output logic               lock_enable,
@@ -90,7 +96,7 @@ module sequencer #(
   typedef enum logic [3:0] {
     MANUAL = 4'd0, BIAS = 4'd1, SEARCH = 4'd2, ESTIMATE = 4'd3, ACQUIRE = 4'd4, GAIN = 4'd5,
     SETTLE = 4'd6, RESIDUAL = 4'd7, TRACK = 4'd8, LOCKED = 4'd9, RECOVER = 4'd10, RESCALE = 4'd11,
-    FAILED = 4'd15
+    RETRACK = 4'd12, FAILED = 4'd15
   } state_t;
 
   localparam logic [3:0] CAUSE_STEP    = 4'd1;
@@ -127,11 +133,14 @@ module sequencer #(
       gain_start_estimate <= 1'b0;
       gain_start_measure  <= 1'b0;
       gain_start_residual <= 1'b0;
+      gain_start_retrack  <= 1'b0;
       gain_start_rescale  <= 1'b0;
       load                <= 1'b0;
       load_band           <= '0;
       load_fine           <= '0;
       residual_apply      <= 1'b0;
+      residual_single     <= 1'b0;
+      residual_checked    <= 1'b0;
       residual            <= '0;
       gain                <= GAIN_START;
       target              <= {TARGET_START, 4'b0};
@@ -146,9 +155,12 @@ module sequencer #(
       gain_start_estimate <= 1'b0;
       gain_start_measure  <= 1'b0;
       gain_start_residual <= 1'b0;
+      gain_start_retrack  <= 1'b0;
       gain_start_rescale  <= 1'b0;
       load                <= 1'b0;
       residual_apply      <= 1'b0;
+      residual_single     <= 1'b0;
+      residual_checked    <= 1'b0;
       timer               <= timer + 1'b1;
 
       if (!closed || saturated || magnitude > lock_window) settled_count <= '0;
@@ -160,7 +172,7 @@ module sequencer #(
         state <= MANUAL;
       else if (state == MANUAL || restart) begin
         // from reset the bias settles first, and a rerun starts at the search once it has.
-        // The residual goes back to zero until it is measured again.
+        // The residual of every band goes back to zero until it is measured again.
         if (biased) state <= SEARCH;
         else        state <= BIAS;
         timer           <= '0;
@@ -256,10 +268,12 @@ module sequencer #(
               fail_cause <= CAUSE_SETTLE;
             end
 
+          // the start band's residual stands for every band's until each is measured itself
           RESIDUAL:
             if (gain_done) begin
-              state <= TRACK;
-              timer <= '0;
+              state            <= TRACK;
+              timer            <= '0;
+              residual_checked <= 1'b1;
               if (gain_residual_valid) begin
                 residual       <= gain_residual;
                 residual_apply <= 1'b1;
@@ -275,11 +289,17 @@ module sequencer #(
               fail_cause <= CAUSE_LOCK;
             end
 
-          // in lock: band moves, and the step re-measured in short held windows [S2]
+          // in lock: band moves, the step re-measured in short held windows [S2], and the
+          // residual of a band's MSB cell measured as the loop nears its switch for the first
+          // time [S1]
           LOCKED:
             if (!lock) begin
               state <= RECOVER;
               timer <= '0;
+            end else if (!residual_measured && !residual_checked && near_switch && closed && gains_current
+                         && !step_busy && !step_done) begin
+              state              <= RETRACK;
+              gain_start_retrack <= 1'b1;
             end else begin
               if (timer == 12'(TRACK_INTERVAL - 1)) timer <= '0;
               if (step_track && timer == 12'(TRACK_INTERVAL - 1) && !step_busy && gains_current
@@ -305,6 +325,22 @@ module sequencer #(
               end
             end
 
+          // the measurement ends, its residual or none, and the band counts as measured
+          RETRACK:
+            if (!lock) begin
+              state <= RECOVER;
+              timer <= '0;
+            end else if (gain_done) begin
+              state            <= LOCKED;
+              timer            <= '0;
+              residual_single  <= 1'b1;
+              residual_checked <= 1'b1;
+              if (gain_residual_valid) begin
+                residual       <= gain_residual;
+                residual_apply <= 1'b1;
+              end
+            end
+
           RECOVER:
             if (settled && closed) begin
               state <= TRACK;
@@ -324,7 +360,7 @@ module sequencer #(
   // sub-blocks stop when the sequence stops, fails or starts again
   assign search_cancel = !enable || restart || state == FAILED;
   assign step_cancel   = !enable || restart || state == FAILED;
-  assign gain_cancel   = !enable || restart || state == FAILED;
+  assign gain_cancel   = !enable || restart || state == FAILED || (state == RETRACK && !lock);
   assign cal_fail      = state == FAILED;
 
   assign active        = state != MANUAL;
@@ -342,12 +378,14 @@ module sequencer #(
       RESIDUAL:                 close_request = !gain_direct;
       TRACK:                    begin close_request = 1'b1; gear_request = 1'b1; end
       LOCKED, RESCALE:          begin close_request = 1'b1; gear_request = 1'b1; end
+      RETRACK:                  begin close_request = !gain_direct; gear_request = 1'b1; end
       default: ;
     endcase
   end
 
+  assign residual_wall = state == LOCKED || state == RESCALE || state == RETRACK;
   assign drift_enable = state == LOCKED || state == RESCALE || state == TRACK;
-  assign lock_enable  = (state == TRACK && gear) || state == LOCKED || state == RESCALE;
+  assign lock_enable  = (state == TRACK && gear) || state == LOCKED || state == RESCALE || state == RETRACK;
   assign lock_hold    = step_holding || hold_tail != 0;
   assign coast        = (state == LOCKED || state == RESCALE) && lock_hold;
 

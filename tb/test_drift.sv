@@ -66,12 +66,57 @@ module test_drift;
     check(loss_count == 0 && lock === 1'b1, {name, ": no loss of lock"});
   endtask
 
+  // cells that differ by band: the start band's MSB cell measured at start-up, the next band's
+  // as the loop nears its switch after the move, before the dither crosses it
+  task automatic ramp_cells(input real start_residual, input real next_residual, input real lsb_per_period,
+                            input int periods, input string name);
+    real measured;
+    for (int index = 0; index < 10; index++) plant_cell[index] = 128.0;
+    plant_cell[6] = 128.0 + start_residual;
+    plant_cell[7] = 128.0 + next_residual;
+    plant_f_base = 3.2e9 - plant_k_lsb * (6.0 * 128.0 + 128.0 + start_residual + 47.3);
+    plant_drift = 0.0;
+    reset_dut(1'b1);
+    for (int index = 0; index < 5000 && lock !== 1'b1; index++) edges(1);
+    check(lock === 1'b1 && dut.band == 4'd6, {name, ": locks in band 6"});
+    mean_sum = 0.0;
+    mean_count = 0;
+    for (int index = 0; index < 512; index++) begin
+      edges(1);
+      if (plant_converted && !dut.lock_hold) begin
+        mean_sum += plant_interval;
+        mean_count++;
+      end
+    end
+    locked_interval = mean_sum / mean_count;
+    largest = 0.0;
+    moves = 0;
+    switch_crossings = 0;
+    loss_count = 0;
+    band_before = dut.band;
+    msb_before = dut.high_side;
+    watching = 1'b1;
+    plant_drift = -lsb_per_period * plant_k_lsb;
+    edges(periods);
+    watching = 1'b0;
+    plant_drift = 0.0;
+    measured = real'(dut.filter.residual_table[7]) / 256.0;
+    $display("%s: %0d band moves, MSB switched %0d times, fine %.2f in band %0d, band 7 residual %.3f LSB (cell %.2f), largest error %.1f ps",
+             name, moves, switch_crossings, real'(dut.fine_average) / 65536.0, dut.band, measured, next_residual, largest);
+    check(moves == 1 && dut.band == 4'd7 && dut.high_side, {name, ": one band move, up, and the new band's MSB cell on"});
+    check(measured - next_residual < 0.3 && next_residual - measured < 0.3, {name, ": the new band's residual within 0.3 LSB"});
+    check(largest < 50.0, $sformatf("%s: phase error %.1f ps, under 50 ps", name, largest));
+    check(loss_count == 0 && lock === 1'b1, {name, ": no loss of lock"});
+  endtask
+
   initial begin
     plant_start();
     ramp(0.0, 0.004, 36000, "matched cells");
     ramp(-1.0, 0.004, 36000, "cells 1 LSB small");
     ramp(1.0, 0.004, 36000, "cells 1 LSB large");
     ramp(-3.0, 0.004, 36000, "cells 3 LSB small, a fold");
+    ramp_cells(-2.3, 1.3, 0.0006, 160000, "band 7's cell 3.6 LSB above band 6's");
+    ramp_cells(1.5, -2.0, 0.0006, 160000, "band 7's cell 3.5 LSB below band 6's, a fold");
     finish_test("test_drift");
   end
 endmodule
