@@ -111,3 +111,23 @@ bench were not run again on it.
 | fast_rc_slow | -40 C | 1.536 / 3.801 GHz | 6.00% | 1.007 | 1.26 V | 6.10 mW |
 | fast_rc_slow | 27 C | 1.515 / 3.750 GHz | 6.11% | 1.031 | 1.26 V | 7.61 mW |
 | fast_rc_slow | 125 C | 1.460 / 3.670 GHz | 6.28% | 1.010 | 1.264 V | 10.22 mW |
+
+## tdc
+
+tdc bench (the receiver and the converter, calibration and sweep), `signoff sim
+benches/crossings.toml tdc --corner CORNER --samples 0`, schematic, 2026-12-21 from 17:07, commit
+7f035ad, each corner at its own temperature.
+
+| corner | step | range | INL | conversion | cal | count | voltage stress | power |
+|---|---|---|---|---|---|---|---|---|
+| slow_cold, -40 C | 18.34 ps | 1.045 ns | 0.933 LSB | 7.286 ns | 2.057% | 0.647 | **1.546 V** | 0.846 mW |
+| fast_hot_low, 125 C | 12.39 ps | 1.046 ns | 0.918 LSB | 6.407 ns | 0.687% | 0.447 | **1.419 V** | 1.091 mW |
+| slow_rc_fast, 125 C | 12.98 ps | 1.046 ns | 1.332 LSB | **8.014 ns** | 1.234% | 0.269 | **1.537 V** | 0.893 mW |
+| fast_rc_slow, -40 C | 15.94 ps | 1.043 ns | 0.685 LSB | 4.753 ns | 1.118% | 0.350 | **1.709 V** | 1.109 mW |
+
+Step, range, INL, calibration and count hold at every crossing. The conversion misses 8 ns at
+slow_rc_fast by 14 ps, the longest conversion a late stop's, as at the slow corner, where it does
+not end (tdc_conversion in signoff/pending). The voltage stress misses at each crossing, as at the
+three corners, at the joints of the periphery's stacked gates (rule_lv_1v32_tdc). The step at
+slow_cold, 18.34 ps, is the largest of all corners, 1.66 ps under the limit of 20 before the
+layout's wiring slows both rings.
