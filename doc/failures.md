@@ -712,3 +712,17 @@ value at slow and signoff counted no pass turned to fail. The noise decks now ta
 iterations and 50 gmin steps for their operating point; the patched point solves (noise budget
 rerun by hand on that corner's folder, 2026-12-21 16:50), and the clean slow corner's points 3
 and 6 give the same noise to within 1e-8.
+
+## Band residual measured in lock: the loop crossed the switch during its own measurement
+The first form of the in-lock residual measurement (review case S1) ran the start-up measurement
+unchanged once the loop came within 2.5 LSB of an unmeasured band's switch. In tb/test_drift,
+with band 7's cell 3.6 LSB above band 6's and a ramp five times the specification's, the
+proportional kicks of the closed periods between blocks pushed the quantiser across the switch
+on the stale residual, and the dither hunted (135 ps); the same measurement started on the band
+move itself counted the band as unmeasured for one more period and ran twice. The switch of an
+unmeasured band is now a wall (the side in use kept, its last code a rail), a move sets the side
+explicitly, and the sequencer waits for its own mark. A second form ran the four blocks of a group
+back to back to save time: in the loop model at tt the staircases of the two B blocks added up
+(66 ps; the ramp alone, by hand, on the parameters of the model bench's tt run of 2026-12-21 16:36). Blocks now take 14 closed periods each, the
+needed code is taken afresh for each group (a step of y inside a group biased r by 0.4 LSB),
+and the measurement starts 1.75 LSB from the switch (44.7 ps at 2 LSB, 38.0 ps at 1.75 LSB, the same ramp at tt).

@@ -69,10 +69,11 @@ sequencer measures their values, and they are the reset values of the override f
 | LOCKED | 9 | band moves and step re-measurement | loss of lock |
 | RECOVER | 10 | after a loss of lock: acquisition gear | 32 results within the window, then TRACK |
 | RESCALE | 11 | in lock, G rescaled to a new step | G is computed, then LOCKED |
+| RETRACK | 12 | in lock, the residual of the band's MSB cell measured near its switch | the measurement ends, then LOCKED; a loss of lock, then RECOVER |
 | FAILED | 15 | cal_fail; the loop is open and the TDC out of calibration | a new RATE or reset |
 
 A write of a new RATE reruns the sequence from SEARCH; a write during BIAS keeps the bias wait.
-The lock detector is enabled in TRACK, LOCKED and RESCALE only, so `lock` never rises before the
+The lock detector is enabled in TRACK, LOCKED, RESCALE and RETRACK only, so `lock` never rises before the
 loop is calibrated, and a rerun drops `lock` without setting `lol`. RECOVER that does not settle
 within 2000 periods reruns the sequence.
 
@@ -188,8 +189,24 @@ tb/test_gain_calibration finds planted residuals of −3 to +2.5 LSB within 0.06
 and +20 LSB within 0.42 LSB: a residual of that size is timed at the test code's own frequency,
 up to 3% off the rate, and (1 + r) carries that error.
 
-The residual applies to every band's handover cell; cells that differ from the measured one by
-mismatch are not measured.
+Each band's MSB cell has a residual of its own (ten, one a band). The start band's, measured
+in RESIDUAL, stands for every other band's until that band's is measured; a rerun of the sequence
+clears them all to zero. Cells differ by mismatch (about 1.6 LSB σ), and a residual of the wrong
+size at a band's switch makes the dither hunt across it: the levels on each side of the switch
+are then not where the quantiser puts them, and the loop's phase swings by hundreds of ps while
+the code crosses. A band's own residual can only be measured where the loop's current lies near
+that band's switch, so it is measured in lock (RETRACK), the first time the loop's value comes
+within 1.75 LSB of the switch in that band: at or above 126.25 below the switch, under 129.75 (in
+codes) above it. The measurement is the one above with two pairs a block and eight groups after
+the coarse one, the needed code taken from the integrator at the start of each group, no step
+held in between blocks and 14 periods of the closed loop (tracking gear, integral term on)
+between them, so that it lasts 720 periods (7.2 µs) and moves the locked phase by about
+G (1 + r) codes a block. Its result replaces the band's residual; a measurement that finds no
+valid group leaves it and still counts the band as measured. Until a band's residual is
+measured, in LOCKED, RESCALE and RETRACK the switch is a wall: the side in use is kept and its
+last code (127 or 128) holds as a rail, so the loop cannot cross on a level of the wrong size.
+At the specification's ramp (at most 97 LSB in 2 ms in the loop model's runs) the code moves
+under 0.4 LSB during a measurement, against the 0.75 LSB left to the wall.
 
 ## Loop filter
 
@@ -256,13 +273,20 @@ periods within ±4 codes.
 ### Band moves
 
 In the tracking gear, with the band override off, a fine value past 223 moves the band up by one
-and the integrator down by 128 + r, and a value under 32 the reverse. The DAC code moves by
-exactly 128: the MSB cell of the old band becomes a band cell of the new one, so the current does
-not change [R6]. In tb/test_drift (behavioural, Icarus, 2026-12-21) a frequency ramp of 0.004 LSB
-a period, about 2.5 times the specification's 2 ms ramp across one band, carries the needed code
-from 100 through the MSB switch and past 223 with cells of −3, −1, 0 and +1 LSB residual; the
-TDC phase error stays within 37.2 ps of its locked value, 22 ps of it the loop's standing error on
-that ramp. With the remap forced off the cells of −1 and −3 LSB give 64 and 158 ps.
+and the integrator down by 128 + r of the old band's MSB cell, and a value under 32 moves it down
+and the integrator up by 128 + r of the new band's MSB cell (the cell that changes role either
+way). The DAC code moves by exactly 128: the MSB cell of the old band becomes a band cell of the
+new one, so the current does not change [R6]. The quantiser's levels above the switch then use
+the new band's residual, measured or, until then, the start band's.
+
+In tb/test_drift (behavioural, Icarus, 2026-12-21) a frequency ramp of 0.004 LSB a period carries
+the needed code from 100 through the MSB switch and past 223 with every cell at −3, −1, 0 and +1
+LSB residual; the TDC phase error stays within 37.9 ps of its locked value. (In an earlier run the
+remap forced off gave 64 and 158 ps for the cells of −1 and −3 LSB.) Two more runs give band 6's
+and band 7's cells residuals of −2.3 and +1.3 LSB, then +1.5 and −2.0 LSB, and a ramp of 0.0006
+LSB a period (one band in about 2 ms) that moves the band up and carries the code through band
+7's switch: band 7's residual is measured at 1.234 and −1.945 LSB, and the phase error stays
+within 29.5 and 25.9 ps.
 
 ### Step re-measurement in lock
 
@@ -320,7 +344,7 @@ sends the error to the ends of the ±500 ps range. The filter multiplies a 7-bit
 | products with the target | Q12.16 (28 bits) and Q8.24 (32 bits) |
 | integrator | Q8.24, held as a 35-bit signed sum |
 | fine value before the modulator | signed Q15.16 (31 bits) |
-| residual r | signed Q5.8, fine LSB (±32) |
+| residual r, one a band | signed Q5.8, fine LSB (±32) |
 | delta-sigma carry | unsigned Q6.8, fine LSB |
 | fine code at the DCO | unsigned 8 bits |
 
@@ -360,7 +384,7 @@ return PSLVERR and change nothing.
 | 0x30 | KDCO | RO | 0x0000_0000 | [15:0] K_DCO in kHz per fine LSB |
 | 0x34 | TDC | RO | 0x00FF_0E2A | [7:0] target in use, whole codes, [12:8] lap limit in use, [23:16] last decoded code (255, no hit, until a conversion ends), [27:24] target fraction in sixteenths |
 | 0x38 | WINDOWS | RO | 0x0150_0035 | [12:0] lock window, [28:16] loss window, sixteenths of a code |
-| 0x3C | RESIDUAL | RO | 0x0000_0000 | [15:0] residual r at the MSB switch, [31:16] held code's offset d of the last G measurement, signed, 1/256 LSB |
+| 0x3C | RESIDUAL | RO | 0x0000_0000 | [15:0] residual r at the MSB switch of the band in use, [31:16] held code's offset d of the last G measurement, signed, 1/256 LSB |
 | 0x40 | COUNTS | RO | 0x0000_0000 | [12:0] slow-ring count, [28:16] fast-ring count of the last window |
 
 The reset values above are those of the default start codes; STATUS reads the sequencer in its
@@ -414,7 +438,7 @@ model.
 | test_tdc_calibration | cal and win timing, step within 1%, target and lap limit, at steps of 9.5 to 24.5 ps and rings at 2.5 GHz, long and short windows, steps out of range refused |
 | test_sequencer | lock within 50 µs at each rate, re-lock after a rate change, rings at 2.5 GHz, each calibration that cannot succeed (no divided clock, a rate below and above every band, a step under 8 and over 25 ps) raising cal_fail with its cause and never lock |
 | test_gain_calibration | G within 3% and the needed code within 0.3 LSB at whole, half and quarter codes and at three steps; planted MSB residuals of −3 to +2.5 LSB within 0.3 LSB, of −24 and +20 LSB within 0.3 LSB and 3% of 1 + r |
-| test_drift | a ramp through the MSB switch and a band move with residuals of −3 to +1 LSB: one band move, no loss of lock, phase error under 50 ps |
+| test_drift | a ramp through the MSB switch and a band move with residuals of −3 to +1 LSB: one band move, no loss of lock, phase error under 50 ps; cells that differ by band, the new band's switch crossed after the move: its residual within 0.3 LSB, phase error under 50 ps |
 | test_step_track | a 3.1% step rise in lock: step, target and G follow, the locked interval holds, no loss of lock; nothing moves with STEP_TRACK clear |
 
 `make lint` runs Verilator's lint (-Wall) on the top, and Yosys synthesises it
@@ -458,6 +482,13 @@ pass: lock in 27.6, 29.4 and 28.0 µs at 2.4, 2.8 and 3.2 GHz and re-lock in 26.
 −1.07 LSB, recovery 2.0 µs after the phase jump and 2.7 µs after the lost divided clock, and no
 unknown output bit. The bench's measurement code has its tests in tests/test_logic_bench.py.
 
-The fault `logic_band_move` (tests/faults/logic_band_move.patch) plants a band move that takes
-exactly 128 LSB off the integrator and forgets the residual: the band move case then sees 82 ps
-(the bench's band move alone on a patched copy, 2026-12-21).
+With each band's residual measured in lock (`signoff sim signoff/firmlock.toml logic`, 2026-12-21
+from 17:48, commit 354af17) all 17 cases pass again with the same figures: lock in 27.59, 29.42
+and 28.04 µs, re-lock in 26.25 µs, the band move's largest phase error 40.7 ps. That ramp ends at
+fine 120 in the band it moved to, short of that band's switch, so it does not run the in-lock
+measurement; tb/test_drift and the model's ramp do.
+
+The fault `logic_band_move` (tests/faults/logic_band_move.patch) plants band moves that take
+exactly 128 LSB off the integrator, or add it back, and forget the residual of the cell that
+changes role: on a patched copy the whole bench (2026-12-21 from 17:48) fails the band move case
+alone, at 82.3 ps.

@@ -169,7 +169,8 @@ fast, is the sweep's point near the end of the range (base + 950 ps), a lap misc
 
 Findings for the logic, from these runs:
 
-- Ramp, review case S1: the residual at the MSB switch is measured once, on the start band's
+- Ramp, review case S1 (since answered in the logic; see Each band's residual measured in lock):
+  the residual at the MSB switch is measured once, on the start band's
   handover cell, and kept after a band move. With the seeded cell mismatch, band 4's cell differs
   from band 3's by 3.5 LSB (tt): once the fine code reaches band 4's MSB switch the DCO steps by
   about 4.3 LSB where 1 is due, and lock falls (tt, 98.3 C). The same ramp with every cell at the
@@ -197,6 +198,32 @@ at once, schematics, the TDC as committed at that hour; model figures):
 Every run printed every row. With this TDC the re-lock at fast holds and no ramp loses lock; the
 ramp's phase error at the new band's MSB switch (case S1) and the jitter estimate stay over their
 limits (signoff/pending).
+
+### Each band's residual measured in lock (review case S1)
+
+The logic now keeps a residual for each band's MSB cell and measures a band's own in lock, the
+first time the loop's value comes within 1.75 LSB of that band's switch, with the switch held as
+a wall until then (doc/logic.md, Residual at the MSB switch). The model bench again at each
+corner (`signoff sim signoff/firmlock.toml model --corner C`, 2026-12-21, slow and fast from 17:20
+UTC side by side, tt from 17:38 UTC, the logic of commit 354af17, schematics; model figures); the
+tt run of 16:36 on the logic before it read 575.37 ps as before:
+
+| figure | limit | tt | slow | fast |
+|---|---|---|---|---|
+| ramp_phase (ramp_phase_ps) | ≤ 50 ps | 37.96 | 39.86 | 43.49 |
+| ramp_lol; ramp_bands | 0; ≥ 1 | 0; 1 | 0; 1 | 0; 1 |
+| ramp rate; start fine code; drift | | 2.8 GHz; 184.1; 84.1 LSB | 2.8 GHz; 169.9; 97.3 LSB | 3.2 GHz; 189.5; 80.1 LSB |
+| ramp with equal cells: phase, lol, moves | | 32.59 ps, 0, 1 | 39.50 ps, 0, 1 | 27.43 ps, 0, 1 |
+| lock_24 / lock_28 / lock_32; relock | ≤ 50 µs | 27.46 / 27.13 / 26.34; 27.64 | 25.90 / 27.92 / 26.88; 25.12 | 28.17 / 28.26 / 29.08; 27.32 |
+
+The largest error of each ramp now falls in the window that holds the measurement and the
+crossing after it (the measurement's zigzag between the test code and y, and its staircase of
+about G (1 + r) codes a block, lie on top of the ramp's standing error): read from these runs'
+logs in windows of 10000 periods, the error outside that window stays within 20.5 ps at tt and
+28.6 ps at fast (at the band move); at slow the measurement comes in the ramp's last 6000
+periods. The equal-cells ramp carries the same measurement (every band but the start band is
+unmeasured there too): it reads more than before at slow and fast (28.1 and 20.6 ps), less at tt
+(34.0 ps). Start-up is unchanged, and so are the lock times.
 
 ## Fault
 

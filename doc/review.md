@@ -28,5 +28,5 @@ from the schematics unless the line says model.
 | L8 lock windows in codes | rtl/lock_det.sv: the lock window 0.08 of the target (40 ps) and the loss window 0.5 of it (250 ps), in codes of Q.4 from the target that the measured step sets; tb/test_lockdet, the logic bench | met: the tests and the logic bench pass (make test, tb/logic_bench.py, 2026-12-21) |
 | L9 div678 static, over-stressed | cells/div678: the TSPC counter; divider bench at every corner and temperature; rows divider_count, stress_divider | met: no miscount at tt, slow and fast at -40, 27 and 125 C; largest lv voltage 1.3143 V (fast, -40 C), 6 mV inside the rule (divider bench, `signoff sim`, 2026-12-21, schematic; doc/blocks.md, Divider delay) |
 | L10 voltage stress checked by hand | benches/stress.py in every transistor bench (doc/stress.md), rows stress_bias, stress_driver, stress_dco, stress_divider, stress_tdc at every corner; benches/powerup.sp with both supply orders (stress_powerup, powerup_bias_start); the DCO's clamp with vcc before vdd | met for bias, driver, dco, divider and power-up (power-up 1.257, 1.215, 1.314 V at tt, slow, fast; `signoff sim`, 2026-12-21, schematic); built; every arbiter, counter and flag is driven at all times, but the 1.32 V rule still fails at the joints of stacks whose top input toggles above an off device (stress_tdc 1.597 / 1.489 / 1.712 V at tt / slow / fast, pending); tdc_step, tdc_cal and tdc_count are met at every corner, tdc_inl at tt and slow, tdc_range at tt and fast; tdc_inl at fast (1.60 LSB) and tdc_conversion at slow (a late stop's conversion that never ends) are not (tdc bench, `signoff sim`, 2026-12-21, schematic, three attempts; signoff/pending, doc/failures.md)0; the joined loop does not print the figure (rule_lv_1v32_loop, pending) |
-| S1 band-move residual | rtl/gain_calibration.sv and rtl/loop_filter.sv: the residual measured at the MSB switch and applied there; tb/test_gain_calibration, tb/test_drift; the logic bench's band move with a planted residual of −1 LSB; the model's ramp | logic built and its tests pass; the model's ramp with the seeded cell mismatch loses lock at tt (98.3 C, band 4, where band 4's cell differs from band 3's by 3.5 LSB and the residual is measured once, on the start band) and misses ramp_phase at slow (469.8 ps); with every cell at its measured weight the ramp holds at 34.0 / 28.1 / 20.6 ps (model, tt / slow / fast, 2026-12-21; doc/model.md); ramp rows pending: the residual must be measured for each band's cell |
-| S2 TDC step over temperature | rtl/tdc_calibration.sv: the step re-measured in lock every 1024 periods (about 48 coasting periods), the target and G rescaled; tb/test_step_track; the model's ramp with the step's temperature coefficient | logic built (tb/test_step_track passes); the model carries the step's temperature coefficient from ring periods at both temperature ends, and the ramp with equal cells holds within 34.0 ps at every corner (model, 2026-12-21; doc/model.md) |
+| S1 band-move residual | rtl/gain_calibration.sv, rtl/loop_filter.sv and rtl/sequencer.sv: a residual for each band's MSB cell, the start band's measured at start-up, each other band's measured in lock (RETRACK) the first time the loop comes within 1.75 LSB of its switch, the switch a wall until then; tb/test_gain_calibration, tb/test_drift (cells that differ by band, the new band's switch crossed after a move); the logic bench's band move with a planted residual of −1 LSB and the fault logic_band_move; the model's ramp | met: ramp_phase 37.96 / 39.86 / 43.49 ps at tt / slow / fast, no loss of lock, one band move (model bench, `signoff sim`, 2026-12-21 from 17:20 and 17:38, schematic, model figures; doc/model.md), against 575.4 / 497.7 / 153.1 ps with the residual measured once; the tests and the logic bench pass (make test, `signoff sim` logic, 2026-12-21) |
+| S2 TDC step over temperature | rtl/tdc_calibration.sv: the step re-measured in lock every 1024 periods (about 48 coasting periods), the target and G rescaled; tb/test_step_track; the model's ramp with the step's temperature coefficient | logic built (tb/test_step_track passes); the model carries the step's temperature coefficient from ring periods at both temperature ends, and the ramp with equal cells holds within 34.0 ps at every corner (model, 2026-12-21; doc/model.md), and within 39.5 ps with each band's residual measured in lock (model, 2026-12-21 from 17:20) |
