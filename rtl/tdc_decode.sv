@@ -25,6 +25,7 @@ module tdc_decode (
     first   = '0;
     longest = '0;
     found   = 1'b0;
+    run     = '0;
     for (int i = 0; i < 14; i++) begin
       if (arb[i] && !arb[(i + 13) % 14]) begin
         run = '0;
