@@ -64,14 +64,16 @@ they are marked **open** here.
 | relock | ≤ 50 µs | 27.64 / 25.12 / 27.32 µs | model |
 | bw_1mhz, bw_2mhz, bw_4mhz | 0.75-1.25, 1.5-2.5, 3-5 MHz | 0.993 / 1.027 / 0.994; 1.942 / 2.005 / 1.955; 3.803 / 3.995 / 3.924 MHz | model |
 | peaking_2mhz (1 and 4 MHz stretch) | ≤ 1.5 dB | 0.62 / 0.54 / 0.69 dB (0.47 to 0.72 at the others) | model |
-| ramp_lol, ramp_phase, ramp_bands | 0; ≤ 50 ps; ≥ 1 | 0 flags; **575.4 / 497.7 / 153.1 ps, open**; 1 band move at each; with every cell at its measured weight 34.0 / 28.1 / 20.6 ps | model |
+| ramp_lol, ramp_phase, ramp_bands | 0; ≤ 50 ps; ≥ 1 | 0 flags; 37.96 / 39.86 / 43.49 ps, each band's residual measured in lock as the loop first nears its switch; 1 band move at each; with every cell at its measured weight 32.59 / 39.50 / 27.43 ps | model; model bench, 2026-12-21 (slow and fast from 17:20, tt from 17:38) |
 | jitter | ≤ 10 ps | **12.45 / 8.66 / 17.12 ps, open** at tt and fast; an estimate from the device-noise estimates | model with model/noise_budget.py |
 | model_agreement | ≤ 20% | **open**: not measured (doc/loop.md) | |
 | logic_bench, logic_cases, logic_reset | | 17 of 17 cases pass; 0 unknown output bits after reset | model; tb/logic_bench.py |
 | flow_setup, flow_hold, flow_drc | | **open**: the OpenROAD flow of the logic is not built yet | |
 
 The model's figures are from the model bench at tt, slow and fast (`signoff sim`, 2026-12-21 from
-12:19, on the committed TDC; the earlier runs in doc/model.md differ by the TDC's changes); the
+12:19, on the committed TDC; the earlier runs in doc/model.md differ by the TDC's changes), the
+ramp's from the same bench on the logic that measures each band's residual (from 17:20, the
+other rows of those runs equal to the earlier ones); the
 loop's from the loop bench in the CI run of 2026-12-21 from 12:43 on a clean clone (doc/loop.md
 describes the bench). Open beyond
 the rows (signoff/pending): the TDC breaks the 1.32 V rule at the joints of stacked devices, the
