@@ -58,7 +58,7 @@ they are marked **open** here.
 | stress_powerup, powerup_bias_start (project) | ≤ 1.32 V; ≤ 2 us | 1.257 / 1.215 / 1.314 V; 0.060 / 0.364 / 0.036 us, both supply orders | schematic; powerup bench |
 | stress_dco, stress_divider (project) | ≤ 1.32 V | 1.20 / 1.14 / 1.26 V; 1.2505 / 1.1962 / 1.3143 V (fast, -40 C, the worst) | schematic; dco and divider benches |
 | lock_tt | locked | 1: the settling run locks 670 ns after the close; the check run, every block on transistors, 32 DCO periods in each DIV period, starts in lock, and its 100 ps step gives code step −7 (−6.97 due), correction −2.25 LSB (−2.12 ± 0.55 due), recovery 23.05 ps (26.54 due) | schematic (settling run: refrx on transistors, the rest behavioural); loop bench, CI run of 2026-12-21 from 12:43 |
-| lock_corners | locked | **open**: 1 at tt, 0 at slow (the recovery 4.03 ps where 25.04 are due; code step and correction held), 1 at fast (code step −6 against −7.53, correction −0.50 against −0.53 LSB, recovery 73.63 against 72.06 ps) | schematic; loop bench, the same CI run |
+| lock_corners | locked | **open**: 1 at tt, 0 at slow (the recovery 4.03 ps where 25.04 are due; code step and correction held), 1 at fast (code step −6 against −7.53, correction −0.50 against −0.53 LSB, recovery 73.63 against 72.06 ps); in the CI run of 2026-12-21 from 18:08 tt and slow read the same and the fast run was cut off at the bench's time-out of 75 minutes | schematic; loop bench, the same CI run and the one from 18:08 |
 | power | ≤ 40 mW | 18.58 mW (19.19 at slow, 19.06 at fast) | schematic; the loop bench's check run, all supplies, the same CI run |
 | lock_24, lock_28, lock_32 | ≤ 50 µs | 27.46 / 25.90 / 28.17; 27.13 / 27.92 / 28.26; 26.34 / 26.88 / 29.08 µs | model |
 | relock | ≤ 50 µs | 27.64 / 25.12 / 27.32 µs | model |
