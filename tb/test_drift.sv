@@ -25,18 +25,8 @@ module test_drift;
       msb_before = dut.high_side;
     end
 
-  task automatic ramp(input real residual, input real lsb_per_period, input int periods, input string name);
-    logic [31:0] word;
-    for (int index = 0; index < 10; index++) plant_cell[index] = 128.0 + residual;
-    plant_f_base = 3.2e9 - plant_k_lsb * (6.0 * (128.0 + residual) + 100.3);
-    plant_drift = 0.0;
-    reset_dut(1'b1);
-    for (int index = 0; index < 5000 && lock !== 1'b1; index++) edges(1);
-    check(lock === 1'b1, {name, ": locks"});
-    apb_read(RESIDUAL, word);
-    $display("%s: residual measured %.3f LSB (cells %.2f LSB off)", name, real'(signed'(word[15:0])) / 256.0, residual);
-
-    // the locked interval, then the ramp
+  // the locked interval over 512 periods, then the ramp watched for moves, crossings and errors
+  task automatic locked_then_ramp(input real lsb_per_period, input int periods);
     mean_sum = 0.0;
     mean_count = 0;
     for (int index = 0; index < 512; index++) begin
@@ -58,6 +48,21 @@ module test_drift;
     edges(periods);
     watching = 1'b0;
     plant_drift = 0.0;
+  endtask
+
+  task automatic ramp(input real residual, input real lsb_per_period, input int periods, input string name);
+    logic [31:0] word;
+    for (int index = 0; index < 10; index++) plant_cell[index] = 128.0 + residual;
+    plant_f_base = 3.2e9 - plant_k_lsb * (6.0 * (128.0 + residual) + 100.3);
+    plant_drift = 0.0;
+    reset_dut(1'b1);
+    for (int index = 0; index < 5000 && lock !== 1'b1; index++) edges(1);
+    check(lock === 1'b1, {name, ": locks"});
+    apb_read(RESIDUAL, word);
+    $display("%s: residual measured %.3f LSB (cells %.2f LSB off)", name, real'(signed'(word[15:0])) / 256.0, residual);
+
+    // the locked interval, then the ramp
+    locked_then_ramp(lsb_per_period, periods);
     $display("%s: %0d band moves, MSB switched %0d times, fine %.2f in band %0d, largest error %.1f ps",
              name, moves, switch_crossings, real'(dut.fine_average) / 65536.0, dut.band, largest);
     check(moves == 1 && dut.band == 4'd7, {name, ": one band move, up"});
@@ -79,27 +84,7 @@ module test_drift;
     reset_dut(1'b1);
     for (int index = 0; index < 5000 && lock !== 1'b1; index++) edges(1);
     check(lock === 1'b1 && dut.band == 4'd6, {name, ": locks in band 6"});
-    mean_sum = 0.0;
-    mean_count = 0;
-    for (int index = 0; index < 512; index++) begin
-      edges(1);
-      if (plant_converted && !dut.lock_hold) begin
-        mean_sum += plant_interval;
-        mean_count++;
-      end
-    end
-    locked_interval = mean_sum / mean_count;
-    largest = 0.0;
-    moves = 0;
-    switch_crossings = 0;
-    loss_count = 0;
-    band_before = dut.band;
-    msb_before = dut.high_side;
-    watching = 1'b1;
-    plant_drift = -lsb_per_period * plant_k_lsb;
-    edges(periods);
-    watching = 1'b0;
-    plant_drift = 0.0;
+    locked_then_ramp(lsb_per_period, periods);
     measured = real'(dut.filter.residual_table[7]) / 256.0;
     $display("%s: %0d band moves, MSB switched %0d times, fine %.2f in band %0d, band 7 residual %.3f LSB (cell %.2f), largest error %.1f ps",
              name, moves, switch_crossings, real'(dut.fine_average) / 65536.0, dut.band, measured, next_residual, largest);
