@@ -158,9 +158,25 @@ open-loop probe of 4 periods finds the DIV phase, then the loop closes in acquis
 code, 60 ps off the target, settles for 72 periods, takes a 250 ps reference step and runs 38 more
 periods. Its figures are those of the settling run (locked, error_tail_ps, pull_in_ns, lock_ns,
 step_peak_ps, settle_ns, preset_offset_lsb) with counts_right and power_mw, every block on
-transistors. It has not been run on the current blocks (static TDC, 128-unit DCO, TSPC div678):
-at about 130 s a REF period at tt its 116 periods would take about four hours on one core
-(whole_minutes_estimate prints the figure from each check run). It stays in signoff/pending.
+transistors. At about 130 s a REF period at tt its 116 periods take about four hours on one core
+(whole_minutes_estimate prints the figure from each check run).
+
+It ran once on the current blocks (static TDC, 128-unit DCO, TSPC div678), at tt, from 16:54 on
+2026-12-21 on a clean clone of commit 7f035ad, niced beside other runs (about 2.2 minutes a REF
+period on a free core, far slower during a CI run); it had not ended when these notes were
+written, and what follows is read from its period log (build/loop-whole/whole.periods) up to
+period 51, 48 periods after the close (schematic, every block on transistors). Presets: band 6,
+fine 73.26, target code 35, lap limit 11. The loop closed on REF edge 3 at code 42 (7 codes over
+the target), in acquisition gear. Two conversions misread: REF edges 7
+and 12 read code 0 between neighbours of 40 and 38, and each time the filter drove the fine code
+to 49 for one period, after which the codes ran from 34 to 41. From period 30 every
+conversion read 34, one code under the target, the fine code 72 and its mean falling by 0.0154
+LSB a period (72.91 at period 30, 72.59 at period 51): the integrator is still taking up the last
+code, the loop is still in acquisition gear and the lock flag is low. The reference step of the
+form (at period 75) and the figures that the bench prints at its end were not reached. So the
+whole transistor loop closes from a phase error and holds within one code of the target on the
+static TDC, with two misconversions that the filter rode out; whether it locks, and its step
+response, are not yet shown. It stays in signoff/pending (loop_whole).
 
 ## Voltage stress
 The loop bench prints no lv_peak_v. benches/stress.py reads a raw file of every node voltage of a
