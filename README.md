@@ -92,7 +92,7 @@ at the corner) that closes the loop off in frequency and phase, a three-conversi
 of the transistor TDC, and a check run of 13 REF periods with every block on transistors and a
 100 ps reference step. `make loop-whole` runs the whole form (every block on transistors from a
 phase error to settled) outside CI; it takes about four hours, and its one run on the current
-blocks, recorded up to 48 periods after the close, holds within one code of the target (doc/loop.md). `make check` is what CI (.ci/run) calls. Other targets: `make sim-BENCH CORNER=slow` runs
+blocks, recorded up to 55 periods after the close, holds within one code of the target (doc/loop.md). `make check` is what CI (.ci/run) calls. Other targets: `make sim-BENCH CORNER=slow` runs
 one bench at one corner, `make test` the measurement-code and RTL tests alone, `make crossings`
 the crossing corners (doc/corners.md), `make lint` Verilator's lint of the logic.
 

@@ -165,14 +165,15 @@ It ran once on the current blocks (static TDC, 128-unit DCO, TSPC div678), at tt
 2026-12-21 on a clean clone of commit 7f035ad, niced beside other runs (about 2.2 minutes a REF
 period on a free core, far slower during a CI run); it had not ended when these notes were
 written, and what follows is read from its period log (build/loop-whole/whole.periods) up to
-period 51, 48 periods after the close (schematic, every block on transistors). Presets: band 6,
+period 58, 55 periods after the close (schematic, every block on transistors). Presets: band 6,
 fine 73.26, target code 35, lap limit 11. The loop closed on REF edge 3 at code 42 (7 codes over
 the target), in acquisition gear. Two conversions misread: REF edges 7
 and 12 read code 0 between neighbours of 40 and 38, and each time the filter drove the fine code
 to 49 for one period, after which the codes ran from 34 to 41. From period 30 every
 conversion read 34, one code under the target, the fine code 72 and its mean falling by 0.0154
-LSB a period (72.91 at period 30, 72.59 at period 51): the integrator is still taking up the last
-code, the loop is still in acquisition gear and the lock flag is low. The reference step of the
+LSB a period (72.91 at period 30, 72.59 at period 51): the integrator was still taking up the
+last code. At period 52 the logic changed to tracking gear, and the mean then fell by 0.0026 LSB
+a period (72.55 at period 58), the fine code 72 or 73; the lock flag was still low at period 58. The reference step of the
 form (at period 75) and the figures that the bench prints at its end were not reached. So the
 whole transistor loop closes from a phase error and holds within one code of the target on the
 static TDC, with two misconversions that the filter rode out; whether it locks, and its step
