@@ -7,6 +7,7 @@ at each corner (the whole transistor loop, or the two-run form) comes from the r
 of ten transistor periods in benches/loop_timing.csv.
 """
 import argparse
+import concurrent.futures
 import csv
 import math
 import os
@@ -100,16 +101,51 @@ def values(text):
 def includes(context, cells=True):
     lines = [f".include {context['header']}"]
     if cells:
-        lines += [f".include {context['netlist']}", f".include {ROOT / 'spice' / 'tdc.sp'}",
-                  f".include {ROOT / 'spice' / 'pll.sp'}"]
+        tdc = context.get("tdc_netlist", ROOT / "spice" / "tdc.sp")
+        lines += [f".include {context['netlist']}", f".include {tdc}", f".include {ROOT / 'spice' / 'pll.sp'}"]
     return "\n".join(lines)
+
+
+HELD_STAGES = range(1, 13)    # the calibration counters' toggle stages behind their first
+
+
+def loop_tdc_netlist(source, folder):
+    """spice/tdc.sp for the loop's decks, with the calibration counters' toggle stages 1 to 12 left
+    out. The loop's logic holds the count window low in every loop run (its sequencer is bypassed),
+    so each counter's clock gate holds its output low and the counter's first stage, which stays in
+    as the gate's load, never toggles: stages 1 to 12 hold their cleared state from the first
+    nanosecond. Each of their outputs is tied low through 1 Mohm in their place, as they would
+    read. The ring taps, the gates and every other device of the converter are as drawn; the tdc
+    bench runs the whole netlist. Returns the path of the netlist written into the folder."""
+    text = pathlib.Path(source).read_text()
+    body = re.search(r"(?ms)^\.subckt tdc_count13 .*?^\.ends tdc_count13", text)
+    if body is None:
+        raise Failed(f"{source}: no subcircuit tdc_count13")
+    kept, held = [], []
+    for line in body.group(0).splitlines():
+        stage = re.fullmatch(r"xt(\d+) b(\d+) rb q(\d+) b(\d+) vdd vss tdc_tff", line.strip())
+        if stage and int(stage.group(1)) in HELD_STAGES:
+            number = int(stage.group(1))
+            if stage.groups()[1:] != (str(number - 1), str(number), str(number)):
+                raise Failed(f"{source}: toggle stage {number} is not wired as a ripple counter's: {line.strip()}")
+            kept.append(f"rheld{number} q{number} vss 1meg")
+            held.append(number)
+        else:
+            kept.append(line)
+    if held != list(HELD_STAGES):
+        raise Failed(f"{source}: tdc_count13 has toggle stages {held}, where {list(HELD_STAGES)} are left out")
+    reduced = text[:body.start()] + "\n".join(kept) + text[body.end():]
+    path = pathlib.Path(folder) / "tdc_loop.sp"
+    path.write_text("* written by benches/loop.py from spice/tdc.sp: the calibration counters' toggle stages 1 to 12\n"
+                    "* left out for the loop's runs, whose count window stays low (loop_tdc_netlist)\n" + reduced)
+    return path
 
 
 # preset codes, measured on the transistors at this corner
 
-def dco_deck(context, codes, wave=None, wave_ns=DELAY_STOP_NS):
+def dco_deck(context, codes, wave=None, wave_ns=DELAY_STOP_NS, chain="chain.txt"):
     """The DCO loaded as in the loop (divider chain at /32, driver into 100 ohm), once a code.
-    At the code numbered wave the run lasts wave_ns and writes the chain's nets."""
+    At the code numbered wave the run lasts wave_ns and writes the chain's nets into chain."""
     lines = ["* loop preset: dco frequency at a list of codes", includes(context),
              # the loop decks hold XSPICE devices, with which ngspice runs at trtol 1; at the same
              # step and trtol 7 the DCO reads up to 1.2% fast (fast corner)
@@ -143,23 +179,30 @@ def dco_deck(context, codes, wave=None, wave_ns=DELAY_STOP_NS):
                   "let f = 8/(t2-t1)",
                   f"echo \"dco_f_{index} = $&f\""]
         if index == wave:
-            lines.append("wrdata chain.txt v(dco_p) v(dco_n) v(div4_p) v(div4_n) v(div4_clk) v(div)")
+            lines.append(f"wrdata {chain} v(dco_p) v(dco_n) v(div4_p) v(div4_n) v(div4_clk) v(div)")
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
+DCO_DECKS_AT_ONCE = 3          # the codes' decks of one preset step that run at once
+
+
 def dco_frequencies(context, codes, name, wave=None, wave_ns=DELAY_STOP_NS):
-    """Frequencies at the codes and, with wave, the divider chain's delay (s) at that code."""
-    found = values(ngspice(dco_deck(context, codes, wave, wave_ns), context["folder"], name, 20))
-    result = []
-    for index, code in enumerate(codes):
-        value = found.get(f"dco_f_{index}")
+    """Frequencies at the codes, one deck a code, some at once (the longest, wave's, first) and,
+    with wave, the divider chain's delay (s) at that code, whose deck writes {name}_chain.txt."""
+    def one(index):
+        deck = dco_deck(context, [codes[index]], 0 if index == wave else None, wave_ns, f"{name}_chain.txt")
+        value = values(ngspice(deck, context["folder"], f"{name}_{index}", 20)).get("dco_f_0")
         if value is None or not 1e9 < value < 8e9:
-            raise Failed(f"{name}: no DCO frequency at band {code[0]} fine {code[1]}")
-        result.append(value)
+            raise Failed(f"{name}: no DCO frequency at band {codes[index][0]} fine {codes[index][1]}")
+        return value
+    order = sorted(range(len(codes)), key=lambda index: index != wave)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=DCO_DECKS_AT_ONCE) as pool:
+        jobs = {index: pool.submit(one, index) for index in order}
+        result = [jobs[index].result() for index in range(len(codes))]
     if wave is None or wave_ns != DELAY_STOP_NS:
         return result, None
-    table = loop_measure.read_table((context["folder"] / "chain.txt").read_text(),
+    table = loop_measure.read_table((context["folder"] / f"{name}_chain.txt").read_text(),
                                     ["v(dco_p)", "v(dco_n)", "v(div4_p)", "v(div4_n)", "v(div4_clk)", "v(div)"])
     return result, loop_measure.chain_delay(table, context["vdd"])
 
@@ -287,8 +330,11 @@ def tdc_preset(context):
 
 def presets(context):
     target = MODULUS * F_REF
-    preset = dco_preset(context, target)
-    step_ps, lim = tdc_preset(context)
+    # the TDC's rings beside the DCO's codes
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+        tdc_job = pool.submit(tdc_preset, context)
+        preset = dco_preset(context, target)
+        step_ps, lim = tdc_job.result()
     # one fine LSB moves the DIV edge by G codes a REF period
     g = (1 / F_REF) * preset["gain_hz"] / (target * step_ps * 1e-12)
     if not 0.05 < g < 3.9:
@@ -301,6 +347,7 @@ def presets(context):
 # the logic, through d_cosim
 
 def write_preset(folder, preset, gear, log_name, model=None):
+    """The preset for the logic of one run, in a folder of its own (runs go on at once)."""
     fine_q = round(preset["fine"] * 65536)
     lines = [f"localparam logic [31:0] PRESET_BAND = {preset['band']};",
              f"localparam logic [31:0] PRESET_FINE = {fine_q};",
@@ -317,12 +364,15 @@ def write_preset(folder, preset, gear, log_name, model=None):
     for key, value in (model or {}).items():
         kind = "int" if isinstance(value, int) else "real"
         lines.append(f"localparam {kind} MODEL_{key.upper()} = {value!r};")
-    (folder / "preset.svh").write_text("\n".join(lines) + "\n")
+    include = folder / f"{pathlib.Path(log_name).stem}_include"
+    include.mkdir(exist_ok=True)
+    (include / "preset.svh").write_text("\n".join(lines) + "\n")
+    return include
 
 
-def compile_logic(folder, name, kind):
+def compile_logic(folder, name, kind, include):
     sources = [ROOT / "benches" / "loop_logic.sv", *sorted((ROOT / "rtl").glob("*.sv"))]
-    arguments = ["iverilog", "-g2012", "-I", str(folder), "-o", str(folder / f"{name}.vvp")]
+    arguments = ["iverilog", "-g2012", "-I", str(include), "-o", str(folder / f"{name}.vvp")]
     if kind != "pll":
         sources.insert(1, ROOT / "benches" / "loop_dco_model.sv")
         arguments.append("-DDCO_MODEL")
@@ -417,7 +467,7 @@ TITLES = {"pll": "transistors", "tdc": "refrx and tdc on transistors, dco and di
           "settle": "settling run: refrx on transistors, dco, dividers and tdc behavioural"}
 
 
-def loop_deck(context, vvp, reference, stop_ns, kind, edges, power_from_ns, preset=None):
+def loop_deck(context, vvp, reference, stop_ns, kind, edges, power_from_ns, preset=None, name="loop"):
     behavioural = kind != "pll"
     step = SETTLE_STEP if behavioural else STEP
     lines = [f"* firmlock loop, {TITLES[kind]}",
@@ -430,7 +480,10 @@ def loop_deck(context, vvp, reference, stop_ns, kind, edges, power_from_ns, pres
         lines.insert(lines.index(".control"), ".ic " + " ".join(f"v({name})={{vdd*{level}}}" for name, level in levels.items()))
     if not behavioural:
         # the DCO's outputs, for its count of periods in each DIV period
-        lines += ["set wr_singlescale", "set wr_vecnames", "wrdata dco.txt v(dco_p) v(dco_n)"]
+        lines += ["set wr_singlescale", "set wr_vecnames", f"wrdata {name}_dco.txt v(dco_p) v(dco_n)"]
+    if kind != "settle":
+        # the calibration counters' window: loop_tdc_netlist leaves out stages that it would clock
+        lines += ["meas tran win_max max v(win)"]
     lines += [f"meas tran i_vdd avg i(vdd) from={power_from_ns:.3f}n to={stop_ns:.3f}n",
               f"meas tran i_vcc avg i(vcc) from={power_from_ns:.3f}n to={stop_ns:.3f}n",
               f"let power_mw = -(i_vdd*{context['vdd']}+i_vcc*{context['vcc']})*1000",
@@ -444,15 +497,18 @@ def run_loop(context, preset, name, reference_edges, stop_ns, kind, gear, model=
     (s), the log's values and, on transistors, the DCO periods counted in each DIV period."""
     folder = context["folder"]
     behavioural = kind != "pll"
-    write_preset(folder, preset, gear, f"{name}.periods", model)
-    vvp = compile_logic(folder, name, kind)
+    include = write_preset(folder, preset, gear, f"{name}.periods", model)
+    vvp = compile_logic(folder, name, kind, include)
     power_from = min(stop_ns / 2, max(reference_edges[0] + 2 * PERIOD_NS, stop_ns - 20 * PERIOD_NS))
     deck = loop_deck(context, vvp, reference_pwl(reference_edges), stop_ns, kind, len(reference_edges),
-                     power_from, preset)
+                     power_from, preset, name)
     start = time.monotonic()
     limit = max(context["minutes"], MINUTES_A_PERIOD[kind] * len(reference_edges))
     text = ngspice(deck, folder, name, limit)
     found = values(text)
+    if kind != "settle" and not found.get("win_max", math.inf) < context["vdd"] / 2:
+        raise Failed(f"{name}: the calibration window rose (or was not measured), and the loop's TDC netlist "
+                     "leaves out the counter stages that it would clock")
     # wall time of ten REF periods of this run
     found["seconds_10_periods"] = (time.monotonic() - start) * 10 * PERIOD_NS / stop_ns
     text_periods = (folder / f"{name}.periods").read_text()
@@ -460,7 +516,7 @@ def run_loop(context, preset, name, reference_edges, stop_ns, kind, gear, model=
     ref, div = loop_measure.read_edges(text, "ref"), loop_measure.read_edges(text, "div")
     counts = None
     if not behavioural and count:
-        table = loop_measure.read_table((folder / "dco.txt").read_text(), ["v(dco_p)", "v(dco_n)"])
+        table = loop_measure.read_table((folder / f"{name}_dco.txt").read_text(), ["v(dco_p)", "v(dco_n)"])
         counts = loop_measure.dco_counts(table, div)
     return {"periods": periods, "ref": ref, "div": div, "found": found, "counts": counts}
 
@@ -612,7 +668,7 @@ def dco_run(context, preset, fine):
     """The DCO alone, loaded as in the loop, at an integer fine code from its start: its DIV
     edges (s) and its settled DIV period (ns)."""
     frequencies, _ = dco_frequencies(context, [(preset["band"], fine)], "dco_run", 0, DCO_RUN_NS)
-    table = loop_measure.read_table((context["folder"] / "chain.txt").read_text(), ["v(div)"])
+    table = loop_measure.read_table((context["folder"] / "dco_run_chain.txt").read_text(), ["v(div)"])
     div = loop_measure.crossings(table["time"], table["v(div)"], context["vdd"] / 2)
     return div, settled_period(div)
 
@@ -642,32 +698,47 @@ def check_start(whole_div, dco_div, period_ns, interval_ps):
     return close - interval_ps / 1000.0 - CLOSING_EDGE * PERIOD_NS
 
 
-def two_run_form(context, preset):
-    # the transistor TDC at the target: its interval there and the receiver's delay
-    transfer_ps, receiver_ps, path_ps, readings = tdc_transfer(context, preset)
-
-    # settling run: refrx on transistors, DCO, dividers and TDC behavioural from their points,
-    # closed FREQUENCY_START_LSB above the lock code that the points give and PHASE_START_PS
-    # behind the target between the analog nets; no reference step
+def transfer_and_settle(context, preset):
+    """The TDC transfer run, then the settling run: refrx on transistors, DCO, dividers and TDC
+    behavioural from their points, closed FREQUENCY_START_LSB above the lock code that the points
+    give and PHASE_START_PS behind the target between the analog nets; no reference step."""
+    transfer = tdc_transfer(context, preset)
+    _, receiver_ps, path_ps, _ = transfer
     start_fine = preset["fine"] + FREQUENCY_START_LSB
     total = CLOSING_EDGE + SETTLE_PERIODS
     edges = settling_edges(REF_START_NS, total, total, 0.0)
     end_ns = edges[-1] + PERIOD_NS
     settle = run_loop(context, dict(preset, fine=start_fine), "settle", edges, end_ns, "settle", 0,
                       settling_model(preset, start_fine, receiver_ps - path_ps))
-    periods = settle["periods"]
-    settling = loop_measure.figures(periods, preset["step_ps"], preset["target"], MODULUS, end_ns, preset["fine"])
+    settling = loop_measure.figures(settle["periods"], preset["step_ps"], preset["target"], MODULUS, end_ns,
+                                    preset["fine"])
+    return transfer, start_fine, settle, settling
 
-    # the DCO alone at the integer code nearest the preset, its DIV periods from its start
+
+def dco_and_start(context, preset):
+    """The DCO alone at the integer code nearest the preset, its DIV periods from its start and
+    the lock code of the transistors; then the whole deck at the lock code up to DIV's second edge
+    (the check run is the same deck up to its first REF edge, so its start is the same)."""
     code = min(255, max(0, round(preset["fine"])))
     dco_div, period_ns = dco_run(context, preset, code)
     frequency = MODULUS / (period_ns * 1e-9)
-    offset_lsb = (frequency - fine_frequency(preset["points"], code)) / preset["gain_hz"]
     lock_code = code - (frequency - preset["f_target"]) / preset["gain_hz"]
+    start = run_loop(context, dict(preset, fine=lock_code), "check_start", [START_PROBE_NS + 20.0], START_PROBE_NS,
+                     "pll", 1, count=False)
+    return code, dco_div, period_ns, lock_code, start
+
+
+def two_run_form(context, preset):
+    # two chains at once: the transistor TDC at the target (its interval there and the receiver's
+    # delay), then the settling run, which needs the receiver's delay; beside them the DCO run
+    # and the start probe, which need the lock code
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+        tdc_job = pool.submit(transfer_and_settle, context, preset)
+        code, dco_div, period_ns, lock_code, start = dco_and_start(context, preset)
+        (transfer_ps, receiver_ps, path_ps, readings), start_fine, settle, settling = tdc_job.result()
+    frequency = MODULUS / (period_ns * 1e-9)
+    offset_lsb = (frequency - fine_frequency(preset["points"], code)) / preset["gain_hz"]
     locked = dict(preset, fine=lock_code)
-    # the whole deck at the lock code up to DIV's second edge: the check run is the same deck up
-    # to its first REF edge, so its start is the same
-    start = run_loop(context, locked, "check_start", [START_PROBE_NS + 20.0], START_PROBE_NS, "pll", 1, count=False)
     first = check_start(start["div"], dco_div, period_ns, transfer_ps + receiver_ps)
 
     # ten transistor periods started in lock, with a reference step of 100 ps
@@ -731,6 +802,7 @@ def measure(context, form=None):
     """The loop bench at the context's corner: its figures, and the state of its run with every
     block on transistors at the reference step, for the model's comparison (doc/loop.md)."""
     form = form or form_of(context["corner"])
+    context["tdc_netlist"] = loop_tdc_netlist(ROOT / "spice" / "tdc.sp", context["folder"])
     preset = presets(context)
     figures = {f"preset_{key}": preset[key]
                for key in ("band", "fine", "gain_hz", "step_ps", "target", "g", "fold_lsb", "cell_units", "delay_ns")}

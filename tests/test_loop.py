@@ -314,5 +314,41 @@ class CheckStart(unittest.TestCase):
             loop.check_start(self.whole_div, self.dco_div[:3], 10.02, 600.0)
 
 
+class LoopTdcNetlist(unittest.TestCase):
+    source = loop.ROOT / "spice" / "tdc.sp"
+
+    def reduced(self, text):
+        with tempfile.TemporaryDirectory() as folder:
+            source = pathlib.Path(folder) / "tdc.sp"
+            source.write_text(text)
+            return loop.loop_tdc_netlist(source, folder).read_text()
+
+    def test_only_the_held_stages_leave(self):
+        original = self.source.read_text()
+        reduced = self.reduced(original)
+        gone = [line for line in original.splitlines() if line not in reduced.splitlines()]
+        # the twelve toggle stages behind the first, in each counter's one subcircuit
+        self.assertEqual(len(gone), 12)
+        self.assertTrue(all(line.startswith("xt") and line.endswith("tdc_tff") for line in gone))
+        self.assertIn("xt0 k rb q0 b0 vdd vss tdc_tff", reduced)
+        self.assertNotIn("xt1 b0 rb q1 b1 vdd vss tdc_tff", reduced)
+        # each output held low in its stage's place
+        for number in range(1, 13):
+            self.assertIn(f"rheld{number} q{number} vss 1meg", reduced)
+        # the converter's top level and its other subcircuits untouched
+        top = original[original.index(".subckt tdc vdd"):]
+        self.assertTrue(reduced.endswith(top))
+
+    def test_another_counter_fails(self):
+        original = self.source.read_text()
+        with self.assertRaises(loop.Failed):
+            self.reduced(original.replace(".subckt tdc_count13", ".subckt tdc_count12"))
+        # a stage missing, or clocked from the wrong stage
+        with self.assertRaises(loop.Failed):
+            self.reduced(original.replace("xt7 b6 rb q7 b7 vdd vss tdc_tff\n", ""))
+        with self.assertRaises(loop.Failed):
+            self.reduced(original.replace("xt7 b6 rb q7 b7", "xt7 b5 rb q7 b7"))
+
+
 if __name__ == "__main__":
     unittest.main()

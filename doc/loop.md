@@ -45,6 +45,23 @@ a corner came to about two hours. The lock flag needs 64 periods in its window, 
 shows it can hold the transistor TDC within CI's time. Each corner runs this form, with `make
 loop` running it at tt through signoff and `make loop-whole` the whole form outside CI (below).
 
+The loop's decks take the TDC from a copy of spice/tdc.sp that the bench writes into its run
+folder (tdc_loop.sp, by loop_tdc_netlist in benches/loop.py): the two calibration counters' toggle
+stages 1 to 12 are left out, each output tied low through 1 Mohm, 624 of the converter's devices.
+The loop's logic never opens the count window in these runs (its sequencer is bypassed, and the
+step's re-measure in lock comes every 1024 periods), so each counter's clock gate holds its
+output low and the counter's first stage, which stays in as the gate's load, never toggles; the
+ring taps, the gates and every other device are as drawn, and the tdc bench runs the whole
+netlist. Every run with the transistor TDC measures the window (win_max) and fails if it rose.
+The TDC transfer run at tt gave the same codes (255, 34, 35, 35), REF and DIV edges within 0.02
+ps and the same supply power (0.792094 against 0.792091 mW) with the whole netlist and with the
+loop's, in 114.7 and 76.6 s (hand-run copies of the run's deck side by side, 2026-12-21 22:05,
+schematic, this machine with two other benches running).
+
+The runs that do not need each other's results go on at once: the TDC's ring periods beside the
+DCO's preset codes, whose decks run one a code, three at a time; then the transfer run and the
+settling run beside the DCO run and the start probe. Each run's files carry its name.
+
 1. TDC transfer run: refrx and the TDC on transistors, the DCO and dividers behavioural
    (benches/loop_dco_model.sv), the loop open. DIV comes about the target's interval after the
    received REF and a third of a step later each period, and three conversions give three
