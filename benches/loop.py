@@ -483,7 +483,7 @@ def loop_deck(context, vvp, reference, stop_ns, kind, edges, power_from_ns, pres
         lines += ["set wr_singlescale", "set wr_vecnames", f"wrdata {name}_dco.txt v(dco_p) v(dco_n)"]
     if kind != "settle":
         # the calibration counters' window: loop_tdc_netlist leaves out stages that it would clock
-        lines += ["meas tran win_max max v(win)"]
+        lines += ["meas tran win_max max v(win)", "echo \"win_peak = $&win_max\""]
     lines += [f"meas tran i_vdd avg i(vdd) from={power_from_ns:.3f}n to={stop_ns:.3f}n",
               f"meas tran i_vcc avg i(vcc) from={power_from_ns:.3f}n to={stop_ns:.3f}n",
               f"let power_mw = -(i_vdd*{context['vdd']}+i_vcc*{context['vcc']})*1000",
@@ -506,7 +506,7 @@ def run_loop(context, preset, name, reference_edges, stop_ns, kind, gear, model=
     limit = max(context["minutes"], MINUTES_A_PERIOD[kind] * len(reference_edges))
     text = ngspice(deck, folder, name, limit)
     found = values(text)
-    if kind != "settle" and not found.get("win_max", math.inf) < context["vdd"] / 2:
+    if kind != "settle" and not found.get("win_peak", math.inf) < context["vdd"] / 2:
         raise Failed(f"{name}: the calibration window rose (or was not measured), and the loop's TDC netlist "
                      "leaves out the counter stages that it would clock")
     # wall time of ten REF periods of this run

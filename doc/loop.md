@@ -52,7 +52,7 @@ The loop's logic never opens the count window in these runs (its sequencer is by
 step's re-measure in lock comes every 1024 periods), so each counter's clock gate holds its
 output low and the counter's first stage, which stays in as the gate's load, never toggles; the
 ring taps, the gates and every other device are as drawn, and the tdc bench runs the whole
-netlist. Every run with the transistor TDC measures the window (win_max) and fails if it rose.
+netlist. Every run with the transistor TDC measures the window's peak (win_peak) and fails if it rose.
 The TDC transfer run at tt gave the same codes (255, 34, 35, 35), REF and DIV edges within 0.02
 ps and the same supply power (0.792094 against 0.792091 mW) with the whole netlist and with the
 loop's, in 114.7 and 76.6 s (hand-run copies of the run's deck side by side, 2026-12-21 22:05,
