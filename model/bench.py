@@ -9,6 +9,7 @@ model's phase-step response lies from theirs. doc/model.md describes the models 
 """
 import argparse
 import concurrent.futures
+import itertools
 import json
 import math
 import os
@@ -362,10 +363,46 @@ def sweep_points(step_ps, laps, slow_ns, around=2):
             point(base + 950.0, "code")]
 
 
-def measure_tdc(context):
+# the sweep's conversions in this many decks, run at once beside the DCO's runs, the build and the
+# noise budget one at a time: three simulations at a time, as the ring periods run beside the DCO
+SWEEP_DECKS = 2
+
+
+def sweep_decks(points, decks=SWEEP_DECKS):
+    """The sweep's points cut into decks of consecutive points, none ending on a check, so that each
+    check keeps the ordinary point that follows it. Every deck after the first leads in with the
+    sweep's point before its first (see lead_ins). The cuts make the longest deck, lead-in
+    included, shortest (in simulated time), the first such in the sweep's order; every deck adds
+    the same clear and arming conversion."""
+    cuts = [index for index in range(1, len(points)) if points[index - 1][1] == "code"]
+    best = None
+    for chosen in itertools.combinations(cuts, decks - 1):
+        bounds = (0, *chosen, len(points))
+        longest = max(sum(period for _, _, period in points[max(0, first - 1):last])
+                      for first, last in zip(bounds, bounds[1:]))
+        if best is None or longest < best[0]:
+            best = (longest, [points[first:last] for first, last in zip(bounds, bounds[1:])])
+    if best is None:
+        raise Failed(f"tdc_sweep: {len(points)} points can't be cut into {decks} decks")
+    return best[1]
+
+
+def lead_ins(decks):
+    """The point that each deck runs before its own, or None. The arming conversion, the first
+    after the clear, holds done high until after the next START (5.5 ns and 1.1 ns more at tt, where
+    the next START comes 6 ns after it): the conversion after it gives no done. In the whole sweep
+    that is its first point, a code; a later deck leads in with the point before its first, whose
+    rows are dropped, so that each of its points follows the conversion that it follows in the
+    sweep."""
+    return [None] + [deck[-1] for deck in decks[:-1]]
+
+
+def measure_tdc(context, at_once=SWEEP_DECKS):
+    """The TDC's parameters: the ring periods at both ends, then the sweep at the corner's
+    temperature in its decks; at_once simulations at a time."""
     folder = context["folder"]
     # both ends at once: the sweep, which needs them, is the bench's longest run
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=min(2, at_once)) as pool:
         jobs = {label: pool.submit(ring_periods, context, label, celsius)
                 for label, celsius in (("cold", COLD_C), ("hot", HOT_C))}
         rings = {label: job.result() for label, job in jobs.items()}
@@ -376,31 +413,62 @@ def measure_tdc(context):
     ring_step_ps = (slow - fast) / 14 * 1000.0
     laps = min(31, max(5, math.ceil(1100.0 / (7 * ring_step_ps))))
     points = sweep_points(ring_step_ps, laps, slow)
-    # a conversion without done leaves its time and bits unmeasured, or measures the next one's
-    text = ngspice(tdc_sweep_deck(context, header_at(context, corner_c), points, laps), folder, "tdc_sweep", 40,
-                   may_fail=r"conv_\d+|word_\d+")
-    rows = sweep_rows(measure.values(text), points, context["vdd"])
+    decks = sweep_decks(points, SWEEP_DECKS)
+    leads = lead_ins(decks)
+    header = header_at(context, corner_c)
+
+    def sweep(index):
+        name = f"tdc_sweep_{index + 1}"
+        deck = ([leads[index]] if leads[index] else []) + decks[index]
+        # a conversion without done leaves its time and bits unmeasured, or measures the next one's
+        text = ngspice(tdc_sweep_deck(context, header, deck, laps), folder, name, 40,
+                       may_fail=r"conv_\d+|word_\d+")
+        return measure.values(text)
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=at_once) as pool:
+        found = list(pool.map(sweep, range(len(decks))))
+    rows = merge_sweeps(found, decks, leads, context["vdd"])
     read = [row for row in rows if row["word"] is not None]
     for row, code in zip(read, decode(folder, [row["word"] for row in read])):
         row["code"] = code
     return tdc_parameters(rows, rings, corner_c, laps, ring_step_ps)
 
 
-def sweep_rows(found, points, vdd):
+def merge_sweeps(found, decks, leads, vdd):
+    """The rows of every deck of the sweep in the sweep's order, each deck's lead-in dropped; each
+    deck's measures must be of its own points, and a deck without its measures fails."""
+    if not len(found) == len(decks) == len(leads):
+        raise Failed(f"tdc_sweep: measures of {len(found)} decks, {len(decks)} were run")
+    rows = []
+    for index, (values, points, lead) in enumerate(zip(found, decks, leads), 1):
+        name = f"tdc_sweep_{index}"
+        run = ([lead] if lead else []) + points
+        if not values:
+            raise Failed(f"{name}: no measures")
+        beyond = [key for key in values
+                  if re.fullmatch(r"(conv|word|tau)_(\d+)", key) and int(key.split("_")[1]) > len(run)]
+        if beyond:
+            raise Failed(f"{name}: a measure {beyond[0]} beyond its {len(run)} conversions")
+        rows += sweep_rows(values, run, vdd, name)[1 if lead else 0:]
+    return rows
+
+
+def sweep_rows(found, points, vdd, name="tdc_sweep"):
     """One row a conversion of the sweep from its measures: whether done rose within its period,
-    the interval at the TDC's pins, done's delay after START and the raw bits as one number."""
+    the interval at the TDC's pins, done's delay after START, the raw bits as one number and the
+    kind of the deck's conversion before it (None after the arming conversion)."""
     rows = []
     for k, (delay, kind, period) in enumerate(points, 1):
         conv = found.get(f"conv_{k}")
         fired = conv is not None and 0 < conv * 1e9 < period - 0.5
         if fired and f"word_{k}" not in found:
-            raise Failed(f"tdc_sweep: period {k} has done but no bits")
+            raise Failed(f"{name}: period {k} has done but no bits")
         if delay is not None and f"tau_{k}" not in found:
-            raise Failed(f"tdc_sweep: period {k} has no STOP edge")
+            raise Failed(f"{name}: period {k} has no STOP edge")
         word = found[f"word_{k}"] if fired else None
         # bits still moving as done rises read at mid level: the conversion gives no code
         settled = fired and 0 <= word < 2 ** len(RAW_BITS) and abs(word - round(word)) < 0.01
-        rows.append({"kind": kind, "fired": fired,
+        rows.append({"kind": kind, "after": points[k - 2][1] if k > 1 else None, "fired": fired,
                      "tau_ps": found[f"tau_{k}"] * 1e12 if delay is not None else None,
                      "done_ns": conv * 1e9 if fired else None,
                      "word": int(round(word)) if settled else None, "mid_level": fired and not settled})
@@ -420,7 +488,7 @@ def tdc_parameters(rows, rings, corner_c, laps, ring_step_ps):
         row.setdefault("code", None)
         row["used"] = row["kind"] == "code" and row["fired"] and row["code"] is not None and 0 <= row["code"] < 255
         if row["kind"] == "code" and not row["used"]:
-            after = f", after a conversion with {rows[index - 1]['kind'].replace('_', ' ')}" if index else ""
+            after = f", after a conversion with {row['after'].replace('_', ' ')}" if row["after"] else ""
             what = "no done" if not row["fired"] else "its bits at mid level at done" if row["mid_level"] else "no code"
             notes.append(f"tdc_sweep: conversion {index + 1} ({row['tau_ps']:.0f} ps) gave {what}{after}; "
                          "left out of the line")
@@ -854,21 +922,23 @@ def plain(value):
     return value
 
 
-def parameters_at_corner(context, with_noise):
-    """Every block measurement, the models' files and the parameters as JSON in the run folder;
-    the model built; the noise budget's estimate where asked (or the reason it failed). Two
-    or three simulations at a time: the TDC's runs beside the DCO's, the build and the noise budget."""
+def parameters_at_corner(context, with_noise, at_once=SWEEP_DECKS):
+    """Every block measurement, the models' files and the parameters as JSON in the run folder; the
+    model built. The TDC's runs in a thread, at_once simulations at a time (its ring periods at
+    both ends, then its sweep's decks), beside the DCO's runs and the build one at a time: at most
+    at_once + 1 simulations. Where asked, the noise budget then starts in a thread of its own, and
+    its estimate (or the Failed that it raised) is the future returned beside the parameters; it
+    runs beside the sweep and the model's runs."""
     pool = concurrent.futures.ThreadPoolExecutor(max_workers=1)
     try:
-        tdc_job = pool.submit(measure_tdc, context)
+        tdc_job = pool.submit(measure_tdc, context, at_once)
         dco = measure_dco(context)
         context["model"] = build(context["folder"])
         noise = None
         if with_noise:
-            try:
-                noise = noise_estimate(context)
-            except Failed as error:
-                noise = error
+            aside = concurrent.futures.ThreadPoolExecutor(max_workers=1)
+            noise = aside.submit(noise_estimate, context)
+            aside.shutdown(wait=False)
         tdc = tdc_job.result()
     finally:
         pool.shutdown(wait=True, cancel_futures=True)
@@ -889,10 +959,15 @@ def say(note):
     print(f"model: {note}", file=sys.stderr, flush=True)
 
 
-def model_rows(context, parameters, noise):
-    """Every model row that can be made, each printed as it is made, with notes on figures that
-    are bounds; the reasons for the figures that can't be made (no lock), and for those whose
-    simulation failed. noise is the noise budget's estimate, or the Failed that it raised."""
+ROW_RUNS = 2                           # model runs at once; the noise budget may still run beside them
+
+
+def model_rows(context, parameters, noise, at_once=ROW_RUNS):
+    """Every model row that can be made, printed in the rows' order, with notes on figures that are
+    bounds; the reasons for the figures that can't be made (no lock), and for those whose
+    simulation failed. The model's runs are independent: at_once of them run at a time, the
+    longest first. noise is a future of the noise budget's estimate (its Failed, where it failed);
+    the jitter run that needs it waits for it."""
     figures, unmade, failed = {}, {}, {}
 
     def group(names, work):
@@ -909,33 +984,55 @@ def model_rows(context, parameters, noise):
             for note in notes:
                 say(note)
 
-    def relock():
-        worst, _, notes = relock_row(context)
-        return {"relock_us": worst}, notes
+    def noisy_jitter():
+        return jitter_run(context, noise.result(), "jitter")
 
-    def transfer(bandwidth_mhz):
-        corner, peak, _ = transfer_rows(context, bandwidth_mhz)
-        return {f"bw_{bandwidth_mhz}mhz": corner, f"peaking_{bandwidth_mhz}mhz_db": peak}, []
+    pool = concurrent.futures.ThreadPoolExecutor(max_workers=at_once)
+    try:
+        # the longest first: each ramp, the jitter runs and the tones are some 65000 to 200000 periods
+        ramp = pool.submit(ramp_rows, context, parameters)
+        # the same ramp with every cell at the measured weight: the TDC step's temperature
+        # coefficient and the drift without the cells' mismatch at the MSB switch [S1, S2]
+        equal = pool.submit(equal_cells_ramp, context, parameters)
+        noiseless = pool.submit(jitter_run, context, None, "jitter_noiseless")
+        transfers = {bandwidth_mhz: pool.submit(transfer_rows, context, bandwidth_mhz) for bandwidth_mhz in (1, 2, 4)}
+        relocks = pool.submit(relock_row, context)
+        locks = [pool.submit(lock_rows, context, (modulus,)) for modulus in RATES]
+        noisy = pool.submit(noisy_jitter)
 
-    def jitter():
-        made = {"jitter_det_ps": jitter_run(context, None, "jitter_noiseless")}
-        emit("jitter_det_ps", made.pop("jitter_det_ps"))
-        if isinstance(noise, Exception):
-            raise noise
-        made.update({f"noise_{key}": value for key, value in noise.items()})
-        made["jitter_ps"] = jitter_run(context, noise, "jitter")
-        return made, ["jitter_ps is an estimate from the device-noise estimates of model/noise_budget.py, "
-                      "injected as seeded sequences; jitter_det_ps is the noiseless run's"]
+        def lock():
+            made, notes = {}, []
+            for job in locks:
+                figures_one, notes_one = job.result()
+                made.update(figures_one)
+                notes += notes_one
+            return made, notes
 
-    group(["lock_us_n24", "lock_us_n28", "lock_us_n32"], lambda: lock_rows(context))
-    group(["relock_us"], relock)
-    for bandwidth_mhz in (1, 2, 4):
-        group([f"bw_{bandwidth_mhz}mhz", f"peaking_{bandwidth_mhz}mhz_db"], lambda: transfer(bandwidth_mhz))
-    group(["ramp_lol", "ramp_phase_ps", "ramp_band_moves"], lambda: ramp_rows(context, parameters))
-    # the same ramp with every cell at the measured weight: the TDC step's temperature coefficient
-    # and the drift without the cells' mismatch at the MSB switch [S1, S2]
-    group(["ramp_equal_cells"], lambda: equal_cells_ramp(context, parameters))
-    group(["jitter_ps"], jitter)
+        def relock():
+            worst, _, notes = relocks.result()
+            return {"relock_us": worst}, notes
+
+        def transfer(bandwidth_mhz):
+            corner, peak, _ = transfers[bandwidth_mhz].result()
+            return {f"bw_{bandwidth_mhz}mhz": corner, f"peaking_{bandwidth_mhz}mhz_db": peak}, []
+
+        def jitter():
+            emit("jitter_det_ps", noiseless.result())
+            estimate = noise.result()
+            made = {f"noise_{key}": value for key, value in estimate.items()}
+            made["jitter_ps"] = noisy.result()
+            return made, ["jitter_ps is an estimate from the device-noise estimates of model/noise_budget.py, "
+                          "injected as seeded sequences; jitter_det_ps is the noiseless run's"]
+
+        group(["lock_us_n24", "lock_us_n28", "lock_us_n32"], lock)
+        group(["relock_us"], relock)
+        for bandwidth_mhz in (1, 2, 4):
+            group([f"bw_{bandwidth_mhz}mhz", f"peaking_{bandwidth_mhz}mhz_db"], lambda: transfer(bandwidth_mhz))
+        group(["ramp_lol", "ramp_phase_ps", "ramp_band_moves"], ramp.result)
+        group(["ramp_equal_cells"], equal.result)
+        group(["jitter_ps"], jitter)
+    finally:
+        pool.shutdown(wait=True, cancel_futures=True)
     return figures, unmade, failed
 
 

@@ -1,8 +1,15 @@
+import concurrent.futures
+import contextlib
+import io
 import math
 import pathlib
+import re
 import sys
 import tempfile
+import threading
+import time
 import unittest
+from unittest import mock
 
 import numpy as np
 
@@ -279,6 +286,272 @@ class Runs(unittest.TestCase):
         with tempfile.TemporaryDirectory() as name:
             codes = bench.decode(pathlib.Path(name), [1 << 19, 1 << 20])
         self.assertEqual(codes, [255, 0])
+
+
+def pwl_edges(deck, source):
+    """Rising edges (ns) of a pulse_train source in a deck."""
+    text = re.search(rf"(?m)^{source} \S+ 0 pwl\((.*)\)$", deck).group(1)
+    pairs = re.findall(r"([-0-9.]+)n? (\S+)", text)
+    edges = []
+    for (first, low), (second, high) in zip(pairs, pairs[1:]):
+        if low == "0" and high == "{vdd}":
+            edges.append((float(first) + float(second)) / 2)
+    return edges
+
+
+class FakeTdc:
+    """ngspice for the TDC's decks: rings of the given periods, and an ideal converter behind a
+    100 ps receiver that reads each sweep deck's own START and STOP edges; as on transistors, the
+    conversion after the arming one gives no done, its measure finding the arming conversion's.
+    Sweep decks wait for each other at a barrier of `together` parties (a deck run alone where
+    two are due fails)."""
+    rings = {"cold": (0.84, 0.672), "hot": (0.91, 0.714)}
+    step_ps, offset_ps, receiver_ps = 12.81, 10.0, 100.0
+
+    def __init__(self, together):
+        self.barrier = threading.Barrier(together, timeout=10) if together > 1 else None
+        self.lock, self.active, self.most, self.decks = threading.Lock(), 0, 0, []
+
+    def __call__(self, deck, folder, name, minutes=20, may_fail=None):
+        with self.lock:
+            self.active += 1
+            self.most = max(self.most, self.active)
+        try:
+            if name.startswith("tdc_rings_"):
+                slow, fast = self.rings[name.split("_")[-1]]
+                return f"slow_a = 1e-9\nslow_b = {1e-9 + 6 * slow * 1e-9}\nfast_a = 1e-9\nfast_b = {1e-9 + 6 * fast * 1e-9}\n"
+            self.decks.append(name)
+            if self.barrier:
+                self.barrier.wait()
+            time.sleep(0.05)
+            return self.sweep(deck)
+        finally:
+            with self.lock:
+                self.active -= 1
+
+    def sweep(self, deck):
+        laps = sum(2 ** bit for bit in range(5) if f"vlim{bit} llim{bit} 0 {{vdd*1}}" in deck)
+        starts, stops = pwl_edges(deck, "vref"), pwl_edges(deck, "vdiv")
+        lines = []
+        for k in range(1, len(starts)):
+            if k == 1:
+                lines += [f"conv_1 = {(starts[0] + 5.49 - starts[1]) * 1e-9}", "word_1 = 194687"]
+            end = starts[k + 1] - 0.5 if k + 1 < len(starts) else math.inf
+            stop = [t for t in stops if starts[k] - 0.5 <= t < end]
+            if stop:
+                tau = (stop[0] - starts[k]) * 1000 - self.receiver_ps
+                lines.append(f"tau_{k} = {tau * 1e-12}")
+                code = 0 if tau < 0 else min(255, math.floor((tau - self.offset_ps) / self.step_ps))
+                code = 255 if code >= 7 * laps else code
+            else:
+                code = 255
+            if k == 1:
+                continue
+            word = 1 << 20 if code == 0 else 1 << 19 if code == 255 else 4096 + code
+            lines += [f"conv_{k} = {(1.0 + 0.06 * min(code, 7 * laps)) * 1e-9}", f"word_{k} = {word}"]
+        return "\n".join(lines) + "\n"
+
+
+def fake_decode(folder, words):
+    return [0 if word == 1 << 20 else 255 if word == 1 << 19 else word - 4096 for word in words]
+
+
+class SweepDecks(unittest.TestCase):
+    # the sweep's points at tt: 14.43 ps a step, lap limit 11, slow ring 0.792 ns
+    points = bench.sweep_points(14.4265, 11, 0.7923)
+
+    def test_cut_known_answer(self):
+        two = bench.sweep_decks(self.points, 2)
+        self.assertEqual([len(deck) for deck in two], [6, 4])
+        three = bench.sweep_decks(self.points, 3)
+        self.assertEqual([len(deck) for deck in three], [3, 3, 4])
+        self.assertEqual([len(deck) for deck in bench.sweep_decks(self.points, 1)], [10])
+
+    def test_checks_keep_their_ordinary_point(self):
+        for decks in (2, 3, 4):
+            cut = bench.sweep_decks(self.points, decks)
+            self.assertEqual([point for deck in cut for point in deck], self.points)
+            for deck in cut:
+                self.assertEqual(deck[-1][1], "code")
+
+    def test_too_many_decks_fail(self):
+        with self.assertRaises(bench.Failed):
+            bench.sweep_decks(self.points, 8)
+
+
+class MergeSweeps(unittest.TestCase):
+    points = bench.sweep_points(13.0, 13, 0.84)
+
+    def measures(self):
+        decks = bench.sweep_decks(self.points, 3)
+        leads = bench.lead_ins(decks)
+        return decks, leads, [sweep_found(([lead] if lead else []) + deck)[0] for deck, lead in zip(decks, leads)]
+
+    def test_rows_in_the_sweeps_order(self):
+        decks, leads, found = self.measures()
+        self.assertEqual(leads, [None, decks[0][-1], decks[1][-1]])
+        merged = bench.merge_sweeps(found, decks, leads, 1.2)
+        whole = bench.sweep_rows(sweep_found(self.points)[0], self.points, 1.2)
+        self.assertEqual([row["tau_ps"] for row in merged], [row["tau_ps"] for row in whole])
+        self.assertEqual([row["kind"] for row in merged], [kind for _, kind, _ in self.points])
+        self.assertEqual([row["fired"] for row in merged], [row["fired"] for row in whole])
+        # each point follows the kind that it follows in the whole sweep, across the decks' cuts
+        self.assertEqual([row["after"] for row in merged], [row["after"] for row in whole])
+        self.assertEqual(merged[1]["after"], "code")
+
+    def test_a_missing_deck_fails(self):
+        decks, leads, found = self.measures()
+        with self.assertRaises(bench.Failed):
+            bench.merge_sweeps(found[:-1], decks, leads, 1.2)
+        found[1] = {}
+        with self.assertRaises(bench.Failed):
+            bench.merge_sweeps(found, decks, leads, 1.2)
+
+    def test_a_decks_missing_measure_fails(self):
+        decks, leads, found = self.measures()
+        self.assertEqual([kind for _, kind, _ in decks[2][:2]], ["missing", "code"])
+        # the last deck's point after the missing STOP, behind its lead-in
+        del found[2]["tau_3"]
+        with self.assertRaises(bench.Failed):
+            bench.merge_sweeps(found, decks, leads, 1.2)
+
+    def test_another_decks_measures_fail(self):
+        decks, leads, found = self.measures()
+        self.assertGreater(len(decks[2]), len(decks[0]))
+        with self.assertRaises(bench.Failed):
+            bench.merge_sweeps([found[2], found[1], found[0]], decks, leads, 1.2)
+
+    def test_a_conversion_without_done_keeps_its_place(self):
+        decks, leads, found = self.measures()
+        # the last deck's point after the missing STOP gives no done
+        first_of_last = sum(len(deck) for deck in decks[:-1])
+        del found[-1]["conv_3"], found[-1]["word_3"]
+        rows = bench.merge_sweeps(found, decks, leads, 1.2)
+        self.assertFalse(rows[first_of_last + 1]["fired"])
+        self.assertEqual(rows[first_of_last + 1]["after"], "missing")
+
+
+class MeasureTdc(unittest.TestCase):
+    context = {"netlist": "cells.spice", "vdd": 1.2, "temp": 27.0}
+
+    def measure(self, decks, at_once):
+        fake = FakeTdc(at_once)
+        with tempfile.TemporaryDirectory() as name:
+            folder = pathlib.Path(name)
+            (folder / "header.spice").write_text("* tt\n.temp 27\n")
+            context = dict(self.context, folder=folder, header=folder / "header.spice")
+            with mock.patch.object(bench, "ngspice", fake), mock.patch.object(bench, "decode", fake_decode), \
+                    mock.patch.object(bench, "SWEEP_DECKS", decks):
+                tdc = bench.measure_tdc(context, at_once)
+        return tdc, fake
+
+    def test_decks_at_once_known_answer(self):
+        tdc, fake = self.measure(2, 2)
+        self.assertEqual(sorted(fake.decks), ["tdc_sweep_1", "tdc_sweep_2"])
+        self.assertEqual(fake.most, 2)
+        # the ring step at 27 C: 12 ps cold, 14 ps hot
+        self.assertAlmostEqual(tdc["step_ps"], 12.0 + 2.0 * 67 / 165, places=6)
+        self.assertAlmostEqual(tdc["sweep_step_ps"], FakeTdc.step_ps, delta=0.3)
+        self.assertAlmostEqual(tdc["offset_ps"], FakeTdc.offset_ps, delta=tdc["step_ps"] / 2 + 1)
+        # the sweep's first point follows the arming conversion; the missing STOP's done is kept
+        self.assertEqual((tdc["codes_used"], tdc["codes_left_out"]), (6, 1))
+        self.assertEqual(len(tdc["notes"]), 1)
+        self.assertTrue(tdc["notes"][0].startswith("tdc_sweep: conversion 1 ("), tdc["notes"][0])
+        self.assertEqual(tdc["missing_done"], 1)
+        self.assertAlmostEqual(tdc["done_b_ns"], 0.06, delta=0.002)
+        self.assertEqual([row["kind"] for row in tdc["sweep"]], [kind for _, kind, _ in
+                                                                  bench.sweep_points(tdc["ring_step_ps"], tdc["laps"], 0.84 + 0.07 * 67 / 165)])
+
+    def test_decks_give_what_one_deck_gives(self):
+        split, _ = self.measure(2, 2)
+        whole, fake = self.measure(1, 1)
+        self.assertEqual(fake.decks, ["tdc_sweep_1"])
+        # the decks' edges lie elsewhere in time, which moves an interval in its last digits
+        for key in ("offset_ps", "done_a_ns", "done_b_ns", "sat_lo_done_ns"):
+            self.assertAlmostEqual(split[key], whole[key], places=6, msg=key)
+        for key in ("missing_done", "codes_used", "inl", "notes"):
+            self.assertEqual(split[key], whole[key], key)
+
+    def test_without_lead_ins_a_decks_first_check_is_lost(self):
+        with mock.patch.object(bench, "lead_ins", lambda decks: [None] * len(decks)):
+            split, _ = self.measure(2, 2)
+        self.assertEqual(split["missing_done"], 0)
+
+    def test_one_at_a_time(self):
+        _, fake = self.measure(2, 1)
+        self.assertEqual(fake.most, 1)
+        self.assertEqual(sorted(fake.decks), ["tdc_sweep_1", "tdc_sweep_2"])
+
+
+class ModelRows(unittest.TestCase):
+    """The model's runs faked: each takes a while and names itself."""
+
+    def setUp(self):
+        self.lock, self.active, self.most = threading.Lock(), 0, 0
+
+    def timed(self, value):
+        with self.lock:
+            self.active += 1
+            self.most = max(self.most, self.active)
+        time.sleep(0.05)
+        with self.lock:
+            self.active -= 1
+        if isinstance(value, Exception):
+            raise value
+        return value
+
+    def rows(self, noise, ramp=None):
+        noise_job = concurrent.futures.Future()
+        if isinstance(noise, Exception):
+            noise_job.set_exception(noise)
+        else:
+            noise_job.set_result(noise)
+        fakes = {
+            "lock_rows": lambda context, moduli: self.timed(({f"lock_us_n{moduli[0]}": float(moduli[0])}, [])),
+            "relock_row": lambda context: self.timed((27.5, [27.5], ["a relock note"])),
+            "transfer_rows": lambda context, mhz: self.timed((mhz * 0.99, mhz / 10, [])),
+            "ramp_rows": lambda context, parameters: self.timed(ramp or ({"ramp_lol": 0, "ramp_phase_ps": 38.0,
+                                                                          "ramp_band_moves": 1}, [])),
+            "equal_cells_ramp": lambda context, parameters: self.timed(({"ramp_equal_cells_phase_ps": 32.0}, [])),
+            "jitter_run": lambda context, estimate, name: self.timed(1.25 if estimate is None else 12.5),
+        }
+        out, err = io.StringIO(), io.StringIO()
+        with contextlib.ExitStack() as stack:
+            for name, fake in fakes.items():
+                stack.enter_context(mock.patch.object(bench, name, fake))
+            stack.enter_context(contextlib.redirect_stdout(out))
+            stack.enter_context(contextlib.redirect_stderr(err))
+            made = bench.model_rows({}, {}, noise_job)
+        printed = [line.split(" = ")[0] for line in out.getvalue().splitlines()]
+        return made, printed, err.getvalue()
+
+    def test_rows_printed_in_order_two_runs_at_once(self):
+        (figures, unmade, failed), printed, notes = self.rows({key: 1.0 for key in bench.NOISE_KEYS})
+        self.assertEqual(printed[:9], ["lock_us_n24", "lock_us_n28", "lock_us_n32", "relock_us", "bw_1mhz",
+                                       "peaking_1mhz_db", "bw_2mhz", "peaking_2mhz_db", "bw_4mhz"])
+        self.assertEqual(printed[-8:], ["jitter_det_ps"] + [f"noise_{key}" for key in bench.NOISE_KEYS]
+                         + ["jitter_ps"])
+        self.assertEqual(figures["jitter_ps"], 12.5)
+        self.assertEqual(figures["bw_4mhz"], 3.96)
+        self.assertEqual(figures["lock_us_n28"], 28.0)
+        self.assertEqual((unmade, failed), ({}, {}))
+        self.assertIn("a relock note", notes)
+        self.assertEqual(self.most, bench.ROW_RUNS)
+
+    def test_failed_noise_budget_fails_jitter_after_the_noiseless_run(self):
+        (figures, _, failed), printed, _ = self.rows(bench.Failed("the noise budget failed: no point"))
+        self.assertIn("jitter_det_ps", printed)
+        self.assertNotIn("jitter_ps", printed)
+        self.assertEqual(list(failed), ["jitter_ps"])
+        self.assertIn("no point", failed["jitter_ps"])
+
+    def test_no_lock_is_unmade(self):
+        (_, unmade, failed), printed, _ = self.rows({key: 1.0 for key in bench.NOISE_KEYS},
+                                                    ramp=bench.NoLock("ramp: no rate locks at -40 C"))
+        self.assertEqual(sorted(unmade), ["ramp_band_moves", "ramp_lol", "ramp_phase_ps"])
+        self.assertEqual(failed, {})
+        self.assertNotIn("ramp_phase_ps", printed)
+        self.assertIn("jitter_ps", printed)
 
 
 if __name__ == "__main__":

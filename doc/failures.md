@@ -726,3 +726,14 @@ back to back to save time: in the loop model at tt the staircases of the two B b
 (66 ps; the ramp alone, by hand, on the parameters of the model bench's tt run of 2026-12-21 16:36). Blocks now take 14 closed periods each, the
 needed code is taken afresh for each group (a step of y inside a group biased r by 0.4 LSB),
 and the measurement starts 1.75 LSB from the switch (44.7 ps at 2 LSB, 38.0 ps at 1.75 LSB, the same ramp at tt).
+
+## Model TDC sweep in decks: a deck's first point lost to its arming conversion
+Split into two decks run at once, each with its own clear and arming conversion, the sweep read the
+missing STOP's check (the second deck's first point) as giving no done, where the whole sweep had
+read done 6.24 ns after START. The model's rule for a missing STOP turned from done to none, and
+bw_2mhz at tt moved from 1.94229 to 1.94293 MHz. The arming conversion, the first after the clear,
+holds done high until 6.6 ns after its START (done at 5.5 ns, high for 1.1 ns, at tt). The next
+START comes 6 ns after it, so the next conversion gives no done. In the whole sweep that is the
+first point (base + 150 ps), which the tt runs leave out as giving no done. Each deck after the
+first now leads in with the sweep's point before its first, and the lead-in's rows are dropped. The
+figures are then those of the whole sweep, but for tdc_offset_ps in its sixth digit.

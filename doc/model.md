@@ -81,7 +81,7 @@ netlist:
 | DCO | `dco_cold`, `dco_hot` | frequency at band 0 to 9 fine 0, band 9 fine 128 and 255, band 5 fine 127, at −40 and 125 C, each code from its operating point, six cycles after 1.5 ns at 30 points a cycle; loaded by div4, cml2cmos, div678 and the driver into 100 ohm as in the loop |
 | divider | the same decks, band 5 fine 127, to 36 cycles past 4.5 ns | delay from the DCO's edge to DIV's, the sum of each stage's delay from the latest edge of its input, at −40 and 125 C |
 | TDC rings | `tdc_rings_cold`, `tdc_rings_hot` | ring periods from the counters' first bits with cal and win high |
-| TDC sweep | `tdc_sweep` | one conversion a period through refrx: one point a code over the target's neighbourhood, one near each end of the range, a STOP before START, within and beyond the lap limit, a missing STOP |
+| TDC sweep | `tdc_sweep_1`, `tdc_sweep_2` | one conversion a period through refrx: one point a code over the target's neighbourhood, one near each end of the range, a STOP before START, within and beyond the lap limit, a missing STOP |
 
 The cell weight is W = 127 (F(band 6) − F(band 5)) / (F(band 5, fine 127) − F(band 5)), the
 mean of the two ends. The raw TDC bits at each done are read as one number through a probe that
@@ -98,9 +98,26 @@ what the transistors give and says what it took: a conversion without a done or 
 out and named (tdc_sweep_codes_used, tdc_sweep_codes_left_out), fewer than four codes fail the
 bench, and a saturation check that fails is named while the model keeps its own rule there.
 
-The bench runs two or three simulations at a time: the TDC's ring periods at both temperature
-ends at once and then its sweep in one thread, the DCO's two decks, the Verilator build and the
-noise budget in the other; the model's runs follow.
+The sweep runs as two decks at once. They are cut between its points so that each check keeps the
+ordinary point after it and the longer deck is as short as the cuts allow: at tt the first six
+points and the last four. Each deck clears the TDC (cal high for the first 1.5 ns) and arms it with a
+conversion at 3 ns, as one deck did. On the present TDC at tt, the arming conversion (the first
+after the clear) holds done high past the next START: its done rises 5.5 ns after its START and
+falls 1.1 ns later, while the next START comes 6 ns after it, so the conversion after it gives no
+done. In the whole sweep that is the first point (base + 150 ps); the runs in Bench time leave it
+out as giving no done at 124 ps. The second deck therefore leads in with the sweep's point before its first, and the lead-in's rows are dropped, so
+that each of its points follows the conversion that it follows in the whole sweep. The rows are
+merged in the sweep's order, and the notes number the conversions as the whole sweep does.
+
+The bench runs at most three simulations at a time:
+
+- the TDC's ring periods at both ends run at once, beside the DCO's cold deck;
+- then the sweep's two decks run beside the DCO's hot deck, the Verilator build and the noise
+  budget, which run one at a time;
+- then the model's runs go two at a time, longest first, beside the noise budget while it still
+  runs. The jitter run waits for the noise budget's estimate.
+
+The rows print in the order of the table below.
 
 ## Runs and rows
 
@@ -224,6 +241,44 @@ logs in windows of 10000 periods, the error outside that window stays within 20.
 periods. The equal-cells ramp carries the same measurement (every band but the start band is
 unmeasured there too): it reads more than before at slow and fast (28.1 and 20.6 ps), less at tt
 (34.0 ps). Start-up is unchanged, and so are the lock times.
+
+### Bench time
+
+The TDC sweep in two decks at once, the model's runs two at a time and the noise budget beside the
+sweep, measured by `signoff sim signoff/firmlock.toml model --corner tt` (schematics, model
+figures) on 2026-12-21:
+
+- **before:** from 21:59:39 UTC, on a clean clone of commit 948089b, with the sweep in one deck;
+- **after:** from 22:15:03 UTC, on the tree of commit a91ee58 with this bench. That commit and the
+  one before it change only the loop bench, which the model bench does not run.
+
+No other bench was running in either clone. Workers on other tasks shared the machine's 8 cores.
+
+| | before | after |
+|---|---|---|
+| model_minutes | 5.568 | 3.905 |
+| signoff's wall time | 5 min 35 s | 3 min 56 s |
+| ring periods (both at once) | 70 s | 64 s |
+| TDC sweep | 4 min 5 s, one deck | 2 min 39 s and 2 min 24 s, two decks at once |
+| DCO decks, build, noise budget | 51 + 44 s, 20 s, 84 s | 47 + 40 s, 18 s, 82 s |
+| model's runs | 19 s, one at a time | 11 s, two at a time |
+| tdc_offset_ps | 26.9751 | 26.9750 |
+| every other printed figure | | the same to the printed digits |
+
+The split changes one printed figure. tdc_offset_ps moves by 0.00005 ps: the second deck's four
+conversions start from their own clear and lead-in, not from the whole sweep's history, and
+ngspice steps through them at other times. They read the same words and codes. done comes 0.34,
+0.20, −0.12 and −0.02 ps from where it came before, and one interval comes 0.0001 ps from its
+value; the first deck's six conversions are the same to the digit. In the model's TDC file, done's
+line moves by 0.03 ps at its origin and 0.6 fs a code, and the offset moves by 0.00005 ps. The
+DCO's and the divider's files are the same.
+
+A first form without the lead-in lost the second deck's first point, the missing STOP, as above.
+That turned the model's rule for a missing STOP from done to none, and moved bw_2mhz from 1.94229
+to 1.94293 MHz (doc/failures.md). The sweep's simulated time grows from 95.6 to 112.6 ns (the
+second clear, arming conversion and lead-in), so the bench takes about a core-minute more in all:
+its sweep took 4.1 core-minutes before and 5.1 after. Neither the faults' runs nor CI have run
+this bench yet.
 
 ## Fault
 
