@@ -4,8 +4,9 @@
 As the command bench `model` it measures the DCO, the TDC and the divider at the corner through
 $SIGNOFF_HEADER and $SIGNOFF_NETLIST, writes the real-number models' parameters into
 $SIGNOFF_DIR, runs the logic RTL with the models in Verilator and prints the model rows. As the
-command bench `loop` it goes on to the transistor runs of benches/loop.py and prints how far the
-model's phase-step response lies from theirs. doc/model.md describes the models and each figure.
+command bench `loop` it runs the transistor runs of benches/loop.py beside its block measurements
+and prints how far the model's phase-step response lies from theirs. doc/model.md describes the
+models and each figure.
 """
 import argparse
 import concurrent.futures
@@ -878,21 +879,44 @@ def step_response(context, parameters, state, name="step"):
     return list(errors[closing:step_edge]), list(errors[step_edge:step_edge + after])
 
 
-def loop_rows(context, parameters):
-    """The loop bench's transistor runs (benches/loop.py) and the model's step from their state."""
+LOOP_FOLDER = "loop"                   # the transistor runs' own folder in the run folder
+
+
+def loop_rows(context):
+    """The loop bench's transistor runs (benches/loop.py) in a thread, in their own folder, while
+    the blocks are measured (one simulation at a time in each of two threads, no noise budget) and
+    their figures printed; then the model's step from the transistor run's state. Returns the
+    figures made and, where the blocks or the model's step failed, why; a transistor run that
+    fails raises."""
     sys.path.insert(0, str(ROOT / "benches"))
     import loop  # noqa: E402
+    folder = context["folder"] / LOOP_FOLDER
+    folder.mkdir(exist_ok=True)
+    aside = concurrent.futures.ThreadPoolExecutor(max_workers=1)
+    transistors = aside.submit(loop.measure, dict(context, dir=str(folder), folder=folder, minutes=55.0))
+    aside.shutdown(wait=False)
+    parameters, failure = None, None
     try:
-        figures, state = loop.measure(dict(context, minutes=55.0))
+        parameters, _ = parameters_at_corner(context, with_noise=False, at_once=1)
+        print_block_figures(parameters)
+    except (Failed, NoLock, measure.Garbled, OSError) as error:
+        failure = f"the blocks: {error}"
+    try:
+        figures, state = transistors.result()
     except (loop.Failed, loop.loop_measure.Garbled) as error:
-        raise Failed(f"loop: {error}") from None
-    before, after = step_response(context, parameters, state)
-    step_codes = float(state["ref_step_ps"]) / float(state["tdc_step_ps"])
-    figures["model_err_pct"] = measure.step_error_pct(list(state["before"]), list(state["after"]), before, after,
-                                                      step_codes)
+        raise Failed(f"loop: {error}" + (f"; {failure}" if failure else "")) from None
+    if failure:
+        return figures, failure
+    try:
+        before, after = step_response(context, parameters, state)
+        step_codes = float(state["ref_step_ps"]) / float(state["tdc_step_ps"])
+        figures["model_err_pct"] = measure.step_error_pct(list(state["before"]), list(state["after"]), before,
+                                                          after, step_codes)
+    except (Failed, measure.Garbled, OSError) as error:
+        return figures, f"the model's step: {error}"
     for index, (transistor, model) in enumerate(zip(state["after"], after)):
         print(f"step period {index}: e transistor {transistor:+.2f}, model {model:+.2f}", file=sys.stderr)
-    return figures
+    return figures, None
 
 
 # the bench
@@ -1065,13 +1089,16 @@ def main(argv=None):
     unmade, failed = {}, {}
     try:
         context = context_from_environment()
-        parameters, noise = parameters_at_corner(context, with_noise=args.bench == "model")
-        print_block_figures(parameters)
         if args.bench == "model":
+            parameters, noise = parameters_at_corner(context, with_noise=True)
+            print_block_figures(parameters)
             _, unmade, failed = model_rows(context, parameters, noise)
         else:
-            for name, value in loop_rows(context, parameters).items():
+            figures, failure = loop_rows(context)
+            for name, value in figures.items():
                 emit(name, value)
+            if failure:
+                failed["model_err_pct"] = failure
     except (Failed, NoLock, measure.Garbled, OSError) as error:
         say(str(error))
         return 1

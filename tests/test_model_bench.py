@@ -8,6 +8,7 @@ import sys
 import tempfile
 import threading
 import time
+import types
 import unittest
 from unittest import mock
 
@@ -552,6 +553,76 @@ class ModelRows(unittest.TestCase):
         self.assertEqual(failed, {})
         self.assertNotIn("ramp_phase_ps", printed)
         self.assertIn("jitter_ps", printed)
+
+
+class LoopMode(unittest.TestCase):
+    """loop.measure and the block measurements faked; each waits to see the other running."""
+
+    def setUp(self):
+        self.loop_started, self.blocks_started = threading.Event(), threading.Event()
+        self.calls = {}
+        fake = types.ModuleType("loop")
+        fake.Failed = type("Failed", (Exception,), {})
+        fake.loop_measure = types.SimpleNamespace(Garbled=type("Garbled", (Exception,), {}))
+        fake.measure = self.loop_measure
+        self.loop = fake
+        self.outcome = ({"lock_tt": 1.0, "power_mw": 18.6},
+                        {"before": [0.5, -0.5], "after": [-7.0, -3.0, -1.0], "ref_step_ps": 100.0,
+                         "tdc_step_ps": 14.0})
+
+    def loop_measure(self, context):
+        self.calls["loop"] = context
+        self.loop_started.set()
+        if not self.blocks_started.wait(10):
+            raise self.loop.Failed("the blocks were not measured beside the loop")
+        if isinstance(self.outcome, Exception):
+            raise self.outcome
+        return self.outcome
+
+    def parameters(self, context, with_noise, at_once=bench.SWEEP_DECKS):
+        self.calls["blocks"] = (with_noise, at_once)
+        self.blocks_started.set()
+        if not self.loop_started.wait(10):
+            raise bench.Failed("the loop did not start beside the blocks")
+        if self.blocks_fail:
+            raise bench.Failed("tdc_sweep_2: no measures")
+        return {"blocks": True}, None
+
+    def run_loop(self, blocks_fail=False):
+        self.blocks_fail = blocks_fail
+        with tempfile.TemporaryDirectory() as name, contextlib.ExitStack() as stack:
+            folder = pathlib.Path(name)
+            stack.enter_context(mock.patch.dict(sys.modules, {"loop": self.loop}))
+            stack.enter_context(mock.patch.object(bench, "parameters_at_corner", self.parameters))
+            stack.enter_context(mock.patch.object(bench, "print_block_figures", lambda parameters: None))
+            stack.enter_context(mock.patch.object(
+                bench, "step_response", lambda context, parameters, state: ([0.0, 0.0], [-6.5, -3.0, -1.0, 0.0])))
+            stack.enter_context(contextlib.redirect_stderr(io.StringIO()))
+            made = bench.loop_rows({"folder": folder, "dir": name, "corner": "tt"})
+            self.assertTrue((folder / "loop").is_dir())
+            return made, folder
+
+    def test_both_at_once_and_the_step_compared(self):
+        (figures, failure), folder = self.run_loop()
+        self.assertIsNone(failure)
+        self.assertEqual(self.calls["blocks"], (False, 1))
+        self.assertEqual(self.calls["loop"]["folder"], folder / "loop")
+        self.assertEqual(self.calls["loop"]["dir"], str(folder / "loop"))
+        self.assertEqual(self.calls["loop"]["minutes"], 55.0)
+        self.assertEqual(figures["lock_tt"], 1.0)
+        # 0.5 codes off in the first period after the step, of a step of 100/14 codes
+        self.assertAlmostEqual(figures["model_err_pct"], 7.0)
+
+    def test_blocks_that_fail_keep_the_loops_figures(self):
+        (figures, failure), _ = self.run_loop(blocks_fail=True)
+        self.assertIn("tdc_sweep_2", failure)
+        self.assertNotIn("model_err_pct", figures)
+        self.assertEqual(figures["power_mw"], 18.6)
+
+    def test_a_failed_transistor_run_fails(self):
+        self.outcome = self.loop.Failed("ngspice check failed")
+        with self.assertRaises(bench.Failed):
+            self.run_loop()
 
 
 if __name__ == "__main__":

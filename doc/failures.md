@@ -737,3 +737,9 @@ START comes 6 ns after it, so the next conversion gives no done. In the whole sw
 first point (base + 150 ps), which the tt runs leave out as giving no done. Each deck after the
 first now leads in with the sweep's point before its first, and the lead-in's rows are dropped. The
 figures are then those of the whole sweep, but for tdc_offset_ps in its sixth digit.
+
+## Loop mode of the model bench: the transistor runs' files beside the model's
+The loop mode ran benches/loop.py's transistor runs in the model's run folder. Before commit
+d622470 they wrote the DCO's waveform there as dco.txt, the name of the DCO model's parameter file,
+which the model's step then reads. This was found in the code; the mode had not run. The transistor
+runs now work in the run folder's loop/, beside the model's block measurements.

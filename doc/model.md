@@ -314,11 +314,18 @@ and receiver jitter, each conversion the TDC's, each DIV edge the divider's.
 
 ## Interface of the loop comparison
 
-As the command bench `loop`, `python3 model/bench.py loop` measures the model's parameters at
-the corner, then calls `benches/loop.py`'s `measure(context)` (the context of the loop bench:
-`header`, `netlist`, `dir`, `corner`, `vdd`, `vcc`, `folder`, `minutes`). It returns a pair:
-the loop bench's own figures (a dict, printed as they are) and the state of the run in which
-every block is transistors, as a dict:
+As the command bench `loop`, `python3 model/bench.py loop` starts `benches/loop.py`'s
+`measure(context)` in a thread and measures the model's parameters at the corner while it runs. The
+context is the loop bench's (`header`, `netlist`, `dir`, `corner`, `vdd`, `vcc`, `folder`,
+`minutes`), with `dir` and `folder` set to the run folder's `loop/`, so no file of the transistor
+runs can overwrite one of the model's. The block measurements leave out the noise budget and run one
+simulation at a time in each of their two threads (the TDC's, the DCO's and the build's), two beside
+the loop's own. They print their figures as soon as they are made. By the times in Bench time that
+is some 8 minutes in at tt (this mode has not been run), well within the transistor runs' time, so
+the mode takes the transistor runs' time and then the model's step. Where the block measurements
+fail, the loop's figures are still printed, and the bench fails without model_err_pct.
+`measure(context)` returns a pair: the loop bench's own figures (a dict, printed as they are) and
+the state of the run in which every block is transistors, as a dict:
 
 | key | meaning |
 |---|---|
