@@ -218,7 +218,17 @@ schematics, on a shared machine:
 | fast, 2026-12-21, 10:44 | the same | no value: the check run's ngspice passed the bench's own limit of 55 minutes a run at line 11 of 13 (109 ns), and the bench exited 1. Its lines before the step read 36, 35, 36, 38 and 38 (target 38), those after it 32, 34, 34 and 36, with no misconversion |
 
 ### Time
-At each corner, on the machine shared with three tdc benches (signoff sim of the three corners
+With the loop's TDC netlist and the runs that go on at once (above), the bench at tt took 16.2
+minutes of wall time (`signoff sim signoff/firmlock.toml loop --corner tt`, 2026-12-21 from 22:07,
+tree of commit a91ee58, schematic, beside five to seven other runs on the machine): the presets
+about 1.5 minutes (the DCO's codes three decks at a time, the TDC's rings 0.80 beside them), the
+transfer run 1.05 and the settling run 0.04 beside the DCO run 0.45 and the start probe 1.46, and
+the check run 13.5 minutes (607 s of ngspice for every ten periods); 18.7 minutes of ngspice in
+all. It gave locked 1: code step −7 against −6.96 from the interval step (−104.9 ps, wander
+−4.9 ps), correction −2.00 against −2.19 ± 0.55 LSB, recovery 19.7 against 25.1 ps, counts right;
+power 18.59 mW; target interval 509.8 ps, receiver 108.3 ps, lock code 72.19 (band 6).
+
+Before them, at each corner, on the machine shared with three tdc benches (signoff sim of the three corners
 at once, 2026-12-21), in minutes of ngspice:
 
 | run | tt | slow | fast |
