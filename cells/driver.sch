@@ -106,7 +106,7 @@ C {lab_pin.sym} 820 170 0 0 {name=l51 lab=otail}
 C {lab_pin.sym} 780 200 0 0 {name=l52 lab=ictat}
 C {lab_pin.sym} 820 230 0 0 {name=l53 lab=vss}
 C {lab_pin.sym} 820 200 0 0 {name=l54 lab=vss}
-T {235 x M7: 4.6 mA, the vbe/r three quarters; from 27 to -40 C ptat falls 22% and vbe/r rises 10%} 840 220 0 0 0.2 0.2 {}
+T {235 x M7: 4.6 mA, the vbe/r three quarters; from 27 to -40 C ptat falls 21% and vbe/r rises 9%} 840 220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 400 0 0 {name=M4 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 370 0 0 {name=l55 lab=vcc}
 C {lab_pin.sym} 980 400 0 0 {name=l56 lab=pgate}

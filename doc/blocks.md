@@ -36,7 +36,7 @@ temperature, which the bias bench reports.
 | `div4` | vcc vss ibias inp inn qp qn | two static CML divide-by-2 stages; diode bleeds hold the clock devices' drains when there is no bias |
 | `cml2cmos` | vcc vdd vss ibias inp inn out | CML (vcc) to rail-to-rail CMOS (vdd) |
 | `div678` | vdd vss clk m0 m1 div | TSPC counter dividing by 6, 7 or 8 (m1 m0 = 00, 01, 10) on the falling edges of clk; m is read in its terminal state alone; div high for four clocks |
-| `driver` | vcc vss ibias inp inn outp outn | CML output driver into 100 ohm differential |
+| `driver` | vcc vss ibias inp inn outp outn | CML output driver into 100 ohm differential; its output tail a quarter from ibias and three quarters from its own V_BE/R source |
 
 ## SPICE levels
 
@@ -323,3 +323,45 @@ lv_peak_v over both runs of the bench (the DCO, driver and bias in it too). Its 
 the fast corner and -40 C, is the stage-1 node x4 of the counter, lifted 54 mV above vdd as y4
 precharges and the evaluating device's channel rises under its gate; the margin to 1.32 V is 6 mV.
 The counter draws 0.03 to 0.12 mW.
+
+## Output driver
+
+The driver is a CML pre-driver (two npn13G2 pairs in parallel on the DCO's outputs, 222 ohm loads
+under a 150 ohm level shift) and an output pair of four-emitter npn13G2 with 100 ohm rppd back
+terminations. It drives 100 ohm differential with 180 fF of route and pad on each side. The
+pre-driver's tail (0.9 mA at 27 C) and a quarter of the output tail (1.4 mA) are copies of the
+bias current at ibias, which the beta multiplier makes proportional to absolute temperature. The
+other three quarters (4.6 mA at 27 C) are a V_BE/R current made inside the driver from vcc. A
+loop of Q7, M3 and the PMOS mirror M4 and M5 holds Q7's V_BE across the 40 kohm rppd R6, and M6
+copies twice that current into the diode M7 of the tail's larger part. From 27 to -40 C the bias
+current's part of the tail falls by 21% while the V_BE/R part rises by 9%, and the whole tail
+moves by 2% (a hand-run operating point of the bias cell and the driver at the typical process).
+The loop has no zero-current state, because R7 turns M3 on as vcc rises. A 0.9 pF Miller
+capacitor across Q7 sets its bandwidth: in hand-run transients of the loop alone, at the seven
+corners, a 2 uA step into Q7's base settled with at most 3% of undershoot (fast), and a 10 ns
+ramp of vcc took Q7's collector, the gate of M3, no higher than 0.88 V. The input devices and the
+pre-driver's current are as they were, so the DCO sees the same load.
+
+driver bench (the DCO drives it, div4 loads the DCO, pads and 100 ohm load it), `signoff sim
+signoff/firmlock.toml driver --corner C`, 2026-12-21 from 22:26 UTC, commit e17a08c, schematic:
+
+| corner | duty at 2.4, 2.8, 3.2 GHz | swing at 3.2 GHz | driver power | voltage stress |
+|---|---|---|---|---|
+| tt | 49.996 to 50.001% | 413.2 mVppd | 10.60 mW | 1.20 V |
+| slow | 50.002 to 50.005% | 361.0 mVppd | 8.82 mW | 1.14 V |
+| fast | 49.996 to 49.997% | 470.9 mVppd | 12.83 mW | 1.26 V |
+
+Under mismatch (eight seeded samples a corner, each at the three rates) the duty lies between
+49.184 and 51.790% at tt, 49.160 and 52.005% at slow and 49.156 and 51.640% at fast, and the swing
+between 401.0 and 422.0, 352.2 and 367.8, and 455.6 and 481.8 mVppd. The row duty_mismatch holds
+the samples at tt. The crossing corners are in Corners, Driver; their least swing is 354.0 mVppd,
+with slow devices at -40 C.
+
+At tt the driver draws 10.60 mW, against 9.33 mW for the first driver, whose tail was 258 times
+the bias current (same bench, `--samples 0`, commit 097afeb, 22:34 UTC). The loop's power at tt
+grows by about the difference, 1.27 mW; the loop bench has not been run on this driver. The
+architecture gives the driver 10 mW, which it now exceeds by 0.6 mW at tt (the first driver drew
+13.42 mW at fast_hot_low). With this driver the powerup bench (`signoff sim signoff/firmlock.toml
+powerup --corner C`, 22:34 to 22:52 UTC, commit e17a08c, schematic) gives lv_peak_v of 1.257,
+1.2146 and 1.3143 V and bias_start_us of 0.0604, 0.3599 and 0.0359 us at tt, slow and fast. The
+driver's largest voltage there is 1.105 V, on M6 (d-s) with vcc at 1.575 V and vdd at 0.

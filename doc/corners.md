@@ -47,7 +47,26 @@ device sees vdd plus that dip. It stays 10 mV under 1.32 V with fast devices at 
 ## Driver
 
 driver bench (the DCO drives it, div4 loads the DCO, pads and 100 ohm load it), `signoff sim
-benches/crossings.toml driver --samples 0`, 2026-12-21.
+benches/crossings.toml driver --corner C --samples 0`, 2026-12-21 from 22:26 UTC, commit e17a08c,
+schematic.
+
+| corner | duty | swing at 3.2 GHz | driver power | voltage stress |
+|---|---|---|---|---|
+| slow_cold | 50.002 to 50.003% | 354.0 mVppd | 8.57 mW | 1.14 V |
+| fast_hot_low | 49.998 to 50.000% | 455.3 mVppd | 11.39 mW | 1.14 V |
+| slow_rc_fast | 49.998 to 50.002% | 407.3 mVppd | 10.71 mW | 1.14 V |
+| fast_rc_slow | 49.998 to 50.001% | 419.7 mVppd | 10.61 mW | 1.26 V |
+
+Every row holds at the four crossings. The least swing, 354.0 mVppd with slow devices at -40 C,
+is 54 mV over the specification's 300 mVppd. A quarter of the output tail is a copy of the bias
+current and three quarters come from a V_BE/R source inside the driver (Blocks and ports, Output
+driver). The bias current falls in the cold and V_BE/R rises, so the swing at the seven corners
+now lies between 354.0 and 470.9 mVppd (fast, -40 C). The worst device for voltage stress is a
+DCO DAC switch (g-b, a code at vdd), as it was: lv_peak_v equals vdd at each crossing, and the
+stress list of the fast_rc_slow run names the switch.
+
+The first driver (up to commit 097afeb) took its whole output tail, 258 times the bias current,
+from the bias cell. It gave these figures with the same bench and command on 2026-12-21:
 
 | corner | duty | swing at 3.2 GHz | driver power | voltage stress |
 |---|---|---|---|---|
@@ -56,13 +75,11 @@ benches/crossings.toml driver --samples 0`, 2026-12-21.
 | slow_rc_fast | 49.997 to 50.002% | 459.1 mVppd | 11.79 mW | 1.14 V |
 | fast_rc_slow | 49.998 to 50.002% | 309.1 mVppd | 7.79 mW | 1.26 V |
 
-The swing misses the specification's 300 mVppd with slow devices at -40 C. The driver's tail
-current is a copy of the bias current, which the beta multiplier lowers in the cold (13.7 uA at
-slow_cold against 20.5 uA at the typical corner, bias bench), and the swing follows it; with fast
-devices and slow passives it keeps only 9 mV of margin. A driver current that does not follow the
-bias cell's temperature, or a larger tail ratio, is needed; the case stands in signoff/pending as
-crossing_driver_swing. Duty and voltage stress hold at every crossing. The worst device is a DCO
-DAC switch (g-b, a code at vdd) at every corner.
+The beta multiplier lowers the bias current in the cold (13.7 uA at slow_cold against 20.5 uA at
+the typical corner, bias bench), and the swing followed it. A larger tail ratio alone would have
+needed 40% more current at every corner, and at fast_hot_low, where the tail already drew about 8 mA,
+the output pair's base-collector junction would have been forward by about 0.5 V (by hand, from the
+100 ohm loads and the pre-driver's levels).
 
 ## divider
 

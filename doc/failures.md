@@ -743,3 +743,14 @@ The loop mode ran benches/loop.py's transistor runs in the model's run folder. B
 d622470 they wrote the DCO's waveform there as dco.txt, the name of the DCO model's parameter file,
 which the model's step then reads. This was found in the code; the mode had not run. The transistor
 runs now work in the run folder's loop/, beside the model's block measurements.
+
+## Driver swing under 300 mVppd in the cold
+At the crossing corner slow_cold (slow devices, -40 C, low supplies) the driver bench gave a
+swing of 238.8 mVppd against the specification's 300, and fast_rc_slow kept 309.1. The whole output
+tail was a copy of the bias current, which the beta multiplier makes proportional to absolute
+temperature (13.7 uA at slow_cold against 20.5 uA at tt), so the swing followed the bias cell into
+the cold. A larger ratio alone would have needed 40% more current at every corner and would have
+saturated the output pair at fast_hot_low. Three quarters of the output tail now come from a
+V_BE/R source inside the driver, which rises in the cold as the bias current falls. slow_cold gives
+354.0 mVppd, and the swing over the seven corners lies between 354.0 and 470.9 mVppd (driver bench,
+commit e17a08c). The driver draws 1.27 mW more at tt.
