@@ -72,5 +72,56 @@ class Models(unittest.TestCase):
         self.assertTrue(code != 0 or "FATAL" in text.upper())
 
 
+SHIFT_BENCH = """`timescale 1ns/1fs
+module shift_check;
+  logic [1:0] div_m = 2'b00;
+  real frequency = 3.2e9, phase = 0.0, marked = 0.0, temperature = -40.0, jitter_ns = 0.0;
+  logic div;
+  divider_model divider (.div_m, .frequency, .phase, .marked, .temperature, .jitter_ns, .div);
+  initial begin
+    @(posedge div) $display("EDGE %0.6f", $realtime);
+    @(posedge div) $display("EDGE %0.6f", $realtime);
+    $finish;
+  end
+endmodule
+"""
+
+
+class DividerShift(unittest.TestCase):
+    def edges(self, shift):
+        with tempfile.TemporaryDirectory() as name:
+            folder = pathlib.Path(name)
+            parameter_files(folder)
+            (folder / "shift.sv").write_text(SHIFT_BENCH)
+            program = folder / "shift.vvp"
+            built = subprocess.run(["iverilog", "-g2012", "-o", str(program), str(folder / "shift.sv"),
+                                    str(ROOT / "model" / "divider_model.sv")], capture_output=True, text=True)
+            self.assertEqual(built.returncode, 0, built.stdout + built.stderr)
+            ran = subprocess.run(["vvp", "-n", str(program), f"+divider={folder / 'divider.txt'}",
+                                  f"+div_phase={shift}"], capture_output=True, text=True, timeout=60)
+            return ran.returncode, [float(line.split()[1]) for line in ran.stdout.splitlines()
+                                    if line.startswith("EDGE")], ran.stdout + ran.stderr
+
+    def test_a_shift_within_the_modulus(self):
+        # modulus 24 at 3.2 GHz, 0.9 ns late: terminal counts at 24 - 6 = 18 and 42 cycles
+        _, edges, text = self.edges(6.0)
+        self.assertEqual(len(edges), 2, text)
+        self.assertAlmostEqual(edges[0], 18 / 3.2 + 0.9, places=5)
+        self.assertAlmostEqual(edges[1], 42 / 3.2 + 0.9, places=5)
+
+    def test_a_shift_past_the_first_count(self):
+        # 30 cycles against a modulus of 24: the count at -6 is left out, the next ones at 18
+        # and 42 cycles, as the shift of 6 gives them; not 24 - 30 + 32 or a factor off
+        _, edges, text = self.edges(30.0)
+        self.assertEqual(len(edges), 2, text)
+        self.assertAlmostEqual(edges[0], 18 / 3.2 + 0.9, places=5)
+        self.assertAlmostEqual(edges[1], 42 / 3.2 + 0.9, places=5)
+
+    def test_a_shift_beyond_the_largest_modulus_fails(self):
+        code, edges, text = self.edges(32.5)
+        self.assertEqual(edges, [], text)
+        self.assertIn("div_phase", text)
+
+
 if __name__ == "__main__":
     unittest.main()
