@@ -313,7 +313,7 @@ def check_figures(periods, ref_edges, div_edges, counts, modulus, step_time_ns, 
             "code_tolerance": code_tolerance,
             "correction_lsb": correction, "correction_due_lsb": expected,
             "correction_tolerance_lsb": correction_tolerance,
-            "recovery_ps": recovery, "recovery_due_ps": recovery_expected, "lock_code": lock_code,
+            "recovery_ps": recovery, "recovery_due_ps": recovery_expected, "recovery_lock_code": lock_code,
             "magnitudes_right": int(code_right and correction_right and recovery_right)}
 
 

@@ -202,7 +202,7 @@ class Check(unittest.TestCase):
         # (alpha + rho)/G = 0.197 LSB a code
         self.assertAlmostEqual(result["correction_due_lsb"], -1.49, delta=0.01)
         self.assertAlmostEqual(result["correction_lsb"], -1.5, delta=0.01)
-        self.assertAlmostEqual(result["lock_code"], 195.3, delta=0.01)
+        self.assertAlmostEqual(result["recovery_lock_code"], 195.3, delta=0.01)
         self.assertGreater(result["recovery_ps"], 20.0)
         self.assertAlmostEqual(result["recovery_ps"], result["recovery_due_ps"], delta=0.5)
 

@@ -754,3 +754,19 @@ saturated the output pair at fast_hot_low. Three quarters of the output tail now
 V_BE/R source inside the driver, which rises in the cold as the bias current falls. slow_cold gives
 354.0 mVppd, and the swing over the seven corners lies between 354.0 and 470.9 mVppd (driver bench,
 commit e17a08c). The driver draws 1.27 mW more at tt.
+
+## The check run's recovery lost to the time step's period-to-period error
+At the slow corner the loop bench's check run moved the REF-to-DIV interval back 4.03 ps where
+its fine codes gave 25.04 (CI runs of 2026-12-21 from 12:43 and 18:08; lock_corners 0 there).
+The DAC received the logged codes and its nodes followed them, the bias and supplies held, and
+every DIV period counted 32; the DCO's simulated frequency did not follow its code. At a 16 ps
+largest step ngspice accepted steps of 7.85 to 16 ps in a pattern that changed from period to
+period, and the transistor DCO's frequency moved with the pattern by about -20 MHz per ps of
+mean step: up to 3.7 MHz (3.3 fine LSB) between 5 ns windows at a held code in the whole deck,
+against the 2.25 LSB correction under test (whole deck with the loop open, 16 ps against 8 ps,
+and the DCO alone driven with the check run's own code sequence: 15.5 ps short of the check's
+formula at 16 ps, 2.8 ps at 8 ps; hand-run decks from the bench's slow run, 2026-12-21 from
+22:00, schematic). Fix: every loop deck with the DCO on transistors runs at an 8 ps largest step,
+under the error control's own choice, so that the step is uniform; the whole deck took 3% fewer
+Newton iterations there. The check's printed check_lock_code was also the recovery's own
+estimate, which overwrote the DCO run's; the recovery's is now check_recovery_lock_code.
