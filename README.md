@@ -51,8 +51,8 @@ they are marked **open** here.
 | stress_tdc (project) | ≤ 1.32 V | **1.597 / 1.489 / 1.701 V, open** | schematic; tdc bench |
 | divider_count | 0 periods | 0 in every run (divide by 24, 28, 32; DCO from 1.49 to 5.47 GHz) | schematic; divider bench at -40, 27 and 125 C |
 | duty | 47 to 53% | 49.996 to 50.001 / 50.002 to 50.005 / 49.996 to 49.997% | schematic; driver bench at 2.4, 2.8 and 3.2 GHz |
-| duty_mismatch | 47 to 53% | 49.175 to 51.786% | schematic; driver bench, 8 seeded samples at tt, 3 rates |
-| swing | ≥ 300 mVppd | 367.3 / 409.2 / 346.5 mVppd; 352.6 the least of 8 samples at tt | schematic; driver bench |
+| duty_mismatch | 47 to 53% | 49.184 to 51.790% | schematic; driver bench, 8 seeded samples at tt, 3 rates (2026-12-21 from 22:26, the V_BE/R tail) |
+| swing | ≥ 300 mVppd | 413.2 / 361.0 / 470.9 mVppd; 401.0 the least of 8 samples at tt; 354.0 the least of the four crossing corners (slow_cold) | schematic; driver bench, 2026-12-21 from 22:26, the V_BE/R tail (doc/corners.md) |
 | bias_start | ≤ 2 us | 0.059 / 0.367 / 0.034 us | schematic; bias bench |
 | stress_bias, stress_driver (project) | ≤ 1.32 V | 1.2566 / 1.1919 / 1.3099 V; 1.20 / 1.14 / 1.26 V | schematic; bias and driver benches |
 | stress_powerup, powerup_bias_start (project) | ≤ 1.32 V; ≤ 2 us | 1.257 / 1.215 / 1.314 V; 0.060 / 0.364 / 0.036 us, both supply orders | schematic; powerup bench |
@@ -78,8 +78,7 @@ loop's from the loop bench in the CI run of 2026-12-21 from 12:43 on a clean clo
 describes the bench). Open beyond
 the rows (signoff/pending): the TDC breaks the 1.32 V rule at the joints of stacked devices, the
 TDC core is not drawn yet, the DCO's noise sets the jitter estimate over its limit after three
-attempts, and the driver's swing falls under 300 mVppd at the crossing corner with slow devices at
--40 C.
+attempts.
 
 ## Commands
 
