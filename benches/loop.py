@@ -56,7 +56,8 @@ TRANSFER_START_NS = 4.0       # its first REF edge, after the logic's programmin
 SHIFT_GUESS_PS = 45.0         # the receiver's delay less the DCO model's DIV path to the analog net
                               # (108 less 62 ps at tt), which places the transfer run's DIV near
                               # the target; the run measures both
-DCO_RUN_NS = 43.0             # the DCO alone at the check's code: DIV periods from its start
+DCO_RUN_NS = 48.0             # the DCO alone at the check's code: DIV periods from its start (three
+                              # edges after DCO_SETTLED_NS at any start phase; 43 ns gave two at slow)
 DCO_SETTLED_NS = 15.0         # and its settled period from here on, past its first period
 START_PROBE_NS = 14.0         # the whole deck up to past DIV's second edge
 CHECK_START_NS = 4.0          # the check run's first REF edge comes after this, past the TDC's clear

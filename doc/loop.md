@@ -83,7 +83,7 @@ settling run beside the DCO run and the start probe. Each run's files carry its 
    It shows the logic acquiring and its lock flag with blocks fitted at the corner; the transistor
    TDC enters the transfer and check runs only. The run takes no reference step.
 3. DCO run: the DCO loaded as in the loop (the preset runs' deck), at the integer fine code nearest
-   the preset's lock code, 43 ns from its start. Its DIV period from 15 ns on gives the lock code
+   the preset's lock code, 48 ns from its start. Its DIV period from 15 ns on gives the lock code
    of the transistors (check_lock_code) and their offset from the preset's lines at that code
    (preset_offset_lsb, in fine LSB); its DIV periods from the start carry the check run's DIV on.
 4. Start probe: the check run's own deck, every block on transistors, for its first 14 ns, which
