@@ -80,8 +80,10 @@ def read_table(text, names):
             raise Garbled(f"waveform row {number} is not finite")
         for name, value in zip(columns, row):
             columns[name].append(value)
+    # after a breakpoint ngspice takes steps of under a femtosecond, which wrdata's digits print
+    # as one time: times may repeat, never fall
     times = columns["time"]
-    if any(later <= earlier for earlier, later in zip(times, times[1:])):
+    if any(later < earlier for earlier, later in zip(times, times[1:])) or times[-1] <= times[0]:
         raise Garbled("the waveform table's times do not rise")
     return columns
 

@@ -867,6 +867,11 @@ def step_response(context, parameters, state, name="step"):
     period_ns = (div[-1] - div[-9]) / 8
     late_ns = (div[-1] - ref_ns - float(state["interval_ps"]) / 1000.0) % period_ns
     cycles = late_ns / period_ns * int(state["modulus"])
+    # the divider model takes its first modulus at time 0, before the logic's reset has set the
+    # rate (24, the smallest, in the runs so far), and a shift must stay inside that first count:
+    # one of a whole smallest modulus or more makes DIV later by the rest of a period instead
+    if cycles >= min(RATES):
+        cycles -= int(state["modulus"])
     environment = stimulus.Environment(periods, context["temp"])
     step_edge = closing + before
     environment.offset_ps[step_edge:] = float(state["ref_step_ps"])

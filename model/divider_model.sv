@@ -25,15 +25,14 @@ module divider_model (
     if ($fscanf(file, "%s %f %f %f %f", key, cold_c, hot_c, delay_cold_ns, delay_hot_ns) != 5 || key != "delay")
       $fatal(1, "divider_model: %s: no delay line", path);
     $fclose(file);
-    // +div_phase= starts the count that many dco cycles in, so DIV comes that much earlier. The
-    // shift is up to the largest modulus, 32, and the modulus in use at the start may be smaller:
-    // a shift past the first terminal count leaves that count out, and the later ones come as
-    // the shifted count gives them
+    // +div_phase= starts the count that many dco cycles in, so DIV comes that much earlier; a
+    // negative one starts it that many cycles late, so DIV comes later. Every edge moves by as
+    // much, before and after a change of modulus, while the first terminal count stays ahead
     if (!$value$plusargs("div_phase=%f", start_cycles)) start_cycles = 0.0;
     modulus  = ratio(div_m);
-    assert (start_cycles >= 0.0 && start_cycles < 32.0) else $fatal(1, "divider_model: div_phase %f", start_cycles);
+    assert (start_cycles > -32.0 && start_cycles < real'(modulus))
+      else $fatal(1, "divider_model: div_phase %f", start_cycles);
     terminal = real'(modulus) - start_cycles;
-    while (terminal <= 0.0) terminal = terminal + real'(modulus);
     loaded   = 1'b1;
   end
 

@@ -131,6 +131,18 @@ class Waveforms(unittest.TestCase):
         self.assertEqual(columns["time"], [0, 1e-12, 2e-12])
         self.assertEqual(columns["v(dco_n)"], [2, 4, 6])
 
+    def test_a_repeated_time_reads(self):
+        # ngspice's sub-femtosecond steps after a breakpoint print as one time
+        text = table(["time", "v(dco_p)", "v(dco_n)"], [[0, 1, 2], [1e-12, 3, 4], [1e-12, 3.5, 4], [2e-12, 5, 6]])
+        columns = loop_measure.read_table(text, ["v(dco_p)"])
+        self.assertEqual(columns["time"], [0, 1e-12, 1e-12, 2e-12])
+        found = loop_measure.crossings(columns["time"], columns["v(dco_p)"], 4.0)
+        self.assertEqual(len(found), 1)
+        self.assertAlmostEqual(found[0], 1e-12 + 1e-12 / 3, delta=1e-18)
+        # but not a table whose times all repeat
+        with self.assertRaises(loop_measure.Garbled):
+            loop_measure.read_table(table(["time", "v(dco_p)"], [[1e-12, 1], [1e-12, 2], [1e-12, 3]]), ["v(dco_p)"])
+
     def test_garbled_tables_fail(self):
         good = [[0, 1, 2], [1e-12, 3, 4], [2e-12, 5, 6]]
         with self.assertRaises(loop_measure.Garbled):

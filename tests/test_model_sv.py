@@ -109,18 +109,20 @@ class DividerShift(unittest.TestCase):
         self.assertAlmostEqual(edges[0], 18 / 3.2 + 0.9, places=5)
         self.assertAlmostEqual(edges[1], 42 / 3.2 + 0.9, places=5)
 
-    def test_a_shift_past_the_first_count(self):
-        # 30 cycles against a modulus of 24: the count at -6 is left out, the next ones at 18
-        # and 42 cycles, as the shift of 6 gives them; not 24 - 30 + 32 or a factor off
-        _, edges, text = self.edges(30.0)
+    def test_a_negative_shift_delays(self):
+        # -6 cycles: terminal counts at 24 + 6 = 30 and 54 cycles
+        _, edges, text = self.edges(-6.0)
         self.assertEqual(len(edges), 2, text)
-        self.assertAlmostEqual(edges[0], 18 / 3.2 + 0.9, places=5)
-        self.assertAlmostEqual(edges[1], 42 / 3.2 + 0.9, places=5)
+        self.assertAlmostEqual(edges[0], 30 / 3.2 + 0.9, places=5)
+        self.assertAlmostEqual(edges[1], 54 / 3.2 + 0.9, places=5)
 
-    def test_a_shift_beyond_the_largest_modulus_fails(self):
-        code, edges, text = self.edges(32.5)
-        self.assertEqual(edges, [], text)
-        self.assertIn("div_phase", text)
+    def test_a_shift_past_the_first_count_fails(self):
+        # 30 cycles against the modulus of 24 in use at the start would drop a count, and a
+        # change to 32 later would then come 8 cycles off: the step response asks for -2 instead
+        for shift in (30.0, 24.0, -32.5):
+            code, edges, text = self.edges(shift)
+            self.assertEqual(edges, [], text)
+            self.assertIn("div_phase", text)
 
 
 if __name__ == "__main__":
