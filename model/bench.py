@@ -910,6 +910,8 @@ def loop_rows(context):
         figures, state = transistors.result()
     except (loop.Failed, loop.loop_measure.Garbled) as error:
         raise Failed(f"loop: {error}" + (f"; {failure}" if failure else "")) from None
+    # the state that the model's step starts from, kept with the run
+    (folder / "loop_state.json").write_text(json.dumps(plain(state), indent=1))
     if failure:
         return figures, failure
     try:
