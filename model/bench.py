@@ -842,6 +842,9 @@ def equal_cells_ramp(context, parameters):
 
 # the loop comparison: the model from the transistor run's state, the same reference step
 
+STEP_TRIES = 3                         # runs of the model's step that may place DIV at the close
+
+
 def step_response(context, parameters, state, name="step"):
     """e = code - target of the model's closed periods before the step and of each period after
     it, started from the state of the transistor run (doc/model.md): its band, integrator, gain,
@@ -875,11 +878,24 @@ def step_response(context, parameters, state, name="step"):
     environment = stimulus.Environment(periods, context["temp"])
     step_edge = closing + before
     environment.offset_ps[step_edge:] = float(state["ref_step_ps"])
-    rows = measure.periods(run(context, name, environment, writes=writes, div_phase=cycles))
-    if not (rows["closed"][closing] == 1 and rows["closed"][closing - 1] == 0):
-        raise Failed(f"{name}: the loop closed on another edge than the probe's")
-    if abs(rows["interval_ps"][closing] - float(state["interval_ps"])) > 0.1 * float(state["tdc_step_ps"]):
-        raise Failed(f"{name}: DIV at {rows['interval_ps'][closing]:.1f} ps at the close, not {state['interval_ps']:.1f}")
+    # the DCO's frequency moves a little over the probe's periods, so the shift that the probe
+    # gives leaves DIV a few ps off at the close: the run is repeated with the shift corrected
+    # by what it left, up to STEP_TRIES runs
+    for attempt in range(1, STEP_TRIES + 1):
+        rows = measure.periods(run(context, f"{name}_{attempt}", environment, writes=writes, div_phase=cycles))
+        if not (rows["closed"][closing] == 1 and rows["closed"][closing - 1] == 0):
+            raise Failed(f"{name}: the loop closed on another edge than the probe's")
+        left_ps = rows["interval_ps"][closing] - float(state["interval_ps"])
+        if abs(left_ps) <= 0.1 * float(state["tdc_step_ps"]):
+            break
+        # each cycle of shift brings DIV a DCO period earlier: a long interval (DIV late) adds to
+        # the shift, a short one takes from it
+        cycles += left_ps / (period_ns * 1000.0) * int(state["modulus"])
+        if not -int(state["modulus"]) < cycles < min(RATES):
+            raise Failed(f"{name}: a shift of {cycles:.3f} DCO cycles, outside the divider model's first count")
+    else:
+        raise Failed(f"{name}: DIV at {rows['interval_ps'][closing]:.1f} ps at the close after {STEP_TRIES} runs, "
+                     f"not {state['interval_ps']:.1f}")
     errors = rows["code"] - float(state["target"])
     return list(errors[closing:step_edge]), list(errors[step_edge:step_edge + after])
 

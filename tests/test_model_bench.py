@@ -625,6 +625,57 @@ class LoopMode(unittest.TestCase):
             self.run_loop()
 
 
+class StepResponse(unittest.TestCase):
+    """The model's step placed at the transistor run's interval: a model whose DIV lands 1.5 ps
+    later than the probe's shift gives is run again with the shift corrected; one that never
+    lands fails."""
+    state = {"before": [0.0] * 4, "after": [0.0] * 6, "band": 6, "fine": 72.2, "gain": 0.3, "target": 35,
+             "lap": 11, "gear": 1, "modulus": 32, "bandwidth": 1, "interval_ps": 503.2, "ref_step_ps": 100.0,
+             "tdc_step_ps": 14.4}
+    CYCLE_PS = 312.5
+    CLOSING = 5
+
+    def fake_run(self, miss_ps, drift_ps=0.0):
+        calls = []
+
+        def run(context, name, environment, writes=(), div_phase=0.0, **other):
+            calls.append((name, div_phase))
+            return {"div_phase": div_phase, "div": np.array([k * 10.0 + 0.3 for k in range(12)])}
+
+        def periods(log):
+            k = np.arange(60)
+            steps = [phase for name, phase in calls if name != "step_probe"]
+            # the first run's DIV lands miss_ps late; each cycle more of shift brings it 312.5 ps
+            # earlier; a drift moves it on with every run
+            late = miss_ps - (log["div_phase"] - steps[0]) * self.CYCLE_PS + drift_ps * (len(steps) - 1) if steps else 0.0
+            return {"k": k, "closed": (k >= self.CLOSING).astype(int), "t_ns": k * 10.0 + 120.0,
+                    "interval_ps": np.full(60, 503.2 + late), "code": np.full(60, 35.0)}
+        return run, periods, calls
+
+    def respond(self, miss_ps, drift_ps=0.0):
+        run, periods, calls = self.fake_run(miss_ps, drift_ps)
+        with mock.patch.object(bench, "run", run), mock.patch.object(bench.measure, "periods", periods), \
+                mock.patch.object(bench.stimulus, "preset_writes", lambda *args: []):
+            result = bench.step_response({"temp": 27.0}, {}, self.state)
+        return result, calls
+
+    def test_a_shift_left_off_is_corrected(self):
+        (before, after), calls = self.respond(1.5)
+        self.assertEqual([name for name, _ in calls], ["step_probe", "step_1", "step_2"])
+        # DIV 1.5 ps late: the second run shifts it 1.5/312.5 of a cycle further, earlier
+        self.assertAlmostEqual(calls[2][1] - calls[1][1], 1.5 / self.CYCLE_PS, places=6)
+        self.assertEqual(len(before), 4)
+        self.assertEqual(len(after), 6)
+
+    def test_a_shift_that_lands_is_run_once(self):
+        _, calls = self.respond(0.5)
+        self.assertEqual([name for name, _ in calls], ["step_probe", "step_1"])
+
+    def test_a_model_that_never_lands_fails(self):
+        with self.assertRaises(bench.Failed):
+            self.respond(1.5, drift_ps=5.0)
+
+
 if __name__ == "__main__":
     unittest.main()
 
