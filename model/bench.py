@@ -845,13 +845,38 @@ def equal_cells_ramp(context, parameters):
 STEP_TRIES = 3                         # runs of the model's step that may place DIV at the close
 
 
+def model_lock_code(dco, band, celsius, frequency):
+    """The fine code (with fraction) at which the model's DCO gives the frequency in the band, at
+    the temperature: n = sum of the cells' weights below the band (and the band's own from fine
+    128 on) plus the sub-DAC's code, inverted through F(n, T)."""
+    grid = np.asarray(dco["grid"], dtype=float)
+    f = np.asarray(dco_frequency(dco, grid, celsius))
+    if not (np.all(np.diff(f) > 0) and f[0] <= frequency <= f[-1]):
+        raise Failed(f"the model's DCO does not give {frequency / 1e9:.4f} GHz at {celsius:.0f} C")
+    n = float(np.interp(frequency, f, grid))
+    share = (celsius - COLD_C) / (HOT_C - COLD_C)
+    weights = [cold + share * (hot - cold) for cold, hot in zip(dco["cell_weights"]["cold"], dco["cell_weights"]["hot"])]
+    below = sum(weights[:band])
+    if 0.0 <= n - below < 128.0:
+        return n - below
+    above = below + weights[band] - 128.0
+    if 128.0 <= n - above < 256.0:
+        return n - above
+    raise Failed(f"the model's DCO gives {frequency / 1e9:.4f} GHz outside band {band}")
+
+
 def step_response(context, parameters, state, name="step"):
     """e = code - target of the model's closed periods before the step and of each period after
     it, started from the state of the transistor run (doc/model.md): its band, integrator, gain,
     target, gear and bandwidth, with DIV at its interval after REF on the edge where the loop
     closes."""
     before, after = len(state["before"]), len(state["after"])
-    writes = stimulus.preset_writes(0, int(state["band"]), float(state["fine"]), float(state["gain"]),
+    # in lock at the same band and frequency: the model's own code for the transistor run's
+    # frequency, which its DCO, measured on the same transistors at other simulator settings,
+    # gives a few LSB from the transistors' code (doc/loop.md, The model's comparison)
+    fine = model_lock_code(parameters["dco"], int(state["band"]), context["temp"],
+                           int(state["modulus"]) * F_REF)
+    writes = stimulus.preset_writes(0, int(state["band"]), fine, float(state["gain"]),
                                     int(round(state["target"])), int(state["lap"]), int(state["gear"]),
                                     RATES[int(state["modulus"])], int(state["bandwidth"]))
     # a probe with the same writes finds the closing edge and DIV's phase there; DIV is then

@@ -654,9 +654,13 @@ class StepResponse(unittest.TestCase):
 
     def respond(self, miss_ps, drift_ps=0.0):
         run, periods, calls = self.fake_run(miss_ps, drift_ps)
+        fines = []
         with mock.patch.object(bench, "run", run), mock.patch.object(bench.measure, "periods", periods), \
-                mock.patch.object(bench.stimulus, "preset_writes", lambda *args: []):
-            result = bench.step_response({"temp": 27.0}, {}, self.state)
+                mock.patch.object(bench.stimulus, "preset_writes", lambda *args: fines.append(args[2]) or []), \
+                mock.patch.object(bench, "model_lock_code", lambda dco, band, celsius, frequency: 71.5):
+            result = bench.step_response({"temp": 27.0}, {"dco": {}}, self.state)
+        # the model closes at its own lock code, not the transistors' fine code
+        self.assertEqual(fines, [71.5])
         return result, calls
 
     def test_a_shift_left_off_is_corrected(self):
@@ -674,6 +678,27 @@ class StepResponse(unittest.TestCase):
     def test_a_model_that_never_lands_fails(self):
         with self.assertRaises(bench.Failed):
             self.respond(1.5, drift_ps=5.0)
+
+
+class ModelLockCode(unittest.TestCase):
+    # F(n) = 2 GHz + 1 MHz n at both ends, cells of 128 LSB cold and 130 hot
+    grid = np.arange(0.0, 1400.0, 2.0)
+    dco = {"grid": grid, "table": {"cold": 2e9 + 1e6 * grid, "hot": 2e9 + 1e6 * grid},
+           "cell_weights": {"cold": [128.0] * 10, "hot": [130.0] * 10}}
+
+    def test_below_and_above_the_msb(self):
+        weight = 128.0 + (27.0 + 40.0) / 165.0 * 2.0
+        self.assertAlmostEqual(bench.model_lock_code(self.dco, 3, 27.0, 2e9 + 1e6 * (3 * weight + 50.0)), 50.0, places=6)
+        # from fine 128 the band's own cell is on: n = 4 W + 20 is fine 148
+        self.assertAlmostEqual(bench.model_lock_code(self.dco, 3, 27.0, 2e9 + 1e6 * (4 * weight + 20.0)), 148.0, places=6)
+        # at the cold end the weights are 128 each
+        self.assertAlmostEqual(bench.model_lock_code(self.dco, 3, -40.0, 2e9 + 1e6 * 434.0), 50.0, places=6)
+
+    def test_outside_the_band_or_the_curve_fails(self):
+        with self.assertRaises(bench.Failed):
+            bench.model_lock_code(self.dco, 3, 27.0, 2e9 + 1e6 * 100.0)
+        with self.assertRaises(bench.Failed):
+            bench.model_lock_code(self.dco, 3, 27.0, 9e9)
 
 
 if __name__ == "__main__":
