@@ -167,6 +167,30 @@ the same figures alone.
 | before | e = code − target of the conversions that the REF edges from the close up to the step started |
 | after | e of the conversions from the first stepped REF edge on |
 
+signoff runs the bench as `python3 model/bench.py loop`: the transistor runs of benches/loop.py go
+on in a thread, in the run folder's loop/, while the model bench measures the blocks at the corner
+(without the noise budget) beside them; the transistor run's state is kept as loop/loop_state.json.
+The model then closes in lock at the same band and frequency (its own fine code for the transistor
+run's frequency: its DCO, measured on the same transistors at other simulator settings, sits a few
+LSB from the transistors' code) with the same gain, target, lap limit and gear, DIV placed at the
+transistor run's interval on the edge where the loop closes (a probe finds the phase, and the run
+is repeated with the shift corrected by what it left, until DIV lies within a tenth of a step),
+and takes the same reference step. model_err_pct is the largest difference, period by period
+after the step, of each run's code error less its mean before the step, as a share of the step in
+codes.
+
+At tt the comparison read 35.9%, over the specification's 20 (the state and model of the loop
+bench's run `signoff sim signoff/firmlock.toml loop --corner tt` of 2026-12-21 from 23:24,
+commit 81d8a58, replayed outside the bench through model/bench.py's step_response at commit b58f482; model
+against schematic). Relative to their means before the step the transistors read −7.5, −6.5,
+−7.5, −6.5, −6.5 and −6.5 codes over the six periods from the step, the model −7, −7, −6, −5, −5
+and −4: the model moves back about twice as fast. The check run's own figures show the same
+lag on the transistors (recovery 18.6 ps where the fine codes give 27.1), and the DCO's fine DAC
+takes about 4 ns to half and 9 ns to 90% of a code step at slow (hand-run decks of the DCO with
+its DAC driven as the bridges drive it, 2026-12-21, schematic), a delay of up to a REF period that
+the model's DCO, which follows its code at once, leaves out. A DCO model with the DAC's measured
+response is the next step.
+
 ## The whole form
 `make loop-whole` writes the typical corner's header, the cells and a start-up file into
 build/loop-whole and runs `benches/loop.py --form whole` there (FIRMLOCK_LOOP_FORM=whole does the
