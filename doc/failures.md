@@ -770,3 +770,18 @@ formula at 16 ps, 2.8 ps at 8 ps; hand-run decks from the bench's slow run, 2026
 under the error control's own choice, so that the step is uniform; the whole deck took 3% fewer
 Newton iterations there. The check's printed check_lock_code was also the recovery's own
 estimate, which overwrote the DCO run's; the recovery's is now check_recovery_lock_code.
+
+## The slow corner's check run stopped by a time step too small at 8 ps
+With the 8 ps largest step, the loop bench's check run at slow stopped at 66.46 ns: "Timestep too
+small ... trouble with xpll.xdco.xq6" (one of the DCO's npn13G2, VBIC), at a breakpoint where
+the logic's bridges move the fine code (`signoff sim signoff/firmlock.toml loop --corner slow`,
+2026-12-21 from 23:24, commit 81d8a58, schematic). The same deck cut at 75 ns (copies of the run's
+deck, 2026-12-21 from 23:46): with reltol 2e-3 it stopped at the same time; with Gear
+integration it ran on, but the conversion on the step's REF edge read sat_lo (code 0) and the
+fine code jumped to 182; with a 10 ps step it ran on and converted, but at tt a preset deck of the
+DCO at 10 ps found no transient operating point ("Transient op failed, timestep too small",
+`signoff sim ... loop --corner tt`, from 23:55). The bench keeps 8 ps, with which tt and fast run
+through and lock; at slow the bench fails in its check run, and lock_corners and model_agreement
+have no value there (signoff/pending). Not fixed yet: a smaller step (5 or 6 ps, which the DCO
+alone takes without this failure and with uniform steps) at the cost of about a third more time
+points is the next attempt, or softer code edges from the bridges.
