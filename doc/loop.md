@@ -240,6 +240,10 @@ schematics, on a shared machine:
 | tt, 2026-12-21, 10:44 | every block of the current tree: static TDC, 128-unit DCO, TSPC div678; this form | locked 0: the check run's conversion on REF edge 3 read 23 where the lines around it read 37 (target 35, DIV 503 ps after REF throughout), which fails its start in lock. Its magnitudes held: code step −7 against −6.97 from the interval step (−97.5 ps, wander 2.5 ps), correction −0.75 LSB against −1.00 ± 0.53, recovery 20.4 ps against 18.6 ps; counts right. Settling run (behavioural TDC): locked, start error 43 ps, pull-in 30 ns, lock flag 670 ns after the close. Transfer run: codes 4, 35 and 35, the first a misconversion, target interval 506.7 ps; receiver 108.2 ps; preset_offset_lsb 1.33, lock code 71.81 (band 6); power 18.61 mW |
 | slow, 2026-12-21, 10:44 | the same | locked 0: the conversion on REF edge 4 read 22 (target 33, DIV 494 ps after REF) and that on edge 10 read 255 with no saturation flag, which the filter took as a large error (fine 185 to 221); code step −6 against −6.10, correction 8 LSB against 20.1 (the 255), recovery −50.1 against −100.1 ps; counts right. Settling run locked (lock flag 670 ns). Transfer: 31, 32 and 32, target interval 494.5 ps; the check read 36 at 494 to 498 ps, three codes above the transfer run, whose DIV comes from the DCO model through 500 ohm; receiver 147.0 ps; preset_offset_lsb 1.04, lock code 186.38 (band 9); power 19.22 mW |
 | fast, 2026-12-21, 10:44 | the same | no value: the check run's ngspice passed the bench's own limit of 55 minutes a run at line 11 of 13 (109 ns), and the bench exited 1. Its lines before the step read 36, 35, 36, 38 and 38 (target 38), those after it 32, 34, 34 and 36, with no misconversion |
+| tt, 2026-12-21, 22:07 | the current blocks, the loop's TDC netlist, 16 ps step, benches/loop.py alone (commit a91ee58) | locked 1: code step −7 against −6.96, correction −2.00 against −2.19 ± 0.55 LSB, recovery 19.7 against 25.1 ps; power 18.59 mW; 16.2 minutes |
+| tt, 2026-12-21, 23:24 | the same with the V_BE/R driver tail, 8 ps step, through the model bench's loop mode (commit 81d8a58) | locked 1: code step −7 against −6.96, correction −1.50 against −1.64 ± 0.54 LSB, recovery 18.6 against 27.1 ps; power 19.84 mW; 17.5 minutes; the model's step, replayed outside the bench with the later placement (its own lock code, DIV repeated into place; commit b58f482), 35.9% |
+| fast, 2026-12-21, 23:24 | the same | locked 1: code step −7 against −7.53, correction −1.00 against −1.17 ± 0.53 LSB, recovery 24.1 against 26.3 ps; power 22.47 mW; 22.6 minutes; the model's step, replayed as at tt, 26.6% |
+| slow, 2026-12-21, 23:24 | the same | no value: the check run stopped at 66.46 ns, a time step too small in one of the DCO's bipolars (doc/failures.md) |
 
 ### Time
 With the loop's TDC netlist and the runs that go on at once (above), the bench at tt took 16.2
