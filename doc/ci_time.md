@@ -1,38 +1,47 @@
 # CI time
 
-Core-minutes of each bench in the whole `signoff run signoff/firmlock.toml` of the CI run of
-2026-12-21 from 18:08 UTC (.ci/run on a clean clone of commit 434a282, this machine's 8 cores, one
-ngspice thread a run; a niced run of `make loop-whole` was on the machine at the same time), taken
-from each run folder's first and last file times, against the budget of the architecture
-(Benches, model and runs). The whole .ci/run took 108.0 minutes of wall time: about 2 for set-up,
-netlists and tests, 84 for the spec check and 22.8 for the faults. The limit is 120 minutes.
+Minutes of each bench in the whole `signoff run signoff/firmlock.toml` of the CI run of
+2026-12-22 from 00:07 UTC (.ci/run on a clean clone of commit e30d17e, HOME empty, this machine's
+8 cores, one ngspice thread a run; a niced run of `make loop-whole` was on the machine at the same
+time), taken from each run folder's first and last file times, against the budget of the
+architecture (Benches, model and runs). The whole .ci/run took 57.5 minutes of wall time and 376
+minutes of user time: about 1 for set-up, netlists and tests, 47.7 for the spec check and 8.9 for
+the faults. The limit is 120 minutes; the aim is 30.
 
 | bench | runs | budget, core-min a run | measured, min a run (longest) | measured in all | budget in all |
 |---|---|---|---|---|---|
-| loop | 3 | 25 | 59.2 (73.4, fast, cut off at the time-out) | 178 | 75 |
-| tdc | 11 | 8 | 23.6 (26.7, tt) | 260 | 88 |
-| model | 3 | 15 | 14.9 (15.1, slow), two or three threads | 45 of wall time | 45 |
-| divider | 9 | 2 | 4.1 (5.4) | 37 | 18 |
-| powerup | 3 | not budgeted | 11.0 (15.5, slow) | 33 | |
-| dco | 9 | 2 | 2.3 (2.9) | 21 | 18 |
-| driver | 11 | 2 | 1.3 (1.3) | 14 | 22 |
-| dco_dac | 17 | not budgeted | 0.2 | 3 | |
-| logic | 1 | 5 | 2.7 | 2.7 | 5 |
+| loop | 3 | 25 | 26.2 (32.7, fast), two to four simulations at a time | 78.5 of wall time | 75 |
+| tdc | 11 | 8 | 15.5 (22.2, tt) | 171 | 88 |
+| model | 3 | 15 | 12.3 (12.4), two or three simulations at a time | 37 of wall time | 45 |
+| divider | 9 | 2 | 2.1 (2.6) | 19 | 18 |
+| powerup | 3 | not budgeted | 5.1 (7.0, slow) | 15 | |
+| dco | 9 | 2 | 1.3 (1.5) | 12 | 18 |
+| driver | 11 | 2 | 0.7 (0.7) | 7 | 22 |
+| dco_dac | 17 | not budgeted | 0.1 | 2 | |
+| logic | 1 | 5 | 3.1 | 3.1 | 5 |
 | bias | 3 | 1 | under 0.1 | 0 | 3 |
 | flow | | 10 | not built yet | | 10 |
 
-In all about 593 minutes of runs in the spec check (the model's counted once, though it runs two
-or three simulations at a time), against some 280 budgeted: on 8 cores at least 74 minutes, and
-on the 2 cores of a smaller machine about 5 hours. The loop's three runs start first; at tt and
-slow they took 54.8 and 49.4 minutes (47.6 and 44.2 in the CI run from 12:43), their check runs
-1633 and 1481 s of ngspice for every ten periods, as the static TDC's 2090 devices are evaluated
-at each of the DCO's time points (doc/loop.md). The fast corner's run reached the check run's
-twelfth period and was cut off at the bench's time-out of 75 minutes (70.6 minutes in the run from
-12:43); lock_corners, pending, holds that corner. The tdc bench is over its budget for the same
-converter (2268 devices, 19 REF periods a run), and CI runs it eleven times, eight of them the
-seeded samples of tdc_inl_mismatch.
+In all about 344 minutes of runs in the spec check (the loop's and the model's counted as wall
+time, though each runs more than one simulation at a time), against some 280 budgeted: on 8 cores
+at least 43 minutes, and on the 2 cores of a smaller machine nearly 3 hours. The loop bench is
+`python3 model/bench.py loop`: the transistor runs of benches/loop.py, the model's block
+measurements beside them and the model's step. At slow it ended after 19.3 minutes, when its check
+run stopped on a time step too small (lock_corners, pending). What made the run half as long as
+the one of 2026-12-21 from 18:08 (108.0 minutes, 84 of them the spec check and 22.8 the faults):
 
-The faults took 22.8 minutes: signoff ran the model bench of dco_cell_short at tt and slow
-together and at fast after them, 11.1, 11.8 and 11.6 minutes, each set by the TDC sweep of the
-transistor converter (8.5 minutes). The whole run is over the aim of 30 minutes and 12 minutes
+- the loop's decks leave out the TDC calibration counters' toggle stages behind their gates (624
+  of the converter's devices), which the loop never clocks (doc/loop.md, Form of the run), and run
+  the simulations that need no other's results at once: the bench took 26.5 and 32.7 minutes at tt
+  and fast, where its runs took 54.8 and 75 (cut off) before;
+- the model bench runs the TDC sweep in two decks at once and its model runs two at a time
+  (doc/model.md, Bench time): 12.0 to 12.4 minutes a corner beside everything else, and the fault
+  dco_cell_short, whose three model runs took 11.1 to 11.8 minutes each, two at a time, now made
+  the faults 8.9 minutes in all;
+- the tdc bench is the same deck; its eleven runs took 13.8 to 22.2 minutes each against 23.6 on
+  average before, on a machine less crowded by the loop's runs.
+
+The tdc bench is now the largest share (171 of 344 minutes): the converter's 2268 devices over 19
+REF periods a run, eleven runs, eight of them the seeded samples of tdc_inl_mismatch. It is over
+its budget for the same converter. The whole run is over the aim of 30 minutes and 62 minutes
 inside the limit of 120; signoff/pending lists the aim as ci_time_aim.
