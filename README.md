@@ -91,8 +91,9 @@ at the corner) that closes the loop off in frequency and phase, a three-conversi
 of the transistor TDC, and a check run of 13 REF periods with every block on transistors and a
 100 ps reference step; beside them it measures the blocks for the loop model, which then answers
 the same step from the check run's state (model_agreement). `make loop-whole` runs the whole form (every block on transistors from a
-phase error to settled) outside CI; it takes about four hours, and its one run on the current
-blocks, recorded up to 55 periods after the close, holds within one code of the target (doc/loop.md). `make check` is what CI (.ci/run) calls. Other targets: `make sim-BENCH CORNER=slow` runs
+phase error to settled) outside CI; it takes about three hours, and its run to its end on the
+current blocks closes from a 100 ps phase error and answers a 250 ps step but sits one to three
+codes under its target, its lock flag low (locked 0; doc/loop.md, The whole form). `make check` is what CI (.ci/run) calls. Other targets: `make sim-BENCH CORNER=slow` runs
 one bench at one corner, `make test` the measurement-code and RTL tests alone, `make crossings`
 the crossing corners (doc/corners.md), `make lint` Verilator's lint of the logic.
 

@@ -220,6 +220,25 @@ whole transistor loop closes from a phase error and holds within one code of the
 static TDC, with two misconversions that the filter rode out; whether it locks, and its step
 response, are not yet shown. It stays in signoff/pending (loop_whole).
 
+It ran to its end once more, at tt, from 22:14 on 2026-12-21 on a clean clone of commit a91ee58
+(the loop's TDC netlist, the 16 ps largest step of that commit; `make loop-whole`, niced beside
+other runs and a CI run, 180 minutes for the run itself; schematic, every block on transistors).
+Presets: band 6, fine 73.26, target 35, lap limit 11. The loop closed on REF edge 3 at code 42,
+100.5 ps from the target, in acquisition gear. Conversions misread three times (code 0 on edge 7,
+24 on edge 13 and 10 on edge 84, each between neighbours some 12 to 38 codes away) and the filter
+rode each out in a period or two. From period 20 every conversion read 32 to 35, one to three
+codes under the target, mostly 33 and 34; tracking gear from period 47. The lock flag never rose:
+the lock window is 40 ps, 2.79 codes at this step, and conversions of 32 (43 ps under) at periods
+33 and 34 and 59 to 64 restarted its count of 64 periods, so it could not complete before the
+reference step at period 75. The 250 ps step moved the code from 33 to 16 (17.4 codes due), and
+the loop came back to 32 in 13 periods and to 34 in 18, holding 34 to its end (period 113). The
+bench printed locked 0, error_tail_ps 14.36 (its last ten periods within a code), pull_in_ns 620,
+step_peak_ps 358.9 (the misread at edge 84 included), settle_ns 131, counts_right 1 and power
+18.52 mW. So the whole transistor loop closes from a 100 ps phase error, rides out misreads and
+answers a 250 ps step, but sits one to two codes under its target, and with it the lock flag
+stays low; why the integrator leaves that error standing is not yet known. It stays in
+signoff/pending (loop_whole).
+
 ## Voltage stress
 The loop bench prints no lv_peak_v. benches/stress.py reads a raw file of every node voltage of a
 transient: for the check run, more than 7600 node voltages (refrx and the TDC alone have that many)

@@ -24,7 +24,7 @@ from the schematics unless the line says model.
 | L4 the 100 ps step read −6 codes at tt | doc/loop.md, The 100 ps step at tt in the first loop: the old figure took the DIV edge's wander in and crossed the old TDC's most uneven codes (code 38 about 24 ps wide, codes 29 and 30 missing); the check now bounds the code step against the measured interval step by the INL | explained; bounded in the check; the last figure on transistors: −8 codes against −7.33 from the interval step (tt, 2026-12-21 05:57, the previous TDC, schematic) |
 | L5 fine DAC not monotonic at 127 → 128 | cells/dco: ten unit cells of 128 units and a 127-unit binary sub-DAC, one unit device repeated; dco_dac bench (DNL over every sub-DAC code of bands 0 and 9, MSB switch included) and the dco bench's msb_freq_lsb; rows dco_dnl, dco_msb_step, dco_msb_frequency, dco_dnl_mismatch, dco_msb_mismatch; the fault dco_bit5_copied | met at tt, slow and fast at -40, 27 and 125 C: DNL at most 0.0167 LSB, MSB step 0.9997 to 1.0005 LSB, in frequency 0.991 to 1.011 LSB; under mismatch (8 samples, tt) DNL 0.46 to 1.34 LSB, MSB step −0.28 to 2.34 LSB (dco and dco_dac benches, `signoff sim`, 2026-12-21, schematic; doc/blocks.md) |
 | L6 settling run's DCO set to the target | benches/loop.py: the settling run's behavioural DCO (benches/loop_dco_model.sv) reads f(code) from the points measured on transistors at the corner with their fold, the divider delay from the preset run, and the run closes 0.5 LSB above the fitted lock code and 60 ps off in phase | built (benches/loop.py, doc/loop.md); to fit CI the settling run's TDC is now behavioural too, fitted at the corner, with refrx on transistors, and a three-conversion transfer run of the transistor TDC gives the target interval; the settling run locked at tt (lock flag 670 ns after the close) and slow (loop bench, 2026-12-21) |
-| L7 the whole transistor loop never closed from a phase error | `make loop-whole`: the whole form (every block on transistors, from a phase error to settled) at tt, outside CI | open: one run at tt on the current blocks (from 16:54 on 2026-12-21, commit 7f035ad, schematic) closed from a 7-code phase error, rode out two misconversions and held one code under the target from period 30 to period 58, in tracking gear from period 52, the lock flag still low; it had not reached its reference step when recorded (doc/loop.md, The whole form); signoff/pending, loop_whole |
+| L7 the whole transistor loop never closed from a phase error | `make loop-whole`: the whole form (every block on transistors, from a phase error to settled) at tt, outside CI | open: a run to its end at tt (from 22:14 on 2026-12-21, commit a91ee58, schematic) closed from 100.5 ps, rode out three misconversions and answered the 250 ps step, but sat one to three codes under the target, so its lock flag never rose and it printed locked 0 (doc/loop.md, The whole form); signoff/pending, loop_whole |
 | L8 lock windows in codes | rtl/lock_det.sv: the lock window 0.08 of the target (40 ps) and the loss window 0.5 of it (250 ps), in codes of Q.4 from the target that the measured step sets; tb/test_lockdet, the logic bench | met: the tests and the logic bench pass (make test, tb/logic_bench.py, 2026-12-21) |
 | L9 div678 static, over-stressed | cells/div678: the TSPC counter; divider bench at every corner and temperature; rows divider_count, stress_divider | met: no miscount at tt, slow and fast at -40, 27 and 125 C; largest lv voltage 1.3143 V (fast, -40 C), 6 mV inside the rule (divider bench, `signoff sim`, 2026-12-21, schematic; doc/blocks.md, Divider delay) |
 | L10 voltage stress checked by hand | benches/stress.py in every transistor bench (doc/stress.md), rows stress_bias, stress_driver, stress_dco, stress_divider, stress_tdc at every corner; benches/powerup.sp with both supply orders (stress_powerup, powerup_bias_start); the DCO's clamp with vcc before vdd | met for bias, driver, dco, divider and power-up (power-up 1.257, 1.215, 1.314 V at tt, slow, fast; `signoff sim`, 2026-12-21, schematic); built; every arbiter, counter and flag is driven at all times, but the 1.32 V rule still fails at the joints of stacks whose top input toggles above an off device (stress_tdc 1.597 / 1.489 / 1.712 V at tt / slow / fast, pending); tdc_step, tdc_cal and tdc_count are met at every corner, tdc_inl at tt and slow, tdc_range at tt and fast; tdc_inl at fast (1.60 LSB) and tdc_conversion at slow (a late stop's conversion that never ends) are not (tdc bench, `signoff sim`, 2026-12-21, schematic, three attempts; signoff/pending, doc/failures.md)0; the joined loop does not print the figure (rule_lv_1v32_loop, pending) |
