@@ -34,11 +34,12 @@ DELAY_STOP_NS = 24.0          # the preset run that measures the divider chain's
 TARGET_INTERVAL_PS = 500.0    # the divider edge at mid-range
 STEP_PS = 250.0               # the reference step of the whole form
 CHECK_STEP_PS = 100.0         # the reference step of the ten transistor periods
-STEP = "8p"                   # the largest time step of every deck with the DCO on transistors:
+STEP = "6p"                   # the largest time step of every deck with the DCO on transistors:
                               # under the error control's own choice (7.85 to 16 ps at 16 ps), so
                               # the steps stay uniform and the DCO's numerical frequency error is
-                              # the same in every period; at 16 ps it moved 2 LSB from period to
-                              # period at slow (doc/failures.md)
+                              # the same in every period (at 16 ps it moved 2 LSB from period to
+                              # period at slow); at 8 ps the slow check run stopped on a time step
+                              # too small, at 10 ps a preset deck at tt (doc/failures.md)
 SETTLE_STEP = "100p"          # the same, for the runs with the DCO model, whose fastest nets are the TDC's
 REF_START_NS = 8.0            # first REF edge; the registers are written before it
 CLOSING_EDGE = 3              # REF edge at which the loop has closed (its write ends on the one before)
