@@ -786,7 +786,6 @@ have no value there (signoff/pending). Not fixed yet: a smaller step (5 or 6 ps,
 alone takes without this failure and with uniform steps) at the cost of about a third more time
 points is the next attempt, or softer code edges from the bridges.
 Fixed: the loop's decks with the DCO on transistors run at a 6 ps largest step. The bench ran
-through at slow, tt and fast with it (`signoff sim signoff/firmlock.toml loop --corner C`,
-2026-12-22 from 01:06 and 01:22, commit a8c6486 with the step at 6 ps, schematic); slow and tt
-locked, slow's check with code step −8 against −6.51, correction −2.75 against −2.62 LSB and
+through at slow and tt with it (`signoff sim signoff/firmlock.toml loop --corner C`, 2026-12-22
+from 01:06, commit a8c6486 with the step at 6 ps, schematic), and both locked, slow's check with code step −8 against −6.51, correction −2.75 against −2.62 LSB and
 recovery 18.5 against 27.1 ps; the check run took 15.7 minutes at tt, against 13.5 at 16 ps.
