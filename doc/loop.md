@@ -263,6 +263,8 @@ schematics, on a shared machine:
 | tt, 2026-12-21, 23:24 | the same with the V_BE/R driver tail, 8 ps step, through the model bench's loop mode (commit 81d8a58) | locked 1: code step −7 against −6.96, correction −1.50 against −1.64 ± 0.54 LSB, recovery 18.6 against 27.1 ps; power 19.84 mW; 17.5 minutes; the model's step, replayed outside the bench with the later placement (its own lock code, DIV repeated into place; commit b58f482), 35.9% |
 | fast, 2026-12-21, 23:24 | the same | locked 1: code step −7 against −7.53, correction −1.00 against −1.17 ± 0.53 LSB, recovery 24.1 against 26.3 ps; power 22.47 mW; 22.6 minutes; the model's step, replayed as at tt, 26.6% |
 | slow, 2026-12-21, 23:24 | the same | no value: the check run stopped at 66.46 ns, a time step too small in one of the DCO's bipolars (doc/failures.md) |
+| slow, 2026-12-22, 01:06 | the same at a 6 ps step (commit a8c6486 with the step changed) | locked 1: code step −8 against −6.51, correction −2.75 against −2.62 LSB, recovery 18.5 against 27.1 ps; power 18.21 mW; the model's step 61.4% |
+| tt, 2026-12-22, 01:06 | the same | locked 1: code step −6 against −6.96, correction −1.50 against −1.40 LSB, recovery 20.5 against 26.2 ps; power 19.84 mW; 18.1 minutes (the check run 15.7); the model's step 32.3% |
 
 ### Time
 With the loop's TDC netlist and the runs that go on at once (above), the bench at tt took 16.2
