@@ -299,6 +299,22 @@ static TDC's 2090 devices at each of the DCO's time points. What the earlier for
 settling periods at 55 s, a 4-period probe and 14 check periods at about 130 s.
 
 ## In CI
+In the CI run of 2026-12-22 from 01:29 UTC (clean clone of c6649a5, the loop's decks at a 6 ps
+largest step, through the model bench's loop mode) the bench locked at every corner
+(schematic; the settling run's TDC behavioural, the check run with every block on transistors):
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| code step, due from the interval step | −6, −6.96 | −8, −6.51 | −6, −7.53 |
+| correction, due | −1.50, −1.40 LSB | −2.75, −2.62 LSB | −1.00, −1.00 LSB |
+| recovery, due | 20.54, 26.25 ps | 18.48, 27.10 ps | 25.95, 27.18 ps |
+| power | 19.84 mW | 18.21 mW | 22.47 mW |
+| model_err_pct | 32.30 | 61.42 | 33.20 |
+
+The recovery falls short of its due at every corner, by 5 to 32%, inside the check's 35%; the
+model's comparison, which has no DAC lag, shows the same shortfall as a share of the step.
+
+Before that:
 In the CI run of 2026-12-21 from 12:43 UTC (clean clone, on the TDC committed at a23492e and
 after) the bench ended at every corner, in 47.6, 44.2 and 70.6 minutes at tt, slow and fast:
 loop.locked is 1 at tt and at fast and 0 at slow (schematic; the settling run's TDC
