@@ -45,3 +45,8 @@ The tdc bench is now the largest share (171 of 344 minutes): the converter's 226
 REF periods a run, eleven runs, eight of them the seeded samples of tdc_inl_mismatch. It is over
 its budget for the same converter. The whole run is over the aim of 30 minutes and 62 minutes
 inside the limit of 120; signoff/pending lists the aim as ci_time_aim.
+
+The next CI run, 2026-12-22 from 01:29 (clean clone of c6649a5, the loop's decks at a 6 ps
+largest step in place of 8), took 59.9 minutes of wall time and 386 of user time: 49.1 for the
+spec check and 10.0 for the faults, SIGNOFF OPEN with exit 0; its loop runs reached their check
+runs' ends at about 31 minutes (tt and slow) and 38 (fast) from the start of the spec check.
