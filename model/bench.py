@@ -216,6 +216,16 @@ def dco_frequency(parameters, n, celsius):
     return cold + (celsius - COLD_C) / (HOT_C - COLD_C) * (hot - cold)
 
 
+def dco_current_for(parameters, frequency, celsius):
+    """n (sub-DAC LSBs of current) at which the model's curve gives the frequency at the
+    temperature; a frequency off the curve fails."""
+    grid = np.asarray(parameters["grid"], dtype=float)
+    f = np.asarray(dco_frequency(parameters, grid, celsius))
+    if not (np.all(np.diff(f) > 0) and f[0] <= frequency <= f[-1]):
+        raise Failed(f"the model's DCO does not give {frequency / 1e9:.4f} GHz at {celsius:.0f} C")
+    return float(np.interp(frequency, f, grid))
+
+
 def write_divider(folder, dco):
     (folder / "divider.txt").write_text(
         f"delay {COLD_C:g} {HOT_C:g} {dco['cold']['divider_delay_ns']:.6f} {dco['hot']['divider_delay_ns']:.6f}\n")
@@ -765,9 +775,7 @@ BAND_POLL = 64
 def ramp_drift_lsb(parameters, modulus):
     """Fine LSBs that the needed code moves from -40 to 125 C at a rate, from the model's curve."""
     dco = parameters["dco"]
-    target = modulus * F_REF
-    needed = [float(np.interp(target, dco_frequency(dco, dco["grid"], celsius), dco["grid"]))
-              for celsius in (COLD_C, HOT_C)]
+    needed = [dco_current_for(dco, modulus * F_REF, celsius) for celsius in (COLD_C, HOT_C)]
     return needed[1] - needed[0]
 
 
@@ -849,11 +857,7 @@ def model_lock_code(dco, band, celsius, frequency):
     """The fine code (with fraction) at which the model's DCO gives the frequency in the band, at
     the temperature: n = sum of the cells' weights below the band (and the band's own from fine
     128 on) plus the sub-DAC's code, inverted through F(n, T)."""
-    grid = np.asarray(dco["grid"], dtype=float)
-    f = np.asarray(dco_frequency(dco, grid, celsius))
-    if not (np.all(np.diff(f) > 0) and f[0] <= frequency <= f[-1]):
-        raise Failed(f"the model's DCO does not give {frequency / 1e9:.4f} GHz at {celsius:.0f} C")
-    n = float(np.interp(frequency, f, grid))
+    n = dco_current_for(dco, frequency, celsius)
     share = (celsius - COLD_C) / (HOT_C - COLD_C)
     weights = [cold + share * (hot - cold) for cold, hot in zip(dco["cell_weights"]["cold"], dco["cell_weights"]["hot"])]
     below = sum(weights[:band])
@@ -867,9 +871,9 @@ def model_lock_code(dco, band, celsius, frequency):
 
 def step_response(context, parameters, state, name="step"):
     """e = code - target of the model's closed periods before the step and of each period after
-    it, started from the state of the transistor run (doc/model.md): its band, integrator, gain,
-    target, gear and bandwidth, with DIV at its interval after REF on the edge where the loop
-    closes."""
+    it, started from the state of the transistor run (doc/model.md): its band, gain, target, gear
+    and bandwidth, the integrator at the model's own code for the run's frequency, and DIV at its
+    interval after REF on the edge where the loop closes."""
     before, after = len(state["before"]), len(state["after"])
     # in lock at the same band and frequency: the model's own code for the transistor run's
     # frequency, which its DCO, measured on the same transistors at other simulator settings,
