@@ -766,8 +766,8 @@ mean step: up to 3.7 MHz (3.3 fine LSB) between 5 ns windows at a held code in t
 against the 2.25 LSB correction under test (whole deck with the loop open, 16 ps against 8 ps,
 and the DCO alone driven with the check run's own code sequence: 15.5 ps short of the check's
 formula at 16 ps, 2.8 ps at 8 ps; hand-run decks from the bench's slow run, 2026-12-21 from
-22:00, schematic). Fix: every loop deck with the DCO on transistors runs at an 8 ps largest step,
-under the error control's own choice, so that the step is uniform; the whole deck took 3% fewer
+22:00, schematic). Fix: every loop deck with the DCO on transistors runs at a largest step under the error
+control's own choice, so that the step is uniform (8 ps first, 6 ps since: the next note); the whole deck took 3% fewer
 Newton iterations there. The check's printed check_lock_code was also the recovery's own
 estimate, which overwrote the DCO run's; the recovery's is now check_recovery_lock_code.
 
