@@ -259,16 +259,24 @@ def limit_sources(laps):
 
 
 RING_DECK_NS = 18                      # the 5th rise of the slow counter's first bit at 12.8 ns (slow, -40 C)
+RING_REF_NS = 3.0                      # the reference edge whose received delay the ring deck measures
 
 
 def tdc_ring_deck(context, header):
     """Both rings free-running with the window open: the counters' first bits toggle once a ring
-    period."""
+    period. Beside them a receiver from 50 ohm with 100 ps edges, loaded as the sweep loads its
+    START (a capture flop's clock and the logic's clock tree), whose delay places the sweep's
+    points."""
+    half = context["vdd"] / 2
     lines = ["* model: tdc ring periods", f".include {header}", f".include {context['netlist']}",
              f".include {ROOT / 'spice' / 'tdc.sp'}", "vdd vdd 0 {vdd}", "vstart start 0 0", "vstop stop 0 0",
              *limit_sources(14), *logic_source("cal", 1), *logic_source("win", 1), *tdc_instance(),
-             ".option klu", ".control", f"tran {TDC_STEP} {RING_DECK_NS}n 0 {TDC_STEP}"]
-    half = context["vdd"] / 2
+             f"vref refsrc 0 {pulse_train([RING_REF_NS], 2.5, 100.0)}", "rref refsrc ref_in 50",
+             "xref vdd 0 ref_in refout refrx",
+             # the logic's clock tree as in the sweep, and about a capture flop's clock input
+             "xrefload refout 0 cparasitic C=20f", "xrefstart refout 0 cparasitic C=3f",
+             ".option klu", ".control", f"tran {TDC_STEP} {RING_DECK_NS}n 0 {TDC_STEP}",
+             f"meas tran receiver trig v(refsrc) val={half:.4f} rise=1 targ v(refout) val={half:.4f} rise=1"]
     # three periods of each counter's first bit, six ring periods; the slow counter's first rise
     # comes 4.5 ns after cal at the slow corner and -40 C
     for ring, bit in (("slow", "cs0"), ("fast", "cf0")):
@@ -341,34 +349,50 @@ def decode(folder, words):
 
 
 def ring_periods(context, label, celsius):
+    """The slow and fast rings' periods (ns) and the receiver's delay (ps) at a temperature."""
     found = measure.values(ngspice(tdc_ring_deck(context, header_at(context, celsius)), context["folder"],
                                    f"tdc_rings_{label}"))
-    if not all(name in found for name in ("slow_a", "slow_b", "fast_a", "fast_b")):
-        raise Failed(f"tdc_rings_{label}: no ring periods")
+    if not all(name in found for name in ("slow_a", "slow_b", "fast_a", "fast_b", "receiver")):
+        raise Failed(f"tdc_rings_{label}: no ring periods or receiver delay")
     slow, fast = (found["slow_b"] - found["slow_a"]) / 6 * 1e9, (found["fast_b"] - found["fast_a"]) / 6 * 1e9
     if not 0 < fast < slow < 5:
         raise Failed(f"tdc_rings_{label}: ring periods {slow:.4f} and {fast:.4f} ns")
-    return slow, fast
+    receiver = found["receiver"] * 1e12
+    if not 0 < receiver < 1000:
+        raise Failed(f"tdc_rings_{label}: receiver delay {receiver:.1f} ps")
+    return slow, fast, receiver
 
 
-RECEIVER_GUESS_PS = 100.0              # refrx delay, only to place the sweep's points
+RECEIVER_GUESS_PS = 100.0              # refrx delay where none was measured (the tests' points)
+OFFSET_GUESS_PS = 30.0                 # the sweep's offset at the pins, 27 to 32 ps at the three corners
+LOOP_STEP_PS = 100.0                   # the loop bench's reference step: its codes are swept too
+SPAN_ABOVE = 2                         # codes swept above the target
+BIN_PLACES = (0.5, 5 / 6, 1 / 6)       # where the swept points lie in their codes' bins, in turn
 
 
-def sweep_points(step_ps, laps, slow_ns, around=2):
+def sweep_points(step_ps, laps, slow_ns, receiver_ps=RECEIVER_GUESS_PS):
     """(STOP delay after the reference source's edge in ps, what it checks, period in ns): one
-    point a code over the target's neighbourhood, one near each end of the range, a STOP before
-    START, beyond the lap limit and missing, each check followed by an ordinary point. A period
-    holds the conversion (2.5 ns and a slow-ring stage a step of the interval, or the lap limit's
-    7 L stages) and 3.5 ns for done and the self-reset, and is 8 ns at least."""
+    point a code, in turn in the middle, the upper and the lower third of its bin, from a reference
+    step and a code below the target to SPAN_ABOVE codes above it
+    (the codes of the loop's lock, its step and the ramp, where the model takes the INL of each),
+    one near each end of the range, a STOP before START, beyond the lap limit and missing, each
+    check followed by an ordinary point. The target is the logic's, 500 ps in steps; STOP comes
+    the receiver's delay later than the interval at the TDC's pins. A period holds the conversion
+    (2.5 ns and a slow-ring stage a step of the interval, or the lap limit's 7 L stages) and
+    3.5 ns for done and the self-reset, and is 8 ns at least."""
     stage_ns = slow_ns / 14
 
     def point(delay, kind):
-        steps = 7 * laps if delay is None or kind == "beyond" else max(0.0, delay - RECEIVER_GUESS_PS) / step_ps
+        steps = 7 * laps if delay is None or kind == "beyond" else max(0.0, delay - receiver_ps) / step_ps
         return delay, kind, max(8.0, round(2.5 + steps * stage_ns + 3.5, 1))
 
-    base = RECEIVER_GUESS_PS
-    codes = [point(base + TARGET_INTERVAL_PS + (j + 0.5) * step_ps, "code") for j in range(-around, around + 1)]
-    # the receiver's delay is 80 to 180 ps over the corners: the low end stays above zero
+    base = receiver_ps
+    target = round(TARGET_INTERVAL_PS / step_ps)
+    below = math.ceil(LOOP_STEP_PS / step_ps) + 1
+    # the places in the bins spread over a third of a step each way, so that the offset, a median
+    # over the points of interval - step (code + 1/2), is not the common place's
+    codes = [point(base + OFFSET_GUESS_PS + (target + j + BIN_PLACES[j % 3]) * step_ps, "code")
+             for j in range(-below, SPAN_ABOVE + 1)]
     return [point(base + 150.0, "code"), point(-300.0, "sat_lo"), codes[0], codes[1],
             point(base + (7 * laps + 12) * step_ps, "beyond"), codes[2], point(None, "missing"), *codes[3:],
             point(base + 950.0, "code")]
@@ -416,14 +440,14 @@ def measure_tdc(context, at_once=SWEEP_DECKS):
     with concurrent.futures.ThreadPoolExecutor(max_workers=min(2, at_once)) as pool:
         jobs = {label: pool.submit(ring_periods, context, label, celsius)
                 for label, celsius in (("cold", COLD_C), ("hot", HOT_C))}
-        rings = {label: job.result() for label, job in jobs.items()}
+        found = {label: job.result() for label, job in jobs.items()}
+    rings = {label: periods[:2] for label, periods in found.items()}
     corner_c = context["temp"]
     share = (corner_c - COLD_C) / (HOT_C - COLD_C)
-    slow = rings["cold"][0] + share * (rings["hot"][0] - rings["cold"][0])
-    fast = rings["cold"][1] + share * (rings["hot"][1] - rings["cold"][1])
+    slow, fast, receiver = (found["cold"][n] + share * (found["hot"][n] - found["cold"][n]) for n in range(3))
     ring_step_ps = (slow - fast) / 14 * 1000.0
     laps = min(31, max(5, math.ceil(1100.0 / (7 * ring_step_ps))))
-    points = sweep_points(ring_step_ps, laps, slow)
+    points = sweep_points(ring_step_ps, laps, slow, receiver)
     decks = sweep_decks(points, SWEEP_DECKS)
     leads = lead_ins(decks)
     header = header_at(context, corner_c)
@@ -486,6 +510,7 @@ def sweep_rows(found, points, vdd, name="tdc_sweep"):
     return rows
 
 
+SAT_LO_BIT = 20                        # the raw word's STOP-before-START flag (rtl/tdc_decode.sv)
 MIN_SWEEP_CODES = 4                    # conversions with a code that the line is fitted to, at least
 
 
@@ -497,10 +522,15 @@ def tdc_parameters(rows, rings, corner_c, laps, ring_step_ps):
     notes = []
     for index, row in enumerate(rows):
         row.setdefault("code", None)
-        row["used"] = row["kind"] == "code" and row["fired"] and row["code"] is not None and 0 <= row["code"] < 255
+        # a STOP well after START flagged as one before it (sat_lo) is a misconversion, not a
+        # code of the line: the static core gives some at the slow corner
+        misread = row["fired"] and row["word"] is not None and bool(row["word"] >> SAT_LO_BIT & 1)
+        row["used"] = (row["kind"] == "code" and row["fired"] and not misread and row["code"] is not None
+                       and 0 <= row["code"] < 255)
         if row["kind"] == "code" and not row["used"]:
             after = f", after a conversion with {row['after'].replace('_', ' ')}" if row["after"] else ""
-            what = "no done" if not row["fired"] else "its bits at mid level at done" if row["mid_level"] else "no code"
+            what = ("no done" if not row["fired"] else "its bits at mid level at done" if row["mid_level"]
+                    else "STOP before START (sat_lo)" if misread else "no code")
             notes.append(f"tdc_sweep: conversion {index + 1} ({row['tau_ps']:.0f} ps) gave {what}{after}; "
                          "left out of the line")
     codes = [row for row in rows if row["used"]]
@@ -527,7 +557,7 @@ def tdc_parameters(rows, rings, corner_c, laps, ring_step_ps):
         raise Failed("tdc_sweep: fewer than two conversions on the line to time done by")
     done_b, done_a = np.polyfit([k for k, _ in timed], [done for _, done in timed], 1)
     sat_lo_done = low["done_ns"]
-    if not (low["code"] == 0 and low["word"] >> 20 & 1):
+    if not (low["code"] == 0 and low["word"] >> SAT_LO_BIT & 1):
         notes.append("tdc_sweep: a STOP before START did not end as sat_lo; the model gives sat_lo there, "
                      "done at the fitted time of code 0")
         sat_lo_done = float(done_a)
@@ -851,6 +881,8 @@ def equal_cells_ramp(context, parameters):
 # the loop comparison: the model from the transistor run's state, the same reference step
 
 STEP_TRIES = 3                         # runs of the model's step that may place DIV at the close
+SETTLE_PERIODS = 40                    # the model's periods from its close to the step
+SETTLED_PERIODS = 16                   # the last of them, whose mean error is the model's e_settled
 
 
 def model_lock_code(dco, band, celsius, frequency):
@@ -869,27 +901,45 @@ def model_lock_code(dco, band, celsius, frequency):
     raise Failed(f"the model's DCO gives {frequency / 1e9:.4f} GHz outside band {band}")
 
 
+def model_target_interval(tdc, target, celsius):
+    """The interval (ps, DIV less REF) at the middle of the model's TDC bin that reads the target:
+    the linear bin L with L + INL(L) = target, at offset + (L + 1/2) step(T)."""
+    inl = {int(code): int(shift) for code, shift in tdc["inl"].items()}
+    bins = [linear for linear in range(256) if linear + inl.get(linear, 0) == target]
+    if not bins:
+        raise Failed(f"the model's TDC has no bin that reads code {target}")
+    if abs(celsius - tdc["corner_c"]) > 0.5:
+        raise Failed(f"the model's TDC was measured at {tdc['corner_c']:g} C, the step runs at {celsius:g} C")
+    return tdc["offset_ps"] + (bins[len(bins) // 2] + 0.5) * tdc["step_ps"]
+
+
 def step_response(context, parameters, state, name="step"):
-    """e = code - target of the model's closed periods before the step and of each period after
-    it, started from the state of the transistor run (doc/model.md): its band, gain, target, gear
-    and bandwidth, the integrator at the model's own code for the run's frequency, and DIV at its
-    interval after REF on the edge where the loop closes."""
-    before, after = len(state["before"]), len(state["after"])
+    """e = code - target of the model's settled periods before the step and of each period after
+    it (doc/model.md). The model takes the transistor run's band, gain, target, lap limit, gear and
+    bandwidth, closes with its integrator at its own code for the run's frequency and DIV in the
+    middle of its own TDC's target bin, settles for SETTLE_PERIODS and takes the same reference
+    step: it steps from its own settled state, as the transistors do from theirs."""
+    after = len(state["after"])
     # in lock at the same band and frequency: the model's own code for the transistor run's
     # frequency, which its DCO, measured on the same transistors at other simulator settings,
     # gives a few LSB from the transistors' code (doc/loop.md, The model's comparison)
     fine = model_lock_code(parameters["dco"], int(state["band"]), context["temp"],
                            int(state["modulus"]) * F_REF)
-    writes = stimulus.preset_writes(0, int(state["band"]), fine, float(state["gain"]),
-                                    int(round(state["target"])), int(state["lap"]), int(state["gear"]),
-                                    RATES[int(state["modulus"])], int(state["bandwidth"]))
+    target = int(round(state["target"]))
+    writes = stimulus.preset_writes(0, int(state["band"]), fine, float(state["gain"]), target,
+                                    int(state["lap"]), int(state["gear"]), RATES[int(state["modulus"])],
+                                    int(state["bandwidth"]))
+    # its own lock: DIV where its TDC reads the target, mid-bin (its TDC's offset differs from the
+    # transistor TDC's in the loop deck by a few codes, so the transistors' interval would start
+    # it off its target and moving)
+    interval_ps = model_target_interval(parameters["tdc"], target, context["temp"])
     # a probe with the same writes finds the closing edge and DIV's phase there; DIV is then
     # brought forward by the DCO cycles that put it at the interval
     periods = 200
     log = run(context, f"{name}_probe", stimulus.Environment(periods, context["temp"]), writes=writes)
     probe = measure.periods(log)
     closed = np.nonzero(probe["closed"] == 1)[0]
-    if len(closed) == 0 or closed[0] + before + after + 2 > periods:
+    if len(closed) == 0 or closed[0] + SETTLE_PERIODS + after + 2 > periods:
         raise Failed(f"{name}_probe: the loop did not close in time")
     closing = int(probe["k"][closed[0]])
     ref_ns = float(probe["t_ns"][closed[0]])
@@ -897,7 +947,7 @@ def step_response(context, parameters, state, name="step"):
     if len(div) < 10:
         raise Failed(f"{name}_probe: {len(div)} DIV edges before the close")
     period_ns = (div[-1] - div[-9]) / 8
-    late_ns = (div[-1] - ref_ns - float(state["interval_ps"]) / 1000.0) % period_ns
+    late_ns = (div[-1] - ref_ns - interval_ps / 1000.0) % period_ns
     cycles = late_ns / period_ns * int(state["modulus"])
     # the divider model takes its first modulus at time 0, before the logic's reset has set the
     # rate (24, the smallest, in the runs so far), and a shift must stay inside that first count:
@@ -905,17 +955,18 @@ def step_response(context, parameters, state, name="step"):
     if cycles >= min(RATES):
         cycles -= int(state["modulus"])
     environment = stimulus.Environment(periods, context["temp"])
-    step_edge = closing + before
+    step_edge = closing + SETTLE_PERIODS
     environment.offset_ps[step_edge:] = float(state["ref_step_ps"])
     # the DCO's frequency moves a little over the probe's periods, so the shift that the probe
     # gives leaves DIV a few ps off at the close: the run is repeated with the shift corrected
     # by what it left, up to STEP_TRIES runs
+    step_ps = float(parameters["tdc"]["step_ps"])
     for attempt in range(1, STEP_TRIES + 1):
         rows = measure.periods(run(context, f"{name}_{attempt}", environment, writes=writes, div_phase=cycles))
         if not (rows["closed"][closing] == 1 and rows["closed"][closing - 1] == 0):
             raise Failed(f"{name}: the loop closed on another edge than the probe's")
-        left_ps = rows["interval_ps"][closing] - float(state["interval_ps"])
-        if abs(left_ps) <= 0.1 * float(state["tdc_step_ps"]):
+        left_ps = rows["interval_ps"][closing] - interval_ps
+        if abs(left_ps) <= 0.1 * step_ps:
             break
         # each cycle of shift brings DIV a DCO period earlier: a long interval (DIV late) adds to
         # the shift, a short one takes from it
@@ -924,9 +975,12 @@ def step_response(context, parameters, state, name="step"):
             raise Failed(f"{name}: a shift of {cycles:.3f} DCO cycles, outside the divider model's first count")
     else:
         raise Failed(f"{name}: DIV at {rows['interval_ps'][closing]:.1f} ps at the close after {STEP_TRIES} runs, "
-                     f"not {state['interval_ps']:.1f}")
-    errors = rows["code"] - float(state["target"])
-    return list(errors[closing:step_edge]), list(errors[step_edge:step_edge + after])
+                     f"not {interval_ps:.1f}")
+    errors = rows["code"] - float(target)
+    before = errors[step_edge - SETTLED_PERIODS:step_edge]
+    if np.isnan(before).any() or np.isnan(errors[step_edge:step_edge + after]).any():
+        raise Failed(f"{name}: a conversion without a code around the step")
+    return list(before), list(errors[step_edge:step_edge + after])
 
 
 LOOP_FOLDER = "loop"                   # the transistor runs' own folder in the run folder

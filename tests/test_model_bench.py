@@ -129,6 +129,29 @@ def sweep_found(points, step=13.0, offset=10.0, receiver=100.0, missing_done=Tru
     return found, codes
 
 
+class RingPeriods(unittest.TestCase):
+    text = "slow_a = 1e-9\nslow_b = 5.8e-9\nfast_a = 1e-9\nfast_b = 4.84e-9\nreceiver = 1.2e-10\n"
+
+    def periods(self, text):
+        with tempfile.TemporaryDirectory() as name:
+            folder = pathlib.Path(name)
+            (folder / "header.spice").write_text("* tt\n.temp 27\n")
+            context = {"netlist": "cells.spice", "vdd": 1.2, "folder": folder, "header": folder / "header.spice"}
+            with mock.patch.object(bench, "ngspice", lambda *args, **kw: text):
+                return bench.ring_periods(context, "cold", -40.0)
+
+    def test_known_answer(self):
+        slow, fast, receiver = self.periods(self.text)
+        self.assertAlmostEqual(slow, 0.8)
+        self.assertAlmostEqual(fast, 0.64)
+        self.assertAlmostEqual(receiver, 120.0)
+
+    def test_missing_or_garbled_receiver_fails(self):
+        for text in (self.text.replace("receiver = 1.2e-10\n", ""), self.text.replace("1.2e-10", "-1.2e-10")):
+            with self.assertRaises(bench.Failed):
+                self.periods(text)
+
+
 class TdcParameters(unittest.TestCase):
     rings = {"cold": (0.84, 0.672), "hot": (0.91, 0.714)}
 
@@ -174,6 +197,22 @@ class TdcParameters(unittest.TestCase):
                     row["fired"] = False
         with self.assertRaises(bench.Failed):
             bench.tdc_parameters(rows, self.rings, 27.0, 13, 13.0)
+
+    def test_a_code_read_as_stop_before_start_is_left_out_and_named(self):
+        points = bench.sweep_points(13.0, 13, 0.84)
+        found, codes = sweep_found(points)
+        rows = bench.sweep_rows(found, points, 1.2)
+        for row in rows:
+            if row["fired"]:
+                row["code"] = codes[row["word"]]
+        whole = bench.tdc_parameters(rows, self.rings, 27.0, 13, 13.0)
+        # the third point, 400 ps after START, read as sat_lo (code 0, done at once)
+        rows[2]["word"], rows[2]["code"] = 1 << 20, 0
+        tdc = bench.tdc_parameters(rows, self.rings, 27.0, 13, 13.0)
+        self.assertEqual(tdc["codes_used"], whole["codes_used"] - 1)
+        self.assertTrue(any("conversion 3" in note and "sat_lo" in note for note in tdc["notes"]), tdc["notes"])
+        self.assertEqual(tdc["inl"], {code: shift for code, shift in whole["inl"].items()
+                                      if code != math.floor((rows[2]["tau_ps"] - whole["offset_ps"]) / 13.0)})
 
     def test_failed_saturation_checks_are_named(self):
         points = bench.sweep_points(13.0, 13, 0.84)
@@ -259,6 +298,9 @@ class Decks(unittest.TestCase):
         ring = bench.tdc_ring_deck(self.context, "header.spice")
         self.assertIn("rise=5", ring)
         self.assertIn("tran 20p 18n 0 20p", ring)
+        # the receiver from 50 ohm, its delay from the source's edge to its output
+        self.assertIn("xref vdd 0 ref_in refout refrx", ring)
+        self.assertIn("meas tran receiver trig v(refsrc) val=0.6000 rise=1 targ v(refout) val=0.6000 rise=1", ring)
         deck = bench.dco_deck(self.context, "header.spice", bench.dco_codes(), "dco_cold")
         self.assertEqual(deck.count("\ntran "), len(bench.dco_codes()))
         self.assertEqual(deck.count("wrdata dco_cold_delay.txt"), 1)
@@ -308,6 +350,8 @@ class FakeTdc:
     two are due fails)."""
     rings = {"cold": (0.84, 0.672), "hot": (0.91, 0.714)}
     step_ps, offset_ps, receiver_ps = 12.81, 10.0, 100.0
+    # the ring decks' receiver: 100 ps at 27 C between its ends
+    receivers_ps = {"cold": 100.0 - 67 * 20.0 / 165, "hot": 100.0 + 98 * 20.0 / 165}
 
     def __init__(self, together):
         self.barrier = threading.Barrier(together, timeout=10) if together > 1 else None
@@ -319,8 +363,11 @@ class FakeTdc:
             self.most = max(self.most, self.active)
         try:
             if name.startswith("tdc_rings_"):
-                slow, fast = self.rings[name.split("_")[-1]]
-                return f"slow_a = 1e-9\nslow_b = {1e-9 + 6 * slow * 1e-9}\nfast_a = 1e-9\nfast_b = {1e-9 + 6 * fast * 1e-9}\n"
+                label = name.split("_")[-1]
+                slow, fast = self.rings[label]
+                receiver = self.receivers_ps[label] * 1e-12
+                return (f"slow_a = 1e-9\nslow_b = {1e-9 + 6 * slow * 1e-9}\nfast_a = 1e-9\nfast_b = {1e-9 + 6 * fast * 1e-9}\n"
+                        f"receiver = {receiver}\n")
             self.decks.append(name)
             if self.barrier:
                 self.barrier.wait()
@@ -357,16 +404,50 @@ def fake_decode(folder, words):
     return [0 if word == 1 << 20 else 255 if word == 1 << 19 else word - 4096 for word in words]
 
 
+# a sweep of ten points (an earlier, narrower neighbourhood of the target) whose cut into three
+# decks puts the missing STOP first in the last deck, behind its lead-in
+TEN_POINTS = [(250.0, "code", 8.0), (-300.0, "sat_lo", 8.0), (580.5, "code", 8.2), (593.5, "code", 8.3),
+              (1439.0, "beyond", 11.5), (606.5, "code", 8.3), (None, "missing", 11.5), (619.5, "code", 8.4),
+              (632.5, "code", 8.5), (1050.0, "code", 10.4)]
+
+
+class SweepPoints(unittest.TestCase):
+    def test_neighbourhood_known_answer(self):
+        # 13 ps: target round(500/13) = 38, from ceil(100/13) + 1 = 9 codes under it to 2 over it,
+        # each STOP the receiver's 150 ps and the 30 ps offset later than its place in its bin
+        points = bench.sweep_points(13.0, 13, 0.84, receiver_ps=150.0)
+        codes = [delay for delay, kind, _ in points[2:-1] if kind == "code"]
+        self.assertEqual(len(codes), 12)
+        self.assertAlmostEqual(codes[0], 150.0 + 30.0 + (29 + 0.5) * 13.0)
+        self.assertAlmostEqual(codes[1], 150.0 + 30.0 + (30 + 5 / 6) * 13.0)
+        self.assertAlmostEqual(codes[2], 150.0 + 30.0 + (31 + 1 / 6) * 13.0)
+        self.assertAlmostEqual(codes[-1], 150.0 + 30.0 + (40 + 1 / 6) * 13.0)
+        self.assertEqual([kind for _, kind, _ in points].count("code"), 14)
+
+    def test_the_receiver_moves_every_stop(self):
+        near, far = bench.sweep_points(13.0, 13, 0.84, 100.0), bench.sweep_points(13.0, 13, 0.84, 150.0)
+        for (a, kind, period_a), (b, _, period_b) in zip(near, far):
+            if kind in ("sat_lo", "missing"):
+                self.assertEqual(a, b)
+            else:
+                self.assertAlmostEqual(b - a, 50.0)
+            # the conversion's own length, and so the period, is the same
+            self.assertEqual(period_a, period_b)
+
+
 class SweepDecks(unittest.TestCase):
-    # the sweep's points at tt: 14.43 ps a step, lap limit 11, slow ring 0.792 ns
+    # the sweep's points at tt: 14.43 ps a step, lap limit 11, slow ring 0.792 ns, 100 ps receiver:
+    # 16 points, every period 8 to 8.2 ns but beyond and missing (10.4) and the last (9.7)
     points = bench.sweep_points(14.4265, 11, 0.7923)
 
     def test_cut_known_answer(self):
+        self.assertEqual(len(self.points), 16)
+        # two decks: cut after the 8th (68.8 ns and 8 + 66.3 ns with its lead-in); after the 6th
+        # the second would take 91.9 ns, after the 9th the first 76.8
         two = bench.sweep_decks(self.points, 2)
-        self.assertEqual([len(deck) for deck in two], [6, 4])
-        three = bench.sweep_decks(self.points, 3)
-        self.assertEqual([len(deck) for deck in three], [3, 3, 4])
-        self.assertEqual([len(deck) for deck in bench.sweep_decks(self.points, 1)], [10])
+        self.assertEqual([len(deck) for deck in two], [8, 8])
+        self.assertEqual([len(deck) for deck in bench.sweep_decks(TEN_POINTS, 3)], [3, 3, 4])
+        self.assertEqual([len(deck) for deck in bench.sweep_decks(self.points, 1)], [16])
 
     def test_checks_keep_their_ordinary_point(self):
         for decks in (2, 3, 4):
@@ -376,12 +457,15 @@ class SweepDecks(unittest.TestCase):
                 self.assertEqual(deck[-1][1], "code")
 
     def test_too_many_decks_fail(self):
+        # a cut only after a code: 9 places in the ten points, so 11 decks can't be cut
         with self.assertRaises(bench.Failed):
-            bench.sweep_decks(self.points, 8)
+            bench.sweep_decks(TEN_POINTS, 11)
+        with self.assertRaises(bench.Failed):
+            bench.sweep_decks(self.points, len(self.points))
 
 
 class MergeSweeps(unittest.TestCase):
-    points = bench.sweep_points(13.0, 13, 0.84)
+    points = TEN_POINTS
 
     def measures(self):
         decks = bench.sweep_decks(self.points, 3)
@@ -435,15 +519,18 @@ class MergeSweeps(unittest.TestCase):
 class MeasureTdc(unittest.TestCase):
     context = {"netlist": "cells.spice", "vdd": 1.2, "temp": 27.0}
 
-    def measure(self, decks, at_once):
+    def measure(self, decks, at_once, points=None):
         fake = FakeTdc(at_once)
-        with tempfile.TemporaryDirectory() as name:
+        with tempfile.TemporaryDirectory() as name, contextlib.ExitStack() as stack:
             folder = pathlib.Path(name)
             (folder / "header.spice").write_text("* tt\n.temp 27\n")
             context = dict(self.context, folder=folder, header=folder / "header.spice")
-            with mock.patch.object(bench, "ngspice", fake), mock.patch.object(bench, "decode", fake_decode), \
-                    mock.patch.object(bench, "SWEEP_DECKS", decks):
-                tdc = bench.measure_tdc(context, at_once)
+            stack.enter_context(mock.patch.object(bench, "ngspice", fake))
+            stack.enter_context(mock.patch.object(bench, "decode", fake_decode))
+            stack.enter_context(mock.patch.object(bench, "SWEEP_DECKS", decks))
+            if points:
+                stack.enter_context(mock.patch.object(bench, "sweep_points", lambda *args: points))
+            tdc = bench.measure_tdc(context, at_once)
         return tdc, fake
 
     def test_decks_at_once_known_answer(self):
@@ -454,8 +541,9 @@ class MeasureTdc(unittest.TestCase):
         self.assertAlmostEqual(tdc["step_ps"], 12.0 + 2.0 * 67 / 165, places=6)
         self.assertAlmostEqual(tdc["sweep_step_ps"], FakeTdc.step_ps, delta=0.3)
         self.assertAlmostEqual(tdc["offset_ps"], FakeTdc.offset_ps, delta=tdc["step_ps"] / 2 + 1)
-        # the sweep's first point follows the arming conversion; the missing STOP's done is kept
-        self.assertEqual((tdc["codes_used"], tdc["codes_left_out"]), (6, 1))
+        # 14 code points; the sweep's first follows the arming conversion; the missing STOP's done
+        # is kept
+        self.assertEqual((tdc["codes_used"], tdc["codes_left_out"]), (13, 1))
         self.assertEqual(len(tdc["notes"]), 1)
         self.assertTrue(tdc["notes"][0].startswith("tdc_sweep: conversion 1 ("), tdc["notes"][0])
         self.assertEqual(tdc["missing_done"], 1)
@@ -474,8 +562,11 @@ class MeasureTdc(unittest.TestCase):
             self.assertEqual(split[key], whole[key], key)
 
     def test_without_lead_ins_a_decks_first_check_is_lost(self):
+        # ten points in three decks: the last starts with the missing STOP
+        split, _ = self.measure(3, 3, TEN_POINTS)
+        self.assertEqual(split["missing_done"], 1)
         with mock.patch.object(bench, "lead_ins", lambda decks: [None] * len(decks)):
-            split, _ = self.measure(2, 2)
+            split, _ = self.measure(3, 3, TEN_POINTS)
         self.assertEqual(split["missing_done"], 0)
 
     def test_one_at_a_time(self):
@@ -626,30 +717,34 @@ class LoopMode(unittest.TestCase):
 
 
 class StepResponse(unittest.TestCase):
-    """The model's step placed at the transistor run's interval: a model whose DIV lands 1.5 ps
-    later than the probe's shift gives is run again with the shift corrected; one that never
-    lands fails."""
-    state = {"before": [0.0] * 4, "after": [0.0] * 6, "band": 6, "fine": 72.2, "gain": 0.3, "target": 35,
+    """The model's step from its own settled state: DIV placed in the middle of its own TDC's target
+    bin (27 + 35.5 x 14.4 = 538.2 ps); a model whose DIV lands 1.5 ps later than the probe's shift
+    gives is run again with the shift corrected; one that never lands fails."""
+    state = {"before": [1.0] * 4, "after": [-5.0] * 6, "band": 6, "fine": 72.2, "gain": 0.3, "target": 35,
              "lap": 11, "gear": 1, "modulus": 32, "bandwidth": 1, "interval_ps": 503.2, "ref_step_ps": 100.0,
              "tdc_step_ps": 14.4}
+    tdc = {"offset_ps": 27.0, "step_ps": 14.4, "inl": {}, "corner_c": 27.0}
     CYCLE_PS = 312.5
     CLOSING = 5
+    MIDDLE_PS = 27.0 + 35.5 * 14.4
 
     def fake_run(self, miss_ps, drift_ps=0.0):
         calls = []
 
         def run(context, name, environment, writes=(), div_phase=0.0, **other):
-            calls.append((name, div_phase))
+            calls.append((name, div_phase, np.array(environment.offset_ps)))
             return {"div_phase": div_phase, "div": np.array([k * 10.0 + 0.3 for k in range(12)])}
 
         def periods(log):
             k = np.arange(60)
-            steps = [phase for name, phase in calls if name != "step_probe"]
+            steps = [phase for name, phase, _ in calls if name != "step_probe"]
             # the first run's DIV lands miss_ps late; each cycle more of shift brings it 312.5 ps
             # earlier; a drift moves it on with every run
             late = miss_ps - (log["div_phase"] - steps[0]) * self.CYCLE_PS + drift_ps * (len(steps) - 1) if steps else 0.0
+            # the model reads the target in lock and 7 codes under it from the step on
+            code = np.where(k < self.CLOSING + bench.SETTLE_PERIODS, 35.0, 28.0)
             return {"k": k, "closed": (k >= self.CLOSING).astype(int), "t_ns": k * 10.0 + 120.0,
-                    "interval_ps": np.full(60, 503.2 + late), "code": np.full(60, 35.0)}
+                    "interval_ps": np.full(60, self.MIDDLE_PS + late), "code": code}
         return run, periods, calls
 
     def respond(self, miss_ps, drift_ps=0.0):
@@ -658,26 +753,51 @@ class StepResponse(unittest.TestCase):
         with mock.patch.object(bench, "run", run), mock.patch.object(bench.measure, "periods", periods), \
                 mock.patch.object(bench.stimulus, "preset_writes", lambda *args: fines.append(args[2]) or []), \
                 mock.patch.object(bench, "model_lock_code", lambda dco, band, celsius, frequency: 71.5):
-            result = bench.step_response({"temp": 27.0}, {"dco": {}}, self.state)
+            result = bench.step_response({"temp": 27.0}, {"dco": {}, "tdc": self.tdc}, self.state)
         # the model closes at its own lock code, not the transistors' fine code
         self.assertEqual(fines, [71.5])
         return result, calls
 
     def test_a_shift_left_off_is_corrected(self):
         (before, after), calls = self.respond(1.5)
-        self.assertEqual([name for name, _ in calls], ["step_probe", "step_1", "step_2"])
+        self.assertEqual([name for name, _, _ in calls], ["step_probe", "step_1", "step_2"])
         # DIV 1.5 ps late: the second run shifts it 1.5/312.5 of a cycle further, earlier
         self.assertAlmostEqual(calls[2][1] - calls[1][1], 1.5 / self.CYCLE_PS, places=6)
-        self.assertEqual(len(before), 4)
-        self.assertEqual(len(after), 6)
+        # its own settled periods before the step, the transistors' count after it
+        self.assertEqual(before, [0.0] * bench.SETTLED_PERIODS)
+        self.assertEqual(after, [-7.0] * 6)
+
+    def test_the_step_comes_after_the_settling(self):
+        _, calls = self.respond(0.5)
+        offsets = calls[1][2]
+        step_edge = self.CLOSING + bench.SETTLE_PERIODS
+        self.assertEqual(offsets[step_edge - 1], 0.0)
+        self.assertEqual(offsets[step_edge], 100.0)
 
     def test_a_shift_that_lands_is_run_once(self):
         _, calls = self.respond(0.5)
-        self.assertEqual([name for name, _ in calls], ["step_probe", "step_1"])
+        self.assertEqual([name for name, _, _ in calls], ["step_probe", "step_1"])
 
     def test_a_model_that_never_lands_fails(self):
         with self.assertRaises(bench.Failed):
             self.respond(1.5, drift_ps=5.0)
+
+
+class ModelTargetInterval(unittest.TestCase):
+    tdc = {"offset_ps": 27.0, "step_ps": 14.4, "inl": {}, "corner_c": 27.0}
+
+    def test_middle_of_the_target_bin(self):
+        self.assertAlmostEqual(bench.model_target_interval(self.tdc, 35, 27.0), 27.0 + 35.5 * 14.4)
+
+    def test_a_shifted_code(self):
+        # linear bins 35 and 36 read one code low: code 35 is read in bin 36 (JSON keys as text)
+        tdc = dict(self.tdc, inl={"35": -1, "36": -1})
+        self.assertAlmostEqual(bench.model_target_interval(tdc, 35, 27.0), 27.0 + 36.5 * 14.4)
+        # code 36, which no bin reads (bin 36 reads 35, bin 37 reads 37), fails
+        self.assertRaises(bench.Failed, bench.model_target_interval, tdc, 36, 27.0)
+
+    def test_another_temperature_fails(self):
+        self.assertRaises(bench.Failed, bench.model_target_interval, self.tdc, 35, 125.0)
 
 
 class ModelLockCode(unittest.TestCase):
