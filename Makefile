@@ -43,12 +43,14 @@ loop: netlists
 
 # the whole form at the typical corner, outside CI: every block on transistors from a phase
 # error to settled, several hours, past the bench's time-out in signoff; the corner's header
-# and the cells are set up here as for a hand-run deck
+# and the cells are set up here as for a hand-run deck (the osdi files named in full: the kit's
+# own .spiceinit names them through $PDK, which may name another kit in the caller's environment)
 WHOLE := build/loop-whole
 KIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice
 loop-whole: netlists
 	rm -rf $(WHOLE) && mkdir -p $(WHOLE)
-	{ cat $(KIT)/.spiceinit; printf '%s\n' 'set num_threads=1' 'set ng_nomodcheck' 'set norefvalue' 'set numdgt=10'; } \
+	{ for model in psp103 psp103_nqs r3_cmc mosvar; do echo "osdi $(KIT)/osdi/$$model.osdi"; done; \
+	  printf '%s\n' 'set num_threads=1' 'set ng_nomodcheck' 'set norefvalue' 'set numdgt=10'; } \
 	  > $(WHOLE)/.spiceinit
 	{ echo '* tt'; for lib in MOSlv:mos_tt MOShv:mos_tt RES:res_typ CAP:cap_typ HBT:hbt_typ DIO:dio_tt; do \
 	    echo ".lib $(KIT)/models/corner$${lib%:*}.lib $${lib#*:}"; done; \

@@ -398,18 +398,30 @@ COSIM_OUT = [*[f"u{index}" for index in range(9, -1, -1)], *[f"s{index}" for ind
              "m1", "m0", "lim4", "lim3", "lim2", "lim1", "lim0", "cal", "win", "lock", "lol", "div_model"]
 
 
-def cosim_lines(vvp):
-    """The logic between the analog nets: one threshold at vdd/2, so an edge never passes x."""
+DIV_RAMP_SHARE = 0.6          # a bridge's linear ramp spends this share of its time from 20 to 80%
+BRIDGE_RAMP_PS = 50.0         # the logic's output bridges' ramp
+
+
+def cosim_lines(vvp, div_edge_ps=None):
+    """The logic between the analog nets: one threshold at vdd/2, so an edge never passes x. With
+    div_edge_ps the DCO model's DIV leaves through a bridge of its own whose ramp takes that long
+    from 20 to 80%, the divider's own edge measured at the corner."""
     digital_in = " ".join(f"d_{name}" for name in COSIM_IN)
     digital_out = " ".join(f"d_{name}" for name in COSIM_OUT)
+    driven = COSIM_OUT if div_edge_ps is None else COSIM_OUT[:-1]
+    bridges = [f"adrive [{' '.join(f'd_{name}' for name in driven)}] [{' '.join(f'l_{name}' for name in driven)}] from_logic",
+               f".model from_logic dac_bridge out_low=0 out_high={{vdd}} t_rise={BRIDGE_RAMP_PS:g}p t_fall={BRIDGE_RAMP_PS:g}p"]
+    if div_edge_ps is not None:
+        ramp = div_edge_ps / DIV_RAMP_SHARE
+        bridges += ["adiv [d_div_model] [l_div_model] div_from_logic",
+                    f".model div_from_logic dac_bridge out_low=0 out_high={{vdd}} t_rise={ramp:.1f}p t_fall={ramp:.1f}p"]
     return [
         f"abridge [{' '.join(COSIM_IN)}] [{digital_in}] to_logic",
         ".model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p",
         f"alogic [{digital_in}] [{digital_out}] logic",
         # d_cosim delays every output by this; the settling run's divider model allows for it
         f".model logic d_cosim simulation=\"ivlng\" sim_args=[\"{vvp}\"] delay={COSIM_DELAY_NS}n",
-        f"adrive [{digital_out}] [{' '.join(f'l_{name}' for name in COSIM_OUT)}] from_logic",
-        ".model from_logic dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p",
+        *bridges,
         # the logic's output drivers, about 2 kohm
         *[f"r_{name} l_{name} {name} 2k" for name in COSIM_OUT],
         *[f"x_{name} {name} 0 cparasitic C=2f" for name in COSIM_OUT],
@@ -477,7 +489,8 @@ def loop_deck(context, vvp, reference, stop_ns, kind, edges, power_from_ns, pres
     behavioural = kind != "pll"
     step = SETTLE_STEP if behavioural else STEP
     lines = [f"* firmlock loop, {TITLES[kind]}",
-             includes(context), ".option klu", *analog_lines(reference, kind), *cosim_lines(vvp),
+             includes(context), ".option klu", *analog_lines(reference, kind),
+             *cosim_lines(vvp, (preset or {}).get("div_edge_ps") if behavioural else None),
              ".control", f"tran {step} {stop_ns:.3f}n 0 {step}",
              *edge_measures("ref", "ref_clk", edges, context["vdd"] / 2),
              *edge_measures("div", "div", edges + 4, context["vdd"] / 2)]
@@ -632,7 +645,9 @@ def tdc_transfer(context, preset):
     edges = settling_edges(TRANSFER_START_NS, TRANSFER_EDGES, TRANSFER_EDGES, 0.0)
     fine = preset["fine"] - 1 / (3 * preset["g"])
     target_ps = preset["target"] * preset["step_ps"]
-    div_ns = edges[0] + (target_ps + SHIFT_GUESS_PS) / 1000
+    # a ramp longer than the logic's bridges' crosses vdd/2 later by half the difference
+    ramp_ps = preset["div_edge_ps"] / DIV_RAMP_SHARE if "div_edge_ps" in preset else BRIDGE_RAMP_PS
+    div_ns = edges[0] + (target_ps + SHIFT_GUESS_PS - (ramp_ps - BRIDGE_RAMP_PS) / 2) / 1000
     model = dco_model(preset, fine, div_ns, 0)
     run = run_loop(context, dict(preset, fine=fine, close=False), "tdc_transfer", edges,
                    edges[-1] + 0.5, "tdc", 0, model)
@@ -672,11 +687,16 @@ def target_readings(periods, ref_edges, div_edges, target, step_ps, conversions)
 
 def dco_run(context, preset, fine):
     """The DCO alone, loaded as in the loop, at an integer fine code from its start: its DIV
-    edges (s) and its settled DIV period (ns)."""
+    edges (s), its settled DIV period (ns) and DIV's settled rise from 20 to 80% (ps)."""
     frequencies, _ = dco_frequencies(context, [(preset["band"], fine)], "dco_run", 0, DCO_RUN_NS)
     table = loop_measure.read_table((context["folder"] / "dco_run_chain.txt").read_text(), ["v(div)"])
     div = loop_measure.crossings(table["time"], table["v(div)"], context["vdd"] / 2)
-    return div, settled_period(div)
+    try:
+        rise_ps = loop_measure.rise_time_ps(table["time"], table["v(div)"], 0.2 * context["vdd"],
+                                            0.8 * context["vdd"], DCO_SETTLED_NS * 1e-9)
+    except loop_measure.Garbled as error:
+        raise Failed(f"the DCO run: {error}") from None
+    return div, settled_period(div), rise_ps
 
 
 def settled_period(div_edges):
@@ -707,7 +727,10 @@ def check_start(whole_div, dco_div, period_ns, interval_ps):
 def transfer_and_settle(context, preset):
     """The TDC transfer run, then the settling run: refrx on transistors, DCO, dividers and TDC
     behavioural from their points, closed FREQUENCY_START_LSB above the lock code that the points
-    give and PHASE_START_PS behind the target between the analog nets; no reference step."""
+    give and PHASE_START_PS behind the target between the analog nets; no reference step. The
+    model's DIV rises as the divider's own (preset's div_edge_ps): the TDC reads a slow STOP edge
+    later than a sharp one that crosses vdd/2 at the same time (3 codes at slow against a 60 ps
+    edge, doc/loop.md)."""
     transfer = tdc_transfer(context, preset)
     _, receiver_ps, path_ps, _ = transfer
     start_fine = preset["fine"] + FREQUENCY_START_LSB
@@ -721,26 +744,31 @@ def transfer_and_settle(context, preset):
     return transfer, start_fine, settle, settling
 
 
-def dco_and_start(context, preset):
-    """The DCO alone at the integer code nearest the preset, its DIV periods from its start and
-    the lock code of the transistors; then the whole deck at the lock code up to DIV's second edge
-    (the check run is the same deck up to its first REF edge, so its start is the same)."""
+def dco_at_preset(context, preset):
+    """The DCO alone at the integer code nearest the preset: the code, its DIV edges from its
+    start, its DIV period, the lock code of the transistors and DIV's rise (ps, 20 to 80%)."""
     code = min(255, max(0, round(preset["fine"])))
-    dco_div, period_ns = dco_run(context, preset, code)
+    dco_div, period_ns, rise_ps = dco_run(context, preset, code)
     frequency = MODULUS / (period_ns * 1e-9)
     lock_code = code - (frequency - preset["f_target"]) / preset["gain_hz"]
-    start = run_loop(context, dict(preset, fine=lock_code), "check_start", [START_PROBE_NS + 20.0], START_PROBE_NS,
-                     "pll", 1, count=False)
-    return code, dco_div, period_ns, lock_code, start
+    return code, dco_div, period_ns, lock_code, rise_ps
+
+
+def start_probe(context, preset, lock_code):
+    """The whole deck at the lock code up to DIV's second edge (the check run is the same deck up
+    to its first REF edge, so its start is the same)."""
+    return run_loop(context, dict(preset, fine=lock_code), "check_start", [START_PROBE_NS + 20.0], START_PROBE_NS,
+                    "pll", 1, count=False)
 
 
 def two_run_form(context, preset):
-    # two chains at once: the transistor TDC at the target (its interval there and the receiver's
-    # delay), then the settling run, which needs the receiver's delay; beside them the DCO run
-    # and the start probe, which need the lock code
+    # the DCO run first (its DIV edge shapes the behavioural runs' DIV); then two chains at once:
+    # the transistor TDC at the target (its interval there and the receiver's delay), then the
+    # settling run, which needs the receiver's delay; beside them the start probe at the lock code
+    code, dco_div, period_ns, lock_code, rise_ps = dco_at_preset(context, preset)
     with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
-        tdc_job = pool.submit(transfer_and_settle, context, preset)
-        code, dco_div, period_ns, lock_code, start = dco_and_start(context, preset)
+        tdc_job = pool.submit(transfer_and_settle, context, dict(preset, div_edge_ps=rise_ps))
+        start = start_probe(context, preset, lock_code)
         (transfer_ps, receiver_ps, path_ps, readings), start_fine, settle, settling = tdc_job.result()
     frequency = MODULUS / (period_ns * 1e-9)
     offset_lsb = (frequency - fine_frequency(preset["points"], code)) / preset["gain_hz"]
@@ -758,6 +786,7 @@ def two_run_form(context, preset):
                             and checked["magnitudes_right"] == 1),
               "power_mw": check["found"]["run_power_mw"], "preset_offset_lsb": offset_lsb,
               "check_lock_code": lock_code, "check_second_div_ns": start["div"][1] * 1e9,
+              "div_rise_ps": rise_ps,
               "settle_start_offset_lsb": FREQUENCY_START_LSB,
               "settle_start_ppm": (fine_frequency(preset["points"], start_fine) / preset["f_target"] - 1) * 1e6,
               "tdc_target_interval_ps": transfer_ps, "tdc_transfer_spread_ps": max(readings) - min(readings),

@@ -352,3 +352,20 @@ class LoopTdcNetlist(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class CosimLines(unittest.TestCase):
+    def test_divider_edge_on_a_bridge_of_its_own(self):
+        lines = "\n".join(loop.cosim_lines("x.vvp", 510.0))
+        # 510 ps from 20 to 80% is a linear ramp of 850 ps
+        self.assertIn("adiv [d_div_model] [l_div_model] div_from_logic", lines)
+        self.assertIn("t_rise=850.0p t_fall=850.0p", lines)
+        drive = next(line for line in lines.splitlines() if line.startswith("adrive "))
+        self.assertNotIn("div_model", drive)
+
+    def test_without_an_edge_every_output_shares_the_logic_bridge(self):
+        lines = "\n".join(loop.cosim_lines("x.vvp"))
+        self.assertNotIn("adiv", lines)
+        drive = next(line for line in lines.splitlines() if line.startswith("adrive "))
+        self.assertIn("d_lol d_div_model] [", drive)
+        self.assertIn("t_rise=50p t_fall=50p", lines)
