@@ -494,6 +494,10 @@ def loop_deck(context, vvp, reference, stop_ns, kind, edges, power_from_ns, pres
              ".control", f"tran {step} {stop_ns:.3f}n 0 {step}",
              *edge_measures("ref", "ref_clk", edges, context["vdd"] / 2),
              *edge_measures("div", "div", edges + 4, context["vdd"] / 2)]
+    if not behavioural:
+        # DIV's second rise from 20 to 80% on the whole deck's own net, past the divider's start
+        lines += [f"meas tran div_rise_from when v(div)={0.2 * context['vdd']:.4f} rise=2",
+                  f"meas tran div_rise_to when v(div)={0.8 * context['vdd']:.4f} rise=2"]
     if preset is not None and not behavioural:
         levels = code_levels(preset)
         lines.insert(lines.index(".control"), ".ic " + " ".join(f"v({name})={{vdd*{level}}}" for name, level in levels.items()))
@@ -687,16 +691,11 @@ def target_readings(periods, ref_edges, div_edges, target, step_ps, conversions)
 
 def dco_run(context, preset, fine):
     """The DCO alone, loaded as in the loop, at an integer fine code from its start: its DIV
-    edges (s), its settled DIV period (ns) and DIV's settled rise from 20 to 80% (ps)."""
+    edges (s) and its settled DIV period (ns)."""
     frequencies, _ = dco_frequencies(context, [(preset["band"], fine)], "dco_run", 0, DCO_RUN_NS)
     table = loop_measure.read_table((context["folder"] / "dco_run_chain.txt").read_text(), ["v(div)"])
     div = loop_measure.crossings(table["time"], table["v(div)"], context["vdd"] / 2)
-    try:
-        rise_ps = loop_measure.rise_time_ps(table["time"], table["v(div)"], 0.2 * context["vdd"],
-                                            0.8 * context["vdd"], DCO_SETTLED_NS * 1e-9)
-    except loop_measure.Garbled as error:
-        raise Failed(f"the DCO run: {error}") from None
-    return div, settled_period(div), rise_ps
+    return div, settled_period(div)
 
 
 def settled_period(div_edges):
@@ -746,30 +745,34 @@ def transfer_and_settle(context, preset):
 
 def dco_at_preset(context, preset):
     """The DCO alone at the integer code nearest the preset: the code, its DIV edges from its
-    start, its DIV period, the lock code of the transistors and DIV's rise (ps, 20 to 80%)."""
+    start, its DIV period and the lock code of the transistors."""
     code = min(255, max(0, round(preset["fine"])))
-    dco_div, period_ns, rise_ps = dco_run(context, preset, code)
+    dco_div, period_ns = dco_run(context, preset, code)
     frequency = MODULUS / (period_ns * 1e-9)
     lock_code = code - (frequency - preset["f_target"]) / preset["gain_hz"]
-    return code, dco_div, period_ns, lock_code, rise_ps
+    return code, dco_div, period_ns, lock_code
 
 
 def start_probe(context, preset, lock_code):
     """The whole deck at the lock code up to DIV's second edge (the check run is the same deck up
-    to its first REF edge, so its start is the same)."""
-    return run_loop(context, dict(preset, fine=lock_code), "check_start", [START_PROBE_NS + 20.0], START_PROBE_NS,
-                    "pll", 1, count=False)
+    to its first REF edge, so its start is the same): the run, and DIV's second rise from 20 to
+    80% (ps) on the deck's own net, loaded as in the loop."""
+    start = run_loop(context, dict(preset, fine=lock_code), "check_start", [START_PROBE_NS + 20.0], START_PROBE_NS,
+                     "pll", 1, count=False)
+    found = start["found"]
+    if not ("div_rise_from" in found and "div_rise_to" in found and found["div_rise_to"] > found["div_rise_from"]):
+        raise Failed("the start probe gave no rise of DIV's second edge")
+    return start, (found["div_rise_to"] - found["div_rise_from"]) * 1e12
 
 
 def two_run_form(context, preset):
-    # the DCO run first (its DIV edge shapes the behavioural runs' DIV); then two chains at once:
-    # the transistor TDC at the target (its interval there and the receiver's delay), then the
-    # settling run, which needs the receiver's delay; beside them the start probe at the lock code
-    code, dco_div, period_ns, lock_code, rise_ps = dco_at_preset(context, preset)
-    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
-        tdc_job = pool.submit(transfer_and_settle, context, dict(preset, div_edge_ps=rise_ps))
-        start = start_probe(context, preset, lock_code)
-        (transfer_ps, receiver_ps, path_ps, readings), start_fine, settle, settling = tdc_job.result()
+    # the DCO run and the start probe (the lock code, DIV's phase and its edge in the whole deck);
+    # then the transistor TDC at the target with DIV rising as the divider's own (its interval
+    # there and the receiver's delay), then the settling run, which needs the receiver's delay
+    code, dco_div, period_ns, lock_code = dco_at_preset(context, preset)
+    start, rise_ps = start_probe(context, preset, lock_code)
+    (transfer_ps, receiver_ps, path_ps, readings), start_fine, settle, settling = \
+        transfer_and_settle(context, dict(preset, div_edge_ps=rise_ps))
     frequency = MODULUS / (period_ns * 1e-9)
     offset_lsb = (frequency - fine_frequency(preset["points"], code)) / preset["gain_hz"]
     locked = dict(preset, fine=lock_code)

@@ -99,21 +99,6 @@ def crossings(times, values, level, rising=True):
     return found
 
 
-def rise_time_ps(times, values, low, high, after=0.0):
-    """Mean time (ps) from low to high over the rising edges that cross low after the time
-    `after` (s), each paired with the first crossing of high after it; none fails."""
-    starts = [time for time in crossings(times, values, low) if time >= after]
-    ends = crossings(times, values, high)
-    rises = []
-    for start in starts:
-        end = next((time for time in ends if time >= start), None)
-        if end is not None:
-            rises.append((end - start) * 1e12)
-    if not rises:
-        raise Garbled(f"no rising edge from {low:.3f} to {high:.3f} after {after * 1e9:.1f} ns")
-    return sum(rises) / len(rises)
-
-
 def counts_between(edges, events):
     """Number of events in each interval [edges[k], edges[k + 1])."""
     counts = []

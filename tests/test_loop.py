@@ -369,3 +369,27 @@ class CosimLines(unittest.TestCase):
         drive = next(line for line in lines.splitlines() if line.startswith("adrive "))
         self.assertIn("d_lol d_div_model] [", drive)
         self.assertIn("t_rise=50p t_fall=50p", lines)
+
+
+class StartProbe(unittest.TestCase):
+    def probe(self, found):
+        run = {"periods": [], "ref": [], "div": [2e-9, 12e-9], "found": found, "counts": None}
+        with mock.patch.object(loop, "run_loop", lambda *args, **kw: run):
+            return loop.start_probe({}, {"fine": 70.0}, 70.3)
+
+    def test_rise_known_answer(self):
+        _, rise = self.probe({"div_rise_from": 12.1e-9, "div_rise_to": 12.4e-9})
+        self.assertAlmostEqual(rise, 300.0, places=6)
+
+    def test_missing_or_falling_rise_fails(self):
+        for found in ({"div_rise_from": 12.1e-9}, {"div_rise_to": 12.4e-9},
+                      {"div_rise_from": 12.4e-9, "div_rise_to": 12.1e-9}):
+            with self.assertRaises(loop.Failed):
+                self.probe(found)
+
+    def test_the_whole_deck_measures_divs_second_rise(self):
+        context = {"header": "h.spice", "netlist": "c.spice", "vdd": 1.2, "vcc": 1.5}
+        deck = loop.loop_deck(context, "x.vvp", "pwl(0 0)", 14.0, "pll", 1, 7.0)
+        self.assertIn("meas tran div_rise_from when v(div)=0.2400 rise=2", deck)
+        self.assertIn("meas tran div_rise_to when v(div)=0.9600 rise=2", deck)
+        self.assertNotIn("div_rise", loop.loop_deck(context, "x.vvp", "pwl(0 0)", 14.0, "tdc", 1, 7.0))

@@ -281,26 +281,3 @@ class Check(unittest.TestCase):
 if __name__ == "__main__":
     unittest.main()
 
-
-class RiseTime(unittest.TestCase):
-    # a 1.2 V clock whose edges ramp over 1 ns (rising) and 0.2 ns (falling): 20 to 80% of the
-    # rise is 600 ps; the first edge, before 15 ns, ramps over 2 ns
-    def clock(self):
-        times, values = [0.0], [0.0]
-        for start, ramp in ((5e-9, 2e-9), (20e-9, 1e-9), (30e-9, 1e-9)):
-            times += [start, start + ramp, start + 5e-9, start + 5e-9 + 0.2e-9]
-            values += [0.0, 1.2, 1.2, 0.0]
-        return times, values
-
-    def test_known_answer(self):
-        times, values = self.clock()
-        self.assertAlmostEqual(loop_measure.rise_time_ps(times, values, 0.24, 0.96, 15e-9), 600.0, places=6)
-        # with the first edge: (1200 + 600 + 600) / 3
-        self.assertAlmostEqual(loop_measure.rise_time_ps(times, values, 0.24, 0.96), 800.0, places=6)
-
-    def test_no_edge_fails(self):
-        times, values = self.clock()
-        with self.assertRaises(loop_measure.Garbled):
-            loop_measure.rise_time_ps(times, values, 0.24, 0.96, 40e-9)
-        with self.assertRaises(loop_measure.Garbled):
-            loop_measure.rise_time_ps([0.0, 1e-9], [0.0, 0.0], 0.24, 0.96)
