@@ -490,7 +490,9 @@ def loop_deck(context, vvp, reference, stop_ns, kind, edges, power_from_ns, pres
     step = SETTLE_STEP if behavioural else STEP
     lines = [f"* firmlock loop, {TITLES[kind]}",
              includes(context), ".option klu", *analog_lines(reference, kind),
-             *cosim_lines(vvp, (preset or {}).get("div_edge_ps") if behavioural else None),
+             # the divider's own edge into the transistor TDC only: the settling run's TDC model
+             # reads the bridges' digital edges, which a slow ramp at its 100 ps step would jitter
+             *cosim_lines(vvp, (preset or {}).get("div_edge_ps") if kind == "tdc" else None),
              ".control", f"tran {step} {stop_ns:.3f}n 0 {step}",
              *edge_measures("ref", "ref_clk", edges, context["vdd"] / 2),
              *edge_measures("div", "div", edges + 4, context["vdd"] / 2)]
@@ -645,7 +647,8 @@ def tdc_transfer(context, preset):
     a step later each period, so three conversions spread over the target's code. Returns the
     interval (ps, DIV less the received REF) at which the TDC reads the target, the centre of that
     code, the receiver's delay (ps) with the TDC's START capture as its load, the model's DIV path
-    from its edge time to the analog net (ps), and the three readings."""
+    from its edge time to the analog net (ps) as the logic's own bridge gives it, and the three
+    readings. DIV rises as the divider's own (preset's div_edge_ps) where the preset gives one."""
     edges = settling_edges(TRANSFER_START_NS, TRANSFER_EDGES, TRANSFER_EDGES, 0.0)
     fine = preset["fine"] - 1 / (3 * preset["g"])
     target_ps = preset["target"] * preset["step_ps"]
@@ -658,7 +661,9 @@ def tdc_transfer(context, preset):
     receiver_ps = receiver_delay(edges, run["ref"])
     if not run["div"]:
         raise Failed("the TDC transfer run gave no DIV edge")
-    path_ps = (run["div"][0] * 1e9 - div_ns) * 1000
+    # the path as the settling run has it, with the logic's own bridge: shorter by half the
+    # difference of the ramps
+    path_ps = (run["div"][0] * 1e9 - div_ns) * 1000 - (ramp_ps - BRIDGE_RAMP_PS) / 2
     readings = target_readings(run["periods"], run["ref"], run["div"], preset["target"], preset["step_ps"],
                                TRANSFER_EDGES - 1)
     return target_interval(readings, target_ps), receiver_ps, path_ps, readings
@@ -726,10 +731,9 @@ def check_start(whole_div, dco_div, period_ns, interval_ps):
 def transfer_and_settle(context, preset):
     """The TDC transfer run, then the settling run: refrx on transistors, DCO, dividers and TDC
     behavioural from their points, closed FREQUENCY_START_LSB above the lock code that the points
-    give and PHASE_START_PS behind the target between the analog nets; no reference step. The
-    model's DIV rises as the divider's own (preset's div_edge_ps): the TDC reads a slow STOP edge
-    later than a sharp one that crosses vdd/2 at the same time (3 codes at slow against a 60 ps
-    edge, doc/loop.md)."""
+    give and PHASE_START_PS behind the target between the analog nets; no reference step. In the
+    transfer run the model's DIV rises as the divider's own (preset's div_edge_ps): the TDC reads a
+    slow STOP edge later than a sharp one that crosses vdd/2 at the same time (doc/loop.md)."""
     transfer = tdc_transfer(context, preset)
     _, receiver_ps, path_ps, _ = transfer
     start_fine = preset["fine"] + FREQUENCY_START_LSB

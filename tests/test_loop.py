@@ -393,3 +393,13 @@ class StartProbe(unittest.TestCase):
         self.assertIn("meas tran div_rise_from when v(div)=0.2400 rise=2", deck)
         self.assertIn("meas tran div_rise_to when v(div)=0.9600 rise=2", deck)
         self.assertNotIn("div_rise", loop.loop_deck(context, "x.vvp", "pwl(0 0)", 14.0, "tdc", 1, 7.0))
+
+
+class DividerEdgeByKind(unittest.TestCase):
+    def test_only_the_transfer_run_takes_the_dividers_edge(self):
+        context = {"header": "h.spice", "netlist": "c.spice", "vdd": 1.2, "vcc": 1.5}
+        preset = {"fine": 70.0, "band": 6, "div_edge_ps": 180.0}
+        transfer = loop.loop_deck(context, "x.vvp", "pwl(0 0)", 40.0, "tdc", 4, 20.0, preset)
+        settle = loop.loop_deck(context, "x.vvp", "pwl(0 0)", 40.0, "settle", 4, 20.0, preset)
+        self.assertIn("t_rise=300.0p", transfer)
+        self.assertNotIn("adiv", settle)
