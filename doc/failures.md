@@ -789,3 +789,38 @@ Fixed: the loop's decks with the DCO on transistors run at a 6 ps largest step. 
 through at slow and tt with it (`signoff sim signoff/firmlock.toml loop --corner C`, 2026-12-22
 from 01:06, commit a8c6486 with the step at 6 ps, schematic), and both locked, slow's check with code step −8 against −6.51, correction −2.75 against −2.62 LSB and
 recovery 18.5 against 27.1 ps; the check run took 15.7 minutes at tt, against 13.5 at 16 ps.
+
+## The model's comparison started off its own lock
+model_err_pct read 32.30 / 61.42 / 33.20% at tt / slow / fast (CI run of 2026-12-22 from 01:29,
+model against schematic), the model moving back after the reference step about twice as fast as
+the transistors. Cause: the model was placed at the transistor run's REF-to-DIV interval on the
+edge where the loop closed, four periods before the step. Its TDC, swept with a 60 ps STOP edge from
+500 ohm, reads 3 to 4 codes lower than the transistor TDC in the loop deck at the same interval (32
+against 36 at 501.5 ps at tt), so it closed 3 codes under its target, was still moving back when
+the step came and answered from a 9-code error where the transistors had 5 to 6. Fix: the model
+steps from its own settled state (DIV in the middle of its TDC's target bin, 40 periods in lock
+before the step), as finding R10 of the design review of the plan asks; and its TDC is swept over
+the loop's codes (the sweep had taken five codes placed by a fixed 100 ps receiver, which at slow
+missed them by up to 9), with a conversion read as STOP before START left out. Replayed on the CI
+run's saved states (2026-12-22 from 03:47, commit 83f3fac): 14.36 / 46.06 / 0.00%. At slow the
+rest lies in the transistors' check run, which starts 3 codes over its target (doc/loop.md, The
+model's comparison); not fixed.
+
+## The check run started off its target (the transfer run's DIV edge)
+The check run starts with DIV where the TDC transfer run read the target, but before its step it
+read 36 for a target of 35 at tt and 36 for 33 at slow, 0 codes off at fast (CI run of 2026-12-22
+from 01:29, schematic), so the transistors' e before the step was not settled and their answer to
+it was compared from the wrong place. Cause: the transfer run's DIV came from the DCO model through
+the logic's 50 ps bridge, while the divider's own DIV rises in 180 / 265 / 118 ps from 20 to 80%
+at tt / slow / fast in the whole deck; the TDC reads the slower edge later at the same vdd/2
+crossing. First fix (commit 1c26d98): the transfer run's DIV ramp from the DCO run's DIV edge.
+That deck loads DIV with 40 fF, against about 16 fF in the loop (12 fF of wire and the STOP
+capture's clock), and its edge, 332 / 510 / 206 ps, was two to three times too slow: the
+transfer runs read 40 to 42 codes for targets of 35, 33 and 38 (loop bench runs of 2026-12-22 from
+04:15, cut off). Second fix (commit 61ca9b0): the rise measured on the whole deck's own second DIV
+edge in the start probe, which now runs before the transfer run. Its check runs read 35 for 35 at
+tt, 32 for 33 at slow (the slow TDC reads codes in pairs) and 38 for 38 at fast before the step,
+but the settling run, whose DIV took the same ramp, no longer locked (error tail 28.7 ps at tt,
+15.4 at slow, loop bench runs from 04:32): its TDC model reads the bridges' digital edges, and a
+300 to 440 ps ramp crossed at a 100 ps largest step jittered its codes by up to 3. Fix (commit
+df84c63): the divider's edge for the transfer run only.

@@ -59,8 +59,9 @@ loop's, in 114.7 and 76.6 s (hand-run copies of the run's deck side by side, 202
 schematic, this machine with two other benches running).
 
 The runs that do not need each other's results go on at once: the TDC's ring periods beside the
-DCO's preset codes, whose decks run one a code, three at a time; then the transfer run and the
-settling run beside the DCO run and the start probe. Each run's files carry its name.
+DCO's preset codes, whose decks run one a code, three at a time; then the DCO run and the start
+probe (whose DIV edge the transfer run takes); then the transfer run and the settling run. Each
+run's files carry its name.
 
 1. TDC transfer run: refrx and the TDC on transistors, the DCO and dividers behavioural
    (benches/loop_dco_model.sv), the loop open. DIV comes about the target's interval after the
@@ -70,7 +71,14 @@ settling run beside the DCO run and the start probe. Each run's files carry its 
    more than 150 ps from the target's code times the step is a misconversion
    (tdc_transfer_misread), left out of the mean. The run also gives the receiver's delay with the
    TDC's START capture as its load (check_receiver_delay_ps) and the model's DIV path from its edge
-   time to the analog net.
+   time to the analog net. The model's DIV leaves the logic through a bridge of its own whose
+   linear ramp takes as long from 20 to 80% as the divider's own DIV edge in the whole deck, which
+   the start probe measures on its second DIV edge (div_rise_ps; 180 / 265 / 118 ps at tt / slow /
+   fast, loop bench runs of 2026-12-22 from 04:32, schematic). Until commit 1c26d98 it rose in
+   50 ps, and the TDC read that sharp edge earlier than the divider's slower one crossing vdd/2 at
+   the same time: the check run, started where the transfer run read the target, read 36 for 35 at
+   tt and 36 for 33 at slow before its step (doc/failures.md). The settling run's DIV keeps the
+   logic's own 50 ps bridge: its TDC model reads the bridges' digital edges.
 2. Settling run: refrx on transistors; the DCO, dividers and TDC behavioural. The DCO model's
    frequency at each fine code is the preset's lines through the eight measured points of the
    band, fold included, and its DIV edges follow the DCO cycles by the measured chain delay; the
@@ -82,12 +90,14 @@ settling run beside the DCO run and the start probe. Each run's files carry its 
    close; the lock flag needs 64 periods in its window after the pull-in. The run takes seconds.
    It shows the logic acquiring and its lock flag with blocks fitted at the corner; the transistor
    TDC enters the transfer and check runs only. The run takes no reference step.
-3. DCO run: the DCO loaded as in the loop (the preset runs' deck), at the integer fine code nearest
-   the preset's lock code, 48 ns from its start. Its DIV period from 15 ns on gives the lock code
-   of the transistors (check_lock_code) and their offset from the preset's lines at that code
-   (preset_offset_lsb, in fine LSB); its DIV periods from the start carry the check run's DIV on.
+3. DCO run (first of these): the DCO loaded as in the loop (the preset runs' deck), at the integer
+   fine code nearest the preset's lock code, 48 ns from its start. Its DIV period from 15 ns on
+   gives the lock code of the transistors (check_lock_code) and their offset from the preset's
+   lines at that code (preset_offset_lsb, in fine LSB); its DIV periods from the start carry the
+   check run's DIV on.
 4. Start probe: the check run's own deck, every block on transistors, for its first 14 ns, which
-   its REF source does not reach. The check run is the same deck up to its first REF edge, so its
+   its REF source does not reach. It also gives the rise of DIV's second edge from 20 to 80%
+   (div_rise_ps) for the transfer run. The check run is the same deck up to its first REF edge, so its
    DIV comes at the same time. The DCO run's DIV periods from its second edge, scaled to the REF
    period, carry on from the whole deck's second DIV edge (check_second_div_ns) to the check run's
    DIV edges. The first edge is left out: the divider's state at the start differs between the two
@@ -172,24 +182,49 @@ on in a thread, in the run folder's loop/, while the model bench measures the bl
 (without the noise budget) beside them; the transistor run's state is kept as loop/loop_state.json.
 The model then closes in lock at the same band and frequency (its own fine code for the transistor
 run's frequency: its DCO, measured on the same transistors at other simulator settings, sits a few
-LSB from the transistors' code) with the same gain, target, lap limit and gear, DIV placed at the
-transistor run's interval on the edge where the loop closes (a probe finds the phase, and the run
-is repeated with the shift corrected by what it left, until DIV lies within a tenth of a step),
-and takes the same reference step. model_err_pct is the largest difference, period by period
-after the step, of each run's code error less its mean before the step, as a share of the step in
-codes.
+LSB from the transistors' code) with the same gain, target, lap limit and gear, DIV in the middle
+of its own TDC's target bin, runs 40 periods in lock and takes the same reference step: each side
+steps from its own settled state (design review of the plan, finding R10). model_err_pct is the
+largest difference, period by period after the step, of each run's code error less its mean
+before the step (the model's last 16 periods), as a share of the step in codes (doc/model.md).
 
-At tt the comparison read 35.9%, over the specification's 20 (the state and model of the loop
-bench's run `signoff sim signoff/firmlock.toml loop --corner tt` of 2026-12-21 from 23:24,
-commit 81d8a58, replayed outside the bench through model/bench.py's step_response at commit b58f482; model
-against schematic). Relative to their means before the step the transistors read −7.5, −6.5,
-−7.5, −6.5, −6.5 and −6.5 codes over the six periods from the step, the model −7, −7, −6, −5, −5
-and −4: the model moves back about twice as fast. The check run's own figures show the same
-lag on the transistors (recovery 18.6 ps where the fine codes give 27.1), and the DCO's fine DAC
-takes about 4 ns to half and 9 ns to 90% of a code step at slow (hand-run decks of the DCO with
-its DAC driven as the bridges drive it, 2026-12-21, schematic), a delay of up to a REF period that
-the model's DCO, which follows its code at once, leaves out. A DCO model with the DAC's measured
-response is the next step.
+### Attempts
+1. The model placed at the transistor run's interval on the edge where it closed, four periods
+   before the step (CI run of 2026-12-22 from 01:29, clean clone of c6649a5; model against
+   schematic): **32.30 / 61.42 / 33.20%** at tt / slow / fast (35.89 / none / 26.56% at an 8 ps
+   step in the CI run from 00:07). The transistors' codes did not move back at all over the six
+   periods after the step (tt: e +1 before, −5 after; slow +3, −5; fast 0, −6), the model's by 2
+   to 3 codes. The first reading blamed the DCO's fine-DAC lag (about 4 ns to half and 9 ns to
+   90% of a code step at slow, hand-run decks, 2026-12-21), which the model's DCO leaves out. The
+   periods of the model's own log show the larger cause: its TDC (swept with a 60 ps STOP edge
+   from 500 ohm) reads 3 to 4 codes lower than the transistor TDC in the loop deck at the same
+   interval (32 against 36 at 501.5 ps at tt), so the model closed 3 codes under its target, was
+   still moving back when the step came (+3.4 ps a period at tt) and answered from a 9-code error
+   where the transistors had 5 to 6.
+2. The model from its own settled state (above; commit 83f3fac), replayed outside the bench on the
+   CI run's saved states and the blocks measured again at each corner by model/bench.py at commit
+   83f3fac (2026-12-22 from 03:47, the CI run's headers and cells; model against schematic):
+   **14.36 / 46.06 / 13.28%**. The model holds its target before the step and reads −7 for six
+   periods at tt (−7, −7, −7, −7, −6, −5; transistors −6 throughout, relative to +1).
+3. The same with the model's TDC swept over the loop's codes (a point a code from a reference
+   step under the target to 2 over it, the receiver's delay measured; a conversion read as STOP
+   before START left out; commit 83f3fac, same replay): **14.36 / 46.06 / 0.00%**. At fast the
+   model now reads −6 throughout, as the transistors do.
+
+4. The transistors' side: the check run started where the divider's own DIV edge reads the
+   target (the transfer run's DIV rising as the divider's, doc/failures.md; commit df84c63), so
+   that their e before the step is settled too (35, 32 and 38 for targets of 35, 33 and 38): loop
+   bench runs `signoff sim signoff/firmlock.toml loop --corner C` of 2026-12-22 from 04:59 (three
+   corners at once, schematic): **14.36 / 15.35 / 26.56%**, met at tt and slow. Each side reads
+   −7, −7, −7, −7 for four periods at tt and slow; then the transistors −6, −5 and the model −5,
+   −5. At fast the transistors read −8 and the model −6 for the first four periods: 100 ps is
+   7.53 codes, and the model's TDC reads its bin 31 as 32 (its INL, one point a code, from the sweep
+   point in that bin), where the transistor TDC in the loop read 30.
+
+So the comparison now holds at tt and slow; at fast it turns on a single code of the model's TDC
+at one bin, which an INL taken from one point a code places for the whole bin. The row stays in
+signoff/pending with these four recorded attempts; the next is an INL of the model's TDC at two
+points a code over the loop's codes (the bin edges, not one place in each bin).
 
 ## The whole form
 `make loop-whole` writes the typical corner's header, the cells and a start-up file into
@@ -236,8 +271,30 @@ bench printed locked 0, error_tail_ps 14.36 (its last ten periods within a code)
 step_peak_ps 358.9 (the misread at edge 84 included), settle_ns 131, counts_right 1 and power
 18.52 mW. So the whole transistor loop closes from a 100 ps phase error, rides out misreads and
 answers a 250 ps step, but sits one to two codes under its target, and with it the lock flag
-stays low; why the integrator leaves that error standing is not yet known. It stays in
-signoff/pending (loop_whole).
+stays low. It stays in signoff/pending (loop_whole).
+
+Why the error stands, read from that run's period log (build/loop-whole/whole.periods, every line
+from the close to the end) and one more run (below): it is the loop's own integral path taking up
+the preset's frequency offset, slower than the form lasts. Over periods 36 to 47 the DAC code
+stayed 72 and the interval flat (455 to 459 ps), so fine 72 is the whole deck's lock code, while
+the integrator stood 0.7 to 0.85 LSB above it (72.85 to 72.68; the preset run put the transistor
+DCO 0.72 LSB off the preset's lines, preset_offset_lsb). The proportional path holds the DCO at
+the lock code with a standing error e = −(integrator − lock code)/Kp, and the integrator takes
+it up at Ki e a period. From the log: in acquisition Kp ≈ 0.7 LSB a code and Ki ≈ 0.015 LSB a
+code a period (e −1, the integrator falling 0.0154 LSB a period), a time constant Kp/Ki of about
+50 periods; in tracking Kp ≈ 0.25 and Ki ≈ 0.0026 (falling 0.0026 a period at e −1 and 0.0052 at
+−2), about 100 periods. With tracking's smaller Kp the same 0.6 LSB needs e ≈ −2.5: the codes of
+32 (e −3) at periods 59 to 64, which restarted the lock window's count. The form has 72 periods
+from the close to its step, under two tracking time constants, so its lock flag could not rise;
+the settling run, which closes 0.5 LSB off with the behavioural DCO exactly on its lines, locks
+670 ns after the close. The model's lock rows (25 to 29 µs from reset) include this take-up.
+
+The other cause considered, a slow drift of the transistor DCO in the deck, is not there: the DCO
+with its bias, dividers and driver (the preset runs' deck) at band 6 fine 72 held its DIV period
+at 9980.16 ps to within 0.01 ps in every 100 ns from 100 ns to 1.2 µs (a hand-run copy of that
+deck, 2026-12-22 from 04:08, tt, 6 ps largest step, schematic). A whole form that shows the lock
+flag needs about 300 periods from the close (some 11 hours on one core at tt): out of this form's
+reach, so loop_whole stays listed with this analysis.
 
 ## Voltage stress
 The loop bench prints no lv_peak_v. benches/stress.py reads a raw file of every node voltage of a

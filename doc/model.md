@@ -81,11 +81,21 @@ netlist:
 | DCO | `dco_cold`, `dco_hot` | frequency at band 0 to 9 fine 0, band 9 fine 128 and 255, band 5 fine 127, at −40 and 125 C, each code from its operating point, six cycles after 1.5 ns at 30 points a cycle; loaded by div4, cml2cmos, div678 and the driver into 100 ohm as in the loop |
 | divider | the same decks, band 5 fine 127, to 36 cycles past 4.5 ns | delay from the DCO's edge to DIV's, the sum of each stage's delay from the latest edge of its input, at −40 and 125 C |
 | TDC rings | `tdc_rings_cold`, `tdc_rings_hot` | ring periods from the counters' first bits with cal and win high |
-| TDC sweep | `tdc_sweep_1`, `tdc_sweep_2` | one conversion a period through refrx: one point a code over the target's neighbourhood, one near each end of the range, a STOP before START, within and beyond the lap limit, a missing STOP |
+| TDC sweep | `tdc_sweep_1`, `tdc_sweep_2` | one conversion a period through refrx: one point a code from ⌈100 ps/Δ⌉ + 1 codes under the target to 2 over it (the lock, the loop bench's 100 ps step and the ramp), one near each end of the range, a STOP before START, within and beyond the lap limit, a missing STOP |
 
 The cell weight is W = 127 (F(band 6) − F(band 5)) / (F(band 5, fine 127) − F(band 5)), the
 mean of the two ends. The raw TDC bits at each done are read as one number through a probe that
 loads nothing and decoded by rtl/tdc_decode.sv (model/decode_codes.sv, Icarus).
+
+The sweep's points are placed by the logic's target (500 ps in steps), an offset of 30 ps at the
+TDC's pins (27 to 32 ps in the sweeps at the three corners so far) and the receiver's delay, which
+the ring decks measure beside the rings (refrx from 50 ohm with 100 ps edges, loaded by 20 fF for
+the logic's clock tree and 3 fF for a capture flop's clock; 92 to 174 ps over the corners and both
+temperature ends), interpolated to the corner's temperature. The points lie in turn in the middle,
+the upper and the lower third of their bins, so that the offset, a median over them, is not the
+place that they would share. Until commit 83f3fac the sweep took five codes placed by a fixed
+100 ps receiver, which at slow (146 ps) missed the loop's codes by up to 9: the model's INL then
+held nothing of the slow corner's pairs of codes (every odd code missing from 25 to 35).
 
 The TDC's step is the Vernier's, δ(T0) from the ring periods, which is what the logic's own
 calibration measures. The sweep gives the offset, as the median over its conversions of
@@ -95,12 +105,16 @@ least-squares step is printed beside it (tdc_sweep_step_ps) as a check. done's l
 the conversions within 2 codes of the line and to the lap limit's conversion. The static TDC
 still misses some of its rows at some corners (its own bench judges them), so the model takes
 what the transistors give and says what it took: a conversion without a done or a code is left
-out and named (tdc_sweep_codes_used, tdc_sweep_codes_left_out), fewer than four codes fail the
-bench, and a saturation check that fails is named while the model keeps its own rule there.
+out and named (tdc_sweep_codes_used, tdc_sweep_codes_left_out), and so is an ordinary
+conversion that reads STOP before START (the sat_lo flag, code 0, done at once): at slow the wider
+sweep of 2026-12-22 (doc/loop.md, The model's comparison) read two such, at 425 ps after the STOP-before-START check and
+at 476 ps, which as INL would have put a code 0 into the loop's range. The model has no such
+misconversions. Fewer than four codes fail the bench, and a saturation check that fails is named
+while the model keeps its own rule there.
 
 The sweep runs as two decks at once. They are cut between its points so that each check keeps the
-ordinary point after it and the longer deck is as short as the cuts allow: at tt the first six
-points and the last four. Each deck clears the TDC (cal high for the first 1.5 ns) and arms it with a
+ordinary point after it and the longer deck is as short as the cuts allow: at tt the first eight
+points and the last eight. Each deck clears the TDC (cal high for the first 1.5 ns) and arms it with a
 conversion at 3 ns, as one deck did. On the present TDC at tt, the arming conversion (the first
 after the clear) holds done high past the next START: its done rises 5.5 ns after its START and
 falls 1.1 ns later, while the next START comes 6 ns after it, so the conversion after it gives no
@@ -343,12 +357,23 @@ the state of the run in which every block is transistors, as a dict:
 | before | phase errors e = code − target (codes) of the closed periods before the step |
 | after | e of each period after the step, the first being the conversion of the first stepped REF edge |
 
-The model starts from the same band, integrator, gains, target and gear, with DIV placed at
-`interval_ps` after the received REF on the edge where the loop closes (the divider's count is
-brought forward by the DCO cycles that a probe with the same writes shows are needed), and takes
-the same step. With e_settled the mean of `before` in each run, model_err_pct is the largest
-|(e − e_settled)_transistor − (e − e_settled)_model| over the periods of `after`, as a share of
-the step in codes (`ref_step_ps` over `tdc_step_ps`).
+The model takes the same band, gains, target, lap limit, bandwidth and gear; its integrator starts
+at its own fine code for the transistor run's frequency, and DIV is placed in the middle of its own
+TDC's target bin, offset + (L + 1/2) Δ with L the bin that reads the target (the divider's count is
+brought forward by the DCO cycles that a probe with the same writes shows are needed, and the run is
+repeated with the shift corrected until DIV lies within a tenth of a step). It then runs
+SETTLE_PERIODS = 40 periods in lock and takes the same step: it steps from its own settled state,
+as the design review of the plan asks for the comparison (finding R10). With e_settled the mean of
+`before` for the transistors and of the model's last SETTLED_PERIODS = 16 periods before the step,
+model_err_pct is the largest |(e − e_settled)_transistor − (e − e_settled)_model| over the periods
+of `after`, as a share of the step in codes (`ref_step_ps` over `tdc_step_ps`).
+
+Until commit 83f3fac the model was placed at the transistor run's `interval_ps` instead. Its TDC,
+measured by the sweep with a 60 ps STOP edge from 500 ohm, reads 3 to 4 codes lower than the
+transistor TDC in the loop deck at the same interval (32 where the transistors read 36 at tt), so
+the model closed 3 codes under its target, was still moving back when the step came (3.4 ps a
+period at tt) and answered the step from a 9-code error where the transistors had 6: it moved back
+about twice as fast (doc/loop.md, The model's comparison).
 
 ## Noise budget
 
