@@ -155,14 +155,19 @@ class RingPeriods(unittest.TestCase):
 class TdcParameters(unittest.TestCase):
     rings = {"cold": (0.84, 0.672), "hot": (0.91, 0.714)}
 
-    def parameters(self, **changes):
+    @staticmethod
+    def coded_rows(**changes):
+        """The sweep's rows of an ideal TDC, each that fired with its code."""
         points = bench.sweep_points(13.0, 13, 0.84)
         found, codes = sweep_found(points, **changes)
         rows = bench.sweep_rows(found, points, 1.2)
         for row in rows:
             if row["fired"]:
                 row["code"] = codes[row["word"]]
-        return bench.tdc_parameters(rows, self.rings, 27.0, 13, 13.0)
+        return rows
+
+    def parameters(self, **changes):
+        return bench.tdc_parameters(self.coded_rows(**changes), self.rings, 27.0, 13, 13.0)
 
     def test_step_offset_and_done(self):
         tdc = self.parameters()
@@ -199,12 +204,7 @@ class TdcParameters(unittest.TestCase):
             bench.tdc_parameters(rows, self.rings, 27.0, 13, 13.0)
 
     def test_a_code_read_as_stop_before_start_is_left_out_and_named(self):
-        points = bench.sweep_points(13.0, 13, 0.84)
-        found, codes = sweep_found(points)
-        rows = bench.sweep_rows(found, points, 1.2)
-        for row in rows:
-            if row["fired"]:
-                row["code"] = codes[row["word"]]
+        rows = self.coded_rows()
         whole = bench.tdc_parameters(rows, self.rings, 27.0, 13, 13.0)
         # the third point, 400 ps after START, read as sat_lo (code 0, done at once)
         rows[2]["word"], rows[2]["code"] = 1 << 20, 0
@@ -215,12 +215,8 @@ class TdcParameters(unittest.TestCase):
                                       if code != math.floor((rows[2]["tau_ps"] - whole["offset_ps"]) / 13.0)})
 
     def test_failed_saturation_checks_are_named(self):
-        points = bench.sweep_points(13.0, 13, 0.84)
-        found, codes = sweep_found(points)
-        rows = bench.sweep_rows(found, points, 1.2)
+        rows = self.coded_rows()
         for row in rows:
-            if row["fired"]:
-                row["code"] = codes[row["word"]]
             # a missing STOP read as sat_lo, as the static core at the slow corner gives
             if row["kind"] == "missing":
                 row["code"], row["word"] = 0, 1 << 20
