@@ -57,25 +57,23 @@ they are marked **open** here.
 | stress_bias, stress_driver (project) | ≤ 1.32 V | 1.2566 / 1.1919 / 1.3099 V; 1.20 / 1.14 / 1.26 V | schematic; bias and driver benches |
 | stress_powerup, powerup_bias_start (project) | ≤ 1.32 V; ≤ 2 us | 1.257 / 1.215 / 1.314 V; 0.060 / 0.364 / 0.036 us, both supply orders | schematic; powerup bench |
 | stress_dco, stress_divider (project) | ≤ 1.32 V | 1.20 / 1.14 / 1.26 V; 1.2505 / 1.1962 / 1.3143 V (fast, -40 C, the worst) | schematic; dco and divider benches |
-| lock_tt | locked | 1: the settling run locks after the close; the check run, every block on transistors, 32 DCO periods in each DIV period, starts in lock, and its 100 ps step gives code step −6 (−6.96 due), correction −1.50 LSB (−1.40 ± 0.54 due), recovery 20.54 ps (26.25 due) | schematic (settling run: refrx on transistors, the rest behavioural); loop bench, CI run of 2026-12-22 from 01:29 on a clean clone of c6649a5 |
-| lock_corners | locked | 1 / 1 / 1: at slow code step −8 against −6.51, correction −2.75 against −2.62 LSB, recovery 18.48 against 27.10 ps; at fast −6 against −7.53, −1.00 against −1.00 LSB, 25.95 against 27.18 ps (the loop's decks at a 6 ps largest step; doc/failures.md) | schematic; loop bench, the same CI run |
-| power | ≤ 40 mW | 19.84 mW (18.21 at slow, 22.47 at fast) | schematic; the loop bench's check run, all supplies, the same CI run |
-| lock_24, lock_28, lock_32 | ≤ 50 µs | 27.93 / 25.13 / 28.10; 27.10 / 25.21 / 28.19; 25.61 / 26.55 / 28.96 µs | model |
-| relock | ≤ 50 µs | 26.24 / 24.91 / 27.43 µs | model |
-| bw_1mhz, bw_2mhz, bw_4mhz | 0.75-1.25, 1.5-2.5, 3-5 MHz | 0.989 / 1.031 / 0.996; 1.950 / 2.009 / 1.957; 3.824 / 4.012 / 3.921 MHz | model |
-| peaking_2mhz (1 and 4 MHz stretch) | ≤ 1.5 dB | 0.61 / 0.55 / 0.70 dB (0.47 to 0.74 at the others) | model |
-| ramp_lol, ramp_phase, ramp_bands | 0; ≤ 50 ps; ≥ 1 | 0 flags; 45.76 / 32.05 / 38.73 ps, each band's residual measured in lock as the loop first nears its switch; 1 band move at each | model; model bench, CI run of 2026-12-22 from 00:07 |
-| jitter | ≤ 10 ps | **10.96 / 7.80 / 17.47 ps, open** at tt and fast; an estimate from the device-noise estimates | model with model/noise_budget.py |
-| model_agreement | ≤ 20% | **open**: 32.30 / 61.42 / 33.20%; the transistors move back about half as fast as the model after the step, whose DCO leaves out its DAC's lag (doc/loop.md) | model against schematic; loop bench, CI run of 2026-12-22 from 01:29 |
+| lock_tt | locked | 1: the settling run locks after the close; the check run, every block on transistors, 32 DCO periods in each DIV period, starts in lock where the divider's own DIV edge reads the target, and its 100 ps step gives code step −7 (−6.96 due), correction −2.00 LSB (−1.64 ± 0.54 due), recovery 31.63 ps (39.00 due) | schematic (settling run: refrx on transistors, the rest behavioural); loop bench, CI run of 2026-12-22 from 05:33 on a clean clone of 05d5df0 |
+| lock_corners | locked | 1 / 1 / 1: at slow code step −6 against −6.51, correction −2.00 against −2.01 LSB, recovery 30.24 against 31.79 ps; at fast −8 against −7.53, −1.25 against −1.33 LSB, 31.95 against 35.66 ps (the loop's decks at a 6 ps largest step) | schematic; loop bench, the same CI run |
+| power | ≤ 40 mW | 19.84 mW (18.19 at slow, 22.45 at fast) | schematic; the loop bench's check run, all supplies, the same CI run |
+| lock_24, lock_28, lock_32 | ≤ 50 µs | 27.89 / 25.15 / 28.24; 27.07 / 25.29 / 28.31; 25.61 / 26.58 / 29.07 µs | model |
+| relock | ≤ 50 µs | 26.20 / 24.85 / 27.54 µs | model |
+| bw_1mhz, bw_2mhz, bw_4mhz | 0.75-1.25, 1.5-2.5, 3-5 MHz | 0.942 / 1.005 / 0.982; 1.907 / 1.979 / 1.927; 3.831 / 3.720 / 3.899 MHz | model |
+| peaking_2mhz (1 and 4 MHz stretch) | ≤ 1.5 dB | 0.60 / 0.52 / 0.77 dB (0.43 to 0.73 at the others) | model |
+| ramp_lol, ramp_phase, ramp_bands | 0; ≤ 50 ps; ≥ 1 | 0 flags; 41.66 / 33.93 / 42.16 ps, each band's residual measured in lock as the loop first nears its switch; 1 band move at each | model; model bench, CI run of 2026-12-22 from 05:33 |
+| jitter | ≤ 10 ps | **10.97 / 8.12 / 17.70 ps, open** at tt and fast; an estimate from the device-noise estimates | model with model/noise_budget.py |
+| model_agreement | ≤ 20% | 14.36 / 15.35 / **26.56%, open** at fast: at fast the model's TDC reads one bin a code high (its INL from one point a code), 2 codes of the 7.53-code step; four recorded attempts (doc/loop.md, The model's comparison) | model against schematic; loop bench, CI run of 2026-12-22 from 05:33 |
 | logic_bench, logic_cases, logic_reset | | 17 of 17 cases pass; 0 unknown output bits after reset | model; tb/logic_bench.py |
 | flow_setup, flow_hold, flow_drc | | **open**: the OpenROAD flow of the logic is not built yet | |
 
-The model's figures are from the CI run of 2026-12-22 from 00:07 on a clean clone of e30d17e, the
-loop's from the CI run from 01:29 on a clean clone of c6649a5 (doc/loop.md describes its runs);
-the model's differ from the runs of 2026-12-21 (doc/model.md) by up to 8 ps in ramp_phase at tt;
-between them came the driver's new tail, whose input pair loads the DCO that the model bench
-measures, and the model bench's sweep in two decks, which left every figure equal at tt; the two
-were not run apart. Open beyond
+The model's and the loop's figures are from the CI run of 2026-12-22 from 05:33 on a clean clone
+of 05d5df0 (doc/loop.md describes its runs). Against the CI run from 00:07 the model's TDC is now
+swept over the loop's codes, which moved ramp_phase by −4.1 / +1.9 / +3.4 ps at tt / slow / fast
+and the lock rows by under 0.15 µs (the only change to the model's rows since). Open beyond
 the rows (signoff/pending): the TDC breaks the 1.32 V rule at the joints of stacked devices, the
 TDC core is not drawn yet, the DCO's noise sets the jitter estimate over its limit after three
 attempts.

@@ -50,3 +50,27 @@ The next CI run, 2026-12-22 from 01:29 (clean clone of c6649a5, the loop's decks
 largest step in place of 8), took 59.9 minutes of wall time and 386 of user time: 49.1 for the
 spec check and 10.0 for the faults, SIGNOFF OPEN with exit 0; its loop runs reached their check
 runs' ends at about 31 minutes (tt and slow) and 38 (fast) from the start of the spec check.
+
+The CI run of 2026-12-22 from 05:33 (clean clone of 05d5df0: the model's TDC swept over the
+loop's codes, the model stepped from its own settled state, the loop's transfer run after the
+start probe) took 76.0 minutes of wall time and 502 of user time: 61.1 for the spec check and
+14.1 for the faults, SIGNOFF OPEN. Per bench, from the run folders' file times:
+
+| bench | runs | min a run (longest) | in all |
+|---|---|---|---|
+| loop | 3 | 41.8 (46.9, fast) | 125.4 of wall time |
+| tdc | 11 | 18.3 (27.8, tt) | 201 |
+| model | 3 | 17.5 (18.0, slow) | 52.4 of wall time |
+| divider | 9 | 2.5 (3.3) | 22 |
+| powerup | 3 | 6.1 (8.3, slow) | 18 |
+| dco | 9 | 1.5 (1.7) | 13 |
+| logic | 1 | 3.4 | 3.4 |
+
+The loop bench is the run's longest chain and grew by 13 to 19 minutes a corner: its transfer
+run now waits for the start probe (the divider's own DIV edge, doc/loop.md), which puts about
+four minutes on its chain, and its blocks' measurements (the model's wider sweep, sixteen points
+in place of ten, one deck at a time in this mode) load the machine beside it, as the model bench's
+own sweep does (17 to 18 minutes a corner against 12). The faults grew from 10.0 to 14.1 minutes
+for the same reason (dco_cell_short runs the model bench). The run is 46 minutes over the aim
+and 44 inside the limit of 120; on 2 cores its 502 core-minutes would take over four hours.
+ci_time_aim stays in signoff/pending.

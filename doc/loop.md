@@ -215,7 +215,8 @@ before the step (the model's last 16 periods), as a share of the step in codes (
    target (the transfer run's DIV rising as the divider's, doc/failures.md; commit df84c63), so
    that their e before the step is settled too (35, 32 and 38 for targets of 35, 33 and 38): loop
    bench runs `signoff sim signoff/firmlock.toml loop --corner C` of 2026-12-22 from 04:59 (three
-   corners at once, schematic): **14.36 / 15.35 / 26.56%**, met at tt and slow. Each side reads
+   corners at once, schematic): **14.36 / 15.35 / 26.56%**, met at tt and slow; the same in the CI
+   run of 2026-12-22 from 05:33 (clean clone of 05d5df0). Each side reads
    −7, −7, −7, −7 for four periods at tt and slow; then the transistors −6, −5 and the model −5,
    −5. At fast the transistors read −8 and the model −6 for the first four periods: 100 ps is
    7.53 codes, and the model's TDC reads its bin 31 as 32 (its INL, one point a code, from the sweep
@@ -356,9 +357,28 @@ static TDC's 2090 devices at each of the DCO's time points. What the earlier for
 settling periods at 55 s, a 4-period probe and 14 check periods at about 130 s.
 
 ## In CI
-In the CI run of 2026-12-22 from 01:29 UTC (clean clone of c6649a5, the loop's decks at a 6 ps
-largest step, through the model bench's loop mode) the bench locked at every corner
-(schematic; the settling run's TDC behavioural, the check run with every block on transistors):
+In the CI run of 2026-12-22 from 05:33 UTC (clean clone of 05d5df0, the loop's decks at a 6 ps
+largest step, the transfer run's DIV rising as the divider's own, through the model bench's loop
+mode) the bench locked at every corner (schematic; the settling run's TDC behavioural, the check
+run with every block on transistors):
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| DIV's rise, 20 to 80% (start probe) | 180.4 ps | 265.3 ps | 118.0 ps |
+| code step, due from the interval step | −7, −6.96 | −6, −6.51 | −8, −7.53 |
+| correction, due | −2.00, −1.64 LSB | −2.00, −2.01 LSB | −1.25, −1.33 LSB |
+| recovery, due | 31.63, 39.00 ps | 30.24, 31.79 ps | 31.95, 35.66 ps |
+| power | 19.84 mW | 18.19 mW | 22.45 mW |
+| model_err_pct | 14.36 | 15.35 | 26.56 |
+| bench's time (model_minutes) | 39.7 min | 38.8 min | 46.9 min |
+
+The recovery now comes within 5 to 19% of its due (it fell short by 5 to 32% when the check run
+started off its target). The bench took 13 to 19 minutes longer than in the CI run from 01:29: the
+transfer run now waits for the start probe (about 4 minutes on the bench's chain), and the model's
+wider TDC sweep, one deck at a time in this mode, loads the machine beside it (doc/ci_time.md).
+
+The CI run of 2026-12-22 from 01:29 UTC (clean clone of c6649a5, the transfer run's DIV rising in
+50 ps, so the check run started 1 and 3 codes over its target at tt and slow):
 
 | figure | tt | slow | fast |
 |---|---|---|---|
@@ -367,9 +387,6 @@ largest step, through the model bench's loop mode) the bench locked at every cor
 | recovery, due | 20.54, 26.25 ps | 18.48, 27.10 ps | 25.95, 27.18 ps |
 | power | 19.84 mW | 18.21 mW | 22.47 mW |
 | model_err_pct | 32.30 | 61.42 | 33.20 |
-
-The recovery falls short of its due at every corner, by 5 to 32%, inside the check's 35%; the
-model's comparison, which has no DAC lag, shows the same shortfall as a share of the step.
 
 Before that:
 In the CI run of 2026-12-21 from 12:43 UTC (clean clone, on the TDC committed at a23492e and
