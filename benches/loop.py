@@ -402,6 +402,12 @@ DIV_RAMP_SHARE = 0.6          # a bridge's linear ramp spends this share of its 
 BRIDGE_RAMP_PS = 50.0         # the logic's output bridges' ramp
 
 
+def div_ramp_ps(div_edge_ps=None):
+    """The ramp (ps) of the DCO model's DIV bridge: the logic's own, or the linear ramp that rises
+    from 20 to 80% in div_edge_ps."""
+    return BRIDGE_RAMP_PS if div_edge_ps is None else div_edge_ps / DIV_RAMP_SHARE
+
+
 def cosim_lines(vvp, div_edge_ps=None):
     """The logic between the analog nets: one threshold at vdd/2, so an edge never passes x. With
     div_edge_ps the DCO model's DIV leaves through a bridge of its own whose ramp takes that long
@@ -412,7 +418,7 @@ def cosim_lines(vvp, div_edge_ps=None):
     bridges = [f"adrive [{' '.join(f'd_{name}' for name in driven)}] [{' '.join(f'l_{name}' for name in driven)}] from_logic",
                f".model from_logic dac_bridge out_low=0 out_high={{vdd}} t_rise={BRIDGE_RAMP_PS:g}p t_fall={BRIDGE_RAMP_PS:g}p"]
     if div_edge_ps is not None:
-        ramp = div_edge_ps / DIV_RAMP_SHARE
+        ramp = div_ramp_ps(div_edge_ps)
         bridges += ["adiv [d_div_model] [l_div_model] div_from_logic",
                     f".model div_from_logic dac_bridge out_low=0 out_high={{vdd}} t_rise={ramp:.1f}p t_fall={ramp:.1f}p"]
     return [
@@ -653,7 +659,7 @@ def tdc_transfer(context, preset):
     fine = preset["fine"] - 1 / (3 * preset["g"])
     target_ps = preset["target"] * preset["step_ps"]
     # a ramp longer than the logic's bridges' crosses vdd/2 later by half the difference
-    ramp_ps = preset["div_edge_ps"] / DIV_RAMP_SHARE if "div_edge_ps" in preset else BRIDGE_RAMP_PS
+    ramp_ps = div_ramp_ps(preset.get("div_edge_ps"))
     div_ns = edges[0] + (target_ps + SHIFT_GUESS_PS - (ramp_ps - BRIDGE_RAMP_PS) / 2) / 1000
     model = dco_model(preset, fine, div_ns, 0)
     run = run_loop(context, dict(preset, fine=fine, close=False), "tdc_transfer", edges,

@@ -280,4 +280,3 @@ class Check(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
-

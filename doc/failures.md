@@ -803,8 +803,9 @@ before the step), as finding R10 of the design review of the plan asks; and its 
 the loop's codes (the sweep had taken five codes placed by a fixed 100 ps receiver, which at slow
 missed them by up to 9), with a conversion read as STOP before START left out. Replayed on the CI
 run's saved states (2026-12-22 from 03:47, commit 83f3fac): 14.36 / 46.06 / 0.00%. At slow the
-rest lies in the transistors' check run, which starts 3 codes over its target (doc/loop.md, The
-model's comparison); not fixed.
+rest lay in the transistors' check run, which started 3 codes over its target; the next note
+mends that, after which the comparison read 14.36 / 15.35 / 26.56% (CI run of 2026-12-22 from
+05:33; fast open, doc/loop.md, The model's comparison).
 
 ## The check run started off its target (the transfer run's DIV edge)
 The check run starts with DIV where the TDC transfer run read the target, but before its step it
