@@ -1,0 +1,468 @@
+#!/usr/bin/env python3
+"""Draws the Vernier ring core tdc_core in Magic (python3 layout/tdc_core.py BUILD_DIR).
+
+Writes BUILD_DIR/layout/tdc_core.tcl, runs Magic on it with the kit's technology and leaves
+BUILD_DIR/layout/tdc_core.mag and BUILD_DIR/gds/tdc_core.gds. Devices are Magic's own kit
+device types, painted here; the rppd comes from Magic's kit generator (sg13g2::rppd).
+
+Floorplan, bottom to top (the two halves are mirror images about the middle rail):
+
+    row S   slow ring, seven stage cells            pins up, on Metal2
+    chan 1  Metal3 tracks: the slow ring's nodes nearest the ring, then the rest
+    row A1  arbiters 0..6 (falling edges), mirrored  pins down, Metal2 -> Metal4 stacks
+    row A2  arbiters 7..13 (rising edges)            pins up, Metal2 -> Metal4 stacks
+    chan 2  Metal3 tracks, as chan 1 mirrored
+    row F   fast ring, mirrored                     pins down, on Metal2
+
+The seven positions of a ring sit in the columns 0 6 1 5 2 4 3, so every node runs two column
+pitches (the two one-pitch nodes get a stub to the same length); the arbiters of a position sit
+in its column, between the two rings' taps. Every gate is drawn on one grid: diffusion contacts
+and gates alternate every G, gate inputs are pads on a middle lane, outputs join on a lane below
+it, and every pin rises on Metal2 to its channel, where each net takes one Metal3 track. Metal4
+carries the pins of the arbiter rows, the taps that cross to the other channel, and the
+arbiters' outputs to the block's edge. Substrate and well taps run under both rails of every row.
+"""
+import pathlib
+import subprocess
+import sys
+
+ORDER = [0, 6, 1, 5, 2, 4, 3]        # ring position in each column: every node spans two pitches
+G = 460                              # nm, contact column to gate column: pad and strip clear 180 nm
+P = 36 * G                           # column pitch: an arbiter's 34 G and its gap
+ROW_H = 7000
+# vertical plan of a row (nm, normal orientation: VSS rail at 0, VDD rail at the top)
+VSS_RAIL, PSD, PSC = (0, 600), (0, 450), (145, 305)
+YN0 = 800                            # nmos bottom: the tap's pSD (30 over it) 300 from the gate (pSD.j)
+O_LANE = (2990, 3290)                # Metal1 joining a gate's output columns
+G_Y = 3640                           # gate pad centre: 200 over the output lane, 180 under the pmos
+YP1 = 5900                           # pmos top: its pSD 300 over the gate (pSD.i), short of the tap's nSD
+NWELL = (3300, 6950)                 # 500 over the widest nmos, 600 under the widest pmos
+NSD, NSC, VDD_RAIL = (6300, 6700), (6420, 6580), (6200, 6800)
+WMAX = 2000                          # widest finger; wider devices are folded
+TRACK = 460                          # Metal3 track pitch (200 wide, 260 apart)
+NEAR_GAP, FAR_GAP = 500, 1300        # channel margins: plain Metal2 pins / Metal2-3-4 stacks
+RING_TRACKS = 7
+
+
+STRAP_W = 1000                       # supply straps on Metal2 at both sides, joined to every rail
+
+
+class Layout:
+    """Magic paint commands in nm; labels become the cell's ports"""
+
+    def __init__(self):
+        self.cmds, self.ports, self.extblock = [], [], []
+
+    def rect(self, layer, x0, y0, x1, y1):
+        x0, x1 = sorted((x0, x1))
+        y0, y1 = sorted((y0, y1))
+        self.cmds.append(f"box {x0 / 1000:g}um {y0 / 1000:g}um {x1 / 1000:g}um {y1 / 1000:g}um; paint {layer}")
+
+    def port(self, name, layer, x, y):
+        self.ports.append((name, layer, x, y))
+
+    def tcl(self, cell, mag_dir, gds):
+        out = ["drc off", f"load {cell} -silent"] + self.cmds
+        for k, (name, layer, x, y) in enumerate(self.ports):
+            out += [f"box {(x - 50) / 1000:g}um {(y - 50) / 1000:g}um {(x + 50) / 1000:g}um {(y + 50) / 1000:g}um",
+                    f"label {name} c {layer}", f"port make {k + 1}"]
+        out += ["select top cell", f"cd {mag_dir}", f"save {cell}", f"gds write {gds}", "quit -noprompt"]
+        return "\n".join(out) + "\n"
+
+
+class Row:
+    """a row of gates; local v runs from the VSS rail up, a flipped row is mirrored"""
+
+    def __init__(self, lay, y0, flip, x0, x1):
+        self.lay, self.y0, self.flip, self.x0, self.x1 = lay, y0, flip, x0, x1
+        self.pins = []       # (net, x): Metal2 leaving the row's channel side
+        self.exits = []      # (net, x): Metal2 leaving the row's outer side
+
+    def y(self, v):
+        return self.y0 + (ROW_H - v if self.flip else v)
+
+    def rect(self, layer, x0, v0, x1, v1):
+        self.lay.rect(layer, x0, self.y(v0), x1, self.y(v1))
+
+    def frame(self):
+        r = self.rect
+        r("psd", self.x0, PSD[0], self.x1, PSD[1])
+        r("psc", self.x0 + 200, PSC[0], self.x1 - 200, PSC[1])
+        r("metal1", self.x0 - 3 * STRAP_W, VSS_RAIL[0], self.x1 + 3 * STRAP_W, VSS_RAIL[1])
+        r("nwell", self.x0, NWELL[0], self.x1, NWELL[1])
+        r("nsd", self.x0 + 250, NSD[0], self.x1 - 250, NSD[1])         # the well 240 around (NW.e)
+        r("nsc", self.x0 + 450, NSC[0], self.x1 - 450, NSC[1])
+        r("metal1", self.x0 - 3 * STRAP_W // 2, VDD_RAIL[0], self.x1 + 3 * STRAP_W // 2, VDD_RAIL[1])
+
+    def via1(self, x, v):
+        """Via1 centred at (x, v): Metal1 5 nm around and 50 nm more along v, Metal2 the same"""
+        self.rect("metal1", x - 105, v - 150, x + 105, v + 150)
+        self.rect("via1", x - 100, v - 100, x + 100, v + 100)
+        self.rect("metal2", x - 100, v - 150, x + 100, v + 150)
+
+    def pin(self, net, x, v, out=True):
+        if out:
+            self.rect("metal2", x - 100, v - 150, x + 100, ROW_H)
+            self.pins.append((net, x))
+        else:
+            self.rect("metal2", x - 100, 0, x + 100, v + 150)
+            self.exits.append((net, x))
+
+    def gate_pad(self, net, gx, top):
+        r = self.rect
+        r("poly", gx - 65, YN0 - 180, gx + 65, top)
+        r("poly", gx - 150, G_Y - 150, gx + 150, G_Y + 150)
+        r("pc", gx - 80, G_Y - 80, gx + 80, G_Y + 80)
+        r("metal1", gx - 160, G_Y - 150, gx + 160, G_Y + 150)      # 320 x 300: Metal1's least area
+        r("via1", gx - 100, G_Y - 100, gx + 100, G_Y + 100)
+        self.pin(net, gx, G_Y)
+
+    def gate(self, x, gates, ncols, pcols, wn, wp, out, pin="up"):
+        """a static gate: gates[i] drives poly column i (at x + (2i+1) G); ncols and pcols name
+        the nets of the contact columns (at x + 2i G; None: an uncontacted series node); wn and
+        wp are finger widths. Returns the x of the output columns."""
+        r = self.rect
+        right = x + 2 * len(gates) * G
+        if wn:
+            r("ndiff", x - 150, YN0, right + 150, YN0 + wn)
+        if wp:
+            r("pdiff", x - 150, YP1 - wp, right + 150, YP1)
+        for i, net in enumerate(gates):
+            self.gate_pad(net, x + (2 * i + 1) * G, YP1 + 180 if wp else G_Y + 150)
+        outs, joins = [], {}
+        for side, cols, w in (("n", ncols, wn), ("p", pcols, wp)):
+            if not w:
+                continue
+            lo, hi = (YN0 + 70, YN0 + w - 70) if side == "n" else (YP1 - w + 70, YP1 - 70)
+            for i, net in enumerate(cols):
+                if net is None:
+                    continue
+                cx = x + 2 * i * G
+                r("ndc" if side == "n" else "pdc", cx - 80, lo, cx + 80, hi)
+                m_lo, m_hi = lo - 50, hi + 50
+                if net == "vss":
+                    m_lo = VSS_RAIL[1] - 100
+                elif net == "vdd":
+                    m_hi = VDD_RAIL[0] + 100
+                elif net == out:
+                    if side == "n":
+                        m_hi = O_LANE[0] + 10
+                    else:
+                        m_lo = O_LANE[1] - 10
+                    outs.append(cx)
+                else:                          # a folded stack's middle node
+                    joins.setdefault(net, []).append(cx)
+                r("metal1", cx - 80, m_lo, cx + 80, m_hi)
+        for xs in joins.values():              # joined on Metal2 over the nmos
+            v = YN0 + wn // 2
+            for cx in xs:
+                self.via1(cx, v)
+            r("metal2", min(xs) - 150, v - 100, max(xs) + 150, v + 100)
+        r("metal1", min(outs) - 105, O_LANE[0], max(outs) + 105, O_LANE[1])
+        if pin:
+            v = (O_LANE[0] + O_LANE[1]) // 2
+            self.via1(outs[0], v)
+            self.pin(out, outs[0], v, pin == "up")
+        return outs
+
+    def inverter(self, x, a, z, wn, wp, pin="up"):
+        return self.gate(x, [a], ["vss", z], ["vdd", z], wn, wp, z, pin)
+
+    def nand(self, x, ins, z, wn, wp):
+        """series nmos from the output (first input on top) down to vss; pmos in parallel"""
+        ncols = [z] + [None] * (len(ins) - 1) + ["vss"]
+        pcols = ["vdd" if i % 2 == 0 else z for i in range(len(ins) + 1)]
+        return self.gate(x, ins, ncols, pcols, wn, wp, z)
+
+
+def ring_stage(row, ring, p, x):
+    """a stage cell: the ring gate (four gate columns, the start nand's), the slow ring's rppd,
+    a dummy nmos gate and three taps; the node's pin at 14 G"""
+    node, prev = f"{ring}{p}", f"{ring}{(p - 1) % 7}"
+    drive = f"{ring}{p}d" if ring == "s" else node
+    start = "sst" if ring == "s" else "fst"
+    if p == 0:
+        # start nand, 4 um each way as two folded fingers: nmos out-A-x-B-vss-B-x-A-out
+        row.gate(x, [prev, start, start, prev], [drive, f"{ring}g_0", "vss", f"{ring}g_0", drive],
+                 ["vdd", drive, "vdd", drive, "vdd"], WMAX, WMAX, drive, pin=None)
+        out_x = x
+    else:
+        # ring inverter 2/4 um as two fingers of 1/2 um: four times the minimum area
+        row.gate(x, [prev, prev], ["vss", drive, "vss"], ["vdd", drive, "vdd"], 1000, 2000, drive, pin=None)
+        out_x = x + 2 * G
+    node_x = x + 14 * G
+    lo, hi = O_LANE
+    yc = (lo + hi) // 2
+    if ring == "s":
+        # rppd 0.5/1.0 um across the output lane: heads of 430 nm, the body 400 from diffusion
+        h0 = x + 8 * G + 600                # its pSD (180 round the poly) 270 from the nand (pSD.d)
+        b0, b1 = h0 + 430, h0 + 1430
+        row.rect("poly", h0, yc - 250, b1 + 430, yc + 250)
+        row.rect("rppd", b0, yc - 250, b1, yc + 250)
+        # Magic writes no EXTBlock (111/0) for an rppd: added to the GDS over its pSD
+        row.lay.extblock.append((h0 - 180, row.y(yc - 430), b1 + 610, row.y(yc + 430)))
+        for pcx in (h0 + 70, b1 + 200):
+            row.rect("pc", pcx, yc - 180, pcx + 160, yc + 180)
+            row.rect("metal1", pcx - 50, yc - 180, pcx + 210, yc + 180)
+        row.rect("metal1", out_x, lo, h0 + 120, hi)
+        row.rect("metal1", b1 + 250, lo, node_x, hi)
+    else:
+        row.rect("metal1", out_x, lo, node_x, hi)
+    row.via1(node_x, yc)
+    row.pin(node, node_x, yc)
+    if p != 6:
+        # dummy nmos 2 um on the node: the start nand's wider nmos input, on every other node
+        dummy(row, x + 16 * G, node)
+    tb, tt, tc = f"{ring}b{p}", f"{ring}t{p}", f"{ring}c{p}"
+    row.inverter(x + 20 * G, node, tb, 500, 1000)                  # arbiter tap, falling edges
+    row.inverter(x + 24 * G, tb, tt, 500, 1000)                    # arbiter tap, rising edges
+    row.inverter(x + 28 * G, node, tc, 500, 1000, pin="down")      # counter tap, to the edge
+
+
+def dummy(row, x, node):
+    """an nmos with source and drain on vss, gate on the node"""
+    row.rect("ndiff", x - 150, YN0, x + 2 * G + 150, YN0 + 2000)
+    row.gate_pad(node, x + G, G_Y + 150)
+    for cx in (x, x + 2 * G):
+        row.rect("ndc", cx - 80, YN0 + 70, cx + 80, YN0 + 1930)
+        row.rect("metal1", cx - 80, VSS_RAIL[1] - 100, cx + 80, YN0 + 1980)
+
+
+def arbiter(row, e, x):
+    """mutex on the two rising edges, the fast side granted only while g is high; a grant to
+    the fast side that the slow edge then meets sets the hit latch, held until rb"""
+    p, tap = e % 7, ("b" if e % 2 == 0 else "t")
+    a, b, out = f"s{tap}{p}", f"f{tap}{p}", f"a{e}"
+    na, nb, xg, sn, hb = (f"a{e}{n}" for n in ("na", "nb", "x", "sn", "hb"))
+    row.nand(x, [a, nb], na, 800, 600)                  # mutex, slow side: wide for a small offset
+    row.nand(x + 6 * G, [b, "g", na], nb, 1200, 600)    # mutex, fast side: three-stack at 1.5x
+    row.inverter(x + 14 * G, nb, xg, 300, 600)          # fast grant
+    row.nand(x + 18 * G, [a, xg], sn, 500, 400)         # set: slow edge after a fast grant
+    row.nand(x + 24 * G, [sn, hb], out, 800, 1200)      # hit latch: a wide pull-up
+    row.nand(x + 30 * G, [out, "rb"], hb, 400, 300)     # hit latch, cleared by rb
+
+
+class Channel:
+    """Metal3 tracks between a ring row (near: pins on Metal2) and an arbiter row (far: pins
+    stacked up to Metal4); sign is +1 where the far row lies above"""
+
+    def __init__(self, y_near, sign, height):
+        self.y_near, self.sign, self.height = y_near, sign, height
+        self.y_far = y_near + sign * height
+        self.nets = {}        # net -> [(x, kind)]: kind "near", "far", "m4" or "edge"
+        self.m4 = set()       # x of every Metal4 that enters the channel
+
+    def add(self, net, x, kind):
+        self.nets.setdefault(net, []).append((x, kind))
+        if kind in ("far", "m4"):
+            assert x not in self.m4, (net, x)
+            self.m4.add(x)
+
+    def track_y(self, k):
+        return self.y_near + self.sign * (NEAR_GAP + k * TRACK)
+
+
+def spans(chan, x_edge):
+    """each net's Metal3 span; the ring's nodes all of one length (two pitches and 28 G)"""
+    out = {}
+    for net, pins in chan.nets.items():
+        xs = [x for x, _ in pins]
+        lo, hi = min(xs) - 150, max(xs) + 150
+        if hi - lo < 800:
+            hi = lo + 800
+        out[net] = (lo, hi)
+    for p in range(7):
+        net = chan.ring + str(p)
+        cols = sorted((ORDER.index(p), ORDER.index((p + 1) % 7)))
+        c0 = min(cols[0], 4)
+        out[net] = (c0 * P + G - 150, (c0 + 2) * P + 29 * G + 150)
+    return out
+
+
+def assign_tracks(chan, sp):
+    """ring nodes on tracks 0..6 (node p on track p, nearest its ring); the rest by left edge"""
+    tracks = {chan.ring + str(p): p for p in range(7)}
+    ends = []
+    for net in sorted((n for n in sp if n not in tracks), key=lambda n: sp[n]):
+        lo, hi = sp[net]
+        for k, end in enumerate(ends):
+            if end + 300 <= lo:
+                ends[k] = hi
+                tracks[net] = RING_TRACKS + k
+                break
+        else:
+            ends.append(hi)
+            tracks[net] = RING_TRACKS + len(ends) - 1
+    return tracks, RING_TRACKS + len(ends)
+
+
+def build(chan_h):
+    """the rows at their places for a channel height; returns the layout, rows and channels"""
+    lay = Layout()
+    x0, x1 = -2 * G, 7 * P
+    y_c1 = ROW_H
+    y_a1 = y_c1 + chan_h
+    y_a2 = y_a1 + ROW_H
+    y_c2 = y_a2 + ROW_H
+    y_f = y_c2 + chan_h
+    rows = {"S": Row(lay, 0, False, x0, x1), "A1": Row(lay, y_a1, True, x0, x1),
+            "A2": Row(lay, y_a2, False, x0, x1), "F": Row(lay, y_f, True, x0, x1)}
+    for row in rows.values():
+        row.frame()
+    for col, p in enumerate(ORDER):
+        ring_stage(rows["S"], "s", p, col * P)
+        ring_stage(rows["F"], "f", p, col * P)
+        arbiter(rows["A1"], p, col * P)
+        arbiter(rows["A2"], p + 7, col * P)
+    c1, c2 = Channel(y_c1, +1, chan_h), Channel(y_f, -1, chan_h)
+    c1.ring, c2.ring = "s", "f"
+    for chan, near, far in ((c1, rows["S"], rows["A1"]), (c2, rows["F"], rows["A2"])):
+        for net, x in near.pins:
+            chan.add(net, x, "near")
+        for net, x in far.pins:
+            chan.add(net, x, "far")
+    return lay, rows, (c1, c2), (x0, x1, y_f + ROW_H)
+
+
+def free_x(chans, near_x, lo, hi):
+    for d in range(400):
+        for x in (near_x + d * G, near_x - d * G):
+            if lo <= x <= hi and all(x not in c.m4 for c in chans):
+                return x
+    raise RuntimeError("no free Metal4 column")
+
+
+def plan(chans, x0, x1):
+    """Metal4 columns for the taps that cross to the other channel and the arbiters' outputs"""
+    c1, c2 = chans
+    m4 = []           # (net, x, from channel, to channel or None for the block's edge)
+    for p in range(7):
+        # arbiter p (row A1, by channel 1) takes both rings' taps of one edge, arbiter p + 7 (row
+        # A2) the other's: each arbiter has one ring's tap near and the other's across; the near
+        # tap gets a Metal4 stub as long as the crossing, so every tap carries the same wire
+        near1 = "b" if p % 2 == 0 else "t"
+        near2 = "t" if near1 == "b" else "b"
+        for net, src, dst, kind in ((f"s{near2}{p}", c1, c2, "m4"), (f"f{near1}{p}", c2, c1, "m4"),
+                                    (f"s{near1}{p}", c1, c2, "stub"), (f"f{near2}{p}", c2, c1, "stub")):
+            xs = [x for x, _ in src.nets[net] + dst.nets.get(net, [])]
+            x = free_x((src, dst), round(sum(xs) / len(xs) / G) * G, x0, x1)
+            src.add(net, x, "m4")
+            if kind == "m4":
+                dst.add(net, x, "m4")
+            else:
+                dst.m4.add(x)
+            m4.append((net, x, src, dst if kind == "m4" else (dst, "stub")))
+        for net, chan in ((f"a{p}", c1), (f"a{p + 7}", c2)):
+            xs = [x for x, _ in chan.nets[net]]
+            x = free_x((chan,), round(sum(xs) / len(xs) / G) * G, x0, x1)
+            chan.add(net, x, "m4")
+            m4.append((net, x, chan, None))
+    # the global inputs enter at the left edge; g and rb join both channels there on Metal4
+    x_edge = x0 - 4 * STRAP_W
+    for k, net in enumerate(("g", "rb")):
+        x = x_edge + (k + 1) * G
+        c1.add(net, x, "m4")
+        c2.add(net, x, "m4")
+        m4.append((net, x, c1, c2))
+    for chan, nets in ((c1, ("sst", "g", "rb")), (c2, ("fst", "g", "rb"))):
+        for net in nets:
+            chan.add(net, x_edge, "edge")
+    return m4, x_edge
+
+
+def draw_channel(lay, chan, tracks, sp):
+    s = chan.sign
+    y_stack = chan.y_far - s * 650
+    for net, pins in chan.nets.items():
+        t = chan.track_y(tracks[net])
+        lo, hi = sp[net]
+        lay.rect("metal3", lo, t, hi, t + s * 200)
+        for x, kind in pins:
+            if kind == "near":
+                lay.rect("metal2", x - 100, chan.y_near, x + 100, t + s * 250)
+                lay.rect("via2", x - 100, t, x + 100, t + s * 200)
+            elif kind == "far":
+                lay.rect("metal2", x - 100, chan.y_far, x + 100, y_stack - s * 150)
+                lay.rect("via2", x - 100, y_stack - 100, x + 100, y_stack + 100)
+                lay.rect("metal3", x - 100, y_stack - 380, x + 100, y_stack + 380)
+                lay.rect("via3", x - 100, y_stack - 100, x + 100, y_stack + 100)
+                lay.rect("metal4", x - 100, y_stack + s * 150, x + 100, t - s * 50)
+                lay.rect("via3", x - 100, t, x + 100, t + s * 200)
+            elif kind == "m4":
+                lay.rect("via3", x - 100, t, x + 100, t + s * 200)
+
+
+def add_extblock(gds, boxes):
+    import klayout.db as db
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.top_cell()
+    layer = layout.layer(111, 0)
+    for x0, y0, x1, y1 in boxes:
+        top.shapes(layer).insert(db.Box(x0, min(y0, y1), x1, max(y0, y1)).to_dtype(0.001).to_itype(layout.dbu))
+    layout.write(str(gds))
+
+
+def main():
+    build_dir = pathlib.Path(sys.argv[1] if len(sys.argv) > 1 else "build")
+    # a first pass places the pins, whose x alone sets the tracks and so the channels' height
+    _, _, chans, (x0, x1, _) = build(0)
+    m4, x_edge = plan(chans, x0, x1)
+    n = max(assign_tracks(c, spans(c, x_edge))[1] for c in chans)
+    chan_h = NEAR_GAP + n * TRACK + FAR_GAP
+    lay, rows, chans, (x0, x1, top) = build(chan_h)
+    m4, x_edge = plan(chans, x0, x1)
+    placed = {}
+    for chan in chans:
+        sp = spans(chan, x_edge)
+        tracks, _ = assign_tracks(chan, sp)
+        draw_channel(lay, chan, tracks, sp)
+        placed[id(chan)] = tracks
+    for net, x, src, dst in m4:
+        t0 = src.track_y(placed[id(src)][net]) - src.sign * 50
+        if isinstance(dst, tuple):            # a stub into the other channel, to its track 7
+            t1 = dst[0].track_y(RING_TRACKS) - dst[0].sign * 50
+            lay.rect("metal4", x - 100, t0, x + 100, t1)
+        elif dst is None:                     # to the block's edge beyond the ring row
+            t1 = 0 if src.sign > 0 else top
+            lay.rect("metal4", x - 100, t0 + src.sign * 300, x + 100, t1)
+            lay.port(net, "metal4", x, t1 + (100 if t1 == 0 else -100))
+        else:
+            t1 = dst.track_y(placed[id(dst)][net]) - dst.sign * 50
+            lay.rect("metal4", x - 100, t0, x + 100, t1)
+    c1, c2 = chans
+    for chan, net in ((c1, "sst"), (c1, "g"), (c1, "rb"), (c2, "fst")):
+        t = chan.track_y(placed[id(chan)][net])
+        lay.port(net, "metal3", x_edge, t + chan.sign * 100)
+    # counter taps leave the ring rows at the block's bottom and top edges on Metal2
+    for row, y in ((rows["S"], 100), (rows["F"], top - 100)):
+        for net, x in row.exits:
+            lay.port(net, "metal2", x, y)
+    # supply straps on Metal2 at both sides, one via1 every 0.5 um along each rail
+    for side, (v0, v1) in (("vss", VSS_RAIL), ("vdd", VDD_RAIL)):
+        off = 3 * STRAP_W if side == "vss" else 3 * STRAP_W // 2
+        for sx in (x0 - off, x1 + off - STRAP_W):
+            lay.rect("metal2", sx, 0, sx + STRAP_W, top)
+            for row in rows.values():
+                for vx in range(sx + 150, sx + STRAP_W - 300, 450):
+                    row.rect("via1", vx, v0 + 200, vx + 200, v0 + 400)
+        lay.port(side, "metal2", x0 - off + STRAP_W // 2, top // 2)
+    out = build_dir / "layout"
+    out.mkdir(parents=True, exist_ok=True)
+    (build_dir / "gds").mkdir(parents=True, exist_ok=True)
+    gds = (build_dir / "gds" / "tdc_core.gds").resolve()
+    for old in (out / "tdc_core.mag", gds):      # Magic would load and paint over an old one
+        old.unlink(missing_ok=True)
+    (out / "tdc_core.tcl").write_text(lay.tcl("tdc_core", out.resolve(), gds))
+    rc = pathlib.Path(__import__("os").environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc"
+    run = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), str((out / "tdc_core.tcl").resolve())],
+                         cwd=out, capture_output=True, text=True, timeout=600)
+    (out / "magic.log").write_text(run.stdout + run.stderr)
+    if run.returncode or not gds.exists():
+        sys.exit(f"magic failed: see {out / 'magic.log'}")
+    add_extblock(gds, lay.extblock)
+    print(f"tdc_core: {(x1 - x0 + 7 * STRAP_W) / 1000:.2f} x {top / 1000:.2f} um, {n} tracks a channel, {gds}")
+
+
+if __name__ == "__main__":
+    main()
