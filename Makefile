@@ -11,6 +11,7 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 RTL := $(sort $(wildcard rtl/*.sv))
 RTL_TESTS := $(basename $(notdir $(wildcard tb/test_*.sv)))
 
+.PHONY: layout
 .PHONY: all netlists test test-python test-rtl check loop loop-whole lint clean crossings
 all: netlists
 
@@ -21,6 +22,10 @@ build/cells/%.spice: cells/%.sch
 	HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' \
 	  -o $(CURDIR)/build/cells -N $*.spice $< > build/cells/$*.log 2>&1
 	@test -s $@ || { cat build/cells/$*.log; echo "xschem wrote no netlist for $*"; exit 1; }
+
+# the drawn TDC core: Magic paints it from layout/tdc_core.py into build/gds/tdc_core.gds
+layout:
+	$(PYTHON) layout/tdc_core.py build
 
 # measurement code and logic
 test: test-python test-rtl
