@@ -11,8 +11,7 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 RTL := $(sort $(wildcard rtl/*.sv))
 RTL_TESTS := $(basename $(notdir $(wildcard tb/test_*.sv)))
 
-.PHONY: layout
-.PHONY: all netlists test test-python test-rtl check loop loop-whole lint clean crossings
+.PHONY: all netlists layout test test-python test-rtl check loop loop-whole lint clean crossings
 all: netlists
 
 # leaf cells, netlisted from their schematics; xschem wants a writable home of its own

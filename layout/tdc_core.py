@@ -3,7 +3,8 @@
 
 Writes BUILD_DIR/layout/tdc_core.tcl, runs Magic on it with the kit's technology and leaves
 BUILD_DIR/layout/tdc_core.mag and BUILD_DIR/gds/tdc_core.gds. Devices are Magic's own kit
-device types, painted here; the rppd comes from Magic's kit generator (sg13g2::rppd).
+device types (nmos, pmos, rppd), painted here; the rppd's EXTBlock, which Magic leaves out of
+its GDS, is added to the GDS afterwards.
 
 Floorplan, bottom to top (the two halves are mirror images about the middle rail):
 
@@ -22,6 +23,7 @@ it, and every pin rises on Metal2 to its channel, where each net takes one Metal
 carries the pins of the arbiter rows, the taps that cross to the other channel, and the
 arbiters' outputs to the block's edge. Substrate and well taps run under both rails of every row.
 """
+import os
 import pathlib
 import subprocess
 import sys
@@ -262,7 +264,7 @@ class Channel:
         return self.y_near + self.sign * (NEAR_GAP + k * TRACK)
 
 
-def spans(chan, x_edge):
+def spans(chan):
     """each net's Metal3 span; the ring's nodes all of one length (two pitches and 28 G)"""
     out = {}
     for net, pins in chan.nets.items():
@@ -408,13 +410,13 @@ def main():
     # a first pass places the pins, whose x alone sets the tracks and so the channels' height
     _, _, chans, (x0, x1, _) = build(0)
     m4, x_edge = plan(chans, x0, x1)
-    n = max(assign_tracks(c, spans(c, x_edge))[1] for c in chans)
+    n = max(assign_tracks(c, spans(c))[1] for c in chans)
     chan_h = NEAR_GAP + n * TRACK + FAR_GAP
     lay, rows, chans, (x0, x1, top) = build(chan_h)
     m4, x_edge = plan(chans, x0, x1)
     placed = {}
     for chan in chans:
-        sp = spans(chan, x_edge)
+        sp = spans(chan)
         tracks, _ = assign_tracks(chan, sp)
         draw_channel(lay, chan, tracks, sp)
         placed[id(chan)] = tracks
@@ -454,7 +456,7 @@ def main():
     for old in (out / "tdc_core.mag", gds):      # Magic would load and paint over an old one
         old.unlink(missing_ok=True)
     (out / "tdc_core.tcl").write_text(lay.tcl("tdc_core", out.resolve(), gds))
-    rc = pathlib.Path(__import__("os").environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc"
+    rc = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc"
     run = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), str((out / "tdc_core.tcl").resolve())],
                          cwd=out, capture_output=True, text=True, timeout=600)
     (out / "magic.log").write_text(run.stdout + run.stderr)

@@ -825,3 +825,13 @@ but the settling run, whose DIV took the same ramp, no longer locked (error tail
 15.4 at slow, loop bench runs from 04:32): its TDC model reads the bridges' digital edges, and a
 300 to 440 ps ramp crossed at a 100 ps largest step jittered its codes by up to 3. Fix (commit
 df84c63): the divider's edge for the transfer run only.
+
+## The TDC core's layout drawn over its previous run
+The first DRC of the drawn core after a change of its row plan found thick-oxide, buried-layer and
+3.3 V gate rules broken over the upper rows (signoff run --only drc,lvs on the core's GDS,
+2026-12-22, extracted layout), and the .mag held varactors. Cause: layout/tdc_core.py ran Magic in
+build/layout, where `load tdc_core` opened the previous run's tdc_core.mag and the new paint went
+over the old; poly of the new plan over the old well tap became varactors, which the kit's GDS
+output draws with ThickGateOx and nBuLay. Fix: the script deletes the old .mag and GDS before
+Magic runs; the next DRC found no violation and LVS matched 471 devices and 34 ports (same day,
+about 16:05, on a configuration in build/ only).
