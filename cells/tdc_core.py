@@ -13,7 +13,6 @@ RING_N, RING_P, RING_L = "2.0u", "4.0u", "0.13u"
 NAND_N = "4.0u"
 SLOW_R_W, SLOW_R_L = "0.5u", "1.0u"
 TAP_N, TAP_P = "0.5u", "1.0u"
-RING_WIRE, STAGE_WIRE, TAP_WIRE, ARB_WIRE = "2f", "0.5f", "1f", "0.3f"
 
 PORTS = (["vdd", "vss", "sst", "fst", "g", "rb"] + [f"a{e}" for e in range(14)]
          + [f"sc{p}" for p in range(7)] + [f"fc{p}" for p in range(7)])
@@ -49,10 +48,6 @@ class Sheet:
         self.pin(x, y + 30, b)
         self.text(x + 20, y + 40, note)
 
-    def wire(self, name, x, y, net, value, note):
-        self.two_pin("sg13g2_pr/cap_cpara.sym", f"name={name} model=cparasitic C={value} spiceprefix=X",
-                     x, y, net, "vss", note)
-
 
 def inverter(sheet, name, x, y, a, z, wn, wp, l, note):
     sheet.mos("pmos", f"m{name}p", x, y, z, a, "vdd", wp, l, note)
@@ -86,9 +81,6 @@ def arbiter(sheet, name, x, y, a, b, out):
     x = nand(sheet, f"{name}q", x, y, [sn, hb], out, "0.8u", "1.2u",
              "hit latch: a wide pull-up, so a hit reaches the hit tree and closes g soon")
     x = nand(sheet, f"{name}h", x, y, [out, "rb"], hb, "0.4u", "0.3u", "hit latch, cleared by rb")
-    for k, node in enumerate((na, nb, x_, sn, hb, out)):
-        sheet.wire(f"C{name}w{k}", x, y, node, ARB_WIRE, "local wire")
-        x += DEVICE_DX // 2
     return x
 
 
@@ -108,25 +100,18 @@ def stage(sheet, ring, p, y):
         sheet.two_pin("sg13g2_pr/rppd.sym", f"name=R{p} w={SLOW_R_W} l={SLOW_R_L} model=rppd body=vss "
                       "spiceprefix=X b=0 m=1", x, y, drive, node,
                       "step: about 0.7 R C of the next node, which tracks process less than the stage")
-        x += DEVICE_DX
-        sheet.wire(f"C{ring}{p}d", x, y, drive, STAGE_WIRE, "stage to resistor")
-        x += DEVICE_DX
+        x += 2 * DEVICE_DX
     else:
         x += 2 * DEVICE_DX
     if p != 6:
         sheet.mos("nmos", f"m{ring}{p}dum", x, y, "vss", node, "vss", RING_N, RING_L,
                   "dummy gate: the start nand's wider nmos input on every other node")
-    x += DEVICE_DX
-    sheet.wire(f"C{ring}{p}", x, y, node, RING_WIRE, "ring node wire, equal on every node")
-    x += DEVICE_DX
+    x += 2 * DEVICE_DX
     inverted, true, counter = f"{ring}b{p}", f"{ring}t{p}", f"{ring}c{p}"
     x = inverter(sheet, f"{ring}t1{p}", x, y, node, inverted, TAP_N, TAP_P, "0.13u", "arbiter tap, falling edges")
     x = inverter(sheet, f"{ring}t2{p}", x, y, inverted, true, TAP_N, TAP_P, "0.13u", "arbiter tap, rising edges")
     x = inverter(sheet, f"{ring}t3{p}", x, y, node, counter, TAP_N, TAP_P, "0.13u",
                  "counter tap, or its dummy: every node drives one")
-    for net in (inverted, true):
-        sheet.wire(f"C{net}", x, y, net, TAP_WIRE, "tap wire")
-        x += DEVICE_DX // 2
     return x
 
 

@@ -31,6 +31,7 @@ import sys
 ORDER = [0, 6, 1, 5, 2, 4, 3]        # ring position in each column: every node spans two pitches
 G = 460                              # nm, contact column to gate column: pad and strip clear 180 nm
 P = 36 * G                           # column pitch: an arbiter's 34 G and its gap
+CELL_W = 30 * G                      # a stage cell's contact columns, 0 to 30 G
 ROW_H = 7000
 # vertical plan of a row (nm, normal orientation: VSS rail at 0, VDD rail at the top)
 VSS_RAIL, PSD, PSC = (0, 600), (0, 450), (145, 305)
@@ -43,7 +44,10 @@ NSD, NSC, VDD_RAIL = (6300, 6700), (6420, 6580), (6200, 6800)
 WMAX = 2000                          # widest finger; wider devices are folded
 TRACK = 460                          # Metal3 track pitch (200 wide, 260 apart)
 NEAR_GAP, FAR_GAP = 500, 1300        # channel margins: plain Metal2 pins / Metal2-3-4 stacks
-RING_TRACKS = 7
+# Metal3 over each ring row (row v): the nodes that run right on A, those that run left on B,
+# one either side of the gate pads so every riser is about as long, and a vss shield between.
+# Shields at 400 nm on both sides had put 9.4 fF on each slow node; one shield 1 um off, 5.7
+TRACK_A, TRACK_B, SHIELDS = G_Y + 1200, G_Y - 1200, (G_Y,)
 
 
 STRAP_W = 1000                       # supply straps on Metal2 at both sides, joined to every rail
@@ -79,12 +83,18 @@ class Row:
         self.lay, self.y0, self.flip, self.x0, self.x1 = lay, y0, flip, x0, x1
         self.pins = []       # (net, x): Metal2 leaving the row's channel side
         self.exits = []      # (net, x): Metal2 leaving the row's outer side
+        self.tracks = {}     # ring node -> v of its Metal3 track over the row
+        self.ring_pins = []  # (net, x): Metal2 up or down to that track
+        self.axis = None     # x of a stage cell's mirror axis while one is drawn mirrored
 
     def y(self, v):
         return self.y0 + (ROW_H - v if self.flip else v)
 
+    def x(self, x):
+        return x if self.axis is None else 2 * self.axis - x
+
     def rect(self, layer, x0, v0, x1, v1):
-        self.lay.rect(layer, x0, self.y(v0), x1, self.y(v1))
+        self.lay.rect(layer, self.x(x0), self.y(v0), self.x(x1), self.y(v1))
 
     def frame(self):
         r = self.rect
@@ -103,12 +113,20 @@ class Row:
         self.rect("metal2", x - 100, v - 150, x + 100, v + 150)
 
     def pin(self, net, x, v, out=True):
-        if out:
+        if net in self.tracks:
+            vt = self.tracks[net]
+            lo, hi = min(v, vt) - 150, max(v, vt) + 150
+            if hi - lo < 800:                   # Metal2's least area, 0.144 um2 (M2.d)
+                lo, hi = (hi - 800, hi) if vt < v else (lo, lo + 800)
+            self.rect("metal2", x - 100, lo, x + 100, hi)
+            self.rect("via2", x - 100, vt - 100, x + 100, vt + 100)
+            self.ring_pins.append((net, self.x(x)))
+        elif out:
             self.rect("metal2", x - 100, v - 150, x + 100, ROW_H)
-            self.pins.append((net, x))
+            self.pins.append((net, self.x(x)))
         else:
             self.rect("metal2", x - 100, 0, x + 100, v + 150)
-            self.exits.append((net, x))
+            self.exits.append((net, self.x(x)))
 
     def gate_pad(self, net, gx, top):
         r = self.rect
@@ -202,7 +220,7 @@ def ring_stage(row, ring, p, x):
         row.rect("poly", h0, yc - 250, b1 + 430, yc + 250)
         row.rect("rppd", b0, yc - 250, b1, yc + 250)
         # Magic writes no EXTBlock (111/0) for an rppd: added to the GDS over its pSD
-        row.lay.extblock.append((h0 - 180, row.y(yc - 430), b1 + 610, row.y(yc + 430)))
+        row.lay.extblock.append((row.x(h0 - 180), row.y(yc - 430), row.x(b1 + 610), row.y(yc + 430)))
         for pcx in (h0 + 70, b1 + 200):
             row.rect("pc", pcx, yc - 180, pcx + 160, yc + 180)
             row.rect("metal1", pcx - 50, yc - 180, pcx + 210, yc + 180)
@@ -265,7 +283,7 @@ class Channel:
 
 
 def spans(chan):
-    """each net's Metal3 span; the ring's nodes all of one length (two pitches and 28 G)"""
+    """each net's Metal3 span; the arbiters' outputs run on to the block's right edge"""
     out = {}
     for net, pins in chan.nets.items():
         xs = [x for x, _ in pins]
@@ -273,29 +291,23 @@ def spans(chan):
         if hi - lo < 800:
             hi = lo + 800
         out[net] = (lo, hi)
-    for p in range(7):
-        net = chan.ring + str(p)
-        cols = sorted((ORDER.index(p), ORDER.index((p + 1) % 7)))
-        c0 = min(cols[0], 4)
-        out[net] = (c0 * P + G - 150, (c0 + 2) * P + 29 * G + 150)
     return out
 
 
 def assign_tracks(chan, sp):
-    """ring nodes on tracks 0..6 (node p on track p, nearest its ring); the rest by left edge"""
-    tracks = {chan.ring + str(p): p for p in range(7)}
-    ends = []
-    for net in sorted((n for n in sp if n not in tracks), key=lambda n: sp[n]):
+    """tracks by left edge, the first fit"""
+    tracks, ends = {}, []
+    for net in sorted(sp, key=lambda n: sp[n]):
         lo, hi = sp[net]
         for k, end in enumerate(ends):
             if end + 300 <= lo:
                 ends[k] = hi
-                tracks[net] = RING_TRACKS + k
+                tracks[net] = k
                 break
         else:
             ends.append(hi)
-            tracks[net] = RING_TRACKS + len(ends) - 1
-    return tracks, RING_TRACKS + len(ends)
+            tracks[net] = len(ends) - 1
+    return tracks, len(ends)
 
 
 def build(chan_h):
@@ -311,11 +323,21 @@ def build(chan_h):
             "A2": Row(lay, y_a2, False, x0, x1), "F": Row(lay, y_f, True, x0, x1)}
     for row in rows.values():
         row.frame()
-    for col, p in enumerate(ORDER):
-        ring_stage(rows["S"], "s", p, col * P)
-        ring_stage(rows["F"], "f", p, col * P)
-        arbiter(rows["A1"], p, col * P)
-        arbiter(rows["A2"], p + 7, col * P)
+    col = ORDER.index
+    for ring in ("S", "F"):
+        row = rows[ring]
+        for p in range(7):
+            row.tracks[f"{ring.lower()}{p}"] = TRACK_A if col((p + 1) % 7) > col(p) else TRACK_B
+        for p in range(7):
+            # a stage whose input and output both run left is drawn mirrored, so its node
+            # leaves towards the next stage as the others' do
+            if col((p - 1) % 7) > col(p) > col((p + 1) % 7):
+                row.axis = col(p) * P + CELL_W // 2
+            ring_stage(row, ring.lower(), p, col(p) * P)
+            row.axis = None
+    for c, p in enumerate(ORDER):
+        arbiter(rows["A1"], p, c * P)
+        arbiter(rows["A2"], p + 7, c * P)
     c1, c2 = Channel(y_c1, +1, chan_h), Channel(y_f, -1, chan_h)
     c1.ring, c2.ring = "s", "f"
     for chan, near, far in ((c1, rows["S"], rows["A1"]), (c2, rows["F"], rows["A2"])):
@@ -326,6 +348,34 @@ def build(chan_h):
     return lay, rows, (c1, c2), (x0, x1, y_f + ROW_H)
 
 
+def ring_tracks(row, strap_lo, strap_hi):
+    """each ring node's Metal3 run, all of one length: a node shorter than the longest runs on
+    past its outer end; vss shields either side, tied to the vss straps. Returns its x extent"""
+    runs = {}
+    for net, x in row.ring_pins:
+        lo, hi = runs.get(net, (x, x))
+        runs[net] = (min(lo, x), max(hi, x))
+    length = max(hi - lo for lo, hi in runs.values())
+    for net, (lo, hi) in runs.items():
+        mates = [r for n, r in runs.items() if row.tracks[n] == row.tracks[net]]
+        if lo == min(r[0] for r in mates):
+            lo = hi - length
+        elif hi == max(r[1] for r in mates):
+            hi = lo + length
+        assert hi - lo == length, net
+        runs[net] = (lo, hi)
+        v = row.tracks[net]
+        row.rect("metal3", lo - 150, v - 100, hi + 150, v + 100)
+    lo = min(min(r[0] for r in runs.values()) - 750, strap_lo[0])
+    hi = max(max(r[1] for r in runs.values()) + 750, strap_hi[1])
+    for v in SHIELDS:
+        row.rect("metal3", lo, v - 100, hi, v + 100)
+        for sx0, sx1 in (strap_lo, strap_hi):
+            for vx in range(sx0 + 150, sx1 - 300, 450):
+                row.rect("via2", vx, v - 100, vx + 200, v + 100)
+    return lo, hi, length
+
+
 def free_x(chans, near_x, lo, hi):
     for d in range(400):
         for x in (near_x + d * G, near_x - d * G):
@@ -334,10 +384,11 @@ def free_x(chans, near_x, lo, hi):
     raise RuntimeError("no free Metal4 column")
 
 
-def plan(chans, x0, x1):
-    """Metal4 columns for the taps that cross to the other channel and the arbiters' outputs"""
+def plan(chans, x0, x1, x_right):
+    """Metal4 columns for the taps that cross to the other channel; the arbiters' outputs
+    leave at the right edge on their Metal3 tracks"""
     c1, c2 = chans
-    m4 = []           # (net, x, from channel, to channel or None for the block's edge)
+    m4 = []           # (net, x, from channel, to channel or (channel, "stub"))
     for p in range(7):
         # arbiter p (row A1, by channel 1) takes both rings' taps of one edge, arbiter p + 7 (row
         # A2) the other's: each arbiter has one ring's tap near and the other's across; the near
@@ -355,10 +406,7 @@ def plan(chans, x0, x1):
                 dst.m4.add(x)
             m4.append((net, x, src, dst if kind == "m4" else (dst, "stub")))
         for net, chan in ((f"a{p}", c1), (f"a{p + 7}", c2)):
-            xs = [x for x, _ in chan.nets[net]]
-            x = free_x((chan,), round(sum(xs) / len(xs) / G) * G, x0, x1)
-            chan.add(net, x, "m4")
-            m4.append((net, x, chan, None))
+            chan.add(net, x_right, "edge")
     # the global inputs enter at the left edge; g and rb join both channels there on Metal4
     x_edge = x0 - 4 * STRAP_W
     for k, net in enumerate(("g", "rb")):
@@ -401,19 +449,23 @@ def add_extblock(gds, boxes):
     top = layout.top_cell()
     layer = layout.layer(111, 0)
     for x0, y0, x1, y1 in boxes:
-        top.shapes(layer).insert(db.Box(x0, min(y0, y1), x1, max(y0, y1)).to_dtype(0.001).to_itype(layout.dbu))
+        box = db.Box(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
+        top.shapes(layer).insert(box.to_dtype(0.001).to_itype(layout.dbu))
     layout.write(str(gds))
 
 
 def main():
     build_dir = pathlib.Path(sys.argv[1] if len(sys.argv) > 1 else "build")
     # a first pass places the pins, whose x alone sets the tracks and so the channels' height
-    _, _, chans, (x0, x1, _) = build(0)
-    m4, x_edge = plan(chans, x0, x1)
+    _, rows, chans, (x0, x1, _) = build(0)
+    straps = (x0 - 3 * STRAP_W, x0 - 2 * STRAP_W), (x1 + 2 * STRAP_W, x1 + 3 * STRAP_W)
+    x_right = max(ring_tracks(rows[r], *straps)[1] for r in ("S", "F")) + 500
+    m4, x_edge = plan(chans, x0, x1, x_right)
     n = max(assign_tracks(c, spans(c))[1] for c in chans)
     chan_h = NEAR_GAP + n * TRACK + FAR_GAP
     lay, rows, chans, (x0, x1, top) = build(chan_h)
-    m4, x_edge = plan(chans, x0, x1)
+    node_run = [ring_tracks(rows[r], *straps)[2] for r in ("S", "F")]
+    m4, x_edge = plan(chans, x0, x1, x_right)
     placed = {}
     for chan in chans:
         sp = spans(chan)
@@ -422,16 +474,15 @@ def main():
         placed[id(chan)] = tracks
     for net, x, src, dst in m4:
         t0 = src.track_y(placed[id(src)][net]) - src.sign * 50
-        if isinstance(dst, tuple):            # a stub into the other channel, to its track 7
-            t1 = dst[0].track_y(RING_TRACKS) - dst[0].sign * 50
-            lay.rect("metal4", x - 100, t0, x + 100, t1)
-        elif dst is None:                     # to the block's edge beyond the ring row
-            t1 = 0 if src.sign > 0 else top
-            lay.rect("metal4", x - 100, t0 + src.sign * 300, x + 100, t1)
-            lay.port(net, "metal4", x, t1 + (100 if t1 == 0 else -100))
+        if isinstance(dst, tuple):            # a stub into the other channel, to its track 0
+            t1 = dst[0].track_y(0) - dst[0].sign * 50
         else:
             t1 = dst.track_y(placed[id(dst)][net]) - dst.sign * 50
-            lay.rect("metal4", x - 100, t0, x + 100, t1)
+        lay.rect("metal4", x - 100, t0, x + 100, t1)
+    for chan, first in ((chans[0], 0), (chans[1], 7)):
+        for e in range(first, first + 7):
+            t = chan.track_y(placed[id(chan)][f"a{e}"])
+            lay.port(f"a{e}", "metal3", x_right, t + chan.sign * 100)
     c1, c2 = chans
     for chan, net in ((c1, "sst"), (c1, "g"), (c1, "rb"), (c2, "fst")):
         t = chan.track_y(placed[id(chan)][net])
@@ -463,7 +514,8 @@ def main():
     if run.returncode or not gds.exists():
         sys.exit(f"magic failed: see {out / 'magic.log'}")
     add_extblock(gds, lay.extblock)
-    print(f"tdc_core: {(x1 - x0 + 7 * STRAP_W) / 1000:.2f} x {top / 1000:.2f} um, {n} tracks a channel, {gds}")
+    print(f"tdc_core: {top / 1000:.2f} um high, {n} tracks a channel, every ring node's Metal3 run "
+          f"{node_run[0] / 1000:.2f} um, {gds}")
 
 
 if __name__ == "__main__":
