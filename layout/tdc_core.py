@@ -283,7 +283,7 @@ class Channel:
 
 
 def spans(chan):
-    """each net's Metal3 span; the arbiters' outputs run on to the block's right edge"""
+    """each net's Metal3 span"""
     out = {}
     for net, pins in chan.nets.items():
         xs = [x for x, _ in pins]
@@ -384,11 +384,10 @@ def free_x(chans, near_x, lo, hi):
     raise RuntimeError("no free Metal4 column")
 
 
-def plan(chans, x0, x1, x_right):
-    """Metal4 columns for the taps that cross to the other channel; the arbiters' outputs
-    leave at the right edge on their Metal3 tracks"""
+def plan(chans, x0, x1):
+    """Metal4 columns for the taps that cross to the other channel and the arbiters' outputs"""
     c1, c2 = chans
-    m4 = []           # (net, x, from channel, to channel or (channel, "stub"))
+    m4 = []           # (net, x, from channel, to channel, (channel, "stub")) or None for the edge
     for p in range(7):
         # arbiter p (row A1, by channel 1) takes both rings' taps of one edge, arbiter p + 7 (row
         # A2) the other's: each arbiter has one ring's tap near and the other's across; the near
@@ -405,8 +404,14 @@ def plan(chans, x0, x1, x_right):
             else:
                 dst.m4.add(x)
             m4.append((net, x, src, dst if kind == "m4" else (dst, "stub")))
+        # each output crosses its ring row on Metal4 to the block's edge, over two ring tracks
+        # and the shield: 0.1 fF a crossing, where 43 fF of Metal3 to the side had slowed the
+        # hit latches
         for net, chan in ((f"a{p}", c1), (f"a{p + 7}", c2)):
-            chan.add(net, x_right, "edge")
+            xs = [x for x, _ in chan.nets[net]]
+            x = free_x((chan,), round(sum(xs) / len(xs) / G) * G, x0, x1)
+            chan.add(net, x, "m4")
+            m4.append((net, x, chan, None))
     # the global inputs enter at the left edge; g and rb join both channels there on Metal4
     x_edge = x0 - 4 * STRAP_W
     for k, net in enumerate(("g", "rb")):
@@ -459,13 +464,12 @@ def main():
     # a first pass places the pins, whose x alone sets the tracks and so the channels' height
     _, rows, chans, (x0, x1, _) = build(0)
     straps = (x0 - 3 * STRAP_W, x0 - 2 * STRAP_W), (x1 + 2 * STRAP_W, x1 + 3 * STRAP_W)
-    x_right = max(ring_tracks(rows[r], *straps)[1] for r in ("S", "F")) + 500
-    m4, x_edge = plan(chans, x0, x1, x_right)
+    m4, x_edge = plan(chans, x0, x1)
     n = max(assign_tracks(c, spans(c))[1] for c in chans)
     chan_h = NEAR_GAP + n * TRACK + FAR_GAP
     lay, rows, chans, (x0, x1, top) = build(chan_h)
     node_run = [ring_tracks(rows[r], *straps)[2] for r in ("S", "F")]
-    m4, x_edge = plan(chans, x0, x1, x_right)
+    m4, x_edge = plan(chans, x0, x1)
     placed = {}
     for chan in chans:
         sp = spans(chan)
@@ -476,13 +480,13 @@ def main():
         t0 = src.track_y(placed[id(src)][net]) - src.sign * 50
         if isinstance(dst, tuple):            # a stub into the other channel, to its track 0
             t1 = dst[0].track_y(0) - dst[0].sign * 50
+        elif dst is None:                     # to the block's edge beyond the ring row
+            t1 = 0 if src.sign > 0 else top
+            t0 += src.sign * 300
+            lay.port(net, "metal4", x, t1 + (100 if t1 == 0 else -100))
         else:
             t1 = dst.track_y(placed[id(dst)][net]) - dst.sign * 50
         lay.rect("metal4", x - 100, t0, x + 100, t1)
-    for chan, first in ((chans[0], 0), (chans[1], 7)):
-        for e in range(first, first + 7):
-            t = chan.track_y(placed[id(chan)][f"a{e}"])
-            lay.port(f"a{e}", "metal3", x_right, t + chan.sign * 100)
     c1, c2 = chans
     for chan, net in ((c1, "sst"), (c1, "g"), (c1, "rb"), (c2, "fst")):
         t = chan.track_y(placed[id(chan)][net])
