@@ -31,7 +31,8 @@ import sys
 ORDER = [0, 6, 1, 5, 2, 4, 3]        # ring position in each column: every node spans two pitches
 G = 460                              # nm, contact column to gate column: pad and strip clear 180 nm
 P = 36 * G                           # column pitch: an arbiter's 34 G and its gap
-CELL_W = 30 * G                      # a stage cell's contact columns, 0 to 30 G
+ARB_W = 34 * G                       # an arbiter's contact columns, 0 to 34 G: a mirrored
+                                     # column turns about its middle
 ROW_H = 7000
 # vertical plan of a row (nm, normal orientation: VSS rail at 0, VDD rail at the top)
 VSS_RAIL, PSD, PSC = (0, 600), (0, 450), (145, 305)
@@ -262,57 +263,50 @@ def arbiter(row, e, x):
     row.nand(x + 30 * G, [out, "rb"], hb, 400, 300)     # hit latch, cleared by rb
 
 
+# Every column holds one ring position: its slow and fast stage cells and its two arbiters, the
+# one on falling edges (b taps) in row A1 by the slow ring's channel and the one on rising edges
+# (t taps) in row A2 by the fast ring's. A column is drawn whole, mirrored where its stages are,
+# so every tap reaches its arbiter through the same wires. In column-local x (normal column):
+# the channel tracks, counted from the ring row's side, and the Metal4 that crosses the arbiter
+# rows: fb and st cross, sb and ft carry a stub as long as the crossing, and the outputs leave
+# over the ring rows to the block's edge. Taps that overlap are kept a track apart by a net that
+# holds still through a conversion (rb, the start), and g and rb far apart: on neighbouring
+# tracks g and rb had shared 41 fF, and fb and ft, which switch in opposite directions, 2.75 fF
+TRACKS = {"s": {"sb": 0, "rb": 1, "st": 2, "fb": 2, "sst": 3, "a": 5, "g": 6},
+          "f": {"ft": 0, "rb": 1, "fb": 2, "fst": 3, "st": 4, "a": 5, "g": 6}}
+CHANNEL_TRACKS = 7
+CROSS = {"fb": 5 * G, "st": 27 * G}
+STUB = {"sb": 12 * G, "ft": 21 * G}
+EXIT = 29 * G
+# arbiter nets that stay in the arbiter row, on Metal3 over it
+LOCAL = {"na": G_Y + 900, "x": G_Y + 900, "hb": G_Y + 900, "nb": G_Y - 900, "sn": G_Y - 900}
+
+
+def role(net):
+    """a net's name without its position or event"""
+    return net.rstrip("0123456789") if net[0] != "a" else "a"
+
+
 class Channel:
     """Metal3 tracks between a ring row (near: pins on Metal2) and an arbiter row (far: pins
     stacked up to Metal4); sign is +1 where the far row lies above"""
 
-    def __init__(self, y_near, sign, height):
-        self.y_near, self.sign, self.height = y_near, sign, height
+    def __init__(self, ring, y_near, sign, height):
+        self.ring, self.y_near, self.sign, self.height = ring, y_near, sign, height
         self.y_far = y_near + sign * height
         self.nets = {}        # net -> [(x, kind)]: kind "near", "far", "m4" or "edge"
-        self.m4 = set()       # x of every Metal4 that enters the channel
 
     def add(self, net, x, kind):
         self.nets.setdefault(net, []).append((x, kind))
-        if kind in ("far", "m4"):
-            assert x not in self.m4, (net, x)
-            self.m4.add(x)
 
-    def track_y(self, k):
-        return self.y_near + self.sign * (NEAR_GAP + k * TRACK)
+    def track_y(self, net):
+        return self.y_near + self.sign * (NEAR_GAP + TRACKS[self.ring][role(net)] * TRACK)
 
 
-def spans(chan):
-    """each net's Metal3 span"""
-    out = {}
-    for net, pins in chan.nets.items():
-        xs = [x for x, _ in pins]
-        lo, hi = min(xs) - 150, max(xs) + 150
-        if hi - lo < 800:
-            hi = lo + 800
-        out[net] = (lo, hi)
-    return out
-
-
-def assign_tracks(chan, sp):
-    """tracks by left edge, the first fit"""
-    tracks, ends = {}, []
-    for net in sorted(sp, key=lambda n: sp[n]):
-        lo, hi = sp[net]
-        for k, end in enumerate(ends):
-            if end + 300 <= lo:
-                ends[k] = hi
-                tracks[net] = k
-                break
-        else:
-            ends.append(hi)
-            tracks[net] = len(ends) - 1
-    return tracks, len(ends)
-
-
-def build(chan_h):
-    """the rows at their places for a channel height; returns the layout, rows and channels"""
+def build():
+    """the rows and channels at their places; returns the layout, rows, channels and extent"""
     lay = Layout()
+    chan_h = NEAR_GAP + CHANNEL_TRACKS * TRACK + FAR_GAP
     x0, x1 = -2 * G, 7 * P
     y_c1 = ROW_H
     y_a1 = y_c1 + chan_h
@@ -324,33 +318,51 @@ def build(chan_h):
     for row in rows.values():
         row.frame()
     col = ORDER.index
-    for ring in ("S", "F"):
-        row = rows[ring]
+    for ring in ("s", "f"):
         for p in range(7):
-            row.tracks[f"{ring.lower()}{p}"] = TRACK_A if col((p + 1) % 7) > col(p) else TRACK_B
-        for p in range(7):
-            # a stage whose input and output both run left is drawn mirrored, so its node
-            # leaves towards the next stage as the others' do
-            if col((p - 1) % 7) > col(p) > col((p + 1) % 7):
-                row.axis = col(p) * P + CELL_W // 2
-            ring_stage(row, ring.lower(), p, col(p) * P)
-            row.axis = None
+            rows[ring.upper()].tracks[f"{ring}{p}"] = TRACK_A if col((p + 1) % 7) > col(p) else TRACK_B
+    columns = []
     for c, p in enumerate(ORDER):
-        arbiter(rows["A1"], p, c * P)
-        arbiter(rows["A2"], p + 7, c * P)
-    c1, c2 = Channel(y_c1, +1, chan_h), Channel(y_f, -1, chan_h)
-    c1.ring, c2.ring = "s", "f"
+        # a column whose stages' input and output both run left is drawn mirrored, so each node
+        # leaves towards the next stage as the others' do
+        mirrored = col((p - 1) % 7) > c > col((p + 1) % 7)
+        axis = c * P + ARB_W // 2 if mirrored else None
+        falling, rising = (p, p + 7) if p % 2 == 0 else (p + 7, p)
+        for name, e in (("A1", falling), ("A2", rising)):
+            for net, v in LOCAL.items():
+                rows[name].tracks[f"a{e}{net}"] = v
+        for name, draw in (("S", lambda r: ring_stage(r, "s", p, c * P)),
+                           ("F", lambda r: ring_stage(r, "f", p, c * P)),
+                           ("A1", lambda r: arbiter(r, falling, c * P)),
+                           ("A2", lambda r: arbiter(r, rising, c * P))):
+            rows[name].axis = axis
+            draw(rows[name])
+            rows[name].axis = None
+        columns.append((p, c * P, axis))
+    c1, c2 = Channel("s", y_c1, +1, chan_h), Channel("f", y_f, -1, chan_h)
     for chan, near, far in ((c1, rows["S"], rows["A1"]), (c2, rows["F"], rows["A2"])):
         for net, x in near.pins:
             chan.add(net, x, "near")
         for net, x in far.pins:
             chan.add(net, x, "far")
-    return lay, rows, (c1, c2), (x0, x1, y_f + ROW_H)
+    return lay, rows, (c1, c2), columns, (x0, x1, y_f + ROW_H)
+
+
+def local_tracks(row):
+    """Metal3 over an arbiter row for the nets that stay in it"""
+    runs = {}
+    for net, x in row.ring_pins:
+        lo, hi = runs.get(net, (x, x))
+        runs[net] = (min(lo, x), max(hi, x))
+    for net, (lo, hi) in runs.items():
+        v = row.tracks[net]
+        row.rect("metal3", lo - 150, v - 100, max(hi + 150, lo + 650), v + 100)
 
 
 def ring_tracks(row, strap_lo, strap_hi):
     """each ring node's Metal3 run, all of one length: a node shorter than the longest runs on
-    past its outer end; vss shields either side, tied to the vss straps. Returns its x extent"""
+    past its outer end; a vss shield between the two tracks, tied to the vss straps. Returns
+    the length of the runs"""
     runs = {}
     for net, x in row.ring_pins:
         lo, hi = runs.get(net, (x, x))
@@ -373,43 +385,30 @@ def ring_tracks(row, strap_lo, strap_hi):
         for sx0, sx1 in (strap_lo, strap_hi):
             for vx in range(sx0 + 150, sx1 - 300, 450):
                 row.rect("via2", vx, v - 100, vx + 200, v + 100)
-    return lo, hi, length
+    return length
 
 
-def free_x(chans, near_x, lo, hi):
-    for d in range(400):
-        for x in (near_x + d * G, near_x - d * G):
-            if lo <= x <= hi and all(x not in c.m4 for c in chans):
-                return x
-    raise RuntimeError("no free Metal4 column")
-
-
-def plan(chans, x0, x1):
-    """Metal4 columns for the taps that cross to the other channel and the arbiters' outputs"""
+def plan(chans, columns, x0):
+    """the Metal4 of every column, at fixed column-local x (mirrored with the column), and the
+    global inputs at the left edge. Returns (net, x, from channel, to): to is a channel, or
+    (channel, net) for a stub as deep as that net's track, or None for the block's edge"""
     c1, c2 = chans
-    m4 = []           # (net, x, from channel, to channel, (channel, "stub")) or None for the edge
-    for p in range(7):
-        # arbiter p (row A1, by channel 1) takes both rings' taps of one edge, arbiter p + 7 (row
-        # A2) the other's: each arbiter has one ring's tap near and the other's across; the near
-        # tap gets a Metal4 stub as long as the crossing, so every tap carries the same wire
-        near1 = "b" if p % 2 == 0 else "t"
-        near2 = "t" if near1 == "b" else "b"
-        for net, src, dst, kind in ((f"s{near2}{p}", c1, c2, "m4"), (f"f{near1}{p}", c2, c1, "m4"),
-                                    (f"s{near1}{p}", c1, c2, "stub"), (f"f{near2}{p}", c2, c1, "stub")):
-            xs = [x for x, _ in src.nets[net] + dst.nets.get(net, [])]
-            x = free_x((src, dst), round(sum(xs) / len(xs) / G) * G, x0, x1)
+    m4 = []
+    for p, base, axis in columns:
+        at = (lambda x: 2 * axis - (base + x)) if axis is not None else (lambda x: base + x)
+        falling = "b" if p % 2 == 0 else "t"
+        e_b, e_t = (p, p + 7) if falling == "b" else (p + 7, p)
+        for net, src, dst in ((f"fb{p}", c2, c1), (f"st{p}", c1, c2)):
+            x = at(CROSS[net[:2]])
             src.add(net, x, "m4")
-            if kind == "m4":
-                dst.add(net, x, "m4")
-            else:
-                dst.m4.add(x)
-            m4.append((net, x, src, dst if kind == "m4" else (dst, "stub")))
-        # each output crosses its ring row on Metal4 to the block's edge, over two ring tracks
-        # and the shield: 0.1 fF a crossing, where 43 fF of Metal3 to the side had slowed the
-        # hit latches
-        for net, chan in ((f"a{p}", c1), (f"a{p + 7}", c2)):
-            xs = [x for x, _ in chan.nets[net]]
-            x = free_x((chan,), round(sum(xs) / len(xs) / G) * G, x0, x1)
+            dst.add(net, x, "m4")
+            m4.append((net, x, src, dst))
+        for net, src, dst, like in ((f"sb{p}", c1, c2, f"fb{p}"), (f"ft{p}", c2, c1, f"st{p}")):
+            x = at(STUB[net[:2]])
+            src.add(net, x, "m4")
+            m4.append((net, x, src, (dst, like)))
+        for net, chan in ((f"a{e_b}", c1), (f"a{e_t}", c2)):
+            x = at(EXIT)
             chan.add(net, x, "m4")
             m4.append((net, x, chan, None))
     # the global inputs enter at the left edge; g and rb join both channels there on Metal4
@@ -425,13 +424,14 @@ def plan(chans, x0, x1):
     return m4, x_edge
 
 
-def draw_channel(lay, chan, tracks, sp):
+def draw_channel(lay, chan):
     s = chan.sign
     y_stack = chan.y_far - s * 650
     for net, pins in chan.nets.items():
-        t = chan.track_y(tracks[net])
-        lo, hi = sp[net]
-        lay.rect("metal3", lo, t, hi, t + s * 200)
+        t = chan.track_y(net) - s * 100
+        xs = [x for x, _ in pins]
+        lo, hi = min(xs) - 150, max(xs) + 150
+        lay.rect("metal3", lo, t, max(hi, lo + 800), t + s * 200)
         for x, kind in pins:
             if kind == "near":
                 lay.rect("metal2", x - 100, chan.y_near, x + 100, t + s * 250)
@@ -461,36 +461,28 @@ def add_extblock(gds, boxes):
 
 def main():
     build_dir = pathlib.Path(sys.argv[1] if len(sys.argv) > 1 else "build")
-    # a first pass places the pins, whose x alone sets the tracks and so the channels' height
-    _, rows, chans, (x0, x1, _) = build(0)
+    lay, rows, chans, columns, (x0, x1, top) = build()
     straps = (x0 - 3 * STRAP_W, x0 - 2 * STRAP_W), (x1 + 2 * STRAP_W, x1 + 3 * STRAP_W)
-    m4, x_edge = plan(chans, x0, x1)
-    n = max(assign_tracks(c, spans(c))[1] for c in chans)
-    chan_h = NEAR_GAP + n * TRACK + FAR_GAP
-    lay, rows, chans, (x0, x1, top) = build(chan_h)
-    node_run = [ring_tracks(rows[r], *straps)[2] for r in ("S", "F")]
-    m4, x_edge = plan(chans, x0, x1)
-    placed = {}
+    node_run = [ring_tracks(rows[r], *straps) for r in ("S", "F")][0]
+    for r in ("A1", "A2"):
+        local_tracks(rows[r])
+    m4, x_edge = plan(chans, columns, x0)
     for chan in chans:
-        sp = spans(chan)
-        tracks, _ = assign_tracks(chan, sp)
-        draw_channel(lay, chan, tracks, sp)
-        placed[id(chan)] = tracks
+        draw_channel(lay, chan)
     for net, x, src, dst in m4:
-        t0 = src.track_y(placed[id(src)][net]) - src.sign * 50
-        if isinstance(dst, tuple):            # a stub into the other channel, to its track 0
-            t1 = dst[0].track_y(0) - dst[0].sign * 50
+        t0 = src.track_y(net) - src.sign * 150
+        if isinstance(dst, tuple):            # a stub as deep into the other channel as a crossing
+            t1 = dst[0].track_y(dst[1]) - dst[0].sign * 150
         elif dst is None:                     # to the block's edge beyond the ring row
             t1 = 0 if src.sign > 0 else top
             t0 += src.sign * 300
             lay.port(net, "metal4", x, t1 + (100 if t1 == 0 else -100))
         else:
-            t1 = dst.track_y(placed[id(dst)][net]) - dst.sign * 50
+            t1 = dst.track_y(net) - dst.sign * 150
         lay.rect("metal4", x - 100, t0, x + 100, t1)
     c1, c2 = chans
     for chan, net in ((c1, "sst"), (c1, "g"), (c1, "rb"), (c2, "fst")):
-        t = chan.track_y(placed[id(chan)][net])
-        lay.port(net, "metal3", x_edge, t + chan.sign * 100)
+        lay.port(net, "metal3", x_edge, chan.track_y(net))
     # counter taps leave the ring rows at the block's bottom and top edges on Metal2
     for row, y in ((rows["S"], 100), (rows["F"], top - 100)):
         for net, x in row.exits:
@@ -518,8 +510,7 @@ def main():
     if run.returncode or not gds.exists():
         sys.exit(f"magic failed: see {out / 'magic.log'}")
     add_extblock(gds, lay.extblock)
-    print(f"tdc_core: {top / 1000:.2f} um high, {n} tracks a channel, every ring node's Metal3 run "
-          f"{node_run[0] / 1000:.2f} um, {gds}")
+    print(f"tdc_core: {top / 1000:.2f} um high, every ring node's Metal3 run {node_run / 1000:.2f} um, {gds}")
 
 
 if __name__ == "__main__":
