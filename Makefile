@@ -11,7 +11,7 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 RTL := $(sort $(wildcard rtl/*.sv))
 RTL_TESTS := $(basename $(notdir $(wildcard tb/test_*.sv)))
 
-.PHONY: all netlists layout test test-python test-rtl check loop loop-whole lint clean crossings
+.PHONY: all netlists layout layout-png test test-python test-rtl check loop loop-whole lint clean crossings
 all: netlists
 
 # leaf cells, netlisted from their schematics; xschem wants a writable home of its own
@@ -25,6 +25,10 @@ build/cells/%.spice: cells/%.sch
 # the drawn TDC core: Magic paints it from layout/tdc_core.py into build/gds/tdc_core.gds
 layout:
 	$(PYTHON) layout/tdc_core.py build
+
+# its picture for the docs, rendered by KLayout's Python module from that GDS
+layout-png: layout
+	$(PYTHON) layout/render.py build/gds/tdc_core.gds doc/tdc_core_layout.png
 
 # measurement code and logic
 test: test-python test-rtl
@@ -82,11 +86,14 @@ crossings: netlists
 	    | tee build/crossings/$$bench.$$corner.log || status=1; \
 	done; done; exit $$status
 
-# everything CI runs; the netlists and the tests on every core, then the sign-off
+# everything CI runs; the netlists, the layout and the tests on every core, then the sign-off
+# of the drawn core alone and of the whole design
 JOBS ?= $(shell nproc)
 check:
 	$(MAKE) --no-print-directory -j$(JOBS) netlists
+	$(MAKE) --no-print-directory layout
 	$(MAKE) --no-print-directory -j$(JOBS) test
+	signoff run signoff/tdc_core.toml
 	signoff run signoff/firmlock.toml
 
 clean:

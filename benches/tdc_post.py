@@ -151,7 +151,9 @@ def figures(result, cal):
     if abs(near["interval"] - 1e-9) > 50e-12 or not late or not missing:
         raise MeasurementError("the sweep lacks a 1 ns stop, a late stop or a missing stop")
     worst = [near, late[0], missing[0]]
-    if any(e["conv"] is None for e in worst):
+    # a conversion that never ends, at any stop, hangs the converter: no conversion time
+    hung = [e for e in result if e["dones"] == 0]
+    if hung or any(e["conv"] is None for e in worst):
         conv = float("inf")
     else:
         conv = max(e["conv"] for e in worst)
@@ -179,6 +181,7 @@ def figures(result, cal):
         "code_at_zero": offset,
         "duty_shift_lsb": duty_shift,
         "periods_without_one_done": extra,
+        "periods_without_done": len(hung),
         "early_sat_lo": sum(e["flag"] == "sat_lo" for e in early),
         "late_sat_hi": sum(e["flag"] == "sat_hi" for e in late + missing),
         "conv_1ns_ns": (near["conv"] or float("inf")) * 1e9,

@@ -13,6 +13,7 @@ RING_N, RING_P, RING_L = "2.0u", "4.0u", "0.13u"
 NAND_N = "4.0u"
 SLOW_R_W, SLOW_R_L = "0.5u", "1.0u"
 TAP_N, TAP_P = "0.5u", "1.0u"
+SLOW_TAP2_N, SLOW_TAP2_P = "0.75u", "1.5u"
 
 PORTS = (["vdd", "vss", "sst", "fst", "g", "rb"] + [f"a{e}" for e in range(14)]
          + [f"sc{p}" for p in range(7)] + [f"fc{p}" for p in range(7)])
@@ -109,7 +110,13 @@ def stage(sheet, ring, p, y):
     x += 2 * DEVICE_DX
     inverted, true, counter = f"{ring}b{p}", f"{ring}t{p}", f"{ring}c{p}"
     x = inverter(sheet, f"{ring}t1{p}", x, y, node, inverted, TAP_N, TAP_P, "0.13u", "arbiter tap, falling edges")
-    x = inverter(sheet, f"{ring}t2{p}", x, y, inverted, true, TAP_N, TAP_P, "0.13u", "arbiter tap, rising edges")
+    if ring == "s":
+        x = inverter(sheet, f"{ring}t2{p}", x, y, inverted, true, SLOW_TAP2_N, SLOW_TAP2_P, "0.13u",
+                     "arbiter tap, rising edges: 1.5 times the fast ring's, whose first tap's edge is "
+                     "sharper (its node has no resistor); at equal size the rising-edge events lagged the "
+                     "falling-edge ones by about one step (extracted, tt)")
+    else:
+        x = inverter(sheet, f"{ring}t2{p}", x, y, inverted, true, TAP_N, TAP_P, "0.13u", "arbiter tap, rising edges")
     x = inverter(sheet, f"{ring}t3{p}", x, y, node, counter, TAP_N, TAP_P, "0.13u",
                  "counter tap, or its dummy: every node drives one")
     return x

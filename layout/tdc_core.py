@@ -8,20 +8,23 @@ its GDS, is added to the GDS afterwards.
 
 Floorplan, bottom to top (the two halves are mirror images about the middle rail):
 
-    row S   slow ring, seven stage cells            pins up, on Metal2
-    chan 1  Metal3 tracks: the slow ring's nodes nearest the ring, then the rest
-    row A1  arbiters 0..6 (falling edges), mirrored  pins down, Metal2 -> Metal4 stacks
-    row A2  arbiters 7..13 (rising edges)            pins up, Metal2 -> Metal4 stacks
-    chan 2  Metal3 tracks, as chan 1 mirrored
-    row F   fast ring, mirrored                     pins down, on Metal2
+    row S   slow ring, seven stage cells            nodes on Metal3 over the row; pins up
+    chan 1  Metal3 tracks: the slow taps, g, rb, sst and the falling-edge arbiters' outputs
+    row A1  the seven falling-edge arbiters, flipped pins down, Metal2 -> Metal4 stacks
+    row A2  the seven rising-edge arbiters           pins up, Metal2 -> Metal4 stacks
+    chan 2  Metal3 tracks: the fast taps, g, rb, fst and the rising-edge arbiters' outputs
+    row F   fast ring, flipped                      nodes on Metal3 over the row; pins down
 
-The seven positions of a ring sit in the columns 0 6 1 5 2 4 3, so every node runs two column
-pitches (the two one-pitch nodes get a stub to the same length); the arbiters of a position sit
-in its column, between the two rings' taps. Every gate is drawn on one grid: diffusion contacts
-and gates alternate every G, gate inputs are pads on a middle lane, outputs join on a lane below
-it, and every pin rises on Metal2 to its channel, where each net takes one Metal3 track. Metal4
-carries the pins of the arbiter rows, the taps that cross to the other channel, and the
-arbiters' outputs to the block's edge. Substrate and well taps run under both rails of every row.
+The seven positions of a ring sit in the columns 0 6 1 5 2 4 3, so each node spans two column
+pitches; a column holds one position's two stage cells and its two arbiters, and the columns
+whose stages run left are drawn mirrored. Every ring node is one Metal3 run over its own row,
+the right-running nodes above the gate pads and the left-running ones below, a vss shield
+between them, every run as long as the longest. Every gate is drawn on one grid: diffusion
+contacts and gates alternate every G, gate inputs are pads on a middle lane, outputs join on a
+lane below it; a net that leaves its row rises on Metal2 to its channel and takes the track of
+its kind there. Metal4 carries the arbiter rows' pins, the taps that cross to the other
+channel, and the arbiters' outputs to the block's edge. Substrate and well taps run under both
+rails of every row.
 """
 import os
 import pathlib
@@ -44,7 +47,8 @@ NWELL = (3300, 6950)                 # 500 over the widest nmos, 600 under the w
 NSD, NSC, VDD_RAIL = (6300, 6700), (6420, 6580), (6200, 6800)
 WMAX = 2000                          # widest finger; wider devices are folded
 TRACK = 460                          # Metal3 track pitch (200 wide, 260 apart)
-NEAR_GAP, FAR_GAP = 500, 1300        # channel margins: plain Metal2 pins / Metal2-3-4 stacks
+NEAR_GAP, FAR_GAP = 500, 1300        # channel margins to the first track's middle: plain Metal2
+                                     # pins / Metal2-3-4 stacks
 # Metal3 over each ring row (row v): the nodes that run right on A, those that run left on B,
 # one either side of the gate pads so every riser is about as long, and a vss shield between.
 # Shields at 400 nm on both sides had put 9.4 fF on each slow node; one shield 1 um off, 5.7
@@ -236,7 +240,10 @@ def ring_stage(row, ring, p, x):
         dummy(row, x + 16 * G, node)
     tb, tt, tc = f"{ring}b{p}", f"{ring}t{p}", f"{ring}c{p}"
     row.inverter(x + 20 * G, node, tb, 500, 1000)                  # arbiter tap, falling edges
-    row.inverter(x + 24 * G, tb, tt, 500, 1000)                    # arbiter tap, rising edges
+    if ring == "s":                                                 # arbiter tap, rising edges,
+        row.inverter(x + 24 * G, tb, tt, 750, 1500)                 # 1.5 times in the slow ring
+    else:
+        row.inverter(x + 24 * G, tb, tt, 500, 1000)
     row.inverter(x + 28 * G, node, tc, 500, 1000, pin="down")      # counter tap, to the edge
 
 

@@ -263,22 +263,25 @@ xgs0 sd p rb gs0 gs0b vdd vss tdc_dff
 * sticky window flag, set by any of the three
 xgf w0n w7n gs0b gqb gq vdd vss tdc_nand4
 xgfb gq rb gqb vdd vss tdc_nand2
-* the window closes at the first hit or a flag; g drives fourteen mutex inputs, about 40 fF
-xgk gq blockb satb gxn vdd vss tdc_nand3 wn=2.0u wp=1.6u
-xgb gxn g vdd vss tdc_inv wn=3.0u wp=6.0u
+* the window closes at the first hit or a flag; g drives fourteen mutex inputs and 49 fF of the
+* core's wire (its extraction), about 85 fF: every hit that comes before g is down lengthens the
+* run of hits, and a run of fourteen has no first hit
+xgk gq blockb satb gxn vdd vss tdc_nand3 wn=2.0u wp=4.0u
+xgb gxn g vdd vss tdc_inv wn=5.0u wp=10.0u
 
 * lap count in whole slow laps, ticked at position 5 (sc5 falls at events 5, 19, ... and rises
 * at 12, 26, ...) and frozen after the first hit: ug holds sc5 from then on, so lap0 = not ug
 * and the count of its rising edges (lap4..lap1, synchronous) always move together
-* the hit tree: fast both ways, for a short run of hits and a short self-reset
-xh1 h0 h1 h2 hb1 vdd vss tdc_nor3 wn=0.6u wp=2.4u
-xh2 h3 h4 h5 hb2 vdd vss tdc_nor3 wn=0.6u wp=2.4u
-xh3 h6 h7 h8 hb3 vdd vss tdc_nor3 wn=0.6u wp=2.4u
-xh4 h9 h10 h11 hb4 vdd vss tdc_nor3 wn=0.6u wp=2.4u
-xh5 h12 h13 hb5 vdd vss tdc_nor2 wn=0.4u wp=1.6u
-xh6 hb1 hb2 hb3 hx1 vdd vss tdc_nand3 wn=1.6u wp=0.8u
-xh7 hb4 hb5 hx2 vdd vss tdc_nand2 wn=1.2u wp=0.8u
-xbk hx1 hx2 blockb vdd vss tdc_nor2 wn=0.8u wp=3.2u
+* the hit tree: fast both ways, for a short run of hits and a short self-reset; sized for its
+* edge towards the kill, from a hit to g down in about 250 ps at tt on the extracted core
+xh1 h0 h1 h2 hb1 vdd vss tdc_nor3 wn=1.0u wp=2.4u
+xh2 h3 h4 h5 hb2 vdd vss tdc_nor3 wn=1.0u wp=2.4u
+xh3 h6 h7 h8 hb3 vdd vss tdc_nor3 wn=1.0u wp=2.4u
+xh4 h9 h10 h11 hb4 vdd vss tdc_nor3 wn=1.0u wp=2.4u
+xh5 h12 h13 hb5 vdd vss tdc_nor2 wn=1.0u wp=1.6u
+xh6 hb1 hb2 hb3 hx1 vdd vss tdc_nand3 wn=1.6u wp=2.0u
+xh7 hb4 hb5 hx2 vdd vss tdc_nand2 wn=1.2u wp=2.0u
+xbk hx1 hx2 blockb vdd vss tdc_nor2 wn=2.0u wp=3.2u
 xbi blockb block vdd vss tdc_inv
 * the count freezes about six events after g has closed: a slow edge whose fast edge came before
 * g closed still hits, up to four events later, so every tick up to the last hit is in the count

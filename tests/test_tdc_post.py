@@ -178,6 +178,20 @@ class Figures(unittest.TestCase):
         _, f = Run(sweep(late_conv=7.0e-9, missing_conv=7.5e-9)).figures()
         self.assertAlmostEqual(f["conv_ns"], 7.5, delta=0.05)
 
+    def test_any_conversion_that_never_ends(self):
+        # the stop before the start and the stop past the range, neither in the sweep nor late
+        for hung in ((-0.3e-9, "sat_lo"), (1.25e-9, "ok")):
+            periods = [(t * 1e-12, 2e-9, "ok") for t in range(20, 1120, 30)]
+            periods = [(1e-9, 6.5e-9, "ok") if abs(p[0] - 1e-9) < 15e-12 else p for p in periods]
+            periods += [(hung[0], 12e-9, hung[1]), (3.2e-9, 2.5e-9, "sat_hi"), (None, 2e-9, "sat_hi")]
+            code, f = Run(table(periods)).figures()
+            self.assertEqual(code, 0)
+            self.assertEqual(f["conv_ns"], float("inf"), hung)
+            self.assertEqual(f["periods_without_done"], 1, hung)
+        _, f = Run(sweep()).figures()
+        self.assertEqual(f["periods_without_done"], 0)
+        self.assertAlmostEqual(f["conv_ns"], 6.5, delta=0.05)
+
     def test_falling_codes_fail(self):
         data = sweep()
         data[:, 3], data[:, 1] = data[:, 1].copy(), data[:, 3].copy()

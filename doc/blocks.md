@@ -186,15 +186,21 @@ the polarity of the edge at every node. The two rings are the same devices (2/4 
 minimum length, the NAND's stacked NMOS at 4 um); the slow ring adds a 0.5 x 1.0 um rppd in
 series after each stage, and its step is about 0.7 R C of the node that the resistor drives.
 Every ring node drives the next stage, two tap inverters (t1 for the arbiters, t3 for a counter
-or as its dummy), a dummy gate equal to the start NAND's wider NMOS input (every node but the
-one into the NAND) and 2 fF of estimated wire, so the loads are equal by construction; no node
-has a capacitor of its own.
+or as its dummy) and a dummy gate equal to the start NAND's wider NMOS input (every node but the
+one into the NAND), so the loads are equal by construction; no node has a capacitor of its own.
+The schematic carries no wire loads: the core is drawn (Layout of the core, below), and every
+bench that holds it simulates its extraction.
 
-Arbiter e (0 to 13) compares event e of both rings, modulo 14: the ring position is e mod 7,
-even events are falling edges (taken from t1) and odd events rising edges (taken through a second
-tap, t2). Every arbiter is the same static cell: a mutex of two NAND gates decides which edge
-rose first, its fast side granted only while the window g is high; a fast grant that the slow
-edge then meets sets a NAND latch that holds until rb. No node of the arbiter floats.
+Arbiter e (0 to 13) compares event e of both rings, modulo 14: the ring position is e mod 7, even
+events are falling edges (taken from t1) and odd events rising edges (taken through a second tap,
+t2). The slow ring's t2 is 1.5 times the fast ring's (0.75/1.5 um): its input, from a t1 whose node
+edge comes through the resistor, is slower, and with equal t2s the rising-edge events lagged the
+falling-edge ones by 8 to 19 ps, about one step (free-running rings on the extraction, tt,
+2026-12-22); at 1.5 times the two kinds of event lie within 6 ps of each other. t2 hangs on t1's
+output, so the ring nodes' loads stay equal. Every arbiter is the same static cell: a mutex of two
+NAND gates decides which edge rose first, its fast side granted only while the window g is high; a
+fast grant that the slow edge then meets sets a NAND latch that holds until rb. No node of the
+arbiter floats.
 
 The level around the core (spice/tdc.sp) is static CMOS throughout:
 
@@ -236,16 +242,70 @@ difference of loads, moved 2.0:1 (9.48 to 18.97 ps). The rppd's sheet resistance
 ±10% with process and its temperature coefficient is 170 ppm/K, so most of what remains comes
 from the node capacitance and the edge rate that the resistor slows.
 
-A drawn core adds wire capacitance to every ring node, and the stage delay and the step both
-scale with the node's capacitance. Each ring node carries about 14 fF of devices (the next
-stage's 6 um of gate, two 1.5 um taps, the 2 um dummy gate, the driving drains) and 2 fF of
-estimated wire. An extracted ring runs at 0.45 to 0.8 of its bare schematic's speed when its stages
-are small and the wire is most of the node; here an extracted wire of three
-times the estimate (6 fF) raises the node by about 30%, a factor of 1.0 to 1.3 on the step,
-which takes the schematic's 13.29 to 15.32 ps to at most 19.9 ps, just inside 8 to 20 ps after
-layout.
-Should the extraction come out heavier, the resistor is one drawn device a stage, equal in all
-seven, and its length sets the step.
+Those figures carried 2 fF of estimated wire on every ring node. The drawn core's ring nodes
+extract at 5.7 to 5.8 fF of wiring in the slow ring and 7.0 to 8.2 fF in the fast one (below),
+yet the extracted rings run within 1 to 7% of the schematic without wire loads: the kit's
+MOS model adds gate overlap charge to a schematic's device (its pre_layout=1) that an extracted
+device (pre_layout=0) leaves to the extracted wiring. The rings bench (the core alone, both rings free-running and loaded as
+in the converter; `signoff sim` of signoff/tdc_core.toml at each corner, 2026-12-22 about 23:55,
+the core as committed with its slow t2 at 1.5 times):
+
+| corner | τ_slow schematic / extracted, ps | ratio | τ_fast schematic / extracted, ps | ratio | step schematic / extracted, ps |
+|---|---|---|---|---|---|
+| fast | 40.18 / 40.73 | 1.014 | 28.37 / 29.05 | 1.024 | 11.81 / 11.69 |
+| typical | 51.09 / 53.07 | 1.039 | 38.68 / 40.52 | 1.047 | 12.41 / 12.55 |
+| slow | 66.84 / 70.92 | 1.061 | 54.08 / 57.72 | 1.067 | 12.76 / 13.20 |
+
+The schematic here is the core without wire loads, as LVS compares it. At the slow corner the
+extracted step is 13.2 ps, inside the 17 ps that keeps a 1 ns conversion near 7 ns, so the
+resistor keeps its 0.5 x 1.0 um.
+
+### Layout of the core
+
+layout/tdc_core.py draws the core in Magic with the kit's device types (`make layout`, into
+build/gds/tdc_core.gds; doc/tdc_core_layout.png, rendered by `make layout-png`). Rows, bottom to
+top: the slow ring, a Metal3 channel, the seven falling-edge arbiters, the seven rising-edge
+arbiters, a channel, and the fast ring; the upper half is the lower one mirrored about the
+middle rail. The ring positions sit in the columns in the order 0 6 1 5 2 4 3, so that every
+node spans two column pitches and no node runs back along the row; a column holds one
+position's two stage cells and its two arbiters, and the three columns whose stages pass the
+edge to the left (positions 4, 5 and 6) are drawn mirrored, so every node leaves its stage
+towards the next one.
+
+Each ring node is one Metal3 run over its own row, joined to its gates and its driver by
+Metal2 risers of about 1.2 um: the three nodes that run right on a track 1.2 um above the gate
+pads, the four that run left on one 1.2 um below them, and a vss shield on the pad line between
+the two, so no two consecutive nodes run side by side. The two nodes that turn at the row's
+ends run on past their outer end, so every node's run is 28.06 um long. Every column is routed
+alike: each kind of net (slow and fast taps of either edge, g, rb, the start, the outputs) has
+its own channel track and Metal4 column at a fixed place in the column; each arbiter takes one
+ring's tap from its own channel and the other's across both arbiter rows on Metal4, and the
+near tap carries a Metal4 stub as deep as that crossing. Taps that overlap are kept apart by a
+net that holds still through a conversion. The arbiters' own nets run on Metal3 over their
+row. The outputs cross their ring row on Metal4 to the block's edge; the inputs enter at the
+left, the counter taps leave at the top and bottom on Metal2; Metal2 straps at both sides join
+every rail, with substrate and well taps under every rail.
+
+Extracted wiring, capacitance only (Magic through `signoff extract`, 2026-12-22, the core as
+committed), in fF a net:
+
+| nets | positions 0 to 6 |
+|---|---|
+| slow ring nodes s0..s6 | 5.80 5.80 5.81 5.83 5.81 5.82 5.73 |
+| fast ring nodes f0..f6 | 8.20 7.04 7.05 7.00 7.05 7.06 6.97 |
+| slow taps sb, st | 9.39 to 9.65; 8.06 to 8.58 |
+| fast taps fb, ft | 8.22 to 8.50; 7.14 to 7.24 |
+| arbiter nets na, nb, x, sn, hb | 2.4 to 2.5, 3.4, 1.9, 2.0, 1.9 |
+| hit outputs a0..a13 | 4.3 to 5.0 |
+| g, rb | 49.3, 73.0 |
+
+f0 is the start NAND's output, with its four output columns. Consecutive ring nodes share at
+most 0.52 fF (f6 to f0), through a stage's own gate and output; the slow nodes, which the
+resistors separate, under 0.1 fF. The first drawing of the core had 10.1 to 20.7 fF on the ring
+nodes and up to 8.5 fF between consecutive ones, and taps of 11 to 21 fF that differed from
+column to column (doc/failures.md). The core measures 4988.8 um2 (signoff's lvs check,
+2026-12-22), against the stretch target of 2500 um2: the arbiter's width sets the column pitch,
+and the two channels of seven tracks each.
 
 ### Bench figures
 

@@ -835,3 +835,46 @@ over the old; poly of the new plan over the old well tap became varactors, which
 output draws with ThickGateOx and nBuLay. Fix: the script deletes the old .mag and GDS before
 Magic runs; the next DRC found no violation and LVS matched 471 devices and 34 ports (same day,
 about 16:05, on a configuration in build/ only).
+
+## TDC core: ring nodes between two shields
+The first redraw of the ring nodes (each node one Metal3 run over its own row) put a vss shield
+400 nm from each side of both node tracks, and each slow-ring node extracted at 9.4 fF of wiring
+(capacitance only, Magic, 2026-12-22), most of it to the shields. Cause: a shield that close adds
+more to the node than the neighbour it replaces. Fix: the right- and left-running nodes 1.2 um
+either side of the gate pads and one shield between them, 1 um from each: 5.7 to 5.8 fF on the
+slow nodes, 7.0 fF on the fast ones (8.2 fF on f0, the start NAND's output columns), and 0.3 to
+0.5 fF between consecutive fast nodes, through the stage's own gate and output.
+
+## TDC core: arbiter outputs on long Metal3
+With the ring rows' Metal3 taken by the nodes, the arbiters' outputs were first run out to the
+block's right edge on their channel tracks, 9 to 43 fF each, which slows the hit latches; the
+converter on that extraction read runs of 12 hits with holes in them and codes off their line
+(tdc bench, tt, 2026-12-22 from 21:45, extracted: range 0.914 ns, INL 4.68 LSB). Fix: the outputs
+cross their ring row on Metal4 to the near edge again (7 fF each); each crossing adds about
+0.1 fF to the node beneath. That alone did not mend the converter (the next note).
+
+## TDC core: taps routed by first fit
+The channel router of the first drawing gave each net the first free track and the nearest free
+Metal4 column, so every tap reached its arbiter by another path: slow taps 15 to 21 fF, fast ones
+11 to 14 fF, the slow tap's delay over the fast one's 11 to 50 ps depending on the position
+(free-running rings, extracted, tt), against a step of 12.6 ps. In the converter all fourteen
+arbiters hit in 12 of the 13 conversions of the sweep (tdc bench, tt, 2026-12-22 from 21:58,
+extracted, the outputs on Metal4), and hits came out of event order. The arbiters' own nets, routed through the
+channel as well, carried 4 to 10 fF each. Cause: no two columns were routed alike. Fix: a column
+holds one position's two stages and its two arbiters and is routed the same in every column
+(mirrored with its stages): each kind of net has its own channel track and Metal4 column, the
+falling-edge arbiters sit in the slow ring's channel and the rising-edge ones in the fast
+ring's, and the arbiters' own nets run on Metal3 over their row. Taps are now 7.1 to 9.7 fF,
+equal within 0.3 fF from column to column, the arbiters' nets 1.9 to 3.4 fF, and g 49 fF where
+it had been 104 (g and rb had run on neighbouring tracks and shared 41 fF).
+
+## TDC: runs of fourteen hits on the extracted core
+With the taps alike, the extracted core's codes lay on their line, but a conversion's run of hits
+held 12 to 14 arbiters, and one of 13 conversions at tt and two at slow had all fourteen, which
+the decoder cannot read (tdc bench, 2026-12-22 from 22:35, extracted: range 0.194 ns at tt).
+The schematic without wire loads already ran 10 to 12 hits. Cause: from the first hit to g down
+took 358 ps at tt, six to seven slow-ring events, and grants already given still set hits for
+about 160 ps after g fell: the hit tree's PMOS pull-ups and g's driver were sized for 40 fF,
+where the extracted g carries about 85 fF. Fix: the hit tree's nor gates at 1 um NMOS, its nand
+pull-ups at 2 um, the block nor at 2 um NMOS, the window gate's pull-up at 4 um and g's driver
+at 5/10 um: 256 ps from the first hit to g down (short deck, tt, extracted).
