@@ -88,8 +88,8 @@ class Row:
         self.lay, self.y0, self.flip, self.x0, self.x1 = lay, y0, flip, x0, x1
         self.pins = []       # (net, x): Metal2 leaving the row's channel side
         self.exits = []      # (net, x): Metal2 leaving the row's outer side
-        self.tracks = {}     # ring node -> v of its Metal3 track over the row
-        self.ring_pins = []  # (net, x): Metal2 up or down to that track
+        self.tracks = {}     # net -> v of its Metal3 track over the row (ring nodes, arbiter nets)
+        self.track_pins = [] # (net, x): Metal2 up or down to that track
         self.axis = None     # x of a stage cell's mirror axis while one is drawn mirrored
 
     def y(self, v):
@@ -125,7 +125,7 @@ class Row:
                 lo, hi = (hi - 800, hi) if vt < v else (lo, lo + 800)
             self.rect("metal2", x - 100, lo, x + 100, hi)
             self.rect("via2", x - 100, vt - 100, x + 100, vt + 100)
-            self.ring_pins.append((net, self.x(x)))
+            self.track_pins.append((net, self.x(x)))
         elif out:
             self.rect("metal2", x - 100, v - 150, x + 100, ROW_H)
             self.pins.append((net, self.x(x)))
@@ -358,7 +358,7 @@ def build():
 def local_tracks(row):
     """Metal3 over an arbiter row for the nets that stay in it"""
     runs = {}
-    for net, x in row.ring_pins:
+    for net, x in row.track_pins:
         lo, hi = runs.get(net, (x, x))
         runs[net] = (min(lo, x), max(hi, x))
     for net, (lo, hi) in runs.items():
@@ -371,7 +371,7 @@ def ring_tracks(row, strap_lo, strap_hi):
     past its outer end; a vss shield between the two tracks, tied to the vss straps. Returns
     the length of the runs"""
     runs = {}
-    for net, x in row.ring_pins:
+    for net, x in row.track_pins:
         lo, hi = runs.get(net, (x, x))
         runs[net] = (min(lo, x), max(hi, x))
     length = max(hi - lo for lo, hi in runs.values())
