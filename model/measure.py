@@ -152,11 +152,17 @@ def fit_tdc(intervals_ps, codes):
     return step, offset, inl
 
 
+EDGE_SHARE = 0.25                      # a conversion this near its bin's edge on the line sets no 1-code INL
+
+
 def fit_tdc_at_step(intervals_ps, codes, step_ps):
     """Offset and the integer INL per code from conversions at known intervals, for a given step:
     the offset is the median over the conversions of interval - step (code + 1/2), so that a
     minority of miscounted laps does not move it, and each code's INL is its difference from the
-    code of that line (floor), for the codes from 0 up."""
+    code of that line (floor), for the codes from 0 up. A conversion within EDGE_SHARE of a step
+    of its bin's edge reads the neighbouring code wherever a transition lies that little off the
+    line, a DNL under half a step that an integer table can't hold: it sets its bin's INL only
+    when it reads two codes or more off (a miscounted lap)."""
     tau = np.asarray(intervals_ps, float)
     code = np.asarray(codes, float)
     if len(tau) < 3 or len(tau) != len(code):
@@ -164,8 +170,14 @@ def fit_tdc_at_step(intervals_ps, codes, step_ps):
     if not step_ps > 0:
         raise Garbled("a TDC step that is not positive")
     offset = float(np.median(tau - step_ps * (code + 0.5)))
-    linear = np.floor((tau - offset) / step_ps).astype(int)
-    inl = {int(k): int(c) - int(k) for k, c in zip(linear, code) if k >= 0}
+    place = (tau - offset) / step_ps
+    linear = np.floor(place).astype(int)
+    inl = {}
+    for k, c, at in zip(linear, code, place - linear):
+        off = int(c) - int(k)
+        if k < 0 or (abs(off) == 1 and abs(at - 0.5) > 0.5 - EDGE_SHARE):
+            continue
+        inl[int(k)] = off
     return offset, inl
 
 

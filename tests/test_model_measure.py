@@ -139,6 +139,27 @@ class TdcFit(unittest.TestCase):
         # the line's own fit would take the miscounted lap as a steeper step
         self.assertLess(measure.fit_tdc(tau, codes)[0], 0.9 * step)
 
+    def test_a_code_off_by_one_near_its_edge_is_no_inl(self):
+        # points in the middle, the upper and the lower sixth of their bins; a transition a fifth
+        # of a step early makes the upper-sixth point read the next code, which is DNL
+        step, offset = 12.0, 20.0
+        bins = np.arange(30, 42)
+        places = np.array([0.5, 5 / 6, 1 / 6] * 4)
+        tau = offset + (bins + places) * step
+        codes = bins.copy()
+        codes[1] += 1                    # upper sixth, one code off
+        codes[5] += 1                    # lower sixth of bin 35 read as 36 ...
+        codes[6] += 1                    # ... and the middle of bin 36 read as 37: INL there
+        codes[8] -= 14                   # lower sixth, a lap off
+        found_offset, inl = measure.fit_tdc_at_step(tau, codes, step)
+        self.assertAlmostEqual(found_offset, offset, delta=0.5 * step)
+        self.assertNotIn(31, inl)
+        self.assertNotIn(35, inl)
+        self.assertEqual(inl[36], 1)
+        self.assertEqual(inl[38], -14)
+        self.assertEqual(inl[30], 0)
+        self.assertEqual(inl[33], 0)
+
     def test_given_step_garbled_input_fails(self):
         with self.assertRaises(measure.Garbled):
             measure.fit_tdc_at_step([10, 20], [1, 2], 10.0)

@@ -100,7 +100,16 @@ held nothing of the slow corner's pairs of codes (every odd code missing from 25
 The TDC's step is the Vernier's, δ(T0) from the ring periods, which is what the logic's own
 calibration measures. The sweep gives the offset, as the median over its conversions of
 τ − Δ0 (c + 1/2), and each code's INL against that line, so a conversion whose lap was
-miscounted stays in the model as the INL of its code and does not tilt the line. The sweep's own
+miscounted stays in the model as the INL of its code and does not tilt the line. A conversion in
+the upper or lower sixth of its bin that reads the neighbouring code sets no INL: it does so
+wherever a transition lies a sixth of a step off the line, a DNL under half a step that the
+table of whole codes can't hold, and taken as INL it made its code three bins wide. On the
+extracted core such points read one code off at every corner near the target (the CI run of
+2026-12-22 from 00:09, models of bins 42 and 44 at fast and 38 at slow), which took ramp_phase
+at fast to 50.74 ps and left the slow corner's model with no bin reading the loop's target; the
+core's own DNL there is +0.32 / +0.04 / -0.16 LSB at slow / tt / fast (widest or narrowest code
+of a sweep in 2 ps steps from 480 to 510 ps, short decks on the extraction, 2026-12-23). A
+conversion two or more codes off still sets its bin's INL. The sweep's own
 least-squares step is printed beside it (tdc_sweep_step_ps) as a check. done's line is fitted to
 the conversions within 2 codes of the line and to the lap limit's conversion. The static TDC
 still misses some of its rows at some corners (its own bench judges them), so the model takes
