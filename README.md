@@ -5,7 +5,9 @@ firmlock is an all-digital integer-N PLL on IHP SG13G2. It multiplies a 100 MHz 
 time-to-digital converter compares the reference with the divided clock; a proportional-integral
 digital filter with acquisition and tracking gears and a first-order delta-sigma on the fine code
 drives a three-stage npn13G2 CML ring oscillator (ten band cells and an 8-bit fine DAC); a CML
-divide-by-4 and a TSPC divide-by-6/7/8 close the loop. The logic calibrates the converter's step
+divide-by-4 and a TSPC divide-by-6/7/8 close the loop. The converter's core (its two rings, start
+stages and arbiters) is drawn in Magic, and every bench that holds it simulates its extraction.
+The logic calibrates the converter's step
 and the loop's gain against the reference from reset, searches the band, tracks temperature across
 bands and detects lock and loss of lock. The supplies are 1.2 V CMOS (vdd) and
 1.5 V bipolar (vcc), each 5% either way, over -40 to 125 C.
@@ -26,11 +28,13 @@ bands and detects lock and loss of lock. The supplies are 1.2 V CMOS (vdd) and
 
 ## Results
 
-Each figure names its source: the schematics (transistors, no layout yet; none is from an
-extracted layout), or the loop model, whose blocks are measured on the schematics at the corner.
-The runs are `signoff sim` of one bench at one corner on 2026-12-21 (the block benches; doc/blocks.md,
-doc/model.md and doc/loop.md give each run), and the logic bench. Limits are the specification's
-(signoff/firmlock.limits.toml) or, for the rows the project adds, its own (signoff/firmlock.toml).
+Each figure names its source: the schematics (transistors), the extracted TDC core (the one
+drawn block; every bench that holds it simulates its extraction, with the blocks around it on
+their schematics), or the loop model, whose blocks are measured at the corner the same way. The
+block benches' runs are `signoff sim` of one bench at one corner on 2026-12-21 (doc/blocks.md,
+doc/model.md and doc/loop.md give each run); the TDC's, the core's, the model's and the loop's
+are CI runs named in each row. Limits are the specification's (signoff/firmlock.limits.toml and
+signoff/tdc_core.limits.toml) or, for the rows the project adds, its own (signoff/firmlock.toml).
 Rows not yet met, and every part not yet built, are listed in signoff/pending, which CI prints;
 they are marked **open** here.
 
@@ -41,14 +45,17 @@ they are marked **open** here.
 | dco_overlap | ≥ 3% | 5.01%, the least (slow, -40 C) | schematic; dco bench |
 | dco_dnl, dco_msb_step, dco_msb_frequency (project) | ≤ 0.5 LSB; 0.5 to 1.5 LSB | DNL ≤ 0.0167 LSB; MSB step 0.9997 to 1.0005 LSB, in frequency 0.991 to 1.011 LSB | schematic; dco_dac and dco benches at -40, 27 and 125 C |
 | dco_dnl_mismatch, dco_msb_mismatch (project) | ≤ 1 LSB; -31 to 33 LSB | sub-DAC DNL 0.34 to 0.63 LSB; MSB step -0.28 to 2.34 LSB | schematic; dco_dac bench, 8 seeded samples at tt |
-| tdc_step | 8 to 20 ps | 14.45 / 15.62 / 13.43 ps | schematic; tdc bench |
-| tdc_range | ≥ 1.0 ns | 1.045 / 1.046 / 1.043 ns | schematic; tdc bench |
-| tdc_inl | ≤ 1.5 LSB | 0.898 / 0.773 / **1.604 LSB, open** at fast (the stop 33 ps after the start) | schematic; tdc bench |
-| tdc_inl_mismatch | ≤ 1.5 LSB | **open**: 12.36 LSB, the worst of 8 seeded samples (two samples misread a conversion by about 12 codes; the other six 0.62 to 0.97) | schematic; tdc bench, 8 samples at tt, CI run of 2026-12-21 from 12:43 |
-| tdc_conversion | ≤ 8 ns | 6.251 / **none, open** / 5.14 ns (at slow a late stop's conversion does not end) | schematic; tdc bench |
-| tdc_cal | ≤ 3% | 0.661 / 1.891 / 1.113% | schematic; tdc bench |
-| tdc_count (project) | ≤ 1 count | 0.283 / 0.604 / 0.517 | schematic; tdc bench |
-| stress_tdc (project) | ≤ 1.32 V | **1.597 / 1.489 / 1.701 V, open** | schematic; tdc bench |
+| core_step (tdc_core) | 8 to 20 ps | 12.55 / 13.20 / 11.69 ps | extracted core; rings bench, CI run of 2026-12-23 from 00:09 |
+| core drc, lvs (tdc_core) | none; match | no violation; 471 devices and 34 ports match; 527.1 fF of wiring | extracted core; the same CI run |
+| core_area (tdc_core, stretch) | ≤ 2500 um2 | **4988.8 um2, open** (gates nothing) | drawn core; the same CI run |
+| tdc_step | 8 to 20 ps | 12.77 / 13.45 / 11.97 ps | extracted core, the receiver and the converter's periphery schematic; tdc bench, the same CI run |
+| tdc_range | ≥ 1.0 ns | 1.046 / 1.046 / 1.043 ns | the same |
+| tdc_inl | ≤ 1.5 LSB | 1.287 / **11.67 / 1.801 LSB, open**: at slow a conversion at 596 ps reads one lap high, at fast the stop 113 ps after the start reads 1.8 codes high | the same |
+| tdc_inl_mismatch | ≤ 1.5 LSB | **open**: 13.82 LSB, the worst of 8 seeded samples (samples 1 and 8 misread a conversion by a lap; the other six 1.015 to 1.907) | the same, 8 samples at tt |
+| tdc_conversion | ≤ 8 ns | 6.797 / **none, open** / 5.482 ns (at slow a stop before the start and one at 1.256 ns never end) | the same |
+| tdc_cal | ≤ 3% | 1.289 / 1.403 / 2.131% | the same |
+| tdc_count (project) | ≤ 1 count | 0.663 / 0.238 / 0.612 | the same |
+| stress_tdc (project) | ≤ 1.32 V | **1.548 / 1.475 / 1.632 V, open** | the same |
 | divider_count | 0 periods | 0 in every run (divide by 24, 28, 32; DCO from 1.49 to 5.47 GHz) | schematic; divider bench at -40, 27 and 125 C |
 | duty | 47 to 53% | 49.996 to 50.001 / 50.002 to 50.005 / 49.996 to 49.997% | schematic; driver bench at 2.4, 2.8 and 3.2 GHz |
 | duty_mismatch | 47 to 53% | 49.184 to 51.790% | schematic; driver bench, 8 seeded samples at tt, 3 rates (2026-12-21 from 22:26, the V_BE/R tail) |
@@ -81,7 +88,8 @@ attempts.
 ## Commands
 
     make loop     # the main job: the loop bench at the typical corner (doc/loop.md)
-    make check    # the tests: netlists, measurement-code and RTL tests, then signoff run, whole
+    make check    # the tests: netlists, layout, measurement-code and RTL tests, then signoff run,
+                  # whole, of the drawn core (signoff/tdc_core.toml) and of the design
 
 `make loop` runs, at the typical corner, the DCO and TDC presets on transistors, a settling run
 (refrx on transistors; the DCO, dividers and TDC behavioural, fitted to what the transistors gave
@@ -93,10 +101,13 @@ phase error to settled) outside CI; it takes about three hours, and its run to i
 current blocks closes from a 100 ps phase error and answers a 250 ps step but sits one to three
 codes under its target, its lock flag low (locked 0; doc/loop.md, The whole form). `make check` is what CI (.ci/run) calls. Other targets: `make sim-BENCH CORNER=slow` runs
 one bench at one corner, `make test` the measurement-code and RTL tests alone, `make crossings`
-the crossing corners (doc/corners.md), `make lint` Verilator's lint of the logic.
+the crossing corners (doc/corners.md), `make lint` Verilator's lint of the logic, `make layout`
+the TDC core's GDS (build/gds/tdc_core.gds, by Magic), `make layout-png` its picture,
+doc/tdc_core_layout.png.
 
-The project needs ngspice with its ivlng co-simulation library, xschem, Icarus Verilog, Verilator,
-Yosys, Python 3 with numpy, the IHP SG13G2 kit under PDK_ROOT, and `signoff`, the sign-off tool
+The project needs ngspice with its ivlng co-simulation library, xschem, Magic, Icarus Verilog,
+Verilator, Yosys, Python 3 with numpy and KLayout's Python module (klayout), the IHP SG13G2 kit
+under PDK_ROOT, and `signoff`, the sign-off tool
 installed on the machine, which judges every row of the specification. `signoff run` ends in one
 verdict line, and only SIGNOFF PASS is signed off: SIGNOFF OPEN means that everything that failed
 stands in signoff/pending.
@@ -110,6 +121,7 @@ stands in signoff/pending.
 | rtl/ | the logic, synthesisable SystemVerilog |
 | benches/ | ngspice decks of the block benches, their measurement scripts, and the loop bench |
 | tb/ | RTL tests in Icarus, and the logic bench around the loop model |
+| layout/ | the TDC core's layout script (Magic) and the script that renders its picture |
 | model/ | the real-number loop model (DCO, TDC, divider), its bench and the noise budget |
 | tests/ | tests of the measurement scripts; tests/cases holds their inputs |
 | signoff/ | sign-off configuration, the specification's limits, the pending list |

@@ -884,7 +884,7 @@ On the extracted core the model bench's sweep points in the upper or lower sixth
 read the neighbouring code near the loop's target at every corner, and each such point set its
 whole bin's INL to one code: at fast code 43 took three bins and 44 none, and ramp_phase read
 50.74 ps against 50; at slow no bin read the target, 38, and the loop bench's comparison stopped
-(CI run of 2026-12-22 from 00:09, model on the extracted core). Cause: the core's DNL of up to
+(CI run of 2026-12-23 from 00:09, model on the extracted core). Cause: the core's DNL of up to
 0.32 LSB moves a transition a sixth of a step, which the table of whole codes turned into a
 whole bin. Fix: such a point sets no INL unless it reads two codes or more off (model/measure.py,
 tests/test_model_measure.py).

@@ -105,7 +105,7 @@ the upper or lower sixth of its bin that reads the neighbouring code sets no INL
 wherever a transition lies a sixth of a step off the line, a DNL under half a step that the
 table of whole codes can't hold, and taken as INL it made its code three bins wide. On the
 extracted core such points read one code off at every corner near the target (the CI run of
-2026-12-22 from 00:09, models of bins 42 and 44 at fast and 38 at slow), which took ramp_phase
+2026-12-23 from 00:09, models of bins 42 and 44 at fast and 38 at slow), which took ramp_phase
 at fast to 50.74 ps and left the slow corner's model with no bin reading the loop's target; the
 core's own DNL there is +0.32 / +0.04 / -0.16 LSB at slow / tt / fast (widest or narrowest code
 of a sweep in 2 ps steps from 480 to 510 ps, short decks on the extraction, 2026-12-23). A
