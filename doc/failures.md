@@ -888,3 +888,11 @@ whole bin's INL to one code: at fast code 43 took three bins and 44 none, and ra
 0.32 LSB moves a transition a sixth of a step, which the table of whole codes turned into a
 whole bin. Fix: such a point sets no INL unless it reads two codes or more off (model/measure.py,
 tests/test_model_measure.py).
+
+## tdc bench's conversion time blind to a hang at other stops
+On the extracted core at slow the stop before the start and the stop at 1.256 ns never ended,
+yet conv_ns read 7.905 ns, inside its row (tdc bench, 2026-12-22 from 23:17, extracted). Cause:
+benches/tdc_post.py took the conversion time from the 1 ns stop, the first late stop and the
+missing stop only, and counted periods without one done over the fine sweep alone. Fix: a period
+without its done at any stop makes the conversion time infinite (no value), and the bench prints
+how many such periods it saw (periods_without_done); tests/test_tdc_post.py plants both cases.
