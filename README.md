@@ -45,7 +45,7 @@ they are marked **open** here.
 | dco_overlap | ≥ 3% | 5.01%, the least (slow, -40 C) | schematic; dco bench |
 | dco_dnl, dco_msb_step, dco_msb_frequency (project) | ≤ 0.5 LSB; 0.5 to 1.5 LSB | DNL ≤ 0.0167 LSB; MSB step 0.9997 to 1.0005 LSB, in frequency 0.991 to 1.011 LSB | schematic; dco_dac and dco benches at -40, 27 and 125 C |
 | dco_dnl_mismatch, dco_msb_mismatch (project) | ≤ 1 LSB; -31 to 33 LSB | sub-DAC DNL 0.34 to 0.63 LSB; MSB step -0.28 to 2.34 LSB | schematic; dco_dac bench, 8 seeded samples at tt |
-| core_step (tdc_core) | 8 to 20 ps | 12.55 / 13.20 / 11.69 ps | extracted core; rings bench, CI run of 2026-12-23 from 00:09 |
+| core_step (tdc_core) | 8 to 20 ps | 12.55 / 13.20 / 11.69 ps | extracted core; rings bench, CI run of 2026-12-23 from 00:09 (the same figures in the run from 01:56) |
 | core drc, lvs (tdc_core) | none; match | no violation; 471 devices and 34 ports match; 527.1 fF of wiring | extracted core; the same CI run |
 | core_area (tdc_core, stretch) | ≤ 2500 um2 | **4988.8 um2, open** (gates nothing) | drawn core; the same CI run |
 | tdc_step | 8 to 20 ps | 12.77 / 13.45 / 11.97 ps | extracted core, the receiver and the converter's periphery schematic; tdc bench, the same CI run |
@@ -64,26 +64,27 @@ they are marked **open** here.
 | stress_bias, stress_driver (project) | ≤ 1.32 V | 1.2566 / 1.1919 / 1.3099 V; 1.20 / 1.14 / 1.26 V | schematic; bias and driver benches |
 | stress_powerup, powerup_bias_start (project) | ≤ 1.32 V; ≤ 2 us | 1.257 / 1.215 / 1.314 V; 0.060 / 0.364 / 0.036 us, both supply orders | schematic; powerup bench |
 | stress_dco, stress_divider (project) | ≤ 1.32 V | 1.20 / 1.14 / 1.26 V; 1.2505 / 1.1962 / 1.3143 V (fast, -40 C, the worst) | schematic; dco and divider benches |
-| lock_tt | locked | 1: the settling run locks after the close; the check run, every block on transistors, 32 DCO periods in each DIV period, starts in lock where the divider's own DIV edge reads the target, and its 100 ps step gives code step −7 (−6.96 due), correction −2.00 LSB (−1.64 ± 0.54 due), recovery 31.63 ps (39.00 due) | schematic (settling run: refrx on transistors, the rest behavioural); loop bench, CI run of 2026-12-22 from 05:33 on a clean clone of 05d5df0 |
-| lock_corners | locked | 1 / 1 / 1: at slow code step −6 against −6.51, correction −2.00 against −2.01 LSB, recovery 30.24 against 31.79 ps; at fast −8 against −7.53, −1.25 against −1.33 LSB, 31.95 against 35.66 ps (the loop's decks at a 6 ps largest step) | schematic; loop bench, the same CI run |
-| power | ≤ 40 mW | 19.84 mW (18.19 at slow, 22.45 at fast) | schematic; the loop bench's check run, all supplies, the same CI run |
-| lock_24, lock_28, lock_32 | ≤ 50 µs | 27.89 / 25.15 / 28.24; 27.07 / 25.29 / 28.31; 25.61 / 26.58 / 29.07 µs | model |
-| relock | ≤ 50 µs | 26.20 / 24.85 / 27.54 µs | model |
-| bw_1mhz, bw_2mhz, bw_4mhz | 0.75-1.25, 1.5-2.5, 3-5 MHz | 0.942 / 1.005 / 0.982; 1.907 / 1.979 / 1.927; 3.831 / 3.720 / 3.899 MHz | model |
-| peaking_2mhz (1 and 4 MHz stretch) | ≤ 1.5 dB | 0.60 / 0.52 / 0.77 dB (0.43 to 0.73 at the others) | model |
-| ramp_lol, ramp_phase, ramp_bands | 0; ≤ 50 ps; ≥ 1 | 0 flags; 41.66 / 33.93 / 42.16 ps, each band's residual measured in lock as the loop first nears its switch; 1 band move at each | model; model bench, CI run of 2026-12-22 from 05:33 |
-| jitter | ≤ 10 ps | **10.97 / 8.12 / 17.70 ps, open** at tt and fast; an estimate from the device-noise estimates | model with model/noise_budget.py |
-| model_agreement | ≤ 20% | 14.36 / 15.35 / **26.56%, open** at fast: at fast the model's TDC reads one bin a code high (its INL from one point a code), 2 codes of the 7.53-code step; four recorded attempts (doc/loop.md, The model's comparison) | model against schematic; loop bench, CI run of 2026-12-22 from 05:33 |
+| lock_tt | locked | 1: the settling run locks after the close; the check run, every block on transistors, 32 DCO periods in each DIV period, starts in lock where the divider's own DIV edge reads the target, and its 100 ps step gives code step −8 (−7.94 due), correction −1.75 LSB (−1.64 due), recovery 32.06 ps (36.93 due) | schematic with the TDC core extracted (settling run: refrx on transistors, the rest behavioural); loop bench, CI run of 2026-12-23 from 01:56 on a clean clone of 99cc03a |
+| lock_corners | locked | 1 / 1 / 1: at slow code step −6 against −7.51, correction −1.75 against −1.81 LSB, recovery 24.36 against 27.78 ps; at fast −8 against −8.55, −1.25 against −1.17 LSB, 29.36 against 35.48 ps (the loop's decks at a 6 ps largest step) | schematic with the TDC core extracted; loop bench, the same CI run |
+| power | ≤ 40 mW | 20.10 mW (18.41 at slow, 22.75 at fast) | schematic with the TDC core extracted; the loop bench's check run, all supplies, the same CI run |
+| lock_24, lock_28, lock_32 | ≤ 50 µs | 27.90 / 25.22 / 33.28; 29.67 / 25.36 / 28.24; 25.62 / 26.65 / 29.02 µs | model; model bench, the same CI run |
+| relock | ≤ 50 µs | 27.60 / 25.88 / 30.54 µs | model; the same CI run |
+| bw_1mhz, bw_2mhz, bw_4mhz | 0.75-1.25, 1.5-2.5, 3-5 MHz | 0.985 / 0.992 / 0.996; 1.972 / 1.965 / 1.966; 3.843 / 3.885 / 3.910 MHz | model; the same CI run |
+| peaking_2mhz (1 and 4 MHz stretch) | ≤ 1.5 dB | 0.64 / 0.62 / 0.70 dB (0.54 to 0.77 at the others) | model; the same CI run |
+| ramp_lol, ramp_phase, ramp_bands | 0; ≤ 50 ps; ≥ 1 | 0 flags; 45.81 / 23.51 / 41.55 ps, each band's residual measured in lock as the loop first nears its switch; 1 band move at each | model; the same CI run |
+| jitter | ≤ 10 ps | **11.06 / 7.71 / 15.49 ps, open** at tt and fast; an estimate from the device-noise estimates | model with model/noise_budget.py; the same CI run |
+| model_agreement | ≤ 20% | 12.60 / **23.29%, open** / 11.70% at slow: the comparison is on codes, and the extracted core's codes near the target at slow are 0.7 to 1.3 steps wide; five recorded attempts (doc/loop.md, The model's comparison) | model against schematic with the TDC core extracted; loop bench, the same CI run |
 | logic_bench, logic_cases, logic_reset | | 17 of 17 cases pass; 0 unknown output bits after reset | model; tb/logic_bench.py |
 | flow_setup, flow_hold, flow_drc | | **open**: the OpenROAD flow of the logic is not built yet | |
 
-The model's and the loop's figures are from the CI run of 2026-12-22 from 05:33 on a clean clone
-of 05d5df0 (doc/loop.md describes its runs). Against the CI run from 00:07 the model's TDC is now
-swept over the loop's codes, which moved ramp_phase by −4.1 / +1.9 / +3.4 ps at tt / slow / fast
-and the lock rows by under 0.15 µs (the only change to the model's rows since). Open beyond
-the rows (signoff/pending): the TDC breaks the 1.32 V rule at the joints of stacked devices, the
-TDC core is not drawn yet, the DCO's noise sets the jitter estimate over its limit after three
-attempts.
+The model's and the loop's figures are from the CI run of 2026-12-23 from 01:56 on a clean clone
+of 99cc03a, the first with the TDC core extracted in every bench that holds it (doc/loop.md
+describes its runs). The model's blocks are measured on the same benches, so its TDC now carries
+the extracted core's step; its TDC also takes no INL from a sweep point that lies near its bin's
+edge and reads the neighbouring code (doc/model.md). Open beyond the rows (signoff/pending): the
+TDC breaks the 1.32 V rule at the joints of stacked devices, the DCO's noise sets the jitter
+estimate over its limit after three attempts, the logic's OpenROAD flow, the datasheet and the
+plots are not built yet.
 
 ## Commands
 

@@ -74,3 +74,29 @@ own sweep does (17 to 18 minutes a corner against 12). The faults grew from 10.0
 for the same reason (dco_cell_short runs the model bench). The run is 46 minutes over the aim
 and 44 inside the limit of 120; on 2 cores its 502 core-minutes would take over four hours.
 ci_time_aim stays in signoff/pending.
+
+The CI run of 2026-12-23 from 01:56 (clean clone of 99cc03a: the TDC core extracted in every
+bench that holds it, signoff/tdc_core.toml run before signoff/firmlock.toml, the layout drawn by
+Magic first) took 57.1 minutes of wall time and 367 of user time, exit 0: signoff/tdc_core.toml
+SIGNOFF PASS, signoff/firmlock.toml SIGNOFF OPEN (spec check 2639 s, faults 680 s). Per bench,
+from the run folders' file times:
+
+| bench | runs | min a run (longest) | in all |
+|---|---|---|---|
+| loop | 3 | 30.8 (34.8) | 92.4 of wall time |
+| tdc | 11 | 12.6 (19.3) | 138.5 |
+| model | 3 | 12.9 | 38.7 of wall time |
+| divider | 9 | 1.7 | 15 |
+| powerup | 3 | 4.5 | 13.5 |
+| dco | 9 | 1.2 | 11 |
+| driver | 11 | 0.5 | 5.5 |
+| logic | 1 | 2.6 | 2.6 |
+| dco_dac | 17 | 0.1 | 1.7 |
+
+The extracted core is no slower to simulate than the schematic with its estimated wire loads (the
+same devices, and a few hundred wire capacitors in place of the estimated ones); the run is
+shorter than the one from 05:33 because the machine was less crowded, not by any change to the
+decks. The run of 2026-12-23 from 00:09 (clean clone of 90dc82d) failed (62.1 minutes, 391 user
+minutes) on two rows, fixed before 99cc03a (doc/failures.md). The run is 27 minutes over the aim
+of 30; on 2 cores its 367 core-minutes would take about three hours. ci_time_aim stays in
+signoff/pending.
