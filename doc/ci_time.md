@@ -94,7 +94,7 @@ from the run folders' file times:
 | dco_dac | 17 | 0.1 | 1.7 |
 
 The extracted core is no slower to simulate than the schematic with its estimated wire loads (the
-same devices, and a few hundred wire capacitors in place of the estimated ones); the run is
+same devices, and 1732 extracted capacitors in place of the estimated wire loads); the run is
 shorter than the one from 05:33 because the machine was less crowded, not by any change to the
 decks. The run of 2026-12-23 from 00:09 (clean clone of 90dc82d) failed (62.1 minutes, 391 user
 minutes) on two rows, fixed before 99cc03a (doc/failures.md). The run is 27 minutes over the aim
