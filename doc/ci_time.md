@@ -93,10 +93,9 @@ from the run folders' file times:
 | logic | 1 | 2.6 | 2.6 |
 | dco_dac | 17 | 0.1 | 1.7 |
 
-The extracted core is no slower to simulate than the schematic with its estimated wire loads (the
-same devices, and 1732 extracted capacitors in place of the estimated wire loads); the run is
-shorter than the one from 05:33 because the machine was less crowded, not by any change to the
-decks. The run of 2026-12-23 from 00:09 (clean clone of 90dc82d) failed (62.1 minutes, 391 user
+Every bench ran faster than in the run from 05:33, whose decks differ only by the core (1732
+extracted capacitors in place of the estimated wire loads); the cause was not measured, and the
+machine's load from other work is not recorded. The run of 2026-12-23 from 00:09 (clean clone of 90dc82d) failed (62.1 minutes, 391 user
 minutes) on two rows, fixed before 99cc03a (doc/failures.md). The run is 27 minutes over the aim
 of 30; on 2 cores its 367 core-minutes would take about three hours. ci_time_aim stays in
 signoff/pending.
