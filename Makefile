@@ -11,7 +11,7 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 RTL := $(sort $(wildcard rtl/*.sv))
 RTL_TESTS := $(basename $(notdir $(wildcard tb/test_*.sv)))
 
-.PHONY: all netlists layout layout-png test test-python test-rtl check loop loop-whole lint clean crossings
+.PHONY: all netlists layout layout-png plots test test-python test-rtl check loop loop-whole lint clean crossings
 all: netlists
 
 # leaf cells, netlisted from their schematics; xschem wants a writable home of its own
@@ -29,6 +29,13 @@ layout:
 # its picture for the docs, rendered by KLayout's Python module from that GDS
 layout-png: layout
 	$(PYTHON) layout/render.py build/gds/tdc_core.gds doc/tdc_core_layout.png
+
+# the datasheet's plots from a run's folders (signoff's spec folder); PLOTS_TITLE names that run
+PLOTS_RUN ?= build/signoff/firmlock/spec
+PLOTS_TITLE ?= $(PLOTS_RUN)
+PLOTS_OUT ?= doc/plots
+plots: layout-png
+	$(PYTHON) model/plots.py --run $(PLOTS_RUN) --title "$(PLOTS_TITLE)" --out $(PLOTS_OUT)
 
 # measurement code and logic
 test: test-python test-rtl
@@ -87,7 +94,7 @@ crossings: netlists
 	done; done; exit $$status
 
 # everything CI runs; the netlists, the layout and the tests on every core, then the sign-off
-# of the drawn core alone and of the whole design
+# of the drawn core alone and of the whole design, and the plots from its run into build/
 JOBS ?= $(shell nproc)
 check:
 	$(MAKE) --no-print-directory -j$(JOBS) netlists
@@ -95,6 +102,7 @@ check:
 	$(MAKE) --no-print-directory -j$(JOBS) test
 	signoff run signoff/tdc_core.toml
 	signoff run signoff/firmlock.toml
+	$(MAKE) --no-print-directory plots PLOTS_RUN=build/signoff/firmlock/spec PLOTS_TITLE="this check's run" PLOTS_OUT=build/plots
 
 clean:
 	rm -rf build
