@@ -11,7 +11,7 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 RTL := $(sort $(wildcard rtl/*.sv))
 RTL_TESTS := $(basename $(notdir $(wildcard tb/test_*.sv)))
 
-.PHONY: all netlists layout layout-png plots test test-python test-rtl check loop loop-whole lint clean crossings
+.PHONY: all netlists layout layout-png plots area test test-python test-rtl check loop loop-whole lint clean crossings
 all: netlists
 
 # leaf cells, netlisted from their schematics; xschem wants a writable home of its own
@@ -36,6 +36,12 @@ PLOTS_TITLE ?= $(PLOTS_RUN)
 PLOTS_OUT ?= doc/plots
 plots: layout-png
 	$(PYTHON) model/plots.py --run $(PLOTS_RUN) --title "$(PLOTS_TITLE)" --out $(PLOTS_OUT)
+
+# the blocks around the drawn core, an estimate from their devices' footprints; CORE_UM2 is the
+# drawn core's area from its signoff run
+CORE_UM2 ?= 4988.8
+area: netlists
+	$(PYTHON) model/area.py --drawn-core-um2 $(CORE_UM2)
 
 # measurement code and logic
 test: test-python test-rtl
