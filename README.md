@@ -83,8 +83,11 @@ describes its runs). The model's blocks are measured on the same benches, so its
 the extracted core's step; its TDC also takes no INL from a sweep point that lies near its bin's
 edge and reads the neighbouring code (doc/model.md). Open beyond the rows (signoff/pending): the
 TDC breaks the 1.32 V rule at the joints of stacked devices, the DCO's noise sets the jitter
-estimate over its limit after three attempts, the logic's OpenROAD flow, the datasheet and the
-plots are not built yet.
+estimate over its limit after three attempts, and the logic's OpenROAD flow is not built yet.
+
+doc/datasheet.md gives what an integrator needs at each rate (lock, re-lock, jitter, power),
+temperature tracking, the jitter budget by source, the bandwidth settings, the register map and
+the area, with plots in doc/plots/ made by `make plots` from the same CI run.
 
 ## Commands
 
@@ -104,10 +107,12 @@ codes under its target, its lock flag low (locked 0; doc/loop.md, The whole form
 one bench at one corner, `make test` the measurement-code and RTL tests alone, `make crossings`
 the crossing corners (doc/corners.md), `make lint` Verilator's lint of the logic, `make layout`
 the TDC core's GDS (build/gds/tdc_core.gds, by Magic), `make layout-png` its picture,
-doc/tdc_core_layout.png.
+doc/tdc_core_layout.png, `make plots PLOTS_RUN=... PLOTS_TITLE=...` the datasheet's plots from a
+run's folders (signoff's build/signoff/firmlock/spec; CI makes them from its own run into
+build/plots), and `make area` the estimate of the blocks' area around the drawn core.
 
 The project needs ngspice with its ivlng co-simulation library, xschem, Magic, Icarus Verilog,
-Verilator, Yosys, Python 3 with numpy and KLayout's Python module (klayout), the IHP SG13G2 kit
+Verilator, Yosys, Python 3 with numpy, matplotlib and KLayout's Python module (klayout), the IHP SG13G2 kit
 under PDK_ROOT, and `signoff`, the sign-off tool
 installed on the machine, which judges every row of the specification. `signoff run` ends in one
 verdict line, and only SIGNOFF PASS is signed off: SIGNOFF OPEN means that everything that failed
@@ -123,7 +128,7 @@ stands in signoff/pending.
 | benches/ | ngspice decks of the block benches, their measurement scripts, and the loop bench |
 | tb/ | RTL tests in Icarus, and the logic bench around the loop model |
 | layout/ | the TDC core's layout script (Magic) and the script that renders its picture |
-| model/ | the real-number loop model (DCO, TDC, divider), its bench and the noise budget |
+| model/ | the real-number loop model (DCO, TDC, divider), its bench, the noise budget, the plots and the area estimate |
 | tests/ | tests of the measurement scripts; tests/cases holds their inputs |
 | signoff/ | sign-off configuration, the specification's limits, the pending list |
-| doc/ | blocks and ports, the logic and its registers, design review, review table, failures, CI time, loop timing |
+| doc/ | the datasheet and its plots, blocks and ports, the logic and its registers, design review, review table, failures, CI time, loop timing |
