@@ -11,7 +11,7 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 RTL := $(sort $(wildcard rtl/*.sv))
 RTL_TESTS := $(basename $(notdir $(wildcard tb/test_*.sv)))
 
-.PHONY: all netlists layout layout-png plots area test test-python test-rtl check loop loop-whole lint clean crossings
+.PHONY: all netlists layout layout-png flow plots area test test-python test-rtl check loop loop-whole lint clean crossings
 all: netlists
 
 # leaf cells, netlisted from their schematics; xschem wants a writable home of its own
@@ -25,6 +25,12 @@ build/cells/%.spice: cells/%.sch
 # the drawn TDC core: Magic paints it from layout/tdc_core.py into build/gds/tdc_core.gds
 layout:
 	$(PYTHON) layout/tdc_core.py build
+
+# the logic through the stock OpenROAD flow into build/flow, then its figures from the flow's reports
+NUM_CORES ?= 2
+flow:
+	NUM_CORES=$(NUM_CORES) flow/run.sh
+	$(PYTHON) flow/bench.py --read build/flow
 
 # its picture for the docs, rendered by KLayout's Python module from that GDS
 layout-png: layout

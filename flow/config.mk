@@ -1,0 +1,48 @@
+# firmlock_logic through the stock ORFS flow on ihp-sg13g2 (flow/run.sh sets WORK_HOME under build/)
+FIRMLOCK_FLOW := $(abspath $(dir $(DESIGN_CONFIG)))
+FIRMLOCK_ROOT := $(abspath $(FIRMLOCK_FLOW)/..)
+
+export DESIGN_NAME     = firmlock_logic
+export DESIGN_NICKNAME = firmlock_logic
+export PLATFORM        = ihp-sg13g2
+
+export VERILOG_FILES = $(sort $(wildcard $(FIRMLOCK_ROOT)/rtl/*.sv))
+export SDC_FILE      = $(FIRMLOCK_FLOW)/constraint.sdc
+# the sdc again after the tree (post_cts.tcl); SDC_FILE is unset by then
+export FIRMLOCK_SDC  = $(FIRMLOCK_FLOW)/constraint.sdc
+
+# both corners repaired and reported; the typical library maps
+export CORNERS = slow fast
+export OR_SEED = 7
+export SYNTH_ARGS = -noabc
+# abc maps for REF: div clocks only a 10-bit counter
+export ABC_CLOCK_PERIOD_IN_PS ?= 10000
+# area mapping: 10% fewer cells than speed's, whose buffers the flow removes anyway
+export ABC_AREA = 1
+
+export CORE_UTILIZATION = 45
+export PLACE_DENSITY    = 0.60
+# the power ring sits 17.5 um inside the core edge
+export CORE_MARGIN = 20
+
+export HOLD_SLACK_MARGIN  = 0.05
+export SETUP_SLACK_MARGIN = 0.05
+# the decoder and filter paths miss by 7 to 16 ns (doc/failures.md): repair the worst 5% of
+# endpoints, not every one, so the run ends
+export TNS_END_PERCENT    = 5
+
+# liberty fanout limit of 8 on the tree too
+export CTS_CLUSTER_SIZE = 8
+export CTS_BUF_DISTANCE = 100
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL = $(FIRMLOCK_FLOW)/post_cts.tcl
+
+# tracks on the cells' grid
+export MAKE_TRACKS   = $(FIRMLOCK_FLOW)/make_tracks.tcl
+export FASTROUTE_TCL = $(FIRMLOCK_FLOW)/fastroute.tcl
+
+# decap cells break M1.b
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+export USE_FILL = 1
+# read_slang for the systemverilog (built into yosys)
+export SYNTH_HDL_FRONTEND = slang
