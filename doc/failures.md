@@ -896,3 +896,27 @@ benches/tdc_post.py took the conversion time from the 1 ns stop, the first late 
 missing stop only, and counted periods without one done over the fine sweep alone. Fix: a period
 without its done at any stop makes the conversion time infinite (no value), and the bench prints
 how many such periods it saw (periods_without_done); tests/test_tdc_post.py plants both cases.
+
+## Logic flow: the TDC decoder in its 2 ns window
+In the first run of the logic's OpenROAD flow (flow/ as in commit e3f082e but TNS_END_PERCENT
+100, 2026-12-23 from 04:31, NUM_CORES 4) the path from done's holding registers through tdc_decode and
+phase_error to the REF sampling registers took about 17.8 ns at slow with the 5% derate against
+its 2 ns: slack −15.78 ns after placement, −14.59 ns after the clock tree. Cause: the decoder's
+loops over the fourteen arbiter bits carry a running count from bit to bit, and its division by
+14 follows, which synthesis leaves as a chain of about 130 gates. Fix: open; a decoder whose first
+hit and run length come from every bit at once, or the raw bits sampled into REF and decoded over
+a whole period (one period more of loop latency, which the model and the logic bench would take).
+
+## Logic flow: filter and calibration paths over a REF period at slow
+The same run left 421 endpoints past their 10 ns at slow with the derate after placement:
+filter.carry −6.86 ns (the loop filter's products and sum), gain_measure.divider.remainder
+−6.57 ns, the APB read mux to prdata −2.43 ns against 3.5 ns budgets each side, step_measure's
+sums −0.78 ns. Cause: the RTL computes each in one REF period in one combinational block. Fix:
+open; stages in the filter's multiply and add, and a divider step split over two periods, in the
+RTL, since the clocks stay as the specification states.
+
+## Logic flow: setup repair without end
+With TNS_END_PERCENT = 100 the flow's repair after the clock tree worked on all 626 failing
+endpoints for more than 12 minutes without moving the worst slack (−14.59 ns). Cause: the misses
+are tens of gates deep, beyond sizing and buffering. Fix: TNS_END_PERCENT = 5 (flow/config.mk),
+the worst 5% of endpoints; hold repair is untouched.

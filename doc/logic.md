@@ -492,3 +492,25 @@ The fault `logic_band_move` (tests/faults/logic_band_move.patch) plants band mov
 exactly 128 LSB off the integrator, or add it back, and forget the residual of the cell that
 changes role: on a patched copy the whole bench (2026-12-21 from 17:48) fails the band move case
 alone, at 82.3 ps.
+
+## Physical design
+flow/ takes the logic (rtl/*.sv, firmlock_logic and every module under it) through the stock
+OpenROAD-flow-scripts flow on ihp-sg13g2 into build/flow: `make flow` (NUM_CORES=2 by default),
+or the command bench `flow` (flow/bench.py), which runs it afresh in its run folder and reads the
+flow's own reports: 6_finish.rpt for slack and power, 6_report.log for cells and area, and the
+detailed route's 5_route_drc.rpt, checked against the route log's count. Synthesis reads the RTL
+with read_slang; both the slow (1.08 V, 125 C) and fast (1.32 V, −40 C) libraries are timed and
+repaired, with a 5% derate early and late. flow/constraint.sdc holds REF (clk) at 10 ns, div at
+4.0 ns (the DCO's top frequency over 24), and done as a 10 ns clock 8 ns after REF, so that the
+TDC result crosses into REF as a 2 ns path; the ports' drivers and loads there are estimates
+from the blocks' netlists, stated beside each.
+
+Figures of the first run (2026-12-23 from 04:31, flow files of commit e3f082e with
+TNS_END_PERCENT 100, NUM_CORES 4), from the flow's reports: synthesis 33,598 cells of
+370,976 um² (ABC's area mapping; its speed mapping gave 36,881 cells); after placement 421
+endpoints miss setup at slow, worst −15.78 ns on the TDC decoder's 2 ns path (done to REF),
+−6.86 ns in the loop filter, −6.57 ns in gain_calibration's divider, −2.43 ns on prdata; the
+global placement's power report, at the flow's default activity with REF at 100 MHz, 37.6 mW at
+slow and 59.3 mW at fast. The RTL misses its clocks by these margins (doc/failures.md, Logic
+flow), so flow_setup stays open; routed figures (hold, violations, area) follow with the run
+that finishes.
