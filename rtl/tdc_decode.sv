@@ -15,43 +15,75 @@ module tdc_decode (
   localparam int OFFSET = 3;
   localparam int TICK = 5;
 
-  logic [3:0] first;
-  logic [4:0] longest, run;
-  logic       found;
-  logic signed [9:0] periods;
-  logic signed [9:0] events;
+  // decoded in parallel, since the held result has 2 ns to reach its REF sample:
+  // window[i][l - 1], the l arbiters from i on (circularly) are all hits
+  logic [13:0] window [14];
+  // at_least[l - 1]: some run of hits is l long or longer
+  logic [13:0] at_least, start, chosen, taken, winner;
+  logic        found;
+  logic [3:0]  half;
+  logic        odd;
+  logic [7:0]  candidate [14][3];
+  logic [7:0]  events;
+
+  // a run of hits from i is k long at most
+  function automatic logic at_most(input logic [13:0] run, input int k);
+    if (k < 0)   return 1'b0;
+    if (k >= 13) return 1'b1;
+    return !run[k];
+  endfunction
+
+  // 14 h + e limited below at 0, for a constant e
+  function automatic logic [7:0] limited(input logic [3:0] h, input logic signed [8:0] e);
+    logic signed [8:0] sum;
+    sum = signed'(9'(14 * h)) + e;
+    return sum < 0 ? 8'd0 : 8'(sum);
+  endfunction
+
+  assign {half, odd} = lap;
 
   always_comb begin
-    first   = '0;
-    longest = '0;
-    found   = 1'b0;
-    run     = '0;
     for (int i = 0; i < 14; i++) begin
-      if (arb[i] && !arb[(i + 13) % 14]) begin
-        run = '0;
-        for (int k = 0; k < 14; k++)
-          if (arb[(i + k) % 14] && run == 5'(k)) run = run + 5'd1;
-        if (!found || run > longest) begin
-          first   = 4'(i);
-          longest = run;
-          found   = 1'b1;
-        end
+      window[i][0] = arb[i];
+      for (int l = 1; l < 14; l++)
+        window[i][l] = window[i][l - 1] && arb[(i + l) % 14];
+      start[i] = arb[i] && !arb[(i + 13) % 14];
+    end
+    for (int l = 0; l < 14; l++) begin
+      at_least[l] = 1'b0;
+      for (int i = 0; i < 14; i++) at_least[l] = at_least[l] || window[i][l];
+    end
+    // a pattern of all hits has no start
+    found = |start;
+    // the first start whose run is as long as any
+    for (int i = 0; i < 14; i++) chosen[i] = start[i] && &(window[i] | ~at_least);
+    // each start sees all earlier ones at once rather than through a chain
+    for (int i = 0; i < 14; i++) taken[i] = |(chosen & ((14'd1 << i) - 14'd1));
+    winner = chosen & ~taken;
+
+    // events = 14 periods + first - OFFSET, periods = (7 lap - longest + TICK - first + 28) / 14 - 2;
+    // with lap = 2 half + odd, periods = half + p - 2, p being 2 for 7 odd + 33 - longest - first
+    // >= 28, 1 for >= 14, else 0. Each start's three results, limited at 0, are formed beside
+    // the choice of the start, and its run's bounds pick one; they stay below 221, so the limit of
+    // 254 never applies
+    events = '0;
+    for (int i = 0; i < 14; i++) begin
+      for (int p = 0; p < 3; p++) candidate[i][p] = limited(half, 9'(14 * p + i - 28 - OFFSET));
+      if (winner[i]) begin
+        if (odd ? at_most(window[i], TICK + 7 - i) : at_most(window[i], TICK - i))
+          events = events | candidate[i][2];
+        else if (odd ? at_most(window[i], TICK + 21 - i) : at_most(window[i], TICK + 14 - i))
+          events = events | candidate[i][1];
+        else
+          events = events | candidate[i][0];
       end
     end
 
-    periods = (10'sd7 * signed'(10'(lap)) - signed'(10'(longest)) + 10'(TICK) - signed'(10'(first))
-               + 10'sd28) / 10'sd14 - 10'sd2;
-    events = 10'sd14 * periods + signed'(10'(first)) - 10'(OFFSET);
-
     if (sat_lo)
       code = 8'd0;
-    else if (sat_hi || !found || longest == 5'd14)
+    else if (sat_hi || !found)
       code = 8'd255;
-    else if (events < 0)
-      code = 8'd0;
-    else if (events > 10'sd254)
-      code = 8'd254;
     else
-      code = 8'(events);
+      code = events;
   end
 endmodule

@@ -920,3 +920,11 @@ With TNS_END_PERCENT = 100 the flow's repair after the clock tree worked on all 
 endpoints for more than 12 minutes without moving the worst slack (−14.59 ns). Cause: the misses
 are tens of gates deep, beyond sizing and buffering. Fix: TNS_END_PERCENT = 5 (flow/config.mk),
 the worst 5% of endpoints; hold repair is untouched.
+
+## Logic flow: the TDC decoder made parallel
+The flow run of 2026-12-23 from 04:31 found the decoder between done's holding registers and the
+REF sample about 21 ns deep at slow. Cause: run lengths counted bit by bit, then a division by 14.
+Fix: tdc_decode finds every run bound at once (the 14 windows of each length), picks the first
+longest start with a one-hot priority, and forms each start's three results beside that choice,
+since the division by 14 reduces to a quotient of 0, 1 or 2 over lap / 2. About 5.1 ns from done
+to the sample at slow (yosys and OpenSTA, logic only); the 2 ns crossing itself stays open.
