@@ -50,15 +50,23 @@ module tdc_calibration (
   logic        divide_start, divider_done, divider_exact, divider_zero, divider_busy;
   logic [31:0] dividend, quotient;
   logic [15:0] divisor;
-  logic [20:0] period_difference;
-  logic [35:0] step_product;
-  logic [15:0] step_value;
+  logic [20:0] period_quotient, difference_ahead;
+  logic [35:0] product_ahead;
+  logic [15:0] step_ahead;
+  logic        step_in_range;
   logic [16:0] seven_steps;
   logic [15:0] lap_divisor;
 
-  assign period_difference = period_slow - period_fast;
-  assign step_product      = 36'(period_difference) * 36'd4681;
-  assign step_value        = step_product[35:16] > 20'hFFFF ? 16'hFFFF : step_product[31:16];
+  // the step is used in FINISH alone, which only the last clock of DIVIDE_FAST leads to, and
+  // that clock's quotient is the next period_fast: the difference is formed a clock ahead, and
+  // FINISH checks the step's range as the difference's, off the product
+  localparam logic [20:0] DIFFERENCE_MIN = 21'((32'(STEP_MIN) * 32'd65536 + 32'd4680) / 32'd4681);
+  localparam logic [20:0] DIFFERENCE_MAX = 21'(((32'(STEP_MAX) + 32'd1) * 32'd65536 - 32'd1) / 32'd4681);
+
+  assign period_quotient   = quotient > 32'h1F_FFFF ? 21'h1F_FFFF : quotient[20:0];
+  assign product_ahead      = 36'(difference_ahead) * 36'd4681;
+  assign step_in_range     = difference_ahead >= DIFFERENCE_MIN && difference_ahead <= DIFFERENCE_MAX;
+  assign step_ahead        = product_ahead[35:16] > 20'hFFFF ? 16'hFFFF : product_ahead[31:16];
   assign seven_steps       = 17'(step) * 17'd7;
   assign lap_divisor       = seven_steps > 17'hFFFF ? 16'hFFFF : seven_steps[15:0];
 
@@ -102,9 +110,11 @@ module tdc_calibration (
       last_slow    <= '0;
       last_fast    <= '0;
       divide_start <= 1'b0;
+      difference_ahead <= '0;
     end else begin
       done         <= 1'b0;
       divide_start <= 1'b0;
+      difference_ahead <= period_slow - period_quotient;
       timer        <= timer + 1'b1;
       if (cancel) begin
         state    <= IDLE;
@@ -171,21 +181,21 @@ module tdc_calibration (
         DIVIDE_SLOW:
           if (divider_done) begin
             state        <= DIVIDE_FAST;
-            period_slow  <= quotient > 32'h1F_FFFF ? 21'h1F_FFFF : quotient[20:0];
+            period_slow  <= period_quotient;
             divide_start <= 1'b1;
           end
         DIVIDE_FAST:
           if (divider_done) begin
             state       <= FINISH;
-            period_fast <= quotient > 32'h1F_FFFF ? 21'h1F_FFFF : quotient[20:0];
+            period_fast <= period_quotient;
           end
         FINISH: begin
           // the step is checked before it divides anything
           valid <= sum_slow >= COUNT_MIN && sum_fast >= COUNT_MIN && period_slow > period_fast
-                && step_value >= STEP_MIN && step_value <= STEP_MAX;
-          step  <= step_value;
+                && step_in_range;
+          step  <= step_ahead;
           if (sum_slow >= COUNT_MIN && sum_fast >= COUNT_MIN && period_slow > period_fast
-              && step_value >= STEP_MIN && step_value <= STEP_MAX) begin
+              && step_in_range) begin
             state        <= DIVIDE_TARGET;
             divide_start <= 1'b1;
           end else begin
@@ -220,5 +230,5 @@ module tdc_calibration (
   assign holding = tdc_cal || state == REARMING;
 
   logic unused;
-  assign unused = divider_busy | divider_zero | (|step_product[15:0]);
+  assign unused = divider_busy | divider_zero | (|product_ahead[15:0]);
 endmodule

@@ -928,3 +928,10 @@ Fix: tdc_decode finds every run bound at once (the 14 windows of each length), p
 longest start with a one-hot priority, and forms each start's three results beside that choice,
 since the division by 14 reduces to a quotient of 0, 1 or 2 over lap / 2. About 5.1 ns from done
 to the sample at slow (yosys and OpenSTA, logic only); the 2 ns crossing itself stays open.
+
+## Logic flow: step_measure's sums behind the step's product
+The flow run of 2026-12-23 from 04:31 had sum_slow, sum_fast and windows about 1.1 to 1.4 ns
+late at slow. Cause: FINISH's decision, which clears them, waited on the period difference, its
+product by 4681 and the step's range compares. Fix: the difference is registered a clock ahead
+from DIVIDE_FAST's last quotient (FINISH follows only that clock), and FINISH checks the step's
+range as the difference's range; the product feeds the step register alone.
