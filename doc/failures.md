@@ -935,3 +935,13 @@ late at slow. Cause: FINISH's decision, which clears them, waited on the period 
 product by 4681 and the step's range compares. Fix: the difference is registered a clock ahead
 from DIVIDE_FAST's last quotient (FINISH follows only that clock), and FINISH checks the step's
 range as the difference's range; the product feeds the step register alone.
+
+## Logic flow: the decoder moved behind the REF sample
+Even parallel, the decoder took about 5 ns from done's holding registers to the REF sample at
+slow, against the crossing's 2 ns. Cause: the decoder sat inside the crossing. Fix: tdc_capture
+samples the held bits, their toggle and the target at the REF edge and decodes after the sample,
+in REF's own period; the outputs equal the former ones on every edge (yosys miter of the REF
+part, sat -tempinduct from reset; three planted slips fail it), so the loop's latency is
+unchanged. The decoder's time now adds to every path that takes the code in that period: after
+placement in a flow run of 2026-12-23 (from 05:13, working tree with the filter's rows in
+progress) the worst was −3.22 ns, from the sample through the decoder into filter.carry.

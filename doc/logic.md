@@ -316,12 +316,14 @@ too large for its format saturates, a G of zero among them.
 
 The raw TDC bits are captured with a toggle bit in a register clocked by the rising edge of
 `done`. The TDC holds its bits for 300 ps after `done`, which covers the hold time of this
-register. The decoder (`tdc_decode`) and the saturation substitution act on this register, and one
-REF register stage samples their result on the REF edge that follows the conversion. Because every
-conversion ends within 8 ns of its START (the tdc_conversion limit), `done` rises at least 2 ns
-before that edge. The crossing therefore has a fixed phase and is timed, not synchronised: every
-path from `done` to `clk` must meet 2 ns, decoder included. A REF period without a new toggle (no
-`done`) counts as saturated high.
+register. One REF register stage samples this register as it is, with the target in use, on the
+REF edge that follows the conversion. Because every conversion ends within 8 ns of its START (the
+tdc_conversion limit), `done` rises at least 2 ns before that edge. The crossing therefore has a
+fixed phase and is timed, not synchronised: every path from `done` to `clk` must meet 2 ns, and
+it holds no logic. The decoder (`tdc_decode`) and the saturation substitution act on the sampled
+bits within REF's own period, so their outputs equal, edge for edge, those of a decoder in front
+of the sample registers (a proof of the two forms' equality is recorded with the change). A REF
+period without a new toggle (no `done`) counts as saturated high.
 
 The phase error is e = code − target, in sixteenths of a code. A saturated-high or missing result
 reads as twice the target (rounded to a whole code), a saturated-low result as 0, so saturation
