@@ -125,12 +125,25 @@ module regs #(
     endcase
   end
 
-  assign prdata    = psel ? read_data : '0;
-  assign pslverr   = psel && penable && (pwrite ? !writable : !readable);
-  assign lol_clear = write && paddr == STATUS && pwdata[1];
+  // read data and error registered at the setup phase (paddr and pwrite hold into the access
+  // phase), so the ports carry a flop's clock to output alone; zero outside the access phase.
+  // a read-back of the loop's state is therefore the one at the setup phase's edge, one REF
+  // period older than the access phase's edge
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      prdata  <= '0;
+      pslverr <= 1'b0;
+    end else begin
+      prdata  <= psel && !penable ? read_data : '0;
+      pslverr <= psel && !penable && (pwrite ? !writable : !readable);
+    end
+
+  // both addresses are writable: the compare alone, not the decoder's writable, so the apb
+  // inputs reach the lock detector and the sequencer through fewer gates
+  assign lol_clear = psel && penable && pwrite && paddr == STATUS && pwdata[1];
 
   // a new rate reruns the sequence; setting SEQUENCE starts it from the sequencer's idle state
-  assign restart   = write && paddr == CONTROL && pwdata[2] && sequence_enable
+  assign restart   = psel && penable && pwrite && paddr == CONTROL && pwdata[2] && sequence_enable
                   && pwdata[5:4] != 2'd3 && pwdata[5:4] != rate;
 
   always_ff @(posedge clk or negedge rst_n)

@@ -945,3 +945,17 @@ part, sat -tempinduct from reset; three planted slips fail it), so the loop's la
 unchanged. The decoder's time now adds to every path that takes the code in that period: after
 placement in a flow run of 2026-12-23 (from 05:13, working tree with the filter's rows in
 progress) the worst was −3.22 ns, from the sample through the decoder into filter.carry.
+
+## Logic flow: the APB read between paddr and prdata
+The flow run of 2026-12-23 from 04:31 had prdata −2.43 ns at slow after placement (about −2 ns in
+yosys and OpenSTA, logic only): paddr arrives 3.5 ns into the period and prdata leaves 3.5 ns
+before its end, and the read mux lay between them, behind the fields formed on the way (KDCO's
+product, lock_window's target × 82 / 1024, the clamps). Cause: a read formed combinationally in
+the access phase. Fix: regs registers the read data and PSLVERR at the setup phase (paddr and
+pwrite hold into the access phase) and drives them in the access phase, zero otherwise; the ports
+are a flop's clock to output (+6.2 ns), the read path ends at that flop (+1.2 to +1.5 ns, KDCO's product
+the longest). PSLVERR is unchanged on every edge; the read-backs that move (STATUS, its W1C LOL
+included, BAND to COUNTS) now read their value at the setup phase's edge, one REF period older;
+the RW registers read as before. Proven: the rest of regs equal to the old one (equiv_make,
+equiv_simple and equiv_induct -seq 5), and under a cycle-accurate APB master each access phase's
+prdata equal to the old one's at the setup phase (sat -tempinduct).

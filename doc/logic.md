@@ -367,7 +367,9 @@ with the same two-edge latency as the fine code.
 
 Registers are 32 bits wide at word-aligned byte addresses. Reserved bits read 0 and ignore writes.
 An access to any other address, including an unaligned one, and a write to a read-only register
-return PSLVERR and change nothing.
+return PSLVERR and change nothing. PRDATA and PSLVERR are registered at the setup phase and driven
+in the access phase alone, so a read returns each field as it stood at the setup phase's REF edge,
+one period before the access phase's edge.
 
 | address | name | access | reset | fields |
 |---|---|---|---|---|
