@@ -953,8 +953,8 @@ before its end, and the read mux lay between them, behind the fields formed on t
 product, lock_window's target × 82 / 1024, the clamps). Cause: a read formed combinationally in
 the access phase. Fix: regs registers the read data and PSLVERR at the setup phase (paddr and
 pwrite hold into the access phase) and drives them in the access phase, zero otherwise; the ports
-are a flop's clock to output (+6.2 ns), the read path ends at that flop (+1.2 to +1.5 ns, KDCO's product
-the longest). PSLVERR is unchanged on every edge; the read-backs that move (STATUS, its W1C LOL
+are a flop's clock to output (+6.2 ns), the read path ends at that flop (+1.2 to +1.5 ns,
+KDCO's product the longest). PSLVERR is unchanged on every edge; the read-backs that move (STATUS, its W1C LOL
 included, BAND to COUNTS) now read their value at the setup phase's edge, one REF period older;
 the RW registers read as before. Proven: the rest of regs equal to the old one (equiv_make,
 equiv_simple and equiv_induct -seq 5), and under a cycle-accurate APB master each access phase's
