@@ -54,7 +54,9 @@ module gain_calibration (
   logic [43:0] dividend, quotient;
   logic [30:0] divisor;
 
-  serial_divider #(.DIVIDEND_BITS(44), .DIVISOR_BITS(31)) divider (
+  // the divisor is used live: after a cancel a division runs on, its divisor changing with the
+  // state, and a start that follows can take its done
+  serial_divider #(.DIVIDEND_BITS(44), .DIVISOR_BITS(31), .HOLD_DIVISOR(1'b0)) divider (
     .clk, .rst_n, .start(divide_start), .dividend, .divisor,
     .busy(divider_busy), .done(divider_done), .quotient, .exact(divider_exact),
     .by_zero(divider_zero));

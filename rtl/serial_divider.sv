@@ -1,6 +1,8 @@
 module serial_divider #(
   parameter int DIVIDEND_BITS = 32,
-  parameter int DIVISOR_BITS  = 25
+  parameter int DIVISOR_BITS  = 25,
+  // 1: the divisor is taken at start and held; 0: the divisor input is used on every clock
+  parameter bit HOLD_DIVISOR  = 1'b1
 ) (
   input  logic                     clk,
   input  logic                     rst_n,
@@ -13,32 +15,52 @@ module serial_divider #(
   output logic                     exact,
   output logic                     by_zero
 );
-  localparam int STEPS  = 2;
-  localparam int WIDTH  = DIVIDEND_BITS + DIVIDEND_BITS % STEPS;
-  localparam int CLOCKS = WIDTH / STEPS;
+  localparam int WIDTH  = DIVIDEND_BITS + DIVIDEND_BITS % 2;
+  localparam int CLOCKS = WIDTH / 2;
   localparam int COUNT  = $clog2(CLOCKS + 1);
+  localparam int R      = DIVISOR_BITS + 1;
 
-  logic [DIVISOR_BITS:0]             remainder;
-  logic [WIDTH-1:0]                  bits;
-  logic [COUNT-1:0]                  count;
-  logic [STEPS:0][DIVISOR_BITS:0]    stage_remainder;
-  logic [STEPS:0][WIDTH-1:0]         stage_bits;
+  logic [R-1:0]            remainder;
+  logic [WIDTH-1:0]        bits;
+  logic [COUNT-1:0]        count;
+  logic [DIVISOR_BITS-1:0] d;
+  logic [R:0]              d3;
+  logic [R+1:0]            shifted;
+  logic [R+1:0]            less_one, less_three;
+  logic [R+2:0]            less_two;
+  logic                    high, low;
 
   // restoring division, two quotient bits a clock; the dividend shifts out at the top of bits
-  // as the quotient shifts in at the bottom
-  assign stage_remainder[0] = remainder;
-  assign stage_bits[0]      = bits;
+  // as the quotient shifts in at the bottom. The two steps of a clock are taken at once against
+  // d, 2d and 3d, giving the same bits and remainder as two steps in turn from any remainder,
+  // truncations included: the first bit is s >= 2d; the second, after it, compares the
+  // truncated s - 2d with d, which is the sign of s - 3d flipped by the bit that truncation drops
+  if (HOLD_DIVISOR) begin : held
+    logic [DIVISOR_BITS-1:0] held_d;
+    logic [R:0]              held_d3;
 
-  for (genvar step = 0; step < STEPS; step++) begin : restoring
-    logic [DIVISOR_BITS+1:0] shifted;
-    logic                    fits;
+    always_ff @(posedge clk or negedge rst_n)
+      if (!rst_n) begin
+        held_d  <= '0;
+        held_d3 <= '0;
+      end else if (start) begin
+        held_d  <= divisor;
+        held_d3 <= (R + 1)'(divisor) * (R + 1)'(3);
+      end
 
-    assign shifted = {stage_remainder[step], stage_bits[step][WIDTH-1]};
-    assign fits    = shifted >= {2'b0, divisor};
-    assign stage_remainder[step + 1] =
-      (DIVISOR_BITS + 1)'(fits ? shifted - {2'b0, divisor} : shifted);
-    assign stage_bits[step + 1] = {stage_bits[step][WIDTH-2:0], fits};
+    assign d  = held_d;
+    assign d3 = held_d3;
+  end else begin : live
+    assign d  = divisor;
+    assign d3 = (R + 1)'(divisor) * (R + 1)'(3);
   end
+
+  assign shifted    = {remainder, bits[WIDTH-1 -: 2]};
+  assign less_one   = {1'b0, shifted[R:0]} - (R + 2)'(d);
+  assign less_two   = {1'b0, shifted} - (R + 3)'({d, 1'b0});
+  assign less_three = shifted - (R + 2)'(d3);
+  assign high       = !less_two[R+2];
+  assign low        = high ? less_three[R+1] == less_two[R+1] : !less_one[R+1];
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -57,11 +79,16 @@ module serial_divider #(
         busy      <= 1'b1;
         by_zero   <= divisor == '0;
       end else if (busy) begin
-        remainder <= stage_remainder[STEPS];
-        bits      <= stage_bits[STEPS];
-        count     <= count - 1'b1;
-        busy      <= count != 1;
-        done      <= count == 1;
+        case ({high, low})
+          2'b00:   remainder <= shifted[R-1:0];
+          2'b01:   remainder <= less_one[R-1:0];
+          2'b10:   remainder <= less_two[R-1:0];
+          default: remainder <= less_three[R-1:0];
+        endcase
+        bits  <= {bits[WIDTH-3:0], high, low};
+        count <= count - 1'b1;
+        busy  <= count != 1;
+        done  <= count == 1;
       end
     end
 

@@ -959,3 +959,15 @@ included, BAND to COUNTS) now read their value at the setup phase's edge, one RE
 the RW registers read as before. Proven: the rest of regs equal to the old one (equiv_make,
 equiv_simple and equiv_induct -seq 5), and under a cycle-accurate APB master each access phase's
 prdata equal to the old one's at the setup phase (sat -tempinduct).
+
+## Logic flow: the dividers' two restoring steps a clock
+The flow run of 2026-12-23 from 04:31 had gain_measure.divider about −10 ns at slow,
+step_measure.divider −5 to −7 ns and gains.divider −1 to −2 ns (−11.0, −5.3 and −0.7 ns in yosys
+and OpenSTA, logic only). Cause: each clock took two restoring steps in series, each a full
+subtract, behind divisors formed combinationally (sat(7 step), gain × groups × block weight).
+Fix: one radix-4 step a clock against d, 2d and 3d at once, with the same bits and remainder as
+the two steps from any remainder (the second bit from the signs of s − 2d and s − 3d); the
+divisor and 3d are latched at start where the divisor holds while busy (step_measure, search,
+gains: +1.9, +6.0 and +3.4 ns). gain_measure keeps its divisor live, since after a cancel a start
+can take the done of a division whose divisor changed with the state; it is at −4.0 ns, its
+path the divisor's product into the subtracts.
