@@ -971,3 +971,22 @@ divisor and 3d are latched at start where the divisor holds while busy (step_mea
 gains: +1.9, +6.0 and +3.4 ns). gain_measure keeps its divisor live, since after a cancel a start
 can take the done of a division whose divisor changed with the state; it is at −4.0 ns, its
 path the divisor's product into the subtracts.
+
+## Logic flow: repair after global routing without end
+A flow run of 2026-12-23 from 05:36 (commit 40a7214, NUM_CORES 2) spent over 1000 passes of the
+repair after global routing at an unchanged worst slack of −7.59 ns (filter.carry). Cause: as
+after the tree, the misses are tens of gates deep. Fix: SKIP_INCREMENTAL_REPAIR = 1
+(flow/config.mk); the repair after the clock tree stays.
+
+## Logic flow: the loop filter's products as rows, not kept
+The filter's path from the TDC's code through code_used * proportional, the sums, the fit
+compares and carry = wanted − level takes about 8 ns at slow, after the decoder's 5 ns. A
+rewrite with the gains' multiples 0 to 7 formed from the gain registers, one row for each
+radix-8 digit of the code, carry-save sums and the held terms (base, offsets, carry, residual)
+joined at 16 times their scale, shortened those paths by 2.4 to 3.8 ns (yosys and OpenSTA, logic
+only) and matched the committed filter over 400,000 random cycles in Icarus, but yosys's SAT
+could not prove the rows equal to the products (undecided after 300 s even for one code value,
+and after 20 minutes in equiv_induct), and ABC's dsec was undecided after 10 minutes. Cause of
+the miss: the code arrives late and the filter multiplies it in the same period. Not kept, since
+an unproven rewrite of the loop's arithmetic would need every loop row run again; a proof with a
+multiplier-aware checker (ABC's &acec) or by a chain of small steps comes first.
