@@ -20,7 +20,8 @@ export ABC_CLOCK_PERIOD_IN_PS ?= 10000
 # area mapping: 10% fewer cells than speed's, whose buffers the flow removes anyway
 export ABC_AREA = 1
 
-export CORE_UTILIZATION = 45
+# 45% left 9468 violations to the detailed route, which took over 20 minutes on 2 cores
+export CORE_UTILIZATION = 35
 export PLACE_DENSITY    = 0.60
 # the power ring sits 17.5 um inside the core edge
 export CORE_MARGIN = 20
@@ -33,6 +34,8 @@ export TNS_END_PERCENT    = 5
 # the repair after global routing ran over 1000 passes at an unchanged worst slack (-7.59 ns) in
 # a run of 2026-12-23 from 05:36: skipped, so the flow ends; the repair after the tree stays
 export SKIP_INCREMENTAL_REPAIR = 1
+# a bounded detailed route, so that the flow ends within CI; what it leaves is counted
+export DETAILED_ROUTE_END_ITERATION = 8
 
 # liberty fanout limit of 8 on the tree too
 export CTS_CLUSTER_SIZE = 8
