@@ -78,7 +78,6 @@ module gain_calibration (
   logic               pair_valid;
   logic signed [19:0] slope_difference, slope_sum;
   logic [2:0]         pairs_valid;
-  logic signed [11:0] term;
 
   assign limit  = 8'(lap) * 8'd7 - 8'd1 > 8'd127 ? 8'd127 : 8'(lap) * 8'd7 - 8'd1;
   assign room   = limit > 8'(target[11:4]) + 8'd4 ? limit - 8'(target[11:4]) : 8'd4;
@@ -93,7 +92,6 @@ module gain_calibration (
   assign first_read     = timer >= 9'd4 && timer <= 9'd11;
   assign second_read    = timer >= 9'd13 && timer <= 9'd20;
   assign weight         = signed'({1'b0, first_read ? place[2:0] : 3'(place - 5'd9), 1'b0}) - 5'sd7;
-  assign term           = 12'(weight) * signed'({5'b0, code});
 
   // the residual at the MSB switch: a block is a code y, n pairs of a test code beside the
   // switch (128 in A blocks, 127 in B) and y, and the test code again, y placed so that a pair's
@@ -122,7 +120,6 @@ module gain_calibration (
   logic [5:0]         pair_place, half_block;
   logic signed [6:0]  weight_pair;
   logic signed [21:0] group_sum, residual_sum;
-  logic signed [13:0] term_pair;
 
   // the code the dco needs, from the held integrator less the offset that G found; the loop
   // moves about it after it closes again, so the value at the end of G is the one kept
@@ -172,7 +169,66 @@ module gain_calibration (
   assign weight_pair   = block == 2'd0 || block == 2'd3
                        ? signed'({1'b0, pair_place}) - signed'({1'b0, half_block})
                        : signed'({1'b0, half_block}) - signed'({1'b0, pair_place});
-  assign term_pair = 14'(weight_pair) * signed'({7'b0, code});
+
+  // the sums take w c for the late code c, w and the sum early: w's radix-4 digits pick 0, c
+  // or 2c a row, a negative digit's row inverted and its one added to the sum; the sum's low
+  // bits and the rows are carry-save added, and the carry out of that short add picks the sum's
+  // high part less one, as it is or plus one (|w c| < 8192)
+  localparam int LOW = 13;
+
+  function automatic logic digit_negative(input logic [2:0] bits);
+    return bits[2] && !(bits[1] && bits[0]);
+  endfunction
+
+  function automatic logic [LOW+1:0] digit_row(input logic [2:0] bits, input logic [6:0] c, input int shift);
+    logic [LOW+1:0] magnitude;
+    magnitude = bits[1] ^ bits[0] ? (LOW + 2)'(c)
+              : bits == 3'b011 || bits == 3'b100 ? (LOW + 2)'({c, 1'b0}) : '0;
+    return (magnitude << shift) ^ {(LOW + 2){digit_negative(bits)}};
+  endfunction
+
+  // wide: w has 8 bits, four digits; else w is within -8 to 7, two digits
+  function automatic logic [21:0] weighted_add(input logic [21:0] x, input logic [7:0] w,
+                                               input logic [6:0] c, input logic wide);
+    logic [LOW+1:0] r0, r1, r2, r3, low, s, k, s2, k2, t;
+    logic [21:0]    adjusted;
+    logic [21-LOW:0] high;
+    logic [2:0]     negatives;
+    r0 = digit_row({w[1:0], 1'b0}, c, 0);
+    r1 = digit_row(w[3:1], c, 2);
+    r2 = digit_row(w[5:3], c, 4);
+    r3 = digit_row(w[7:5], c, 6);
+    negatives = 3'(digit_negative({w[1:0], 1'b0})) + 3'(digit_negative(w[3:1]))
+              + (wide ? 3'(digit_negative(w[5:3])) + 3'(digit_negative(w[7:5])) : 3'd0);
+    adjusted  = x + 22'(negatives);
+    low = (LOW + 2)'(adjusted[LOW-1:0]);
+    s   = low ^ r0 ^ r1;
+    k   = (low & r0 | low & r1 | r0 & r1) << 1;
+    if (wide) begin
+      s2 = s ^ k ^ r2;
+      k2 = (s & k | s & r2 | k & r2) << 1;
+      s  = s2 ^ k2 ^ r3;
+      k  = (s2 & k2 | s2 & r3 | k2 & r3) << 1;
+    end
+    t    = s + k;
+    high = adjusted[21:LOW];
+    if (t[LOW+1])  high = high - 1'b1;
+    else if (t[LOW]) high = high + 1'b1;
+    return {high, t[LOW-1:0]};
+  endfunction
+
+  logic [7:0]         weight_run;
+  logic signed [15:0] first_next, second_next;
+  logic signed [19:0] slope_difference_next, slope_sum_next;
+  logic signed [21:0] group_sum_next;
+
+  // the weight is 2k - 7, and 7 at the pair's last conversion (timer 20)
+  assign weight_run            = 8'(signed'(weight[3:0]));
+  assign first_next            = 16'(weighted_add(timer == 9'd4 ? 22'd0 : 22'(first), weight_run, code, 1'b0));
+  assign second_next           = 16'(weighted_add(22'(second), weight_run, code, 1'b0));
+  assign slope_difference_next = 20'(weighted_add(22'(slope_difference + 20'(first) - 20'(second)), -8'sd7, code, 1'b0));
+  assign slope_sum_next        = 20'(weighted_add(22'(slope_sum + 20'(first) + 20'(second)), 8'sd7, code, 1'b0));
+  assign group_sum_next        = weighted_add(group_sum, 8'(weight_pair), code, 1'b1);
 
   // divisions
   logic [9:0]  sum_magnitude;
@@ -300,18 +356,18 @@ module gain_calibration (
           end
         GAIN_RUN: begin
           if (timer == 9'd4) begin
-            first      <= 16'(term);
+            first      <= first_next;
             second     <= '0;
             pair_valid <= !saturated;
           end else if (first_read) begin
-            first      <= first + 16'(term);
+            first      <= first_next;
             pair_valid <= pair_valid && !saturated;
           end else if (second_read && timer != 9'd20) begin
-            second     <= second + 16'(term);
+            second     <= second_next;
             pair_valid <= pair_valid && !saturated;
           end else if (timer == 9'd20 && pair_valid && !saturated) begin
-            slope_difference <= slope_difference + 20'(first) - 20'(second) - 20'(term);
-            slope_sum        <= slope_sum + 20'(first) + 20'(second) + 20'(term);
+            slope_difference <= slope_difference_next;
+            slope_sum        <= slope_sum_next;
             pairs_valid      <= pairs_valid + 1'b1;
           end
           if (timer == 9'(PAIR_SLOT - 1)) begin
@@ -364,7 +420,7 @@ module gain_calibration (
         end
         GROUP: begin
           if (pair_end) begin
-            group_sum   <= group_sum + 22'(term_pair);
+            group_sum   <= group_sum_next;
             group_valid <= group_valid && !saturated;
           end
           if (timer == block_periods + (tracking ? 9'(RETRACK_PERIODS) : 9'(RECENTRE_PERIODS)) - 9'd1) begin

@@ -990,3 +990,15 @@ and after 20 minutes in equiv_induct), and ABC's dsec was undecided after 10 min
 the miss: the code arrives late and the filter multiplies it in the same period. Not kept, since
 an unproven rewrite of the loop's arithmetic would need every loop row run again; a proof with a
 multiplier-aware checker (ABC's &acec) or by a chain of small steps comes first.
+
+## Logic flow: gain_measure's sums behind the late code
+The flow run of 2026-12-23 from 05:13 had the paths from the TDC's code into gain_measure's sums
+(slope_sum, slope_difference, group_sum, first, second) at −1.7 to −2.6 ns after placement
+(−4.1 to −2.4 ns in yosys and OpenSTA, logic only). Cause: the code arrives about 5 ns into the
+period, after the decoder, and each sum took weight × code as a product and then full-width
+adds. Fix: the weight's radix-4 digits pick 0, ±c or ±2c a row (negations' ones added to the
+early sum), the rows and the sum's low 13 bits are carry-save added, and the short add's carry
+picks the sum's high part less one, as it is or plus one. Logic only: first −0.35, second −0.50,
+slope_sum −0.41, slope_difference −0.46, group_sum −2.05 ns, so group_sum's four rows still
+miss. The divisor register (products from the next state's values) gained about 1 ns on
+gain_measure.divider (found from 04:31) but was not kept: its proof did not finish in time.
