@@ -75,7 +75,7 @@ they are marked **open** here.
 | jitter | ≤ 10 ps | **11.06 / 7.71 / 15.49 ps, open** at tt and fast; an estimate from the device-noise estimates | model with model/noise_budget.py; the same CI run |
 | model_agreement | ≤ 20% | 12.60 / **23.29%, open** / 11.70% at slow: the comparison is on codes, and the extracted core's codes near the target at slow are 0.7 to 1.3 steps wide; five recorded attempts (doc/loop.md, The model's comparison) | model against schematic with the TDC core extracted; loop bench, the same CI run |
 | logic_bench, logic_cases, logic_reset | | 17 of 17 cases pass; 0 unknown output bits after reset | model; tb/logic_bench.py |
-| flow_setup, flow_hold, flow_drc | | **open**: the OpenROAD flow of the logic is not built yet | |
+| flow_setup, flow_hold, flow_drc | ≥ 0 ns; ≥ 0 ns; 0 | **open**: setup −6.59 ns and hold −0.148 ns at slow after the clock tree; the route not yet read from a finished run (three setup attempts, signoff/pending) | the logic's OpenROAD flow (flow/), run of 2026-12-23 from 05:55 on commit ed64a8f |
 
 The model's and the loop's figures are from the CI run of 2026-12-23 from 01:56 on a clean clone
 of 99cc03a, the first with the TDC core extracted in every bench that holds it (doc/loop.md
@@ -83,7 +83,9 @@ describes its runs). The model's blocks are measured on the same benches, so its
 the extracted core's step; its TDC also takes no INL from a sweep point that lies near its bin's
 edge and reads the neighbouring code (doc/model.md). Open beyond the rows (signoff/pending): the
 TDC breaks the 1.32 V rule at the joints of stacked devices, the DCO's noise sets the jitter
-estimate over its limit after three attempts, and the logic's OpenROAD flow is not built yet.
+estimate over its limit after three attempts, and the routed logic misses REF's period at slow
+(the TDC's code is decoded and then multiplied by the loop filter within one period) and draws
+25.8 mW at slow at the flow's default activity (doc/logic.md, Physical design).
 
 doc/datasheet.md gives what an integrator needs at each rate (lock, re-lock, jitter, power),
 temperature tracking, the jitter budget by source, the bandwidth settings, the register map and
@@ -109,9 +111,11 @@ the crossing corners (doc/corners.md), `make lint` Verilator's lint of the logic
 the TDC core's GDS (build/gds/tdc_core.gds, by Magic), `make layout-png` its picture,
 doc/tdc_core_layout.png, `make plots PLOTS_RUN=... PLOTS_TITLE=...` the datasheet's plots from a
 run's folders (signoff's build/signoff/firmlock/spec; CI makes them from its own run into
-build/plots), and `make area` the estimate of the blocks' area around the drawn core.
+build/plots), and `make area` the estimate of the blocks' area around the drawn core, and `make flow` the logic
+through the stock OpenROAD flow into build/flow (also the command bench `flow`).
 
 The project needs ngspice with its ivlng co-simulation library, xschem, Magic, Icarus Verilog,
+OpenROAD-flow-scripts with OpenROAD (under FLOW_HOME),
 Verilator, Yosys, Python 3 with numpy, matplotlib and KLayout's Python module (klayout), the IHP SG13G2 kit
 under PDK_ROOT, and `signoff`, the sign-off tool
 installed on the machine, which judges every row of the specification. `signoff run` ends in one
@@ -128,6 +132,7 @@ stands in signoff/pending.
 | benches/ | ngspice decks of the block benches, their measurement scripts, and the loop bench |
 | tb/ | RTL tests in Icarus, and the logic bench around the loop model |
 | layout/ | the TDC core's layout script (Magic) and the script that renders its picture |
+| flow/ | the logic's OpenROAD flow: its settings, constraints, script and the flow bench |
 | model/ | the real-number loop model (DCO, TDC, divider), its bench, the noise budget, the plots and the area estimate |
 | tests/ | tests of the measurement scripts; tests/cases holds their inputs |
 | signoff/ | sign-off configuration, the specification's limits, the pending list |
