@@ -500,21 +500,28 @@ alone, at 82.3 ps.
 ## Physical design
 flow/ takes the logic (rtl/*.sv, firmlock_logic and every module under it) through the stock
 OpenROAD-flow-scripts flow on ihp-sg13g2 into build/flow: `make flow` (NUM_CORES=2 by default),
-or the command bench `flow` (flow/bench.py), which runs it afresh in its run folder and reads the
-flow's own reports: 6_finish.rpt for slack and power, 6_report.log for cells and area, and the
-detailed route's 5_route_drc.rpt, checked against the route log's count. Synthesis reads the RTL
-with read_slang; both the slow (1.08 V, 125 C) and fast (1.32 V, −40 C) libraries are timed and
-repaired, with a 5% derate early and late. flow/constraint.sdc holds REF (clk) at 10 ns, div at
-4.0 ns (the DCO's top frequency over 24), and done as a 10 ns clock 8 ns after REF, so that the
-TDC result crosses into REF as a 2 ns path; the ports' drivers and loads there are estimates
-from the blocks' netlists, stated beside each.
+or the command bench `flow` (flow/bench.py, 4 cores), which runs it afresh in its run folder and
+reads the flow's own reports: 6_finish.rpt for slack and power, 6_report.log for cells and area,
+and the detailed route's 5_route_drc.rpt, checked against the route log's count. Synthesis reads
+the RTL with read_slang; both the slow (1.08 V, 125 C) and fast (1.32 V, −40 C) libraries are
+timed and repaired, with a 5% derate early and late. flow/constraint.sdc holds REF (clk) at 10 ns,
+div at 4.0 ns (the DCO's top frequency over 24), and done as a 10 ns clock 8 ns after REF, so that
+the TDC result crosses into REF as a 2 ns path; the ports' drivers and loads there are estimates
+from the blocks' netlists, stated beside each. The repair after global routing is skipped and
+the detailed route is bounded at 8 passes, so that the flow ends within CI.
 
-Figures of the first run (2026-12-23 from 04:31, flow files of commit e3f082e with
-TNS_END_PERCENT 100, NUM_CORES 4), from the flow's reports: synthesis 33,598 cells of
-370,976 um² (ABC's area mapping; its speed mapping gave 36,881 cells); after placement 421
-endpoints miss setup at slow, worst −15.78 ns on the TDC decoder's 2 ns path (done to REF),
-−6.86 ns in the loop filter, −6.57 ns in gain_calibration's divider, −2.43 ns on prdata; the
-global placement's power report, at the flow's default activity with REF at 100 MHz, 37.6 mW at
-slow and 59.3 mW at fast. The RTL misses its clocks by these margins (doc/failures.md, Logic
-flow), so flow_setup stays open; routed figures (hold, violations, area) follow with the run
-that finishes.
+The first run (2026-12-23 from 04:31, commit e3f082e with TNS_END_PERCENT 100, NUM_CORES 4)
+synthesized 33,598 cells of 370,976 um² and missed setup at slow by up to 15.78 ns after
+placement, on the TDC decoder inside the 2 ns crossing, the loop filter (−6.86 ns), the
+calibration's divider (−6.57 ns) and the APB read path (−2.43 ns). The RTL was then changed so
+that every register keeps its function, each change proven equal in yosys (or equal under the
+divider's stated contract, and the APB read data a period older for the read-backs that move;
+the commits record each proof): the decoder parallel and behind the REF sample, the dividers one
+radix-4 step a clock, the step's range from a registered difference, the read data registered
+at the APB setup phase. A run of 2026-12-23 from 05:55 (commit ed64a8f with the settings of
+209f680, NUM_CORES 2) synthesized 37,205 cells of 419,737 um² and, after the clock tree and its
+repair, missed setup at slow by 6.59 ns (report cts final, worst filter.carry) and hold by
+0.148 ns (the TDC result's inputs into the done-clocked holding registers); its power report
+there, at the flow's default activity with REF at 100 MHz, gives 25.8 mW at slow and 40.5 mW at
+fast. The code is decoded about 5 ns into the REF period and the filter then multiplies it by
+the gains within the same period, about 8 ns more; signoff/pending keeps the attempts.
