@@ -173,13 +173,12 @@ described in the logic's manual (doc/logic.md, Registers).
 |---|---|---|
 | TDC core (rings, start stages, arbiters) | 4988.8 µm² (bounding box) | drawn in Magic; signoff run of its configuration in the CI run |
 | blocks around the core | 37,500 to 151,000 µm² | an estimate: the devices' footprints from the kit's PCells, times 2 (dense) or times the drawn core's ratio of 9.6 (make area at commit 6798152, 2026-12-23, schematics) |
-| logic (synthesised, not yet timing-closed) | 419,737 µm² of cells, 37,205 cells | the flow's synthesis report (run of 2026-12-23 from 05:55, commit ed64a8f); the placed die holds it at 35% utilisation |
+| logic (synthesised, not yet timing-closed) | 419,737 µm² of cells, 37,205 cells | the flow's synthesis report (run of 2026-12-23 from 05:55, commit ed64a8f) |
 
 The logic's power from the flow's report after the clock tree is 25.8 mW at slow and 40.5 mW at
-fast (the same run), at the flow's default switching activity with REF at 100 MHz. That activity
-toggles every net far more often than the logic does in lock, where the calibration and the
-dividers are idle, so the figure bounds the logic's power from above and is not a measurement of
-it; a figure from the logic's own activity is not made yet. The loop's power above holds no
+fast (the same run), at the flow's default switching activity with REF at 100 MHz. It is that estimate, not a
+measurement of the logic in operation: in lock the calibration and the dividers are idle, which
+the default activity does not know; a figure from the logic's own activity is not made yet. The loop's power above holds no
 logic. The logic misses REF's period at slow by 6.59 ns after the clock tree (the same run), so
 its timing is open (signoff/pending).
 
