@@ -20,7 +20,6 @@ export ABC_CLOCK_PERIOD_IN_PS ?= 10000
 # area mapping: 10% fewer cells than speed's, whose buffers the flow removes anyway
 export ABC_AREA = 1
 
-# 45% left 9468 violations to the detailed route, which took over 20 minutes on 2 cores
 export CORE_UTILIZATION = 35
 export PLACE_DENSITY    = 0.60
 # the power ring sits 17.5 um inside the core edge
@@ -34,8 +33,11 @@ export TNS_END_PERCENT    = 5
 # the repair after global routing ran over 1000 passes at an unchanged worst slack (-7.59 ns) in
 # a run of 2026-12-23 from 05:36: skipped, so the flow ends; the repair after the tree stays
 export SKIP_INCREMENTAL_REPAIR = 1
-# a bounded detailed route, so that the flow ends within CI; what it leaves is counted
-export DETAILED_ROUTE_END_ITERATION = 8
+# a bounded detailed route, so that the flow ends within CI: its first pass left 9500 violations,
+# mostly Metal2 shorts and spacing, at 35% as at 45%, and each pass took 6 to 10 minutes on 4 cores
+# (run of 2026-12-23 from 06:35); what it leaves is counted
+export DETAILED_ROUTE_END_ITERATION = 3
+export SKIP_ANTENNA_REPAIR_POST_DRT = 1
 
 # liberty fanout limit of 8 on the tree too
 export CTS_CLUSTER_SIZE = 8

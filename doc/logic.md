@@ -508,7 +508,9 @@ timed and repaired, with a 5% derate early and late. flow/constraint.sdc holds R
 div at 4.0 ns (the DCO's top frequency over 24), and done as a 10 ns clock 8 ns after REF, so that
 the TDC result crosses into REF as a 2 ns path; the ports' drivers and loads there are estimates
 from the blocks' netlists, stated beside each. The repair after global routing is skipped and
-the detailed route is bounded at 8 passes, so that the flow ends within CI.
+the detailed route is bounded at 3 passes with no antenna repair after it, so that the flow ends
+within CI; its first pass leaves about 9500 violations, mostly Metal2 shorts and spacing, at 35%
+as at 45% utilisation (runs of 2026-12-23 from 05:55 and 06:35).
 
 The first run (2026-12-23 from 04:31, commit e3f082e with TNS_END_PERCENT 100, NUM_CORES 4)
 synthesized 33,598 cells of 370,976 um² and missed setup at slow by up to 15.78 ns after
