@@ -24,9 +24,9 @@ with their attempts, in signoff/pending.
   delta-sigma on the fine code.
 - Proportional-integral digital filter with an 8 MHz acquisition gear and a tracking gear of 1, 2
   (default), 3 or 4 MHz.
-- Temperature tracking across bands from -40 to 125 C with no loss of lock.
+- Temperature tracking across bands from -40 to 125 C with no loss of lock (model).
 - Lock and sticky loss-of-lock flags, a calibration failure flag, an APB3 register block.
-- Either supply may come up first.
+- Either supply may come up first (schematics, powerup bench).
 
 ## Block diagram
 
@@ -156,8 +156,9 @@ its voltage stress (README.md, Results).
 
 ## Register map
 
-APB3 slave in the REF domain, 32-bit registers at word-aligned byte addresses. The fields are
-described in the logic's manual (doc/logic.md, Registers).
+APB3 slave in the REF domain, 32-bit registers at word-aligned byte addresses, with no wait
+states. A read returns each field as it stood at the REF edge of the transfer's setup phase. The
+fields are described in the logic's manual (doc/logic.md, Registers).
 
 | address | name | access | reset |
 |---|---|---|---|
