@@ -99,3 +99,9 @@ machine's load from other work is not recorded. The run of 2026-12-23 from 00:09
 minutes) on two rows, fixed before 99cc03a (doc/failures.md). The run is 27 minutes over the aim
 of 30; on 2 cores its 367 core-minutes would take about three hours. ci_time_aim stays in
 signoff/pending.
+
+The CI run of 2026-12-23 from 06:58 on a clean clone of f85768c (the logic's flow bench added, on 4 cores) took 80.8 minutes of wall time and 547 of
+user time, exit 0: signoff/tdc_core.toml SIGNOFF PASS, signoff/firmlock.toml SIGNOFF OPEN (spec
+check 3953 s, faults 593 s). The flow bench ran from about 07:03 to 08:19, 76 minutes, most of it
+in the clock tree's repair and three detailed-route passes of 8 to 11 minutes each on a loaded
+machine; the spec check grew by 22 minutes. ci_time_aim stays in signoff/pending.
