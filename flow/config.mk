@@ -27,8 +27,8 @@ export CORE_MARGIN = 20
 
 export HOLD_SLACK_MARGIN  = 0.05
 export SETUP_SLACK_MARGIN = 0.05
-# the decoder and filter paths miss by 7 to 16 ns (doc/failures.md): repair the worst 5% of
-# endpoints, not every one, so the run ends
+# the filter's path from the code misses by about 6 ns (doc/failures.md): repair the worst 5%
+# of endpoints, not every one, so the run ends
 export TNS_END_PERCENT    = 5
 # the repair after global routing ran over 1000 passes at an unchanged worst slack (-7.59 ns) in
 # a run of 2026-12-23 from 05:36: skipped, so the flow ends; the repair after the tree stays

@@ -15,7 +15,7 @@ module tdc_decode (
   localparam int OFFSET = 3;
   localparam int TICK = 5;
 
-  // decoded in parallel, since the held result has 2 ns to reach its REF sample:
+  // decoded in parallel, since the code reaches the loop filter within the same REF period:
   // window[i][l - 1], the l arbiters from i on (circularly) are all hits
   logic [13:0] window [14];
   // at_least[l - 1]: some run of hits is l long or longer

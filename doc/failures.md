@@ -903,17 +903,17 @@ In the first run of the logic's OpenROAD flow (flow/ as in commit e3f082e but TN
 phase_error to the REF sampling registers took about 17.8 ns at slow with the 5% derate against
 its 2 ns: slack −15.78 ns after placement, −14.59 ns after the clock tree. Cause: the decoder's
 loops over the fourteen arbiter bits carry a running count from bit to bit, and its division by
-14 follows, which synthesis leaves as a chain of about 130 gates. Fix: open; a decoder whose first
-hit and run length come from every bit at once, or the raw bits sampled into REF and decoded over
-a whole period (one period more of loop latency, which the model and the logic bench would take).
+14 follows, which synthesis leaves as a chain of about 130 gates. Fix: a parallel decoder, then
+moved behind the REF sample with the loop's latency unchanged (the two notes below).
 
 ## Logic flow: filter and calibration paths over a REF period at slow
 The same run left 421 endpoints past their 10 ns at slow with the derate after placement:
 filter.carry −6.86 ns (the loop filter's products and sum), gain_measure.divider.remainder
 −6.57 ns, the APB read mux to prdata −2.43 ns against 3.5 ns budgets each side, step_measure's
 sums −0.78 ns. Cause: the RTL computes each in one REF period in one combinational block. Fix:
-open; stages in the filter's multiply and add, and a divider step split over two periods, in the
-RTL, since the clocks stay as the specification states.
+the dividers, step_measure's sums and the APB read path are mended in the notes below; the
+filter's path stays open (its rows, not kept, below), since the clocks stay as the
+specification states.
 
 ## Logic flow: setup repair without end
 With TNS_END_PERCENT = 100 the flow's repair after the clock tree worked on all 626 failing
