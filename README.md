@@ -50,7 +50,7 @@ they are marked **open** here.
 | core_area (tdc_core, stretch) | ≤ 2500 um2 | **4988.8 um2, open** (gates nothing) | drawn core; the same CI run |
 | tdc_step | 8 to 20 ps | 12.77 / 13.45 / 11.97 ps | extracted core, the receiver and the converter's periphery schematic; tdc bench, the same CI run |
 | tdc_range | ≥ 1.0 ns | 1.046 / 1.046 / 1.043 ns | the same |
-| tdc_inl | ≤ 1.5 LSB | 1.287 / **11.67 / 1.801 LSB, open**: at slow a conversion at 596 ps reads one lap high, at fast the stop 113 ps after the start reads 1.8 codes high | the same |
+| tdc_inl | ≤ 1.5 LSB | **fails, open / 11.67 / 1.801 LSB, open**: at tt a conversion between the sweep's stops (80 ps apart) reads one lap low, at slow a conversion at 596 ps reads one lap high, at fast the stop 113 ps after the start reads 1.8 codes high | the same |
 | tdc_inl_mismatch | ≤ 1.5 LSB | **open**: 13.82 LSB, the worst of 8 seeded samples (samples 1 and 8 misread a conversion by a lap; the other six 1.015 to 1.907) | the same, 8 samples at tt |
 | tdc_conversion | ≤ 8 ns | 6.797 / **none, open** / 5.482 ns (at slow a stop before the start and one at 1.256 ns never end) | the same |
 | tdc_cal | ≤ 3% | 1.289 / 1.403 / 2.131% | the same |

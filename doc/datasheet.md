@@ -144,13 +144,13 @@ The limits are ±25% of the setting and 1.5 dB. Acquisition runs at 8 MHz.
 | least overlap of adjacent bands, -40 to 125 C | 5.29% | 5.09% | 5.46% | schematic, dco bench |
 | TDC step | 12.77 | 13.45 | 11.97 ps | extracted core, tdc bench |
 | TDC range | 1.046 | 1.046 | 1.043 ns | extracted core, tdc bench |
-| TDC INL over 0 to 1 ns | 1.287 | **11.67, open** | **1.801 LSB, open** | extracted core, tdc bench |
+| TDC INL over 0 to 1 ns | **fails, open**: a conversion between the sweep's stops reads one lap low | **11.67, open** | **1.801 LSB, open** | extracted core, tdc bench |
 | output swing at 3.2 GHz | 413.2 | 361.0 | 470.9 mVppd | schematic, driver bench |
 | output duty under mismatch, 8 seeded samples at tt | 49.184 to 51.790% | | | schematic, driver bench |
 | output duty at 2.4 to 3.2 GHz | 49.996 to 50.001 | 50.002 to 50.005 | 49.996 to 49.997% | schematic, driver bench |
 
-Every figure in this table is from the CI run. The converter's INL under seeded mismatch and its conversion time at slow are open, as is
-its voltage stress (README.md, Results).
+Every figure in this table is from the CI run. The converter's INL at every corner and under
+seeded mismatch, its conversion time at slow and its voltage stress are open (README.md, Results).
 
 ![DCO tuning range by band, three corners, -40, 27 and 125 C](plots/dco_tuning.png)
 

@@ -1002,3 +1002,14 @@ picks the sum's high part less one, as it is or plus one. Logic only: first −0
 slope_sum −0.41, slope_difference −0.46, group_sum −2.05 ns, so group_sum's four rows still
 miss. The divisor register (products from the next state's values) gained about 1 ns on
 gain_measure.divider (found from 04:31) but was not kept: its proof did not finish in time.
+
+## TDC INL at tt taken as met from the sweep's stops
+The tdc bench's sweep (12 stops 80 ps apart) read the row as met at tt on the extracted core,
+and the results table, the datasheet and the pending list gave that reading as tt's figure. A
+one-conversion run at tt outside the benches (extracted core with the receiver and periphery
+schematic, the stop from an inverter sized as div678's output stage through DIV's wire, the
+logic's lap limit, decoded by rtl/tdc_decode.sv), with stops 10 ps apart near 0.62 ns after REF,
+read the middle stop one lap low, its lap count one short, so the codes are not monotonic in a
+window narrower than the sweep's step that lies between two of its stops. Cause: the lap count's
+freeze (review table, M1), as at slow; the sweep's spacing (M5) passes it by. Fix: none yet; the
+documents say the row fails at tt and the row stays in signoff/pending.

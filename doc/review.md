@@ -30,7 +30,7 @@ from the schematics unless the line says model.
 | L10 voltage stress checked by hand | benches/stress.py in every transistor bench (doc/stress.md), rows stress_bias, stress_driver, stress_dco, stress_divider, stress_tdc at every corner; benches/powerup.sp with both supply orders (stress_powerup, powerup_bias_start); the DCO's clamp with vcc before vdd | met for bias, driver, dco, divider and power-up (power-up 1.257, 1.215, 1.314 V at tt, slow, fast; `signoff sim`, 2026-12-21, schematic); built; every arbiter, counter and flag is driven at all times, but the 1.32 V rule still fails at the joints of stacks whose top input toggles above an off device (stress_tdc 1.597 / 1.489 / 1.712 V at tt / slow / fast, pending); tdc_step, tdc_cal and tdc_count are met at every corner, tdc_inl at tt and slow, tdc_range at tt and fast; tdc_inl at fast (1.60 LSB) and tdc_conversion at slow (a late stop's conversion that never ends) are not (tdc bench, `signoff sim`, 2026-12-21, schematic, three attempts; signoff/pending, doc/failures.md)0; the joined loop does not print the figure (rule_lv_1v32_loop, pending) |
 | S1 band-move residual | rtl/gain_calibration.sv, rtl/loop_filter.sv and rtl/sequencer.sv: a residual for each band's MSB cell, the start band's measured at start-up, each other band's measured in lock (RETRACK) the first time the loop comes within 1.75 LSB of its switch, the switch a wall until then; tb/test_gain_calibration, tb/test_drift (cells that differ by band, the new band's switch crossed after a move); the logic bench's band move with a planted residual of −1 LSB and the fault logic_band_move; the model's ramp | met: ramp_phase 37.96 / 39.86 / 43.49 ps at tt / slow / fast, no loss of lock, one band move (model bench, `signoff sim`, 2026-12-21 from 17:20 and 17:38, schematic, model figures; doc/model.md), against 575.4 / 497.7 / 153.1 ps with the residual measured once; the tests and the logic bench pass (make test, `signoff sim` logic, 2026-12-21) |
 | S2 TDC step over temperature | rtl/tdc_calibration.sv: the step re-measured in lock every 1024 periods (about 48 coasting periods), the target and G rescaled; tb/test_step_track; the model's ramp with the step's temperature coefficient | logic built (tb/test_step_track passes); the model carries the step's temperature coefficient from ring periods at both temperature ends, and the ramp with equal cells holds within 34.0 ps at every corner (model, 2026-12-21; doc/model.md), and within 39.5 ps with each band's residual measured in lock (model, 2026-12-21 from 17:20) |
-| M1 lap count frozen late, no margin in the decoder | the tdc bench's sweep (rows tdc_inl, tdc_inl_mismatch) | open: on the extracted core the slow corner reads one conversion (596 ps) one lap high, INL 11.67 LSB (tdc bench, `signoff sim` at slow, 2026-12-22 from 23:31, extracted); the freeze is still timed by the long-channel chain; signoff/pending |
+| M1 lap count frozen late, no margin in the decoder | the tdc bench's sweep (rows tdc_inl, tdc_inl_mismatch) | open: on the extracted core a conversion reads one lap high at slow, and one between the sweep's stops reads one lap low at tt; the freeze is still timed by the long-channel chain; signoff/pending, tdc_inl |
 | M2 cutoff missed at slow, conversion never ends | the tdc bench's late, missing and out-of-range stops; benches/tdc_post.py now counts a period without done at any stop as no conversion time (tests/test_tdc_post.py) | open: on the extracted core at slow the stop before the start and the stop at 1.256 ns never end (conv_ns none; the same run); signoff/pending, tdc_conversion |
 | M3 drawn ring wires five to ten times their estimate | layout/tdc_core.py redrawn: each ring node one Metal3 run of 28.06 um over its own row, a vss shield between right- and left-running nodes, every column routed alike (doc/blocks.md, Layout of the core); signoff/tdc_core.toml (drc, lvs, pex, core_step at every corner) and the layout key in signoff/firmlock.toml, so every TDC row and the loop run on the extraction | built: ring nodes 5.73 to 5.83 fF (slow) and 6.97 to 8.20 fF (fast) of wiring, consecutive nodes at most 0.52 fF apart, taps 7.1 to 9.7 fF equal within 0.3 fF from column to column (`signoff extract`, 2026-12-22); stage delay extracted over schematic 1.014 to 1.067, core step 12.55 / 13.20 / 11.69 ps at tt / slow / fast (rings bench, `signoff sim`, 2026-12-22 about 23:35, extracted); converter on the extraction: step 12.77 / 13.45 / 11.97 ps, a 1 ns conversion 6.00 / 7.93 / 4.76 ns (tdc bench, the runs of M1) |
 | M4 DCO tails carry the bias chain's noise | model/noise_budget.py by source; row jitter | open: no change to the DCO yet (signoff/pending, jitter and dco_noise) |
