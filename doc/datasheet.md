@@ -133,7 +133,10 @@ yet explained. The DCO's own noise is nearly all of the budget.
 | 3 | 4 MHz | 3.843 / 3.885 / 3.910 MHz | 0.75 / 0.73 / 0.77 dB |
 
 Bandwidth and peaking come from the model's phase transfer from a reference tone (model bench).
-The limits are ±25% of the setting and 1.5 dB. Acquisition runs at 8 MHz.
+The limits are ±25% of the setting and 1.5 dB. Acquisition runs at 8 MHz. The figures are taken
+with CONTROL.STEP_TRACK clear. In the reset state STEP_TRACK is set: every 1024 periods the loop
+coasts for about 48 while the converter's step is measured again (Step re-measurement in lock,
+in the logic's manual), and with it the measured bandwidth lies lower than the table gives.
 
 ## DCO and converter
 

@@ -1013,3 +1013,12 @@ read the middle stop one lap low, its lap count one short, so the codes are not 
 window narrower than the sweep's step that lies between two of its stops. Cause: the lap count's
 freeze (review table, M1), as at slow; the sweep's spacing (M5) passes it by. Fix: none yet; the
 documents say the row fails at tt and the row stays in signoff/pending.
+
+## Bandwidth figures stated for the reset state
+The datasheet marked BANDWIDTH 1 as the reset value beside the 2 MHz setting's measured bandwidth
+and peaking, but the model bench writes CONTROL.STEP_TRACK clear before it measures, and only
+the model's manual said so. In the reset state STEP_TRACK is set and the loop coasts about 48
+periods in every 1024 while the step is measured again, so a reference tone's transfer reads
+lower. Cause: the bench's condition was not carried into the documents. Fix: the datasheet and
+the results table say the figures are taken with STEP_TRACK clear and that the measured
+bandwidth lies lower with the reset state's step re-measurement.
