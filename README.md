@@ -50,7 +50,7 @@ they are marked **open** here.
 | core_area (tdc_core, stretch) | ≤ 2500 um2 | **4988.8 um2, open** (gates nothing) | drawn core; the same CI run |
 | tdc_step | 8 to 20 ps | 12.77 / 13.45 / 11.97 ps | extracted core, the receiver and the converter's periphery schematic; tdc bench, the same CI run |
 | tdc_range | ≥ 1.0 ns | 1.046 / 1.046 / 1.043 ns | the same |
-| tdc_inl | ≤ 1.5 LSB | **fails, open / 11.67 / 1.801 LSB, open**: at tt a conversion between the sweep's stops (80 ps apart) reads one lap low, at slow a conversion at 596 ps reads one lap high, at fast the stop 113 ps after the start reads 1.8 codes high | the same |
+| tdc_inl | ≤ 1.5 LSB | **fails / 11.67 / 1.801 LSB, open**: at tt a conversion between the sweep's stops (80 ps apart) reads one lap low, at slow a conversion at 596 ps reads one lap high, at fast the stop 113 ps after the start reads 1.8 codes high | the same |
 | tdc_inl_mismatch | ≤ 1.5 LSB | **open**: 13.82 LSB, the worst of 8 seeded samples (samples 1 and 8 misread a conversion by a lap; the other six 1.015 to 1.907) | the same, 8 samples at tt |
 | tdc_conversion | ≤ 8 ns | 6.797 / **none, open** / 5.482 ns (at slow a stop before the start and one at 1.256 ns never end) | the same |
 | tdc_cal | ≤ 3% | 1.289 / 1.403 / 2.131% | the same |
@@ -70,7 +70,7 @@ they are marked **open** here.
 | lock_24, lock_28, lock_32 | ≤ 50 µs | 27.90 / 25.22 / 33.28; 29.67 / 25.36 / 28.24; 25.62 / 26.65 / 29.02 µs | model; model bench, the same CI run |
 | relock | ≤ 50 µs | 27.60 / 25.88 / 30.54 µs | model; the same CI run |
 | bw_1mhz, bw_2mhz, bw_4mhz | 0.75-1.25, 1.5-2.5, 3-5 MHz | 0.985 / 0.992 / 0.996; 1.972 / 1.965 / 1.966; 3.843 / 3.885 / 3.910 MHz, with STEP_TRACK clear; with the step re-measurement of the reset state (STEP_TRACK set) the measured bandwidth lies lower | model; the same CI run |
-| peaking_2mhz (1 and 4 MHz stretch) | ≤ 1.5 dB | 0.64 / 0.62 / 0.70 dB (0.54 to 0.77 at the others), with STEP_TRACK clear; the reset state's step re-measurement (STEP_TRACK set), under which the measured bandwidth lies lower, is not in these figures | model; the same CI run |
+| peaking_2mhz (1 and 4 MHz stretch) | ≤ 1.5 dB | 0.64 / 0.62 / 0.70 dB (0.54 to 0.77 at the others), with STEP_TRACK clear; with the step re-measurement of the reset state (STEP_TRACK set) the measured bandwidth lies lower | model; the same CI run |
 | ramp_lol, ramp_phase, ramp_bands | 0; ≤ 50 ps; ≥ 1 | 0 flags; 45.81 / 23.51 / 41.55 ps, each band's residual measured in lock as the loop first nears its switch; 1 band move at each | model; the same CI run |
 | jitter | ≤ 10 ps | **11.06 / 7.71 / 15.49 ps, open** at tt and fast; an estimate from the device-noise estimates | model with model/noise_budget.py; the same CI run |
 | model_agreement | ≤ 20% | 12.60 / **23.29%, open** / 11.70% at slow: the comparison is on codes, and the extracted core's codes near the target at slow are 0.7 to 1.3 steps wide; five recorded attempts (doc/loop.md, The model's comparison) | model against schematic with the TDC core extracted; loop bench, the same CI run |
