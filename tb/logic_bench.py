@@ -8,6 +8,7 @@ bits neither 0 nor 1 in any half period of any run, reset included). It exits no
 simulation cannot be built or run, or its log cannot be read.
 """
 import argparse
+import concurrent.futures
 import math
 import os
 import pathlib
@@ -19,6 +20,8 @@ PENDING = ROOT / "signoff" / "pending"
 MISS_PREFIX = "logic_case_"
 SOURCES = ["tb/logic_bench.sv", "model/dco_model.sv", "model/divider_model.sv", "model/tdc_model.sv"]
 RUN_MINUTES = 10
+# simulations at once; band_move, a quarter of the whole, starts first
+WORKERS = 3
 
 # the model's parameters, typical corner: the DCO's span at 27 C is the dco bench's (1.823 to
 # 4.352 GHz), bent as a ring's curve is, moving -460 ppm/C so that the 165 C ramp crosses about
@@ -572,10 +575,18 @@ CASES = [
 
 
 def cases(bench, only=None):
-    """Each case runs and is judged on its own log; yields (name, passed, detail)."""
-    for names, run in CASES:
-        if not only or set(names) & set(only):
-            yield from run(bench)
+    """Each case runs and is judged on its own log; yields (name, passed, detail) in the order
+    of CASES, whatever order the runs end in."""
+    chosen = [(names, run) for names, run in CASES if not only or set(names) & set(only)]
+    longest_first = sorted(range(len(chosen)), key=lambda index: "band_move" not in chosen[index][0])
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        futures = {index: pool.submit(chosen[index][1], bench) for index in longest_first}
+        try:
+            for index in range(len(chosen)):
+                yield from futures[index].result()
+        finally:
+            for future in futures.values():
+                future.cancel()
 
 
 def known_misses(path):

@@ -1,6 +1,7 @@
 import pathlib
 import sys
 import tempfile
+import time
 import unittest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "tb"))
@@ -203,6 +204,34 @@ class Verdict(unittest.TestCase):
                 self.assertEqual(logic_bench.main(["--folder", folder]), 1)
         finally:
             logic_bench.SOURCES = sources
+
+
+class CaseOrder(unittest.TestCase):
+    def run_cases(self, table, only=None):
+        saved = logic_bench.CASES
+        try:
+            logic_bench.CASES = table
+            return list(logic_bench.cases(None, only))
+        finally:
+            logic_bench.CASES = saved
+
+    def test_results_in_table_order_whatever_order_runs_end(self):
+        def case(name, seconds):
+            def run(bench):
+                time.sleep(seconds)
+                return [(name, True, f"{seconds} s")]
+            return (name,), run
+        table = [case("first", 0.3), case("second", 0.0), case("band_move", 0.2), case("last", 0.1)]
+        names = [name for name, _, _ in self.run_cases(table)]
+        self.assertEqual(names, ["first", "second", "band_move", "last"])
+        self.assertEqual([name for name, _, _ in self.run_cases(table, ["last", "first"])], ["first", "last"])
+
+    def test_a_failed_run_fails_the_bench(self):
+        def broken(bench):
+            raise logic_bench.Failed("vvp ran past its time")
+        table = [(("fine",), lambda bench: [("fine", True, "")]), (("broken",), broken)]
+        with self.assertRaises(logic_bench.Failed):
+            self.run_cases(table)
 
 
 if __name__ == "__main__":

@@ -462,6 +462,13 @@ lap as INL; the divider's delay 0.9 to 1.1 ns. It prints a line for each case an
 failures (failed cases that signoff/pending does not list as `logic_case_NAME`), cases_passed and
 reset_unknown (output bits neither 0 nor 1 in any half period of any run).
 
+The runs go three at a time, band_move first, since it takes about a quarter of the bench's
+time; the cases are printed in the table's order. The whole bench took 91 s of wall time and
+256 s of user time with two flow runs of four threads each beside it on the machine
+(`tb/logic_bench.py`, 2026-12-24), where one run at a time on the idle machine took 260 s
+(2026-12-23). Under CI's full load the one-at-a-time bench had taken about 14.5 minutes, close
+to its 15-minute time-out.
+
 | case | run | holds |
 |---|---|---|
 | lock_24, lock_28, lock_32 | from reset, the rate written in the bias wait | lock within 50 µs, no lol, G within 3% of the model's, the step within 1%, the held code less its offset within 0.3 LSB of the needed code |
