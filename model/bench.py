@@ -10,11 +10,14 @@ models and each figure.
 """
 import argparse
 import concurrent.futures
+import fcntl
+import hashlib
 import itertools
 import json
 import math
 import os
 import pathlib
+import pickle
 import re
 import subprocess
 import sys
@@ -988,10 +991,11 @@ LOOP_FOLDER = "loop"                   # the transistor runs' own folder in the 
 
 def loop_rows(context):
     """The loop bench's transistor runs (benches/loop.py) in a thread, in their own folder, while
-    the blocks are measured (one simulation at a time in each of two threads, no noise budget) and
-    their figures printed; then the model's step from the transistor run's state. Returns the
-    figures made and, where the blocks or the model's step failed, why; a transistor run that
-    fails raises."""
+    the blocks are measured (no noise budget) and their figures printed; then the model's step from
+    the transistor run's state. The blocks' runs are shared with the model bench at the corner
+    (SharedBlocks), which the loop bench, started first, usually makes, so they go at the model
+    bench's pace. Returns the figures made and, where the blocks or the model's step failed, why;
+    a transistor run that fails raises."""
     sys.path.insert(0, str(ROOT / "benches"))
     import loop  # noqa: E402
     folder = context["folder"] / LOOP_FOLDER
@@ -1001,7 +1005,7 @@ def loop_rows(context):
     aside.shutdown(wait=False)
     parameters, failure = None, None
     try:
-        parameters, _ = parameters_at_corner(context, with_noise=False, at_once=1)
+        parameters, _ = parameters_at_corner(context, with_noise=False)
         print_block_figures(parameters)
     except (Failed, NoLock, measure.Garbled, OSError) as error:
         failure = f"the blocks: {error}"
@@ -1052,26 +1056,92 @@ def plain(value):
     return value
 
 
+def blocks_key(context):
+    """What the blocks' measurement at a corner depends on: the header, the netlist less its
+    comment lines (the first names the bench), the corner's supplies and temperature, and the
+    measuring code."""
+    digest = hashlib.sha256()
+    netlist = pathlib.Path(context["netlist"]).read_text().splitlines()
+    for text in (pathlib.Path(context["header"]).read_text(),
+                 "\n".join(line for line in netlist if not line.startswith("*")),
+                 f"{context['corner']} {context['vdd']!r} {context['vcc']!r} {context['temp']!r}",
+                 (ROOT / "model" / "bench.py").read_text(), (ROOT / "model" / "measure.py").read_text()):
+        digest.update(text.encode())
+        digest.update(b"\0")
+    return digest.hexdigest()[:24]
+
+
+class SharedBlocks:
+    """The blocks measured once at a corner for every bench of the run that simulates the same
+    netlist there (the loop and the model). The first to come holds a lock while it measures in
+    its own folder and keeps the result; the others wait on the lock and take it. Where the first
+    failed it keeps nothing, and the next measures for itself."""
+
+    def __init__(self, context, runs=None):
+        self.folder = (runs or context["folder"].parent.parent) / "shared_blocks" / blocks_key(context)
+        self.found = None
+        self.lock = None
+
+    def __enter__(self):
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.lock = open(self.folder / "lock", "w")
+        fcntl.flock(self.lock, fcntl.LOCK_EX)
+        kept = self.folder / "blocks.pickle"
+        if kept.is_file():
+            self.found = pickle.loads(kept.read_bytes())
+        return self
+
+    def keep(self, value, made_in):
+        partial = self.folder / "blocks.partial"
+        partial.write_bytes(pickle.dumps(value))
+        partial.replace(self.folder / "blocks.pickle")
+        (self.folder / "made_in.txt").write_text(f"{made_in}\n")
+
+    def made_in(self):
+        return (self.folder / "made_in.txt").read_text().strip()
+
+    def __exit__(self, *error):
+        fcntl.flock(self.lock, fcntl.LOCK_UN)
+        self.lock.close()
+        return False
+
+
+def measured_blocks(context, at_once=SWEEP_DECKS):
+    """The DCO's and the TDC's measurements at the corner, made here or taken from the bench of the
+    run that made them (SharedBlocks). The TDC's runs in a thread, at_once simulations at a time
+    (its ring periods at both ends, then its sweep's decks), beside the DCO's runs one at a time."""
+    with SharedBlocks(context) as shared:
+        if shared.found is not None:
+            say(f"the blocks' runs at {context['corner']} were made in {shared.made_in()}")
+            return shared.found
+        pool = concurrent.futures.ThreadPoolExecutor(max_workers=1)
+        try:
+            tdc_job = pool.submit(measure_tdc, context, at_once)
+            dco = measure_dco(context)
+            tdc = tdc_job.result()
+        finally:
+            pool.shutdown(wait=True, cancel_futures=True)
+        shared.keep((dco, tdc), context["folder"])
+        return dco, tdc
+
+
 def parameters_at_corner(context, with_noise, at_once=SWEEP_DECKS):
     """Every block measurement, the models' files and the parameters as JSON in the run folder; the
-    model built. The TDC's runs in a thread, at_once simulations at a time (its ring periods at
-    both ends, then its sweep's decks), beside the DCO's runs and the build one at a time: at most
-    at_once + 1 simulations. Where asked, the noise budget then starts in a thread of its own, and
-    its estimate (or the Failed that it raised) is the future returned beside the parameters; it
-    runs beside the sweep and the model's runs."""
-    pool = concurrent.futures.ThreadPoolExecutor(max_workers=1)
+    model built. The build, and where asked the noise budget after it, run in a thread of their
+    own beside the blocks' measurement (measured_blocks); the noise estimate (or the Failed that it
+    raised) is the future returned beside the parameters, and it runs on beside the sweep and the
+    model's runs."""
+    aside = concurrent.futures.ThreadPoolExecutor(max_workers=1)
+    built = aside.submit(build, context["folder"])
+    noise = aside.submit(noise_estimate, context) if with_noise else None
+    aside.shutdown(wait=False)
     try:
-        tdc_job = pool.submit(measure_tdc, context, at_once)
-        dco = measure_dco(context)
-        context["model"] = build(context["folder"])
-        noise = None
-        if with_noise:
-            aside = concurrent.futures.ThreadPoolExecutor(max_workers=1)
-            noise = aside.submit(noise_estimate, context)
-            aside.shutdown(wait=False)
-        tdc = tdc_job.result()
-    finally:
-        pool.shutdown(wait=True, cancel_futures=True)
+        dco, tdc = measured_blocks(context, at_once)
+    except BaseException:
+        if noise:
+            noise.cancel()
+        raise
+    context["model"] = built.result()
     parameters = {"dco": dco_parameters(dco), "tdc": tdc, "divider": dco}
     write_dco(context["folder"], parameters["dco"])
     write_dco(context["folder"], parameters["dco"], "dco_equal.txt", equal=True)

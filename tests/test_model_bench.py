@@ -571,6 +571,81 @@ class MeasureTdc(unittest.TestCase):
         self.assertEqual(sorted(fake.decks), ["tdc_sweep_1", "tdc_sweep_2"])
 
 
+class SharedBlocks(unittest.TestCase):
+    """The blocks measured once at a corner for the loop and the model bench of one run."""
+
+    def setUp(self):
+        self.runs = pathlib.Path(tempfile.mkdtemp())
+        self.addCleanup(lambda: __import__("shutil").rmtree(self.runs))
+        self.made = []
+
+    def context(self, bench_name, netlist="xdco a b dco\n", corner="tt", temp=27.0):
+        folder = self.runs / "spec" / bench_name / corner
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "header.spice").write_text(f"* {corner}\n.temp {temp}\n")
+        (folder / "cells.spice").write_text(f"* The cells of bench {bench_name}\n{netlist}")
+        return {"folder": folder, "header": folder / "header.spice", "netlist": folder / "cells.spice",
+                "corner": corner, "vdd": 1.2, "vcc": 1.5, "temp": temp}
+
+    def measured(self, context, fail=False, seconds=0.0):
+        def dco(context):
+            time.sleep(seconds)
+            if fail:
+                raise bench.Failed("dco_cold: no frequency at band 0 fine 0")
+            self.made.append(("dco", context["folder"].parent.name))
+            return {"codes": [(0, 0), (9, 255)], "cold": {"f_hz": [1.8e9, 4.3e9]}}
+
+        def tdc(context, at_once):
+            self.made.append(("tdc", context["folder"].parent.name))
+            return {"step_ps": 13.1, "inl": np.array([0.0, 0.5])}
+
+        with mock.patch.object(bench, "measure_dco", dco), mock.patch.object(bench, "measure_tdc", tdc), \
+                contextlib.redirect_stderr(io.StringIO()):
+            return bench.measured_blocks(context)
+
+    def test_the_second_bench_takes_the_first_ones_runs(self):
+        first = self.measured(self.context("loop"))
+        second = self.measured(self.context("model"))
+        self.assertEqual(sorted(self.made), [("dco", "loop"), ("tdc", "loop")])
+        self.assertEqual(second[0], first[0])
+        self.assertEqual(second[0]["codes"][1], (9, 255))
+        np.testing.assert_array_equal(second[1]["inl"], [0.0, 0.5])
+
+    def test_a_bench_waits_while_the_first_measures(self):
+        with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+            slow = pool.submit(self.measured, self.context("loop"), seconds=0.5)
+            time.sleep(0.1)
+            waiting = pool.submit(self.measured, self.context("model"))
+            self.assertEqual(waiting.result()[1]["step_ps"], 13.1)
+            slow.result()
+        self.assertEqual([bench_name for _, bench_name in self.made], ["loop", "loop"])
+
+    def test_after_a_failed_measurement_the_next_bench_measures(self):
+        with self.assertRaises(bench.Failed):
+            self.measured(self.context("loop"), fail=True)
+        self.measured(self.context("model"))
+        # the failed bench's TDC runs went on in their thread; the model bench made both again
+        self.assertEqual(sorted(self.made), [("dco", "model"), ("tdc", "loop"), ("tdc", "model")])
+
+    def test_another_netlist_or_corner_is_measured_again(self):
+        self.measured(self.context("loop"))
+        self.measured(self.context("model", netlist="xdco a b dco_short\n"))
+        self.measured(self.context("model", corner="slow", temp=27.0))
+        self.assertEqual(len(self.made), 6)
+
+    def test_the_key_ignores_comment_lines_alone(self):
+        loop, model = self.context("loop"), self.context("model")
+        self.assertEqual(bench.blocks_key(loop), bench.blocks_key(model))
+        model["netlist"].write_text("* The cells of bench model\nxdco a b dco\nc1 a 0 1f\n")
+        self.assertNotEqual(bench.blocks_key(loop), bench.blocks_key(model))
+
+    def test_a_missing_netlist_fails(self):
+        context = self.context("loop")
+        context["netlist"].unlink()
+        with self.assertRaises(OSError):
+            self.measured(context)
+
+
 class ModelRows(unittest.TestCase):
     """The model's runs faked: each takes a while and names itself."""
 
@@ -692,7 +767,7 @@ class LoopMode(unittest.TestCase):
     def test_both_at_once_and_the_step_compared(self):
         (figures, failure), folder = self.run_loop()
         self.assertIsNone(failure)
-        self.assertEqual(self.calls["blocks"], (False, 1))
+        self.assertEqual(self.calls["blocks"], (False, bench.SWEEP_DECKS))
         self.assertEqual(self.calls["loop"]["folder"], folder / "loop")
         self.assertEqual(self.calls["loop"]["dir"], str(folder / "loop"))
         self.assertEqual(self.calls["loop"]["minutes"], 55.0)
