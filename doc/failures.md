@@ -1027,8 +1027,9 @@ bandwidth lies lower with the reset state's step re-measurement.
 Two whole CI runs of 2026-12-23 (from 21:15 on a clean clone of b7de301, and from 23:29 on one of
 f2a61bd) took 125.6 and 126.5 minutes, 674.6 and 868.4 minutes of user time; the second also
 failed its logic rows, since the logic bench had not finished after its 15 minutes. The same
-code's run from 06:58 had taken 80.8 minutes. Cause: the flow bench (about 170 core-minutes, most
-of them in the detailed route's passes) was the run's longest chain, and the machine was so
+code's run from 06:58 had taken 80.8 minutes. Cause: the flow bench (153 core-minutes in a run
+of 2026-12-24 from 03:52 at PLACE_DENSITY 0.40, 105 of them in the detailed route and its pin
+access, more at the committed 0.60) was the run's longest chain, and the machine was so
 loaded that its stages ran 4 to 5 times slower than alone (synthesis 4:14 against 0:53, global
 placement 8:58 against 1:56); the logic bench, its 17 runs one at a time, went from 4.3 minutes
 alone to 14.5 beside the others; the loop and model benches each measured the same blocks at
@@ -1039,8 +1040,8 @@ the clock tree stops at 200 iterations (next note).
 ## Logic flow: the repair after the clock tree bounded
 After the clock tree the setup repair worked about 1000 iterations on the worst 5% of endpoints:
 the worst slack went from −6.82 to −6.43 ns in the first 100 and to −6.23 ns in the rest, 7.5
-minutes of an idle machine (run of 2026-12-24 from 03:52 on the tree of commit 150492a, 4
-threads). Cause: the misses are tens of gates deep, as in the notes above. Fix: repair_timing
+minutes of a lightly loaded machine (run of 2026-12-24 from 03:52 on the tree of commit be63934,
+4 threads). Cause: the misses are tens of gates deep, as in the notes above. Fix: repair_timing
 stops at 200 iterations (flow/post_cts.tcl): −6.33 ns and the same hold result (−0.160 ns on
 capture.held_arb), the stage 3:16 in place of 8:49 (run of the same tree from the same
 placement, 2 threads).
