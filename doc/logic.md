@@ -514,9 +514,10 @@ the RTL with read_slang; both the slow (1.08 V, 125 C) and fast (1.32 V, −40 C
 timed and repaired, with a 5% derate early and late. flow/constraint.sdc holds REF (clk) at 10 ns,
 div at 4.0 ns (the DCO's top frequency over 24), and done as a 10 ns clock 8 ns after REF, so that
 the TDC result crosses into REF as a 2 ns path; the ports' drivers and loads there are estimates
-from the blocks' netlists, stated beside each. The repair after global routing is skipped and
-the detailed route is bounded at 3 passes with no antenna repair after it, so that the flow ends
-within CI; its first pass leaves about 9500 violations, mostly Metal2 shorts and spacing, at 35%
+from the blocks' netlists, stated beside each. The repair after the clock tree stops at 200
+iterations (at the placement of a run of 2026-12-24, −6.33 ns in place of −6.23 ns after about
+1000, with the same hold result), the repair after global routing is skipped, and the detailed
+route is bounded at 3 passes with no antenna repair after it, so that the flow ends within CI; its first pass leaves about 9500 violations, mostly Metal2 shorts and spacing, at 35%
 as at 45% utilisation (runs of 2026-12-23 from 05:55 and 06:35).
 
 The first run (2026-12-23 from 04:31, commit e3f082e with TNS_END_PERCENT 100, NUM_CORES 4)
