@@ -52,9 +52,9 @@ def main():
         work = pathlib.Path(run).resolve() / "orfs" if run else ROOT / "build" / "flow"
         shutil.rmtree(work, ignore_errors=True)
         work.mkdir(parents=True)
-        # a thread a core: the flow is CI's longest chain, and its routing passes take their
-        # share of a loaded machine by thread
-        env = dict(os.environ, FLOW_WORK=str(work), NUM_CORES=os.environ.get("NUM_CORES", str(os.cpu_count() or 4)))
+        # four threads: at eight the placement and the pin access spent nearly twice the CPU time
+        # on a loaded machine, and took it from the loop's transistor runs
+        env = dict(os.environ, FLOW_WORK=str(work), NUM_CORES=os.environ.get("NUM_CORES", "4"))
         with open(work.parent / "flow.log" if run else ROOT / "build" / "flow.log", "w") as log:
             done = subprocess.run([str(ROOT / "flow" / "run.sh")], cwd=ROOT, env=env,
                                   stdout=log, stderr=subprocess.STDOUT)

@@ -1056,29 +1056,84 @@ def plain(value):
     return value
 
 
-def blocks_key(context):
-    """What the blocks' measurement at a corner depends on: the header, the netlist less its
-    comment lines (the first names the bench), the corner's supplies and temperature, and the
-    measuring code."""
+TDC_TOPS = ("tdc", "refrx")             # the subcircuits that the TDC's decks place
+
+
+def subcircuits(text):
+    """Each .subckt of a netlist: its name, its lines (continuations joined) and the subcircuits
+    that its X lines place."""
+    found, name, lines = {}, None, []
+    joined = []
+    for line in text.splitlines():
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:].strip()
+        else:
+            joined.append(line.strip())
+    for line in joined:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            name, lines = words[1].lower(), [line]
+        elif words[0].lower() == ".ends" and name:
+            placed = {[word for word in body.split() if "=" not in word][-1].lower()
+                      for body in lines[1:] if body[:1].lower() == "x"}
+            found[name] = (lines + [line], placed)
+            name = None
+        elif name:
+            lines.append(line)
+    return found
+
+
+def blocks_key(context, block):
+    """What a block's measurement at a corner depends on: the header, the subcircuits that its
+    decks reach (for the DCO the whole netlist, less its comment lines), the corner's supplies and
+    temperature, and the measuring code. A netlist changed in a block that the TDC's decks do not
+    reach leaves the TDC's key as it was."""
+    netlist = pathlib.Path(context["netlist"]).read_text()
+    if block == "tdc":
+        periphery = (ROOT / "spice" / "tdc.sp").read_text()
+        known = {**subcircuits(netlist), **subcircuits(periphery)}
+        reached, waiting = set(), list(TDC_TOPS)
+        while waiting:
+            name = waiting.pop()
+            if name in known and name not in reached:
+                reached.add(name)
+                waiting += sorted(known[name][1])
+        missing = [name for name in TDC_TOPS if name not in known]
+        if missing:
+            raise Failed(f"the netlist defines no subcircuit {missing[0]}")
+        circuit = "\n".join("\n".join(known[name][0]) for name in sorted(reached))
+    else:
+        circuit = "\n".join(line for line in netlist.splitlines() if not line.startswith("*"))
     digest = hashlib.sha256()
-    netlist = pathlib.Path(context["netlist"]).read_text().splitlines()
-    for text in (pathlib.Path(context["header"]).read_text(),
-                 "\n".join(line for line in netlist if not line.startswith("*")),
+    for text in (block, pathlib.Path(context["header"]).read_text(), circuit,
                  f"{context['corner']} {context['vdd']!r} {context['vcc']!r} {context['temp']!r}",
                  (ROOT / "model" / "bench.py").read_text(), (ROOT / "model" / "measure.py").read_text()):
         digest.update(text.encode())
         digest.update(b"\0")
-    return digest.hexdigest()[:24]
+    return f"{block}-{digest.hexdigest()[:24]}"
+
+
+def shared_runs(folder):
+    """The signoff run's own folder (build/signoff/NAME, whose spec and faults hold every run
+    folder), or the run folder's grandparent outside signoff."""
+    for ancestor in folder.parents:
+        if ancestor.parent.name == "signoff":
+            return ancestor
+    return folder.parent.parent
 
 
 class SharedBlocks:
-    """The blocks measured once at a corner for every bench of the run that simulates the same
-    netlist there (the loop and the model). The first to come holds a lock while it measures in
-    its own folder and keeps the result; the others wait on the lock and take it. Where the first
-    failed it keeps nothing, and the next measures for itself."""
+    """A block measured once at a corner for every bench of a signoff run that simulates the same
+    circuit there: the loop and the model bench, and the model bench again under a fault that
+    leaves the block as it was. The first to come holds a lock while it measures in its own
+    folder and keeps the result; the others wait on the lock and take it. Where the first failed
+    it keeps nothing, and the next measures for itself."""
 
-    def __init__(self, context, runs=None):
-        self.folder = (runs or context["folder"].parent.parent) / "shared_blocks" / blocks_key(context)
+    def __init__(self, context, block, runs=None):
+        runs = runs or shared_runs(context["folder"])
+        self.folder = runs / "shared_blocks" / blocks_key(context, block)
         self.found = None
         self.lock = None
 
@@ -1086,15 +1141,15 @@ class SharedBlocks:
         self.folder.mkdir(parents=True, exist_ok=True)
         self.lock = open(self.folder / "lock", "w")
         fcntl.flock(self.lock, fcntl.LOCK_EX)
-        kept = self.folder / "blocks.pickle"
+        kept = self.folder / "block.pickle"
         if kept.is_file():
             self.found = pickle.loads(kept.read_bytes())
         return self
 
     def keep(self, value, made_in):
-        partial = self.folder / "blocks.partial"
+        partial = self.folder / "block.partial"
         partial.write_bytes(pickle.dumps(value))
-        partial.replace(self.folder / "blocks.pickle")
+        partial.replace(self.folder / "block.pickle")
         (self.folder / "made_in.txt").write_text(f"{made_in}\n")
 
     def made_in(self):
@@ -1106,23 +1161,29 @@ class SharedBlocks:
         return False
 
 
-def measured_blocks(context, at_once=SWEEP_DECKS):
-    """The DCO's and the TDC's measurements at the corner, made here or taken from the bench of the
-    run that made them (SharedBlocks). The TDC's runs in a thread, at_once simulations at a time
-    (its ring periods at both ends, then its sweep's decks), beside the DCO's runs one at a time."""
-    with SharedBlocks(context) as shared:
+def shared_block(context, block, measure_block, *arguments):
+    """A block's measurement, made here or taken from the bench that made it (SharedBlocks)."""
+    with SharedBlocks(context, block) as shared:
         if shared.found is not None:
-            say(f"the blocks' runs at {context['corner']} were made in {shared.made_in()}")
+            say(f"the {block}'s runs at {context['corner']} were made in {shared.made_in()}")
             return shared.found
-        pool = concurrent.futures.ThreadPoolExecutor(max_workers=1)
-        try:
-            tdc_job = pool.submit(measure_tdc, context, at_once)
-            dco = measure_dco(context)
-            tdc = tdc_job.result()
-        finally:
-            pool.shutdown(wait=True, cancel_futures=True)
-        shared.keep((dco, tdc), context["folder"])
-        return dco, tdc
+        value = measure_block(context, *arguments)
+        shared.keep(value, context["folder"])
+        return value
+
+
+def measured_blocks(context, at_once=SWEEP_DECKS):
+    """The DCO's and the TDC's measurements at the corner (shared_block). The TDC's runs in a
+    thread, at_once simulations at a time (its ring periods at both ends, then its sweep's decks),
+    beside the DCO's runs one at a time."""
+    pool = concurrent.futures.ThreadPoolExecutor(max_workers=1)
+    try:
+        tdc_job = pool.submit(shared_block, context, "tdc", measure_tdc, at_once)
+        dco = shared_block(context, "dco", measure_dco)
+        tdc = tdc_job.result()
+    finally:
+        pool.shutdown(wait=True, cancel_futures=True)
+    return dco, tdc
 
 
 def parameters_at_corner(context, with_noise, at_once=SWEEP_DECKS):

@@ -571,15 +571,30 @@ class MeasureTdc(unittest.TestCase):
         self.assertEqual(sorted(fake.decks), ["tdc_sweep_1", "tdc_sweep_2"])
 
 
+NETLIST = """* a netlist
+.subckt refrx vdd vss in out
+xn out in vss vss sg13_lv_nmos w=1u l=0.13u
++ ng=1
+.ends refrx
+.subckt tdc_core vdd vss sst fst
+c1 sst 0 1f
+.ends tdc_core
+.subckt dco vcc vss outp outn
+r1 outp outn 1k
+.ends dco
+"""
+
+
 class SharedBlocks(unittest.TestCase):
-    """The blocks measured once at a corner for the loop and the model bench of one run."""
+    """The blocks measured once at a corner for the loop and the model bench of one run, and the
+    TDC's again for the model bench under a fault in the DCO."""
 
     def setUp(self):
         self.runs = pathlib.Path(tempfile.mkdtemp())
         self.addCleanup(lambda: __import__("shutil").rmtree(self.runs))
         self.made = []
 
-    def context(self, bench_name, netlist="xdco a b dco\n", corner="tt", temp=27.0):
+    def context(self, bench_name, netlist=NETLIST, corner="tt", temp=27.0):
         folder = self.runs / "spec" / bench_name / corner
         folder.mkdir(parents=True, exist_ok=True)
         (folder / "header.spice").write_text(f"* {corner}\n.temp {temp}\n")
@@ -620,30 +635,54 @@ class SharedBlocks(unittest.TestCase):
             slow.result()
         self.assertEqual([bench_name for _, bench_name in self.made], ["loop", "loop"])
 
-    def test_after_a_failed_measurement_the_next_bench_measures(self):
+    def test_after_a_failed_measurement_the_next_bench_measures_it(self):
         with self.assertRaises(bench.Failed):
             self.measured(self.context("loop"), fail=True)
         self.measured(self.context("model"))
-        # the failed bench's TDC runs went on in their thread; the model bench made both again
-        self.assertEqual(sorted(self.made), [("dco", "model"), ("tdc", "loop"), ("tdc", "model")])
+        # the TDC's runs ended and were kept; the DCO's failed and are made again
+        self.assertEqual(sorted(self.made), [("dco", "model"), ("tdc", "loop")])
 
-    def test_another_netlist_or_corner_is_measured_again(self):
+    def test_a_changed_dco_keeps_the_tdcs_runs(self):
+        self.measured(self.context("model"))
+        self.measured(self.context("model", netlist=NETLIST.replace("r1 outp outn 1k", "r1 outp outn 2k")))
+        self.assertEqual(sorted(self.made), [("dco", "model"), ("dco", "model"), ("tdc", "model")])
+
+    def test_a_changed_receiver_or_corner_is_measured_again(self):
         self.measured(self.context("loop"))
-        self.measured(self.context("model", netlist="xdco a b dco_short\n"))
-        self.measured(self.context("model", corner="slow", temp=27.0))
+        self.measured(self.context("model", netlist=NETLIST.replace("ng=1", "ng=2")))
+        self.measured(self.context("model", corner="slow"))
         self.assertEqual(len(self.made), 6)
 
-    def test_the_key_ignores_comment_lines_alone(self):
+    def test_the_keys_ignore_comment_lines_alone(self):
         loop, model = self.context("loop"), self.context("model")
-        self.assertEqual(bench.blocks_key(loop), bench.blocks_key(model))
-        model["netlist"].write_text("* The cells of bench model\nxdco a b dco\nc1 a 0 1f\n")
-        self.assertNotEqual(bench.blocks_key(loop), bench.blocks_key(model))
+        for block in ("dco", "tdc"):
+            self.assertEqual(bench.blocks_key(loop, block), bench.blocks_key(model, block))
+        model["netlist"].write_text(NETLIST + "c2 a 0 1f\n")
+        self.assertNotEqual(bench.blocks_key(loop, "dco"), bench.blocks_key(model, "dco"))
+        self.assertEqual(bench.blocks_key(loop, "tdc"), bench.blocks_key(model, "tdc"))
+
+    def test_the_tdc_reaches_its_core_through_the_periphery(self):
+        context = self.context("model")
+        core = bench.blocks_key(context, "tdc")
+        context["netlist"].write_text(NETLIST.replace("c1 sst 0 1f", "c1 sst 0 2f"))
+        self.assertNotEqual(bench.blocks_key(context, "tdc"), core)
+
+    def test_a_netlist_without_the_receiver_fails(self):
+        context = self.context("model", netlist=NETLIST.replace("refrx", "rx"))
+        with self.assertRaises(bench.Failed):
+            bench.blocks_key(context, "tdc")
 
     def test_a_missing_netlist_fails(self):
         context = self.context("loop")
         context["netlist"].unlink()
         with self.assertRaises(OSError):
             self.measured(context)
+
+    def test_spec_and_fault_runs_share_the_runs_folder(self):
+        root = pathlib.Path("/work/build/signoff/firmlock")
+        self.assertEqual(bench.shared_runs(root / "spec" / "model" / "tt"), root)
+        self.assertEqual(bench.shared_runs(root / "faults" / "dco_cell_short" / "run" / "spec" / "model" / "tt"), root)
+        self.assertEqual(bench.shared_runs(pathlib.Path("/tmp/runs/spec/loop/tt")), pathlib.Path("/tmp/runs/spec"))
 
 
 class ModelRows(unittest.TestCase):

@@ -1033,9 +1033,19 @@ access, more at the committed 0.60) was the run's longest chain, and the machine
 loaded that its stages ran 4 to 5 times slower than alone (synthesis 4:14 against 0:53, global
 placement 8:58 against 1:56); the logic bench, its 17 runs one at a time, went from 4.3 minutes
 alone to 14.5 beside the others; the loop and model benches each measured the same blocks at
-each corner. Fix: the logic bench runs three at a time; the blocks are measured once a corner
-for both benches (doc/model.md, Bench time); the flow runs a thread a core, and its repair after
-the clock tree stops at 200 iterations (next note).
+each corner, and the fault dco_cell_short measured the TDC again at each. Fix: the logic bench
+runs three at a time; the blocks are measured once a corner for both benches and the TDC's runs
+kept for the fault (doc/model.md, Block measurements); the flow's repair after the clock tree
+stops at 200 iterations (next note); every time-out of signoff/firmlock.toml is doubled
+(patience 2), since the loop bench at fast had taken 68.7 of its 75 minutes.
+
+## The flow at a thread a core
+A CI run of 2026-12-24 from 04:56 (clean clone of ec0100f) ran the flow with 8 threads, to give
+the run's longest chain more of a loaded machine. Its global placement then took 779 s of CPU
+time (424 s at 4 threads in the run from 23:29) and its global route 1047 s (845 s), in about
+the same wall time, and the loop's transistor runs went slower beside it: at 68 minutes the
+check run at fast had 9 of its 13 periods, and the run was stopped. Cause: the extra threads
+spent CPU time waiting, and took it from the single-threaded simulations. Fix: 4 threads again.
 
 ## Logic flow: the repair after the clock tree bounded
 After the clock tree the setup repair worked about 1000 iterations on the worst 5% of endpoints:

@@ -507,7 +507,7 @@ alone, at 82.3 ps.
 ## Physical design
 flow/ takes the logic (rtl/*.sv, firmlock_logic and every module under it) through the stock
 OpenROAD-flow-scripts flow on ihp-sg13g2 into build/flow: `make flow` (NUM_CORES=2 by default),
-or the command bench `flow` (flow/bench.py, a thread for each of the machine's cores), which runs it afresh in its run folder and
+or the command bench `flow` (flow/bench.py, 4 threads), which runs it afresh in its run folder and
 reads the flow's own reports: 6_finish.rpt for slack and power, 6_report.log for cells and area,
 and the detailed route's 5_route_drc.rpt, checked against the route log's count. Synthesis reads
 the RTL with read_slang; both the slow (1.08 V, 125 C) and fast (1.32 V, −40 C) libraries are

@@ -181,8 +181,8 @@ signoff runs the bench as `python3 model/bench.py loop`: the transistor runs of 
 on in a thread, in the run folder's loop/, while the model bench measures the blocks at the corner
 (without the noise budget) beside them; the transistor run's state is kept as loop/loop_state.json.
 The blocks' runs at a corner are made once for both the loop and the model bench of a signoff run
-(doc/model.md, Bench time): the loop bench, which signoff starts first, usually makes them, two
-sweep decks at a time, and the model bench takes its results.
+(doc/model.md, Block measurements), by whichever comes to them first (in CI the model bench, while the
+loop's transistor runs go on), two sweep decks at a time.
 The model then closes in lock at the same band and frequency (its own fine code for the transistor
 run's frequency: its DCO, measured on the same transistors at other simulator settings, sits a few
 LSB from the transistors' code) with the same gain, target, lap limit and gear, DIV in the middle

@@ -143,17 +143,20 @@ The bench runs at most three simulations at a time:
 The rows print in the order of the table below.
 
 The loop bench (doc/loop.md) measures the same blocks at the same corner from the same netlist,
-so one signoff run makes these runs once a corner. Whichever of the two benches comes first holds
-a lock in the run's shared_blocks/ folder while it measures in its own run folder, then keeps the
-DCO's and the TDC's results there; the other waits on the lock, takes them and prints where they
-were made. Their key is the header, the netlist less its comment lines (the first names the
-bench), the corner's supplies and temperature and the measuring code, so a fault's patched netlist
-is measured for itself. Where the first bench fails it keeps nothing and the next measures. The
-Verilator build and the noise budget run in a thread of their own from the bench's start, beside
-the measurement or the wait. In a trial at tt (2026-12-24, the CI run of 2026-12-23 from 23:29's
-netlist and header, two flow runs beside it) the model bench, waiting on the loop side's runs,
-had its parameters after 8.5 minutes, and its parameters.json was the same to the byte as that CI
-run's own measurement.
+so one signoff run makes these runs once a corner, the DCO's and the TDC's each under a lock in
+the run's shared_blocks/ folder (build/signoff/firmlock/shared_blocks). Whichever bench comes
+first measures in its own run folder and keeps the result there; the other waits on the lock,
+takes it and prints where it was made. A block's key is the header, the subcircuits that its
+decks reach, the corner's supplies and temperature and the measuring code: for the TDC the
+periphery and the receiver with every subcircuit under them, for the DCO the whole netlist less
+its comment lines (the first names the bench). So the model bench under the fault
+dco_cell_short, whose patched DCO leaves the TDC as it was, takes the TDC's runs that the spec
+check made and measures the DCO again. Where the first bench fails it keeps nothing and the
+next measures. The Verilator build and the noise budget run in a thread of their own from the
+bench's start, beside the measurement or the wait. In a trial at tt (2026-12-24, the netlist and
+header of the CI run of 2026-12-23 from 23:29, two flow runs beside it) the model bench, waiting
+on the loop side's runs, had its parameters after 8.5 minutes, and its parameters.json was the
+same to the byte as that CI run's own measurement.
 
 ## Runs and rows
 
