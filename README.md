@@ -75,7 +75,7 @@ they are marked **open** here.
 | jitter | ≤ 10 ps | **11.06 / 7.71 / 15.49 ps, open** at tt and fast; an estimate from the device-noise estimates | model with model/noise_budget.py; the same CI run |
 | model_agreement | ≤ 20% | 12.60 / **23.29%, open** / 11.70% at slow: the comparison is on codes, and the extracted core's codes near the target at slow are 0.7 to 1.3 steps wide; five recorded attempts (doc/loop.md, The model's comparison) | model against schematic with the TDC core extracted; loop bench, the same CI run |
 | logic_bench, logic_cases, logic_reset | | 17 of 17 cases pass; 0 unknown output bits after reset | model; tb/logic_bench.py |
-| flow_setup, flow_hold, flow_drc | ≥ 0 ns; ≥ 0 ns; 0 | **−6.4 ns, −0.13 ns, 33 violations, open**: 38,510 cells, 434,973 um² (three setup attempts, signoff/pending) | the routed logic; flow bench, CI run of 2026-12-23 from 06:58 on a clean clone of f85768c |
+| flow_setup, flow_hold, flow_drc | ≥ 0 ns; ≥ 0 ns; 0 | **−6.33 ns, −0.11 ns, 69 violations, open**: 38,271 cells, 432,332 um² (three setup attempts, signoff/pending) | the routed logic; flow bench, CI run of 2026-12-24 from 06:17 on a clean clone of 5c6aa47 |
 
 The model's and the loop's figures are from the CI run of 2026-12-23 from 01:56 on a clean clone
 of 99cc03a, the first with the TDC core extracted in every bench that holds it (doc/loop.md

@@ -105,3 +105,44 @@ user time, exit 0: signoff/tdc_core.toml SIGNOFF PASS, signoff/firmlock.toml SIG
 check 3953 s, faults 593 s). The flow bench ran from about 07:03 to 08:19, 76 minutes, most of it
 in the clock tree's repair and three detailed-route passes of 8 to 11 minutes each on a loaded
 machine; the spec check grew by 22 minutes. ci_time_aim stays in signoff/pending.
+
+The CI run of 2026-12-24 from 06:17 on a clean clone of 5c6aa47 took 110.7 minutes of wall time
+and 752 of user time, exit 0: signoff/tdc_core.toml SIGNOFF PASS, signoff/firmlock.toml SIGNOFF
+OPEN (spec check 5842 s, faults 433 s, about 6 minutes of set-up before them). Two runs of
+2026-12-23 of the code before it (from 21:15 and 23:29) had taken 125.6 and 126.5 minutes, the
+second failing its logic rows on the logic bench's time-out (doc/failures.md). What changed:
+
+- the logic bench runs three simulations at a time, band_move first: 6.0 minutes inside the spec
+  check, against about 14.5;
+- the DCO's and the TDC's block runs are made once a corner for the loop and the model bench, and
+  the TDC's kept for the fault dco_cell_short (doc/model.md, Block measurements): the model bench
+  made them in 10 to 11 minutes a corner while the loop's transistor runs went on, and the faults
+  took 433 s against 1219 s;
+- the flow's repair after the clock tree stops at 200 iterations: its stage took 4:07 against
+  20:51;
+- patience 2 doubles every time-out.
+
+Per bench, from the run folders' file times (wall time summed over runs, on a machine with a
+load of about 11 for most of the spec check):
+
+| bench | runs | min a run (longest) | in all |
+|---|---|---|---|
+| tdc | 11 | 25.7 (27.4) | 283 |
+| loop | 3 | 56.4 (64.6, fast) | 169 |
+| flow | 1 | 87.0 | 87 |
+| model | 3 | 18.3 | 55 |
+| divider | 9 | 5.0 (6.0) | 45 |
+| dco | 9 | 3.5 (3.9) | 32 |
+| powerup | 3 | 6.1 | 18 |
+| driver | 11 | 1.3 (1.9) | 14 |
+| logic | 1 | 6.0 | 6 |
+| dco_dac | 17 | 0.2 | 3 |
+
+The flow was the spec check's longest chain (87 minutes: synthesis 4:17, placement about 10.5,
+the clock tree 4:07, global route 6:34, and four detailed-route passes of 16.5, 13.9, about 13
+and about 4 minutes), and powerup at slow, whose rows start last, ran alone at its end. The run
+is 10 minutes inside the limit of 120 on this machine's load that day and 81 over the aim; the
+same code's run at the load of the run from 06:58 would take less. ci_time_aim stays in
+signoff/pending. The loop bench alone at tt (`signoff sim signoff/firmlock.toml loop --corner
+tt`, 2026-12-24 from 04:20, two flow runs beside it) took 60.6 minutes of user time, the blocks'
+runs included.

@@ -517,7 +517,7 @@ the TDC result crosses into REF as a 2 ns path; the ports' drivers and loads the
 from the blocks' netlists, stated beside each. The repair after the clock tree stops at 200
 iterations (at the placement of a run of 2026-12-24, −6.33 ns in place of −6.23 ns after about
 1000, with the same hold result), the repair after global routing is skipped, and the detailed
-route is bounded at 3 passes with no antenna repair after it, so that the flow ends within CI; its first pass leaves about 9500 violations, mostly Metal2 shorts and spacing, at 35%
+route ends after iteration 3 (four passes) with no antenna repair after it, so that the flow ends within CI; its first pass leaves about 9500 violations, mostly Metal2 shorts and spacing, at 35%
 as at 45% utilisation (runs of 2026-12-23 from 05:55 and 06:35).
 
 The first run (2026-12-23 from 04:31, commit e3f082e with TNS_END_PERCENT 100, NUM_CORES 4)
