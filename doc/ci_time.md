@@ -141,8 +141,7 @@ load of about 11 for most of the spec check):
 The flow was the spec check's longest chain (87 minutes: synthesis 4:17, placement about 10.5,
 the clock tree 4:07, global route 6:34, and four detailed-route passes of 16.5, 13.9, about 13
 and about 4 minutes), and powerup at slow, whose rows start last, ran alone at its end. The run
-is 10 minutes inside the limit of 120 on this machine's load that day and 81 over the aim; the
-same code's run at the load of the run from 06:58 would take less. ci_time_aim stays in
-signoff/pending. The loop bench alone at tt (`signoff sim signoff/firmlock.toml loop --corner
+is 9 minutes inside the limit of 120 at that day's load and 81 over the aim. ci_time_aim stays
+in signoff/pending. The loop bench alone at tt (`signoff sim signoff/firmlock.toml loop --corner
 tt`, 2026-12-24 from 04:20, two flow runs beside it) took 60.6 minutes of user time, the blocks'
 runs included.
