@@ -33,9 +33,9 @@ export TNS_END_PERCENT    = 5
 # the repair after global routing ran over 1000 passes at an unchanged worst slack (-7.59 ns) in
 # a run of 2026-12-23 from 05:36: skipped, so the flow ends; the repair after the tree stays
 export SKIP_INCREMENTAL_REPAIR = 1
-# a bounded detailed route (iterations 0 to 3), so that the flow ends within CI: its first pass left 9500 violations,
-# mostly Metal2 shorts and spacing, at 35% as at 45%, and each pass took 6 to 10 minutes on 4 cores
-# (run of 2026-12-23 from 06:35); what it leaves is counted
+# a bounded detailed route (iterations 0 to 3), so that the flow ends within CI: its first pass
+# left 9500 violations, mostly Metal2 shorts and spacing, at 35% as at 45%, and each pass took 6
+# to 10 minutes on 4 cores (run of 2026-12-23 from 06:35); what it leaves is counted
 export DETAILED_ROUTE_END_ITERATION = 3
 export SKIP_ANTENNA_REPAIR_POST_DRT = 1
 

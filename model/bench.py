@@ -28,6 +28,7 @@ import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
+import area  # noqa: E402
 import measure  # noqa: E402
 import stimulus  # noqa: E402
 
@@ -1059,32 +1060,6 @@ def plain(value):
 TDC_TOPS = ("tdc", "refrx")             # the subcircuits that the TDC's decks place
 
 
-def subcircuits(text):
-    """Each .subckt of a netlist: its name, its lines (continuations joined) and the subcircuits
-    that its X lines place."""
-    found, name, lines = {}, None, []
-    joined = []
-    for line in text.splitlines():
-        if line.startswith("+") and joined:
-            joined[-1] += " " + line[1:].strip()
-        else:
-            joined.append(line.strip())
-    for line in joined:
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        if words[0].lower() == ".subckt":
-            name, lines = words[1].lower(), [line]
-        elif words[0].lower() == ".ends" and name:
-            placed = {[word for word in body.split() if "=" not in word][-1].lower()
-                      for body in lines[1:] if body[:1].lower() == "x"}
-            found[name] = (lines + [line], placed)
-            name = None
-        elif name:
-            lines.append(line)
-    return found
-
-
 def blocks_key(context, block):
     """What a block's measurement at a corner depends on: the header, the subcircuits that its
     decks reach (for the DCO the whole netlist, less its comment lines), the corner's supplies and
@@ -1092,18 +1067,20 @@ def blocks_key(context, block):
     reach leaves the TDC's key as it was."""
     netlist = pathlib.Path(context["netlist"]).read_text()
     if block == "tdc":
-        periphery = (ROOT / "spice" / "tdc.sp").read_text()
-        known = {**subcircuits(netlist), **subcircuits(periphery)}
+        known = {**area.subcircuits(netlist), **area.subcircuits((ROOT / "spice" / "tdc.sp").read_text())}
+        missing = [name for name in TDC_TOPS if name not in known]
+        if missing:
+            raise Failed(f"the netlist defines no subcircuit {missing[0]}")
         reached, waiting = set(), list(TDC_TOPS)
         while waiting:
             name = waiting.pop()
             if name in known and name not in reached:
                 reached.add(name)
-                waiting += sorted(known[name][1])
-        missing = [name for name in TDC_TOPS if name not in known]
-        if missing:
-            raise Failed(f"the netlist defines no subcircuit {missing[0]}")
-        circuit = "\n".join("\n".join(known[name][0]) for name in sorted(reached))
+                # an instance line names its subcircuit last, before its parameters
+                waiting += [[word for word in words if "=" not in word][-1]
+                            for words in known[name][3] if words[0][:1].lower() == "x"]
+        circuit = "\n".join(f"{name} {known[name][1:3]} " + "\n".join(" ".join(words) for words in known[name][3])
+                             for name in sorted(reached))
     else:
         circuit = "\n".join(line for line in netlist.splitlines() if not line.startswith("*"))
     digest = hashlib.sha256()
@@ -1131,9 +1108,8 @@ class SharedBlocks:
     folder and keeps the result; the others wait on the lock and take it. Where the first failed
     it keeps nothing, and the next measures for itself."""
 
-    def __init__(self, context, block, runs=None):
-        runs = runs or shared_runs(context["folder"])
-        self.folder = runs / "shared_blocks" / blocks_key(context, block)
+    def __init__(self, context, block):
+        self.folder = shared_runs(context["folder"]) / "shared_blocks" / blocks_key(context, block)
         self.found = None
         self.lock = None
 

@@ -4,6 +4,7 @@ import io
 import math
 import pathlib
 import re
+import shutil
 import sys
 import tempfile
 import threading
@@ -591,7 +592,7 @@ class SharedBlocks(unittest.TestCase):
 
     def setUp(self):
         self.runs = pathlib.Path(tempfile.mkdtemp())
-        self.addCleanup(lambda: __import__("shutil").rmtree(self.runs))
+        self.addCleanup(shutil.rmtree, self.runs)
         self.made = []
 
     def context(self, bench_name, netlist=NETLIST, corner="tt", temp=27.0):
